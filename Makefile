@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/txpll.toml
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+.PHONY: all cells test loop signoff sim plots clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+
+loop: cells
+	$(PYTHON) -m txpll.loop_bench --progress
+
+sim: cells
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+signoff: cells
+	signoff run $(CONFIG)
+
+plots: cells
+	$(PYTHON) -m txpll.plots
+
+clean:
+	rm -rf build
