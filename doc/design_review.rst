@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+specification and the plan. Each finding below was worked through as a concrete case. The last column names
+the test or run that covers it and says whether that test exists now or comes with a later part. Findings
+that were raised against the plan but not confirmed by a simulation are marked as such.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The first design point ignored C2 and the detector's sampling delay, and took the pump's unit current
+       from a beta multiplier. The loop bandwidth then reached 3.9 to 5.3 MHz at ss_hot and fell to
+       1.2 to 1.4 MHz with 2.1 dB of peaking at ff_cold.
+     - Self-biased legs. The pump's sources sit on the ring's vn and vp, so Icp is a fixed multiple of the
+       leg current and Icp·Kvco/N is a resistor ratio times f_ref for every band and N. The design point was
+       recomputed with C2 and the half-cycle delay (2.6 MHz, 1.1 dB).
+     - Now: the cp bench prints the pump current against the leg current at -40, 27 and 125 °C, and the
+       behavioural loop bench confirms the design point. Later: the model rows bw_min, bw_max and peaking at
+       every corner for N = 8 and 12, and agree_phase_step.
+   * - R2
+     - serious
+     - Band overlap fell to 6.9 % or became a gap at ss_hot, because the band step and the band span came
+       from different references and the window was an absolute voltage.
+     - Every leg-setting voltage is a tap of an rppd string across VDD, and every leg current is such a
+       voltage over rppd, so the step-to-span ratio is a resistor ratio. The window is 0.3·VDD to 0.7·VDD and
+       the overlap is designed to at least 30 % of the narrower span.
+     - Now: the vco bench rows vco_fmin, vco_fmax and band_overlap at every corner on the schematic. Later:
+       the same rows on the extracted ring, and the crossings slow-cold and fast-hot at 1.14 V as rows.
+   * - R3
+     - serious
+     - The lock detector sampled one sign of phase error only, so a ring held fast by 1 to 50 % (band
+       override above the target, or vctrl pinned after heating) never dropped lock.
+     - lockwin also flags dn still high 1 ns after fb. While locked, a running fb count must stay within one
+       of 64 per 64-cycle window, and a miss drops lock.
+     - Now: the pfd bench with fb leading by 2 and 10 ns and lagging by 2 ns. Later: logic bench cases with
+       the ring held 1, 3 and 20 % fast, release from the high preset, and a band override above the target.
+   * - R4
+     - serious
+     - One count of 64 is 1.56 %, while the overlap at ss_hot was about 1.3 counts, so valid targets were
+       rejected by both bands in about 13 % of starts, and a target in a gap bounced between two bands.
+     - The edge check looks only at the target's side, over 128 cycles, with a one-count guard, and makes at
+       most one move. A move that reverses the previous one sets oor.
+     - Later: the logic bench sweeping targets across every band edge of the tt and ss_hot band tables in
+       0.5 MHz steps, and a case with a gap between two bands.
+   * - R5
+     - major
+     - Driving vctrl, the preset charged C1 through R with a time constant of 480 ns, so counts were read 25
+       to 60 mV inward, and the bias had 32 cycles to start against a 1 µs budget.
+     - The filter brings out vc1 and the preset drives it through at most 2 kΩ from reset. The bias waits
+       64 cycles.
+     - Now: the preset bench with the filter at every corner, wcs passives included. Later: a logic bench
+       case with the bias starting at 1.0 µs.
+   * - R6
+     - serious
+     - The jitter budget had no margin. The ring's share through the real loop reached 8.0 to 11.3 ps, and
+       noise on the band-leg bias lines bypassed the loop filter.
+     - The ring is budgeted at -97 dBc/Hz at 1 MHz, the fixed part of the leg bias is filtered below
+       100 kHz with a start-up bypass, and the bias lines get their own 3 ps budget line.
+     - Later: the model's jitter row by source at ss_hot, N = 12, lowest Kvco, and .noise of the bias block
+       with and without the filter.
+   * - R7
+     - minor
+     - Unequal tap loads (1, 1, 2, 2 and 2 units) gave about 20 ps of tap skew at ss_hot.
+     - Every tap carries one divider-input replica and one outbuf-input replica, and the real input replaces
+       its replica on the two used taps.
+     - Now: the vco bench prints the five tap-to-tap delays at every corner, and the duty bench.
+   * - R8
+     - minor
+     - The CI run was estimated at 254 core-minutes, with the loop bench repeating the model's block benches.
+     - The loop bench measures only what it needs, the duty bench runs 30 cycles, and the loop bench sets
+       its own time limit.
+     - Now: the wall time of each bench from a clean-clone CI run, given with each landing.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each was then run in the shortest
+simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - serious
+     - The band search leaves no room for the ring to drift with temperature after lock. A search at -40 °C
+       that accepts a band reaching the target only near 0.7·VDD leaves about 3.5 % of frequency to the
+       pump's compliance, and a drift of 0.03 %/K would need 5 % on the way to 125 °C.
+     - DRIFT_FIX
+     - DRIFT_COVER
+   * - Q2
+     - serious
+     - The peaking row ignored the lag between vctrl and the ring's frequency through the bias block and the
+       vn and vp gate lines. A 7 MHz pole there raises typical peaking from 1.1 to about 1.5 dB, and a
+       corner at 1.8 dB to about 2.2 dB.
+     - BW_FIX
+     - BW_COVER

@@ -1,0 +1,433 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def _vector(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, has {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not a finite number")
+    return array
+
+
+def _edges(values, name, minimum=1):
+    array = _vector(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return array
+
+
+def _waveform(t, v):
+    t = _vector(t, "t", 2)
+    v = _vector(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length ({t.size}, {v.size})")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    return t, v
+
+
+def _level(level):
+    try:
+        level = float(level)
+    except (TypeError, ValueError) as error:
+        raise ValueError("level is not a number") from error
+    if not math.isfinite(level):
+        raise ValueError("level is not finite")
+    return level
+
+
+def read_wrdata(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+
+    header = [token.lower() for token in lines[0].split()]
+    if not header or _is_number(header[0]):
+        raise ValueError(f"{path} has no vector names (set wr_vecnames)")
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path} repeats a column name (set wr_singlescale)")
+    if isinstance(names, str):
+        names = [names]
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names requested")
+    columns = {}
+    for name in names:
+        key = str(name).lower()
+        if key not in header:
+            raise ValueError(f"{path} has no column {name}")
+        columns[name] = header.index(key)
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(header):
+            raise ValueError(f"{path} line {number} has {len(tokens)} fields, expected {len(header)}")
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError as error:
+            raise ValueError(f"{path} line {number} holds a non-number") from error
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path} line {number} holds a value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path} holds no data rows")
+
+    table = np.array(rows)
+    return {name: table[:, index].copy() for name, index in columns.items()}
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(t, v, level, edge):
+    t, v = _waveform(t, v)
+    level = _level(level)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(t, v, level):
+    rises = crossings(t, v, level, "rise")
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings, so no whole period")
+    return np.diff(rises)
+
+
+def mean_frequency(t, v, level):
+    rises = crossings(t, v, level, "rise")
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings, so no whole period")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def duty_pct(t, v, level):
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings, so no whole cycle")
+
+    # one fall must lie inside each whole cycle, from one rise to the next
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"cycle at {start:.6g} s has {inside.size} falling crossings")
+        high += inside[0] - start
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def _nearest(ref_edges, fb_edges):
+    position = np.searchsorted(fb_edges, ref_edges)
+    before = fb_edges[np.clip(position - 1, 0, fb_edges.size - 1)]
+    after = fb_edges[np.clip(position, 0, fb_edges.size - 1)]
+    return np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges),
+                    before - ref_edges, after - ref_edges)
+
+
+def phase_errors(ref_edges, fb_edges):
+    ref_edges = _edges(ref_edges, "ref_edges", 2)
+    fb_edges = _edges(fb_edges, "fb_edges")
+    half_period = 0.5 * np.median(np.diff(ref_edges))
+    errors = _nearest(ref_edges, fb_edges)
+    matched = np.abs(errors) <= half_period
+    return ref_edges[matched], errors[matched]
+
+
+def mean_power_mw(t, current, volts, t0, t1):
+    t, current = _waveform(t, current)
+    if np.ndim(volts) == 0:
+        volts = np.full(t.size, _level(volts))
+    else:
+        volts = _vector(volts, "volts", 2)
+        if volts.size != t.size:
+            raise ValueError(f"t and volts differ in length ({t.size}, {volts.size})")
+    t0, t1 = _level(t0), _level(t1)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window [{t0:.6g}, {t1:.6g}] s is empty or outside [{t[0]:.6g}, {t[-1]:.6g}] s")
+
+    # ngspice reports a source's current as flowing into its + node, so a
+    # supply that delivers power shows a negative current
+    power = -current * volts
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    samples = np.concatenate(([np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]))
+    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
+    return 1e3 * energy / (t1 - t0)
+
+
+def lock_figures(ref_edges, fb_edges, out_edges, n, cycles=64):
+    if cycles < 2 or cycles % 2:
+        raise ValueError(f"cycles must be even and at least 2, not {cycles}")
+    ref_edges = _edges(ref_edges, "ref_edges", cycles + 1)
+    fb_edges = _edges(fb_edges, "fb_edges")
+    out_edges = _edges(out_edges, "out_edges", 2)
+    try:
+        whole = float(n).is_integer() and n >= 1 and not isinstance(n, (bool, str))
+    except (TypeError, ValueError, OverflowError):
+        whole = False
+    if not whole:
+        raise ValueError(f"n must be a positive integer, not {n!r}")
+
+    # the newest reference edge only closes the last cycle, so that every
+    # sampled edge has had a whole period for its fb edge to arrive
+    window = ref_edges[-cycles - 1:]
+    errors = _nearest(window[:-1], fb_edges)
+    half = cycles // 2
+    max_error = np.max(np.abs(errors))
+    drift = np.mean(errors[half:]) - np.mean(errors[:half])
+
+    # fractional output cycles between the window ends
+    if window[0] < out_edges[0] or window[-1] > out_edges[-1]:
+        raise ValueError("out_edges do not span the last reference cycles")
+    index = np.arange(out_edges.size, dtype=float)
+    out_cycles = np.interp(window[-1], out_edges, index) - np.interp(window[0], out_edges, index)
+
+    locked = (max_error < 500e-12 and abs(drift) < 10e-12
+              and abs(out_cycles - n * cycles) < 0.5)
+    return {
+        "locked": int(locked),
+        "phase_error_ps": 1e12 * float(np.mean(errors[half:])),
+        "max_error_ps": 1e12 * float(max_error),
+        "drift_ps": 1e12 * float(drift),
+        "cycles_per_ref": float(out_cycles / cycles),
+    }
+
+
+def worst_from(values, centre):
+    values = _vector(values, "values")
+    centre = _level(centre)
+    return float(values[np.argmax(np.abs(values - centre))])
+
+
+def settle_time(times, errors, limit):
+    times = _vector(times, "times")
+    errors = _vector(errors, "errors")
+    if times.size != errors.size:
+        raise ValueError(f"times and errors differ in length ({times.size}, {errors.size})")
+    outside = np.nonzero(np.abs(errors) > _level(limit))[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+def step_to_response(step, period, frequencies):
+    step = _vector(step, "step", 2)
+    frequencies = _vector(frequencies, "frequencies")
+    impulse = np.diff(np.concatenate(([0.0], step)))
+    k = np.arange(step.size)
+    return np.exp(-2j * np.pi * np.outer(frequencies, k) * period) @ impulse
+
+
+def bandwidth_peaking(frequencies, response):
+    frequencies = _edges(frequencies, "frequencies", 2)
+    response = np.asarray(response)
+    if response.shape != frequencies.shape or not np.all(np.isfinite(response)):
+        raise ValueError("response must be finite and match frequencies")
+    gain_db = 20 * np.log10(np.abs(response))
+    top = int(np.argmax(gain_db))
+    below = np.nonzero(gain_db[top:] < -3)[0]
+    if below.size == 0:
+        raise ValueError("response does not fall below -3 dB inside the frequency range")
+    i = top + below[0]
+
+    # interpolate the -3 dB point on a log frequency axis
+    x0, x1 = np.log10(frequencies[i - 1]), np.log10(frequencies[i])
+    y0, y1 = gain_db[i - 1], gain_db[i]
+    bandwidth = 10 ** (x0 + (-3 - y0) * (x1 - x0) / (y1 - y0))
+    return float(bandwidth), float(max(gain_db[top], 0.0))
+
+
+def open_loop(frequencies, r, c1, c2, gain, period):
+    s = 2j * np.pi * _vector(frequencies, "frequencies")
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    return gain * impedance / s * np.exp(-s * period / 2)
+
+
+def phase_margin(frequencies, loop_gain):
+    frequencies = _edges(frequencies, "frequencies", 2)
+    below_unity = np.nonzero(np.abs(loop_gain) < 1)[0]
+    if below_unity.size == 0 or below_unity[0] == 0:
+        raise ValueError("loop gain does not cross unity inside the frequency range")
+    i = below_unity[0]
+    return float(frequencies[i]), float(180 + np.degrees(np.angle(loop_gain[i])))
+
+
+def _loop_matrix(r, c1, c2, gain):
+    # states are vctrl, vc1 and the fb phase in cycles, for a pump of 1 A
+    return np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                     [1 / (r * c1), -1 / (r * c1), 0.0],
+                     [gain, 0.0, 0.0]])
+
+
+def _expm(matrix, squarings=12):
+    scaled = matrix / 2 ** squarings
+    term = np.eye(len(matrix))
+    result = np.eye(len(matrix))
+    for k in range(1, 16):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def loop_step(times, r, c1, c2, gain, period, points=400):
+    times = _vector(times, "times")
+    dt = period / points
+    delay = points // 2
+    a = _loop_matrix(r, c1, c2, gain)
+    b = np.array([1 / c2, 0.0, 0.0])
+
+    # zero-order hold over one step, by series because a*dt is far below 1
+    term = np.eye(3)
+    a_step = np.eye(3)
+    b_step = np.eye(3) * dt
+    for k in range(1, 12):
+        term = term @ a * dt / k
+        a_step = a_step + term
+        b_step = b_step + term * dt / (k + 1)
+    b_step = b_step @ b
+
+    # the half-cycle delay is a whole number of steps
+    count = int(np.ceil(times.max() / dt)) + 2
+    phase = np.zeros(count)
+    state = np.zeros(3)
+    for k in range(count - 1):
+        error = 1.0 - phase[k - delay] if k >= delay else 0.0
+        state = a_step @ state + b_step * error
+        phase[k + 1] = state[2]
+    return np.interp(times, np.arange(count) * dt, phase)
+
+
+def sampled_loop_step(count, r, c1, c2, gain, period):
+    # each reference edge puts the pump charge of its phase error on c2 at
+    # once, as a pump pulse far shorter than r*c2 does
+    a_period = _expm(_loop_matrix(r, c1, c2, gain) * period)
+    state = np.zeros(3)
+    phase = np.zeros(int(count))
+    for k in range(phase.size):
+        phase[k] = state[2]
+        state[0] += (1.0 - state[2]) * period / c2
+        state = a_period @ state
+    return phase
+
+
+def _loop_report(arguments):
+    data = read_wrdata(arguments.path, ["time", "v(ref)", "v(fb)", "v(out)"])
+    t = data["time"]
+    level = arguments.vdd / 2
+    ref = crossings(t, data["v(ref)"], level, "rise")
+    fb = crossings(t, data["v(fb)"], level, "rise")
+    out = crossings(t, data["v(out)"], level, "rise")
+    figures = lock_figures(ref, fb, out, arguments.n)
+    period = np.median(np.diff(ref))
+    errors = _nearest(ref, fb)
+
+    # settling after release and after the frequency step
+    first = (ref > arguments.release) & (ref < arguments.phase_step)
+    settle = settle_time(ref[first], errors[first], 50e-12) - arguments.release
+    last = ref > arguments.freq_step
+    settle_freq = settle_time(ref[last], errors[last], 50e-12) - arguments.freq_step
+
+    # closed loop from the phase step, ref delayed by the step size
+    before = (ref > arguments.phase_step - 10 * period) & (ref < arguments.phase_step)
+    after = (ref > arguments.phase_step) & (ref < arguments.freq_step - period / 2)
+    step = 1 + (errors[after] - np.mean(errors[before])) / arguments.step_size
+    frequencies = np.logspace(4, np.log10(0.45 / period), 2000)
+    bandwidth, peaking = bandwidth_peaking(frequencies, step_to_response(step, period, frequencies))
+
+    # linear loop with the same values
+    model = (arguments.r, arguments.c1, arguments.c2, arguments.gain, period)
+    loop_gain = open_loop(frequencies, *model)
+    model_bandwidth, model_peaking = bandwidth_peaking(frequencies, loop_gain / (1 + loop_gain))
+    crossover, margin = phase_margin(frequencies, loop_gain)
+    model_step = loop_step(np.arange(step.size) * period, *model)
+    step_error = 100 * np.max(np.abs(step - model_step))
+
+    # the same loop with the pump charge placed at each reference edge
+    sampled_step = sampled_loop_step(step.size, *model)
+    sampled_bandwidth, sampled_peaking = bandwidth_peaking(
+        frequencies, step_to_response(sampled_step, period, frequencies))
+    sampled_error = 100 * np.max(np.abs(step - sampled_step))
+
+    printed = {
+        "locked": figures["locked"],
+        "phase_error_ps": figures["phase_error_ps"],
+        "max_error_ps": figures["max_error_ps"],
+        "drift_ps": figures["drift_ps"],
+        "cycles_per_ref": figures["cycles_per_ref"],
+        "settle_us": 1e6 * settle,
+        "settle_freq_us": 1e6 * settle_freq,
+        "bw_mhz": 1e-6 * bandwidth,
+        "peaking_db": peaking,
+        "model_bw_mhz": 1e-6 * model_bandwidth,
+        "model_peaking_db": model_peaking,
+        "model_crossover_mhz": 1e-6 * crossover,
+        "model_pm_deg": margin,
+        "step_model_error_pct": step_error,
+        "sampled_bw_mhz": 1e-6 * sampled_bandwidth,
+        "sampled_peaking_db": sampled_peaking,
+        "step_sampled_error_pct": sampled_error,
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop")
+    loop.add_argument("path")
+    loop.add_argument("--n", type=int, required=True)
+    loop.add_argument("--vdd", type=float, default=1.2)
+    loop.add_argument("--release", type=float, required=True)
+    loop.add_argument("--phase-step", type=float, required=True)
+    loop.add_argument("--step-size", type=float, required=True)
+    loop.add_argument("--freq-step", type=float, required=True)
+    loop.add_argument("--r", type=float, required=True)
+    loop.add_argument("--c1", type=float, required=True)
+    loop.add_argument("--c2", type=float, required=True)
+    loop.add_argument("--gain", type=float, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        _loop_report(arguments)
+    except ValueError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
