@@ -112,3 +112,84 @@ simulation that shows it.
        corner at 1.8 dB to about 2.2 dB.
      - BW_FIX
      - BW_COVER
+
+Review of the changed plan
+--------------------------
+
+The first landing changed the plan in seven places: a minimum bandwidth from vctrl to the ring's frequency,
+a drift budget with guard taps for the band search, the tap assignment, the unit legs and the pump's
+sources, one preset string per cell, a held lockwin, and the start of the closed-loop bench. One reviewer
+who had no part in the changes was given the specification, the plan and the changes, and worked cases
+through them by arithmetic and a linear loop calculation. Nothing in this table was simulated by the
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - major
+     - Released from vc1 = VDD/2, the ring can be 7.5 % off its target, so fb slips by up to 1.5 ns a
+       reference cycle and the 2 ns error holds only at the instant of release. The run is a frequency
+       acquisition, and gives no clean phase step for the model comparison.
+     - The loop bench prints the band's frequency at the preset, so the acquisition is visible. A clean
+       2 ns reference phase step after settling comes with the model comparison.
+     - Now: the loop bench (band_mhz, locked). Later: agree_phase_step.
+   * - P2
+     - major
+     - After the 0.5 % reference step the peak lag reaches 0.48 ns at -20 % loop gain, which can exceed
+       the lockwin threshold (1 ns less the reset pulse and set-up) for five or six samples. Four dirty
+       samples drop lock and restart the search.
+     - The lockwin delay is bounded so that the threshold stays at 0.7 ns or more at every corner, or the
+       logic's dirty count is raised. The bench's own lock verdict is unaffected.
+     - Now: the pfd bench prints the window at every corner. Later: a logic bench case with a 0.5 % step.
+   * - P3
+     - major
+     - The drift row at fixed vctrl misses supply moves. Locked at 1.26 V on the upper guard tap
+       (0.819 V), a fall to 1.14 V leaves the window's top at 0.798 V, and 3 % drift needs 0.895 V, 55 mV
+       beyond the pump's compliance.
+     - The drift figure is stated as the vctrl needed to hold a lock taken at each guard tap at each
+       temperature and supply extreme, and it must stay within 0.3 V to VDD - 0.3 V.
+     - Later: a model case that locks at each extreme and moves to the other, fed by the oscillator bench.
+   * - P4
+     - minor
+     - A 35 % overlap leaves 1.8 to 2.0 counts of guarded overlap at a 18 to 20 % span, short of two counts.
+     - Overlap is designed to 40 %, and a vco bench figure gives the guarded overlap at the guard taps.
+     - Now: band_overlap. Later: the guarded-overlap figure with the guard taps.
+   * - P5
+     - minor
+     - A 30 MHz pole in the bias path moves the closed-loop bandwidth from 2.00 to 3.26 MHz to about
+       2.13 to 3.59 MHz (3.70 MHz with two poles), although peaking rises only 0.05 to 0.07 dB.
+     - Either the bias path is made faster than 80 MHz or Icp·Kvco/N is set near 460 A·Hz/V. The choice
+       is made from the measured pole.
+     - Now: the bias bench's vctrl_bw_mhz. Later: bw_max in the model.
+   * - P6
+     - minor
+     - alpha = 1.2 units with a trim step of 0.075 units needs fractional fingers, which break the
+       ratio tracking over corners, and the trim range is -25 to +19 % rather than ±25 %.
+     - The pump's mirror is built from whole fingers.
+     - Now: the cp bench prints alpha at -40, 27 and 125 °C.
+   * - P7
+     - minor
+     - Out of lock the held lockwin changes at any phase of the logic's clock and can go metastable.
+     - A two-flop synchroniser in the logic, lockwin declared asynchronous in the flow script, and a logic
+       bench case with lockwin changing at random phase.
+     - Later: the logic bench and the flow.
+   * - P8
+     - minor
+     - The fixed part of the leg voltage is filtered with a time constant of 1.6 µs or more, while the
+       first count window opens after 1.28 µs and needs I_leg within about 0.2 %.
+     - A bias bench figure gives the fixed part's error at 1.28 µs from all-zero nodes, and the model's
+       start-up uses the measured tail.
+     - Now: the bias bench's start-up time. Later: the 0.2 % figure and the model's start-up.
+
+The reviewer found sound: the tap assignment, the pump arithmetic (1e-5 A/V gives 500 A·Hz/V), the down
+sink's tracking of the leg current through the replica, the 2 kΩ preset drive with one string per cell
+(settling in under 190 ns against 320 ns), the two-sidedness of the held lockwin, and the lock-time budget.
+Not checked by the reviewer: device headroom at ss_hot and 1.14 V, the bias block's power with a 30 MHz
+path, the noise of the fast vctrl share, preset switch leakage and the loop bench's CPU time.

@@ -49,11 +49,11 @@ def tuning_plot(log, out, label):
 
 
 def lock_plot(folder, out, label, vdd):
-    names = ["time", "v(xdut.vctrl)", "v(xdut.refb)", "fb"]
+    names = ["time", "v(xdut.vctrl)", "v(xdut.refb)", "v(fb)"]
     data = measure.read_wrdata(Path(folder) / "loop.txt", names)
     t = data["time"]
     ref = measure.crossings(t, data["v(xdut.refb)"], vdd / 2, "rise")
-    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     when, error = measure.phase_errors(ref, fb)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=110)
     top.plot(t * 1e6, data["v(xdut.vctrl)"], lw=0.6)
