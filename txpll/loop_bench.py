@@ -174,9 +174,9 @@ def ring_frequencies(folder, vdd, band, fractions, name):
     control = [".control", "set num_threads=1"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctrl dc={fraction * vdd:.5f}",
-                    f"tran {RING_MAX_STEP:.3g} 50n 0 {RING_MAX_STEP:.3g}",
-                    f"meas tran t_first_{index} when v(tap0)={vdd / 2} rise=6",
-                    f"meas tran t_last_{index} when v(tap0)={vdd / 2} rise=16",
+                    f"tran {RING_MAX_STEP:.3g} 70n 0 {RING_MAX_STEP:.3g}",
+                    f"meas tran t_first_{index} when v(tap0)={vdd / 2} rise=5",
+                    f"meas tran t_last_{index} when v(tap0)={vdd / 2} rise=15",
                     f"echo ring_{index} $&t_first_{index} $&t_last_{index}"]
     deck = "\n".join([deck_head(f"ring frequency, band {band}", body), body, *control, ".endc", ".end"])
     text = run_ngspice(deck, folder, name, 30)
@@ -185,7 +185,7 @@ def ring_frequencies(folder, vdd, band, fractions, name):
         try:
             found[int(index)] = 10 / (float(last) - float(first))
         except (ValueError, ZeroDivisionError):
-            raise RunFailed(f"band {band}: the ring gave no 16 rising edges in 50 ns; see {folder / name}.log") from None
+            raise RunFailed(f"band {band}: the ring gave no 15 rising edges in 70 ns; see {folder / name}.log") from None
     if sorted(found) != list(range(len(fractions))):
         raise RunFailed(f"band {band}: frequencies missing from {folder / name}.log")
     return [found[index] for index in range(len(fractions))]
