@@ -103,15 +103,23 @@ simulation that shows it.
      - The band search leaves no room for the ring to drift with temperature after lock. A search at -40 °C
        that accepts a band reaching the target only near 0.7·VDD leaves about 3.5 % of frequency to the
        pump's compliance, and a drift of 0.03 %/K would need 5 % on the way to 125 °C.
-     - DRIFT_FIX
-     - DRIFT_COVER
+     - Still open. A hand run of the oscillator bench at tt with vctrl fixed showed the ring slowing by
+       0.065 to 0.15 %/K at a fixed band (11 to 25 % from -40 to 125 °C), four to five times the drift in
+       the case. The band search's edge check moves to guard taps at 0.35·VDD and 0.65·VDD, and the ring
+       and bias need a temperature term before a guard of a few percent can cover the drift.
+     - Later: a model case that locks at each temperature extreme and moves to the other, and a drift
+       figure in the oscillator bench. Listed in signoff/pending as ring_drift.
    * - Q2
      - serious
      - The peaking row ignored the lag between vctrl and the ring's frequency through the bias block and the
        vn and vp gate lines. A 7 MHz pole there raises typical peaking from 1.1 to about 1.5 dB, and a
        corner at 1.8 dB to about 2.2 dB.
-     - BW_FIX
-     - BW_COVER
+     - Fixed. The vctrl share of the leg current is forced by an amplifier with its own fast path, and the
+       bias bench measures the bandwidth from vctrl to vn and vp with the gate load of the whole ring and
+       the pump: 54 MHz at ss_hot, 67 MHz at tt and 79 MHz at ff_cold on the schematic. The model will
+       take the measured pole.
+     - Now: the row vctrl_bandwidth (at least 30 MHz at every corner, bias bench). Later: the pole in the
+       model's bandwidth and peaking rows.
 
 Review of the changed plan
 --------------------------

@@ -49,17 +49,18 @@ def tuning_plot(log, out, label):
 
 
 def lock_plot(folder, out, label, vdd):
-    names = ["time", "v(xdut.vctrl)", "v(xdut.refb)", "v(fb)"]
-    data = measure.read_wrdata(Path(folder) / "loop.txt", names)
+    names = ["time", "v(vctrl)", "v(xloop.refb)", "v(fb)"]
+    data = measure.read_wrdata(Path(folder) / "settle.txt", names)
     t = data["time"]
-    ref = measure.crossings(t, data["v(xdut.refb)"], vdd / 2, "rise")
+    ref = measure.crossings(t, data["v(xloop.refb)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     when, error = measure.phase_errors(ref, fb)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=110)
-    top.plot(t * 1e6, data["v(xdut.vctrl)"], lw=0.6)
+    top.plot(t * 1e6, data["v(vctrl)"], lw=0.6)
     top.set_ylabel("vctrl (V)")
     top.set_title(f"Lock transient, {label}", fontsize=9)
-    bottom.plot(np.asarray(when) * 1e6, np.asarray(error) * 1e12, marker=".", ms=2, lw=0.5)
+    bottom.plot(when * 1e6, error * 1e12, marker=".", ms=2, lw=0.5)
+    bottom.set_ylim(-2500, 2500)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     for axes in (top, bottom):
@@ -70,15 +71,15 @@ def lock_plot(folder, out, label, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vco-log", default="build/signoff/txpll/spec/vco/tt/run.log")
-    parser.add_argument("--loop-folder", default="build/runs/loop")
+    parser.add_argument("--vco-log", default="build/signoff/txpll/spec/vco/tt/run.log", help="run.log of the vco bench")
+    parser.add_argument("--loop-folder", default="build/runs/loop", help="folder of a loop bench run")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     tuning_plot(ROOT / args.vco_log, out / "tuning_tt.png", "vco bench at tt, schematic")
-    lock_plot(ROOT / args.loop_folder, out / "lock_tt.png", "loop bench at tt, N = 12, schematic", args.vdd)
+    lock_plot(ROOT / args.loop_folder, out / "lock_tt.png", "settling run of the loop bench at tt, N = 12", args.vdd)
     return 0
 
 
