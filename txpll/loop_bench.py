@@ -33,12 +33,12 @@ REF_EDGE = 0.5e-9
 GUARD_COUNTS = 1 / 128
 WINDOW = (0.3, 0.5, 0.7)
 
-SETTLE_CYCLES = 120
-STEP_CYCLES = 125
+SETTLE_CYCLES = 200
+STEP_CYCLES = 200
 SETTLE_MAX_STEP = 0.25e-9
 
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_LAG = 300e-12
+TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 100e-9
 RING_MAX_STEP = 25e-12
 
@@ -242,7 +242,7 @@ def reference_source(edges, vdd):
             lines.append("+ " + " ".join(chunk))
             chunk = []
     lines.append("+ " + " ".join(chunk) + ")")
-    return "\n".join(lines) + "\nrref ref_source ref 50\n"
+    return "\n".join(lines) + "\nrref ref_source ref 50\ncw_ref ref 0 50f\n"
 
 
 def control_source(name, node, t_release, vdd, rising):
@@ -303,7 +303,9 @@ def settling_run(folder, vdd, fit, f_preset):
     before = measure.lock_figures(ref_edges[ref_edges < t_step], fb_edges, fb_edges, 1)
     when, errors = measure.phase_errors(ref_edges, fb_edges)
     released = (when > t_release) & (when < t_step)
-    settle = measure.settle_time(when[released] - t_release, errors[released], 50e-12)
+    # settled means within 50 ps of the static error that the run ends the first part with
+    static = float(np.mean(errors[released][-16:]))
+    settle = measure.settle_time(when[released] - t_release, errors[released] - static, 50e-12)
     np.savetxt(folder / "settle_phase_error.csv", np.column_stack([when, errors]), delimiter=",",
                header="t_ref_s,error_s", comments="")
     v_lock = float(np.mean(data["v(vctrl)"][(t > t_step - 10 * T_REF) & (t < t_step)]))
@@ -398,7 +400,7 @@ def main(argv=None):
     settled, before, settle, v_lock = settling_run(folder, vdd, fit, f_preset)
     say(f"settled after {settle * 1e6:.2f} us, vctrl {v_lock:.3f} V before the step")
 
-    say(f"transistor run: {TRANSISTOR_CYCLES} reference cycles started in lock, fb {TRANSISTOR_LAG * 1e12:.0f} ps late")
+    say(f"transistor run: {TRANSISTOR_CYCLES} reference cycles started in lock, the reference source {TRANSISTOR_LAG * 1e12:.0f} ps ahead of fb")
     whole = transistor_run(folder, vdd, band, v_lock)
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
     # fb late must pump vc1 up and fb early must pump it down; a smaller error leaves the sign to noise

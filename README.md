@@ -24,7 +24,50 @@ ref ─► refbuf ─► pfd ──up/dn──► cp ──► vctrl ──► l
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with the kit's junction areas and estimated
+wire loads); nothing is extracted yet and the phase-domain model is not built. Block figures come from
+`signoff sim signoff/txpll.toml BENCH --corner CORNER` runs of this landing; the loop figures from runs
+of the loop bench (txpll/loop_bench.py) at each corner. The loop bench uses two runs at each corner,
+because the whole loop on transistors simulates at about 1 s of CPU time per ns: a settling run with
+refbuf, pfd, cp, lf, preset and bias on transistors around an oscillator fitted to the transistor ring's
+frequencies at that corner (settling run), and ten reference cycles of the whole loop on transistors
+started in lock (transistor run). Each row names its run.
+
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 317 | 270 | 365 | vco bench | met on the schematic, layout not drawn |
+| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 985 | 706 | 1336 | vco bench | met on the schematic, layout not drawn |
+| band_overlap | at least 10 % | 57 | 55 | 59 | vco bench | met on the schematic, layout not drawn |
+| duty, 20 mismatch samples | 47 to 53 % | 46.92 to 51.30 | 47.66 to 51.65 | 46.71 to 51.46 | duty bench | missed at tt and ff_cold (pending) |
+| duty_stretch | 48.5 to 51.5 % | as above | as above | as above | duty bench | missed (stretch) |
+| lock_tt, lock | locked | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, settling and transistor runs | LOCK_STATUS |
+| phase_error | within ±100 ps | PE_TT | PE_SS | PE_FF | loop bench, settling run | PE_STATUS |
+| power at 600 MHz | at most 14 mW | PW_TT | | | loop bench, transistor run | met |
+| lock_time, bw_min, bw_max, peaking, jitter, spur | | | | | model | not built (pending) |
+| agree_phase_step, agree_freq_step | at most 20 % | | | | model and loop | not built (pending) |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | | logic | not built (pending) |
+
+Rows of the project's own configuration, which hold the block budgets of the plan:
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| vctrl_bandwidth | at least 30 MHz | 66.8 | 54.2 | 79.1 | bias bench |
+| leg_match | within ±5 % | 0.45 | -0.50 | 2.63 | bias bench |
+| pump_match, -40 to 125 °C | at most 3 % | 0.59 | 0.39 | 0.77 | cp bench |
+| pump_leakage | at most 10 nA | 0.088 | 0.079 | 0.077 | cp bench |
+| reset_pulse (up / down) | 150 to 400 ps | 274 / 241 | 369 / 333 | 198 / 174 | pfd bench |
+| lockwin with fb 2 ns and 10 ns early, 2 ns late, 200 ps | 1, 1, 1, 0 | met | met | met | pfd bench |
+| preset_settle | at most 5 mV | 0.21 | 1.71 | 1.18 | preset bench |
+| preset_leakage | at most 1 nA | 0.59 | 0.47 | 0.89 | preset bench |
+| divider_moduli, N = 8 to 15 at 1.5 GHz | no miss | 0 | 0 | 0 | mmd bench |
+
+Figures that no row holds yet: the pump current is 15.3 µA at tt with alpha = 1.21 (cp bench), Kvco is
+302 to 578 MHz/V from band 7 to band 0 at tt (vco bench), the ring core draws 0.61 mW at tt (vco bench),
+and the ring slows by 0.065 to 0.15 %/K at a fixed band (hand run of the vco bench circuit at tt).
+signoff/pending lists what these figures leave open.
+
+The tuning curves and the lock transient at tt are in doc/plots (written by `python3 -m txpll.plots`
+from a vco bench log and a loop bench folder).
 
 ## Use
 
@@ -33,7 +76,7 @@ standard error, and prints the lock verdict, the static phase error and the supp
 
     make loop
 
-The tests (measurement code, then the schematics' netlists) run with:
+The tests of the measurement code and of the schematic generators run with:
 
     make test
 
