@@ -353,3 +353,43 @@ def test_sampled_step_first_edge():
                                  + c1 / (c1 + c2) * series * (1 - np.exp(-period / series)))
     step = measure.sampled_loop_step(2, *LOOP)
     assert step[1] == pytest.approx(kick, rel=1e-6)
+
+
+def test_filter_charges_known_steps():
+    t = np.linspace(0, 40e-9, 401)
+    vc1 = 0.6 + 1e-3 * (t > 10e-9) - 2e-3 * (t > 30e-9)
+    vctrl = 0.6 + 0 * t
+    charges = measure.filter_charges(t, vc1, vctrl, 24e-12, 0.5e-12, [5e-9, 25e-9, 35e-9])
+    assert charges == pytest.approx([24e-15, -48e-15], rel=1e-6)
+
+
+def test_filter_charges_counts_c2():
+    t = np.linspace(0, 20e-9, 201)
+    vctrl = 0.6 + 10e-3 * (t > 10e-9)
+    charges = measure.filter_charges(t, 0.6 + 0 * t, vctrl, 24e-12, 0.5e-12, [5e-9, 15e-9])
+    assert charges == pytest.approx([5e-15], rel=1e-6)
+
+
+def test_filter_charges_rejects_samples_outside():
+    t = np.linspace(0, 20e-9, 201)
+    with pytest.raises(ValueError):
+        measure.filter_charges(t, 0 * t, 0 * t, 1e-12, 1e-12, [5e-9, 25e-9])
+
+
+def test_correction_agrees_with_sign():
+    errors = [300e-12, 120e-12, 20e-12, -200e-12]
+    charges = [4e-15, 1e-15, -1e-16, -2e-15]
+    assert measure.correction_agrees(errors, charges, 50e-12) == (3, 3)
+
+
+def test_correction_catches_swapped_pump():
+    errors = [300e-12, 120e-12, -200e-12]
+    charges = [-4e-15, -1e-15, 2e-15]
+    assert measure.correction_agrees(errors, charges, 50e-12) == (3, 0)
+
+
+def test_correction_rejects_unequal_lengths_and_garbage():
+    with pytest.raises(ValueError):
+        measure.correction_agrees([1e-10, 2e-10], [1e-15], 50e-12)
+    with pytest.raises(ValueError):
+        measure.correction_agrees(["late"], [1e-15], 50e-12)

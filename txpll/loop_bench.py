@@ -41,6 +41,10 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 100e-9
 RING_MAX_STEP = 25e-12
+# a cycle's correction is judged where fb is at least this far from ref, clear of the static error
+SIGN_THRESHOLD = 50e-12
+FILTER_C1 = 24e-12
+FILTER_C2 = 0.5e-12
 
 # first two inverters of a kit flip-flop's clock pin, as in sg13g2_dfrbp_1
 CLOCK_PIN = """.subckt clock_pin clk vdd vss
@@ -363,16 +367,20 @@ def transistor_run(folder, vdd, band, v_lock):
         raise RunFailed(f"the transistor run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges after release")
     window = (fb_edges[0], fb_edges[TRANSISTOR_CYCLES - 1])
     out_count = int(np.count_nonzero((out_edges >= window[0]) & (out_edges < window[1])))
-    _, errors = measure.phase_errors(ref_edges, fb_edges)
-    errors = errors[:TRANSISTOR_CYCLES - 1]
-    vc1 = data["v(xdut.xloop.vc1)"]
-    change = float(np.interp(ref_edges[TRANSISTOR_CYCLES - 1], t, vc1) - np.interp(ref_edges[0] - 1e-9, t, vc1))
+    when, errors = measure.phase_errors(ref_edges, fb_edges)
+    when, errors = when[:TRANSISTOR_CYCLES - 1], errors[:TRANSISTOR_CYCLES - 1]
+    # charge on the filter from 5 ns before each reference edge to 5 ns before the next, when the pump is idle
+    samples = np.append(when, when[-1] + T_REF) - 5e-9
+    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], FILTER_C1, FILTER_C2, samples)
+    judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
     power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[TRANSISTOR_CYCLES - 1])
     return {
         "out_per_fb": out_count / (TRANSISTOR_CYCLES - 1),
         "fb_period_ratio": float(np.mean(np.diff(fb_edges[:TRANSISTOR_CYCLES])) / T_REF),
+        "first_error_ps": float(errors[0] * 1e12),
         "mean_error_ps": float(np.mean(errors) * 1e12),
-        "vc1_change_mv": change * 1e3,
+        "cycles_judged": judged,
+        "cycles_agreeing": agreeing,
         "power_mw": power,
     }
 
@@ -403,8 +411,7 @@ def main(argv=None):
     say(f"transistor run: {TRANSISTOR_CYCLES} reference cycles started in lock, the reference source {TRANSISTOR_LAG * 1e12:.0f} ps ahead of fb")
     whole = transistor_run(folder, vdd, band, v_lock)
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
-    # fb late must pump vc1 up and fb early must pump it down; a smaller error leaves the sign to noise
-    sign_ok = abs(whole["mean_error_ps"]) >= 50 and whole["mean_error_ps"] * whole["vc1_change_mv"] > 0
+    sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(settled["locked"] and count_ok and sign_ok)
 
     print(f"band = {band}")
@@ -417,8 +424,10 @@ def main(argv=None):
     print(f"vctrl_lock_v = {v_lock:.4f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
+    print(f"transistor_first_error_ps = {whole['first_error_ps']:.1f}")
     print(f"transistor_mean_error_ps = {whole['mean_error_ps']:.1f}")
-    print(f"transistor_vc1_change_mv = {whole['vc1_change_mv']:.3f}")
+    print(f"transistor_cycles_judged = {whole['cycles_judged']}")
+    print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
     return 0
