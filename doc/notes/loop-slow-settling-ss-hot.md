@@ -1,0 +1,7 @@
+# Closed loop: slow settling at ss_hot
+
+With 120 reference cycles from release to the 0.5 % step and 125 after it, the settling run at ss_hot (loop bench through `signoff sim ... loop --corner ss_hot`, band 3) ended with the phase error at 101.7 ps and still falling, 30 ps apart between the two halves of the last 64 cycles. Neither the lock verdict nor the static phase error row was met, while tt and ff_cold had settled to under 20 ps.
+
+The loop gain at ss_hot is about a third of that at tt: band 3 there has a Kvco near 290 MHz/V and the pump gives 12.6 uA, against about 590 MHz/V and 15.3 uA in band 1 at tt. The phase error therefore decays on the slow tail of the filter zero, and the run was simply too short. This is the spread of Icp·Kvco/N that the self-biased legs were meant to remove, which the ring does not yet give (doc note ring-current-gain).
+
+The bench now runs 200 reference cycles before the step and 200 after it. The same corner then ended locked with a phase error of 17.5 ps over the last 32 cycles (hand run of the same settling and transistor runs, with the band and fit of the signoff run). The cost is about 6 more minutes of settling run a corner.
