@@ -31,9 +31,8 @@ of the loop bench (txpll/loop_bench.py) at each corner. The loop bench uses two 
 because the whole loop on transistors simulates at about 1 s of CPU time per ns: a settling run with
 refbuf, pfd, cp, lf, preset and bias on transistors around an oscillator fitted to the transistor ring's
 frequencies at that corner (settling run), and ten reference cycles of the whole loop on transistors
-started in lock (transistor run). Each row names its run. The loop figures are from the settling and
-transistor runs of the loop bench at each corner, run by hand with the band and fit that the bench's own
-band search found in its signoff run at that corner; the CI run repeats them.
+started in lock (transistor run). Each row names its run. The loop figures are from the loop bench in a
+full `signoff run` of this landing at each corner.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -43,7 +42,7 @@ band search found in its signoff run at that corner; the CI run repeats them.
 | duty, 20 mismatch samples | 47 to 53 % | 46.92 to 51.30 | 47.66 to 51.65 | 46.71 to 51.46 | duty bench | missed at tt and ff_cold (pending) |
 | duty_stretch | 48.5 to 51.5 % | as above | as above | as above | duty bench | missed (stretch) |
 | lock_tt, lock | locked | locked (band 1) | locked (band 3) | locked (band 0) | loop bench, settling and transistor runs | met |
-| phase_error | within ±100 ps | 7.9 | 17.5 | 15.5 | loop bench, settling run | met |
+| phase_error | within ±100 ps | 7.9 | 22.6 | 22.2 | loop bench, settling run | met |
 | power at 600 MHz | at most 14 mW | 1.38 | (1.21) | (1.74) | loop bench, transistor run | met (held at tt) |
 | lock_time, bw_min, bw_max, peaking, jitter, spur | | | | | model | not built (pending) |
 | agree_phase_step, agree_freq_step | at most 20 % | | | | model and loop | not built (pending) |
