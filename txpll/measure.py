@@ -405,6 +405,28 @@ def _loop_report(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def filter_charges(t, vc1, vctrl, c1, c2, samples):
+    """Charge that entered the loop filter between successive sample times, from C1 and C2 voltages."""
+    t, vc1 = _waveform(t, vc1)
+    _, vctrl = _waveform(t, vctrl)
+    samples = _edges(samples, "samples", 2)
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise ValueError("samples lie outside the waveform")
+    held = _level(c1) * np.interp(samples, t, vc1) + _level(c2) * np.interp(samples, t, vctrl)
+    return np.diff(held)
+
+
+def correction_agrees(errors, charges, threshold):
+    """(cycles judged, cycles whose filter charge has the sign of their phase error); fb late must charge up."""
+    errors = _vector(errors, "errors")
+    charges = _vector(charges, "charges")
+    if errors.size != charges.size:
+        raise ValueError(f"errors and charges differ in length ({errors.size}, {charges.size})")
+    judged = np.abs(errors) >= _level(threshold)
+    agree = judged & (np.sign(errors) == np.sign(charges))
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(agree))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -432,24 +454,3 @@ def main(argv=None):
 if __name__ == "__main__":
     sys.exit(main())
 
-
-def filter_charges(t, vc1, vctrl, c1, c2, samples):
-    """Charge that entered the loop filter between successive sample times, from C1 and C2 voltages."""
-    t, vc1 = _waveform(t, vc1)
-    _, vctrl = _waveform(t, vctrl)
-    samples = _edges(samples, "samples", 2)
-    if samples[0] < t[0] or samples[-1] > t[-1]:
-        raise ValueError("samples lie outside the waveform")
-    held = _level(c1) * np.interp(samples, t, vc1) + _level(c2) * np.interp(samples, t, vctrl)
-    return np.diff(held)
-
-
-def correction_agrees(errors, charges, threshold):
-    """(cycles judged, cycles whose filter charge has the sign of their phase error); fb late must charge up."""
-    errors = _vector(errors, "errors")
-    charges = _vector(charges, "charges")
-    if errors.size != charges.size:
-        raise ValueError(f"errors and charges differ in length ({errors.size}, {charges.size})")
-    judged = np.abs(errors) >= _level(threshold)
-    agree = judged & (np.sign(errors) == np.sign(charges))
-    return int(np.count_nonzero(judged)), int(np.count_nonzero(agree))

@@ -1,6 +1,5 @@
 import os
 import re
-import sys
 from pathlib import Path
 
 OUT = Path(os.environ.get('CELLS_DIR', Path(__file__).resolve().parents[1]))
