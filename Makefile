@@ -8,7 +8,7 @@ CONFIG := signoff/txpll.toml
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells schematics test loop signoff sim plots clean
+.PHONY: all cells test loop signoff sim plots clean
 
 all: cells
 
@@ -20,10 +20,6 @@ build/cells/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
-
-# the generated schematics; the others in cells/ are edited directly
-schematics:
-	cd cells/gen && for script in cp lf pfd preset refbuf make_cells; do $(PYTHON) $$script.py || exit 1; done
 
 test: cells
 	$(PYTHON) -m pytest -q tests
