@@ -201,3 +201,144 @@ sink's tracking of the leg current through the replica, the 2 kΩ preset drive w
 (settling in under 190 ns against 320 ns), the two-sidedness of the held lockwin, and the lock-time budget.
 Not checked by the reviewer: device headroom at ss_hot and 1.14 V, the bias block's power with a 30 MHz
 path, the noise of the fast vctrl share, preset switch leakage and the loop bench's CPU time.
+
+Review after the first transistor loop
+--------------------------------------
+
+The first transistor loop locked at every corner, but its ring ran a period of T0 + K/(m·I_leg) with a fixed
+part T0 of about 1 ns, so the share of the period that the leg current sets, s = 1 - f·T0, was 0.53 at band 0
+and 0.13 at band 7. The invariant then reads Icp·Kvco/N = α·β·s·f_ref/R_s and the loop gain follows s. The
+revised plan was given, with the specification alone, to one reviewer who had no part in it, and one number
+of the review was checked with a short transient on the kit's models before it became a requirement. The
+findings below were worked as concrete cases. The rows after them are faults that the first landing's own
+runs and tests showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - serious
+     - A search at -40 °C that kept the lower bracketing band could lock at 0.699·VDD (N = 8, band 0,
+       process 4 % slow). After 6.6 % of drift on the way to 125 °C the loop needed 0.822·VDD, outside the
+       window and the pump's compliance, and would drop lock in traffic. With 25 % spans even the nearer
+       band reached 0.78·VDD.
+     - The search keeps the nearer of the two bracketing bands, both counted at VDD/2. Bands span about
+       35 % on a base of 6 units (range 3.09, overlap 61 %), and α is scaled to keep Icp·Kvco/N.
+     - The drift row (band picked at one temperature end, target held at the other, 400 and 600 MHz, every
+       corner), and the logic bench's cases that search on the -40 °C table and run on the 125 °C table, and
+       the reverse.
+   * - R10
+     - major
+     - An unstarved ring four times faster than the lock point gives s = 0.75, not 0.8, and T0's share of the
+       drift alone, (1 - s)·0.15 %/K, used most of the 0.04 %/K budget. Asking for s at every reachable
+       point (band 7 overridden at 0.7·VDD) would have needed a 5.9 GHz ring.
+     - Replaced by R18, because the process cannot give it.
+     - The vco bench prints T0 and s for every band at every corner.
+   * - R11
+     - major
+     - The planted fault "pump biased from the fixed reference" moved Icp·Kvco/N by only -11 to +10 % at the
+       lock points, so the bandwidth stayed at 2.3 to 3.2 MHz and no row failed.
+     - The fault became the filter's zero resistor drawn at a tenth of its length (2.2 kΩ), about 15 dB of
+       peaking. The model reads R, C1 and C2 from the filter's netlist.
+     - A fault entry on the peaking row.
+   * - R12
+     - major
+     - Setting the band by a current ratio in the bias made vn and vp band-scaled and the pump with them
+       (bandwidth 1.9 to 4.45 MHz), and switching the legs at their gates kept the diffusion that the ring
+       row forbade.
+     - Parallel starving legs are switched inside each stage, vn and vp stay unit lines shared with the pump,
+       and the switches' diffusion is counted in T0.
+     - The vco bench's s and Kvco figures, and the model rows bw_min and bw_max.
+   * - R13
+     - major
+     - An event-driven oscillator fed from vctrl leaves the bias pole out of both the settling run and the
+       model (bandwidth 8 to 10 % low in both), a three-point table misses the local Kvco by 3 to 4 %, and a
+       1 ns step adds about 5 % to the first correction.
+     - d_osc is driven from vn with the ring's gate load, its table has at least five points measured on the
+       transistor ring, the maximum step is 0.2 ns, the divider's delay comes from its bench, and the model
+       includes the measured bias pole.
+     - agree_phase_step and agree_freq_step, and the transistor run's first correction against the model's.
+   * - R14
+     - major
+     - The jitter budget held only at typical loop gain. The 22 kΩ resistor alone gave 1.5 to 2.2 ps against
+       a 1 ps line, no 1/f³ corner was bounded (12 ps fails with a 1.5 MHz corner), and a 100 µA gate line
+       gives about 5 ps against its 3 ps.
+     - Budget restated: ring 7.4 ps, gate lines 3 ps at about 250 µA a line, pump and filter 2.2 ps, divider
+       and detector 2 ps, reference 1 ps, 8.6 ps in all and 9.9 ps with a 0.5 MHz 1/f³ corner.
+     - The model's jitter row by source at every corner, and the bias bench's .noise of the gate lines.
+   * - R15
+     - minor
+     - The bandwidth budget left out the bias pole: 3.57 MHz at +20 % loop gain against a 3.3 MHz budget.
+     - The pole is in the design point and Icp·Kvco/N is centred at 470 A·Hz/V, budget 2.0 to 3.6 MHz.
+     - bw_max at every corner.
+   * - R16
+     - minor
+     - A trim "±25 % symmetric about code 4" cannot come from eight equal steps.
+     - The trim runs from -25 % to +18.75 % in 6.25 % steps, code 4 at the centre.
+     - The cp bench prints α at every code.
+   * - R17
+     - minor
+     - The loop bench had 20 minutes in one place and 15 in another.
+     - 15 minutes a corner.
+     - The wall time of every bench run, printed by CI.
+   * - R18
+     - serious
+     - s of 0.8 at 600 MHz needs an unstarved ring of 3 GHz at ss_hot, more than twice what the process
+       gives with these loads (a bare ring of minimum-length inverters ran 1.93 GHz at tt and 1.36 GHz at
+       ss_hot on the kit's models), so R10 could not be met and the drift budget rested on it. At s = 0.5
+       T0 alone drifts 0.075 %/K.
+     - The requirement is the spread of s over the lock points: at least 0.5, and at most 1.6 from largest
+       to smallest, so Icp·Kvco/N stays within ±23 %, with T0 as small as the process allows. R_s is a
+       series mix of rppd and rhigh whose temperature coefficient cancels T0's slowing, and the filter's R
+       uses the same mix.
+     - The vco bench's T0 and s figures, bw_min and bw_max, and the drift row.
+   * - F1
+     - serious
+     - The first ring's fixed delay was about 1 ns: the switching pair and every load at 0.26 µm, 84 µm of
+       band-switch diffusion on the PMOS source node, and a switching PMOS only 1.33 times the NMOS. At band 7
+       and 12 µA a stage's source node peaked at 0.11 V, so the starving legs sat in triode and never acted
+       as current sources.
+     - The stage, the tap buffer and the band legs were redrawn for the smallest fixed delay (see R18).
+     - The vco bench's T0, s and unstarved-frequency figures at every corner.
+   * - F2
+     - major
+     - At vctrl = 0.84 V and 125 °C the bias's V-to-I node reached only 0.770 V (9 % low), because its two
+       input devices carried 85 µA with 0.3·VDD of headroom.
+     - The V-to-I stage was given headroom over the whole window at 1.14 V and 125 °C.
+     - The bias bench's linearity figure at -40 and 125 °C and 1.14 V.
+   * - F3
+     - major
+     - leg_match was measured with both legs' drains at VDD/2, where it read 0.45 %; with the drains where
+       the ring holds them it read +7.6 %.
+     - The bias bench measures the legs with their drains at the ring's own source-node voltages.
+     - The row leg_match.
+   * - F4
+     - major
+     - The cp bench printed the worst mismatch as a running maximum that started at 0, so a pump with up and
+       down swapped printed 0 % and passed pump_match.
+     - The bench prints the signed mismatch of each case and the row bounds it on both sides.
+     - The row pump_match.
+   * - F5
+     - serious
+     - In the noiseless settling run fb - ref scattered by ±25 to 50 ps from cycle to cycle, and refbuf's
+       delay alternated between 389 and 430 ps, because each 60 to 100 ps edge was crossed in one step of
+       about 120 ps. That scatter alone breaks the 20 % of agree_freq_step.
+     - The oscillator and divider of the settling run are event-driven, so every fb edge falls on a solver
+       breakpoint, and the maximum step is 0.2 ns.
+     - The loop bench prints the settled run's cycle-to-cycle scatter (under 5 ps).
+   * - F6
+     - major
+     - Tests that could not fail: the filter-charge tests compared coulombs with pytest's default absolute
+       tolerance of 1e-12, a thousand times the charge checked, and passed with the sign reversed or C2
+       dropped. The phase error and thresholds of the lock figures, and the garbled cycle of the duty
+       measurement, had no test that caught a change, and the phase margin read 276.9° for a loop whose
+       margin is -83°.
+     - Each test compares with a relative tolerance that a factor of 2 or a swapped sign breaks, and a
+       function given bad input raises.
+     - tests/test_measure.py and tests/test_model.py, run by make test.
