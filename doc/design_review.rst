@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the
-specification and the plan. Each finding below was worked through as a concrete case. The last column names
+The architecture was reviewed before design work by reviewers who had no part in it and who were given only the
+specification and the architecture. Each finding below was worked through as a concrete case. The last column names
 the test or run that covers it and says whether that test exists now or comes with a later part. Findings
-that were raised against the plan but not confirmed by a simulation are marked as such.
+that were raised against the architecture but not confirmed by a simulation are marked as such.
 
 First review
 ------------
@@ -83,10 +83,10 @@ First review
        its own time limit.
      - Now: the wall time of each bench from a clean-clone CI run, given with each landing.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-These cases were found by reading the plan and the specification. Each was then run in the shortest
+These cases were found by reading the architecture and the specification. Each was then run in the shortest
 simulation that shows it.
 
 .. list-table::
@@ -121,13 +121,13 @@ simulation that shows it.
      - Now: the row vctrl_bandwidth (at least 30 MHz at every corner, bias bench). Later: the pole in the
        model's bandwidth and peaking rows.
 
-Review of the changed plan
---------------------------
+Review of the changed architecture
+----------------------------------
 
-The first landing changed the plan in seven places: a minimum bandwidth from vctrl to the ring's frequency,
+The first landing changed the architecture in seven places: a minimum bandwidth from vctrl to the ring's frequency,
 a drift budget with guard taps for the band search, the tap assignment, the unit legs and the pump's
 sources, one preset string per cell, a held lockwin, and the start of the closed-loop bench. One reviewer
-who had no part in the changes was given the specification, the plan and the changes, and worked cases
+who had no part in the changes was given the specification, the architecture and the changes, and worked cases
 through them by arithmetic and a linear loop calculation. Nothing in this table was simulated by the
 reviewer.
 
@@ -208,7 +208,7 @@ Review after the first transistor loop
 The first transistor loop locked at every corner, but its ring ran a period of T0 + K/(m·I_leg) with a fixed
 part T0 of about 1 ns, so the share of the period that the leg current sets, s = 1 - f·T0, was 0.53 at band 0
 and 0.13 at band 7. The invariant then reads Icp·Kvco/N = α·β·s·f_ref/R_s and the loop gain follows s. The
-revised plan was given, with the specification alone, to one reviewer who had no part in it, and one number
+revised architecture was given, with the specification alone, to one reviewer who had no part in it, and one number
 of the review was checked with a short transient on the kit's models before it became a requirement. The
 findings below were worked as concrete cases. The rows after them are faults that the first landing's own
 runs and tests showed.

@@ -48,7 +48,7 @@ full `signoff run` of this landing at each corner.
 | agree_phase_step, agree_freq_step | at most 20 % | | | | model and loop | not built (pending) |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | | | | logic | not built (pending) |
 
-Rows of the project's own configuration, which hold the block budgets of the plan:
+Rows of the project's own configuration, which hold the block budgets of the architecture:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
