@@ -342,3 +342,73 @@ runs and tests showed.
      - Each test compares with a relative tolerance that a factor of 2 or a swapped sign breaks, and a
        function given bad input raises.
      - tests/test_measure.py and tests/test_model.py, run by make test.
+
+Review of the sliced ring
+-------------------------
+
+The redesign of the ring changed the architecture in six places: the band code switches whole slices (a
+switching pair with its own starving legs), the unit leg grew to NMOS 8 µm / 0.5 µm and PMOS 24 µm / 0.5 µm at
+about 17 µA, the ring runs faster when hot at a fixed leg current (the first ring ran slower), so R_s and the
+filter's R became a mix of rppd and rsil, whose leg current falls with temperature, the bias's replicas hold
+their drains at the ring's source-node voltages, and α and the power budget moved with the unit. One reviewer
+who had no part in the change was given the specification, the architecture and the change, and worked the
+cases below by arithmetic, a loop calculation and three short transistor runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - α = 1.88 had been taken from the smaller unit's leg-current slope. With the new unit R_s is about
+       46.5 kΩ a unit, so Icp·Kvco/N came to 1213 A·Hz/V instead of 470 and the bandwidth to about 8 MHz,
+       6 MHz even at the lowest trim.
+     - α rescaled for the new unit: 0.69 at code 4.
+     - The cp bench prints α at every code; the model rows bw_min, bw_max and peaking.
+   * - T2
+     - major
+     - No single rppd and rsil mix holds 0.04 %/K at band 0 and band 7 together, because s differs between
+       them (about 0.87 and 0.55 to 0.66). The middle mix leaves band 7 at +0.11 %/K, 17.8 % over 165 K,
+       against about 16.6 % of room below the middle of the window.
+     - R_s is about 80 % rsil, giving the leg current about -0.24 %/K. What is left is judged by the drift row
+       rather than by a per-kelvin budget.
+     - The drift row (band picked at one temperature end, target held at the other, at every corner), and the
+       logic bench's cases that search on the -40 °C table and run on the 125 °C table.
+   * - T3
+     - major
+     - With the leg current falling when hot, the range at ss_hot was quoted at a current the bias cannot make
+       there (30 µA). At the corner's own window currents band 7 at 0.7·VDD was estimated at 694 to 782 MHz,
+       against the 750 MHz that keeps the extraction margin.
+     - The vco bench runs the real bias at every corner, so the range is measured at the corner's own currents.
+     - The rows vco_fmax and the ring's own range rows at ss_hot.
+   * - T4
+     - major
+     - Band 7 at 0.7·VDD reaches at least 1.30 GHz at ff_cold, so the divider must work to about 1.56 GHz and
+       the fb counter to about 163 MHz, and band 0 at 0.3·VDD may sit at 385 to 392 MHz there.
+     - The mmd bench runs at 1.2 times the ring's highest frequency, and the fb-domain clock of the logic's
+       flow takes the new figure.
+     - The mmd bench's divider_moduli row, vco_fmin at ff_cold; the flow's fb-domain slack comes with the flow.
+   * - T5
+     - major
+     - The legs' own channel noise at 10 µA a unit gives about -96.7 dBc/Hz at 1 MHz at 608 MHz, the whole
+       ring line of the jitter budget.
+     - The unit was widened (switching pair three times, legs twice) and its current raised to about 17 µA.
+     - The model's jitter row by source at every corner.
+   * - T6
+     - minor
+     - A unit leg's current moves 12 % between a drain at 0.095 V and 0.13 V, so replicas held at VDD/12 and
+       pump sources with their drains at the output let α drift by ±13 % over the window.
+     - The replicas hold their drains near the ring's measured mean source-node voltages (0.1 V from each
+       rail), and the pump's sources are matched to the replica by its amplifier.
+     - The bias bench's leg_match at the ring's drains; the cp bench's α over the window.
+   * - T7
+     - minor
+     - The power budget was stale: the gate lines draw 2 × I_line and the ring core cannot reach 1.3 mW at
+       600 MHz with these currents.
+     - The power budget is restated from the transistor loop's measured supply power.
+     - The row power (transistor loop).
