@@ -117,6 +117,9 @@ async def closed_loop(dut):
         dut.fb_at_ps.value = pack(at_ps, 16)
         dut.lockwin.value = pack(lockwin_held, 1)
         lockwin_held = lockwin
+        if job.get("stop_when_locked") and np.all(trace["lock"][:cycle + 1].any(axis=0)):
+            trace = {name: values[:cycle + 1] for name, values in trace.items()}
+            break
         await FallingEdge(dut.clk)
 
     with open(os.environ["LOGIC_RESULT"], "wb") as stream:
