@@ -38,3 +38,13 @@ plots: cells
 
 clean:
 	rm -rf build
+
+.PHONY: logic band-tables
+
+# self-checking logic bench around the plant, and the Icarus reset test
+logic:
+	$(PYTHON) -m logic.bench
+
+# band tables for the logic bench, from the vco bench circuit at both temperature ends of tt and ss
+band-tables: cells
+	$(PYTHON) -m logic.band_tables

@@ -1,6 +1,7 @@
 """Build the logic with Verilator around the bench's fb sources, and run one job of closed loops in cocotb."""
 
 import hashlib
+import subprocess
 import pickle
 import sys
 from pathlib import Path
@@ -22,8 +23,6 @@ def _runner():
         import cocotb_tools.runner as runner
     except ImportError as error:
         raise SimError(f"cocotb is not installed: {error}") from None
-    # the runner's make takes every core by default
-    runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     return runner.get_runner("verilator")
 
 
@@ -34,25 +33,40 @@ def _stamp(loops):
     return digest.hexdigest()
 
 
-def build(folder, loops, quiet=True):
-    """Verilate the array of `loops` copies into folder, or reuse the build already there."""
+def build(folder, loops):
+    """Verilate the array of `loops` copies into folder, or reuse the build already there.
+
+    The cocotb runner's own build makes every signal of every copy visible through VPI, and the symbol
+    table of a few dozen copies then takes many minutes to compile. This build exposes the top ports only.
+    """
     folder = Path(folder).resolve()
     stamp = folder / "build.stamp"
     wanted = _stamp(loops)
     if stamp.exists() and stamp.read_text() == wanted and (folder / "txpll_ctrl_array").exists():
         return folder
-    folder.mkdir(parents=True, exist_ok=True)
-    runner = _runner()
-    log = folder / "build.log"
     try:
-        runner.build(sources=[str(path) for path in RTL + BENCH], hdl_toplevel="txpll_ctrl_array",
-                     build_dir=str(folder), always=True, timescale=("1ps", "1ps"),
-                     parameters={"LOOPS": loops, "TOGGLES": TOGGLES},
-                     build_args=["--timing", "--sched-zero-delay", "-Wno-fatal", "-O2", "--x-assign", "unique",
-                                 "-CFLAGS", "-O1"],
-                     log_file=str(log) if quiet else None)
-    except Exception as error:
-        raise SimError(f"the Verilator build failed ({error}); see {log}") from None
+        import cocotb_tools.config as config
+    except ImportError as error:
+        raise SimError(f"cocotb is not installed: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    libs = config.libs_dir
+    commands = [
+        ["verilator", "-cc", "--exe", "-Mdir", str(folder), "--top-module", "txpll_ctrl_array", "--vpi",
+         "--prefix", "Vtop", "-o", "txpll_ctrl_array", "-LDFLAGS",
+         f"-Wl,-rpath,{libs} -L{libs} -lcocotbvpi_verilator", "--timing", "--sched-zero-delay", "-Wno-fatal",
+         "--timescale", "1ps/1ps", f"-GLOOPS={loops}", f"-GTOGGLES={TOGGLES}", "-CFLAGS", "-O1",
+         str(config.share_dir / "lib/verilator/verilator.cpp"), *map(str, RTL + BENCH)],
+        ["make", "-j", str(BUILD_JOBS), "-C", str(folder), "-f", "Vtop.mk"],
+    ]
+    log = folder / "build.log"
+    with open(log, "w") as stream:
+        for command in commands:
+            try:
+                subprocess.run(command, check=True, stdout=stream, stderr=subprocess.STDOUT, timeout=1800)
+            except FileNotFoundError as error:
+                raise SimError(f"{command[0]} is not installed: {error}") from None
+            except (subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+                raise SimError(f"the Verilator build failed ({error}); see {log}") from None
     stamp.write_text(wanted)
     return folder
 

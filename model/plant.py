@@ -86,14 +86,15 @@ class Plant:
         self.share1 = c1 / (c1 + c2)
 
         vmid = 0.5 * self.p["vdd"]
-        self.v1 = np.full(self.loops, vmid)
-        self.v2 = np.full(self.loops, vmid)
+        self.v1 = np.broadcast_to(vmid, (self.loops,)).astype(float)
+        self.v2 = self.v1.copy()
         self.phase = np.zeros(self.loops) if phase is None else np.asarray(phase, dtype=float) % 1.0
         self.scale = np.ones(self.loops) if scale is None else np.asarray(scale, dtype=float)
         self.blend = np.zeros(self.loops)
         self.held = np.zeros(self.loops, dtype=bool)
         self.held_frequency = np.zeros(self.loops)
         self.bias_up_at = np.full(self.loops, np.inf)
+        self.rising_count = np.zeros(self.loops, dtype=int)
         self.last_frequency = np.zeros(self.loops)
         self.time = 0.0
 
@@ -104,9 +105,11 @@ class Plant:
     # ring and filter
 
     def ring_frequency(self, band, vctrl):
-        cold = table_frequency(self.volts_cold, self.freqs_cold, band, vctrl)
-        hot = table_frequency(self.volts_hot, self.freqs_hot, band, vctrl)
-        running = self.scale * ((1 - self.blend) * cold + self.blend * hot)
+        running = table_frequency(self.volts_cold, self.freqs_cold, band, vctrl)
+        if np.any(self.blend > 0):
+            hot = table_frequency(self.volts_hot, self.freqs_hot, band, vctrl)
+            running = (1 - self.blend) * running + self.blend * hot
+        running = self.scale * running
         running = np.where(self.held, self.held_frequency, running)
         return np.where(self.time >= self.bias_up_at, running, 0.0)
 
@@ -160,6 +163,7 @@ class Plant:
         toggles = np.full((self.loops, MAX_TOGGLES), np.nan)
         count = np.zeros(self.loops, dtype=int)
         level_at_ref = (self.phase % 1.0) < 0.5
+        self.rising_count = np.zeros(self.loops, dtype=int)
 
         # ref edge: ends a down pulse, else starts or continues an up pulse
         ending = self.state == -1
@@ -200,6 +204,7 @@ class Plant:
 
             rising = crossing & (np.round(2 * self.phase) % 2 == 0)
             first_fb = np.where(rising & np.isinf(first_fb), now, first_fb)
+            self.rising_count += rising
             up_ends = rising & (self.state == 1)
             self.charge(up_ends, icp * (now - self.pulse_start), loop_on)
             lockwin |= up_ends & (now - self.pulse_start > window)

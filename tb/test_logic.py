@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from logic.package import read_package
-from model.plant import Plant
+from model.plant import DEFAULTS, Plant
 
 OUTPUTS = {"band": 3, "icp_trim": 3, "ndiv": 4, "preset_en": 1, "preset_sel": 2, "loop_en": 1, "bias_en": 1,
            "lock": 1, "oor": 1, "cfg_err": 1, "reg_rdata": 16}
@@ -33,13 +33,15 @@ async def closed_loop(dut):
         job = pickle.load(stream)
     package = read_package()
     loops = len(job["loops"])
-    toggles = int(dut.TOGGLES.value)
-    if int(dut.LOOPS.value) != loops:
-        raise RuntimeError(f"the build holds {int(dut.LOOPS.value)} loops and the job {loops}")
+    toggles = len(dut.fb_at_ps.value) // (16 * loops)
+    if len(dut.lock.value) != loops:
+        raise RuntimeError(f"the build holds {len(dut.lock.value)} loops and the job {loops}")
 
-    params = dict(job.get("params", {}))
-    params["bias_start_s"] = np.array([entry.get("bias_start_s", params.get("bias_start_s", 0.5e-6))
-                                       for entry in job["loops"]])
+    # a plant parameter given in a loop's entry overrides the job's for that loop
+    params = dict(DEFAULTS, **job.get("params", {}))
+    for name in ("bias_start_s", "vdd", "icp"):
+        if any(name in entry for entry in job["loops"]):
+            params[name] = np.array([entry.get(name, params[name]) for entry in job["loops"]], dtype=float)
     plant = Plant([entry["tables"] for entry in job["loops"]], params,
                   phase=[entry.get("phase", 0.0) for entry in job["loops"]],
                   scale=[entry.get("scale", 1.0) for entry in job["loops"]])

@@ -1,0 +1,366 @@
+"""Self-checking bench of the control logic, loops closed around model/plant.py, and the Icarus reset test."""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from logic import sim
+from logic.band_tables import CASES, read_table, table_name
+from logic.package import read_package
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 50e6
+VDD = {"tt": 1.2, "ss": 1.14}
+TABLES = {"tt_m40": ("tt", -40), "tt_125": ("tt", 125), "ss_m40": ("ss", -40), "ss_125": ("ss", 125)}
+SEED = 20261220
+
+# sweep across every band edge
+SWEEP_TABLES = ("tt_m40", "ss_125")
+SWEEP_STEP_HZ = 0.5e6
+SWEEP_SPAN_HZ = 1e6
+SCALE_RANGE = (0.7, 1.4)
+SWEEP_CYCLES = 1100
+BATCH = 50
+
+# bounds, in reference cycles from reset release
+LOCK_DEADLINE = 1000
+CASE_CYCLES = 2600
+HOLD_CYCLE = 1100
+DROP_DEADLINE = 200
+BLEND_CYCLE = 1100
+BLEND_CYCLES = 1000
+SETTLED_CYCLES = 50
+FREQUENCY_AT_LOCK = 0.002
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def load_tables():
+    tables = {}
+    for key, (process, temp) in TABLES.items():
+        path = CASES / table_name(process, temp)
+        if not path.exists():
+            raise BenchError(f"band table {path} is missing; run make band-tables")
+        tables[key] = read_table(path)
+    return tables
+
+
+def window_volts(table):
+    volts = [v for v, _ in table[0]]
+    return min(volts), max(volts)
+
+
+def edge_frequency(table, band, top):
+    points = sorted(table[band])
+    return points[-1][1] if top else points[0][1]
+
+
+def scaled(table, factors):
+    return {band: [(v, f * factors.get(band, 1.0)) for v, f in points] for band, points in table.items()}
+
+
+# case construction
+
+def sweep_loops(tables, rng):
+    loops = []
+    offsets = np.arange(-SWEEP_SPAN_HZ, SWEEP_SPAN_HZ + SWEEP_STEP_HZ / 2, SWEEP_STEP_HZ)
+    for key in SWEEP_TABLES:
+        table = tables[key]
+        for n in range(8, 13):
+            target = n * F_REF
+            for band in range(8):
+                for top in (False, True):
+                    edge = edge_frequency(table, band, top)
+                    for offset in offsets:
+                        scale = target / (edge + offset)
+                        if not SCALE_RANGE[0] <= scale <= SCALE_RANGE[1]:
+                            continue
+                        outer = (band == 0 and not top) or (band == 7 and top)
+                        loops.append({
+                            "name": f"sweep {key} N{n} band{band} {'top' if top else 'bottom'} {offset / 1e6:+.1f}MHz",
+                            "tables": table, "scale": scale, "phase": rng.random(), "n": n, "vdd": VDD[key[:2]],
+                            "window": window_volts(table), "check": "outer_edge" if outer else "inner_edge",
+                            "events": [(4, ("write", 0, n))]})
+    return loops
+
+
+def case_loops(tables, rng, package):
+    cold = tables["tt_m40"]
+    vdd = VDD["tt"]
+    window = window_volts(cold)
+    ndiv, band_ovr = package["ADDR_NDIV"], package["ADDR_BAND_OVR"]
+    common = {"tables": cold, "vdd": vdd, "window": window}
+    loops = []
+
+    def add(name, check, n=12, **extra):
+        entry = dict(common, name=name, check=check, n=n, phase=rng.random())
+        entry.update(extra)
+        entry.setdefault("events", [(4, ("write", ndiv, n))])
+        loops.append(entry)
+
+    # reference loops for the comparisons below
+    add("reference N12", "locks")
+    add("reference N10", "locks", n=10)
+
+    # outside every band, and a gap
+    band0_bottom, band7_top = edge_frequency(cold, 0, False), edge_frequency(cold, 7, True)
+    add("target below band 0", "oor", n=8, scale=400e6 / 0.9 / band0_bottom)
+    add("target above band 7", "oor", n=12, scale=600e6 * 0.9 / band7_top)
+    top3, bottom4 = edge_frequency(cold, 3, True), edge_frequency(cold, 4, False)
+    lift = 1.1 * top3 / bottom4
+    gapped = scaled(cold, {band: lift for band in range(4, 8)})
+    middle = np.sqrt(top3 * bottom4 * lift)
+    add("gap between bands 3 and 4", "oor", n=10, tables=gapped, scale=500e6 / middle)
+
+    # register writes
+    add("ndiv written in mid-search", "restarted", n=12, events=[(4, ("write", ndiv, 12)), (150, ("write", ndiv, 10))],
+        final_n=10, write_cycle=150)
+    add("illegal ndiv 13 and 7", "refused", n=12,
+        events=[(4, ("write", ndiv, 12)), (100, ("write", ndiv, 13)), (300, ("write", ndiv, 7))],
+        refused_cycles=(100, 300), reference="reference N12")
+    add("band override above the target", "never_locks", n=12,
+        events=[(4, ("write", ndiv, 12)), (6, ("write", band_ovr, 8 | 7))])
+
+    # ring pinned fast after lock
+    for percent in (1, 3, 20):
+        add(f"ring held {percent}% fast after lock", "drops", n=12,
+            events=[(4, ("write", ndiv, 12)), (HOLD_CYCLE, ("hold", 1 + percent / 100))])
+
+    # slow bias, and release from the high preset
+    add("bias starting at 1.0 us", "locks", n=10, bias_start_s=1.0e-6, reference="reference N10")
+    mid2, mid3 = cold[2][len(cold[2]) // 2][1], cold[3][len(cold[3]) // 2][1]
+    target = mid2 + 0.35 * (mid3 - mid2)
+    add("release from the high preset", "high_release", n=12, scale=600e6 / target)
+
+    # search at one temperature end, run at the other
+    for process in ("tt", "ss"):
+        for first, second in (("m40", "125"), ("125", "m40")):
+            pair = (tables[f"{process}_{first}"], tables[f"{process}_{second}"])
+            for n in range(8, 13):
+                loops.append({"name": f"search {process} {first} C, run {second} C, N{n}", "check": "holds",
+                              "tables": pair, "vdd": VDD[process], "window": window_volts(pair[0]), "n": n,
+                              "phase": rng.random(), "events": [(4, ("write", ndiv, n)),
+                                                                (BLEND_CYCLE, ("blend", BLEND_CYCLES))]})
+    return loops
+
+
+# checks, each returning a list of failed checks
+
+def first_cycle(flags):
+    return int(np.argmax(flags)) if flags.any() else None
+
+
+def settled_inside(trace, index, entry, upto=None):
+    end = len(trace["vctrl"]) if upto is None else upto
+    vctrl = trace["vctrl"][end - SETTLED_CYCLES:end, index]
+    low, high = entry["window"]
+    return bool(np.all((vctrl >= low) & (vctrl <= high))), float(vctrl.mean() / entry["vdd"])
+
+
+def check_loop(entry, index, trace, names, package):
+    lock = trace["lock"][:, index] > 0
+    oor = trace["oor"][:, index] > 0
+    locked_at = first_cycle(lock)
+    failures = []
+    notes = []
+    if locked_at is not None:
+        notes.append(f"lock at {locked_at * 1e6 / F_REF:.2f} us")
+    check = entry["check"]
+
+    def must_lock():
+        if locked_at is None or locked_at > LOCK_DEADLINE:
+            failures.append(f"no lock within {LOCK_DEADLINE} cycles")
+            return False
+        if oor.any():
+            failures.append("oor set")
+        inside, share = settled_inside(trace, index, entry)
+        notes.append(f"vctrl {share:.3f} VDD")
+        if not inside:
+            failures.append("settled vctrl outside the window")
+        return True
+
+    def frequency_right(cycle):
+        n = entry.get("final_n", entry["n"])
+        error = trace["frequency"][cycle, index] / (n * F_REF) - 1
+        if abs(error) > FREQUENCY_AT_LOCK:
+            failures.append(f"ring {100 * error:+.2f}% off its target at lock")
+
+    if check == "inner_edge":
+        must_lock()
+    elif check == "outer_edge":
+        # near the outermost edges either outcome is right, but one of them must come
+        if locked_at is not None and locked_at <= LOCK_DEADLINE:
+            must_lock()
+        elif not oor[:LOCK_DEADLINE].any():
+            failures.append("neither lock nor oor")
+        elif lock.any():
+            failures.append("lock with oor")
+    elif check == "locks":
+        if must_lock():
+            frequency_right(locked_at)
+        reference = entry.get("reference")
+        if reference:
+            other = names.index(reference)
+            if trace["band"][-1, index] != trace["band"][-1, other]:
+                failures.append(f"band {trace['band'][-1, index]} against {trace['band'][-1, other]} of {reference}")
+    elif check == "oor":
+        if not oor[:LOCK_DEADLINE].any():
+            failures.append(f"no oor within {LOCK_DEADLINE} cycles")
+        if lock.any():
+            failures.append("lock reported")
+        if np.any(trace["loop_en"][oor, index]):
+            failures.append("loop closed under oor")
+    elif check == "never_locks":
+        if lock.any():
+            failures.append("lock reported")
+    elif check == "restarted":
+        write = entry["write_cycle"]
+        # the write reaches the logic two falling edges after the bench sets it
+        state = trace["reg_rdata"][write + 3, index] >> 8
+        if state != package["STATE_TRIAL_SETTLE"] or trace["band"][write + 3, index] != package["SEARCH_FIRST_BAND"]:
+            failures.append("search not restarted by the write")
+        if trace["ndiv"][-1, index] != entry["final_n"]:
+            failures.append("ndiv not taken")
+        if locked_at is None or locked_at > write + LOCK_DEADLINE:
+            failures.append("no lock after the restart")
+        elif lock[:write + 3].any():
+            failures.append("lock before the write")
+        else:
+            frequency_right(locked_at)
+    elif check == "refused":
+        for cycle in entry["refused_cycles"]:
+            if not trace["cfg_err"][cycle + 3, index]:
+                failures.append(f"cfg_err not set by the write at cycle {cycle}")
+        if np.any(trace["ndiv"][10:, index] != entry["n"]):
+            failures.append("ndiv changed")
+        other = names.index(entry["reference"])
+        if locked_at is None or locked_at != first_cycle(trace["lock"][:, other] > 0):
+            failures.append("lock time differs from the loop without the writes (search restarted)")
+    elif check == "drops":
+        if locked_at is None or not lock[HOLD_CYCLE]:
+            failures.append("not locked when the ring was held")
+        else:
+            after = lock[HOLD_CYCLE:]
+            dropped = first_cycle(~after)
+            if dropped is None or dropped > DROP_DEADLINE:
+                failures.append(f"lock held {DROP_DEADLINE} cycles after the ring was pinned")
+            elif after[dropped:].any():
+                failures.append("lock came back with the ring pinned")
+            else:
+                notes.append(f"dropped after {dropped} cycles")
+    elif check == "high_release":
+        release = first_cycle(trace["loop_en"][:, index] > 0)
+        if release is None or trace["preset_sel"][release - 1, index] != package["PRESET_HIGH"]:
+            failures.append("not released from the high preset")
+        if must_lock():
+            frequency_right(locked_at)
+    elif check == "holds":
+        if locked_at is None or locked_at > LOCK_DEADLINE:
+            failures.append(f"no lock within {LOCK_DEADLINE} cycles")
+        else:
+            if not lock[locked_at:].all():
+                failures.append(f"lock dropped at {first_cycle(~lock[locked_at:]) + locked_at} cycles")
+            low, high = entry["window"]
+            vctrl = trace["vctrl"][locked_at:, index]
+            notes.append(f"vctrl {vctrl.min() / entry['vdd']:.3f} to {vctrl.max() / entry['vdd']:.3f} VDD")
+            if np.any((vctrl < low) | (vctrl > high)):
+                failures.append("vctrl left the window")
+    else:
+        raise BenchError(f"unknown check {check}")
+    return failures, notes
+
+
+def run_batches(folder, loops, cycles):
+    """Traces of every loop, run BATCH loops at a time in one build; the last batch is padded."""
+    sim.build(folder, BATCH)
+    traces = []
+    for first in range(0, len(loops), BATCH):
+        batch = loops[first:first + BATCH]
+        padded = batch + [batch[0]] * (BATCH - len(batch))
+        job = {"cycles": cycles, "params": {},
+               "loops": [{key: entry[key] for key in ("tables", "scale", "phase", "events", "bias_start_s", "vdd")
+                          if key in entry} for entry in padded]}
+        trace = sim.run(folder, job)["trace"]
+        traces.append({name: values[:, :len(batch)] for name, values in trace.items()})
+    return {name: np.concatenate([trace[name] for trace in traces], axis=1) for name in traces[0]}
+
+
+def closed_loops(folder, only_cases=False):
+    package = read_package()
+    tables = load_tables()
+    rng = np.random.default_rng(SEED)
+    jobs = []
+    if not only_cases:
+        jobs.append(("sweep", sweep_loops(tables, rng), SWEEP_CYCLES))
+    jobs.append(("cases", case_loops(tables, rng, package), CASE_CYCLES))
+
+    failed = 0
+    checked = 0
+    misses = []
+    lock_times = {}
+    for name, loops, cycles in jobs:
+        if not loops:
+            continue
+        start = time.monotonic()
+        trace = run_batches(Path(folder) / "array", loops, cycles)
+        print(f"job {name}: {len(loops)} loops, {cycles} cycles, {time.monotonic() - start:.0f} s", file=sys.stderr)
+        names = [entry["name"] for entry in loops]
+        for index, entry in enumerate(loops):
+            failures, notes = check_loop(entry, index, trace, names, package)
+            checked += 1
+            failed += len(failures)
+            verdict = "pass" if not failures else "FAIL " + "; ".join(failures)
+            print(f"case {entry['name']}: {verdict} ({', '.join(notes) or 'no lock'})")
+            if failures:
+                misses.append(entry["name"])
+            locked = trace["lock"][:, index] > 0
+            if entry["check"] in ("inner_edge", "outer_edge", "locks") and locked.any():
+                key = entry["name"].split()[1] if entry["name"].startswith("sweep") else "tt_m40"
+                lock_times.setdefault(key, []).append(first_cycle(locked) / F_REF * 1e6)
+    for key, values in sorted(lock_times.items()):
+        print(f"lock time on {key}: {min(values):.2f} to {max(values):.2f} us over {len(values)} locked loops")
+    print(f"cases checked: {checked}, failed checks: {failed}")
+    for name in misses:
+        print(f"miss: {name}")
+    return failed
+
+
+def reset_test(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in sim.RTL] + [str(ROOT / "tb/reset_test.sv")]
+    image = folder / "reset_test.vvp"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError as error:
+        raise BenchError(f"Icarus is not installed: {error}") from None
+    except subprocess.CalledProcessError as error:
+        raise BenchError(f"the Icarus reset test failed: {error.stderr or error.stdout}") from None
+    found = re.search(r"(?m)^unknown_outputs (\d+)$", result.stdout)
+    if not found:
+        raise BenchError(f"the reset test printed no count:\n{result.stdout}")
+    print(result.stdout.strip().split("\n")[0])
+    return int(found[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build/logic/bench")
+    parser.add_argument("--cases-only", action="store_true", help="skip the band-edge sweep")
+    args = parser.parse_args(argv)
+    unknown = reset_test(args.folder / "reset")
+    print(f"unknown_outputs = {unknown}")
+    failures = closed_loops(args.folder, only_cases=args.cases_only)
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()
