@@ -133,6 +133,11 @@ def case_loops(tables, rng, package):
         add(f"ring held {percent}% fast after lock", "drops", n=12,
             events=[(4, ("write", ndiv, 12)), (HOLD_CYCLE, ("hold", 1 + percent / 100))])
 
+    # a 0.5 % frequency step in lock, the ring's side of a reference step
+    for sign in (1, -1):
+        add(f"ring stepped {'+' if sign > 0 else '-'}0.5% in lock", "keeps_lock", n=12,
+            events=[(4, ("write", ndiv, 12)), (HOLD_CYCLE, ("step", 1 + sign * 0.005))])
+
     # slow bias, and release from the high preset
     add("bias starting at 1.0 us", "locks", n=10, bias_start_s=1.0e-6, reference="reference N10")
     mid2, mid3 = cold[2][len(cold[2]) // 2][1], cold[3][len(cold[3]) // 2][1]
@@ -255,6 +260,14 @@ def check_loop(entry, index, trace, names, package):
                 failures.append("lock came back with the ring pinned")
             else:
                 notes.append(f"dropped after {dropped} cycles")
+    elif check == "keeps_lock":
+        if locked_at is None or not lock[HOLD_CYCLE]:
+            failures.append("not locked before the step")
+        elif not lock[HOLD_CYCLE:].all():
+            failures.append(f"lock dropped {first_cycle(~lock[HOLD_CYCLE:])} cycles after the step")
+        else:
+            error = trace["frequency"][-1, index] / (entry["n"] * F_REF) - 1
+            notes.append(f"ring {100 * error:+.3f}% at the end")
     elif check == "high_release":
         release = first_cycle(trace["loop_en"][:, index] > 0)
         if release is None or trace["preset_sel"][release - 1, index] != package["PRESET_HIGH"]:

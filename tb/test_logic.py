@@ -95,6 +95,8 @@ async def closed_loop(dut):
                 mask = np.zeros(loops, dtype=bool)
                 mask[index] = True
                 plant.hold(mask, action[1])
+            elif action[0] == "step":
+                plant.scale[index] *= action[1]
             elif action[0] == "blend":
                 blend_start[index], blend_cycles[index] = cycle, action[1]
             else:

@@ -1,0 +1,85 @@
+# Control logic
+
+The control logic (rtl/txpll_ctrl.sv) starts the loop, picks the ring's band by counting fb against the 50 MHz reference, releases the loop and reports lock. It is clocked by the reference, and its asynchronous reset is released through a two-flop synchroniser. Every cycle count is defined once, in rtl/txpll_ctrl_pkg.sv, which logic/package.py reads for the bench and the model.
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| reg_we, reg_addr, reg_wdata | in | 1, 2, 16 | register write, taken on the clock edge |
+| reg_rdata | out | 16 | register read, combinational from reg_addr |
+| fb | in | 1 | divided clock, counted in its own domain |
+| lockwin | in | 1 | detector's phase-window flag, through a two-flop synchroniser |
+| band | out | 3 | ring band in use |
+| icp_trim | out | 3 | pump current trim |
+| ndiv | out | 4 | divide ratio |
+| preset_en | out | 1 | preset drives vc1 (high from reset) |
+| preset_sel | out | 2 | preset tap: 0 for 0.3·VDD, 1 for VDD/2, 2 for 0.7·VDD |
+| loop_en | out | 1 | pump enabled |
+| bias_en | out | 1 | bias enabled (high from the first cycle after reset) |
+| lock, oor, cfg_err | out | 1 each | status flags |
+
+## Registers
+
+| address | name | access | reset | content |
+|---|---|---|---|---|
+| 0 | ndiv | rw | 12 | N in bits 3:0. A write outside 8 to 12 is refused: the register keeps its value and cfg_err is set. A legal write clears cfg_err. |
+| 1 | band_ovr | rw | 0 | bit 3 override enable, bits 2:0 band |
+| 2 | icp_trim | rw | 4 | pump trim code in bits 2:0 |
+| 3 | status | r | | bit 0 lock, bit 1 oor, bit 2 cfg_err, bits 6:4 band in use, bits 11:8 sequencer state |
+
+A write to ndiv (legal), band_ovr or icp_trim restarts the search, except during the bias wait, which always runs to its end.
+
+| state | code | preset_en, preset_sel | loop_en |
+|---|---|---|---|
+| bias wait | 0 | 1, VDD/2 | 0 |
+| trial settle, trial count | 1, 2 | 1, VDD/2 | 0 |
+| edge settle, edge count | 3, 4 | 1, 0.3·VDD or 0.7·VDD | 0 |
+| acquire | 5 | 0 | 1 |
+| locked | 6 | 0 | 1 |
+| out of range | 7 | 1, VDD/2 | 0 |
+| override settle | 8 | 1, VDD/2 | 0 |
+
+## Band search
+
+After reset the preset holds vc1 at VDD/2 while the bias starts (64 cycles). The search then tries bands 4, 2 or 6, and one odd band, in binary order. Each trial waits 16 cycles and counts fb over 64 cycles. A count of 64 or less marks the band as slow, so the trial keeps its bit, and a larger count clears it. The last two trials have counted the two bands that bracket the target, and the search keeps the one whose count is nearer 64 (the lower one on a tie).
+
+The kept band's count tells which of its edges faces the target. A slow band is checked at 0.7·VDD, where it must count at least 129 in 128 cycles, and a fast band at 0.3·VDD, where it must count at most 127. If the check passes, the preset is released from that tap and loop_en is raised. If it fails, the search moves one band toward the target and checks the new band's edge that faces the old one. A failure there would reverse the move, which means a gap between the two bands, so oor is set. A move beyond band 0 or band 7 sets oor as well. Under oor the loop stays open with the preset at VDD/2 and lock is never reported, until a register write restarts the search.
+
+With the band override enabled the search is skipped: the preset settles at VDD/2 for 16 cycles on the given band, and the loop is released.
+
+## Lock detector
+
+In acquisition every dirty lockwin sample restarts the clean run and the 64-cycle fb count window. Lock is reported when 64 consecutive samples are clean and the fb count over that window is 63 to 65. While locked the count window runs on, and four consecutive dirty samples or a count outside 63 to 65 drop lock and restart the search at its first trial.
+
+## fb counter
+
+A 10-bit binary counter in the fb domain, reset through its own synchroniser on fb, drives a Gray register that the reference domain samples through two flops. Counts are differences of these samples taken at the start and the end of each window, so both ends carry the same delay and a count is exact to one edge. The counter wraps at 1024, above the largest count of a 128-cycle window (about 450 at 175 MHz).
+
+## Verification
+
+The logic bench (`make logic`, or `python3 -m logic.bench`) runs the logic in Verilator, 50 copies at a time, each closed around its own loop of model/plant.py through cocotb. It prints each case with its result, the lock times, `unknown_outputs` from the Icarus reset test, and `failures`, the number of failed checks. Every run is bounded in reference cycles: 1100 for the sweep and 2600 for the other cases.
+
+The sweep sets the target N·50 MHz within 1 MHz of every band edge of the tt table at -40 °C and the ss table at 125 °C, in 0.5 MHz steps for N = 8 to 12, by scaling the ring's frequency (between 0.7 and 1.4 times), with a start phase of fb from a fixed seed. Inner edges must lock within 1000 cycles (20 µs) with the settled vctrl inside the window. At the outer edges of band 0 and band 7 the loop must either lock in the same way or set oor.
+
+| case | expected |
+|---|---|
+| target below band 0, above band 7, in a gap between bands 3 and 4 | oor within 1000 cycles, never lock, loop open |
+| ndiv written during the second trial | search restarts at band 4, lock on the new N |
+| ndiv written with 13 and 7 | cfg_err set, ndiv kept, lock at the same cycle as without the writes |
+| band override at band 7 | never lock |
+| ring pinned 1, 3 and 20 % fast after lock | lock drops within 200 cycles and does not return |
+| ring frequency stepped by +0.5 and -0.5 % in lock | lock holds |
+| bias starting 1.0 µs after bias_en | lock on the same band as with the default start |
+| release from the high preset | released at 0.7·VDD, ring within 0.2 % of its target at lock |
+| search on the -40 °C table, then 20 µs of ramp to the 125 °C table, and the reverse, tt and ss, N = 8 to 12 | lock holds and vctrl stays inside the window |
+
+The band tables in tests/cases/ are generated by `make band-tables` (logic/band_tables.py), which runs the vco bench's circuit through ngspice at tt (1.2 V) and ss with wcs passives (1.14 V), each at -40 and 125 °C, five vctrl points a band. They are regenerated whenever the ring changes.
+
+The plant (model/plant.py) stands in for the ring, the divider, the pump, the filter and the detector. The ring runs at f(band, vctrl) from a band table, linear between points. The divider gives an fb edge each N ring cycles. The tristate detector's up and down pulses are applied as pump charge packets (Icp times the pulse width) when they end, and the filter relaxes between packets with the charge on C1 and C2 conserved. lockwin is set when up is still high 1 ns after the ref edge or down is still high 1 ns after the fb edge. The pump current is held at its given value, so the plant does not follow the pump's scaling with the leg current.
+
+The lock time from reset for the model comes from logic.lock.lock_time_us, which runs the same compiled logic around the plant for one band table, loop parameters and N.
+
+The planted fault tests/faults/search_reversed.patch reverses the trial comparison, and the logic bench fails with it.
