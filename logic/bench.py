@@ -364,6 +364,34 @@ def reset_test(folder):
     return int(found[1])
 
 
+def lint_and_synthesis(folder):
+    """Verilator lint with every warning, and Yosys synthesis through read_slang; failed checks counted."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in sim.RTL]
+    runs = {
+        "verilator lint": ["verilator", "--lint-only", "-Wall", "--top-module", "txpll_ctrl", *sources],
+        "yosys synthesis": ["yosys", "-q", "-l", str(folder / "yosys.log"), "-p",
+                            f"read_slang {' '.join(sources)} --top txpll_ctrl; synth -top txpll_ctrl; "
+                            "check -assert; tee -o " + str(folder / "stat.txt") + " stat"],
+    }
+    failed = 0
+    for name, command in runs.items():
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+            ok = result.returncode == 0
+            detail = (result.stdout + result.stderr).strip().split("\n")[-1] if not ok else ""
+        except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+            ok, detail = False, str(error)
+        if ok and name == "yosys synthesis":
+            cells = re.search(r"(\d+)\s+cells", (folder / "stat.txt").read_text())
+            detail = f"{cells[1]} cells" if cells else ""
+            ok = cells is not None
+        failed += not ok
+        print(f"case {name}: {'pass' if ok else 'FAIL'} ({detail})")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=ROOT / "build/logic/bench")
@@ -371,7 +399,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     unknown = reset_test(args.folder / "reset")
     print(f"unknown_outputs = {unknown}")
-    failures = closed_loops(args.folder, only_cases=args.cases_only)
+    failures = lint_and_synthesis(args.folder / "rtl")
+    failures += closed_loops(args.folder, only_cases=args.cases_only)
     print(f"failures = {failures}")
 
 
