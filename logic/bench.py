@@ -108,6 +108,7 @@ def case_loops(tables, rng, package):
     # reference loops for the comparisons below
     add("reference N12", "locks")
     add("reference N10", "locks", n=10)
+    reference_phase = loops[0]["phase"]
 
     # outside every band, and a gap
     band0_bottom, band7_top = edge_frequency(cold, 0, False), edge_frequency(cold, 7, True)
@@ -124,7 +125,7 @@ def case_loops(tables, rng, package):
         final_n=10, write_cycle=150)
     add("illegal ndiv 13 and 7", "refused", n=12,
         events=[(4, ("write", ndiv, 12)), (100, ("write", ndiv, 13)), (300, ("write", ndiv, 7))],
-        refused_cycles=(100, 300), reference="reference N12")
+        refused_cycles=(100, 300), reference="reference N12", phase=reference_phase)
     add("band override above the target", "never_locks", n=12,
         events=[(4, ("write", ndiv, 12)), (6, ("write", band_ovr, 8 | 7))])
 

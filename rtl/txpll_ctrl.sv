@@ -120,6 +120,15 @@ module txpll_ctrl
   logic lock_lost;
   logic search_start;
 
+  // after a move the edge facing the old band is checked when the new band was counted, because then
+  // the target lies on that side. Band 0 is never tried, so a move onto it checks its lower edge.
+  logic [2:0] next_band;
+  logic next_check_up;
+
+  assign next_band = check_up ? band + 1'b1 : band - 1'b1;
+  assign next_check_up = ((lo_valid && lo_band == next_band) || (hi_valid && hi_band == next_band)) ? !check_up
+                                                                                                   : check_up;
+
   assign edge_pass = check_up ? window_count >= COUNT_BITS'(EDGE_CYCLES + EDGE_GUARD)
                               : window_count <= COUNT_BITS'(EDGE_CYCLES - EDGE_GUARD);
   assign run_end = run_timer == 6'(RUN_CYCLES - 1);
@@ -235,10 +244,10 @@ module txpll_ctrl
                 oor <= 1'b1;
                 state <= STATE_OOR;
               end else begin
-                band <= check_up ? band + 1'b1 : band - 1'b1;
+                band <= next_band;
                 moved <= 1'b1;
-                check_up <= !check_up;
-                preset_sel <= check_up ? 2'(PRESET_LOW) : 2'(PRESET_HIGH);
+                check_up <= next_check_up;
+                preset_sel <= next_check_up ? 2'(PRESET_HIGH) : 2'(PRESET_LOW);
                 state <= STATE_EDGE_SETTLE;
               end
             end
