@@ -173,7 +173,7 @@ def run(process, temp, folder):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=env, timeout=3600)
+                                env=env)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0:
         raise TableError(f"ngspice exited {result.returncode}; see {folder / name}.log")

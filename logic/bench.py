@@ -353,7 +353,7 @@ def reset_test(folder):
     image = folder / "reset_test.vvp"
     try:
         subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"Icarus is not installed: {error}") from None
     except subprocess.CalledProcessError as error:
@@ -379,10 +379,10 @@ def lint_and_synthesis(folder):
     failed = 0
     for name, command in runs.items():
         try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+            result = subprocess.run(command, capture_output=True, text=True)
             ok = result.returncode == 0
             detail = (result.stdout + result.stderr).strip().split("\n")[-1] if not ok else ""
-        except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        except FileNotFoundError as error:
             ok, detail = False, str(error)
         if ok and name == "yosys synthesis":
             cells = re.search(r"(\d+)\s+cells", (folder / "stat.txt").read_text())

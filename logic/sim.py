@@ -62,10 +62,10 @@ def build(folder, loops):
     with open(log, "w") as stream:
         for command in commands:
             try:
-                subprocess.run(command, check=True, stdout=stream, stderr=subprocess.STDOUT, timeout=1800)
+                subprocess.run(command, check=True, stdout=stream, stderr=subprocess.STDOUT)
             except FileNotFoundError as error:
                 raise SimError(f"{command[0]} is not installed: {error}") from None
-            except (subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+            except subprocess.CalledProcessError as error:
                 raise SimError(f"the Verilator build failed ({error}); see {log}") from None
     stamp.write_text(wanted)
     return folder
