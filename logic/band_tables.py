@@ -21,6 +21,7 @@ BANDS = range(8)
 CONDITIONS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.2},
     "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26},
 }
 TABLES = [("tt", -40), ("tt", 125), ("ss", -40), ("ss", 125)]
 
@@ -184,6 +185,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--folder", type=Path, default=ROOT / "build/band_tables")
     parser.add_argument("--only", help="one table, as process:temp (tt:-40)")
+    parser.add_argument("--out", type=Path, default=CASES, help="folder for the tables")
     args = parser.parse_args(argv)
     tables = TABLES
     if args.only:
@@ -192,7 +194,8 @@ def main(argv=None):
     for process, temp in tables:
         print(f"band table {process} at {temp} C", file=sys.stderr, flush=True)
         table = run(process, temp, args.folder)
-        write_table(CASES / table_name(process, temp), table, process, temp, CONDITIONS[process]["vdd"])
+        args.out.mkdir(parents=True, exist_ok=True)
+        write_table(args.out / table_name(process, temp), table, process, temp, CONDITIONS[process]["vdd"])
 
 
 if __name__ == "__main__":
