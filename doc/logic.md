@@ -46,7 +46,7 @@ A write to ndiv (legal), band_ovr or icp_trim restarts the search, except during
 
 After reset the preset holds vc1 at VDD/2 while the bias starts (64 cycles). The search then tries bands 4, 2 or 6, and one odd band, in binary order. Each trial waits 16 cycles and counts fb over 64 cycles. A count of 64 or less marks the band as slow, so the trial keeps its bit, and a larger count clears it. The last two trials have counted the two bands that bracket the target, and the search keeps the one whose count is nearer 64 (the lower one on a tie).
 
-The kept band's count tells which of its edges faces the target. A slow band is checked at 0.7·VDD, where it must count at least 129 in 128 cycles, and a fast band at 0.3·VDD, where it must count at most 127. If the check passes, the preset is released from that tap and loop_en is raised. If it fails, the search moves one band toward the target and checks the new band's edge that faces the old one. A failure there would reverse the move, which means a gap between the two bands, so oor is set. A move beyond band 0 or band 7 sets oor as well. Under oor the loop stays open with the preset at VDD/2 and lock is never reported, until a register write restarts the search.
+The kept band's count tells which of its edges faces the target. A slow band is checked at 0.7·VDD, where it must count at least 129 in 128 cycles, and a fast band at 0.3·VDD, where it must count at most 127. If the check passes, the preset is released from that tap and loop_en is raised. If it fails, the search moves one band toward the target. When the new band was counted in the search, the target lies on the side of the old band, so the edge facing the old band is checked, and a failure there would reverse the move, which means a gap between the two bands, so oor is set. Band 0 is never counted, so a move onto band 0 checks its lower edge, and a failure there means a target below band 0. A move beyond band 0 or band 7 sets oor as well. Under oor the loop stays open with the preset at VDD/2 and lock is never reported, until a register write restarts the search.
 
 With the band override enabled the search is skipped: the preset settles at VDD/2 for 16 cycles on the given band, and the loop is released.
 
@@ -83,3 +83,19 @@ The plant (model/plant.py) stands in for the ring, the divider, the pump, the fi
 The lock time from reset for the model comes from logic.lock.lock_time_us, which runs the same compiled logic around the plant for one band table, loop parameters and N.
 
 The planted fault tests/faults/search_reversed.patch reverses the trial comparison, and the logic bench fails with it.
+
+## Results
+
+The logic bench as committed (`signoff sim signoff/txpll.toml logic`, 1 min 20 s with the build reused, about 2 min with it) gives unknown_outputs = 0 and failures = 3 over 461 loops, with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.42 µs in every locked loop of the sweep.
+
+Lock time from reset, from logic.lock.lock_time_us with the default loop parameters and fb start phases of 0 and 0.5:
+
+| band table | supply | N = 8 | N = 9 | N = 10 | N = 11 | N = 12 |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 1.2 V | 14.16 | 10.40 | 10.96 | 11.30 | 11.58 |
+| tt, 125 °C | 1.2 V | 14.28 | 10.78 | 11.28 | 11.60 | 11.56 |
+| ss, -40 °C | 1.14 V | 10.86 | 11.28 | 11.58 | 11.52 | 11.58 |
+| ss, 125 °C | 1.14 V | 11.04 | 11.50 | 11.54 | 11.56 | 11.56 |
+| ff, -40 °C | 1.26 V | 13.64 | 14.08 | 14.34 | 10.42 | 11.06 |
+
+Each entry is the larger of the two phases, in µs. The ff table comes from a run of the generator with `--only ff:-40`, kept out of tests/cases/. N = 8 takes longer at tt, and N = 8 to 10 at ff, because the kept band is released from its lower edge and the loop acquires over a larger part of the window.
