@@ -98,4 +98,4 @@ Lock time from reset, from logic.lock.lock_time_us with the default loop paramet
 | ss, 125 °C | 1.14 V | 11.04 | 11.50 | 11.54 | 11.56 | 11.56 |
 | ff, -40 °C | 1.26 V | 13.64 | 14.08 | 14.34 | 10.42 | 11.06 |
 
-Each entry is the larger of the two phases, in µs. The ff table comes from a run of the generator with `--only ff:-40`, kept out of tests/cases/. N = 8 takes longer at tt, and N = 8 to 10 at ff, because the kept band is released from its lower edge and the loop acquires over a larger part of the window.
+Each entry is the larger of the two phases, in µs. The ff table comes from a run of the generator with `--only ff:-40`, kept out of tests/cases/. At tt, N = 8 takes longer because band 0 passes its lower-edge check and is released from 0.3·VDD (321 MHz at -40 °C), so the loop acquires over 80 MHz.
