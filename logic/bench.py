@@ -20,7 +20,7 @@ TABLES = {"tt_m40": ("tt", -40), "tt_125": ("tt", 125), "ss_m40": ("ss", -40), "
 SEED = 20261220
 
 # sweep across every band edge
-SWEEP_TABLES = ("tt_m40", "ss_125")
+SWEEP_TABLES = ("tt_m40", "tt_125", "ss_m40", "ss_125")
 SWEEP_STEP_HZ = 0.5e6
 SWEEP_SPAN_HZ = 1e6
 SCALE_RANGE = (0.7, 1.4)

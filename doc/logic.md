@@ -62,7 +62,7 @@ A 10-bit binary counter in the fb domain, reset through its own synchroniser on 
 
 The logic bench (`make logic`, or `python3 -m logic.bench`) runs the logic in Verilator, 50 copies at a time, each closed around its own loop of model/plant.py through cocotb. It prints each case with its result, the lock times, `unknown_outputs` from the Icarus reset test, and `failures`, the number of failed checks. Every run is bounded in reference cycles: 1100 for the sweep and 2600 for the other cases.
 
-The sweep sets the target N·50 MHz within 1 MHz of every band edge of the tt table at -40 °C and the ss table at 125 °C, in 0.5 MHz steps for N = 8 to 12, by scaling the ring's frequency (between 0.7 and 1.4 times), with a start phase of fb from a fixed seed. Inner edges must lock within 1000 cycles (20 µs) with the settled vctrl inside the window. At the outer edges of band 0 and band 7 the loop must either lock in the same way or set oor.
+The sweep sets the target N·50 MHz within 1 MHz of every band edge of the four band tables, in 0.5 MHz steps for N = 8 to 12, by scaling the ring's frequency (between 0.7 and 1.4 times), with a start phase of fb from a fixed seed. Inner edges must lock within 1000 cycles (20 µs) with the settled vctrl inside the window. At the outer edges of band 0 and band 7 the loop must either lock in the same way or set oor.
 
 | case | expected |
 |---|---|
@@ -86,7 +86,7 @@ The planted fault tests/faults/search_reversed.patch reverses the trial comparis
 
 ## Results
 
-The logic bench as committed (`signoff sim signoff/txpll.toml logic`, 1 min 20 s with the build reused, about 2 min with it) gives unknown_outputs = 0 and failures = 3 over 461 loops, with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.42 µs in every locked loop of the sweep.
+The logic bench as committed (`python3 -m logic.bench`, 1 min 40 s with the build reused, about 2 min 20 s with a fresh build) gives unknown_outputs = 0 and failures = 3 over 882 loops, with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.44 µs in every locked loop of the sweep.
 
 Lock time from reset, from logic.lock.lock_time_us with the default loop parameters and fb start phases of 0 and 0.5:
 
