@@ -86,7 +86,7 @@ The planted fault tests/faults/search_reversed.patch reverses the trial comparis
 
 ## Results
 
-The logic bench as committed (`python3 -m logic.bench`, 1 min 40 s with the build reused, about 2 min 20 s with a fresh build) gives unknown_outputs = 0 and failures = 3 over 882 loops, with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.44 µs in every locked loop of the sweep.
+The logic bench as committed (`python3 -m logic.bench`, 1 min 40 s with the build reused, about 2 min 20 s with a fresh build) gives unknown_outputs = 0 and failures = 3 (two of 882 cases), with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.44 µs in every locked loop of the sweep.
 
 Lock time from reset, from logic.lock.lock_time_us with the default loop parameters and fb start phases of 0 and 0.5:
 
