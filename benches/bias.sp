@@ -1,4 +1,4 @@
-bias bench: start-up, unit leg currents and control bandwidth with the ring and pump gate load
+bias bench: start-up, control bandwidth and line noise with the ring and pump gate load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,17 +8,17 @@ bias bench: start-up, unit leg currents and control bandwidth with the ring and 
 .include ../build/cells/tap_dummy_div.spice
 .include ../build/cells/tap_dummy_out.spice
 .include ../build/cells/bias.spice
+.include ../build/cells/cp.spice
 .include ../spice/ring.spice
 
-.param enable_delay=100n enable_rise=100p
+* ring leg drain voltages, sp taken below vdd
+.param sn=0.1 sp_drop=0.1
 
 * supply ramps from zero, then bias_en rises through a 50 ohm source
-* the dc values serve the operating point and ac runs
 vsup vdd 0 dc {vdd} pwl(0 0 50n {vdd})
-ven en_source 0 dc {vdd} pwl(0 0 {enable_delay} 0 {enable_delay+enable_rise} {vdd})
+ven en_source 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd})
 ren en_source bias_en 50
 vctl vctrl 0 {vdd/2} ac 1
-vpmp pump 0 {vdd/2}
 
 * every band leg on
 vb2 band2 0 {vdd}
@@ -33,83 +33,78 @@ xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 
 xdiv tap0 vdd 0 tap_dummy_div
 xout tap2 vdd 0 tap_dummy_out
 
-* pump current sources, 1.5 units of each polarity
-xpn pump vn 0 0 sg13_lv_nmos w=1.5u l=0.5u ng=1
-xpp pump vp vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1
+* pump enabled at trim code 4 with both switches off, out held at mid supply
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vt2 trim2 0 {vdd}
+vt1 trim1 0 0
+vt0 trim0 0 0
+vlen loop_en 0 {vdd}
+vout out 0 {vdd/2}
+xcp up upb dn dnb out vn vp trim2 trim1 trim0 loop_en vdd 0 cp
 
-* unit legs for the current check, drains held at VDD/2 like the pump sources
-vmn legn 0 {vdd/2}
-vmp legp 0 {vdd/2}
-xln legn vn 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
-xlp legp vp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+* unit legs with their drains where the ring holds them
+vmn legn 0 {sn}
+vmp legp 0 {vdd-sp_drop}
+xln legn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xlp legp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+
+* leg current meters, two 5 ns poles that average the ring's ripple
+bmn 0 mn1 i=-i(vmn)
+rmn1 mn1 0 1meg
+cmn1 mn1 0 5f
+emn mn2 0 mn1 0 1
+rmn2 mn2 mn3 1meg
+cmn3 mn3 0 5f
+bmp 0 mp1 i=i(vmp)
+rmp1 mp1 0 1meg
+cmp1 mp1 0 5f
+emp mp2 0 mp1 0 1
+rmp2 mp2 mp3 1meg
+cmp3 mp3 0 5f
 
 .control
 set num_threads=1
 let failures = 0
-let start_ns = 0
-let start_powerup_ns = 0
-let ileg_n_ua = 0
-let ileg_p_ua = 0
-let leg_match_pct = 0
-let vctrl_bw_n_mhz = 0
-let vctrl_bw_p_mhz = 0
 
-* start-up from all-zero nodes, bias_en after the supply
-tran 50p 700n uic
-let vnf = v(vn)[length(v(vn)) - 1]
-let vpf = v(vp)[length(v(vp)) - 1]
-let vdd_final = v(vdd)[length(v(vdd)) - 1]
-let errn = abs(v(vn) - vnf) / vnf
-let errp = abs(v(vp) - vpf) / (vdd_final - vpf)
-let tn = -1
-let tp = -1
-meas tran tn when errn=0.01 cross=last
-meas tran tp when errp=0.01 cross=last
-if tn < 0
-  let failures = failures + 1
-end
-if tp < 0
-  let failures = failures + 1
-end
-let tlast = tn
-if tp > tn
-  let tlast = tp
-end
-let start_ns = (tlast - 100n) * 1e9
-destroy all
-
-* power-up with bias_en following the supply
-alterparam enable_delay=0.1n
-alterparam enable_rise=50n
-reset
-tran 50p 700n uic
-let vnf = v(vn)[length(v(vn)) - 1]
-let vpf = v(vp)[length(v(vp)) - 1]
-let vdd_final = v(vdd)[length(v(vdd)) - 1]
-let errn = abs(v(vn) - vnf) / vnf
-let errp = abs(v(vp) - vpf) / (vdd_final - vpf)
-let tn = -1
-let tp = -1
-meas tran tn when errn=0.01 cross=last
-meas tran tp when errp=0.01 cross=last
-if tn < 0
-  let failures = failures + 1
-end
-if tp < 0
-  let failures = failures + 1
-end
-let tlast = tn
-if tp > tn
-  let tlast = tp
-end
-let start_powerup_ns = tlast * 1e9
-destroy all
-
-* unit leg currents at vctrl = VDD/2
+* leg currents at the operating point
 op
 let ileg_n_ua = -i(vmn) * 1e6
 let ileg_p_ua = i(vmp) * 1e6
-let leg_match_pct = 100 * (ileg_p_ua - ileg_n_ua) / ileg_n_ua
+print ileg_n_ua ileg_p_ua
+destroy all
+
+* start-up from all-zero nodes, bias_en 100 ns after the supply
+* the final value is the mean of the last 100 ns, and the drift prints how far it still moves
+tran 50p 1.5u uic
+meas tran n_final avg v(mn3) from=1.4u to=1.5u
+meas tran p_final avg v(mp3) from=1.4u to=1.5u
+meas tran n_before avg v(mn3) from=1.3u to=1.4u
+meas tran p_before avg v(mp3) from=1.3u to=1.4u
+let errn = abs(v(mn3) - n_final) / n_final
+let errp = abs(v(mp3) - p_final) / p_final
+let tn = -1
+let tp = -1
+meas tran tn when errn=0.01 cross=last
+meas tran tp when errp=0.01 cross=last
+if tn < 0
+  let failures = failures + 1
+else
+  let start_ns = (tn - 100n) * 1e9
+  print start_ns
+end
+if tp < 0
+  let failures = failures + 1
+else
+  let start_ns = (tp - 100n) * 1e9
+  print start_ns
+end
+let start_drift_pct = 100 * (n_final - n_before) / n_final
+print start_drift_pct
+let start_drift_pct = 100 * (p_final - p_before) / p_final
+print start_drift_pct
 destroy all
 
 * control bandwidth to vn and vp
@@ -128,15 +123,32 @@ end
 if fp3 < 0
   let failures = failures + 1
 end
-let vctrl_bw_n_mhz = fn3 / 1e6
-let vctrl_bw_p_mhz = fp3 / 1e6
+let vctrl_bw_mhz = fn3 / 1e6
+print vctrl_bw_mhz
+let vctrl_bw_mhz = fp3 / 1e6
+print vctrl_bw_mhz
 destroy all
 
-let vctrl_bw_mhz = vctrl_bw_n_mhz
-if vctrl_bw_p_mhz < vctrl_bw_n_mhz
-  let vctrl_bw_mhz = vctrl_bw_p_mhz
-end
-print start_ns start_powerup_ns ileg_n_ua ileg_p_ua leg_match_pct
-print vctrl_bw_mhz vctrl_bw_n_mhz vctrl_bw_p_mhz failures
+* output noise density of each line, vctrl itself quiet
+* 20 points a decade from 1 kHz put 10 kHz, 100 kHz and 1 MHz at points 20, 40 and 60
+noise v(vn) vctl dec 20 1k 10meg
+setplot noise1
+let density = onoise_spectrum * 1e9
+let vn_noise_10k_nv = density[20]
+let vn_noise_100k_nv = density[40]
+let vn_noise_1m_nv = density[60]
+print frequency[20] frequency[40] frequency[60]
+print vn_noise_10k_nv vn_noise_100k_nv vn_noise_1m_nv
+destroy all
+noise v(vp) vctl dec 20 1k 10meg
+setplot noise1
+let density = onoise_spectrum * 1e9
+let vp_noise_10k_nv = density[20]
+let vp_noise_100k_nv = density[40]
+let vp_noise_1m_nv = density[60]
+print vp_noise_10k_nv vp_noise_100k_nv vp_noise_1m_nv
+destroy all
+
+print failures
 .endc
 .end

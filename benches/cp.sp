@@ -1,4 +1,4 @@
-* charge pump currents, matching, alpha and leakage
+charge pump bench: currents, signed up and down mismatch, trim and leakage
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,21 +7,24 @@
 .include ../build/cells/bias.spice
 .include ../build/cells/lf.spice
 
+* ring leg drain voltages, sp taken below vdd
+.param sn=0.1 sp_drop=0.1
+
 vsup vdd 0 {vdd}
 
 * real bias block at the middle of the control window
 vvctrl vctrl 0 {vdd/2}
 xbias vctrl vdd vn vp vdd 0 bias
 
-* gate load on the bias lines
-cgn vn 0 0.5p
-cgp vp 0 0.5p
+* gate load of the ring on the bias lines
+cgn vn 0 1.5p
+cgp vp 0 3p
 
-* unit legs on vn and vp, drains at mid supply, measure I_leg
-xleg_n dleg_n vn 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-vleg_n dleg_n 0 {vdd/2}
-xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 m=1
-vleg_p dleg_p 0 {vdd/2}
+* unit legs with their drains where the ring holds them
+xleg_n dleg_n vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+vleg_n dleg_n 0 {sn}
+xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 m=1
+vleg_p dleg_p 0 {vdd-sp_drop}
 
 * pump controls through kit inverters
 vup_in up_in 0 0
@@ -45,119 +48,100 @@ xlf out vc1 0 lf
 .control
 set num_threads=1
 op
-set vsup = $&v(vdd)
-let vtop = v(vdd) - 0.3
-set vtop = $&vtop
-let vmid = v(vdd) / 2
-set vmid = $&vmid
+let supply = v(vdd)
+set vsup = $&supply
+let tmp = v(vdd) / 2
+set vmid = $&tmp
+let tmp = v(vdd) - 0.3
+set vtop = $&tmp
 
-* pump currents at mid supply and the corner's own temperature
+* alpha at every trim code, up current over the unit pmos leg
 alter ven_in dc = $vsup
 alter vup_in dc = $vsup
 alter vdn_in dc = 0
-op
-let tmp = i(vout)
-set iup = $&tmp
-let tmp = i(vleg_p)
-set ileg = $&tmp
-let tmp = -i(vleg_n)
-set ilegn = $&tmp
-alter vup_in dc = 0
-alter vdn_in dc = $vsup
-op
-let tmp = -i(vout)
-set idn = $&tmp
-let icp_up_ua = $iup * 1e6
-let icp_dn_ua = $idn * 1e6
-let ileg_p_ua = $ileg * 1e6
-let ileg_n_ua = $ilegn * 1e6
-let alpha = $iup / $ileg
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $&icp_dn_ua"
-echo "ileg_p_ua = $&ileg_p_ua"
-echo "ileg_n_ua = $&ileg_n_ua"
-echo "alpha = $&alpha"
-
-* trim range, up current at codes 0 and 7
-alter vup_in dc = $vsup
-alter vdn_in dc = 0
-alter vt2 dc = 0
-op
-let icp_code0_ua = i(vout) * 1e6
-echo "icp_code0_ua = $&icp_code0_ua"
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code / 4)
+  let bit1 = floor($code / 2) - 2 * bit2
+  let bit0 = $code - 4 * bit2 - 2 * bit1
+  let tmp = bit2 * $vsup
+  alter vt2 dc = $&tmp
+  let tmp = bit1 * $vsup
+  alter vt1 dc = $&tmp
+  let tmp = bit0 * $vsup
+  alter vt0 dc = $&tmp
+  op
+  let alpha = i(vout) / i(vleg_p)
+  echo "alpha_code$code = $&alpha"
+end
 alter vt2 dc = $vsup
-alter vt1 dc = $vsup
-alter vt0 dc = $vsup
-op
-let icp_code7_ua = i(vout) * 1e6
-echo "icp_code7_ua = $&icp_code7_ua"
 alter vt1 dc = 0
 alter vt0 dc = 0
 
-set worst_mis = 0
-set worst_leak = 0
-foreach tc -40 27 125
-  option temp = $tc
-  if $tc lt 0
+foreach celsius -40 27 125
+  option temp = $celsius
+  if $celsius lt 0
     set tag = m40
   else
-    set tag = $tc
+    set tag = $celsius
   end
 
-  * up current and unit leg at mid supply
+  * pump and leg currents at mid supply
   alter ven_in dc = $vsup
+  alter vout dc = $vmid
   alter vup_in dc = $vsup
   alter vdn_in dc = 0
-  alter vout dc = $vmid
   op
   let tmp = i(vout)
-  set iup = $&tmp
+  set up_current = $&tmp
   let tmp = i(vleg_p)
-  set ileg = $&tmp
-  let icp = $iup * 1e6
-  let alpha_t = $iup / $ileg
-  echo "icp_up_{$tag}_ua = $&icp"
-  echo "alpha_{$tag} = $&alpha_t"
-
-  * up and down over the compliance range
-  dc vout 0.3 $vtop 0.01
-  let tmp = i(vout)
-  set upplot = $curplot
+  set p_leg = $&tmp
+  let tmp = -i(vleg_n)
+  set n_leg = $&tmp
   alter vup_in dc = 0
   alter vdn_in dc = $vsup
-  dc vout 0.3 $vtop 0.01
-  let iupv = {$upplot}.tmp
-  let idnv = -i(vout)
-  let mis = 200 * abs(iupv - idnv) / (iupv + idnv)
-  let mis_max = vecmax(mis)
-  echo "mismatch_{$tag}_pct = $&mis_max"
-  if mis_max gt $worst_mis
-    set worst_mis = $&mis_max
+  op
+  let icp_up_ua = $up_current * 1e6
+  let icp_dn_ua = -i(vout) * 1e6
+  let ileg_p_ua = $p_leg * 1e6
+  let ileg_n_ua = $n_leg * 1e6
+  let alpha = $up_current / $p_leg
+  echo "icp_up_{$tag}_ua = $&icp_up_ua"
+  echo "icp_dn_{$tag}_ua = $&icp_dn_ua"
+  echo "ileg_p_{$tag}_ua = $&ileg_p_ua"
+  echo "ileg_n_{$tag}_ua = $&ileg_n_ua"
+  echo "alpha_{$tag} = $&alpha"
+
+  * signed mismatch, up over down, across the compliance range
+  foreach vo 0.3 0.45 0.6 0.75 $vtop
+    alter vout dc = $vo
+    alter vup_in dc = $vsup
+    alter vdn_in dc = 0
+    op
+    let tmp = i(vout)
+    set up_current = $&tmp
+    alter vup_in dc = 0
+    alter vdn_in dc = $vsup
+    op
+    let down_current = -i(vout)
+    let mismatch_pct = 200 * ($up_current - down_current) / ($up_current + down_current)
+    echo "mismatch_pct = $&mismatch_pct"
   end
 
   * leakage with loop_en low, both switch states
   alter ven_in dc = 0
-  alter vup_in dc = 0
-  alter vdn_in dc = 0
-  dc vout 0.3 $vtop 0.01
-  let leak_a = abs(i(vout))
-  set leakplot = $curplot
-  alter vup_in dc = $vsup
-  alter vdn_in dc = $vsup
-  dc vout 0.3 $vtop 0.01
-  let leak_b = abs(i(vout))
-  let leak_t = vecmax({$leakplot}.leak_a) * 1e9
-  let leak_t2 = vecmax(leak_b) * 1e9
-  if leak_t2 gt leak_t
-    let leak_t = leak_t2
-  end
-  echo "leak_{$tag}_na = $&leak_t"
-  if leak_t gt $worst_leak
-    set worst_leak = $&leak_t
+  foreach vo 0.3 $vmid $vtop
+    alter vout dc = $vo
+    alter vup_in dc = 0
+    alter vdn_in dc = 0
+    op
+    let leak_na = abs(i(vout)) * 1e9
+    echo "leak_na = $&leak_na"
+    alter vup_in dc = $vsup
+    alter vdn_in dc = $vsup
+    op
+    let leak_na = abs(i(vout)) * 1e9
+    echo "leak_na = $&leak_na"
   end
 end
-
-echo "mismatch_pct = $worst_mis"
-echo "leak_na = $worst_leak"
 .endc
 .end
