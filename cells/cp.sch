@@ -129,61 +129,61 @@ C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=trim0}
 C {lab_pin.sym} 1220 430 0 0 {name=l71 lab=pg0}
 C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=vdd}
 T {holds an unused leg off} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=12.96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=vpg}
 C {lab_pin.sym} 1620 430 0 0 {name=l75 lab=su}
 C {lab_pin.sym} 1620 400 0 0 {name=l76 lab=vdd}
-T {0.75 of alpha = 1.2 PMOS units} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 1.86 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=4.32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=pg2}
 C {lab_pin.sym} 2020 430 0 0 {name=l79 lab=su}
 C {lab_pin.sym} 2020 400 0 0 {name=l80 lab=vdd}
-T {trim2 leg, 4/16 of alpha} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trim2 leg, 4 fingers} 2040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l82 lab=pg1}
 C {lab_pin.sym} 2420 430 0 0 {name=l83 lab=su}
 C {lab_pin.sym} 2420 400 0 0 {name=l84 lab=vdd}
-T {trim1 leg, 2/16 of alpha} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=0.225u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trim1 leg, 2 fingers} 2440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=1.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2780 400 0 0 {name=l86 lab=pg0}
 C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=su}
 C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=vdd}
-T {trim0 leg, 1/16 of alpha} 2840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trim0 leg, 1 finger} 2840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=12.96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l90 lab=vpg}
 C {lab_pin.sym} 20 630 0 0 {name=l91 lab=sr_u}
 C {lab_pin.sym} 20 600 0 0 {name=l92 lab=vdd}
 T {replica, equal to the main leg} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=4.32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l94 lab=pg2}
 C {lab_pin.sym} 420 630 0 0 {name=l95 lab=sr_u}
 C {lab_pin.sym} 420 600 0 0 {name=l96 lab=vdd}
 T {replica, equal to the main leg} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=pg1}
 C {lab_pin.sym} 820 630 0 0 {name=l99 lab=sr_u}
 C {lab_pin.sym} 820 600 0 0 {name=l100 lab=vdd}
 T {replica, equal to the main leg} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=0.225u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=1.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=pg0}
 C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=sr_u}
 C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vdd}
 T {replica, equal to the main leg} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=0.5u w=11.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l105 lab=sd}
 C {lab_pin.sym} 1580 600 0 0 {name=l106 lab=vnc}
 C {lab_pin.sym} 1620 630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l108 lab=vss}
-T {twice the alpha copy width for headroom at out = 0.3 V} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the nmos alpha copy, for headroom at out = 0.3 V} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=0.5u w=11.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l109 lab=sr_d}
 C {lab_pin.sym} 1980 600 0 0 {name=l110 lab=vnc}
 C {lab_pin.sym} 2020 630 0 0 {name=l111 lab=vss}
@@ -257,18 +257,18 @@ C {lab_pin.sym} 380 1000 0 0 {name=l154 lab=out}
 C {lab_pin.sym} 420 1030 0 0 {name=l155 lab=am_tn}
 C {lab_pin.sym} 420 1000 0 0 {name=l156 lab=vss}
 T {NMOS input pair} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MamNT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MamNT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l157 lab=am_tn}
 C {lab_pin.sym} 780 1000 0 0 {name=l158 lab=vng}
 C {lab_pin.sym} 820 1030 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 820 1000 0 0 {name=l160 lab=vss}
-T {tail, copy of the NMOS unit} 840 940 0 0 0.2 0.2 {}
+T {tail, one nmos leg unit} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MamP3 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l162 lab=am_a}
 C {lab_pin.sym} 1220 1030 0 0 {name=l163 lab=am_a}
 C {lab_pin.sym} 1220 1000 0 0 {name=l164 lab=vdd}
-T {mirror, unit PMOS size} 1240 940 0 0 0.2 0.2 {}
+T {mirror} 1240 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MamP4 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=l166 lab=am_a}
@@ -280,7 +280,7 @@ C {lab_pin.sym} 2020 970 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l170 lab=am_c}
 C {lab_pin.sym} 2020 1030 0 0 {name=l171 lab=am_c}
 C {lab_pin.sym} 2020 1000 0 0 {name=l172 lab=vdd}
-T {mirror, unit PMOS size} 2040 940 0 0 0.2 0.2 {}
+T {mirror} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MamP4B l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l174 lab=am_c}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 2820 970 0 0 {name=l177 lab=am_d}
 C {lab_pin.sym} 2780 1000 0 0 {name=l178 lab=am_d}
 C {lab_pin.sym} 2820 1030 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 2820 1000 0 0 {name=l180 lab=vss}
-T {mirror, unit NMOS size} 2840 940 0 0 0.2 0.2 {}
+T {mirror} 2840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MamN10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l181 lab=vnc}
 C {lab_pin.sym} -20 1200 0 0 {name=l182 lab=am_d}
@@ -311,18 +311,18 @@ C {lab_pin.sym} 780 1200 0 0 {name=l190 lab=out}
 C {lab_pin.sym} 820 1230 0 0 {name=l191 lab=am_e}
 C {lab_pin.sym} 820 1200 0 0 {name=l192 lab=vdd}
 T {PMOS input pair} 840 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MamPT l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MamPT l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l194 lab=vpg}
 C {lab_pin.sym} 1220 1230 0 0 {name=l195 lab=am_tp}
 C {lab_pin.sym} 1220 1200 0 0 {name=l196 lab=vdd}
-T {tail, copy of the PMOS unit} 1240 1140 0 0 0.2 0.2 {}
+T {tail, one pmos leg unit} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MamN7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l197 lab=am_b}
 C {lab_pin.sym} 1580 1200 0 0 {name=l198 lab=am_b}
 C {lab_pin.sym} 1620 1230 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l200 lab=vss}
-T {mirror, unit NMOS size} 1640 1140 0 0 0.2 0.2 {}
+T {mirror} 1640 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MamN8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l201 lab=vnc}
 C {lab_pin.sym} 1980 1200 0 0 {name=l202 lab=am_b}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2420 1170 0 0 {name=l205 lab=am_e}
 C {lab_pin.sym} 2380 1200 0 0 {name=l206 lab=am_e}
 C {lab_pin.sym} 2420 1230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 2420 1200 0 0 {name=l208 lab=vss}
-T {mirror, unit NMOS size} 2440 1140 0 0 0.2 0.2 {}
+T {mirror} 2440 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MamN8B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l209 lab=am_f}
 C {lab_pin.sym} 2780 1200 0 0 {name=l210 lab=am_e}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 20 1370 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l214 lab=am_f}
 C {lab_pin.sym} 20 1430 0 0 {name=l215 lab=am_f}
 C {lab_pin.sym} 20 1400 0 0 {name=l216 lab=vdd}
-T {mirror, unit PMOS size} 40 1340 0 0 0.2 0.2 {}
+T {mirror} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MamP12 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 380 1400 0 0 {name=l218 lab=am_f}
@@ -373,18 +373,18 @@ C {lab_pin.sym} 1980 1400 0 0 {name=l230 lab=dum}
 C {lab_pin.sym} 2020 1430 0 0 {name=l231 lab=ab_tn}
 C {lab_pin.sym} 2020 1400 0 0 {name=l232 lab=vss}
 T {NMOS input pair} 2040 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MabNT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MabNT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 0 {name=l233 lab=ab_tn}
 C {lab_pin.sym} 2380 1400 0 0 {name=l234 lab=vng}
 C {lab_pin.sym} 2420 1430 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 2420 1400 0 0 {name=l236 lab=vss}
-T {tail, copy of the NMOS unit} 2440 1340 0 0 0.2 0.2 {}
+T {tail, one nmos leg unit} 2440 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1400 0 0 {name=MabP3 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 2780 1400 0 0 {name=l238 lab=ab_a}
 C {lab_pin.sym} 2820 1430 0 0 {name=l239 lab=ab_a}
 C {lab_pin.sym} 2820 1400 0 0 {name=l240 lab=vdd}
-T {mirror, unit PMOS size} 2840 1340 0 0 0.2 0.2 {}
+T {mirror} 2840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MabP4 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} -20 1600 0 0 {name=l242 lab=ab_a}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 380 1600 0 0 {name=l246 lab=ab_c}
 C {lab_pin.sym} 420 1630 0 0 {name=l247 lab=ab_c}
 C {lab_pin.sym} 420 1600 0 0 {name=l248 lab=vdd}
-T {mirror, unit PMOS size} 440 1540 0 0 0.2 0.2 {}
+T {mirror} 440 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MabP4B l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 780 1600 0 0 {name=l250 lab=ab_c}
@@ -408,7 +408,7 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l253 lab=ab_d}
 C {lab_pin.sym} 1180 1600 0 0 {name=l254 lab=ab_d}
 C {lab_pin.sym} 1220 1630 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l256 lab=vss}
-T {mirror, unit NMOS size} 1240 1540 0 0 0.2 0.2 {}
+T {mirror} 1240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MabN10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1570 0 0 {name=l257 lab=dum}
 C {lab_pin.sym} 1580 1600 0 0 {name=l258 lab=ab_d}
@@ -427,18 +427,18 @@ C {lab_pin.sym} 2380 1600 0 0 {name=l266 lab=dum}
 C {lab_pin.sym} 2420 1630 0 0 {name=l267 lab=ab_e}
 C {lab_pin.sym} 2420 1600 0 0 {name=l268 lab=vdd}
 T {PMOS input pair} 2440 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1600 0 0 {name=MabPT l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1600 0 0 {name=MabPT l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 2780 1600 0 0 {name=l270 lab=vpg}
 C {lab_pin.sym} 2820 1630 0 0 {name=l271 lab=ab_tp}
 C {lab_pin.sym} 2820 1600 0 0 {name=l272 lab=vdd}
-T {tail, copy of the PMOS unit} 2840 1540 0 0 0.2 0.2 {}
+T {tail, one pmos leg unit} 2840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MabN7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l273 lab=ab_b}
 C {lab_pin.sym} -20 1800 0 0 {name=l274 lab=ab_b}
 C {lab_pin.sym} 20 1830 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 20 1800 0 0 {name=l276 lab=vss}
-T {mirror, unit NMOS size} 40 1740 0 0 0.2 0.2 {}
+T {mirror} 40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MabN8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l277 lab=dum}
 C {lab_pin.sym} 380 1800 0 0 {name=l278 lab=ab_b}
@@ -450,7 +450,7 @@ C {lab_pin.sym} 820 1770 0 0 {name=l281 lab=ab_e}
 C {lab_pin.sym} 780 1800 0 0 {name=l282 lab=ab_e}
 C {lab_pin.sym} 820 1830 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 820 1800 0 0 {name=l284 lab=vss}
-T {mirror, unit NMOS size} 840 1740 0 0 0.2 0.2 {}
+T {mirror} 840 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MabN8B l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l285 lab=ab_f}
 C {lab_pin.sym} 1180 1800 0 0 {name=l286 lab=ab_e}
@@ -462,7 +462,7 @@ C {lab_pin.sym} 1620 1770 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 1580 1800 0 0 {name=l290 lab=ab_f}
 C {lab_pin.sym} 1620 1830 0 0 {name=l291 lab=ab_f}
 C {lab_pin.sym} 1620 1800 0 0 {name=l292 lab=vdd}
-T {mirror, unit PMOS size} 1640 1740 0 0 0.2 0.2 {}
+T {mirror} 1640 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MabP12 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l293 lab=vdd}
 C {lab_pin.sym} 1980 1800 0 0 {name=l294 lab=ab_f}
