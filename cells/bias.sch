@@ -71,13 +71,10 @@ C {lab_pin.sym} 1780 200 0 0 {name=l42 lab=gx}
 C {lab_pin.sym} 1820 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 200 0 0 {name=l44 lab=vdd}
 T {three leg units, wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2A w=1u l=87.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2 w=1u l=167.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=x}
-C {lab_pin.sym} 200 430 0 0 {name=l46 lab=xm}
-T {R_s/3 in all, rppd and rhigh set its temperature coefficient} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 520 400 0 0 {name=R2B w=1u l=13.69u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 370 0 0 {name=l47 lab=xm}
-C {lab_pin.sym} 520 430 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 200 430 0 0 {name=l46 lab=vss}
+T {R_s/3, rppd alone because the ring needs a falling leg current with temperature} 240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=M13 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 430 0 0 {name=l49 lab=vm}
 C {lab_pin.sym} 820 400 0 0 {name=l50 lab=gx}
@@ -220,13 +217,10 @@ C {lab_pin.sym} 220 1430 0 0 {name=l147 lab=xf}
 C {lab_pin.sym} 180 1400 0 0 {name=l148 lab=gf}
 C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=R7A w=1u l=84.5u model=rppd body=vss spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=R7 w=1u l=166.4u model=rppd body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 520 1370 0 0 {name=l151 lab=xf}
-C {lab_pin.sym} 520 1430 0 0 {name=l152 lab=xfm}
-T {3 R2 of the same mix, so the fixed part adds VDD/6 over R2} 560 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 1400 0 0 {name=R7B w=1u l=12.56u model=rhigh body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 840 1370 0 0 {name=l153 lab=xfm}
-C {lab_pin.sym} 840 1430 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 520 1430 0 0 {name=l152 lab=vss}
+T {3 R2, so the fixed part adds VDD/6 over R2} 560 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=M25 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1430 0 0 {name=l155 lab=vm}
 C {lab_pin.sym} 1140 1400 0 0 {name=l156 lab=gf}
