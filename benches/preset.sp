@@ -39,7 +39,6 @@ let istring_ua = -i(vsup) * 1e6
 echo "istring_ua = $&istring_ua"
 
 tran 0.1n 1280n 0 0.2n uic
-set worst = 0
 set idx = 0
 set fracs = ( 0.5 0.3 0.7 0.5 )
 foreach tend 319n 639n 959n 1279n
@@ -56,30 +55,21 @@ foreach tend 319n 639n 959n 1279n
   echo "vctrl_start{$idx} = $&vctrl_s"
   echo "vc1_end{$idx} = $&vc1_e"
   echo "vctrl_end{$idx} = $&vctrl_e"
-  echo "settle_err{$idx}_mv = $&err"
-  if err gt $worst
-    set worst = $&err
-  end
+  echo "settle_err_mv = $&err"
 end
-echo "settle_err_mv = $worst"
 
 * leakage into vc1 with preset_en low, over the compliance range and temperature
-set worst_leak = 0
 foreach tc -40 27 125
   option temp = $tc
   dc vforce 0.3 $vtop 0.01
   let leak = vecmax(abs(i(vforce))) * 1e9
-  let ioff = vecmax(abs(i(vsup))) * 1e9
   if $tc lt 0
     set tag = m40
   else
     set tag = $tc
   end
   echo "leak_{$tag}_na = $&leak"
-  if leak gt $worst_leak
-    set worst_leak = $&leak
-  end
+  echo "leak_na = $&leak"
 end
-echo "leak_na = $worst_leak"
 .endc
 .end
