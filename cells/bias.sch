@@ -36,18 +36,18 @@ C {lab_pin.sym} 1500 -30 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 1460 0 0 0 {name=l16 lab=nb}
 C {lab_pin.sym} 1500 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1500 0 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M7 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l19 lab=tailx}
 C {lab_pin.sym} 1780 0 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 1820 30 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l23 lab=ldx}
 C {lab_pin.sym} 180 200 0 0 {name=l24 lab=x}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=tailx}
 C {lab_pin.sym} 220 200 0 0 {name=l26 lab=vss}
 T {weak inversion, works down to 0.3*VDD at -40 C} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M9 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l27 lab=gx}
 C {lab_pin.sym} 500 200 0 0 {name=l28 lab=vctrl}
 C {lab_pin.sym} 540 230 0 0 {name=l29 lab=tailx}
@@ -62,20 +62,21 @@ C {lab_pin.sym} 1180 230 0 0 {name=l35 lab=gx}
 C {lab_pin.sym} 1140 200 0 0 {name=l36 lab=ldx}
 C {lab_pin.sym} 1180 170 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1480 200 0 0 {name=C1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 200 0 0 {name=C1 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1480 170 0 0 {name=l39 lab=gx}
 C {lab_pin.sym} 1480 230 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dominant pole; a Miller capacitor across M12 would reach vm through M13 as a zero} 1520 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 1780 200 0 0 {name=l42 lab=gx}
 C {lab_pin.sym} 1820 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 200 0 0 {name=l44 lab=vdd}
-T {three leg units, wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2 w=1u l=167.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {nine leg units, so R2 is small enough for a fast pole at x, and wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2 w=1u l=53.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=vss}
-T {R_s/3, rppd alone because the ring needs a falling leg current with temperature} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=M13 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {R_s/9, rppd alone because the ring needs a falling leg current with temperature} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=M13 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 430 0 0 {name=l49 lab=vm}
 C {lab_pin.sym} 820 400 0 0 {name=l50 lab=gx}
 C {lab_pin.sym} 860 370 0 0 {name=l51 lab=vdd}
@@ -184,7 +185,7 @@ C {lab_pin.sym} 1820 1030 0 0 {name=l121 lab=bypb}
 C {lab_pin.sym} 1780 1000 0 0 {name=l122 lab=byp}
 C {lab_pin.sym} 1820 970 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1820 1000 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l125 lab=tailf}
 C {lab_pin.sym} 180 1200 0 0 {name=l126 lab=nb}
 C {lab_pin.sym} 220 1230 0 0 {name=l127 lab=vss}
@@ -209,18 +210,23 @@ C {lab_pin.sym} 1500 1230 0 0 {name=l141 lab=gf}
 C {lab_pin.sym} 1460 1200 0 0 {name=l142 lab=ldf}
 C {lab_pin.sym} 1500 1170 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 1500 1200 0 0 {name=l144 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=C4 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=C4 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1800 1170 0 0 {name=l145 lab=gf}
-C {lab_pin.sym} 1800 1230 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 1800 1230 0 0 {name=l146 lab=zf}
+T {Miller capacitor across M24} 1840 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 2900 0 0 {name=R13 w=1u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2870 0 0 {name=l317 lab=zf}
+C {lab_pin.sym} 1800 2930 0 0 {name=l318 lab=xf}
+T {about 1/gm of M24} 1840 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=M24 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l147 lab=xf}
 C {lab_pin.sym} 180 1400 0 0 {name=l148 lab=gf}
 C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=R7 w=1u l=166.4u model=rppd body=vss spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=R7 w=1u l=161.1u model=rppd body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 520 1370 0 0 {name=l151 lab=xf}
 C {lab_pin.sym} 520 1430 0 0 {name=l152 lab=vss}
-T {3 R2, so the fixed part adds VDD/6 over R2} 560 1340 0 0 0.2 0.2 {}
+T {9 R2, so the fixed part adds VDD/6 over R_s} 560 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=M25 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1430 0 0 {name=l155 lab=vm}
 C {lab_pin.sym} 1140 1400 0 0 {name=l156 lab=gf}
@@ -270,7 +276,7 @@ C {lab_pin.sym} 200 2230 0 0 {name=l224 lab=tap}
 C {sg13g2_pr/rppd.sym} 520 2200 0 0 {name=R9 w=1u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2170 0 0 {name=l225 lab=tap}
 C {lab_pin.sym} 520 2230 0 0 {name=l226 lab=t1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2200 0 0 {name=M50 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2200 0 0 {name=M50 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2230 0 0 {name=l227 lab=otn}
 C {lab_pin.sym} 820 2200 0 0 {name=l228 lab=gf}
 C {lab_pin.sym} 860 2170 0 0 {name=l229 lab=vdd}
@@ -286,37 +292,37 @@ C {lab_pin.sym} 1500 2230 0 0 {name=l235 lab=bn}
 C {lab_pin.sym} 1460 2200 0 0 {name=l236 lab=t1}
 C {lab_pin.sym} 1500 2170 0 0 {name=l237 lab=otn}
 C {lab_pin.sym} 1500 2200 0 0 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=M53 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=M53 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 0 {name=l239 lab=an}
 C {lab_pin.sym} 1780 2200 0 0 {name=l240 lab=an}
 C {lab_pin.sym} 1820 2230 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 1820 2200 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=M54 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=M54 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2370 0 0 {name=l243 lab=bn}
 C {lab_pin.sym} 180 2400 0 0 {name=l244 lab=bn}
 C {lab_pin.sym} 220 2430 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=M55 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=M55 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2370 0 0 {name=l247 lab=dn}
 C {lab_pin.sym} 500 2400 0 0 {name=l248 lab=an}
 C {lab_pin.sym} 540 2430 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 540 2400 0 0 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2400 0 0 {name=M56 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2400 0 0 {name=M56 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2430 0 0 {name=l251 lab=dn}
 C {lab_pin.sym} 820 2400 0 0 {name=l252 lab=dn}
 C {lab_pin.sym} 860 2370 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 860 2400 0 0 {name=l254 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2400 0 0 {name=M57 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2400 0 0 {name=M57 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 2430 0 0 {name=l255 lab=cn}
 C {lab_pin.sym} 1140 2400 0 0 {name=l256 lab=dn}
 C {lab_pin.sym} 1180 2370 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 1180 2400 0 0 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2400 0 0 {name=M58 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2400 0 0 {name=M58 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 2370 0 0 {name=l259 lab=cn}
 C {lab_pin.sym} 1460 2400 0 0 {name=l260 lab=bn}
 C {lab_pin.sym} 1500 2430 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 1500 2400 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=M60 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=M60 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2370 0 0 {name=l263 lab=otp}
 C {lab_pin.sym} 1780 2400 0 0 {name=l264 lab=nb}
 C {lab_pin.sym} 1820 2430 0 0 {name=l265 lab=vss}
@@ -332,32 +338,32 @@ C {lab_pin.sym} 540 2570 0 0 {name=l271 lab=bp}
 C {lab_pin.sym} 500 2600 0 0 {name=l272 lab=fb}
 C {lab_pin.sym} 540 2630 0 0 {name=l273 lab=otp}
 C {lab_pin.sym} 540 2600 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2600 0 0 {name=M63 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2600 0 0 {name=M63 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2630 0 0 {name=l275 lab=ap}
 C {lab_pin.sym} 820 2600 0 0 {name=l276 lab=ap}
 C {lab_pin.sym} 860 2570 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 860 2600 0 0 {name=l278 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2600 0 0 {name=M64 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2600 0 0 {name=M64 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 2630 0 0 {name=l279 lab=bp}
 C {lab_pin.sym} 1140 2600 0 0 {name=l280 lab=bp}
 C {lab_pin.sym} 1180 2570 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1180 2600 0 0 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2600 0 0 {name=M65 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2600 0 0 {name=M65 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 2630 0 0 {name=l283 lab=ep}
 C {lab_pin.sym} 1460 2600 0 0 {name=l284 lab=ap}
 C {lab_pin.sym} 1500 2570 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 1500 2600 0 0 {name=l286 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=M66 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=M66 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 0 {name=l287 lab=ep}
 C {lab_pin.sym} 1780 2600 0 0 {name=l288 lab=ep}
 C {lab_pin.sym} 1820 2630 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 1820 2600 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2800 0 0 {name=M67 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2800 0 0 {name=M67 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2770 0 0 {name=l291 lab=cp}
 C {lab_pin.sym} 180 2800 0 0 {name=l292 lab=ep}
 C {lab_pin.sym} 220 2830 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 220 2800 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2800 0 0 {name=M68 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2800 0 0 {name=M68 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2830 0 0 {name=l295 lab=cp}
 C {lab_pin.sym} 500 2800 0 0 {name=l296 lab=bp}
 C {lab_pin.sym} 540 2770 0 0 {name=l297 lab=vdd}
