@@ -4,30 +4,38 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=vdd}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=mid}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
-T {copy of the divider input inverter} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {copy of the divider input inverter} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=end}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=mid}
-C {lab_pin.sym} 860 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vss}
-T {copy of the divider second inverter} 880 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 30 0 0 {name=l13 lab=end}
-C {lab_pin.sym} 1140 0 0 0 {name=l14 lab=mid}
-C {lab_pin.sym} 1180 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=vdd}
-T {copy of the divider second inverter} 1200 -60 0 0 0.2 0.2 {}
+T {copy of the first clock inverter of div_tspc} -60 -220 0 0 0.2 0.2 {}
+T {its second inverter, the load of the first} 260 -220 0 0 0.2 0.2 {}
+N -200 -160 20 -160 {lab=vdd}
+N 20 -160 320 -160 {lab=vdd}
+N -200 160 20 160 {lab=vss}
+N 20 160 320 160 {lab=vss}
+N 20 -160 20 -90 {lab=vdd}
+N 20 90 20 160 {lab=vss}
+N 320 -160 320 -90 {lab=vdd}
+N 320 90 320 160 {lab=vss}
+N -200 0 -40 0 {lab=in}
+N -40 -60 -20 -60 {lab=in}
+N -40 -60 -40 0 {lab=in}
+N -40 0 -40 60 {lab=in}
+N -40 60 -20 60 {lab=in}
+N 20 -30 20 0 {lab=mid}
+N 20 0 20 30 {lab=mid}
+N 20 0 260 0 {lab=mid}
+N 260 -60 280 -60 {lab=mid}
+N 260 -60 260 0 {lab=mid}
+N 260 0 260 60 {lab=mid}
+N 260 60 280 60 {lab=mid}
+N 320 -30 320 0 {lab=end}
+N 320 0 320 30 {lab=end}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
+C {iopin.sym} -200 -160 0 1 {name=p2 lab=vdd}
+C {iopin.sym} -200 160 0 1 {name=p3 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -60 0 1 {name=l3 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 60 0 1 {name=l4 lab=vss}
