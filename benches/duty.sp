@@ -32,10 +32,13 @@ vbb0 bandb0 0 {vdd-vdd*(band-2*floor(band/2))}
 xbias vctrl vdd vn vp vdd 0 bias
 xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
 
-* pump current sources as gate load
-xpn pump vn 0 0 sg13_lv_nmos w=1.5u l=0.5u ng=1
-xpp pump vp vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1
-vpmp pump 0 {vdd/2}
+* pump current sources as gate load, two unit legs of each polarity
+vpn pumpn 0 0.1
+vpp pumpp 0 {vdd-0.1}
+xpn1 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xpn2 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xpp1 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpp2 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 
 * divider on tap0 at N = 12
 xmmd tap0 vdd vdd 0 0 fb vdd 0 mmd
@@ -120,23 +123,24 @@ while point < 2
   let point = point + 1
 end
 
-let duty_lo_pct = duty[0]
-let duty_hi_pct = duty[1]
-let duty_pct = duty_lo_pct
-if abs(duty_hi_pct - 50) > abs(duty_lo_pct - 50)
-  let duty_pct = duty_hi_pct
-end
-let f_lo_mhz = freq[0]
-let f_hi_mhz = freq[1]
 if failures > 0
   echo "duty edges not found"
-  let duty_pct = 0
 end
-echo duty_lo_pct = $&duty_lo_pct
-echo duty_hi_pct = $&duty_hi_pct
-echo duty_pct = $&duty_pct
-echo f_lo_mhz = $&f_lo_mhz
-echo f_hi_mhz = $&f_hi_mhz
+
+* one figure for each case, band 0 at 0.3 VDD and band 7 at 0.7 VDD
+let point = 0
+while point < 2
+  let band = 7 * point
+  let f_mhz = freq[point]
+  let duty_pct = duty[point]
+  if failures > 0
+    let duty_pct = 0
+  end
+  echo band = $&band
+  echo f_mhz = $&f_mhz
+  echo duty_pct = $&duty_pct
+  let point = point + 1
+end
 .endc
 
 .end

@@ -10,13 +10,11 @@ vco bench: bias, ring, taps and replica loads over every band at the window ends
 .include ../build/cells/bias.spice
 .include ../spice/ring.spice
 
-.param vfrac=0.5 b2=1 b1=1 b0=1
+.param vfrac=0.5 b2=1 b1=1 b0=1 full=0
 
 * supplies
 vsup vdd 0 {vdd}
-vring vdd_ring 0 {vdd}
 vctl vctrl 0 {vfrac*vdd}
-vpmp pump 0 {vdd/2}
 
 * band code
 vb2 band2 0 {b2*vdd}
@@ -26,17 +24,29 @@ vbb2 bandb2 0 {(1-b2)*vdd}
 vbb1 bandb1 0 {(1-b1)*vdd}
 vbb0 bandb0 0 {(1-b0)*vdd}
 
-* oscillator
+* oscillator, or for the unstarved run the same ring with its legs fully on;
+* the reset after each alterparam builds only the ring of that run
+.if (full == 0)
 xbias vctrl vdd vn vp vdd 0 bias
-xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd_ring 0 ring
+xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
+.else
+vvn vn 0 {vdd}
+vvp vp 0 0
+xring vn vp vdd vdd vdd 0 0 0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
+.endif
 
 * divider and output buffer inputs
 xdiv tap0 vdd 0 tap_dummy_div
 xout tap2 vdd 0 tap_dummy_out
 
-* pump current sources as gate load, 1.5 units of each polarity
-xpn pump vn 0 0 sg13_lv_nmos w=1.5u l=0.5u ng=1
-xpp pump vp vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1
+* pump current sources as gate load, two unit legs of each polarity, with
+* their drains held where the ring holds its source nodes
+vpn pumpn 0 0.1
+vpp pumpp 0 {vdd-0.1}
+xpn1 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xpn2 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xpp1 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpp2 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 
 * an unbalanced start so the ring does not sit at its metastable point
 .ic v(xring.node0)=0
@@ -47,13 +57,18 @@ let vh = 0.5 * @vsup[dc]
 let flo = vector(8)
 let fmid = vector(8)
 let fhi = vector(8)
+let ilo = vector(8)
+let ihi = vector(8)
+let imid = 0
+let iplo = 0
+let ipmid = 0
+let iphi = 0
 let failures = 0
 let delays = vector(5)
-let ring_power_mw = 0
 
 * the first run length covers band 0 at its slowest, and later bands use
 * the previous band's low point, which is always slower
-let period = 4n
+let period = 5n
 
 let band = 0
 while band < 8
@@ -63,8 +78,8 @@ while band < 8
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  let tstop = 24 * period
-  let tstep = period / 70
+  let tstop = 17 * period
+  let tstep = period / 50
 
   let point = 0
   while point < 3
@@ -73,32 +88,46 @@ while band < 8
     reset
     tran $&tstep $&tstop
 
-    * settle 10 cycles, measure over the next 10
+    * settle 6 cycles, measure over the next 8
     let tstart = -1
     let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=11
-    meas tran tend when v(tap0)=$&vh rise=21
+    meas tran tstart when v(tap0)=$&vh rise=7
+    meas tran tend when v(tap0)=$&vh rise=15
     let freq = 0
+    let ileg = 0
+    let ipleg = 0
     if tstart > 0
       if tend > 0
-        let freq = 10 / (tend - tstart)
+        let freq = 8 / (tend - tstart)
+        meas tran ileg avg i(vpn) from=$&tstart to=$&tend
+        meas tran ipleg avg i(vpp) from=$&tstart to=$&tend
       end
     end
     if freq = 0
       echo "meas failed at band $&band point $&point"
       let failures = failures + 1
     end
+
+    * unit leg current, from the two pump legs of each polarity
+    let ileg = -ileg / 2
+    let ipleg = ipleg / 2
     if point = 0
       let flo[band] = freq
+      let ilo[band] = ileg
+      let iplo = ipleg
     end
     if point = 1
       let fmid[band] = freq
+      let imid = ileg
+      let ipmid = ipleg
     end
     if point = 2
       let fhi[band] = freq
+      let ihi[band] = ileg
+      let iphi = ipleg
     end
 
-    * tap delays and ring power at band 7, middle of the window
+    * tap-to-tap delays at band 7, middle of the window
     if band = 7
       if point = 1
         let t0 = -1
@@ -107,7 +136,7 @@ while band < 8
         let t3 = -1
         let t4 = -1
         let t5 = -1
-        meas tran t0 when v(tap0)=$&vh rise=11
+        meas tran t0 when v(tap0)=$&vh rise=8
         meas tran t1 when v(tap1)=$&vh fall=1 td=$&t0
         meas tran t2 when v(tap2)=$&vh rise=1 td=$&t1
         meas tran t3 when v(tap3)=$&vh fall=1 td=$&t2
@@ -124,12 +153,6 @@ while band < 8
         let delays[2] = (t3 - t2) * 1e12
         let delays[3] = (t4 - t3) * 1e12
         let delays[4] = (t5 - t4) * 1e12
-        let iring = 1
-        meas tran iring avg i(vring) from=$&tstart to=$&tend
-        if iring > 0
-          let failures = failures + 1
-        end
-        let ring_power_mw = -iring * @vring[dc] * 1e3
       end
     end
     destroy all
@@ -139,46 +162,68 @@ while band < 8
   if flo[band] > 0
     let period = 1 / flo[band]
   end
+
+  * unit leg currents at the window ends, as the bias gives them
+  if band = 0
+    let i_leg_lo_ua = ilo[0] * 1e6
+    let i_leg_mid_ua = imid * 1e6
+    let i_leg_hi_ua = ihi[0] * 1e6
+    let ip_leg_lo_ua = iplo * 1e6
+    let ip_leg_mid_ua = ipmid * 1e6
+    let ip_leg_hi_ua = iphi * 1e6
+    print i_leg_lo_ua i_leg_mid_ua i_leg_hi_ua ip_leg_lo_ua ip_leg_mid_ua ip_leg_hi_ua
+  end
   let band = band + 1
 end
 
-* band table
-let kvco = (fhi - flo) / (0.4 * @vsup[dc]) / 1e6
-let f_b0_lo_mhz = flo[0] / 1e6
-let f_b0_mid_mhz = fmid[0] / 1e6
-let f_b0_hi_mhz = fhi[0] / 1e6
-let f_b1_lo_mhz = flo[1] / 1e6
-let f_b1_mid_mhz = fmid[1] / 1e6
-let f_b1_hi_mhz = fhi[1] / 1e6
-let f_b2_lo_mhz = flo[2] / 1e6
-let f_b2_mid_mhz = fmid[2] / 1e6
-let f_b2_hi_mhz = fhi[2] / 1e6
-let f_b3_lo_mhz = flo[3] / 1e6
-let f_b3_mid_mhz = fmid[3] / 1e6
-let f_b3_hi_mhz = fhi[3] / 1e6
-let f_b4_lo_mhz = flo[4] / 1e6
-let f_b4_mid_mhz = fmid[4] / 1e6
-let f_b4_hi_mhz = fhi[4] / 1e6
-let f_b5_lo_mhz = flo[5] / 1e6
-let f_b5_mid_mhz = fmid[5] / 1e6
-let f_b5_hi_mhz = fhi[5] / 1e6
-let f_b6_lo_mhz = flo[6] / 1e6
-let f_b6_mid_mhz = fmid[6] / 1e6
-let f_b6_hi_mhz = fhi[6] / 1e6
-let f_b7_lo_mhz = flo[7] / 1e6
-let f_b7_mid_mhz = fmid[7] / 1e6
-let f_b7_hi_mhz = fhi[7] / 1e6
-let kvco_b0_mhz_v = kvco[0]
-let kvco_b1_mhz_v = kvco[1]
-let kvco_b2_mhz_v = kvco[2]
-let kvco_b3_mhz_v = kvco[3]
-let kvco_b4_mhz_v = kvco[4]
-let kvco_b5_mhz_v = kvco[5]
-let kvco_b6_mhz_v = kvco[6]
-let kvco_b7_mhz_v = kvco[7]
+* ring with its legs fully on, band 7
+alterparam full = 1
+alterparam vfrac = 0.5
+reset
+let tstep = 1 / (50 * 3e9)
+tran $&tstep 8n
+let tstart = -1
+let tend = -1
+meas tran tstart when v(tap0)=$&vh rise=7
+meas tran tend when v(tap0)=$&vh rise=15
+let f_unstarved_mhz = 0
+if tstart > 0
+  if tend > 0
+    let f_unstarved_mhz = 8 / (tend - tstart) / 1e6
+  end
+end
+if f_unstarved_mhz = 0
+  echo "meas failed on the unstarved ring"
+  let failures = failures + 1
+end
+print f_unstarved_mhz
+destroy all
 
-* least overlap of adjacent bands, as a share of the narrower span
-let overlap_pct = 1e9
+* fixed part of the period from the two leg currents of each band,
+* T = T0 + K / I, and the current-controlled share at VDD/2
+let tlo = 1 / flo
+let thi = 1 / fhi
+let t0 = (ihi * thi - ilo * tlo) / (ihi - ilo)
+let share = 1 - fmid * t0
+let kvco = (fhi - flo) / (0.4 * @vsup[dc]) / 1e6
+
+let b = 0
+while b < 8
+  let f_lo_mhz = flo[b] / 1e6
+  let f_mid_mhz = fmid[b] / 1e6
+  let f_hi_mhz = fhi[b] / 1e6
+  let t0_ps = t0[b] * 1e12
+  let s_mid = share[b]
+  let kvco_mhz_v = kvco[b]
+  echo band = $&b
+  print f_lo_mhz f_mid_mhz f_hi_mhz kvco_mhz_v t0_ps s_mid
+  let b = b + 1
+end
+let fmin_mhz = flo[0] / 1e6
+let fmax_mhz = fhi[7] / 1e6
+print fmin_mhz fmax_mhz
+
+* overlap of each pair of adjacent bands, as a share of the narrower span
 let b = 0
 while b < 7
   let span0 = fhi[b] - flo[b]
@@ -187,11 +232,35 @@ while b < 7
   if span1 < span0
     let narrow = span1
   end
-  let share = 100 * (fhi[b] - flo[b + 1]) / narrow
-  if share < overlap_pct
-    let overlap_pct = share
-  end
+  let overlap_pct = 100 * (fhi[b] - flo[b + 1]) / narrow
+  echo bands = $&b
+  print overlap_pct
   let b = b + 1
+end
+
+* lock points: the search keeps the bracketing band whose frequency at
+* VDD/2 is nearer the target
+let target = 400e6
+while target < 601e6
+  let lock_band = 0
+  let b = 0
+  while b < 7
+    if fmid[b] <= target
+      let lock_band = b
+      if fmid[b + 1] <= target
+        let lock_band = b + 1
+      else
+        if fmid[b + 1] - target < target - fmid[b]
+          let lock_band = b + 1
+        end
+      end
+    end
+    let b = b + 1
+  end
+  let target_mhz = target / 1e6
+  let s_lock = 1 - target * t0[lock_band]
+  print target_mhz lock_band s_lock
+  let target = target + 50e6
 end
 
 let tap_delay0_ps = delays[0]
@@ -199,16 +268,7 @@ let tap_delay1_ps = delays[1]
 let tap_delay2_ps = delays[2]
 let tap_delay3_ps = delays[3]
 let tap_delay4_ps = delays[4]
-let fmin_mhz = flo[0] / 1e6
-let fmax_mhz = fhi[7] / 1e6
-print fmin_mhz fmax_mhz overlap_pct
-print tap_delay0_ps tap_delay1_ps tap_delay2_ps tap_delay3_ps tap_delay4_ps ring_power_mw
-print f_b0_lo_mhz f_b0_mid_mhz f_b0_hi_mhz f_b1_lo_mhz f_b1_mid_mhz f_b1_hi_mhz
-print f_b2_lo_mhz f_b2_mid_mhz f_b2_hi_mhz f_b3_lo_mhz f_b3_mid_mhz f_b3_hi_mhz
-print f_b4_lo_mhz f_b4_mid_mhz f_b4_hi_mhz f_b5_lo_mhz f_b5_mid_mhz f_b5_hi_mhz
-print f_b6_lo_mhz f_b6_mid_mhz f_b6_hi_mhz f_b7_lo_mhz f_b7_mid_mhz f_b7_hi_mhz
-print kvco_b0_mhz_v kvco_b1_mhz_v kvco_b2_mhz_v kvco_b3_mhz_v
-print kvco_b4_mhz_v kvco_b5_mhz_v kvco_b6_mhz_v kvco_b7_mhz_v
+print tap_delay0_ps tap_delay1_ps tap_delay2_ps tap_delay3_ps tap_delay4_ps
 print failures
 .endc
 .end
