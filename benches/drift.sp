@@ -35,10 +35,10 @@ xout tap2 vdd 0 tap_dummy_out
 * pump current sources as gate load, two unit legs of each polarity
 vpn pumpn 0 0.1
 vpp pumpp 0 {vdd-0.1}
-xpn1 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpn2 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpp1 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xpp2 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpn1 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpn2 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpp1 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 .ic v(xring.node0)=0
 

@@ -35,10 +35,10 @@ xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 
 * pump current sources as gate load, two unit legs of each polarity
 vpn pumpn 0 0.1
 vpp pumpp 0 {vdd-0.1}
-xpn1 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpn2 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpp1 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xpp2 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpn1 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpn2 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpp1 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 * divider on tap0 at N = 12
 xmmd tap0 vdd vdd 0 0 fb vdd 0 mmd

@@ -43,10 +43,10 @@ xout tap2 vdd 0 tap_dummy_out
 * their drains held where the ring holds its source nodes
 vpn pumpn 0 0.1
 vpp pumpp 0 {vdd-0.1}
-xpn1 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpn2 pumpn vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xpp1 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xpp2 pumpp vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpn1 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpn2 pumpn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xpp1 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 * an unbalanced start so the ring does not sit at its metastable point
 .ic v(xring.node0)=0
@@ -223,7 +223,9 @@ let fmin_mhz = flo[0] / 1e6
 let fmax_mhz = fhi[7] / 1e6
 print fmin_mhz fmax_mhz
 
-* overlap of each pair of adjacent bands, as a share of the narrower span
+* overlap of each pair of adjacent bands, as a share of the narrower span;
+* a band whose top stays below its lower neighbour's top does not continue
+* the range, and counts by how far it falls short
 let b = 0
 while b < 7
   let span0 = fhi[b] - flo[b]
@@ -233,6 +235,9 @@ while b < 7
     let narrow = span1
   end
   let overlap_pct = 100 * (fhi[b] - flo[b + 1]) / narrow
+  if fhi[b + 1] < fhi[b]
+    let overlap_pct = 100 * (fhi[b + 1] - fhi[b]) / narrow
+  end
   echo bands = $&b
   print overlap_pct
   let b = b + 1

@@ -1,17 +1,27 @@
-# Ring frequency is not proportional to the leg current
+# Ring frequency and its leg current
 
-The design assumes f = g·m·I_leg. With starving legs about four times the switching W/L the ring is limited by the switching pair for much of each edge, so the frequency follows the leg current only weakly and the band code less than linearly. The log sensitivity of frequency to I_leg measured on the schematic ring falls from about 0.7 at band 0 and low current to about 0.15 at band 7 and high current, and the sensitivity to the leg count m falls from about 0.7 to 0.3.
+The ring's period is T = T0 + K/(m·I_leg), and only the second part follows the bias. The share that does, s = 1 - f·T0, sets Kvco/f, and the loop's Icp·Kvco/N moves with it. The budget is s of at least 0.5 at every lock point and at most 1.6 between its largest and smallest value.
 
-Two consequences follow. Kvco/f changes by about three times from band 0 to band 7, so Icp·Kvco/N is not the same in every band, and Kvco leaves the 150 to 350 MHz/V range in the low bands. The spread between corners is also larger than the rppd spread alone, because the switching pair sets part of the delay. With the first band table the same band and control voltage ran 1.21 times faster at ff_cold than at tt for band 0 and 1.36 times faster for band 7, and 0.81 and 0.71 times as fast at ss_hot.
+## First ring
 
-With that spread a 3-bit binary table cannot cover 380 MHz at ff_cold and 725 MHz at ss_hot while keeping every band inside 20 to 25 % of its frequency. The band table was chosen for range first (m0 = 10 units, band legs of 4, 8 and 16 units, leg current proportional to vctrl - 0.1·VDD), and the band spans are wider than 25 %. The vco bench on the final cells gave:
+The first ring had its switching pair and every load at L = 0.26 um, 84 um of PMOS band-switch diffusion on sp, and band legs that added starving W/L behind one fixed switching pair. With ideal unit-leg currents at tt it ran 302, 474 and 664 MHz at band 0 (6, 12 and 24 uA) and 829 to 1050 MHz at band 7 (6 to 48 uA), with an unstarved speed of 998 MHz. At band 7 and 12 uA the source node sn peaked at 0.11 V, so the legs sat in triode and the switching pair set the speed. s fell from 0.53 at band 0 to 0.13 at band 7, and Kvco spread from 178 to 807 MHz/V.
 
-| corner | band 0 at 0.3·VDD | band 7 at 0.7·VDD | least overlap | Kvco band 0 | Kvco band 7 |
-|---|---|---|---|---|---|
-| tt | 317 MHz | 985 MHz | 57 % | 578 MHz/V | 302 MHz/V |
-| ss_hot | 270 MHz | 706 MHz | 55 % | 400 MHz/V | 178 MHz/V |
-| ff_cold | 365 MHz | 1336 MHz | 59 % | 763 MHz/V | 457 MHz/V |
+## Shared switching pair at minimum length
 
-Band 7 at ss_hot misses the 725 MHz schematic target (it holds 630 MHz), and the Kvco range is missed in most bands at tt and in every band at ff_cold.
+The first redesign kept one switching pair per stage, now at minimum length (2u/5.6u), with unit legs of 2u/0.5u and 6u/0.5u and band legs cut at the rail. The unstarved ring rose to 2.2 GHz at tt, but the band code lost its effect: at 5 uA a unit band 7 ran 628 MHz against 567 MHz at band 0, 11 % more frequency for 117 % more leg. Band 0 at 10.8 uA a unit, the same total leg current as band 7 at 5 uA, ran 951 MHz. The added legs sat in triode behind a switching pair that did not grow with them.
 
-The figures come from the vco bench on the schematic (benches/vco.sp) at tt, ss_hot and ff_cold.
+## Band slices
+
+Each band leg now brings its own switching pair, so a stage is four starved inverters in parallel (6, 1, 2 and 4 units) whose legs are cut at the rails by the band code. The ratio of leg to switch is the same at every band. With the same per-unit sizes as above (0.25u/0.7u switches and 2u/0.5u legs a unit), band 7 ran 1.78 times band 0 at 5 uA a unit and 1.50 times at 20 uA. Wider legs (4u/0.5u and 12u/0.5u a unit) raised the ratio at 10 uA from 1.52 to 1.71 at ss_hot without moving T0.
+
+The ring core then drew about 0.6 mW at 600 MHz, well below the 2.0 mW that the jitter budget assumes, and its legs ran in weak inversion. Every switching device was widened three times (0.75u/2.1u a unit) and the legs twice (8u/0.5u and 24u/0.5u a unit). At ss_hot with ideal currents this gave:
+
+| unit current | band 0 | band 7 |
+|---|---|---|
+| 15 uA | 378 MHz | |
+| 30 uA | 633 MHz | 1048 MHz |
+| 60 uA | | 1440 MHz |
+
+T0 from these pairs is 0.51 ns at band 0 and 0.44 ns at band 7, so s is 0.74 at 500 MHz and 0.67 at 750 MHz. The unstarved ring runs 2.13 GHz at ss_hot.
+
+These runs are hand decks with ideal unit currents into one NMOS and one PMOS replica (build/explore, not benches of the project). The vco bench with the bias gives the figures that count.
