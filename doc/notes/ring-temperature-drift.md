@@ -1,17 +1,21 @@
 # Ring drift with temperature at a fixed band
 
-The leg current is set by rppd and VDD taps, so it moves little with temperature, but the ring is limited by its switching pair for much of each edge (doc note ring-current-gain), and the switching pair slows with temperature. At a fixed band and control voltage the frequency therefore falls as the die heats:
+At a fixed band and control voltage the ring must drift by at most 0.04 %/K, so that the band picked at one end of -40 to 125 C holds every target inside the window at the other end. The drift is the ring's own drift at a fixed leg current plus s times the leg current's coefficient.
 
-| VDD | band | vctrl | -40 C | 27 C | 125 C | drift over -40 to 125 C |
-|---|---|---|---|---|---|---|
-| 1.14 V | 0 | 0.5·VDD | 474 MHz | 458 MHz | 425 MHz | -10.7 % (-0.065 %/K) |
-| 1.14 V | 7 | 0.7·VDD | 997 MHz | 903 MHz | 797 MHz | -22.1 % (-0.134 %/K) |
-| 1.2 V | 0 | 0.5·VDD | 496 MHz | 475 MHz | 437 MHz | -12.4 % (-0.075 %/K) |
-| 1.2 V | 0 | 0.7·VDD | 630 MHz | 587 MHz | 522 MHz | -18.3 % (-0.111 %/K) |
-| 1.2 V | 7 | 0.5·VDD | 1034 MHz | 940 MHz | 828 MHz | -21.9 % (-0.133 %/K) |
-| 1.2 V | 7 | 0.7·VDD | 1090 MHz | 981 MHz | 858 MHz | -23.6 % (-0.143 %/K) |
-| 1.26 V | 7 | 0.7·VDD | 1179 MHz | 1058 MHz | 917 MHz | -24.8 % (-0.150 %/K) |
+## The ring at a fixed leg current
 
-This is four to five times the 0.03 %/K that the band search can absorb. A band chosen at -40 C with vctrl near the top of the window cannot follow a rise to 125 C, because 10 to 25 % is about one whole band span, so the loop must search again (lock is dropped when the count leaves its window) rather than track the drift.
+The first ring slowed by 0.065 to 0.15 %/K when hot, which a leg current rising with temperature (rhigh in R_s) could cancel. The minimum-length ring does the opposite. Its starved edges are slow, so each switching device turns on where its input crosses the source node plus a threshold, and the threshold falls by about 1 mV/K. The ring therefore runs faster when hot. With ideal unit currents at tt and 1.2 V (hand runs, slice stage with 4u/0.5u and 12u/0.5u legs a unit):
 
-The figures come from a hand run of the vco bench circuit at tt (build/runs/osc/drift, schematic, one run per point with the temperature set after each reset). That run used the bias before its fixed amplifier was corrected (doc note bias-fixed-part), whose fixed part sat at 0.124·VDD instead of 0.1·VDD. The leg current is not what drifts, so the drift figures are not expected to change much, but the run was not repeated. An earlier attempt set the temperature before the reset, which ngspice discards, and gave the same frequency at every temperature.
+| unit current | band 0 at -40 / 27 / 125 C | band 7 at -40 / 27 / 125 C |
+|---|---|---|
+| 4.5 uA | 275 / 310 / 369 MHz | 576 / 687 / 891 MHz |
+| 6.5 uA | 360 / 400 / 464 MHz | 706 / 811 / 993 MHz |
+| 8.5 uA | 440 / 485 / 553 MHz | 825 / 930 / 1104 MHz |
+
+That is +0.15 %/K at band 0 and +0.21 %/K at band 7 at 6.5 uA. With s near 0.7 at band 0 and 0.5 at band 7 the leg current would need a coefficient of about -0.23 to -0.45 %/K to cancel it.
+
+## What the bias can give
+
+R_s is a series mix of rppd (+170 ppm/K) and rhigh (-2300 ppm/K), so the leg current's coefficient can lie between about -0.017 %/K (rppd alone) and +0.23 %/K (rhigh alone). Neither end cancels a ring that speeds up when hot, and rppd alone is the least bad. The bias now uses rppd alone, and its leg current moves by -60 to +50 ppm/K over -40 to 125 C (bias_dc bench, at VDD/2).
+
+The drift row therefore stays pending. A leg current with a share that falls with temperature, such as a part referenced to a gate-source voltage, would be needed, and it would have to keep the pump's current in the same ratio to the legs.
