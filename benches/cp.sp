@@ -17,13 +17,13 @@ vvctrl vctrl 0 {vdd/2}
 xbias vctrl vdd vn vp vdd 0 bias
 
 * gate load of the ring on the bias lines
-cgn vn 0 1.5p
-cgp vp 0 3p
+cgn vn 0 2.6p
+cgp vp 0 8.8p
 
 * unit legs with their drains where the ring holds them
-xleg_n dleg_n vn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+xleg_n dleg_n vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 vleg_n dleg_n 0 {sn}
-xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 m=1
+xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 m=1
 vleg_p dleg_p 0 {vdd-sp_drop}
 
 * pump controls through kit inverters

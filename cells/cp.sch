@@ -129,49 +129,49 @@ C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=trim0}
 C {lab_pin.sym} 1220 430 0 0 {name=l71 lab=pg0}
 C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=vdd}
 T {holds an unused leg off} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=12.96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=9.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=vpg}
 C {lab_pin.sym} 1620 430 0 0 {name=l75 lab=su}
 C {lab_pin.sym} 1620 400 0 0 {name=l76 lab=vdd}
-T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 1.86 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=4.32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 0.69 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=3.064u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=pg2}
 C {lab_pin.sym} 2020 430 0 0 {name=l79 lab=su}
 C {lab_pin.sym} 2020 400 0 0 {name=l80 lab=vdd}
 T {trim2 leg, 4 fingers} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=1.532u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l82 lab=pg1}
 C {lab_pin.sym} 2420 430 0 0 {name=l83 lab=su}
 C {lab_pin.sym} 2420 400 0 0 {name=l84 lab=vdd}
 T {trim1 leg, 2 fingers} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=1.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=0.766u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2780 400 0 0 {name=l86 lab=pg0}
 C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=su}
 C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=vdd}
 T {trim0 leg, 1 finger} 2840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=12.96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=9.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l90 lab=vpg}
 C {lab_pin.sym} 20 630 0 0 {name=l91 lab=sr_u}
 C {lab_pin.sym} 20 600 0 0 {name=l92 lab=vdd}
 T {replica, equal to the main leg} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=4.32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=3.064u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l94 lab=pg2}
 C {lab_pin.sym} 420 630 0 0 {name=l95 lab=sr_u}
 C {lab_pin.sym} 420 600 0 0 {name=l96 lab=vdd}
 T {replica, equal to the main leg} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=1.532u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=pg1}
 C {lab_pin.sym} 820 630 0 0 {name=l99 lab=sr_u}
 C {lab_pin.sym} 820 600 0 0 {name=l100 lab=vdd}
 T {replica, equal to the main leg} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=1.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=0.766u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=pg0}
 C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=sr_u}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 380 1000 0 0 {name=l154 lab=out}
 C {lab_pin.sym} 420 1030 0 0 {name=l155 lab=am_tn}
 C {lab_pin.sym} 420 1000 0 0 {name=l156 lab=vss}
 T {NMOS input pair} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MamNT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MamNT l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l157 lab=am_tn}
 C {lab_pin.sym} 780 1000 0 0 {name=l158 lab=vng}
 C {lab_pin.sym} 820 1030 0 0 {name=l159 lab=vss}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 780 1200 0 0 {name=l190 lab=out}
 C {lab_pin.sym} 820 1230 0 0 {name=l191 lab=am_e}
 C {lab_pin.sym} 820 1200 0 0 {name=l192 lab=vdd}
 T {PMOS input pair} 840 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MamPT l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MamPT l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l194 lab=vpg}
 C {lab_pin.sym} 1220 1230 0 0 {name=l195 lab=am_tp}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 1980 1400 0 0 {name=l230 lab=dum}
 C {lab_pin.sym} 2020 1430 0 0 {name=l231 lab=ab_tn}
 C {lab_pin.sym} 2020 1400 0 0 {name=l232 lab=vss}
 T {NMOS input pair} 2040 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MabNT l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MabNT l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 0 {name=l233 lab=ab_tn}
 C {lab_pin.sym} 2380 1400 0 0 {name=l234 lab=vng}
 C {lab_pin.sym} 2420 1430 0 0 {name=l235 lab=vss}
@@ -427,7 +427,7 @@ C {lab_pin.sym} 2380 1600 0 0 {name=l266 lab=dum}
 C {lab_pin.sym} 2420 1630 0 0 {name=l267 lab=ab_e}
 C {lab_pin.sym} 2420 1600 0 0 {name=l268 lab=vdd}
 T {PMOS input pair} 2440 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1600 0 0 {name=MabPT l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1600 0 0 {name=MabPT l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 2780 1600 0 0 {name=l270 lab=vpg}
 C {lab_pin.sym} 2820 1630 0 0 {name=l271 lab=ab_tp}
