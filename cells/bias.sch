@@ -75,7 +75,7 @@ T {three leg units, wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0
 C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=R2 w=0.5u l=93.1u model=rsil body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=xm}
-T {R_s/3 with R2B, mostly rsil so the leg current falls with temperature like the ring's need} 240 340 0 0 0.2 0.2 {}
+T {R_s/3 with R2B, mostly rsil so the leg current falls with temperature as the ring needs} 240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R2B w=1u l=12.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 370 0 0 {name=l47 lab=xm}
 C {lab_pin.sym} 520 430 0 0 {name=l48 lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 1500 1970 0 0 {name=l215 lab=vm}
 C {lab_pin.sym} 1460 2000 0 0 {name=l216 lab=cn}
 C {lab_pin.sym} 1500 2030 0 0 {name=l217 lab=rm}
 C {lab_pin.sym} 1500 2000 0 0 {name=l218 lab=vss}
-T {every nmos leg unit of the bias has its drain at rn} 1520 1940 0 0 0.2 0.2 {}
+T {vm and the vp feeders share cn at the line's current density, so their legs sit at rn too} 1520 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M48 l=0.5u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1970 0 0 {name=l219 lab=vp}
 C {lab_pin.sym} 1780 2000 0 0 {name=l220 lab=cn}

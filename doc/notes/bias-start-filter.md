@@ -1,5 +1,7 @@
-# Bias: start-up tail from the fixed-part filter at ff_cold
+# Bias: start-up of the filtered fixed part
 
-The fixed part is filtered by 400 kohm and 6 pF (about 60 kHz), and an RC timer bypasses the filter resistor for about 300 ns after bias_en rises. At tt and ss_hot vn and vp came within 1 % of their final values 193 ns and 300 ns after bias_en rose (bias bench). At ff_cold the bench reported 600 ns, and in the power-up case vn crossed its 1 % band only at 698 ns of a 700 ns run, which means it was still moving when the run ended. The timer is shorter at ff_cold (bcs passives) while the filter node still has a small error to make up through the 2.5 us filter time constant, so the 1 us start-up is not shown at that corner.
+The fixed part of the leg current is set from the VDD/2 tap of the string, filtered by R5 and C2 (800 kohm of rhigh and 3 pF, about 66 kHz). A transmission gate bypasses R5 for about 300 ns after bias_en rises, timed by R6 and C3.
 
-Two fixes are open and neither has been run: a longer bypass (a larger timer capacitor) or a transmission gate in place of the two NMOS bypass devices, and a longer bench run so that the final value is taken after the filter has settled.
+The first bias filtered the tap with 400 kohm and 6 pF and bypassed R5 with two NMOS devices in series. At tt and ss_hot vn and vp came within 1 % of their final values 193 ns and 300 ns after bias_en rose (bias bench). At ff_cold the bench reported 600 ns, and in the power-up case vn crossed its 1 % band only at 698 ns of a 700 ns run. Two causes were found in a hand run of the new bias with the old filter. The NMOS-only bypass is barely on at VDD/2 when the threshold is high, and the string (25 kohm at the tap) charged the 6 pF with a 150 ns time constant, so the filtered node was still 15 % low when the bypass opened and then crept up through R5. The string is now 50 kohm (12.5 kohm at the tap), C2 is 3 pF, and the bypass is a transmission gate, so the tap settles to within 0.1 % before the bypass opens.
+
+The bench measures the start-up on the ring's own load, from all-zero nodes with bias_en 100 ns after the supply, as the time after which each unit-leg current stays within 1 % of its settled value. The legs carry a ripple of about ±25 % at the ring's frequency (the ring's switching couples into the gate lines), so the bench averages the current with two 5 ns poles, takes the settled value as the mean of the last 100 ns of a 1.5 µs run, and prints the change between the last two 100 ns means as start_drift_pct. The mean leg current with the ring running was 6.6 % above the operating point with the ring at rest (hand run at tt, before the loop compensation was changed), so the operating point cannot serve as the settled value.
