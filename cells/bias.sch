@@ -395,3 +395,9 @@ C {lab_pin.sym} 1820 2770 0 0 {name=l311 lab=fb}
 C {lab_pin.sym} 1780 2800 0 0 {name=l312 lab=nb}
 C {lab_pin.sym} 1820 2830 0 0 {name=l313 lab=vss}
 C {lab_pin.sym} 1820 2800 0 0 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=M73 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l319 lab=rn}
+C {lab_pin.sym} 180 3000 0 0 {name=l320 lab=nb}
+C {lab_pin.sym} 220 3030 0 0 {name=l321 lab=vss}
+C {lab_pin.sym} 220 3000 0 0 {name=l322 lab=vss}
+T {about 0.6 uA; pulls rn below its tap while the lines are off, or the rn regulator holds cn low and the bias never starts} 240 2940 0 0 0.2 0.2 {}
