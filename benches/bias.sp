@@ -137,7 +137,10 @@ let density = onoise_spectrum * 1e9
 let vn_noise_10k_nv = density[20]
 let vn_noise_100k_nv = density[40]
 let vn_noise_1m_nv = density[60]
-print frequency[20] frequency[40] frequency[60]
+let offsets = abs(frequency[20] - 10k) + abs(frequency[40] - 100k) + abs(frequency[60] - 1meg)
+if offsets > 1
+  let failures = failures + 1
+end
 print vn_noise_10k_nv vn_noise_100k_nv vn_noise_1m_nv
 destroy all
 noise v(vp) vctl dec 20 1k 10meg
