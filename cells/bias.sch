@@ -72,11 +72,11 @@ C {lab_pin.sym} 1780 200 0 0 {name=l42 lab=gx}
 C {lab_pin.sym} 1820 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 200 0 0 {name=l44 lab=vdd}
 T {three leg units, wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=R2 w=0.5u l=93.1u model=rsil body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=R2 w=0.5u l=86u model=rsil body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=xm}
-T {R_s/3 with R2B, mostly rsil so the leg current falls with temperature as the ring needs} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R2B w=1u l=12.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_s/3 with R2B, about 30 % rsil so the leg current falls by about 0.1 %/K} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R2B w=1u l=32u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 520 370 0 0 {name=l47 lab=xm}
 C {lab_pin.sym} 520 430 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=M13 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -89,42 +89,42 @@ C {lab_pin.sym} 1180 370 0 0 {name=l53 lab=rm}
 C {lab_pin.sym} 1140 400 0 0 {name=l54 lab=vm}
 C {lab_pin.sym} 1180 430 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=M29 l=0.5u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 400 0 0 {name=M29 l=0.5u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l57 lab=rm2}
 C {lab_pin.sym} 1460 400 0 0 {name=l58 lab=vm}
 C {lab_pin.sym} 1500 430 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1500 400 0 0 {name=l60 lab=vss}
-T {five times vm, feeds the vp line} 1520 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=M30 l=0.5u w=360u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {seven times vm, feeds the vp line} 1520 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=M30 l=0.5u w=504u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 0 {name=l61 lab=rp}
 C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vp}
 C {lab_pin.sym} 1820 370 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vdd}
-T {vp line, 15 pmos leg units, about 250 uA for its noise} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M39 l=0.5u w=180u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vp line, 21 pmos leg units, about 250 uA for its noise} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M39 l=0.5u w=252u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l65 lab=vp}
 C {lab_pin.sym} 180 600 0 0 {name=l66 lab=cp}
 C {lab_pin.sym} 220 570 0 0 {name=l67 lab=rp}
 C {lab_pin.sym} 220 600 0 0 {name=l68 lab=vdd}
 T {cascode, its gate regulated so rp sits at 11*VDD/12 like the ring's sp} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M35 l=0.5u w=360u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M35 l=0.5u w=504u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 0 {name=l69 lab=rf}
 C {lab_pin.sym} 500 600 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 540 570 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 540 600 0 0 {name=l72 lab=vdd}
 T {copy of the vp line feeding the vn line} 560 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=M40 l=0.5u w=180u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=M40 l=0.5u w=252u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 630 0 0 {name=l73 lab=vn}
 C {lab_pin.sym} 820 600 0 0 {name=l74 lab=cp}
 C {lab_pin.sym} 860 570 0 0 {name=l75 lab=rf}
 C {lab_pin.sym} 860 600 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 600 0 0 {name=M28 l=0.5u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 600 0 0 {name=M28 l=0.5u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 570 0 0 {name=l77 lab=rn}
 C {lab_pin.sym} 1140 600 0 0 {name=l78 lab=vn}
 C {lab_pin.sym} 1180 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l80 lab=vss}
-T {vn line, 15 nmos leg units, about 250 uA for its noise} 1200 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 600 0 0 {name=M37 l=0.5u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vn line, 21 nmos leg units, about 250 uA for its noise} 1200 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 600 0 0 {name=M37 l=0.5u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l81 lab=vn}
 C {lab_pin.sym} 1460 600 0 0 {name=l82 lab=cn}
 C {lab_pin.sym} 1500 630 0 0 {name=l83 lab=rn}
@@ -226,11 +226,11 @@ C {lab_pin.sym} 220 1430 0 0 {name=l147 lab=xf}
 C {lab_pin.sym} 180 1400 0 0 {name=l148 lab=gf}
 C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/rsil.sym} 520 1400 0 0 {name=R7 w=0.5u l=93.1u model=rsil body=vss spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rsil.sym} 520 1400 0 0 {name=R7 w=0.5u l=86u model=rsil body=vss spiceprefix=X b=17 m=1}
 C {lab_pin.sym} 520 1370 0 0 {name=l151 lab=xf}
 C {lab_pin.sym} 520 1430 0 0 {name=l152 lab=xfm}
 T {3 R2 of the same mix with R7B, so the fixed part adds VDD/6 over R_s} 560 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1400 0 0 {name=R7B w=1u l=37.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1400 0 0 {name=R7B w=1u l=31.7u model=rppd body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 840 1370 0 0 {name=l153 lab=xfm}
 C {lab_pin.sym} 840 1430 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=M25 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1460 2000 0 0 {name=l216 lab=cn}
 C {lab_pin.sym} 1500 2030 0 0 {name=l217 lab=rm}
 C {lab_pin.sym} 1500 2000 0 0 {name=l218 lab=vss}
 T {vm and the vp feeders share cn at the line's current density, so their legs sit at rn too} 1520 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M48 l=0.5u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M48 l=0.5u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1970 0 0 {name=l219 lab=vp}
 C {lab_pin.sym} 1780 2000 0 0 {name=l220 lab=cn}
 C {lab_pin.sym} 1820 2030 0 0 {name=l221 lab=rm2}
