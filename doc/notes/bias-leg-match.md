@@ -12,3 +12,5 @@ Every leg unit in the bias now has its drain at rn (NMOS) or rp (PMOS): the vm d
 | regulated cascode gates | rn and rp within 10 mV of 0.1 V | match -0.4 to -1.8 %, linearity 0.5 to 0.9 % (final unit, every corner tried) |
 
 The bias dc bench (benches/bias_dc.sp) measures the match on one ring unit leg of each polarity with its drain at 0.1 V from its rail, at both window ends and at VDD/2.
+
+With R_s at about 70 kohm per unit and 21-unit lines the bias dc bench gives a match of -0.69 to +0.97 % at tt, ss_hot and ff_cold, each at its own temperature and supply and at -40 and 125 C with 1.14 V.

@@ -1,13 +1,26 @@
 # Bias: temperature coefficient of the leg current
 
-The first ring slowed as it heated (its unstarved delay T0 slows by about 0.15 %/K), and R_s was to be a series mix of rppd (tc1 +170 ppm/K) and rhigh (tc1 -2300 ppm/K) so that a rising leg current cancelled that drift. The ring redesigned for a small T0 behaves the other way. With ideal unit currents at tt and 1.2 V it runs faster when hot, by about +0.16 %/K at band 0 and +0.22 %/K at band 7, because its starved edges are slow and the switching devices turn on at a threshold that falls by about 1 mV/K (ring design figures). Cancelling that needs a leg current that falls by 0.23 to 0.45 %/K, which no mix of rppd and rhigh gives (-0.017 %/K for rppd alone to +0.23 %/K for rhigh alone).
+R_s is a series mix of the kit's silicided poly resistor rsil (7 ohm/sq, tc1 +3100 ppm/K) and rppd (260 ohm/sq, tc1 +170 ppm/K). About 30 % of R_s is rsil, so the leg current falls by about 0.10 %/K as the die heats. R2 (R_s/3) is six 86 µm segments of 0.5 µm rsil (b=5, 7.01 kohm) in series with two 32 µm segments of 1 µm rppd (16.84 kohm), 23.85 kohm at 27 C. R7 is 3.00 times R2 in the same mix (18 segments of the same rsil, six 31.7 µm segments of rppd). The filter's R (cells/lf.sch) is 6.47 kohm of rsil and 15.55 kohm of rppd, 22.0 kohm at 27 C with the same 29.4 % rsil share, so R/R2 stays at 0.924 from -40 to 125 C.
 
-The kit's silicided poly resistor rsil (7 ohm/sq, tc1 +3100 ppm/K) goes the other way. R_s is therefore about 80 % rsil and 20 % rppd by resistance: R2 (R_s/3) is 93.1 µm of 0.5 µm rsil folded nine times in series with 12.4 µm of 1 µm rppd, and R7 (R_s) is the same rsil folded 29 times with 37.3 µm of rppd. The filter's R (cells/lf.sch) is the same mix (13 folds and 17.2 µm of rppd, 22 kohm), so R/R_s is 1.375 from -40 to 125 C. Because R2 carries three units of the vctrl part, its rsil needs about 1800 squares rather than the 5400 of a one-unit R_s.
-
-| attempt | R_s | leg current coefficient at VDD/2, -40 to 125 C (bias dc bench) |
+| corner | I_leg at 0.3·VDD / VDD/2 / 0.7·VDD | coefficient at VDD/2, -40 to 125 C |
 |---|---|---|
-| 1 | 47 % rhigh, 53 % rppd | +1100 ppm/K (tt) |
-| 2 | rppd alone | -63 to -230 ppm/K over the corners |
-| 3 | 80 % rsil, 20 % rppd | -2300 to -2430 ppm/K over the corners |
+| tt, 27 C, 1.2 V | 7.91 / 11.41 / 15.11 µA | -0.102 %/K |
+| ss_hot, 125 C, 1.14 V | 6.26 / 9.01 / 11.89 µA | -0.096 %/K |
+| ff_cold, -40 C, 1.26 V | 9.90 / 14.32 / 19.03 µA | -0.097 %/K |
 
-With s between 0.5 and 0.87 over the bands, -0.24 %/K leaves a drift of about +0.04 %/K at band 7 and -0.05 %/K at band 0, so no single mix meets 0.04 %/K at every band, and the vco bench's drift row judges the result. The falling current also moves the window's currents: the leg current at 125 C is about 23 % below that at 27 C, which the ring's band table must cover at ss_hot.
+The figures are the NMOS unit leg with its drain at 0.1 V (bias dc bench, `signoff sim signoff/txpll.toml bias_dc --corner C`), and the PMOS leg is within 1 % of them. The ring's range sets two limits on the unit current. Band 0 at 0.3·VDD must stay at or below 380 MHz at ff_cold, which needs I(0.3·VDD) of at most 10.3 µA there, and band 7 at 0.7·VDD must reach 750 MHz at ss_hot, which needs I(0.7·VDD) of at least 11.4 µA (ring vco bench). The bias holds 9.90 µA and 11.89 µA, about 4 % inside both limits. R_s was set for equal margin at the two limits, which puts the tt currents about 3 % below the 8.2 / 11.7 / 15.6 µA first asked for.
+
+## Choice of the mix
+
+The ring with a small fixed delay runs faster when hot at a fixed leg current, by about +0.1 %/K at band 0 and +0.17 to +0.27 %/K at band 7 (ring design figures). A leg current that falls with temperature cancels part of that drift, but it also raises the current at -40 C, where the ring is fastest, and lowers it at 125 C, where the ring is slowest. The locked range rows therefore limit how far the coefficient can go, and the drift row takes what is left.
+
+| attempt | R_s | coefficient (bias dc bench) | result |
+|---|---|---|---|
+| 1 | 47 % rhigh, 53 % rppd | +0.11 %/K (tt) | the wrong sign for this ring |
+| 2 | rppd alone | -0.006 to -0.023 %/K over the corners | little drift cancelled |
+| 3 | 80 % rsil, 20 % rppd, R_s,unit about 47 kohm | -0.23 to -0.24 %/K | vco_fmin missed |
+| 4 | 29 % rsil, 71 % rppd, R_s,unit about 70 kohm | -0.09 to -0.10 %/K | range limits met at ss_hot and ff_cold |
+
+Attempt 3 gave 11.9 / 17.2 / 22.8 µA at tt and about 17 µA at 0.3·VDD at ff_cold. In the ring's vco bench band 0 at 0.3·VDD then ran at 412 MHz at tt and 549 MHz at ff_cold, against the locked limit of 400 MHz. The cause was twofold. The window's low end was set too high for tt, and the steep coefficient added about 16 % at -40 C on top of the fast corner's lower resistance. Attempt 4 raised R_s by about 1.5 and cut the rsil share to 29 %, which brought the ff_cold current at 0.3·VDD down to 9.9 µA.
+
+The corner's resistor spread (rsil 6.02 to 7.98 ohm/sq, rppd 234 to 286 ohm/sq) moves the whole window by about 12 % and adds to the temperature term. The two range limits leave I_ss(0.7·VDD)/I_ff(0.3·VDD) at 1.20 against the 1.1 that the ring needs.
