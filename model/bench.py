@@ -1,0 +1,185 @@
+"""Block simulations at one corner, the loop model fitted to them, and the model's figures."""
+
+import argparse
+import math
+import sys
+import time
+
+import numpy as np
+
+from model import blocks, loop, noise
+from model.blocks import F_REF, WINDOW, RunFailed
+
+DIVIDE_RATIOS = (8, 9, 10, 11, 12)
+JITTER_N = 12
+STAGE_POINTS = 16
+NOISE_START, NOISE_STOP = 1e3, 1e9
+
+# wire estimates on the detector's switching nodes (spice/txpll.spice), the capacitance of their kT/C noise
+EDGE_CAPACITANCE = {"v(refb)": 10e-15, "v(fb)": 10e-15, "v(up)": 5e-15, "v(dn)": 5e-15}
+
+
+def show(name, value, digits=5):
+    if not math.isfinite(value):
+        raise RunFailed(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def parameters(point, icp, filter_values, pole):
+    r, c1, c2 = filter_values
+    return loop.LoopParameters(f_ref=F_REF, n=point.n, icp=icp, kvco=point.kvco, r=r, c1=c1, c2=c2, bias_pole=pole)
+
+
+def cycle_points(data, first_kick, vdd, count=STAGE_POINTS):
+    """(vin, vout, rising) of the stage that drives node0 at count phases of the last clean cycle."""
+    t = data["time"]
+    edges = blocks.crossings(t, data["v(xring.node0)"], vdd / 2)
+    edges = edges[edges < first_kick]
+    if edges.size < 3:
+        raise RunFailed("the impulse-sensitivity run has no clean cycle before its first kick")
+    start, stop = edges[-2], edges[-1]
+    points = []
+    for j in range(count):
+        moment = start + (stop - start) * j / count
+        vout = float(np.interp(moment, t, data["v(xring.node0)"]))
+        vin = float(np.interp(moment, t, data["v(xring.node4)"]))
+        later = float(np.interp(moment + (stop - start) / 200, t, data["v(xring.node0)"]))
+        points.append((vin, vout, later > vout))
+    return points
+
+
+def jitter_shares(p, corner, frequency, spectra, ring, detector, icp):
+    """Edge-time spectra at the output [s^2/Hz] by source."""
+    carrier = p.n * p.f_ref
+    closed, error = noise.transfers(p, frequency)
+    to_time = noise.vctrl_to_time(p, frequency, carrier)
+    duty = (detector["reset_up_s"] + detector["reset_down_s"]) / 2 * p.f_ref
+    pump = spectra["pump_on"] * duty + spectra["pump_off"] * (1 - duty)
+    edges = [EDGE_CAPACITANCE[name] for name in EDGE_CAPACITANCE]
+    slews = [detector["slews"][name] for name in EDGE_CAPACITANCE]
+    sigma = noise.edge_jitter(edges, slews, corner.kelvin)
+    return {
+        "ring": ring / (2 * np.pi * carrier) ** 2 * error,
+        "bias_lines": spectra["bias"] * to_time * error,
+        "pump_filter": (pump / (icp * p.f_ref) ** 2 * closed
+                        + noise.rc_filter_noise(p, frequency, corner.kelvin) * to_time * error),
+        "divider_detector": 2 * sigma ** 2 / p.f_ref * closed,
+        "reference": noise.dbc_to_time_psd(noise.crystal_dbc(frequency), p.f_ref) * closed,
+    }
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    start = time.monotonic()
+    corner = blocks.corner_from_environment()
+    vdd = corner.vdd
+    blocks.say(f"corner {corner.name}, {vdd} V, {corner.temp} C")
+
+    # band table, pump and filter
+    volts = np.array(WINDOW) * vdd
+    pump_volts = np.linspace(0.25, 0.75, 11) * vdd
+    jobs = [lambda band=band: blocks.ring_table(corner, band) for band in range(8)]
+    jobs += [lambda: blocks.pump_currents(corner, pump_volts), lambda: blocks.filter_values(corner)]
+    results = blocks.in_parallel(jobs)
+    table = {band: np.array(results[band]) for band in range(8)}
+    up, down = results[8]
+    filter_values = results[9]
+    for band in range(8):
+        for fraction, frequency in zip(WINDOW, table[band]):
+            show(f"band{band}_f{round(100 * fraction)}_mhz", frequency / 1e6)
+    r, c1, c2 = filter_values
+    show("r_kohm", r / 1e3)
+    show("c1_pf", c1 * 1e12)
+    show("c2_pf", c2 * 1e12)
+    points = {n: blocks.lock_point(table, n, vdd) for n in DIVIDE_RATIOS}
+    jitter_point = points[JITTER_N]
+
+    # lock-point runs
+    jobs = [lambda: blocks.isf_run(corner, jitter_point),
+            lambda: blocks.bias_poles(corner, [(points[n].band, points[n].vctrl) for n in DIVIDE_RATIOS]),
+            lambda: blocks.bias_noise(corner, jitter_point, NOISE_START, NOISE_STOP),
+            lambda: blocks.pump_noise(corner, jitter_point, NOISE_START, NOISE_STOP)]
+    jobs += [lambda n=n: blocks.detector_run(corner, points[n]) for n in DIVIDE_RATIOS]
+    results = blocks.in_parallel(jobs)
+    isf_data, kick_times, charge, vn, vp = results[0]
+    poles = dict(zip(DIVIDE_RATIOS, results[1]))
+    frequency, bias_spectrum = results[2]
+    pump_frequency, pump_on, pump_off = results[3]
+    detectors = dict(zip(DIVIDE_RATIOS, results[4:]))
+
+    # loop figures at each lock point
+    fitted = {}
+    for n in DIVIDE_RATIOS:
+        point = points[n]
+        icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
+        p = parameters(point, icp, filter_values, poles[n])
+        fitted[n] = p
+        show(f"band_n{n}", point.band)
+        show(f"vctrl_n{n}_v", point.vctrl)
+        show(f"kvco_n{n}_mhz_per_v", point.kvco / 1e6)
+        show(f"icp_n{n}_ua", icp * 1e6)
+        show(f"icp_kvco_over_n_n{n}", p.gain)
+        show(f"bias_pole_n{n}_mhz", p.bias_pole / 1e6)
+        show(f"pm_n{n}_deg", loop.phase_margin_deg(p))
+        bandwidth = loop.bandwidth_hz(p) / 1e6
+        peaking = loop.peaking_db(p)
+        show(f"bw_n{n}_mhz", bandwidth)
+        show(f"peaking_n{n}_db", peaking)
+        show("bw_min_mhz", bandwidth)
+        show("bw_max_mhz", bandwidth)
+        show("peaking_db", peaking)
+        detector = detectors[n]
+        spur = noise.spur_dbc(point.kvco, detector["ripple_v"], F_REF, p.bias_pole)
+        show(f"reset_up_n{n}_ps", detector["reset_up_s"] * 1e12)
+        show(f"reset_down_n{n}_ps", detector["reset_down_s"] * 1e12)
+        show(f"ripple_n{n}_mv", detector["ripple_v"] * 1e3)
+        show(f"spur_n{n}_dbc", spur)
+        show("spur_dbc", spur)
+
+    # impulse sensitivity and the stage noise over the cycle
+    t = isf_data["time"]
+    edges = blocks.crossings(t, isf_data["v(xring.node0)"], vdd / 2)
+    phases, shifts, period = blocks.kick_response(edges, kick_times)
+    phases, sensitivity = blocks.isf_from_kicks(phases, shifts, period, charge)
+    cycle = cycle_points(isf_data, kick_times[0], vdd)
+    stage_frequency, stage_spectra = blocks.stage_noise(corner, jitter_point, [(a, b) for a, b, _ in cycle], vn, vp,
+                                                        NOISE_START, NOISE_STOP)
+    split = [noise_split for noise_split in (blocks.white_and_flicker(stage_frequency, s) for s in stage_spectra)]
+    white = np.array([w for w, _ in split])
+    flicker = np.array([f for _, f in split])
+    rising = np.array([r for _, _, r in cycle])
+    x = np.arange(STAGE_POINTS) / STAGE_POINTS
+    h = blocks.periodic_interp(x, phases, sensitivity)
+    show("isf_kicks", phases.size)
+    show("ring_period_ps", period * 1e12)
+    show("isf_max_rad_per_fc", float(np.max(np.abs(sensitivity))) * 1e-15)
+    show("isf_mean_rad_per_fc", float(np.mean(h)) * 1e-15)
+
+    # jitter at 600 MHz by source
+    p = fitted[JITTER_N]
+    grid = np.logspace(np.log10(NOISE_START), np.log10(NOISE_STOP), 601)
+    ring = noise.ring_phase_psd(grid, h, white, flicker, rising)
+    show("ring_free_running_1mhz_dbc", 10 * math.log10(float(noise.ring_phase_psd([1e6], h, white, flicker, rising)[0]) / 2))
+    spectra = {
+        "bias": np.exp(np.interp(np.log(grid), np.log(frequency), np.log(bias_spectrum))),
+        "pump_on": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(pump_on))),
+        "pump_off": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(np.maximum(pump_off, 1e-40)))),
+    }
+    icp = p.icp
+    shares = jitter_shares(p, corner, grid, spectra, ring, detectors[JITTER_N], icp)
+    total = 0.0
+    for name, spectrum in shares.items():
+        share = noise.jitter_rms(grid, spectrum)
+        total += share ** 2
+        show(f"rj_{name}_ps", share * 1e12)
+    show("rj_ps", math.sqrt(total) * 1e12)
+    blocks.say(f"done in {(time.monotonic() - start) / 60:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunFailed, ValueError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        sys.exit(1)

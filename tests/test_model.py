@@ -1,0 +1,324 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop
+
+F_REF = 50e6
+
+
+def second_order(zeta=0.7, fn=1e6, delay=0.0):
+    # c2 = 0, a far bias pole and no delay leave G = (K/C1)(1 + s*R*C1)/s^2
+    c1 = 24e-12
+    wn = 2 * math.pi * fn
+    gain = wn ** 2 * c1
+    r = 2 * zeta / (wn * c1)
+    return loop.LoopParameters(f_ref=F_REF, n=10, icp=10e-6, kvco=gain * 10 / 10e-6, r=r, c1=c1, c2=0.0,
+                               bias_pole=1e13, delay=delay), wn
+
+
+def test_second_order_bandwidth_and_peaking_from_closed_form():
+    zeta = 0.7
+    p, wn = second_order(zeta)
+    a = 1 + 2 * zeta ** 2
+    expected_bw = wn * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
+    assert loop.bandwidth_hz(p) == pytest.approx(expected_bw, rel=1e-4)
+
+    # peak of |(2*zeta*wn*s + wn^2) / (s^2 + 2*zeta*wn*s + wn^2)|
+    wp = wn * math.sqrt((math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2))
+    s = 1j * wp
+    expected_peak = 20 * math.log10(abs((2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)))
+    assert loop.peaking_db(p) == pytest.approx(expected_peak, abs=1e-4)
+    assert loop.phase_margin_deg(p) > 60
+
+
+def test_default_delay_is_half_a_reference_period():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    assert p.delay == pytest.approx(10e-9)
+    assert p.gain == pytest.approx(470)
+
+
+def test_design_point_and_tenth_resistor():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    assert 2.3e6 < loop.bandwidth_hz(p) < 2.7e6
+    assert loop.peaking_db(p) < 1.8
+    short = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=2.2e3, c1=24e-12, c2=0.5e-12,
+                                bias_pole=60e6)
+    assert loop.peaking_db(short) > 10
+
+
+def test_negative_phase_margin():
+    # crossover at wc with the zero at wc (+45 degrees) and a delay of 128 degrees there
+    wc = 2 * math.pi * 2e6
+    c1 = 24e-12
+    r = 1 / (wc * c1)
+    delay = math.radians(128) / wc
+    gain = wc ** 2 * c1 / math.sqrt(2)
+    p = loop.LoopParameters(f_ref=F_REF, n=10, icp=10e-6, kvco=gain * 10 / 10e-6, r=r, c1=c1, c2=0.0,
+                            bias_pole=1e13, delay=delay)
+    assert loop.crossover_hz(p) == pytest.approx(2e6, rel=1e-4)
+    assert loop.phase_margin_deg(p) == pytest.approx(-83, abs=0.05)
+    assert not loop.is_stable(p)
+    with pytest.raises(ValueError):
+        loop.peaking_db(p)
+    with pytest.raises(ValueError):
+        loop.bandwidth_hz(p)
+
+
+def test_phase_step_error_matches_closed_form_and_sign():
+    zeta = 0.7
+    p, wn = second_order(zeta)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 3e-6, 151)
+    step = 2e-9
+    expected = step * np.exp(-zeta * wn * times) * (np.cos(wd * times) - zeta * wn / wd * np.sin(wd * times))
+    error = loop.phase_step_error(p, times, step)
+    assert error[0] == pytest.approx(step)
+    assert np.max(np.abs(error - expected)) < 0.002 * step
+
+
+def test_frequency_step_error_matches_closed_form_and_sign():
+    zeta = 0.7
+    p, wn = second_order(zeta)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 3e-6, 151)
+    relative = 0.005
+    expected = relative / wd * np.exp(-zeta * wn * times) * np.sin(wd * times)
+    error = loop.frequency_step_error(p, times, relative)
+    assert np.max(error) > 0
+    assert np.max(np.abs(error - expected)) < 0.002 * np.max(expected)
+
+
+def test_delayed_loop_reacts_half_a_cycle_later():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    early = loop.phase_step_error(p, [5e-9], 1e-9)[0]
+    assert early == pytest.approx(1e-9, rel=0.02)
+    assert loop.phase_step_error(p, [200e-9], 1e-9)[0] < 0.5e-9
+
+
+def test_first_correction_is_pump_charge_with_sign():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    assert loop.first_correction(p, 300e-12) == pytest.approx(4.5e-15)
+    assert loop.first_correction(p, -300e-12) == pytest.approx(-4.5e-15)
+
+
+def test_agreement_pct():
+    assert loop.agreement_pct([1.0, 2.0, 3.0], [1.0, 2.5, 2.0], 2.0) == pytest.approx(50)
+    assert loop.agreement_pct([1.0, 2.0], [1.0, 2.0], -4.0) == 0
+
+
+@pytest.mark.parametrize("model, measured, scale", [
+    ([1.0, 2.0], [1.0], 1.0),
+    ([], [], 1.0),
+    ([1.0, float("nan")], [1.0, 2.0], 1.0),
+    ([1.0, 2.0], [1.0, float("inf")], 1.0),
+    ([1.0, 2.0], [1.0, 2.0], 0.0),
+    ([1.0, 2.0], [1.0, 2.0], float("nan")),
+])
+def test_agreement_rejects_bad_records(model, measured, scale):
+    with pytest.raises(ValueError):
+        loop.agreement_pct(model, measured, scale)
+
+
+@pytest.mark.parametrize("name, value", [("icp", 0.0), ("kvco", -1.0), ("r", float("nan")), ("c1", None),
+                                         ("c2", -1e-12), ("delay", -1e-9), ("n", "12")])
+def test_parameters_reject_garbled_values(name, value):
+    values = dict(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    values[name] = value
+    with pytest.raises((ValueError, TypeError)):
+        loop.LoopParameters(**values)
+
+
+def test_times_must_be_ordered_and_finite():
+    p, _ = second_order()
+    with pytest.raises(ValueError):
+        loop.phase_step_error(p, [], 1e-9)
+    with pytest.raises(ValueError):
+        loop.phase_step_error(p, [2e-9, 1e-9], 1e-9)
+    with pytest.raises(ValueError):
+        loop.frequency_step_error(p, [0, float("nan")], 0.005)
+
+
+# noise, jitter and spur
+
+from model import blocks, noise  # noqa: E402
+
+
+def test_jitter_of_flat_phase_noise():
+    frequency = np.logspace(3, 9, 200)
+    psd = noise.dbc_to_time_psd(np.full(frequency.size, -100.0), 600e6)
+    expected = math.sqrt(2e-10 * (25e6 - 10e3)) / (2 * math.pi * 600e6)
+    assert noise.jitter_rms(frequency, psd) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(18.75e-12, rel=1e-3)
+
+
+def test_jitter_of_twenty_db_a_decade():
+    frequency = np.logspace(3, 9, 61)
+    dbc = -90 - 20 * np.log10(frequency / 1e5)
+    psd = noise.dbc_to_time_psd(dbc, 600e6)
+    expected = math.sqrt(2e-9 * 1e10 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 600e6)
+    assert noise.jitter_rms(frequency, psd) == pytest.approx(expected, rel=1e-3)
+
+
+def test_crystal_profile():
+    assert noise.crystal_dbc([10e3])[0] == pytest.approx(-130, abs=0.05)
+    assert noise.crystal_dbc([10e6])[0] == pytest.approx(-150, abs=0.01)
+    assert noise.crystal_dbc([100e3])[0] == pytest.approx(-146.99, abs=0.05)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    ([1e3, 1e9], [1e-30]),
+    ([1e5, 1e9], [1e-30, 1e-30]),
+    ([1e3, 1e7], [1e-30, 1e-30]),
+    ([1e3, 1e9], [1e-30, float("nan")]),
+    ([1e3, 1e9], [1e-30, -1e-30]),
+    ([], []),
+])
+def test_jitter_rejects_bad_spectra(frequency, psd):
+    with pytest.raises(ValueError):
+        noise.jitter_rms(frequency, psd)
+
+
+def sine_kicks(amplitude=2e13, period=1.6e-9, charge=1e-15, kicks=24, spacing=6):
+    # edges of an oscillator whose sensitivity is amplitude * sin(2 pi x) [rad/C]
+    edges, kick_times, t, phase_index = [], [], 0.0, 0
+    for k in range(kicks + 1):
+        for _ in range(spacing):
+            edges.append(t)
+            t += period
+        if k == kicks:
+            break
+        x = (k + 0.5) / kicks
+        kick_times.append(edges[-1] + x * period)
+        shift = -amplitude * math.sin(2 * math.pi * x) * charge * period / (2 * math.pi)
+        # the next edge still comes after the kick, then every later edge keeps the shift
+        t += shift
+    return np.array(edges), np.array(kick_times), period, charge
+
+
+def test_isf_of_a_sine():
+    edges, kick_times, period, charge = sine_kicks()
+    phases, shifts, measured_period = blocks.kick_response(edges, kick_times)
+    assert measured_period == pytest.approx(period, rel=1e-9)
+    phases, sensitivity = blocks.isf_from_kicks(phases, shifts, period, charge)
+    assert np.allclose(sensitivity, 2e13 * np.sin(2 * np.pi * phases), atol=2e13 * 0.01)
+    # a kick a quarter cycle after the rising edge advances the edges
+    assert sensitivity[np.argmin(np.abs(phases - 0.25))] > 0
+
+
+def test_ring_phase_noise_of_a_sine():
+    x = np.arange(64) / 64
+    h = 2e13 * np.sin(2 * np.pi * x)
+    white = np.full(64, 1e-24)
+    flicker = np.full(64, 1e-18)
+    rising = x < 0.5
+    f = 1e6
+    expected_white = 5 * (2e13 ** 2 / 2 * 1e-24) / (2 * math.pi * f) ** 2
+    assert noise.ring_phase_psd([f], h, white, np.zeros(64), rising)[0] == pytest.approx(expected_white, rel=1e-9)
+    half = np.sum(h[rising] * 1e-9) / 64
+    expected_flicker = 5 * 2 * half ** 2 / f / (2 * math.pi * f) ** 2
+    assert half == pytest.approx(2e13 * 1e-9 / math.pi, rel=0.01)
+    assert noise.ring_phase_psd([f], h, np.zeros(64), flicker, rising)[0] == pytest.approx(expected_flicker, rel=1e-9)
+
+
+def test_spur_from_known_ripple():
+    assert noise.spur_dbc(400e6, 1e-3, 50e6, 1e15) == pytest.approx(20 * math.log10(4e-3), abs=1e-6)
+    # the bias pole at f_ref takes 3 dB off
+    assert noise.spur_dbc(400e6, 1e-3, 50e6, 50e6) == pytest.approx(20 * math.log10(4e-3) - 3.0103, abs=1e-3)
+    with pytest.raises(ValueError):
+        noise.spur_dbc(400e6, 0.0, 50e6, 60e6)
+
+
+def test_ripple_amplitude_of_sine_on_a_ramp():
+    t = np.linspace(0, 400e-9, 40001)
+    v = 0.6 + 1e3 * t + 1.5e-3 * np.sin(2 * np.pi * 50e6 * t + 0.3) + 0.5e-3 * np.sin(2 * np.pi * 100e6 * t)
+    assert blocks.ripple_amplitude(t, v, 50e6, 20e-9, 15) == pytest.approx(1.5e-3, rel=1e-3)
+    with pytest.raises(RunFailed):
+        blocks.ripple_amplitude(t, v, 50e6, 20e-9, 30)
+
+
+def test_edge_jitter_of_kt_over_c():
+    expected = math.sqrt(noise.BOLTZMANN * 300 / 10e-15) / 1e10
+    assert noise.edge_jitter([10e-15], [1e10], 300) == pytest.approx(expected)
+    assert noise.edge_jitter([10e-15, 10e-15], [1e10, 1e10], 300) == pytest.approx(expected * math.sqrt(2))
+    with pytest.raises(ValueError):
+        noise.edge_jitter([10e-15], [0.0], 300)
+
+
+# band choice and lock point
+
+from model.blocks import RunFailed  # noqa: E402
+
+WINDOW = blocks.WINDOW
+
+
+def linear_table(starts, span=0.35):
+    # bands rising linearly over the window, each spanning span of its middle frequency
+    return {band: np.array([start * (1 + span * (fraction - 0.5) / 0.4) for fraction in WINDOW])
+            for band, start in enumerate(starts)}
+
+
+def test_pick_band_takes_the_nearer_bracketing_band():
+    table = linear_table([300e6, 360e6, 430e6, 510e6, 600e6, 700e6, 820e6, 950e6])
+    assert blocks.pick_band(table, 500e6, 1.2) == 3
+    assert blocks.pick_band(table, 450e6, 1.2) == 2
+    # the same targets with the bands' middles moved to the other side
+    table = linear_table([300e6, 360e6, 440e6, 490e6, 600e6, 700e6, 820e6, 950e6])
+    assert blocks.pick_band(table, 470e6, 1.2) == 3
+    assert blocks.pick_band(table, 462e6, 1.2) == 2
+
+
+def test_pick_band_rejects_a_target_beyond_every_band():
+    table = linear_table([300e6, 360e6, 430e6, 510e6, 600e6, 700e6, 820e6, 950e6])
+    with pytest.raises(RunFailed):
+        blocks.pick_band(table, 2e9, 1.2)
+    table[3][2] = table[2][2] * 0.9
+    with pytest.raises(RunFailed):
+        blocks.pick_band(table, 500e6, 1.2)
+
+
+def test_lock_point_gain_from_a_known_curve():
+    volts = np.array(WINDOW) * 1.2
+    table = {band: 300e6 * (band + 1) + 400e6 * (volts - 0.6) + 100e6 * (volts - 0.6) ** 2 for band in range(8)}
+    point = blocks.lock_point(table, 12, 1.2)
+    assert point.band == 1
+    expected_v = 0.6 + (-400e6 + math.sqrt(400e6 ** 2 + 4 * 100e6 * 0)) / (2 * 100e6)
+    assert point.vctrl == pytest.approx(expected_v, abs=1e-6)
+    assert point.kvco == pytest.approx(400e6, rel=1e-6)
+
+
+def test_read_table_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(RunFailed):
+        blocks.read_table(tmp_path / "none.txt", ["time"])
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n")
+    with pytest.raises(RunFailed):
+        blocks.read_table(path, ["time", "v(a)"])
+    path.write_text("time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(RunFailed):
+        blocks.read_table(path, ["time", "v(b)"])
+    assert blocks.read_table(path, ["v(a)"])["v(a)"][1] == 2
+
+
+def test_echoed_rejects_missing_and_garbled():
+    assert blocks.echoed("r_ohm = 2.2E+04\n", "r_ohm") == [22000.0]
+    with pytest.raises(RunFailed):
+        blocks.echoed("c1_f = 1e-12\n", "r_ohm")
+    with pytest.raises(RunFailed):
+        blocks.echoed("r_ohm = nan\n", "r_ohm")
+
+
+def test_white_and_flicker_split():
+    frequency = np.logspace(3, 9, 61)
+    spectrum = 1e-24 + 1e-18 / frequency
+    white, flicker = blocks.white_and_flicker(frequency, spectrum)
+    assert white == pytest.approx(1e-24, rel=0.02)
+    assert flicker == pytest.approx(1e-18, rel=0.02)
+
+
+def test_environment_must_be_complete(monkeypatch):
+    for name in ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    with pytest.raises(RunFailed):
+        blocks.corner_from_environment()
