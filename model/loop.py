@@ -1,29 +1,31 @@
 """Phase-domain model of the charge-pump loop.
 
-Phases are edge times in seconds: a reference edge delay tau_ref and a feedback edge delay tau_fb.
-The detector's error is e = tau_fb - tau_ref, positive when fb lags. Over a reference cycle the pump
-delivers the charge icp * e, so the mean pump current is icp * f_ref * e. The filter turns that current
-into vctrl through Z(s), the bias path passes vctrl to the legs through one pole, and the feedback
-edges move by -kvco / (n * f_ref) seconds per volt-second of the leg control. That gives
+Phases are edge times in seconds: a reference edge delay tau_ref and a feedback edge delay tau_fb. The
+detector's error is e = tau_fb - tau_ref, positive when fb lags. At each reference edge the pump delivers
+the charge icp * e into the filter, whose impedance is Z(s) = (1 + s*r*c1) / (s*(c1 + c2)*(1 + s*r*cs)) with
+cs = c1*c2/(c1 + c2). The bias path passes vctrl to the legs through B(s) = 1 / (1 + s/(2*pi*bias_pole)),
+and the feedback edges move by -kvco / (n * f_ref) seconds for every volt-second of the leg control.
+
+The sampled loop is the reference form. The pump pulse (a few hundred picoseconds) is taken as an
+impulse of charge on C2 at the reference edge, after which filter, bias pole and oscillator evolve
+freely until the next edge. The closed loop (reference edge delay to feedback edge delay, which is the
+output phase over N), the bandwidth, the peaking and the step responses come from this form.
+
+The continuous form averages the charge over the cycle and takes the sampler as a zero-order hold, whose
+phase is that of a delay of half a reference period (delay = 1 / (2 * f_ref) by default):
 
     G(s) = icp * kvco / n * Z(s) * B(s) * exp(-s * delay) / s
 
-with Z(s) = (1 + s*r*c1) / (s * (c1 + c2) * (1 + s*r*c1*c2/(c1 + c2))) and B(s) = 1 / (1 + s / (2*pi*bias_pole)).
-The closed loop from the reference's edge delay to the feedback's edge delay (output phase over N) is
-G / (1 + G), and the detector error is -1 / (1 + G) of the reference's edge delay.
-
-The detector samples the error once a reference cycle. That sampler and the pump's pulse are taken as a
-zero-order hold, whose phase is that of a delay of half a reference period, so delay = 1 / (2 * f_ref) by
-default. Frequency figures use the exact exp(-j*w*delay). The control transfer functions and the time
-responses use a Pade approximant of order PADE_ORDER, which at the loop's bandwidth (w*delay below 0.7)
-is exact to far better than the figures need.
+It gives the open loop, the phase margin and the control transfer functions, with the delay as a Pade
+approximant of order PADE_ORDER in the transfer functions. The hold puts more lag at crossover than the
+impulse sampling does, so its margin is the lower of the two.
 """
 
 from dataclasses import dataclass, field
 
 import control
 import numpy as np
-from scipy import optimize
+from scipy import linalg, optimize
 
 PADE_ORDER = 6
 HALF_POWER_DB = 10 * np.log10(0.5)
@@ -125,23 +127,60 @@ def is_stable(p):
     return bool(np.all(np.real(control.poles(control.feedback(_open_loop(p, unit), 1))) < 0))
 
 
+def _continuous_part(p):
+    """State matrix between edges and the input for one coulomb on C2; states vctrl, vc1, leg control, tau_fb."""
+    pole = 2 * np.pi * p.bias_pole
+    a = np.array([[-1 / (p.r * p.c2), 1 / (p.r * p.c2), 0.0, 0.0],
+                  [1 / (p.r * p.c1), -1 / (p.r * p.c1), 0.0, 0.0],
+                  [pole, 0.0, -pole, 0.0],
+                  [0.0, 0.0, -p.kvco / (p.n * p.f_ref), 0.0]])
+    b = np.array([1 / p.c2, 0.0, 0.0, 0.0])
+    return a, b
+
+
+def sampled_loop_gain(p, frequencies, period=None):
+    """G(z) at z = exp(j*w*period): tau_fb at the next edges per second of detector error, sign taken so that
+    the loop closes as G / (1 + G)."""
+    period = 1 / p.f_ref if period is None else period
+    a, b = _continuous_part(p)
+    step = linalg.expm(a * period)
+    z = np.exp(_s(frequencies) * period)
+    gains = np.empty(z.size, dtype=complex)
+    for index, value in enumerate(z):
+        state = np.linalg.solve(value * np.eye(4) - step, step @ b)
+        gains[index] = -p.icp * state[3]
+    return gains
+
+
+def sampled_closed_loop(p, frequencies):
+    """Reference edge delay to feedback edge delay at the reference edges (output phase over N)."""
+    gain = sampled_loop_gain(p, frequencies)
+    return gain / (1 + gain)
+
+
+def is_sampled_stable(p):
+    a, b = _continuous_part(p)
+    step = linalg.expm(a / p.f_ref)
+    # x[k+1] = step @ (x[k] + b * icp * (c @ x[k])) with tau_ref = 0
+    closed = step @ (np.eye(4) + p.icp * np.outer(b, [0.0, 0.0, 0.0, 1.0]))
+    return bool(np.max(np.abs(np.linalg.eigvals(closed))) < 1 - 1e-12)
+
+
 def _closed_db(p, frequencies):
-    g = loop_gain(p, frequencies)
-    return 20 * np.log10(np.abs(g / (1 + g)))
+    return 20 * np.log10(np.abs(sampled_closed_loop(p, frequencies)))
 
 
 def _grid(p):
-    top = min(0.5 * p.f_ref, 1e3 * p.bias_pole) if p.delay > 0 else 1e3 * p.bias_pole
-    return np.logspace(np.log10(p.f_ref) - 6, np.log10(top), 4000)
+    return np.logspace(np.log10(p.f_ref) - 6, np.log10(0.499 * p.f_ref), 1500)
 
 
 def _require_stable(p):
-    if not is_stable(p):
+    if not is_sampled_stable(p):
         raise ValueError(f"the loop is unstable (phase margin {phase_margin_deg(p):.1f} degrees)")
 
 
 def peaking_db(p):
-    """Largest closed-loop gain above 0 dB, from reference phase to output phase over N."""
+    """Largest gain above 0 dB of the sampled closed loop, reference phase to output phase over N."""
     _require_stable(p)
     frequencies = _grid(p)
     gain_db = _closed_db(p, frequencies)
@@ -154,7 +193,8 @@ def peaking_db(p):
 
 
 def bandwidth_hz(p):
-    """Frequency where the closed loop, reference phase to output phase over N, falls through half power (-3 dB)."""
+    """Frequency where the sampled closed loop, reference phase to output phase over N, falls through
+    half power (-3 dB)."""
     _require_stable(p)
     frequencies = _grid(p)
     gain_db = _closed_db(p, frequencies)
@@ -168,9 +208,14 @@ def bandwidth_hz(p):
     return float(np.exp(root))
 
 
+def _continuous_grid(p):
+    top = min(0.5 * p.f_ref, 1e3 * p.bias_pole) if p.delay > 0 else 1e3 * p.bias_pole
+    return np.logspace(np.log10(p.f_ref) - 6, np.log10(top), 4000)
+
+
 def crossover_hz(p):
-    """Highest frequency where the open-loop gain falls through unity."""
-    frequencies = _grid(p)
+    """Highest frequency where the continuous open-loop gain falls through unity."""
+    frequencies = _continuous_grid(p)
     magnitude = np.abs(loop_gain(p, frequencies))
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or above[-1] == frequencies.size - 1:
@@ -208,29 +253,55 @@ def _error_response(p, times, ramp):
     return np.interp(scaled, grid, np.squeeze(values))
 
 
+def _sampled_error(p, times, offset, slope):
+    """Detector error t_fb - t_ref at times for a reference edge delay of -(offset + slope * t) from t = 0."""
+    period = 1 / (p.f_ref * (1 + slope))
+    a, b = _continuous_part(p)
+    step = linalg.expm(a * period)
+    edges = int(np.floor(times[-1] / period + 1e-9)) + 1
+    state = np.zeros(4)
+    kicked = np.empty((edges, 4))
+    for k in range(edges):
+        error = state[3] + offset + slope * k * period
+        state = state + b * p.icp * error
+        kicked[k] = state
+        state = step @ state
+    errors = np.empty(times.size)
+    for index, t in enumerate(times):
+        k = min(int(np.floor(t / period + 1e-9)), edges - 1)
+        later = linalg.expm(a * (t - k * period)) @ kicked[k]
+        errors[index] = later[3] + offset + slope * t
+    return errors
+
+
 def phase_step_error(p, times, step):
     """Detector error t_fb - t_ref in seconds at times after a reference phase step at t = 0.
 
-    A positive step moves every reference edge from t = 0 on earlier by step seconds, so just after the
-    step fb lags by step and the error starts at +step, then decays to zero.
+    A positive step moves every reference edge from t = 0 on earlier by step seconds, so the edge at t = 0
+    sees fb lag by step, and the error then decays to zero. Between edges the value is the error that an
+    edge at that time would see.
     """
     times = _times(times)
     if not np.isfinite(step):
         raise ValueError("step must be finite")
-    # an earlier reference is tau_ref = -step, and the error is -1/(1+G) of tau_ref
-    return -step * _error_response(p, times, ramp=False)
+    return _sampled_error(p, times, step, 0.0)
 
 
 def frequency_step_error(p, times, relative_step):
     """Detector error t_fb - t_ref in seconds at times after the reference frequency rises by relative_step at t = 0.
 
-    A positive step makes the reference edges come earlier by relative_step * t, so fb lags at first; the
-    error rises to a peak and returns to zero, because the loop has two integrators.
+    A positive step brings each reference edge earlier by relative_step * t, so fb lags at first; the error
+    rises to a peak and returns to zero, because the loop has two integrators.
     """
     times = _times(times)
     if not np.isfinite(relative_step):
         raise ValueError("relative_step must be finite")
-    return -relative_step * _error_response(p, times, ramp=True)
+    return _sampled_error(p, times, 0.0, relative_step)
+
+
+def continuous_phase_step_error(p, times, step):
+    """phase_step_error of the continuous form, with the delay as a Pade approximant."""
+    return -step * _error_response(p, _times(times), ramp=False)
 
 
 def first_correction(p, error):

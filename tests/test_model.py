@@ -9,13 +9,14 @@ F_REF = 50e6
 
 
 def second_order(zeta=0.7, fn=1e6, delay=0.0):
-    # c2 = 0, a far bias pole and no delay leave G = (K/C1)(1 + s*R*C1)/s^2
+    # a tiny c2, a far bias pole and a reference 50000 times the natural frequency leave the continuous
+    # G = (K/C1)(1 + s*R*C1)/s^2, which the sampled loop must follow
     c1 = 24e-12
     wn = 2 * math.pi * fn
     gain = wn ** 2 * c1
     r = 2 * zeta / (wn * c1)
-    return loop.LoopParameters(f_ref=F_REF, n=10, icp=10e-6, kvco=gain * 10 / 10e-6, r=r, c1=c1, c2=0.0,
-                               bias_pole=1e13, delay=delay), wn
+    return loop.LoopParameters(f_ref=5e10, n=10, icp=10e-6, kvco=gain * 10 / 10e-6, r=r, c1=c1, c2=1e-18,
+                               bias_pole=1e12, delay=delay), wn
 
 
 def test_second_order_bandwidth_and_peaking_from_closed_form():
@@ -23,13 +24,13 @@ def test_second_order_bandwidth_and_peaking_from_closed_form():
     p, wn = second_order(zeta)
     a = 1 + 2 * zeta ** 2
     expected_bw = wn * math.sqrt(a + math.sqrt(a ** 2 + 1)) / (2 * math.pi)
-    assert loop.bandwidth_hz(p) == pytest.approx(expected_bw, rel=1e-4)
+    assert loop.bandwidth_hz(p) == pytest.approx(expected_bw, rel=1e-3)
 
     # peak of |(2*zeta*wn*s + wn^2) / (s^2 + 2*zeta*wn*s + wn^2)|
     wp = wn * math.sqrt((math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2))
     s = 1j * wp
     expected_peak = 20 * math.log10(abs((2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)))
-    assert loop.peaking_db(p) == pytest.approx(expected_peak, abs=1e-4)
+    assert loop.peaking_db(p) == pytest.approx(expected_peak, abs=2e-3)
     assert loop.phase_margin_deg(p) > 60
 
 
@@ -41,11 +42,27 @@ def test_default_delay_is_half_a_reference_period():
 
 def test_design_point_and_tenth_resistor():
     p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
-    assert 2.3e6 < loop.bandwidth_hz(p) < 2.7e6
+    assert 2.0e6 < loop.bandwidth_hz(p) < 2.5e6
     assert loop.peaking_db(p) < 1.8
+    assert 60 < loop.phase_margin_deg(p) < 70
     short = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=2.2e3, c1=24e-12, c2=0.5e-12,
                                 bias_pole=60e6)
     assert loop.peaking_db(short) > 10
+
+
+def test_sampled_bandwidth_lies_between_the_continuous_forms():
+    values = dict(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=1e13)
+
+    def continuous(p):
+        frequencies = np.logspace(4, np.log10(25e6), 20000)
+        gain = loop.loop_gain(p, frequencies)
+        closed = 20 * np.log10(np.abs(gain / (1 + gain)))
+        return frequencies[np.nonzero(closed < -3.0103)[0][0]]
+
+    held = continuous(loop.LoopParameters(**values))
+    plain = continuous(loop.LoopParameters(**values, delay=0.0))
+    sampled = loop.bandwidth_hz(loop.LoopParameters(**values))
+    assert plain < sampled < held
 
 
 def test_negative_phase_margin():
@@ -60,6 +77,14 @@ def test_negative_phase_margin():
     assert loop.crossover_hz(p) == pytest.approx(2e6, rel=1e-4)
     assert loop.phase_margin_deg(p) == pytest.approx(-83, abs=0.05)
     assert not loop.is_stable(p)
+
+
+def test_loop_without_a_zero_is_unstable_in_both_forms():
+    # R of 1 ohm leaves two integrators and the sampling lag
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=1.0, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    assert loop.phase_margin_deg(p) < 0
+    assert not loop.is_stable(p)
+    assert not loop.is_sampled_stable(p)
     with pytest.raises(ValueError):
         loop.peaking_db(p)
     with pytest.raises(ValueError):
@@ -70,7 +95,7 @@ def test_phase_step_error_matches_closed_form_and_sign():
     zeta = 0.7
     p, wn = second_order(zeta)
     wd = wn * math.sqrt(1 - zeta ** 2)
-    times = np.linspace(0, 3e-6, 151)
+    times = np.linspace(0, 3e-6, 61)
     step = 2e-9
     expected = step * np.exp(-zeta * wn * times) * (np.cos(wd * times) - zeta * wn / wd * np.sin(wd * times))
     error = loop.phase_step_error(p, times, step)
@@ -82,19 +107,26 @@ def test_frequency_step_error_matches_closed_form_and_sign():
     zeta = 0.7
     p, wn = second_order(zeta)
     wd = wn * math.sqrt(1 - zeta ** 2)
-    times = np.linspace(0, 3e-6, 151)
+    times = np.linspace(0, 3e-6, 61)
     relative = 0.005
     expected = relative / wd * np.exp(-zeta * wn * times) * np.sin(wd * times)
     error = loop.frequency_step_error(p, times, relative)
     assert np.max(error) > 0
-    assert np.max(np.abs(error - expected)) < 0.002 * np.max(expected)
+    # the sampled loop pumps 0.5 % more often after the step, which the closed form leaves out
+    assert np.max(np.abs(error - expected)) < 0.01 * np.max(expected)
 
 
-def test_delayed_loop_reacts_half_a_cycle_later():
-    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
-    early = loop.phase_step_error(p, [5e-9], 1e-9)[0]
-    assert early == pytest.approx(1e-9, rel=0.02)
-    assert loop.phase_step_error(p, [200e-9], 1e-9)[0] < 0.5e-9
+def test_first_cycle_after_a_phase_step():
+    # the pump charge lands on C2 and shares into C1 through R; with a far bias pole the feedback edge
+    # one period later has moved by kvco / (n * f_ref) times the integral of vctrl
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=1e12)
+    step, period = 2e-9, 1 / F_REF
+    charge = loop.first_correction(p, step)
+    tau = p.r * p.c1 * p.c2 / (p.c1 + p.c2)
+    area = charge * period / (p.c1 + p.c2) + charge * (1 / p.c2 - 1 / (p.c1 + p.c2)) * tau * (1 - math.exp(-period / tau))
+    expected = step - p.kvco / (p.n * p.f_ref) * area
+    assert loop.phase_step_error(p, [period], step)[0] == pytest.approx(expected, rel=1e-4)
+    assert loop.phase_step_error(p, [period], -step)[0] == pytest.approx(-expected, rel=1e-4)
 
 
 def test_first_correction_is_pump_charge_with_sign():
