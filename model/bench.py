@@ -7,10 +7,13 @@ import time
 
 import numpy as np
 
+from logic import lock
 from model import blocks, loop, noise
 from model.blocks import F_REF, WINDOW, RunFailed
 
 DIVIDE_RATIOS = (8, 9, 10, 11, 12)
+# the bias block's start-up bound (architecture, Blocks), which the bias bench holds; the model does not simulate it
+BIAS_START = 1e-6
 JITTER_N = 12
 STAGE_POINTS = 16
 NOISE_START, NOISE_STOP = 1e3, 1e9
@@ -173,6 +176,17 @@ def main(argv=None):
         total += share ** 2
         show(f"rj_{name}_ps", share * 1e12)
     show("rj_ps", math.sqrt(total) * 1e12)
+
+    # reset to lock, the compiled logic around the plant fitted here
+    bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
+    for n in DIVIDE_RATIOS:
+        plant = {"vdd": vdd, "icp": fitted[n].icp, "r": r, "c1": c1, "c2": c2, "bias_start_s": BIAS_START}
+        try:
+            lock_time = lock.lock_time_us(bands, plant, n, corner.folder / "logic")
+        except lock.LockError as failure:
+            raise RunFailed(f"the logic did not lock around the model at N = {n}: {failure}") from None
+        show(f"lock_n{n}_us", lock_time)
+        show("lock_time_us", lock_time)
     blocks.say(f"done in {(time.monotonic() - start) / 60:.1f} min")
     return 0
 

@@ -195,19 +195,20 @@ def ring_gate_load(band):
 
 def ring_table(corner, band, fractions=WINDOW):
     """Ring frequency at tap0 for one band at each vctrl fraction of VDD."""
-    body = oscillator(band, fractions[0] * corner.vdd) + "\n.ic v(xring.node0)=0\n"
-    # the first point is the slowest; each later run lasts nine of the previous point's periods
-    control = ["let tstop = 36n", "let tstep = 20p"]
+    # the idle pump only adds gate load on vn and vp, which does not move the frequency
+    body = oscillator(band, fractions[0] * corner.vdd, idle_pump=False) + "\n.ic v(xring.node0)=0\n"
+    # the first point is the slowest; each later run lasts 6.5 of the previous point's periods
+    control = ["let tstop = 26n", "let tstep = 25p"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
                     "tran $&tstep $&tstop 0 $&tstep",
                     f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=2",
-                    f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=8",
-                    "let period = (t_last - t_first) / 6",
+                    f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=6",
+                    "let period = (t_last - t_first) / 4",
                     "let frequency = 1 / period",
                     f'echo "frequency_{index} = $&frequency"',
-                    "let tstop = 9.5 * period + 1n",
-                    "let tstep = period / 60",
+                    "let tstop = 6.5 * period + 1n",
+                    "let tstep = period / 50",
                     "destroy all"]
     _, output = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
     return [echoed(output, f"frequency_{index}")[-1] for index in range(len(fractions))]
@@ -495,12 +496,12 @@ def pump_noise(corner, point, start=1e3, stop=1e9):
 
 # impulse sensitivity
 
-def isf_run(corner, point, kicks=28, charge=1e-15, spacing=4, settle=12e-9):
+def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=12e-9):
     """Ring transient with small charge kicks on node0; returns the clean waveform, kick times and vn, vp."""
     period = 1 / (point.n * F_REF)
-    # each kick lands 1/24 of a cycle later in the cycle than the one before, so 28 kicks span the whole
+    # each kick lands 1/20 of a cycle later in the cycle than the one before, so 24 kicks span the whole
     # cycle with room for the ring's period to differ from the target's
-    times = [settle + k * (spacing * period + period / 24) for k in range(kicks)]
+    times = [settle + k * (spacing * period + period / 20) for k in range(kicks)]
     width = 10e-12
     peak = charge / width
     pwl = ["0 0"]
