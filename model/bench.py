@@ -63,7 +63,7 @@ def jitter_shares(p, corner, frequency, spectra, ring, detector, icp):
     sigma = noise.edge_jitter(edges, slews, corner.kelvin)
     return {
         "ring": ring / (2 * np.pi * carrier) ** 2 * error,
-        "bias_lines": spectra["bias"] * to_time * error,
+        "bias_lines": spectra["bias"] * noise.vctrl_to_time(p, frequency, carrier, through_bias=False) * error,
         "pump_filter": (pump / (icp * p.f_ref) ** 2 * closed
                         + noise.rc_filter_noise(p, frequency, corner.kelvin) * to_time * error),
         "divider_detector": 2 * sigma ** 2 / p.f_ref * closed,

@@ -461,17 +461,24 @@ def noise_table(folder, name):
 
 
 def bias_noise(corner, point, start=1e3, stop=1e9):
-    """Noise of vn and vp referred to vctrl [V^2/Hz], with the ring and pump gate load, at a lock point."""
-    body = oscillator(point.band, point.vctrl)
-    control = [f"noise v(vn) vctl dec 10 {start:g} {stop:g}", "setplot noise1",
-               "let onoise_spectrum = inoise_spectrum", "wrdata bias_vn.txt onoise_spectrum", "destroy all",
-               f"noise v(vp) vctl dec 10 {start:g} {stop:g}", "setplot noise1",
-               "let onoise_spectrum = inoise_spectrum", "wrdata bias_vp.txt onoise_spectrum"]
-    folder, _ = run(corner, "bias_noise", deck(corner, "bias line noise referred to vctrl", body, "\n".join(control)))
-    frequency, vn = noise_table(folder, "bias_vn")
-    _, vp = noise_table(folder, "bias_vp")
-    # vn and vp each set half of the ring's delay; their noise is taken as fully correlated, the larger sum
-    return frequency, ((np.sqrt(vn) + np.sqrt(vp)) / 2) ** 2
+    """Noise of the leg control in vctrl volts [V^2/Hz]: vn and vp, each divided by its own gain from vctrl,
+    averaged with their correlation kept, with the ring and pump gate load, at a lock point."""
+    body = "\n".join([
+        oscillator(point.band, point.vctrl),
+        "* noiseless weighting of vn and vp, set from their gains below",
+        "elegs_n legs_half 0 vn 0 1",
+        "elegs_p legs legs_half vp 0 1",
+    ])
+    control = ["ac lin 1 1k 1k",
+               "let weight_n = 0.5 / real(v(vn))", "let weight_p = 0.5 / real(v(vp))",
+               'echo "weight_n = $&weight_n"', 'echo "weight_p = $&weight_p"',
+               "alter elegs_n gain = $&weight_n", "alter elegs_p gain = $&weight_p", "destroy all",
+               f"noise v(legs) vctl dec 10 {start:g} {stop:g}", "setplot noise1", "wrdata legs.txt onoise_spectrum"]
+    folder, output = run(corner, "bias_noise", deck(corner, "bias line noise in vctrl volts", body, "\n".join(control)))
+    weights = echoed(output, "weight_n")[-1], echoed(output, "weight_p")[-1]
+    if not (weights[0] > 0 > weights[1]):
+        raise RunFailed(f"vn should rise and vp fall with vctrl (weights {weights})")
+    return noise_table(folder, "legs")
 
 
 def pump_noise(corner, point, start=1e3, stop=1e9):

@@ -79,10 +79,10 @@ def rc_filter_noise(p, frequency, kelvin):
     return 4 * BOLTZMANN * kelvin * p.r * np.abs(divider) ** 2
 
 
-def vctrl_to_time(p, frequency, carrier):
-    """|edge-time / vctrl|^2 of the free-running oscillator through the bias pole [s^2/V^2]."""
+def vctrl_to_time(p, frequency, carrier, through_bias=True):
+    """|edge-time / vctrl|^2 of the free-running oscillator [s^2/V^2], through the bias pole or from the legs."""
     frequency = _positive(frequency, "frequency")
-    bias = 1 / (1 + (frequency / p.bias_pole) ** 2)
+    bias = 1 / (1 + (frequency / p.bias_pole) ** 2) if through_bias else 1.0
     return p.kvco ** 2 * bias / ((2 * np.pi * frequency) ** 2 * carrier ** 2)
 
 

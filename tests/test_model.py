@@ -354,3 +354,16 @@ def test_environment_must_be_complete(monkeypatch):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     with pytest.raises(RunFailed):
         blocks.corner_from_environment()
+
+
+def test_vctrl_noise_to_edge_time():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=400e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=1e6)
+    expected = 400e6 ** 2 / ((2 * math.pi * 1e6) ** 2 * 600e6 ** 2)
+    assert noise.vctrl_to_time(p, [1e6], 600e6, through_bias=False)[0] == pytest.approx(expected)
+    assert noise.vctrl_to_time(p, [1e6], 600e6)[0] == pytest.approx(expected / 2)
+
+
+def test_filter_resistor_noise_at_low_frequency():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=400e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    expected = 4 * noise.BOLTZMANN * 300 * 22e3 * (24 / 24.5) ** 2
+    assert noise.rc_filter_noise(p, [1.0], 300)[0] == pytest.approx(expected, rel=1e-6)
