@@ -20,7 +20,7 @@ TABLES = {"tt_m40": ("tt", -40), "tt_125": ("tt", 125), "ss_m40": ("ss", -40), "
 SEED = 20261220
 
 # sweep across every band edge
-SWEEP_TABLES = ("tt_m40", "ss_125")
+SWEEP_TABLES = ("tt_m40", "tt_125", "ss_m40", "ss_125")
 SWEEP_STEP_HZ = 0.5e6
 SWEEP_SPAN_HZ = 1e6
 SCALE_RANGE = (0.7, 1.4)
@@ -108,6 +108,7 @@ def case_loops(tables, rng, package):
     # reference loops for the comparisons below
     add("reference N12", "locks")
     add("reference N10", "locks", n=10)
+    reference_phase = loops[0]["phase"]
 
     # outside every band, and a gap
     band0_bottom, band7_top = edge_frequency(cold, 0, False), edge_frequency(cold, 7, True)
@@ -124,7 +125,7 @@ def case_loops(tables, rng, package):
         final_n=10, write_cycle=150)
     add("illegal ndiv 13 and 7", "refused", n=12,
         events=[(4, ("write", ndiv, 12)), (100, ("write", ndiv, 13)), (300, ("write", ndiv, 7))],
-        refused_cycles=(100, 300), reference="reference N12")
+        refused_cycles=(100, 300), reference="reference N12", phase=reference_phase)
     add("band override above the target", "never_locks", n=12,
         events=[(4, ("write", ndiv, 12)), (6, ("write", band_ovr, 8 | 7))])
 
@@ -352,7 +353,7 @@ def reset_test(folder):
     image = folder / "reset_test.vvp"
     try:
         subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True, capture_output=True, text=True)
-        result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"Icarus is not installed: {error}") from None
     except subprocess.CalledProcessError as error:
@@ -364,6 +365,34 @@ def reset_test(folder):
     return int(found[1])
 
 
+def lint_and_synthesis(folder):
+    """Verilator lint with every warning, and Yosys synthesis through read_slang; failed checks counted."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in sim.RTL]
+    runs = {
+        "verilator lint": ["verilator", "--lint-only", "-Wall", "--top-module", "txpll_ctrl", *sources],
+        "yosys synthesis": ["yosys", "-q", "-l", str(folder / "yosys.log"), "-p",
+                            f"read_slang {' '.join(sources)} --top txpll_ctrl; synth -top txpll_ctrl; "
+                            "check -assert; tee -o " + str(folder / "stat.txt") + " stat"],
+    }
+    failed = 0
+    for name, command in runs.items():
+        try:
+            result = subprocess.run(command, capture_output=True, text=True)
+            ok = result.returncode == 0
+            detail = (result.stdout + result.stderr).strip().split("\n")[-1] if not ok else ""
+        except FileNotFoundError as error:
+            ok, detail = False, str(error)
+        if ok and name == "yosys synthesis":
+            cells = re.search(r"(\d+)\s+cells", (folder / "stat.txt").read_text())
+            detail = f"{cells[1]} cells" if cells else ""
+            ok = cells is not None
+        failed += not ok
+        print(f"case {name}: {'pass' if ok else 'FAIL'} ({detail})")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=ROOT / "build/logic/bench")
@@ -371,7 +400,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     unknown = reset_test(args.folder / "reset")
     print(f"unknown_outputs = {unknown}")
-    failures = closed_loops(args.folder, only_cases=args.cases_only)
+    failures = lint_and_synthesis(args.folder / "rtl")
+    failures += closed_loops(args.folder, only_cases=args.cases_only)
     print(f"failures = {failures}")
 
 
