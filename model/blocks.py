@@ -231,7 +231,7 @@ def tuning_fit(volts, frequencies):
     return np.polyfit(volts, frequencies, min(3, len(volts) - 1))
 
 
-def pick_band(table, target, vdd, fractions=WINDOW):
+def pick_band(table, target, fractions=WINDOW):
     """The band that the search keeps: the nearer at VDD/2 of the two that bracket the target, moved once
     when the target lies beyond its window edge."""
     middle = fractions.index(0.5)
@@ -252,10 +252,16 @@ def pick_band(table, target, vdd, fractions=WINDOW):
 
 
 def lock_point(table, n, vdd, fractions=WINDOW):
+    """Band, vctrl and Kvco where the search leaves the loop for N, from a table of all eight bands."""
+    band = pick_band(table, n * F_REF, fractions)
+    return fitted_lock_point(band, table[band], n, vdd, fractions)
+
+
+def fitted_lock_point(band, frequencies, n, vdd, fractions=WINDOW):
+    """vctrl where one band's fitted tuning curve reaches N * f_ref, and its slope there."""
     target = n * F_REF
-    band = pick_band(table, target, vdd, fractions)
     volts = np.array(fractions) * vdd
-    fit = tuning_fit(volts, table[band])
+    fit = tuning_fit(volts, frequencies)
     roots = [root.real for root in np.roots(fit - np.array([0] * (len(fit) - 1) + [target]))
              if abs(root.imag) < 1e-9 and volts[0] - 1e-6 <= root.real <= volts[-1] + 1e-6]
     if len(roots) != 1:
@@ -265,6 +271,11 @@ def lock_point(table, n, vdd, fractions=WINDOW):
     if kvco <= 0:
         raise RunFailed(f"band {band} falls with vctrl at {vctrl:.3f} V")
     return LockPoint(n, band, float(vctrl), kvco)
+
+
+def band_lock_point(corner, band, n, fractions=WINDOW):
+    """Lock point of N in a band already chosen, from that band's own ring run."""
+    return fitted_lock_point(band, ring_table(corner, band, fractions), n, corner.vdd, fractions)
 
 
 # pump

@@ -293,21 +293,21 @@ def linear_table(starts, span=0.35):
 
 def test_pick_band_takes_the_nearer_bracketing_band():
     table = linear_table([300e6, 360e6, 430e6, 510e6, 600e6, 700e6, 820e6, 950e6])
-    assert blocks.pick_band(table, 500e6, 1.2) == 3
-    assert blocks.pick_band(table, 450e6, 1.2) == 2
+    assert blocks.pick_band(table, 500e6) == 3
+    assert blocks.pick_band(table, 450e6) == 2
     # the same targets with the bands' middles moved to the other side
     table = linear_table([300e6, 360e6, 440e6, 490e6, 600e6, 700e6, 820e6, 950e6])
-    assert blocks.pick_band(table, 470e6, 1.2) == 3
-    assert blocks.pick_band(table, 462e6, 1.2) == 2
+    assert blocks.pick_band(table, 470e6) == 3
+    assert blocks.pick_band(table, 462e6) == 2
 
 
 def test_pick_band_rejects_a_target_beyond_every_band():
     table = linear_table([300e6, 360e6, 430e6, 510e6, 600e6, 700e6, 820e6, 950e6])
     with pytest.raises(RunFailed):
-        blocks.pick_band(table, 2e9, 1.2)
+        blocks.pick_band(table, 2e9)
     table[3][2] = table[2][2] * 0.9
     with pytest.raises(RunFailed):
-        blocks.pick_band(table, 500e6, 1.2)
+        blocks.pick_band(table, 500e6)
 
 
 def test_lock_point_gain_from_a_known_curve():
