@@ -253,9 +253,9 @@ def _error_response(p, times, ramp):
     return np.interp(scaled, grid, np.squeeze(values))
 
 
-def _sampled_error(p, times, offset, slope):
-    """Detector error t_fb - t_ref at times for a reference edge delay of -(offset + slope * t) from t = 0."""
-    period = 1 / (p.f_ref * (1 + slope))
+def _sampled_error(p, times, offset, slope, period):
+    """Detector error t_fb - t_ref at times, with reference edges every period from t = 0 and an error
+    of offset + slope * t that the loop has not yet corrected."""
     a, b = _continuous_part(p)
     step = linalg.expm(a * period)
     edges = int(np.floor(times[-1] / period + 1e-9)) + 1
@@ -284,7 +284,7 @@ def phase_step_error(p, times, step):
     times = _times(times)
     if not np.isfinite(step):
         raise ValueError("step must be finite")
-    return _sampled_error(p, times, step, 0.0)
+    return _sampled_error(p, times, step, 0.0, 1 / p.f_ref)
 
 
 def frequency_step_error(p, times, relative_step):
@@ -296,7 +296,20 @@ def frequency_step_error(p, times, relative_step):
     times = _times(times)
     if not np.isfinite(relative_step):
         raise ValueError("relative_step must be finite")
-    return _sampled_error(p, times, 0.0, relative_step)
+    return _sampled_error(p, times, 0.0, relative_step, 1 / (p.f_ref * (1 + relative_step)))
+
+
+def oscillator_offset_error(p, times, relative_offset):
+    """Detector error t_fb - t_ref in seconds at times after the loop closes at t = 0 on an oscillator whose
+    free-running frequency is (1 + relative_offset) * n * f_ref, such as a ring released from a preset.
+
+    A positive offset makes fb lead by relative_offset * t at first, so the error goes negative; the
+    reference edges stay every 1 / f_ref.
+    """
+    times = _times(times)
+    if not np.isfinite(relative_offset):
+        raise ValueError("relative_offset must be finite")
+    return _sampled_error(p, times, 0.0, -relative_offset, 1 / p.f_ref)
 
 
 def continuous_phase_step_error(p, times, step):

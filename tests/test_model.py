@@ -367,3 +367,14 @@ def test_filter_resistor_noise_at_low_frequency():
     p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=400e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
     expected = 4 * noise.BOLTZMANN * 300 * 22e3 * (24 / 24.5) ** 2
     assert noise.rc_filter_noise(p, [1.0], 300)[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_oscillator_offset_mirrors_a_reference_step():
+    p = loop.LoopParameters(f_ref=F_REF, n=12, icp=15e-6, kvco=376e6, r=22e3, c1=24e-12, c2=0.5e-12, bias_pole=60e6)
+    times = np.arange(100) / F_REF
+    fast = loop.oscillator_offset_error(p, times, 0.01)
+    assert np.min(fast) < 0 and abs(np.min(fast)) > 10 * np.max(fast)
+    # with the reference edges on the same grid, an oscillator fast by x is a reference slowed by x
+    reference = loop.frequency_step_error(p, times, -0.01)
+    assert np.max(np.abs(fast - reference)) < 0.02 * np.max(np.abs(fast))
+    assert loop.oscillator_offset_error(p, [1e-9], 0.01)[0] == pytest.approx(-0.01 * 1e-9, rel=1e-3)
