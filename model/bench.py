@@ -71,6 +71,50 @@ def jitter_shares(p, corner, frequency, spectra, ring, detector, icp):
     }
 
 
+def jitter_figures(corner, point, p, isf, bias, pump, detector):
+    """Ring sensitivity and stage noise over the cycle, then the jitter at the output by source."""
+    vdd = corner.vdd
+    frequency, bias_spectrum = bias
+    pump_frequency, pump_on, pump_off = pump
+
+    # impulse sensitivity and the stage noise over the cycle
+    isf_data, kick_times, charge, vn, vp = isf
+    t = isf_data["time"]
+    edges = blocks.crossings(t, isf_data["v(xring.node0)"], vdd / 2)
+    phases, shifts, period = blocks.kick_response(edges, kick_times)
+    phases, sensitivity = blocks.isf_from_kicks(phases, shifts, period, charge)
+    cycle = cycle_points(isf_data, kick_times[0], vdd)
+    stage_frequency, stage_spectra = blocks.stage_noise(corner, point, [(a, b) for a, b, _ in cycle], vn, vp,
+                                                    NOISE_START, NOISE_STOP)
+    split = [blocks.white_and_flicker(stage_frequency, spectrum) for spectrum in stage_spectra]
+    white = np.array([w for w, _ in split])
+    flicker = np.array([f for _, f in split])
+    rising = np.array([r for _, _, r in cycle])
+    x = np.arange(STAGE_POINTS) / STAGE_POINTS
+    h = blocks.periodic_interp(x, phases, sensitivity)
+    show("isf_kicks", phases.size)
+    show("ring_period_ps", period * 1e12)
+    show("isf_max_rad_per_fc", float(np.max(np.abs(sensitivity))) * 1e-15)
+    show("isf_mean_rad_per_fc", float(np.mean(h)) * 1e-15)
+
+    # jitter at 600 MHz by source
+    grid = np.logspace(np.log10(NOISE_START), np.log10(NOISE_STOP), 601)
+    ring = noise.ring_phase_psd(grid, h, white, flicker, rising)
+    show("ring_free_running_1mhz_dbc", 10 * math.log10(float(noise.ring_phase_psd([1e6], h, white, flicker, rising)[0]) / 2))
+    spectra = {
+        "bias": np.exp(np.interp(np.log(grid), np.log(frequency), np.log(bias_spectrum))),
+        "pump_on": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(pump_on))),
+        "pump_off": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(np.maximum(pump_off, 1e-40)))),
+    }
+    shares = jitter_shares(p, corner, grid, spectra, ring, detector, p.icp)
+    total = 0.0
+    for name, spectrum in shares.items():
+        share = noise.jitter_rms(grid, spectrum)
+        total += share ** 2
+        show(f"rj_{name}_ps", share * 1e12)
+    show("rj_ps", math.sqrt(total) * 1e12)
+
+
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     start = time.monotonic()
@@ -94,25 +138,36 @@ def main(argv=None):
     show("r_kohm", r / 1e3)
     show("c1_pf", c1 * 1e12)
     show("c2_pf", c2 * 1e12)
-    points = {n: blocks.lock_point(table, n, vdd) for n in DIVIDE_RATIOS}
-    jitter_point = points[JITTER_N]
+    # an N that no band reaches fails the run, after the others have been measured
+    points, unreached = {}, []
+    for n in DIVIDE_RATIOS:
+        try:
+            points[n] = blocks.lock_point(table, n, vdd)
+        except RunFailed as failure:
+            blocks.say(f"N = {n}: {failure}")
+            unreached.append(n)
+    ratios = sorted(points)
+    if not ratios:
+        raise RunFailed("no band holds any N from 8 to 12 inside the window")
+    jitter_point = points.get(JITTER_N)
 
-    # lock-point runs
-    jobs = [lambda: blocks.isf_run(corner, jitter_point),
-            lambda: blocks.bias_poles(corner, [(points[n].band, points[n].vctrl) for n in DIVIDE_RATIOS]),
-            lambda: blocks.bias_noise(corner, jitter_point, NOISE_START, NOISE_STOP),
-            lambda: blocks.pump_noise(corner, jitter_point, NOISE_START, NOISE_STOP)]
-    jobs += [lambda n=n: blocks.detector_run(corner, points[n]) for n in DIVIDE_RATIOS]
+    # lock-point runs, the long impulse-sensitivity run first
+    jobs = []
+    if jitter_point:
+        jobs += [lambda: blocks.isf_run(corner, jitter_point),
+                 lambda: blocks.bias_noise(corner, jitter_point, NOISE_START, NOISE_STOP),
+                 lambda: blocks.pump_noise(corner, jitter_point, NOISE_START, NOISE_STOP)]
+    jobs += [lambda: blocks.bias_poles(corner, [(points[n].band, points[n].vctrl) for n in ratios])]
+    jobs += [lambda n=n: blocks.detector_run(corner, points[n]) for n in ratios]
     results = blocks.in_parallel(jobs)
-    isf_data, kick_times, charge, vn, vp = results[0]
-    poles = dict(zip(DIVIDE_RATIOS, results[1]))
-    frequency, bias_spectrum = results[2]
-    pump_frequency, pump_on, pump_off = results[3]
-    detectors = dict(zip(DIVIDE_RATIOS, results[4:]))
+    noise_results = results[:3] if jitter_point else []
+    results = results[len(noise_results):]
+    poles = dict(zip(ratios, results[0]))
+    detectors = dict(zip(ratios, results[1:]))
 
     # loop figures at each lock point
     fitted = {}
-    for n in DIVIDE_RATIOS:
+    for n in ratios:
         point = points[n]
         icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
         p = parameters(point, icp, filter_values, poles[n])
@@ -139,47 +194,13 @@ def main(argv=None):
         show(f"spur_n{n}_dbc", spur)
         show("spur_dbc", spur)
 
-    # impulse sensitivity and the stage noise over the cycle
-    t = isf_data["time"]
-    edges = blocks.crossings(t, isf_data["v(xring.node0)"], vdd / 2)
-    phases, shifts, period = blocks.kick_response(edges, kick_times)
-    phases, sensitivity = blocks.isf_from_kicks(phases, shifts, period, charge)
-    cycle = cycle_points(isf_data, kick_times[0], vdd)
-    stage_frequency, stage_spectra = blocks.stage_noise(corner, jitter_point, [(a, b) for a, b, _ in cycle], vn, vp,
-                                                        NOISE_START, NOISE_STOP)
-    split = [noise_split for noise_split in (blocks.white_and_flicker(stage_frequency, s) for s in stage_spectra)]
-    white = np.array([w for w, _ in split])
-    flicker = np.array([f for _, f in split])
-    rising = np.array([r for _, _, r in cycle])
-    x = np.arange(STAGE_POINTS) / STAGE_POINTS
-    h = blocks.periodic_interp(x, phases, sensitivity)
-    show("isf_kicks", phases.size)
-    show("ring_period_ps", period * 1e12)
-    show("isf_max_rad_per_fc", float(np.max(np.abs(sensitivity))) * 1e-15)
-    show("isf_mean_rad_per_fc", float(np.mean(h)) * 1e-15)
-
-    # jitter at 600 MHz by source
-    p = fitted[JITTER_N]
-    grid = np.logspace(np.log10(NOISE_START), np.log10(NOISE_STOP), 601)
-    ring = noise.ring_phase_psd(grid, h, white, flicker, rising)
-    show("ring_free_running_1mhz_dbc", 10 * math.log10(float(noise.ring_phase_psd([1e6], h, white, flicker, rising)[0]) / 2))
-    spectra = {
-        "bias": np.exp(np.interp(np.log(grid), np.log(frequency), np.log(bias_spectrum))),
-        "pump_on": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(pump_on))),
-        "pump_off": np.exp(np.interp(np.log(grid), np.log(pump_frequency), np.log(np.maximum(pump_off, 1e-40)))),
-    }
-    icp = p.icp
-    shares = jitter_shares(p, corner, grid, spectra, ring, detectors[JITTER_N], icp)
-    total = 0.0
-    for name, spectrum in shares.items():
-        share = noise.jitter_rms(grid, spectrum)
-        total += share ** 2
-        show(f"rj_{name}_ps", share * 1e12)
-    show("rj_ps", math.sqrt(total) * 1e12)
+    if jitter_point:
+        isf, bias, pump = noise_results
+        jitter_figures(corner, jitter_point, fitted[JITTER_N], isf, bias, pump, detectors[JITTER_N])
 
     # reset to lock, the compiled logic around the plant fitted here
     bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
-    for n in DIVIDE_RATIOS:
+    for n in ratios:
         plant = {"vdd": vdd, "icp": fitted[n].icp, "r": r, "c1": c1, "c2": c2, "bias_start_s": BIAS_START}
         try:
             lock_time = lock.lock_time_us(bands, plant, n, corner.folder / "logic")
@@ -188,6 +209,8 @@ def main(argv=None):
         show(f"lock_n{n}_us", lock_time)
         show("lock_time_us", lock_time)
     blocks.say(f"done in {(time.monotonic() - start) / 60:.1f} min")
+    if unreached:
+        raise RunFailed(f"no band holds N = {', '.join(map(str, unreached))} inside the window, so the model is incomplete")
     return 0
 
 

@@ -17,6 +17,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ("ring.spice", "mmd.spice", "txpll.spice")
 
 F_REF = 50e6
+SETTLE_TIME = 22e-9
 WINDOW = (0.3, 0.4, 0.5, 0.6, 0.7)
 TRIM_CENTRE = (1, 0, 0)
 PARALLEL_RUNS = 4
@@ -197,17 +198,17 @@ def ring_table(corner, band, fractions=WINDOW):
     """Ring frequency at tap0 for one band at each vctrl fraction of VDD."""
     # the idle pump only adds gate load on vn and vp, which does not move the frequency
     body = oscillator(band, fractions[0] * corner.vdd, idle_pump=False) + "\n.ic v(xring.node0)=0\n"
-    # the first point is the slowest; each later run lasts 6.5 of the previous point's periods
-    control = ["let tstop = 26n", "let tstep = 25p"]
+    # each point starts from an operating point with the ring stopped, and the bias lines move for about
+    # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
+    control = ["let tstep = 25p"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
-                    "tran $&tstep $&tstop 0 $&tstep",
-                    f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=2",
-                    f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=6",
-                    "let period = (t_last - t_first) / 4",
+                    f"tran $&tstep {SETTLE_TIME + 18e-9:.4e} 0 $&tstep",
+                    f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=1 from={SETTLE_TIME:.4e}",
+                    f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=4 from={SETTLE_TIME:.4e}",
+                    "let period = (t_last - t_first) / 3",
                     "let frequency = 1 / period",
                     f'echo "frequency_{index} = $&frequency"',
-                    "let tstop = 6.5 * period + 1n",
                     "let tstep = period / 50",
                     "destroy all"]
     _, output = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
@@ -514,7 +515,7 @@ def pump_noise(corner, point, start=1e3, stop=1e9):
 
 # impulse sensitivity
 
-def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=12e-9):
+def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME + 4e-9):
     """Ring transient with small charge kicks on node0; returns the clean waveform, kick times and vn, vp."""
     period = 1 / (point.n * F_REF)
     # each kick lands 1/20 of a cycle later in the cycle than the one before, so 24 kicks span the whole
@@ -533,7 +534,7 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=12e-9):
         ".ic v(xring.node0)=0",
     ])
     control = [f"tran 10p {t_end:.6e} 0 10p",
-               "meas tran vn_v avg v(vn) from=5n", "meas tran vp_v avg v(vp) from=5n",
+               f"meas tran vn_v avg v(vn) from={SETTLE_TIME:.4e}", f"meas tran vp_v avg v(vp) from={SETTLE_TIME:.4e}",
                'echo "vn_v = $&vn_v"', 'echo "vp_v = $&vp_v"',
                "wrdata isf.txt v(xring.node0) v(xring.node4)"]
     folder, output = run(corner, "isf", deck(corner, f"ring impulse sensitivity, {kicks} kicks", body,
