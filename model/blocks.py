@@ -200,16 +200,18 @@ def ring_table(corner, band, fractions=WINDOW):
     body = oscillator(band, fractions[0] * corner.vdd, idle_pump=False) + "\n.ic v(xring.node0)=0\n"
     # each point starts from an operating point with the ring stopped, and the bias lines move for about
     # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
-    control = ["let tstep = 25p"]
+    # later points are faster, so each run ends 4.5 of the previous point's periods after the settling time
+    control = ["let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
-                    f"tran $&tstep {SETTLE_TIME + 18e-9:.4e} 0 $&tstep",
+                    "tran $&tstep $&tstop 0 $&tstep",
                     f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=1 from={SETTLE_TIME:.4e}",
                     f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=4 from={SETTLE_TIME:.4e}",
                     "let period = (t_last - t_first) / 3",
                     "let frequency = 1 / period",
                     f'echo "frequency_{index} = $&frequency"',
                     "let tstep = period / 50",
+                    f"let tstop = {SETTLE_TIME:.4e} + 4.5 * period + 0.5n",
                     "destroy all"]
     _, output = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
     return [echoed(output, f"frequency_{index}")[-1] for index in range(len(fractions))]
