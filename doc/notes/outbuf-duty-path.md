@@ -1,13 +1,25 @@
-# duty offset at the low end of the range
+# Duty cycle from the ring node to the output
 
-The duty bench at tt (20 mismatch samples, schematic) gave 46.92 to 48.73 % at band 0 with vctrl at 0.3*VDD (about 300 MHz), so one sample missed the 47 % limit. At band 7 with vctrl at 0.7*VDD (about 980 MHz) the same samples gave 49.69 to 51.30 %. At ff_cold two of 20 samples missed at band 0 (lowest 46.71 %), and at ss_hot every sample met the limit (47.66 to 51.65 %).
+The output duty cycle is set mostly where the tap buffer's input cell slices the ring node. The starved ring node does not swing symmetrically about VDD/2, so its duty measured at VDD/2 is 52 to 54 %, high for longer. The input cell's threshold is therefore placed where the node's high and low times are equal, near 0.55 VDD, with a P over N ratio of 5 (1.5u/0.3u at minimum length). The driver and the three inverters of the output buffer then add less than a point.
 
-A nominal run of the same deck without mismatch, measured at the half-supply crossing over cycle 21, shows where the offset builds up at band 0.
+## First ring
 
-| net | duty (%) |
-|---|---|
-| ring node2 | 48.33 |
-| tap2 (tap_buf output) | 51.94 |
-| clk_out (outbuf output) | 48.04 |
+With the first ring the duty bench at tt (20 mismatch samples, schematic) gave 46.92 to 48.73 % at band 0 with vctrl at 0.3·VDD, so one sample missed the 47 % limit, and two of 20 missed at ff_cold (lowest 46.71 %). The offset was made between the ring node (48.33 % at VDD/2) and the tap output (51.94 %) on the slow band-0 edges.
 
-The outbuf inverts and adds less than 0.3 points. Most of the offset is made between the ring node and the tap output, because the starved edges of band 0 are slow and the tap_buf input stage does not switch at the crossing point of the ring node. The offset is smaller at band 7 where the ring edges are faster. A skew in the outbuf cannot remove it, because a fixed delay shift would move the duty by about three times as much at band 7 as at band 0. The correction belongs in the tap_buf input stage or in the ring stage symmetry.
+## Input cell threshold
+
+Hand runs of the slice ring with ideal unit currents, tap buffers, tap loads and the output buffer into the serializer load, measured at VDD/2 over cycles 20 to 28:
+
+| input cell (P/N) | corner | band, unit current | ring node | tap2 | clk_out |
+|---|---|---|---|---|---|
+| 1.1u/0.4u | tt | 0, 12 uA | 53.0 % | 53.3 % | 46.4 % |
+| 1.1u/0.4u | tt | 7, 18 uA | 51.8 % | 54.2 % | 45.7 % |
+| 1.1u/0.4u | ff_cold | 0, 12 uA | 54.0 % | 53.0 % | 47.2 % |
+| 1.8u/0.4u | tt | 0, 12 uA | 53.0 % | 50.9 % | 49.2 % |
+| 2.6u/0.4u | tt | 0, 12 uA | 52.9 % | 49.1 % | 50.8 % |
+| 1.5u/0.3u | tt | 0, 12 uA | 53.0 % | 50.6 % | 49.1 % |
+| 1.5u/0.3u | tt | 7, 18 uA | 51.8 % | 49.8 % | 50.5 % |
+| 1.5u/0.3u | ff_cold | 0, 12 uA | 53.9 % | 50.3 % | 50.3 % |
+| 1.5u/0.3u | ff_cold | 7, 18 uA | 52.9 % | 50.2 % | 49.8 % |
+
+A wider input cell loads the ring node and costs about 4 % of frequency for each step above, so the ratio was reached with a narrower NMOS instead. The runs are hand decks in build/explore, not benches of the project. The duty bench with the bias and mismatch gives the figures that count.

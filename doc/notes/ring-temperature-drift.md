@@ -4,15 +4,15 @@ At a fixed band and control voltage the ring must drift by at most 0.04 %/K, so 
 
 ## The ring at a fixed leg current
 
-The first ring slowed by 0.065 to 0.15 %/K when hot, which a leg current rising with temperature (rhigh in R_s) could cancel. The minimum-length ring does the opposite. Its starved edges are slow, so each switching device turns on where its input crosses the source node plus a threshold, and the threshold falls by about 1 mV/K. The ring therefore runs faster when hot. With ideal unit currents at tt and 1.2 V (hand runs, slice stage with 4u/0.5u and 12u/0.5u legs a unit):
+The first ring slowed by 0.065 to 0.15 %/K when hot, which a leg current rising with temperature (rhigh in R_s) could cancel. The minimum-length ring does the opposite. Its starved edges are slow, so each switching device turns on where its input crosses the source node plus a threshold, and the threshold falls by about 1 mV/K. The ring therefore runs faster when hot. With ideal unit currents at tt and 1.2 V (hand runs of the final slice stage, 8u/0.5u and 24u/0.5u legs a unit):
 
 | unit current | band 0 at -40 / 27 / 125 C | band 7 at -40 / 27 / 125 C |
 |---|---|---|
-| 4.5 uA | 275 / 310 / 369 MHz | 576 / 687 / 891 MHz |
-| 6.5 uA | 360 / 400 / 464 MHz | 706 / 811 / 993 MHz |
-| 8.5 uA | 440 / 485 / 553 MHz | 825 / 930 / 1104 MHz |
+| 12 uA | 278 / 304 / 322 MHz | 578 / 673 / 876 MHz |
+| 17 uA | 376 / 411 / 446 MHz | 732 / 833 / 1010 MHz |
+| 23 uA | 484 / 529 / 581 MHz | 893 / 1000 / 1179 MHz |
 
-That is +0.15 %/K at band 0 and +0.21 %/K at band 7 at 6.5 uA. With s near 0.7 at band 0 and 0.5 at band 7 the leg current would need a coefficient of about -0.23 to -0.45 %/K to cancel it.
+That is +0.09 to +0.11 %/K at band 0 and +0.17 to +0.27 %/K at band 7. With s near 0.75 at band 0 and 0.6 at band 7 the leg current would need a coefficient of about -0.14 %/K (band 0) to -0.33 %/K (band 7) to cancel it. An earlier stage with half the switching width and 4u/0.5u legs drifted +0.15 and +0.21 %/K at 6.5 uA a unit.
 
 ## What the bias can give
 
