@@ -1,5 +1,9 @@
 # Ring: unequal rise and fall delays
 
-With the switching pair at 2.5u/5u the falling stage delay was longer than the rising one, so the tap-to-tap delays alternated between 119 ps and 94 ps at band 7 and VDD/2 (vco bench, tt), and 162 ps and 133 ps at ss_hot. A node then stays high for three short and two long stage delays, which puts about 1 % of duty error into every tap before the output buffer adds its own.
+The tap-to-tap delays alternate between a fast falling and a slow rising tap edge. The vco bench at ss_hot (band 7, vctrl at VDD/2, bias 13611dd) gave 90, 155, 90, 155 and 90 ps. Two causes add up. The PMOS unit leg carries 17 to 19 % less than the NMOS unit leg at the drain voltages where the ring holds sp and sn (vco bench probes at every corner), so the pull-up is the slower edge. The tap buffer's input cell switches near 0.55 VDD to keep the duty cycle centred, so it sees a rising node later and a falling node earlier than VDD/2 would.
 
-The NMOS switch was widened to 3u and the PMOS switch narrowed to 4u. A one-point run of the same ring at tt gave 106 ps falling and 107 ps rising at 939 MHz, against 942 MHz before, because the smaller PMOS also lightens the node.
+The output duty cycle is held by the input cell's threshold (doc note outbuf-duty-path), but the tap spacing that a multiphase output would need is not. At ss_hot the departure is about 33 ps, 2.7 % of the period, against the 1 % of the tap spacing row for the drawn ring. The leg match of the bias (row leg_match, 5 %) is the first fix. A PMOS switch of three times the NMOS, at the top of the allowed 2.5 to 3, is the second.
+
+## First ring
+
+With the switching pair at 2.5u/5u the falling stage delay was longer than the rising one, so the tap-to-tap delays alternated between 119 ps and 94 ps at band 7 and VDD/2 (vco bench, tt), and 162 ps and 133 ps at ss_hot.
