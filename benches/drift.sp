@@ -73,13 +73,13 @@ while side < 2
     alterparam vfrac = 0.5
     reset
     option temp = $&tnow
-    let tstep = period / 60
-    let tstop = 20 * period
+    let tstep = period / 45
+    let tstop = 14 * period
     tran $&tstep $&tstop
     let tstart = -1
     let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=8
-    meas tran tend when v(tap0)=$&vh rise=16
+    meas tran tstart when v(tap0)=$&vh rise=5
+    meas tran tend when v(tap0)=$&vh rise=13
     let freq = 0
     if tstart > 0
       if tend > 0
@@ -148,17 +148,17 @@ while side < 2
     let f_b = 0
     let period = 1 / target
     let step = 0
-    while step < 5
+    while step < 4
       alterparam vfrac = $&v_b
       reset
       option temp = $&tnow
-      let tstep = period / 60
-      let tstop = 20 * period
+      let tstep = period / 45
+      let tstop = 14 * period
       tran $&tstep $&tstop
       let tstart = -1
       let tend = -1
-      meas tran tstart when v(tap0)=$&vh rise=8
-      meas tran tend when v(tap0)=$&vh rise=16
+      meas tran tstart when v(tap0)=$&vh rise=5
+      meas tran tend when v(tap0)=$&vh rise=13
       let f_b = 0
       if tstart > 0
         if tend > 0
@@ -169,7 +169,7 @@ while side < 2
       if f_b = 0
         echo "meas failed in the search at $&tnow C"
         let failures = failures + 1
-        let step = 5
+        let step = 4
       else
         let period = 1 / f_b
         let v_next = v_b + (target - f_b) * (v_b - v_a) / (f_b - f_a)

@@ -69,30 +69,30 @@ while point < 2
     alterparam band = 0
     alterparam vfrac = 0.3
     let step = 50p
-    let stop = 30n
+    let stop = 45n
   else
     alterparam band = 7
     alterparam vfrac = 0.7
-    let step = 25p
-    let stop = 12n
+    let step = 20p
+    let stop = 18n
   end
   reset
 
-  * a short coarse run finds the period, so the main run can take
-  * 55 steps a cycle and end 31 cycles after start
+  * a coarse run finds the settled period over cycles 8 to 12, so the main
+  * run can take 55 steps a cycle and end 35 cycles after start
   tran $&step $&stop
   let rise_a = -1
   let rise_b = -1
-  meas tran rise_a when v(clk_out)={vdd/2} rise=2
-  meas tran rise_b when v(clk_out)={vdd/2} rise=4
+  meas tran rise_a when v(clk_out)={vdd/2} rise=8
+  meas tran rise_b when v(clk_out)={vdd/2} rise=12
   if rise_a < 0 or rise_b < 0
     let failures = failures + 1
-    let period = stop / 4
+    let period = stop / 12
   else
-    let period = (rise_b - rise_a) / 2
+    let period = (rise_b - rise_a) / 4
   end
   let step = period / 55
-  let stop = 31.5 * period
+  let stop = 35 * period
   tran $&step $&stop
 
   * mean duty over cycles 21 to 30

@@ -78,7 +78,7 @@ while band < 8
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  let tstop = 17 * period
+  let tstop = 14 * period
   let tstep = period / 50
 
   let point = 0
@@ -88,11 +88,11 @@ while band < 8
     reset
     tran $&tstep $&tstop
 
-    * settle 6 cycles, measure over the next 8
+    * settle 4 cycles, measure over the next 8
     let tstart = -1
     let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=7
-    meas tran tend when v(tap0)=$&vh rise=15
+    meas tran tstart when v(tap0)=$&vh rise=5
+    meas tran tend when v(tap0)=$&vh rise=13
     let freq = 0
     let ileg = 0
     let ipleg = 0
@@ -136,7 +136,7 @@ while band < 8
         let t3 = -1
         let t4 = -1
         let t5 = -1
-        meas tran t0 when v(tap0)=$&vh rise=8
+        meas tran t0 when v(tap0)=$&vh rise=6
         meas tran t1 when v(tap1)=$&vh fall=1 td=$&t0
         meas tran t2 when v(tap2)=$&vh rise=1 td=$&t1
         meas tran t3 when v(tap3)=$&vh fall=1 td=$&t2
