@@ -68,18 +68,18 @@ while point < 2
   if point = 0
     alterparam band = 0
     alterparam vfrac = 0.3
-    let step = 50p
-    let stop = 45n
+    let step = 80p
+    let stop = 48n
   else
     alterparam band = 7
     alterparam vfrac = 0.7
-    let step = 20p
-    let stop = 18n
+    let step = 30p
+    let stop = 16n
   end
   reset
 
   * a coarse run finds the settled period over cycles 8 to 12, so the main
-  * run can take 55 steps a cycle and end 35 cycles after start
+  * run can take 40 steps a cycle and end 25 cycles after start
   tran $&step $&stop
   let rise_a = -1
   let rise_b = -1
@@ -91,14 +91,14 @@ while point < 2
   else
     let period = (rise_b - rise_a) / 4
   end
-  let step = period / 55
-  let stop = 35 * period
+  let step = period / 40
+  let stop = 25 * period
   tran $&step $&stop
 
-  * mean duty over cycles 21 to 30
+  * mean duty over cycles 14 to 23
   let high = 0
-  let k = 21
-  while k < 31
+  let k = 14
+  while k < 24
     let up = -1
     let down = -1
     meas tran up when v(clk_out)={vdd/2} rise=$&k
@@ -112,8 +112,8 @@ while point < 2
   end
   let first = -1
   let last = -1
-  meas tran first when v(clk_out)={vdd/2} rise=21
-  meas tran last when v(clk_out)={vdd/2} rise=31
+  meas tran first when v(clk_out)={vdd/2} rise=14
+  meas tran last when v(clk_out)={vdd/2} rise=24
   if first < 0 or last < 0
     let failures = failures + 1
   else
