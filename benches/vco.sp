@@ -85,14 +85,28 @@ while band < 8
   while point < 3
     let frac = 0.3 + 0.2 * point
     alterparam vfrac = $&frac
-    reset
-    tran $&tstep $&tstop
 
-    * settle 4 cycles, measure over the next 8
-    let tstart = -1
-    let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=5
-    meas tran tend when v(tap0)=$&vh rise=13
+    * settle 4 cycles, measure over the next 8; a band slower than the one
+    * before it gets a second, three times longer run
+    let length = tstop
+    let attempt = 0
+    while attempt < 2
+      reset
+      tran $&tstep $&length
+      let tstart = -1
+      let tend = -1
+      meas tran tstart when v(tap0)=$&vh rise=5
+      meas tran tend when v(tap0)=$&vh rise=13
+      let attempt = attempt + 1
+      if tend < 0
+        if attempt < 2
+          destroy all
+          let length = 3 * length
+        end
+      else
+        let attempt = 2
+      end
+    end
     let freq = 0
     let ileg = 0
     let ipleg = 0
