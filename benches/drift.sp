@@ -52,9 +52,9 @@ let fmid = vector(16)
 let failures = 0
 let freq = 0
 
-* ring frequency at the band code and control voltage set before the call,
-* at temperature tnow; the temperature is set after the reset, which would
-* otherwise restore the corner's own
+* the temperature is set after each reset, which would otherwise restore the
+* corner's own; a run too short for a slower ring gets a second, three times
+* longer one
 let tnow = 27
 let period = 4n
 
@@ -71,15 +71,27 @@ while side < 2
     alterparam b1 = $&bit1
     alterparam b0 = $&bit0
     alterparam vfrac = 0.5
-    reset
-    option temp = $&tnow
     let tstep = period / 45
-    let tstop = 14 * period
-    tran $&tstep $&tstop
-    let tstart = -1
-    let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=5
-    meas tran tend when v(tap0)=$&vh rise=13
+    let length = 14 * period
+    let attempt = 0
+    while attempt < 2
+      reset
+      option temp = $&tnow
+      tran $&tstep $&length
+      let tstart = -1
+      let tend = -1
+      meas tran tstart when v(tap0)=$&vh rise=5
+      meas tran tend when v(tap0)=$&vh rise=13
+      let attempt = attempt + 1
+      if tend < 0
+        if attempt < 2
+          destroy all
+          let length = 3 * length
+        end
+      else
+        let attempt = 2
+      end
+    end
     let freq = 0
     if tstart > 0
       if tend > 0
@@ -150,15 +162,27 @@ while side < 2
     let step = 0
     while step < 4
       alterparam vfrac = $&v_b
-      reset
-      option temp = $&tnow
       let tstep = period / 45
-      let tstop = 14 * period
-      tran $&tstep $&tstop
-      let tstart = -1
-      let tend = -1
-      meas tran tstart when v(tap0)=$&vh rise=5
-      meas tran tend when v(tap0)=$&vh rise=13
+      let length = 14 * period
+      let attempt = 0
+      while attempt < 2
+        reset
+        option temp = $&tnow
+        tran $&tstep $&length
+        let tstart = -1
+        let tend = -1
+        meas tran tstart when v(tap0)=$&vh rise=5
+        meas tran tend when v(tap0)=$&vh rise=13
+        let attempt = attempt + 1
+        if tend < 0
+          if attempt < 2
+            destroy all
+            let length = 3 * length
+          end
+        else
+          let attempt = 2
+        end
+      end
       let f_b = 0
       if tstart > 0
         if tend > 0
@@ -173,11 +197,11 @@ while side < 2
       else
         let period = 1 / f_b
         let v_next = v_b + (target - f_b) * (v_b - v_a) / (f_b - f_a)
-        if v_next < 0.05
-          let v_next = 0.05
+        if v_next < 0.1
+          let v_next = 0.1
         end
-        if v_next > 0.95
-          let v_next = 0.95
+        if v_next > 0.9
+          let v_next = 0.9
         end
         let v_a = v_b
         let f_a = f_b
