@@ -24,4 +24,16 @@ The ring core then drew about 0.6 mW at 600 MHz, well below the 2.0 mW that the 
 
 T0 from these pairs is 0.51 ns at band 0 and 0.44 ns at band 7, so s is 0.74 at 500 MHz and 0.67 at 750 MHz. The unstarved ring runs 2.13 GHz at ss_hot.
 
-These runs are hand decks with ideal unit currents into one NMOS and one PMOS replica (build/explore, not benches of the project). The vco bench with the bias gives the figures that count.
+These runs are hand decks with ideal unit currents into one NMOS and one PMOS replica (build/explore, not benches of the project).
+
+## Vco bench
+
+With the bias at commit 98661b9 the vco bench (schematic with wire estimates) gives T0 from the two window-end currents of each band, s at VDD/2, and s at the lock points (the nearer bracketing band at VDD/2 for 400 to 600 MHz):
+
+| corner | T0, band 0 to band 7 | s at VDD/2, band 0 to band 7 | s at the lock points | Kvco, band 0 to band 7 | unstarved ring |
+|---|---|---|---|---|---|
+| tt | 461 to 522 ps | 0.82 to 0.57 | 0.69 to 0.82 | 428 to 628 MHz/V | 3186 MHz |
+| ss_hot | 548 to 608 ps | 0.82 to 0.60 | 0.64 to 0.77 | 376 to 548 MHz/V | 2239 MHz |
+| ff_cold | 464 to 589 ps | 0.78 to 0.39 | 0.67 to 0.81 | 478 to 570 MHz/V | 4403 MHz |
+
+Over every lock point at the three corners s lies between 0.64 and 0.82, a ratio of 1.28. T0 is nearly the same in every band because each slice scales its switching pair with its legs.
