@@ -56,7 +56,7 @@ let freq = 0
 * corner's own; a run too short for a slower ring gets a second, three times
 * longer one
 let tnow = 27
-let period = 4n
+let period = 2n
 
 * band table at VDD/2 at both ends of the temperature range
 let side = 0
@@ -108,7 +108,7 @@ while side < 2
     destroy all
     let band = band + 1
   end
-  let period = 4n
+  let period = 2n
   let side = side + 1
 end
 
@@ -196,7 +196,14 @@ while side < 2
         let step = 4
       else
         let period = 1 / f_b
-        let v_next = v_b + (target - f_b) * (v_b - v_a) / (f_b - f_a)
+
+        * a slope that is not positive means a measurement went wrong, so
+        * fall back to a step of 100 % of the frequency per VDD
+        let slope = (f_b - f_a) / (v_b - v_a)
+        if slope <= 0
+          let slope = f_b
+        end
+        let v_next = v_b + (target - f_b) / slope
         if v_next < 0.1
           let v_next = 0.1
         end
