@@ -193,6 +193,7 @@ while side < 2
       if f_b = 0
         echo "meas failed in the search at $&tnow C"
         let failures = failures + 1
+        let f_a = 0
         let step = 4
       else
         let period = 1 / f_b
@@ -219,6 +220,13 @@ while side < 2
     let target_mhz = target / 1e6
     let vctrl_frac = v_a
     let f_end_mhz = f_a / 1e6
+
+    * a search that lost the ring or ended more than 1 % off the target
+    * prints an impossible control voltage, so the row fails
+    let miss = abs(f_a - target) / target
+    if miss > 0.01
+      let vctrl_frac = -1
+    end
     echo picked at $&tpick C, held at $&tnow C
     print target_mhz pick vctrl_frac f_end_mhz
     let target = target + 200e6
