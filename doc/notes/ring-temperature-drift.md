@@ -16,6 +16,17 @@ That is +0.09 to +0.11 %/K at band 0 and +0.17 to +0.27 %/K at band 7. With s ne
 
 ## What the bias can give
 
-R_s is a series mix of rppd (+170 ppm/K) and rhigh (-2300 ppm/K), so the leg current's coefficient can lie between about -0.017 %/K (rppd alone) and +0.23 %/K (rhigh alone). Neither end cancels a ring that speeds up when hot, and rppd alone is the least bad. The bias now uses rppd alone, and its leg current moves by -60 to +50 ppm/K over -40 to 125 C (bias_dc bench, at VDD/2).
+R_s is a series mix of resistors, and the leg current's coefficient follows the mix. rppd alone left the leg current flat (-60 to +50 ppm/K, bias at commit 13611dd). A mix of rsil and rppd with -0.24 %/K (commit 761adda) would have cancelled most of the drift in the middle bands, but it raised the leg current at -40 C so much that band 0 at 0.3·VDD ran 549 MHz at ff_cold and missed the specification's 400 MHz (doc note ring-range-corners). The bias now uses -0.1 %/K (commit 98661b9), the most that the range allows.
 
-The drift row therefore stays pending. A leg current with a share that falls with temperature, such as a part referenced to a gate-source voltage, would be needed, and it would have to keep the pump's current in the same ratio to the legs.
+## Drift bench
+
+The drift bench sweeps -40 and 125 C at each corner's process and supply, with the bias in place. It prints the drift of every band at VDD/2, and for 400 and 600 MHz the control voltage that holds the target at one end of the range in the band picked at the other. With bias 98661b9:
+
+| corner | drift at VDD/2, band 0 to band 7 | 400 MHz, picked cold / picked hot | 600 MHz, picked cold / picked hot |
+|---|---|---|---|
+| tt | +0.03 to +0.17 %/K | 0.49 / 0.52 of VDD | 0.16 / 0.66 of VDD |
+| ff_cold | -0.19 (band 0), +0.16 to +0.21 %/K | 0.61 / 0.36 of VDD | search lost the ring / 0.54 of VDD |
+
+At tt the 600 MHz lock picked at -40 C (band 4) needs 0.16·VDD at 125 C, outside the window, so the drift row misses. At ff_cold band 0 runs slower at 125 C than at -40 C, unlike every other band, and band 1 stopped oscillating in one step of the search at 125 C. Both point at the bias leaving its linear range at the fast-hot crossing, which the bias benches do not run. The ss_hot run was not finished on this bias.
+
+The drift row stays pending. Closing it needs a leg current that falls by about 0.15 to 0.3 %/K with temperature without widening the corner spread of the range, for example a share referenced to a gate-source voltage in place of part of the rsil, or a ring whose switching threshold matters less (faster edges, at the cost of s).
