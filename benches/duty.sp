@@ -69,7 +69,7 @@ while point < 2
     alterparam band = 0
     alterparam vfrac = 0.3
     let step = 80p
-    let stop = 48n
+    let stop = 60n
   else
     alterparam band = 7
     alterparam vfrac = 0.7
