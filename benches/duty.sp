@@ -74,7 +74,7 @@ while point < 2
     alterparam band = 7
     alterparam vfrac = 0.7
     let step = 30p
-    let stop = 16n
+    let stop = 24n
   end
   reset
 

@@ -23,3 +23,14 @@ Hand runs of the slice ring with ideal unit currents, tap buffers, tap loads and
 | 1.5u/0.3u | ff_cold | 7, 18 uA | 52.9 % | 50.2 % | 49.8 % |
 
 A wider input cell loads the ring node and costs about 4 % of frequency for each step above, so the ratio was reached with a narrower NMOS instead. The runs are hand decks in build/explore, not benches of the project. The duty bench with the bias and mismatch gives the figures that count.
+
+## Duty bench
+
+With the bias at commit 98661b9 the duty bench (ring, tap buffers, divider on tap0, output buffer on tap2 into the serializer load, mismatch) gave, for two samples at each corner:
+
+| corner | band 0 at 0.3·VDD | band 7 at 0.7·VDD |
+|---|---|---|
+| tt | 50.81 and 50.90 % | 50.18 and 50.75 % |
+| ff_cold | 51.55 and 51.62 % | 50.13 and 50.68 % |
+
+The full run of 20 samples at each corner was not made on this bias. At ss_hot the first try stopped its coarse band-0 run before twelve cycles at 246 MHz, so the run was lengthened to 60 ns.
