@@ -31,6 +31,7 @@ With the bias at commit 98661b9 the duty bench (ring, tap buffers, divider on ta
 | corner | band 0 at 0.3·VDD | band 7 at 0.7·VDD |
 |---|---|---|
 | tt | 50.81 and 50.90 % | 50.18 and 50.75 % |
+| ss_hot | 50.65 and 51.05 % | 51.29 and 51.90 % |
 | ff_cold | 51.55 and 51.62 % | 50.13 and 50.68 % |
 
-The full run of 20 samples at each corner was not made on this bias. At ss_hot the first try stopped its coarse band-0 run before twelve cycles at 246 MHz, so the run was lengthened to 60 ns.
+The full run of 20 samples at each corner was not made on this bias. At ss_hot the first tries stopped their coarse runs before twelve cycles (band 0 at 246 MHz, band 7 at 774 MHz), so those runs were lengthened to 60 and 24 ns.
