@@ -52,11 +52,11 @@ let fmid = vector(16)
 let failures = 0
 let freq = 0
 
-* ring frequency at the band code and control voltage set before the call,
-* at temperature tnow; the temperature is set after the reset, which would
-* otherwise restore the corner's own
+* the temperature is set after each reset, which would otherwise restore the
+* corner's own; a run too short for a slower ring gets a second, three times
+* longer one
 let tnow = 27
-let period = 4n
+let period = 2n
 
 * band table at VDD/2 at both ends of the temperature range
 let side = 0
@@ -71,15 +71,27 @@ while side < 2
     alterparam b1 = $&bit1
     alterparam b0 = $&bit0
     alterparam vfrac = 0.5
-    reset
-    option temp = $&tnow
-    let tstep = period / 60
-    let tstop = 20 * period
-    tran $&tstep $&tstop
-    let tstart = -1
-    let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=8
-    meas tran tend when v(tap0)=$&vh rise=16
+    let tstep = period / 45
+    let length = 14 * period
+    let attempt = 0
+    while attempt < 2
+      reset
+      option temp = $&tnow
+      tran $&tstep $&length
+      let tstart = -1
+      let tend = -1
+      meas tran tstart when v(tap0)=$&vh rise=5
+      meas tran tend when v(tap0)=$&vh rise=13
+      let attempt = attempt + 1
+      if tend < 0
+        if attempt < 2
+          destroy all
+          let length = 3 * length
+        end
+      else
+        let attempt = 2
+      end
+    end
     let freq = 0
     if tstart > 0
       if tend > 0
@@ -96,7 +108,7 @@ while side < 2
     destroy all
     let band = band + 1
   end
-  let period = 4n
+  let period = 2n
   let side = side + 1
 end
 
@@ -148,17 +160,29 @@ while side < 2
     let f_b = 0
     let period = 1 / target
     let step = 0
-    while step < 5
+    while step < 4
       alterparam vfrac = $&v_b
-      reset
-      option temp = $&tnow
-      let tstep = period / 60
-      let tstop = 20 * period
-      tran $&tstep $&tstop
-      let tstart = -1
-      let tend = -1
-      meas tran tstart when v(tap0)=$&vh rise=8
-      meas tran tend when v(tap0)=$&vh rise=16
+      let tstep = period / 45
+      let length = 14 * period
+      let attempt = 0
+      while attempt < 2
+        reset
+        option temp = $&tnow
+        tran $&tstep $&length
+        let tstart = -1
+        let tend = -1
+        meas tran tstart when v(tap0)=$&vh rise=5
+        meas tran tend when v(tap0)=$&vh rise=13
+        let attempt = attempt + 1
+        if tend < 0
+          if attempt < 2
+            destroy all
+            let length = 3 * length
+          end
+        else
+          let attempt = 2
+        end
+      end
       let f_b = 0
       if tstart > 0
         if tend > 0
@@ -169,15 +193,23 @@ while side < 2
       if f_b = 0
         echo "meas failed in the search at $&tnow C"
         let failures = failures + 1
-        let step = 5
+        let f_a = 0
+        let step = 4
       else
         let period = 1 / f_b
-        let v_next = v_b + (target - f_b) * (v_b - v_a) / (f_b - f_a)
-        if v_next < 0.05
-          let v_next = 0.05
+
+        * a slope that is not positive means a measurement went wrong, so
+        * fall back to a step of 100 % of the frequency per VDD
+        let slope = (f_b - f_a) / (v_b - v_a)
+        if slope <= 0
+          let slope = f_b
         end
-        if v_next > 0.95
-          let v_next = 0.95
+        let v_next = v_b + (target - f_b) / slope
+        if v_next < 0.1
+          let v_next = 0.1
+        end
+        if v_next > 0.9
+          let v_next = 0.9
         end
         let v_a = v_b
         let f_a = f_b
@@ -188,6 +220,13 @@ while side < 2
     let target_mhz = target / 1e6
     let vctrl_frac = v_a
     let f_end_mhz = f_a / 1e6
+
+    * a search that lost the ring or ended more than 1 % off the target
+    * prints an impossible control voltage, so the row fails
+    let miss = abs(f_a - target) / target
+    if miss > 0.01
+      let vctrl_frac = -1
+    end
     echo picked at $&tpick C, held at $&tnow C
     print target_mhz pick vctrl_frac f_end_mhz
     let target = target + 200e6

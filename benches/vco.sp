@@ -78,21 +78,35 @@ while band < 8
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  let tstop = 17 * period
+  let tstop = 14 * period
   let tstep = period / 50
 
   let point = 0
   while point < 3
     let frac = 0.3 + 0.2 * point
     alterparam vfrac = $&frac
-    reset
-    tran $&tstep $&tstop
 
-    * settle 6 cycles, measure over the next 8
-    let tstart = -1
-    let tend = -1
-    meas tran tstart when v(tap0)=$&vh rise=7
-    meas tran tend when v(tap0)=$&vh rise=15
+    * settle 4 cycles, measure over the next 8; a band slower than the one
+    * before it gets a second, three times longer run
+    let length = tstop
+    let attempt = 0
+    while attempt < 2
+      reset
+      tran $&tstep $&length
+      let tstart = -1
+      let tend = -1
+      meas tran tstart when v(tap0)=$&vh rise=5
+      meas tran tend when v(tap0)=$&vh rise=13
+      let attempt = attempt + 1
+      if tend < 0
+        if attempt < 2
+          destroy all
+          let length = 3 * length
+        end
+      else
+        let attempt = 2
+      end
+    end
     let freq = 0
     let ileg = 0
     let ipleg = 0
@@ -136,7 +150,7 @@ while band < 8
         let t3 = -1
         let t4 = -1
         let t5 = -1
-        meas tran t0 when v(tap0)=$&vh rise=8
+        meas tran t0 when v(tap0)=$&vh rise=6
         meas tran t1 when v(tap1)=$&vh fall=1 td=$&t0
         meas tran t2 when v(tap2)=$&vh rise=1 td=$&t1
         meas tran t3 when v(tap3)=$&vh fall=1 td=$&t2
