@@ -412,3 +412,102 @@ cases below by arithmetic, a loop calculation and three short transistor runs at
        600 MHz with these currents.
      - The power budget is restated from the transistor loop's measured supply power.
      - The row power (transistor loop).
+
+Faults found while building the third revision
+----------------------------------------------
+
+These were found by the block benches, the model and the logic bench while the sliced ring, the new bias, the
+model and the logic were built. Each was run in the bench named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - Band legs added behind one minimum-length switching pair stayed in triode, so band 7 ran only 11 % above
+       band 0 at 5 µA a unit.
+     - Band slices, each with its own switching pair and legs.
+     - The vco bench's T0 and s for every band.
+   * - D2
+     - serious
+     - At a fixed leg current the sliced ring runs faster when hot (+0.09 to +0.27 %/K), and a leg current
+       falling by 0.24 %/K put band 0 at 0.3·VDD at 549 MHz at ff_cold, breaking vco_fmin.
+     - The leg current falls by about 0.10 %/K (R_s about 29 % rsil), the most that the range allows. The
+       drift rows stay open with their figures.
+     - The drift bench (rows ring_drift and drift) and the vco bench.
+   * - D3
+     - major
+     - Bands spanning 35 % cannot absorb the leg current's spread over the corners.
+     - Bands span about 50 % of their middle frequency with a window ratio of 1.9; α is rescaled to 0.78.
+     - The vco bench's Kvco and s_lock figures, and the model's bandwidth rows.
+   * - D4
+     - major
+     - With the ff process at 1.26 V and 125 °C band 0 ran slower hot than cold, and the drift search lost the
+       ring at one step.
+     - None yet.
+     - The drift bench at ff_cold; listed in signoff/pending.
+   * - D5
+     - serious
+     - The bias's V-to-I node reached 0.770 V for vctrl = 0.84 V at 125 °C and 1.14 V (9 % low), because its
+       input device ran out of headroom at 85 µA.
+     - The input device was widened for about 60 µA and the load mirror widened so the input stays saturated.
+     - The row leg_linearity at -40 and 125 °C and 1.14 V, every corner.
+   * - D6
+     - serious
+     - With the replicas' drains at VDD/2 the legs matched, but at the ring's own source-node voltages the
+       mismatch was +5.4 to +20.8 %.
+     - Every replica is cascoded, with its drain regulated to VDD/12 or 11·VDD/12.
+     - The row leg_match at both window ends and VDD/2.
+   * - D7
+     - serious
+     - The bias loop oscillated at 110 MHz, and then peaked by 20 dB with a Miller capacitor whose current the
+       next device copied.
+     - A small series resistor and the dominant pole on the amplifier's output.
+     - The row vctrl_bandwidth.
+   * - D8
+     - serious
+     - The bias had a second stable state with every line off at ff_cold.
+     - A 0.6 µA sink pulls the NMOS regulation node low while the lines are off.
+     - The row bias_start at ff_cold.
+   * - D9
+     - minor
+     - Trim legs built from single devices gave a 5.1 % step.
+     - Sixteen equal fingers (twelve base, trim legs of four, two and one).
+     - The cp bench's α at every code.
+   * - D10
+     - serious
+     - The search never counts band 0. With every trial fast it kept band 1, failed that band's lower edge,
+       moved to band 0 and checked band 0's upper edge, so a target 0.5 to 10 % below band 0 locked at
+       0.299·VDD instead of raising oor.
+     - After a move the edge facing the old band is checked only if the new band was counted, and otherwise
+       its lower edge.
+     - The logic bench's sweep at band 0's lower edge for N = 8, and the case with a target below band 0.
+   * - D11
+     - major
+     - A band searched at -40 °C on the ss table could not hold lock at 125 °C for N = 11 and 12, because vctrl
+       passed 0.7·VDD (band tables of the first ring).
+     - The sliced ring and the bias's temperature term; the tables are regenerated from the ring in the tree.
+     - The logic bench's cases that search on one temperature's table and run on the other's.
+   * - D12
+     - serious
+     - The loop with a half-cycle delay overstates the bandwidth (2.42 against 2.22 MHz at the design point)
+       and starts up to 16 % of a phase step away from the sampled loop.
+     - Bandwidth, peaking and the step responses come from the sampled loop, the margin from the held form.
+     - tests/test_model.py and agree_phase_step.
+   * - D13
+     - major
+     - The band table was read 2 to 6 edges after start-up, while the ring on the new bias settled 11 % slower
+       after 16 ns, so lock points were misplaced.
+     - Each point waits 22 ns and the charge kicks start at 26 ns.
+     - The model bench at every corner.
+   * - D14
+     - major
+     - Noise on the bias lines dominates the jitter estimate, far above its 3 ps line of the budget.
+     - None yet.
+     - The model's jitter row by source (model.rj_bias_lines_ps) at every corner.
