@@ -1,9 +1,10 @@
-"""Closed loop at one corner: band and fit for N = 12, a settling run, and ten reference cycles on transistors.
+"""Closed loop at one corner: band search and tuning table for N = 12, settling runs, and transistor runs.
 
-The whole transistor loop runs at about 2.8 s of CPU time per simulated ns, so the 6 us of settling would
-take hours. Two runs serve in its place. The settling run keeps refbuf, pfd, cp, lf, preset and bias on
-transistors and replaces the ring and the divider by an oscillator fitted to the ring's frequencies at this
-corner. The transistor run starts the whole loop in lock and runs ten reference cycles.
+The whole transistor loop runs at about 2 s of CPU time per simulated ns, so the microseconds of settling
+would take hours. The settling runs keep refbuf, pfd, cp, lf, preset and bias on transistors and replace the
+ring and the divider by an event-driven oscillator, driven from vn through the ring's tuning table at this
+corner, and an event-driven divider. The transistor runs start the whole loop in lock and run a few
+reference cycles.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,17 +32,27 @@ T_REF = 1 / F_REF
 PHASE_ERROR = 2e-9
 FREQUENCY_STEP = 0.005
 REF_EDGE = 0.5e-9
-GUARD_COUNTS = 1 / 128
-WINDOW = (0.3, 0.5, 0.7)
+SEARCH_FRACTION = 0.5
+TABLE_FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
+PRESET_FRACTION = 0.5
 
-SETTLE_CYCLES = 200
-STEP_CYCLES = 200
-SETTLE_MAX_STEP = 0.25e-9
+# the ring runs stop at this tap0 rise and measure over the ten periods before it
+RING_RISES = 17
+RING_LIMIT = 150e-9
+RING_MAX_STEP = 25e-12
+
+RELEASE_CYCLES = 150
+LOCK_CYCLES = 24
+STEP_CYCLES = 100
+SETTLE_MAX_STEP = 0.2e-9
+SCATTER_CYCLES = 32
 
 TRANSISTOR_CYCLES = 10
+SETTLED_CYCLES = 6
+SETTLED_LAST = 4
 TRANSISTOR_LAG = 700e-12
-TRANSISTOR_PROBE = 100e-9
-RING_MAX_STEP = 25e-12
+TRANSISTOR_PROBE = 65e-9
+TRANSISTOR_MAX_STEP = 25e-12
 # a cycle's correction is judged where fb is at least this far from ref, clear of the static error
 SIGN_THRESHOLD = 50e-12
 FILTER_C1 = 24e-12
@@ -58,8 +70,7 @@ xp2 clkpos clkneg vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 SERIALIZER_LOAD = "* clock pins of eight serializer flip-flops and their wire\n" + "\n".join(
     f"xload{index} clk_out vdd vss clock_pin" for index in range(8)) + "\ncw_clk_out clk_out vss 100f\n"
 
-# gate load of five ring stages with every band leg on, from the unit legs' areas
-RING_GATE_LOAD = "cgate_vn vn vss 1.3p\ncgate_vp vp vss 3.8p\n"
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("LOOP_JOBS", "3")))
 
 
 class RunFailed(RuntimeError):
@@ -126,6 +137,9 @@ def deck_head(title, bench_text):
 
 
 def run_ngspice(deck_text, folder, name, minutes):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -138,7 +152,8 @@ def run_ngspice(deck_text, folder, name, minutes):
 
     threading.Thread(target=heartbeat, daemon=True).start()
     try:
-        with open(log, "w") as stream:
+        with SLOTS, open(log, "w") as stream:
+            start = time.monotonic()
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                     timeout=minutes * 60)
     except subprocess.TimeoutExpired:
@@ -162,65 +177,107 @@ def bits_of(band):
     return [(band >> bit) & 1 for bit in (2, 1, 0)]
 
 
-def ring_frequencies(folder, vdd, band, fractions, name):
-    """Frequency at tap0 for one band at each vctrl fraction, with the real divider and output buffer loads."""
-    body = "\n".join([
-        supply(), SERIALIZER_LOAD, "vctrl vctrl 0 0", "vbias_en bias_en 0 {vdd}",
+def band_sources(band, vdd):
+    return "\n".join([
         *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
         *(f"xinvb{bit} bandb{bit} band{bit} vdd vss sg13g2_inv_1" for bit in (2, 1, 0)),
+    ])
+
+
+def ring_point(folder, vdd, band, fraction):
+    """Tap0 frequency, vn and the divider's delays for one band at one vctrl, on the transistor ring."""
+    name = f"ring_b{band}_{round(fraction * 100):02d}"
+    body = "\n".join([
+        supply(), SERIALIZER_LOAD, f"vctrl vctrl 0 {fraction * vdd:.5f}", "vbias_en bias_en 0 {vdd}",
+        band_sources(band, vdd),
         "xbias vctrl bias_en vn vp vdd vss bias",
         "xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd vss ring",
         "xmmd tap0 " + " ".join("vdd" if bit else "vss" for bit in NDIV_BITS) + " fb vdd vss mmd",
         "xoutbuf tap2 clk_out vdd vss outbuf",
-        "cw_vn vn vss 30f", "cw_vp vp vss 30f",
+        "cw_vn vn vss 30f", "cw_vp vp vss 30f", "cw_fb fb vss 10f",
+        "* tap0 rise counter that ends the run",
+        "asense [tap0] [tap0_event] sense",
+        f".model sense adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f})",
+        "acount tap0_event count_event counter",
+        f".model counter d_fdiv(div_factor=100 high_cycles=50 i_count={102 - RING_RISES} rise_delay=1e-12 fall_delay=1e-12)",
+        "acount_out [count_event] [count] count_bridge",
+        ".model count_bridge dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
+        "rcount count 0 1meg",
         ".ic v(xring.node0)=0",
     ])
-    control = [".control", "set num_threads=1"]
-    for index, fraction in enumerate(fractions):
-        control += [f"alter vctrl dc={fraction * vdd:.5f}",
-                    f"tran {RING_MAX_STEP:.3g} 70n 0 {RING_MAX_STEP:.3g}",
-                    f"meas tran t_first_{index} when v(tap0)={vdd / 2} rise=5",
-                    f"meas tran t_last_{index} when v(tap0)={vdd / 2} rise=15",
-                    f"echo ring_{index} $&t_first_{index} $&t_last_{index}"]
-    deck = "\n".join([deck_head(f"ring frequency, band {band}", body), body, *control, ".endc", ".end"])
-    text = run_ngspice(deck, folder, name, 30)
-    found = {}
-    for index, first, last in re.findall(r"(?m)^ring_(\d+) (\S+) (\S+)", text):
-        try:
-            found[int(index)] = 10 / (float(last) - float(first))
-        except (ValueError, ZeroDivisionError):
-            raise RunFailed(f"band {band}: the ring gave no 15 rising edges in 70 ns; see {folder / name}.log") from None
-    if sorted(found) != list(range(len(fractions))):
-        raise RunFailed(f"band {band}: frequencies missing from {folder / name}.log")
-    return [found[index] for index in range(len(fractions))]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "stop when v(count) > 0.5",
+               f"tran {RING_MAX_STEP:.3g} {RING_LIMIT:.3g} 0 {RING_MAX_STEP:.3g}",
+               f"wrdata {name}.txt v(tap0) v(xmmd.mod1) v(fb) v(vn)", ".endc", ".end"]
+    deck = "\n".join([deck_head(f"ring point, band {band} at {fraction} of vdd", body), body, *control])
+    run_ngspice(deck, folder / name, name, 10)
+    data = measure.read_wrdata(folder / name / f"{name}.txt", ["time", "v(tap0)", "v(xmmd.mod1)", "v(fb)", "v(vn)"])
+    t = data["time"]
+    rises = measure.crossings(t, data["v(tap0)"], vdd / 2, "rise")
+    if rises.size < RING_RISES - 1:
+        raise RunFailed(f"band {band} at {fraction} of vdd: {rises.size} tap0 rises in {t[-1] * 1e9:.0f} ns; see {folder / name}")
+    first, last = rises[RING_RISES - 12], rises[RING_RISES - 2]
+    inside = (t >= first) & (t <= last)
+    point = {
+        "band": band, "fraction": fraction, "vctrl": fraction * vdd,
+        "frequency": 10 / (last - first),
+        "vn": float(np.trapezoid(data["v(vn)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])),
+    }
+    mod1_rises = measure.crossings(t, data["v(xmmd.mod1)"], vdd / 2, "rise")
+    point["divider_delay"] = measure.divider_delay(rises, mod1_rises[mod1_rises > rises[3]])
+    point["buffer_delay"] = measure.stage_delay(mod1_rises, measure.crossings(t, data["v(fb)"], vdd / 2, "rise"))
+    point["rise_time"], point["fall_time"] = measure.edge_times(t, data["v(xmmd.mod1)"], vdd)
+    return point
 
 
-def search_band(folder, vdd, target):
-    """The band search as the logic runs it: three binary trials at VDD/2, then the edge on the target's side."""
-    band, seen = 0, {}
+def refbuf_delay(folder, vdd):
+    """Delay from a reference source edge to the detector's refb, with the detector as its load."""
+    edges = [5e-9 + k * T_REF for k in range(3)]
+    body = "\n".join([
+        supply(), reference_source(edges, vdd), "vfb fb 0 0",
+        "xrefbuf ref refb vdd vss refbuf",
+        "xpfd refb fb up upb dn dnb lockwin vdd vss pfd",
+        "cw_refb refb vss 10f",
+    ])
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 20p {edges[-1] + 5e-9:.6e} 0 20p", "wrdata refbuf.txt v(refb)", ".endc", ".end"]
+    run_ngspice("\n".join([deck_head("refbuf delay", body), body, *control]), folder / "refbuf", "refbuf", 10)
+    data = measure.read_wrdata(folder / "refbuf" / "refbuf.txt", ["time", "v(refb)"])
+    return measure.stage_delay(np.array(edges), measure.crossings(data["time"], data["v(refb)"], vdd / 2, "rise"))
+
+
+def search_band(folder, vdd, target, pool):
+    """The band search as the logic runs it: three binary trials at VDD/2, then the nearer bracketing band.
+
+    Both candidates of the second trial run beside the first, so the trials take two rounds.
+    """
+    def trial(band):
+        return pool.submit(ring_point, folder, vdd, band, SEARCH_FRACTION)
+
+    seen = {band: trial(band) for band in (4, 2, 6)}
+    band = 0
     for bit in (2, 1, 0):
-        trial = band | (1 << bit)
-        seen[trial] = ring_frequencies(folder, vdd, trial, [0.5], f"search{trial}")[0]
-        say(f"trial band {trial}: {seen[trial] / 1e6:.1f} MHz at VDD/2")
-        if seen[trial] <= target:
-            band = trial
-    for _ in range(2):
-        low, middle, high = ring_frequencies(folder, vdd, band, WINDOW, f"band{band}")
-        say(f"band {band}: {low / 1e6:.1f}, {middle / 1e6:.1f}, {high / 1e6:.1f} MHz at 0.3, 0.5, 0.7 of VDD")
-        if middle <= target and high < target * (1 + GUARD_COUNTS) and band < 7:
+        candidate = band | (1 << bit)
+        if candidate not in seen:
+            seen[candidate] = trial(candidate)
+        frequency = seen[candidate].result()["frequency"]
+        say(f"trial band {candidate}: {frequency / 1e6:.1f} MHz at VDD/2")
+        if frequency <= target:
+            band = candidate
+    if band < 7:
+        for neighbour in (band, band + 1):
+            if neighbour not in seen:
+                seen[neighbour] = trial(neighbour)
+        below, above = (seen[neighbour].result()["frequency"] for neighbour in (band, band + 1))
+        if abs(above - target) < abs(below - target):
             band += 1
-        elif middle > target and low > target * (1 - GUARD_COUNTS) and band > 0:
-            band -= 1
-        else:
-            return band, (low, middle, high)
-    raise RunFailed(f"no band holds {target / 1e6:.0f} MHz inside its window at this corner")
+    return band, seen
 
 
-def fitted_frequency(points, vdd):
-    """A quadratic through the ring's frequencies at 0.3, 0.5 and 0.7 of VDD, as a B-source expression."""
-    volts = [fraction * vdd for fraction in WINDOW]
-    curvature, slope, offset = np.polyfit(volts, points, 2)
-    return curvature, slope, offset
+def tuning_table(folder, vdd, band, seen, pool):
+    runs = [seen[band] if fraction == SEARCH_FRACTION and band in seen else pool.submit(ring_point, folder, vdd, band, fraction)
+            for fraction in TABLE_FRACTIONS]
+    return [run.result() for run in runs]
 
 
 def reference_edges(start, t_step, t_end):
@@ -259,129 +316,223 @@ def common_controls():
                       "vsel1 sel1 0 0", "vsel0 sel0 0 {vdd}", "vbias_en bias_en 0 {vdd}"])
 
 
-def settling_run(folder, vdd, fit, f_preset):
-    """Transistor refbuf, pfd, cp, lf, preset and bias around the fitted oscillator and an exact divider."""
-    ref_start = 1e-9
-    t_fb = ref_start + 5 * T_REF + PHASE_ERROR
-    t_release = t_fb - PHASE_ERROR - 10e-9
-    edges = reference_edges(ref_start, math.inf, t_release + SETTLE_CYCLES * T_REF + T_REF / 2)
-    t_step = edges[-1]
-    t_end = t_step + STEP_CYCLES * T_REF
-    # the oscillator's phase is kept as its excess over N times the reference phase, a few cycles at most,
-    # so the solver's relative tolerance does not act on thousands of cycles
-    reference_phase = f"{F_REF:.6e}*(time - {ref_start:.12e}) + {FREQUENCY_STEP * F_REF:.6e}*max(time - {t_step:.12e}, 0)"
-    # fb rises where excess/N + reference phase is whole, so the first fb edge after release is PHASE_ERROR late
-    excess0 = N * F_REF * ref_start - f_preset * t_fb
-    curvature, slope, offset = fit
-    body = "\n".join([
-        supply(), reference_source(reference_edges(ref_start, t_step, t_end), vdd), common_controls(),
-        control_source("vpreset", "preset_en", t_release, vdd, False),
-        control_source("vloop", "loop_en", t_release, vdd, True),
-        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
-        RING_GATE_LOAD,
-        "* oscillator fitted to the ring at this corner, excess phase in cycles on 1 F",
-        f"bosc 0 excess i={{max({offset:.6e} + {slope:.6e}*v(vctrl) + {curvature:.6e}*v(vctrl)*v(vctrl), 1e6)"
-        f" - {N * F_REF:.6e}*(1 + {FREQUENCY_STEP}*u(time - {t_step:.12e}))}}",
-        "cexcess excess 0 1",
-        f"bdivide fb_source 0 v={{{vdd / 2}*(1 + tanh(24*sin(6.283185307179586*(v(excess)/{N} + {reference_phase}))))}}",
-        "* the rc keeps the solver's steps short across the edge, where the flip-flops inside the pfd switch",
-        "rdivide fb_source fb_driver 1k",
-        "cdivide fb_driver vss 50f",
-        "xfb_buffer fb fb_driver vdd vss sg13g2_buf_2",
-        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
-        f".ic v(excess)={excess0 - round(excess0 / N) * N:.9f}",
-    ])
+class Oscillator:
+    """Event-driven stand-in for the ring and the divider, from the ring's own table and delays."""
+
+    def __init__(self, table, vdd):
+        self.vn = np.array([point["vn"] for point in table])
+        self.frequency = np.array([point["frequency"] for point in table])
+        self.vctrl = np.array([point["vctrl"] for point in table])
+        self.vdd = vdd
+        nearest = min(table, key=lambda point: abs(point["frequency"] - N * F_REF))
+        self.rise_time, self.fall_time = nearest["rise_time"], nearest["fall_time"]
+        self.buffer_delay = nearest["buffer_delay"]
+        # the bridge reaches vdd/2 half its ramp after the divider's event
+        self.divider_delay = nearest["divider_delay"] - self.rise_time / 2
+        if self.divider_delay <= 0:
+            raise RunFailed(f"divider delay {nearest['divider_delay'] * 1e12:.0f} ps is shorter than half the edge")
+        order = np.argsort(self.vn)
+        if np.any(np.diff(self.vn[order]) <= 0) or np.any(np.diff(self.frequency[order]) <= 0):
+            raise RunFailed("the ring's frequency does not rise with vn across the table")
+        self.lock = measure.lock_point(self.vn, self.frequency, self.vctrl, N * F_REF)
+
+    def vn_at(self, vctrl):
+        order = np.argsort(self.vctrl)
+        return float(np.interp(vctrl, self.vctrl[order], self.vn[order]))
+
+    def frequency_at(self, vn):
+        order = np.argsort(self.vn)
+        return float(np.interp(vn, self.vn[order], self.frequency[order]))
+
+    def first_fb(self, frequency):
+        """Time of the first fb rise at VDD/2 with the oscillator running at frequency from time zero."""
+        return 0.5 / frequency + 1e-12 + self.divider_delay + self.rise_time / 2 + self.buffer_delay
+
+    def netlist(self, band):
+        order = np.argsort(self.vn)
+        cells = " ".join(f"{value:.6f}" for value in self.vn[order])
+        frequencies = " ".join(f"{value:.6e}" for value in self.frequency[order])
+        return "\n".join([
+            band_sources(band, self.vdd),
+            "* five ring stages held still, as the gate load on vn and vp",
+            *(f"xgate{k} {'vdd' if k % 2 else 'vss'} gate{k} vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage"
+              for k in range(5)),
+            "aosc vn osc_event oscillator",
+            f".model oscillator d_osc(cntl_array=[{cells}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0"
+            " rise_delay=1e-12 fall_delay=1e-12)",
+            "adivide osc_event fb_event divider",
+            f".model divider d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0 rise_delay={self.divider_delay:.4e}"
+            f" fall_delay={self.divider_delay:.4e})",
+            "abridge [fb_event] [fb_driver] bridge",
+            f".model bridge dac_bridge(out_low=0 out_high={self.vdd:.4f} t_rise={self.rise_time:.4e} t_fall={self.fall_time:.4e})",
+            "cw_fb_driver fb_driver vss 2f",
+            "xfb_buffer fb fb_driver vdd vss sg13g2_buf_2",
+            "cw_fb fb vss 10f",
+        ])
+
+
+SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
+
+
+def settling_deck(title, name, body, t_end):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran {SETTLE_MAX_STEP:.3g} {t_end:.6e} 0 {SETTLE_MAX_STEP:.3g}",
-               "wrdata settle.txt v(xloop.refb) v(fb) v(vctrl) v(xloop.vc1) v(lockwin)", ".endc", ".end"]
-    deck = "\n".join([deck_head("settling run, fitted oscillator", body), body, *control])
-    run_ngspice(deck, folder, "settle", 60)
-    data = measure.read_wrdata(folder / "settle.txt", ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)"])
+               f"wrdata {name}.txt " + " ".join(SETTLE_VECTORS[1:]), ".endc", ".end"]
+    return "\n".join([deck_head(title, body), body, *control])
+
+
+def settling_edges(folder, name, vdd):
+    data = measure.read_wrdata(folder / name / f"{name}.txt", SETTLE_VECTORS)
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(xloop.refb)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    # the fitted oscillator gives exactly N cycles a fb cycle, so fb stands for the output with n = 1
-    # the newest reference edge closes the verdict's window, so it needs its fb edge inside the run
+    return data, ref_edges, fb_edges
+
+
+def release_run(folder, vdd, band, oscillator, d_ref):
+    """Release from the preset with fb PHASE_ERROR late, and settle."""
+    f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
+    fb_period = N / f_preset
+    t_fb = oscillator.first_fb(f_preset) + 3 * fb_period
+    first_ref = t_fb - PHASE_ERROR - d_ref
+    ref_start = first_ref - math.floor((first_ref - 2e-9) / T_REF) * T_REF
+    t_release = first_ref - 10e-9
+    t_end = first_ref + RELEASE_CYCLES * T_REF + T_REF / 2
+    body = "\n".join([
+        supply(), reference_source(reference_edges(ref_start, math.inf, t_end), vdd), common_controls(),
+        control_source("vpreset", "preset_en", t_release, vdd, False),
+        control_source("vloop", "loop_en", t_release, vdd, True),
+        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
+        oscillator.netlist(band),
+        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
+    ])
+    run_ngspice(settling_deck("settling run from the preset, event-driven oscillator", "release", body, t_end),
+                folder / "release", "release", 30)
+    data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
+    t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
     figures = measure.lock_figures(ref_edges, fb_edges, fb_edges, 1)
-    before = measure.lock_figures(ref_edges[ref_edges < t_step], fb_edges, fb_edges, 1)
     when, errors = measure.phase_errors(ref_edges, fb_edges)
-    released = (when > t_release) & (when < t_step)
-    # settled means within 50 ps of the static error that the run ends the first part with
-    static = float(np.mean(errors[released][-16:]))
-    settle = measure.settle_time(when[released] - t_release, errors[released] - static, 50e-12)
-    np.savetxt(folder / "settle_phase_error.csv", np.column_stack([when, errors]), delimiter=",",
+    released = when > t_release
+    when, errors = when[released], errors[released]
+    static = float(np.mean(errors[-16:]))
+    settle = measure.settle_time(when - t_release, errors - static, 50e-12)
+    np.savetxt(folder / "release" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
                header="t_ref_s,error_s", comments="")
-    v_lock = float(np.mean(data["v(vctrl)"][(t > t_step - 10 * T_REF) & (t < t_step)]))
-    return figures, before, settle, v_lock
+    last = t > t_end - 10 * T_REF
+    sources = np.array(reference_edges(ref_start, math.inf, t_end))
+    return {
+        "figures": figures, "settle": settle, "when": when, "errors": errors, "t_release": t_release,
+        "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
+        "vctrl": float(np.mean(data["v(vctrl)"][last])), "vc1": float(np.mean(data["v(xloop.vc1)"][last])),
+        "vn_release": float(np.interp(t_release, t, data["v(vn)"])),
+        "offset": float(np.mean(measure.phase_errors(sources, fb_edges)[1][-16:])),
+        "f_preset": f_preset,
+    }
 
 
-def transistor_run(folder, vdd, band, v_lock):
-    """The whole loop on transistors, started in lock at v_lock, for ten reference cycles with fb late."""
-    def body_for(ref_text, t_release):
-        return "\n".join([
-            supply(), ref_text, common_controls(), SERIALIZER_LOAD,
-            "vpreset preset_en 0 0",
-            control_source("vloop", "loop_en", t_release, vdd, True),
-            *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
-            *(f"vndiv{bit} ndiv{bit} 0 {value * vdd}" for bit, value in zip((3, 2, 1, 0), NDIV_BITS)),
-            "xdut ref clk_out fb lockwin band2 band1 band0 trim2 trim1 trim0 ndiv3 ndiv2 ndiv1 ndiv0",
-            "+ preset_en sel1 sel0 loop_en bias_en vdd vss txpll",
-            "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
-            f".ic v(xdut.xring.node0)=0 v(xdut.vctrl)={v_lock:.5f} v(xdut.xloop.vc1)={v_lock:.5f}",
-        ])
+def step_run(folder, vdd, band, oscillator, d_ref):
+    """Started in lock at the table's lock point, then a reference frequency step."""
+    v_lock = oscillator.lock["vctrl"]
+    t_fb = oscillator.first_fb(N * F_REF) + T_REF
+    first_ref = t_fb - d_ref
+    t_step = first_ref + LOCK_CYCLES * T_REF
+    t_end = t_step + STEP_CYCLES * T_REF + T_REF / 2
+    sources = reference_edges(first_ref, t_step, t_end)
+    body = "\n".join([
+        supply(), reference_source(sources, vdd), common_controls(),
+        "vpreset preset_en 0 0",
+        control_source("vloop", "loop_en", first_ref - 10e-9, vdd, True),
+        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
+        oscillator.netlist(band),
+        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
+        f".ic v(vctrl)={v_lock:.5f} v(xloop.vc1)={v_lock:.5f}",
+    ])
+    run_ngspice(settling_deck("settling run in lock with a frequency step, event-driven oscillator", "step", body, t_end),
+                folder / "step", "step", 30)
+    data, ref_edges, fb_edges = settling_edges(folder, "step", vdd)
+    ref_edges = ref_edges[ref_edges < fb_edges[-1]]
+    when, errors = measure.phase_errors(ref_edges, fb_edges)
+    np.savetxt(folder / "step" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
+               header="t_ref_s,error_s", comments="")
+    before = when < t_step
+    if np.count_nonzero(before) < LOCK_CYCLES - 2 or np.count_nonzero(~before) < STEP_CYCLES - 2:
+        raise RunFailed(f"the step run matched {np.count_nonzero(before)} cycles before the step and "
+                        f"{np.count_nonzero(~before)} after it")
+    return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before][-8:])),
+            "scatter": measure.cycle_scatter(errors[before][-8:])}
 
-    def control(t_end, name):
-        return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                f"tran {RING_MAX_STEP:.3g} {t_end:.6e} 0 {RING_MAX_STEP:.3g}",
-                f"wrdata {name}.txt v(xdut.xloop.refb) v(fb) v(clk_out) v(xdut.vctrl) v(xdut.xloop.vc1) i(vsupply)",
-                ".endc", ".end"]
 
-    quiet = "vref ref 0 0\n"
-    body = body_for(quiet, 1.0)
-    run_ngspice("\n".join([deck_head("transistor loop, fb phase probe", body), body, *control(TRANSISTOR_PROBE, "probe")]),
-                folder, "probe", 30)
-    data = measure.read_wrdata(folder / "probe.txt", ["time", "v(fb)"])
+def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
+    return "\n".join([
+        supply(), ref_text, common_controls(), SERIALIZER_LOAD,
+        "vpreset preset_en 0 0",
+        control_source("vloop", "loop_en", t_release, vdd, True),
+        *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
+        *(f"vndiv{bit} ndiv{bit} 0 {value * vdd}" for bit, value in zip((3, 2, 1, 0), NDIV_BITS)),
+        "xdut ref clk_out fb lockwin band2 band1 band0 trim2 trim1 trim0 ndiv3 ndiv2 ndiv1 ndiv0",
+        "+ preset_en sel1 sel0 loop_en bias_en vdd vss txpll",
+        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
+        f".ic v(xdut.xring.node0)=0 v(xdut.vctrl)={v_ctrl:.5f} v(xdut.xloop.vc1)={v_c1:.5f}",
+    ])
+
+
+TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xloop.vc1)", "i(vsupply)"]
+
+
+def transistor_deck(title, name, body, t_end):
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran {TRANSISTOR_MAX_STEP:.3g} {t_end:.6e} 0 {TRANSISTOR_MAX_STEP:.3g}",
+               f"wrdata {name}.txt " + " ".join(TRANSISTOR_VECTORS[1:]), ".endc", ".end"]
+    return "\n".join([deck_head(title, body), body, *control])
+
+
+def probe_run(folder, vdd, band, v_lock):
+    """The whole loop on transistors with the loop open, for the times of its first fb edges."""
+    body = transistor_body(band, "vref ref 0 0\n", 1.0, v_lock, v_lock, vdd)
+    run_ngspice(transistor_deck("transistor loop, fb phase probe", "probe", body, TRANSISTOR_PROBE),
+                folder / "probe", "probe", 15)
+    data = measure.read_wrdata(folder / "probe" / "probe.txt", ["time", "v(fb)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     if len(fb_edges) < 2:
         raise RunFailed("the divider gave fewer than two edges in the probe run on transistors")
-    period = fb_edges[-1] - fb_edges[-2]
-    next_fb = fb_edges[-1] + period
-    first_ref = next_fb - TRANSISTOR_LAG
+    return {"last": float(fb_edges[-1]), "period": float(fb_edges[-1] - fb_edges[-2]), "vctrl": v_lock}
+
+
+def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco):
+    """The whole loop on transistors from the probe's state, with the reference source lead ahead of fb."""
+    # a start away from the probe's vctrl moves every fb edge by the relative frequency change
+    scale = 1 / (1 + kvco * (v_ctrl - probe["vctrl"]) / (N * F_REF))
+    next_fb = (probe["last"] + probe["period"]) * scale
+    first_ref = next_fb - lead
     ref_start = first_ref - math.floor((first_ref - 2e-9) / T_REF) * T_REF
     t_release = first_ref - 10e-9
-    t_end = first_ref + TRANSISTOR_CYCLES * T_REF + 2e-9
-    ref_text = reference_source(reference_edges(ref_start, 1.0, t_end), vdd)
-    body = body_for(ref_text, t_release)
-    run_ngspice("\n".join([deck_head("transistor loop started in lock", body), body, *control(t_end, "transistor")]),
-                folder, "transistor", 60)
-    names = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xloop.vc1)", "i(vsupply)"]
-    data = measure.read_wrdata(folder / "transistor.txt", names)
+    t_end = first_ref + cycles * T_REF + 2e-9
+    body = transistor_body(band, reference_source(reference_edges(ref_start, 1.0, t_end), vdd), t_release, v_ctrl, v_c1, vdd)
+    run_ngspice(transistor_deck("transistor loop started in lock", name, body, t_end), folder / name, name, 20)
+    data = measure.read_wrdata(folder / name / f"{name}.txt", TRANSISTOR_VECTORS)
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(xdut.xloop.refb)"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > t_release]
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > t_release]
+    if len(ref_edges) < cycles or len(fb_edges) < cycles:
+        raise RunFailed(f"{name} gave {len(ref_edges)} reference and {len(fb_edges)} fb edges after release")
     out_edges = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
-    if len(ref_edges) < TRANSISTOR_CYCLES or len(fb_edges) < TRANSISTOR_CYCLES:
-        raise RunFailed(f"the transistor run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges after release")
-    window = (fb_edges[0], fb_edges[TRANSISTOR_CYCLES - 1])
+    window = (fb_edges[0], fb_edges[cycles - 1])
     out_count = int(np.count_nonzero((out_edges >= window[0]) & (out_edges < window[1])))
     when, errors = measure.phase_errors(ref_edges, fb_edges)
-    when, errors = when[:TRANSISTOR_CYCLES - 1], errors[:TRANSISTOR_CYCLES - 1]
+    when, errors = when[:cycles - 1], errors[:cycles - 1]
     # charge on the filter from 5 ns before each reference edge to 5 ns before the next, when the pump is idle
     samples = np.append(when, when[-1] + T_REF) - 5e-9
     charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], FILTER_C1, FILTER_C2, samples)
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
-    power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[TRANSISTOR_CYCLES - 1])
+    power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
-        "out_per_fb": out_count / (TRANSISTOR_CYCLES - 1),
-        "fb_period_ratio": float(np.mean(np.diff(fb_edges[:TRANSISTOR_CYCLES])) / T_REF),
-        "first_error_ps": float(errors[0] * 1e12),
-        "mean_error_ps": float(np.mean(errors) * 1e12),
-        "cycles_judged": judged,
-        "cycles_agreeing": agreeing,
-        "power_mw": power,
+        "errors": errors, "charges": charges,
+        "out_per_fb": out_count / (cycles - 1),
+        "fb_period_ratio": float(np.mean(np.diff(fb_edges[:cycles])) / T_REF),
+        "cycles_judged": judged, "cycles_agreeing": agreeing, "power_mw": power,
     }
 
 
@@ -398,38 +549,68 @@ def main(argv=None):
         hand_environment(folder)
     vdd = float(setting("VDD"))
     target = N * F_REF
+    start = time.monotonic()
+    pool = ThreadPoolExecutor(max_workers=8)
 
     say(f"corner {setting('CORNER', 'tt')}: band search for {target / 1e6:.0f} MHz on the transistor ring")
-    band, points = search_band(folder, vdd, target)
-    fit = fitted_frequency(points, vdd)
-    f_preset = points[1]
+    refbuf = pool.submit(refbuf_delay, folder, vdd)
+    band, seen = search_band(folder, vdd, target, pool)
+    table = tuning_table(folder, vdd, band, seen, pool)
+    oscillator = Oscillator(table, vdd)
+    lock = oscillator.lock
+    for point in table:
+        say(f"band {band} at {point['fraction']:.2f} of vdd: vn {point['vn']:.4f} V, {point['frequency'] / 1e6:.1f} MHz")
+    say(f"lock point vctrl {lock['vctrl']:.4f} V, vn {lock['vn']:.4f} V, Kvco {lock['kvco'] / 1e6:.0f} MHz/V; "
+        f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
+    d_ref = refbuf.result()
 
-    say(f"settling run: band {band}, {SETTLE_CYCLES + STEP_CYCLES} reference cycles")
-    settled, before, settle, v_lock = settling_run(folder, vdd, fit, f_preset)
-    say(f"settled after {settle * 1e6:.2f} us, vctrl {v_lock:.3f} V before the step")
+    say("settling runs and the probe run side by side")
+    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
+    step = pool.submit(step_run, folder, vdd, band, oscillator, d_ref)
+    probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
+    first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
+                                               TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"]))
 
-    say(f"transistor run: {TRANSISTOR_CYCLES} reference cycles started in lock, the reference source {TRANSISTOR_LAG * 1e12:.0f} ps ahead of fb")
-    whole = transistor_run(folder, vdd, band, v_lock)
+    def settled_run():
+        settled = release.result()
+        return transistor_run(folder, vdd, band, "settled", probe.result(), settled["vctrl"], settled["vc1"],
+                              settled["offset"], SETTLED_CYCLES, lock["kvco"])
+
+    second = pool.submit(settled_run)
+    release, step, whole, settled = release.result(), step.result(), first.result(), second.result()
+
+    figures = release["figures"]
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
-    locked = int(settled["locked"] and count_ok and sign_ok)
+    locked = int(figures["locked"] and count_ok and sign_ok)
+    settled_error = float(np.mean(settled["errors"][-SETTLED_LAST:]))
 
     print(f"band = {band}")
-    print(f"band_preset_mhz = {f_preset / 1e6:.2f}")
-    print(f"settle_locked = {int(settled['locked'])}")
-    print(f"settle_us = {settle * 1e6:.3f}")
-    print(f"phase_error_ps = {settled['phase_error_ps']:.2f}")
-    print(f"phase_error_before_step_ps = {before['phase_error_ps']:.2f}")
-    print(f"max_error_ps = {settled['max_error_ps']:.2f}")
-    print(f"vctrl_lock_v = {v_lock:.4f}")
+    print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
+    for index, point in enumerate(table):
+        print(f"table_vn{index}_v = {point['vn']:.5f}")
+        print(f"table_f{index}_mhz = {point['frequency'] / 1e6:.3f}")
+    print(f"kvco_lock_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
+    print(f"divider_delay_ps = {oscillator.divider_delay * 1e12:.1f}")
+    print(f"refbuf_delay_ps = {d_ref * 1e12:.1f}")
+    print(f"settle_locked = {int(figures['locked'])}")
+    print(f"settle_us = {release['settle'] * 1e6:.3f}")
+    print(f"settle_phase_error_ps = {figures['phase_error_ps']:.2f}")
+    print(f"settle_scatter_ps = {release['scatter'] * 1e12:.2f}")
+    print(f"settle_max_error_ps = {figures['max_error_ps']:.2f}")
+    print(f"settle_vctrl_v = {release['vctrl']:.4f}")
+    print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
+    print(f"step_scatter_ps = {step['scatter'] * 1e12:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
-    print(f"transistor_first_error_ps = {whole['first_error_ps']:.1f}")
-    print(f"transistor_mean_error_ps = {whole['mean_error_ps']:.1f}")
+    print(f"transistor_first_error_ps = {whole['errors'][0] * 1e12:.1f}")
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
+    print(f"settled_first_error_ps = {settled['errors'][0] * 1e12:.2f}")
+    print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
+    say(f"bench took {(time.monotonic() - start) / 60:.1f} min")
     return 0
 
 

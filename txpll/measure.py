@@ -222,6 +222,85 @@ def lock_figures(ref_edges, fb_edges, out_edges, n, cycles=64):
     }
 
 
+def divider_delay(clock_rises, divided_rises):
+    """Mean delay from each divided rise's clock rise, taken as the latest clock rise before it."""
+    clock_rises = _edges(clock_rises, "clock_rises", 2)
+    divided_rises = _edges(divided_rises, "divided_rises")
+    position = np.searchsorted(clock_rises, divided_rises) - 1
+    if np.any(position < 0):
+        raise ValueError("a divided rise comes before every clock rise")
+    delays = divided_rises - clock_rises[position]
+    period = np.median(np.diff(clock_rises))
+    if np.any(delays > period):
+        raise ValueError("a divided rise lies more than a clock period after its clock rise")
+    return float(np.mean(delays))
+
+
+def stage_delay(inputs, outputs):
+    """Mean delay from each input edge to the first output edge that follows it before the next input edge."""
+    inputs = _edges(inputs, "inputs")
+    outputs = _edges(outputs, "outputs")
+    delays = []
+    for start, stop in zip(inputs, [*inputs[1:], math.inf]):
+        following = outputs[(outputs > start) & (outputs < stop)]
+        if following.size:
+            delays.append(following[0] - start)
+    if not delays:
+        raise ValueError("no output edge follows an input edge")
+    return float(np.mean(delays))
+
+
+def edge_times(t, v, swing):
+    """Mean rise and fall times over the full swing, from the 20 to 80 % crossings of every whole edge."""
+    t, v = _waveform(t, v)
+    swing = _level(swing)
+    if swing <= 0:
+        raise ValueError("swing must be positive")
+    times = []
+    for edge, low, high in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        starts = crossings(t, v, low * swing, edge)
+        ends = crossings(t, v, high * swing, edge)
+        spans = []
+        for start in starts:
+            after = ends[ends > start]
+            if after.size and not np.any((starts > start) & (starts < after[0])):
+                spans.append(after[0] - start)
+        if not spans:
+            raise ValueError(f"no whole {edge} between 20 and 80 % of the swing")
+        times.append(float(np.mean(spans)) / 0.6)
+    return times[0], times[1]
+
+
+def lock_point(vn, frequency, vctrl, target):
+    """vn and vctrl where the piecewise-linear tuning table reaches target, and the slopes of its segment there."""
+    vn = _vector(vn, "vn", 2)
+    frequency = _vector(frequency, "frequency", 2)
+    vctrl = _vector(vctrl, "vctrl", 2)
+    if not vn.size == frequency.size == vctrl.size:
+        raise ValueError("vn, frequency and vctrl differ in length")
+    target = _level(target)
+    order = np.argsort(vctrl)
+    vn, frequency, vctrl = vn[order], frequency[order], vctrl[order]
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(vn) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("vn and frequency must rise with vctrl")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"target {target:.6g} Hz lies outside the table, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    segment = min(int(np.searchsorted(frequency, target, side="right")) - 1, frequency.size - 2)
+    share = (target - frequency[segment]) / (frequency[segment + 1] - frequency[segment])
+    return {
+        "vn": float(vn[segment] + share * (vn[segment + 1] - vn[segment])),
+        "vctrl": float(vctrl[segment] + share * (vctrl[segment + 1] - vctrl[segment])),
+        "kvco": float((frequency[segment + 1] - frequency[segment]) / (vctrl[segment + 1] - vctrl[segment])),
+        "kvco_vn": float((frequency[segment + 1] - frequency[segment]) / (vn[segment + 1] - vn[segment])),
+    }
+
+
+def cycle_scatter(errors):
+    """Largest change of the phase error from one reference cycle to the next."""
+    errors = _vector(errors, "errors", 2)
+    return float(np.max(np.abs(np.diff(errors))))
+
+
 def worst_from(values, centre):
     values = _vector(values, "values")
     centre = _level(centre)
