@@ -101,6 +101,17 @@ def test_duty_is_high_share():
     assert measure.duty_pct(t, 1.2 - v, 0.6) == pytest.approx(60.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("at, dip", [(0.6, [0.6, 0.3, 0.0]), (0.2, [0.6, 0.9, 1.2])])
+def test_duty_rejects_garbled_cycle(at, dip):
+    # a waveform that touches the level and turns back gives a rise with no fall, or a fall with no rise
+    t, v = square(cycles=6)
+    extra = 3 * PERIOD + (at + np.array([0.0, 0.01, 0.02])) * PERIOD
+    order = np.argsort(np.append(t, extra), kind="stable")
+    garbled_t, garbled_v = np.append(t, extra)[order], np.append(v, dip)[order]
+    with pytest.raises(ValueError):
+        measure.duty_pct(garbled_t, garbled_v, 0.6)
+
+
 def test_single_cycle_raises():
     t, v = square(cycles=1)
     for function in (measure.periods, measure.mean_frequency, measure.duty_pct):
@@ -223,6 +234,44 @@ def test_lock_max_error_takes_largest_magnitude(first, second):
     assert figures["max_error_ps"] == pytest.approx(300.0, abs=1e-3)
 
 
+def test_lock_phase_error_is_mean_of_later_half():
+    # 300 ps before the window, 100 ps in its first half and 20 ps in its second
+    ref, fb, out = loop_edges(error=0.0)
+    fb[:35] += 300e-12
+    fb[35:67] += 100e-12
+    fb[67:] += 20e-12
+    figures = measure.lock_figures(ref, fb, out, 12)
+    assert figures["phase_error_ps"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["drift_ps"] == pytest.approx(-80.0, abs=1e-3)
+    assert figures["max_error_ps"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("spike, locked", [(490e-12, 1), (510e-12, 0), (-490e-12, 1), (-510e-12, 0)])
+def test_lock_max_error_threshold(spike, locked):
+    # one spike in each half keeps the drift at zero
+    ref, fb, out = loop_edges(error=0.0)
+    fb[-50] += spike
+    fb[-10] += spike
+    assert measure.lock_figures(ref, fb, out, 12)["locked"] == locked
+
+
+@pytest.mark.parametrize("drift, locked", [(9.5e-12, 1), (10.5e-12, 0), (-9.5e-12, 1), (-10.5e-12, 0)])
+def test_lock_drift_threshold(drift, locked):
+    figures = measure.lock_figures(*loop_edges(error=0.0, slope=drift / 32), 12)
+    assert figures["drift_ps"] == pytest.approx(drift * 1e12, abs=1e-6)
+    assert figures["locked"] == locked
+
+
+@pytest.mark.parametrize("extra, locked", [(0.4, 1), (0.6, 0), (-0.4, 1), (-0.6, 0)])
+def test_lock_count_threshold(extra, locked):
+    ref, fb, _ = loop_edges()
+    out = clock_edges((12 * 64 + extra) / (64 * 20e-9), 12 * 100 + 20, delay=-100e-12)
+    figures = measure.lock_figures(ref, fb, out, 12)
+    assert figures["cycles_per_ref"] * 64 == pytest.approx(12 * 64 + extra, abs=1e-6)
+    assert figures["locked"] == locked
+
+
 def test_lock_rejects_bad_input():
     ref, fb, out = loop_edges(count=40)
     with pytest.raises(ValueError):
@@ -260,14 +309,6 @@ def test_worst_from_rejects_bad_input(values):
         measure.worst_from(values, 50)
 
 
-def test_loop_report_fails_on_bad_file(capsys):
-    arguments = ["loop", str(CASES / "wrdata_short_row.txt"), "--n", "12", "--release", "320e-9",
-                 "--phase-step", "4e-6", "--step-size", "200e-12", "--freq-step", "6e-6",
-                 "--r", "22e3", "--c1", "24e-12", "--c2", "0.5e-12", "--gain", "500"]
-    assert measure.main(arguments) == 1
-    assert "no column v(fb)" in capsys.readouterr().err
-
-
 # settling
 
 def test_settle_time_is_last_entry_into_band():
@@ -289,85 +330,29 @@ def test_settle_time_rejects_bad_input():
         measure.settle_time([], [], 50e-12)
 
 
-# closed-loop response
-
-LOOP = (22e3, 24e-12, 0.5e-12, 500.0, 20e-9)
-FREQUENCIES = np.logspace(4, np.log10(22.5e6), 2000)
-
-
-def test_step_to_response_first_order():
-    # s[k] = 1 - a**k has H(z) = (1 - a) / (z - a)
-    a, period = 0.8, 20e-9
-    step = 1 - a ** np.arange(200)
-    f = np.array([1e5, 1e6, 5e6])
-    z = np.exp(2j * np.pi * f * period)
-    expected = (1 - a) / (z - a)
-    assert measure.step_to_response(step, period, f) == pytest.approx(expected, rel=1e-9)
-
-
-def test_bandwidth_of_first_order_lowpass():
-    f = np.logspace(4, 8, 4000)
-    response = 1 / (1 + 1j * f / 2e6)
-    bandwidth, peaking = measure.bandwidth_peaking(f, response)
-    assert bandwidth == pytest.approx(2e6 * np.sqrt(10 ** 0.3 - 1), rel=1e-3)
-    assert peaking == 0.0
-
-
-def test_bandwidth_needs_roll_off():
-    f = np.logspace(4, 6, 100)
-    with pytest.raises(ValueError):
-        measure.bandwidth_peaking(f, np.ones(f.size))
-
-
-def test_open_loop_design_point():
-    gain = measure.open_loop(FREQUENCIES, *LOOP)
-    bandwidth, peaking = measure.bandwidth_peaking(FREQUENCIES, gain / (1 + gain))
-    crossover, margin = measure.phase_margin(FREQUENCIES, gain)
-    assert bandwidth == pytest.approx(2.596e6, rel=2e-3)
-    assert peaking == pytest.approx(1.114, abs=2e-3)
-    assert crossover == pytest.approx(1.73e6, rel=5e-3)
-    assert margin == pytest.approx(67.2, abs=0.1)
-
-
-def test_delay_lowers_margin():
-    with_delay = measure.open_loop(FREQUENCIES, *LOOP)
-    without = measure.open_loop(FREQUENCIES, *LOOP[:4], 0.0)
-    assert measure.phase_margin(FREQUENCIES, with_delay)[1] < measure.phase_margin(FREQUENCIES, without)[1] - 5
-
-
-def test_loop_steps_settle_to_one():
-    period = LOOP[4]
-    delayed = measure.loop_step(np.arange(200) * period, *LOOP)
-    sampled = measure.sampled_loop_step(200, *LOOP)
-    for step in (delayed, sampled):
-        assert step[0] == 0.0
-        assert step[-1] == pytest.approx(1.0, abs=0.01)
-        assert 1.05 < step.max() < 1.2
-
-
-def test_sampled_step_first_edge():
-    # the first charge lands on c2 and relaxes into c1 through r
-    r, c1, c2, gain, period = LOOP
-    series = r * c1 * c2 / (c1 + c2)
-    kick = gain * period / c2 * (c2 / (c1 + c2) * period
-                                 + c1 / (c1 + c2) * series * (1 - np.exp(-period / series)))
-    step = measure.sampled_loop_step(2, *LOOP)
-    assert step[1] == pytest.approx(kick, rel=1e-6)
-
+# filter charge and correction
 
 def test_filter_charges_known_steps():
     t = np.linspace(0, 40e-9, 401)
     vc1 = 0.6 + 1e-3 * (t > 10e-9) - 2e-3 * (t > 30e-9)
     vctrl = 0.6 + 0 * t
     charges = measure.filter_charges(t, vc1, vctrl, 24e-12, 0.5e-12, [5e-9, 25e-9, 35e-9])
-    assert charges == pytest.approx([24e-15, -48e-15], rel=1e-6)
+    assert charges == pytest.approx([24e-15, -48e-15], rel=1e-6, abs=0)
 
 
 def test_filter_charges_counts_c2():
     t = np.linspace(0, 20e-9, 201)
     vctrl = 0.6 + 10e-3 * (t > 10e-9)
     charges = measure.filter_charges(t, 0.6 + 0 * t, vctrl, 24e-12, 0.5e-12, [5e-9, 15e-9])
-    assert charges == pytest.approx([5e-15], rel=1e-6)
+    assert charges == pytest.approx([5e-15], rel=1e-6, abs=0)
+
+
+def test_filter_charges_adds_both_capacitors_with_their_signs():
+    t = np.linspace(0, 20e-9, 201)
+    vc1 = 0.6 + 1e-3 * (t > 10e-9)
+    vctrl = 0.6 - 4e-3 * (t > 10e-9)
+    charges = measure.filter_charges(t, vc1, vctrl, 24e-12, 0.5e-12, [5e-9, 15e-9])
+    assert charges == pytest.approx([22e-15], rel=1e-6, abs=0)
 
 
 def test_filter_charges_rejects_samples_outside():
@@ -393,3 +378,118 @@ def test_correction_rejects_unequal_lengths_and_garbage():
         measure.correction_agrees([1e-10, 2e-10], [1e-15], 50e-12)
     with pytest.raises(ValueError):
         measure.correction_agrees(["late"], [1e-15], 50e-12)
+
+
+# divider and stage delays
+
+def test_divider_delay_from_latest_clock_rise():
+    clock = clock_edges(600e6, 40)
+    divided = clock[[5, 17, 29]] + 320e-12
+    assert measure.divider_delay(clock, divided) == pytest.approx(320e-12, abs=1e-15)
+
+
+def test_divider_delay_rejects_bad_input():
+    clock = clock_edges(600e6, 40)
+    with pytest.raises(ValueError):
+        measure.divider_delay(clock, [])
+    with pytest.raises(ValueError):
+        measure.divider_delay(clock, [clock[0] - 1e-10])
+    with pytest.raises(ValueError):
+        measure.divider_delay(clock[::2][:3], [clock[0] + 1e-10, clock[4] + 5e-9])
+
+
+def test_stage_delay_pairs_each_input_with_next_output():
+    inputs = clock_edges(50e6, 4)
+    assert measure.stage_delay(inputs, inputs + 400e-12) == pytest.approx(400e-12, abs=1e-15)
+    # an output before the first input is not the first input's
+    assert measure.stage_delay(inputs, np.append(inputs[0] - 1e-9, inputs[1:] + 400e-12)) == pytest.approx(400e-12, abs=1e-15)
+
+
+def test_stage_delay_rejects_missing_outputs():
+    inputs = clock_edges(50e6, 4)
+    with pytest.raises(ValueError):
+        measure.stage_delay(inputs, inputs - 1e-9)
+    with pytest.raises(ValueError):
+        measure.stage_delay(inputs, [])
+
+
+def test_edge_times_of_unequal_edges():
+    # 40 ps rise and 100 ps fall over the full swing
+    t = np.array([0.0, 1e-9, 1.04e-9, 2e-9, 2.1e-9, 3e-9, 3.04e-9, 4e-9])
+    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    rise, fall = measure.edge_times(t, v, 1.2)
+    assert rise == pytest.approx(40e-12, rel=1e-6)
+    assert fall == pytest.approx(100e-12, rel=1e-6)
+    rise, fall = measure.edge_times(t, 1.2 - v, 1.2)
+    assert rise == pytest.approx(100e-12, rel=1e-6)
+    assert fall == pytest.approx(40e-12, rel=1e-6)
+
+
+def test_edge_times_rejects_missing_edges():
+    t = np.array([0.0, 1e-9, 1.04e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.edge_times(t, np.array([0.0, 0.0, 1.2, 1.2]), 1.2)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, np.zeros(4), 1.2)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, np.array([0.0, 0.0, 1.2, 1.2]), 0)
+
+
+# tuning table
+
+TABLE_VCTRL = np.array([0.3, 0.36, 0.48, 0.6, 0.72, 0.84])
+TABLE_VN = np.array([0.40, 0.44, 0.52, 0.60, 0.68, 0.76])
+TABLE_F = np.array([420e6, 470e6, 550e6, 620e6, 680e6, 720e6])
+
+
+def test_lock_point_inside_a_segment():
+    point = measure.lock_point(TABLE_VN, TABLE_F, TABLE_VCTRL, 600e6)
+    # 600 MHz lies 5/7 of the way from 550 to 620 MHz
+    assert point["vn"] == pytest.approx(0.52 + 0.08 * 5 / 7, rel=1e-9)
+    assert point["vctrl"] == pytest.approx(0.48 + 0.12 * 5 / 7, rel=1e-9)
+    assert point["kvco"] == pytest.approx(70e6 / 0.12, rel=1e-9)
+    assert point["kvco_vn"] == pytest.approx(70e6 / 0.08, rel=1e-9)
+
+
+def test_lock_point_ignores_table_order():
+    order = [3, 0, 5, 1, 4, 2]
+    point = measure.lock_point(TABLE_VN[order], TABLE_F[order], TABLE_VCTRL[order], 600e6)
+    assert point["vctrl"] == pytest.approx(0.48 + 0.12 * 5 / 7, rel=1e-9)
+
+
+def test_lock_point_at_table_end_keeps_last_segment():
+    point = measure.lock_point(TABLE_VN, TABLE_F, TABLE_VCTRL, 720e6)
+    assert point["vctrl"] == pytest.approx(0.84)
+    assert point["kvco"] == pytest.approx(40e6 / 0.12, rel=1e-9)
+
+
+def test_lock_point_rejects_bad_tables():
+    with pytest.raises(ValueError):
+        measure.lock_point(TABLE_VN, TABLE_F, TABLE_VCTRL, 800e6)
+    with pytest.raises(ValueError):
+        measure.lock_point(TABLE_VN, TABLE_F, TABLE_VCTRL, 400e6)
+    turning = TABLE_F.copy()
+    turning[-1] = 610e6
+    with pytest.raises(ValueError):
+        measure.lock_point(TABLE_VN, turning, TABLE_VCTRL, 600e6)
+    with pytest.raises(ValueError):
+        measure.lock_point(TABLE_VN[:-1], TABLE_F, TABLE_VCTRL, 600e6)
+    with pytest.raises(ValueError):
+        measure.lock_point(TABLE_VN, TABLE_F, TABLE_VCTRL, float("nan"))
+
+
+# scatter
+
+@pytest.mark.parametrize("errors, scatter", [
+    ([10e-12, 12e-12, 4e-12, 9e-12], 8e-12),
+    ([9e-12, 4e-12, 12e-12, 10e-12], 8e-12),
+    ([-20e-12, -20e-12, -17e-12], 3e-12),
+])
+def test_cycle_scatter_takes_largest_step(errors, scatter):
+    assert measure.cycle_scatter(errors) == pytest.approx(scatter, abs=1e-18)
+
+
+def test_cycle_scatter_rejects_bad_input():
+    for errors in ([], [1e-12], [1e-12, float("nan")], ["x", "y"]):
+        with pytest.raises(ValueError):
+            measure.cycle_scatter(errors)

@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import loop
 from txpll import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +46,7 @@ RELEASE_CYCLES = 150
 LOCK_CYCLES = 24
 STEP_CYCLES = 100
 SETTLE_MAX_STEP = 0.2e-9
+BLOCK_FREQUENCY = 1e6
 SCATTER_CYCLES = 32
 
 TRANSISTOR_CYCLES = 10
@@ -55,8 +57,6 @@ TRANSISTOR_PROBE = 65e-9
 TRANSISTOR_MAX_STEP = 25e-12
 # a cycle's correction is judged where fb is at least this far from ref, clear of the static error
 SIGN_THRESHOLD = 50e-12
-FILTER_C1 = 24e-12
-FILTER_C2 = 0.5e-12
 
 # first two inverters of a kit flip-flop's clock pin, as in sg13g2_dfrbp_1
 CLOCK_PIN = """.subckt clock_pin clk vdd vss
@@ -353,10 +353,7 @@ class Oscillator:
         cells = " ".join(f"{value:.6f}" for value in self.vn[order])
         frequencies = " ".join(f"{value:.6e}" for value in self.frequency[order])
         return "\n".join([
-            band_sources(band, self.vdd),
-            "* five ring stages held still, as the gate load on vn and vp",
-            *(f"xgate{k} {'vdd' if k % 2 else 'vss'} gate{k} vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage"
-              for k in range(5)),
+            gate_load(band, self.vdd),
             "aosc vn osc_event oscillator",
             f".model oscillator d_osc(cntl_array=[{cells}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0"
             " rise_delay=1e-12 fall_delay=1e-12)",
@@ -369,6 +366,65 @@ class Oscillator:
             "xfb_buffer fb fb_driver vdd vss sg13g2_buf_2",
             "cw_fb fb vss 10f",
         ])
+
+
+def gate_load(band, vdd):
+    return "\n".join([
+        band_sources(band, vdd),
+        "* five ring stages held still, as the gate load on vn and vp",
+        *(f"xgate{k} {'vdd' if k % 2 else 'vss'} gate{k} vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage"
+          for k in range(5)),
+        "cw_vn vn vss 30f", "cw_vp vp vss 30f",
+    ])
+
+
+def block_parameters(folder, vdd, band, v_lock):
+    """Pump current, filter values and the bias pole at the lock point, for the model."""
+    omega = 2 * math.pi * BLOCK_FREQUENCY
+    body = "\n".join([
+        supply(), common_controls(), "vloop loop_en 0 {vdd}", gate_load(band, vdd),
+        "* bias and pump at the lock point, vctrl driven for the bias pole",
+        f"vctrl vctrl 0 dc {v_lock:.5f} ac 1",
+        "xbias vctrl bias_en vn vp vdd vss bias",
+        "xcp_load upl upbl dnl dnbl vctrl vn vp trim2 trim1 trim0 loop_en vdd vss cp",
+        "vupl upl 0 0", "vupbl upbl 0 {vdd}", "vdnl dnl 0 0", "vdnbl dnbl 0 {vdd}",
+        "* pump copies on a bias copy, with up or dn held on into a source at the lock point",
+        f"vctrl_dc vctrl_dc 0 {v_lock:.5f}",
+        "xbias_dc vctrl_dc bias_en vn_dc vp_dc vdd vss bias",
+        "vup_on up_on 0 {vdd}", "vup_off up_off 0 0",
+        "xcp_up up_on up_off up_off up_on pump_up vn_dc vp_dc trim2 trim1 trim0 loop_en vdd vss cp",
+        "xcp_dn up_off up_on up_on up_off pump_dn vn_dc vp_dc trim2 trim1 trim0 loop_en vdd vss cp",
+        f"vpump_up pump_up 0 {v_lock:.5f}", f"vpump_dn pump_dn 0 {v_lock:.5f}",
+        "* filter driven at vctrl with vc1 grounded, and at vc1 with vctrl grounded",
+        f"vlf_a lf_a 0 dc {v_lock:.5f} ac 1", f"vlf_a1 lf_a1 0 {v_lock:.5f}",
+        "xlf_a lf_a lf_a1 vss lf",
+        f"vlf_b lf_b 0 {v_lock:.5f}", f"vlf_b1 lf_b1 0 dc {v_lock:.5f} ac 1",
+        "xlf_b lf_b lf_b1 vss lf",
+    ])
+    control = [".control", "set num_threads=1", "op",
+               "let icp_up = -i(vpump_up)", "let icp_dn = i(vpump_dn)",
+               "echo icp_up $&icp_up", "echo icp_dn $&icp_dn",
+               f"ac lin 1 {BLOCK_FREQUENCY:.6e} {BLOCK_FREQUENCY:.6e}",
+               "let ya = -i(vlf_a)", "let yb = -i(vlf_b1)",
+               "let conductance = real(ya)", f"let c2 = imag(ya)/{omega:.9e}", f"let c1 = imag(yb)/{omega:.9e}",
+               "let r = 1/conductance", "echo filter_r $&r", "echo filter_c1 $&c1", "echo filter_c2 $&c2",
+               "ac dec 50 1e5 1e11",
+               "let gain = mag(v(vn))/mag(v(vn)[0])",
+               "meas ac bias_pole when gain=0.7071067811865476 fall=1",
+               "echo bias_pole $&bias_pole",
+               ".endc", ".end"]
+    deck = "\n".join([deck_head("pump, filter and bias at the lock point", body), body, *control])
+    text = run_ngspice(deck, folder / "blocks", "blocks", 10)
+    values = {}
+    for name in ("icp_up", "icp_dn", "filter_r", "filter_c1", "filter_c2", "bias_pole"):
+        found = re.findall(rf"(?m)^{name} (\S+)\s*$", text)
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            raise RunFailed(f"the block run printed no {name}; see {folder / 'blocks'}") from None
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise RunFailed(f"the block run gave {name} = {values[name]}; see {folder / 'blocks'}")
+    return values
 
 
 SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
@@ -425,7 +481,7 @@ def release_run(folder, vdd, band, oscillator, d_ref):
         "figures": figures, "settle": settle, "when": when, "errors": errors, "t_release": t_release,
         "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
         "vctrl": float(np.mean(data["v(vctrl)"][last])), "vc1": float(np.mean(data["v(xloop.vc1)"][last])),
-        "vn_release": float(np.interp(t_release, t, data["v(vn)"])),
+        "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))), "static": static,
         "offset": float(np.mean(measure.phase_errors(sources, fb_edges)[1][-16:])),
         "f_preset": f_preset,
     }
@@ -499,7 +555,7 @@ def probe_run(folder, vdd, band, v_lock):
     return {"last": float(fb_edges[-1]), "period": float(fb_edges[-1] - fb_edges[-2]), "vctrl": v_lock}
 
 
-def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco):
+def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco, blocks):
     """The whole loop on transistors from the probe's state, with the reference source lead ahead of fb."""
     # a start away from the probe's vctrl moves every fb edge by the relative frequency change
     scale = 1 / (1 + kvco * (v_ctrl - probe["vctrl"]) / (N * F_REF))
@@ -525,7 +581,8 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     when, errors = when[:cycles - 1], errors[:cycles - 1]
     # charge on the filter from 5 ns before each reference edge to 5 ns before the next, when the pump is idle
     samples = np.append(when, when[-1] + T_REF) - 5e-9
-    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], FILTER_C1, FILTER_C2, samples)
+    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], blocks.result()["filter_c1"],
+                                     blocks.result()["filter_c2"], samples)
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
     power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
@@ -534,6 +591,31 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
         "fb_period_ratio": float(np.mean(np.diff(fb_edges[:cycles])) / T_REF),
         "cycles_judged": judged, "cycles_agreeing": agreeing, "power_mw": power,
     }
+
+
+
+def model_parameters(blocks, lock, delay=None):
+    return loop.LoopParameters(f_ref=F_REF, n=N, icp=0.5 * (blocks["icp_up"] + blocks["icp_dn"]), kvco=lock["kvco"],
+                               r=blocks["filter_r"], c1=blocks["filter_c1"], c2=blocks["filter_c2"],
+                               bias_pole=blocks["bias_pole"], delay=delay)
+
+
+def phase_step_agreement(parameters, release):
+    """The release from the preset against the model: a phase step of the first error, plus the frequency
+    step that the preset's offset from the lock point stands for."""
+    when, errors = release["when"], release["errors"] - release["static"]
+    times = when - when[0]
+    relative = N * F_REF / release["f_release"] - 1
+    model = loop.phase_step_error(parameters, times, errors[0]) + loop.frequency_step_error(parameters, times, relative)
+    return loop.agreement_pct(model, errors, errors[0]), model
+
+
+def frequency_step_agreement(parameters, step):
+    after = step["when"] > step["t_step"]
+    times = step["when"][after] - step["t_step"]
+    measured = step["errors"][after] - step["static"]
+    model = loop.frequency_step_error(parameters, times, FREQUENCY_STEP)
+    return loop.agreement_pct(model, measured, np.max(np.abs(model))), model
 
 
 def main(argv=None):
@@ -564,20 +646,26 @@ def main(argv=None):
         f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
     d_ref = refbuf.result()
 
-    say("settling runs and the probe run side by side")
+    say("settling runs, the block run and the probe run side by side")
+    blocks = pool.submit(block_parameters, folder, vdd, band, lock["vctrl"])
     release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
     step = pool.submit(step_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
-                                               TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"]))
+                                               TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], blocks))
 
     def settled_run():
         settled = release.result()
         return transistor_run(folder, vdd, band, "settled", probe.result(), settled["vctrl"], settled["vc1"],
-                              settled["offset"], SETTLED_CYCLES, lock["kvco"])
+                              settled["offset"], SETTLED_CYCLES, lock["kvco"], blocks)
 
     second = pool.submit(settled_run)
-    release, step, whole, settled = release.result(), step.result(), first.result(), second.result()
+    blocks, release, step, whole, settled = blocks.result(), release.result(), step.result(), first.result(), second.result()
+
+    parameters = model_parameters(blocks, lock)
+    phase_agreement, _ = phase_step_agreement(parameters, release)
+    frequency_agreement, _ = frequency_step_agreement(parameters, step)
+    model_charge = loop.first_correction(parameters, whole["errors"][0])
 
     figures = release["figures"]
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
@@ -590,9 +678,19 @@ def main(argv=None):
     for index, point in enumerate(table):
         print(f"table_vn{index}_v = {point['vn']:.5f}")
         print(f"table_f{index}_mhz = {point['frequency'] / 1e6:.3f}")
+    print(f"vctrl_lock_v = {lock['vctrl']:.4f}")
     print(f"kvco_lock_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
     print(f"divider_delay_ps = {oscillator.divider_delay * 1e12:.1f}")
     print(f"refbuf_delay_ps = {d_ref * 1e12:.1f}")
+    print(f"icp_up_ua = {blocks['icp_up'] * 1e6:.3f}")
+    print(f"icp_dn_ua = {blocks['icp_dn'] * 1e6:.3f}")
+    print(f"filter_r_kohm = {blocks['filter_r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {blocks['filter_c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {blocks['filter_c2'] * 1e12:.4f}")
+    print(f"bias_pole_mhz = {blocks['bias_pole'] / 1e6:.2f}")
+    print(f"model_bw_mhz = {loop.bandwidth_hz(parameters) / 1e6:.3f}")
+    print(f"model_peaking_db = {loop.peaking_db(parameters):.3f}")
+    print(f"model_pm_deg = {loop.phase_margin_deg(parameters):.2f}")
     print(f"settle_locked = {int(figures['locked'])}")
     print(f"settle_us = {release['settle'] * 1e6:.3f}")
     print(f"settle_phase_error_ps = {figures['phase_error_ps']:.2f}")
@@ -601,9 +699,13 @@ def main(argv=None):
     print(f"settle_vctrl_v = {release['vctrl']:.4f}")
     print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
     print(f"step_scatter_ps = {step['scatter'] * 1e12:.2f}")
+    print(f"phase_step_error_pct = {phase_agreement:.2f}")
+    print(f"freq_step_error_pct = {frequency_agreement:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
     print(f"transistor_first_error_ps = {whole['errors'][0] * 1e12:.1f}")
+    print(f"transistor_first_charge_fc = {whole['charges'][0] * 1e15:.3f}")
+    print(f"model_first_charge_fc = {model_charge * 1e15:.3f}")
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"settled_first_error_ps = {settled['errors'][0] * 1e12:.2f}")

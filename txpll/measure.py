@@ -1,6 +1,4 @@
-import argparse
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -237,7 +235,7 @@ def divider_delay(clock_rises, divided_rises):
 
 
 def stage_delay(inputs, outputs):
-    """Mean delay from each input edge to the first output edge that follows it before the next input edge."""
+    """Mean delay from each input edge to the first output edge that follows it within half an input period."""
     inputs = _edges(inputs, "inputs")
     outputs = _edges(outputs, "outputs")
     delays = []
@@ -247,6 +245,8 @@ def stage_delay(inputs, outputs):
             delays.append(following[0] - start)
     if not delays:
         raise ValueError("no output edge follows an input edge")
+    if inputs.size > 1 and max(delays) > 0.5 * np.median(np.diff(inputs)):
+        raise ValueError("an output edge lies more than half an input period after its input edge")
     return float(np.mean(delays))
 
 
@@ -320,170 +320,6 @@ def settle_time(times, errors, limit):
     return float(times[outside[-1] + 1])
 
 
-def step_to_response(step, period, frequencies):
-    step = _vector(step, "step", 2)
-    frequencies = _vector(frequencies, "frequencies")
-    impulse = np.diff(np.concatenate(([0.0], step)))
-    k = np.arange(step.size)
-    return np.exp(-2j * np.pi * np.outer(frequencies, k) * period) @ impulse
-
-
-def bandwidth_peaking(frequencies, response):
-    frequencies = _edges(frequencies, "frequencies", 2)
-    response = np.asarray(response)
-    if response.shape != frequencies.shape or not np.all(np.isfinite(response)):
-        raise ValueError("response must be finite and match frequencies")
-    gain_db = 20 * np.log10(np.abs(response))
-    top = int(np.argmax(gain_db))
-    below = np.nonzero(gain_db[top:] < -3)[0]
-    if below.size == 0:
-        raise ValueError("response does not fall below -3 dB inside the frequency range")
-    i = top + below[0]
-
-    # interpolate the -3 dB point on a log frequency axis
-    x0, x1 = np.log10(frequencies[i - 1]), np.log10(frequencies[i])
-    y0, y1 = gain_db[i - 1], gain_db[i]
-    bandwidth = 10 ** (x0 + (-3 - y0) * (x1 - x0) / (y1 - y0))
-    return float(bandwidth), float(max(gain_db[top], 0.0))
-
-
-def open_loop(frequencies, r, c1, c2, gain, period):
-    s = 2j * np.pi * _vector(frequencies, "frequencies")
-    series = c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return gain * impedance / s * np.exp(-s * period / 2)
-
-
-def phase_margin(frequencies, loop_gain):
-    frequencies = _edges(frequencies, "frequencies", 2)
-    below_unity = np.nonzero(np.abs(loop_gain) < 1)[0]
-    if below_unity.size == 0 or below_unity[0] == 0:
-        raise ValueError("loop gain does not cross unity inside the frequency range")
-    i = below_unity[0]
-    return float(frequencies[i]), float(180 + np.degrees(np.angle(loop_gain[i])))
-
-
-def _loop_matrix(r, c1, c2, gain):
-    # states are vctrl, vc1 and the fb phase in cycles, for a pump of 1 A
-    return np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
-                     [1 / (r * c1), -1 / (r * c1), 0.0],
-                     [gain, 0.0, 0.0]])
-
-
-def _expm(matrix, squarings=12):
-    scaled = matrix / 2 ** squarings
-    term = np.eye(len(matrix))
-    result = np.eye(len(matrix))
-    for k in range(1, 16):
-        term = term @ scaled / k
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
-
-
-def loop_step(times, r, c1, c2, gain, period, points=400):
-    times = _vector(times, "times")
-    dt = period / points
-    delay = points // 2
-    a = _loop_matrix(r, c1, c2, gain)
-    b = np.array([1 / c2, 0.0, 0.0])
-
-    # zero-order hold over one step, by series because a*dt is far below 1
-    term = np.eye(3)
-    a_step = np.eye(3)
-    b_step = np.eye(3) * dt
-    for k in range(1, 12):
-        term = term @ a * dt / k
-        a_step = a_step + term
-        b_step = b_step + term * dt / (k + 1)
-    b_step = b_step @ b
-
-    # the half-cycle delay is a whole number of steps
-    count = int(np.ceil(times.max() / dt)) + 2
-    phase = np.zeros(count)
-    state = np.zeros(3)
-    for k in range(count - 1):
-        error = 1.0 - phase[k - delay] if k >= delay else 0.0
-        state = a_step @ state + b_step * error
-        phase[k + 1] = state[2]
-    return np.interp(times, np.arange(count) * dt, phase)
-
-
-def sampled_loop_step(count, r, c1, c2, gain, period):
-    # each reference edge puts the pump charge of its phase error on c2 at
-    # once, as a pump pulse far shorter than r*c2 does
-    a_period = _expm(_loop_matrix(r, c1, c2, gain) * period)
-    state = np.zeros(3)
-    phase = np.zeros(int(count))
-    for k in range(phase.size):
-        phase[k] = state[2]
-        state[0] += (1.0 - state[2]) * period / c2
-        state = a_period @ state
-    return phase
-
-
-def _loop_report(arguments):
-    data = read_wrdata(arguments.path, ["time", "v(ref)", "v(fb)", "v(out)"])
-    t = data["time"]
-    level = arguments.vdd / 2
-    ref = crossings(t, data["v(ref)"], level, "rise")
-    fb = crossings(t, data["v(fb)"], level, "rise")
-    out = crossings(t, data["v(out)"], level, "rise")
-    figures = lock_figures(ref, fb, out, arguments.n)
-    period = np.median(np.diff(ref))
-    errors = _nearest(ref, fb)
-
-    # settling after release and after the frequency step
-    first = (ref > arguments.release) & (ref < arguments.phase_step)
-    settle = settle_time(ref[first], errors[first], 50e-12) - arguments.release
-    last = ref > arguments.freq_step
-    settle_freq = settle_time(ref[last], errors[last], 50e-12) - arguments.freq_step
-
-    # closed loop from the phase step, ref delayed by the step size
-    before = (ref > arguments.phase_step - 10 * period) & (ref < arguments.phase_step)
-    after = (ref > arguments.phase_step) & (ref < arguments.freq_step - period / 2)
-    step = 1 + (errors[after] - np.mean(errors[before])) / arguments.step_size
-    frequencies = np.logspace(4, np.log10(0.45 / period), 2000)
-    bandwidth, peaking = bandwidth_peaking(frequencies, step_to_response(step, period, frequencies))
-
-    # linear loop with the same values
-    model = (arguments.r, arguments.c1, arguments.c2, arguments.gain, period)
-    loop_gain = open_loop(frequencies, *model)
-    model_bandwidth, model_peaking = bandwidth_peaking(frequencies, loop_gain / (1 + loop_gain))
-    crossover, margin = phase_margin(frequencies, loop_gain)
-    model_step = loop_step(np.arange(step.size) * period, *model)
-    step_error = 100 * np.max(np.abs(step - model_step))
-
-    # the same loop with the pump charge placed at each reference edge
-    sampled_step = sampled_loop_step(step.size, *model)
-    sampled_bandwidth, sampled_peaking = bandwidth_peaking(
-        frequencies, step_to_response(sampled_step, period, frequencies))
-    sampled_error = 100 * np.max(np.abs(step - sampled_step))
-
-    printed = {
-        "locked": figures["locked"],
-        "phase_error_ps": figures["phase_error_ps"],
-        "max_error_ps": figures["max_error_ps"],
-        "drift_ps": figures["drift_ps"],
-        "cycles_per_ref": figures["cycles_per_ref"],
-        "settle_us": 1e6 * settle,
-        "settle_freq_us": 1e6 * settle_freq,
-        "bw_mhz": 1e-6 * bandwidth,
-        "peaking_db": peaking,
-        "model_bw_mhz": 1e-6 * model_bandwidth,
-        "model_peaking_db": model_peaking,
-        "model_crossover_mhz": 1e-6 * crossover,
-        "model_pm_deg": margin,
-        "step_model_error_pct": step_error,
-        "sampled_bw_mhz": 1e-6 * sampled_bandwidth,
-        "sampled_peaking_db": sampled_peaking,
-        "step_sampled_error_pct": sampled_error,
-    }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-
-
 def filter_charges(t, vc1, vctrl, c1, c2, samples):
     """Charge that entered the loop filter between successive sample times, from C1 and C2 voltages."""
     t, vc1 = _waveform(t, vc1)
@@ -504,32 +340,4 @@ def correction_agrees(errors, charges, threshold):
     judged = np.abs(errors) >= _level(threshold)
     agree = judged & (np.sign(errors) == np.sign(charges))
     return int(np.count_nonzero(judged)), int(np.count_nonzero(agree))
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="measure")
-    commands = parser.add_subparsers(dest="command", required=True)
-    loop = commands.add_parser("loop")
-    loop.add_argument("path")
-    loop.add_argument("--n", type=int, required=True)
-    loop.add_argument("--vdd", type=float, default=1.2)
-    loop.add_argument("--release", type=float, required=True)
-    loop.add_argument("--phase-step", type=float, required=True)
-    loop.add_argument("--step-size", type=float, required=True)
-    loop.add_argument("--freq-step", type=float, required=True)
-    loop.add_argument("--r", type=float, required=True)
-    loop.add_argument("--c1", type=float, required=True)
-    loop.add_argument("--c2", type=float, required=True)
-    loop.add_argument("--gain", type=float, required=True)
-    arguments = parser.parse_args(argv)
-    try:
-        _loop_report(arguments)
-    except ValueError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
