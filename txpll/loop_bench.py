@@ -11,6 +11,7 @@ import argparse
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -42,12 +43,14 @@ RING_RISES = 17
 RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
 
-RELEASE_CYCLES = 150
+RELEASE_CYCLES = (100, 220)
 LOCK_CYCLES = 24
-STEP_CYCLES = 100
+STEP_START = 4
+STEP_CYCLES = (40, 120)
 SETTLE_MAX_STEP = 0.2e-9
 BLOCK_FREQUENCY = 1e6
 SCATTER_CYCLES = 32
+SETTLE_BAND = 25e-12
 
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 6
@@ -71,6 +74,8 @@ SERIALIZER_LOAD = "* clock pins of eight serializer flip-flops and their wire\n"
     f"xload{index} clk_out vdd vss clock_pin" for index in range(8)) + "\ncw_clk_out clk_out vss 100f\n"
 
 SLOTS = threading.BoundedSemaphore(int(os.environ.get("LOOP_JOBS", "3")))
+RUNNING = set()
+STOPPING = threading.Event()
 
 
 class RunFailed(RuntimeError):
@@ -143,28 +148,33 @@ def run_ngspice(deck_text, folder, name, minutes):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    start = time.monotonic()
     done = threading.Event()
 
     def heartbeat():
         while not done.wait(60):
             say(f"{name} still running, {(time.monotonic() - start) / 60:.0f} min")
 
-    threading.Thread(target=heartbeat, daemon=True).start()
-    try:
-        with SLOTS, open(log, "w") as stream:
-            start = time.monotonic()
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                    timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RunFailed(f"ngspice {name} had not finished after {minutes} minutes; see {log}") from None
-    finally:
-        done.set()
+    with SLOTS:
+        start = time.monotonic()
+        threading.Thread(target=heartbeat, daemon=True).start()
+        if STOPPING.is_set():
+            raise RunFailed(f"ngspice {name} not started, because another run failed")
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            RUNNING.add(process)
+            try:
+                returncode = process.wait(timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                raise RunFailed(f"ngspice {name} had not finished after {minutes} minutes; see {log}") from None
+            finally:
+                RUNNING.discard(process)
+                done.set()
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n")
            if re.match(r"(?i)^\s*(error|fatal)|.*simulation\(s\) aborted|.*timestep too small", line)]
-    if result.returncode != 0 or bad:
-        raise RunFailed(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit {result.returncode}'}); see {log}")
+    if returncode != 0 or bad:
+        raise RunFailed(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit {returncode}'}); see {log}")
     say(f"{name} took {(time.monotonic() - start) / 60:.1f} min")
     return text
 
@@ -335,18 +345,44 @@ class Oscillator:
         if np.any(np.diff(self.vn[order]) <= 0) or np.any(np.diff(self.frequency[order]) <= 0):
             raise RunFailed("the ring's frequency does not rise with vn across the table")
         self.lock = measure.lock_point(self.vn, self.frequency, self.vctrl, N * F_REF)
+        self.correction = None
 
     def vn_at(self, vctrl):
         order = np.argsort(self.vctrl)
-        return float(np.interp(vctrl, self.vctrl[order], self.vn[order]))
+        vn = float(np.interp(vctrl, self.vctrl[order], self.vn[order]))
+        if self.correction:
+            centre, offset, low, high = self.correction
+            share = (vctrl - low) / (centre - low) if vctrl <= centre else (high - vctrl) / (high - centre)
+            vn += offset * min(max(share, 0.0), 1.0)
+        return vn
+
+    def calibrate(self, vn_lock):
+        """Takes vn at the lock point from the bias itself, because vn bends between the table's points,
+        and moves the lock point to match. The correction fades to zero at the segment's table points."""
+        order = np.argsort(self.vctrl)
+        centre = self.lock["vctrl"]
+        position = int(np.searchsorted(self.vctrl[order], centre))
+        low, high = self.vctrl[order][max(position - 1, 0)], self.vctrl[order][min(position, len(order) - 1)]
+        self.correction = None
+        if low < centre < high:
+            self.correction = (centre, vn_lock - self.vn_at(centre), low, high)
+        slope = self.lock["kvco"] / self.lock["kvco_vn"]
+        vctrl = centre
+        for _ in range(3):
+            vctrl += (self.lock["vn"] - self.vn_at(vctrl)) / slope
+        self.lock = {**self.lock, "vctrl": vctrl}
 
     def frequency_at(self, vn):
         order = np.argsort(self.vn)
         return float(np.interp(vn, self.vn[order], self.frequency[order]))
 
     def first_fb(self, frequency):
-        """Time of the first fb rise at VDD/2 with the oscillator running at frequency from time zero."""
-        return 0.5 / frequency + 1e-12 + self.divider_delay + self.rise_time / 2 + self.buffer_delay
+        """Time of the first fb rise at VDD/2 with the oscillator running at frequency from time zero.
+
+        The divider starts one count in, so its first output comes at the oscillator's Nth rise, and a
+        run can place its first reference edge ahead of it.
+        """
+        return (N - 0.5) / frequency + 1e-12 + self.divider_delay + self.rise_time / 2 + self.buffer_delay
 
     def netlist(self, band):
         order = np.argsort(self.vn)
@@ -358,7 +394,7 @@ class Oscillator:
             f".model oscillator d_osc(cntl_array=[{cells}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0"
             " rise_delay=1e-12 fall_delay=1e-12)",
             "adivide osc_event fb_event divider",
-            f".model divider d_fdiv(div_factor={N} high_cycles={N // 2} i_count=0 rise_delay={self.divider_delay:.4e}"
+            f".model divider d_fdiv(div_factor={N} high_cycles={N // 2} i_count=1 rise_delay={self.divider_delay:.4e}"
             f" fall_delay={self.divider_delay:.4e})",
             "abridge [fb_event] [fb_driver] bridge",
             f".model bridge dac_bridge(out_low=0 out_high={self.vdd:.4f} t_rise={self.rise_time:.4e} t_fall={self.fall_time:.4e})",
@@ -402,8 +438,8 @@ def block_parameters(folder, vdd, band, v_lock):
         "xlf_b lf_b lf_b1 vss lf",
     ])
     control = [".control", "set num_threads=1", "op",
-               "let icp_up = -i(vpump_up)", "let icp_dn = i(vpump_dn)",
-               "echo icp_up $&icp_up", "echo icp_dn $&icp_dn",
+               "let icp_up = i(vpump_up)", "let icp_dn = -i(vpump_dn)",
+               "echo icp_up $&icp_up", "echo icp_dn $&icp_dn", "let vn_lock = v(vn_dc)", "echo vn_lock $&vn_lock",
                f"ac lin 1 {BLOCK_FREQUENCY:.6e} {BLOCK_FREQUENCY:.6e}",
                "let ya = -i(vlf_a)", "let yb = -i(vlf_b1)",
                "let conductance = real(ya)", f"let c2 = imag(ya)/{omega:.9e}", f"let c1 = imag(yb)/{omega:.9e}",
@@ -416,7 +452,7 @@ def block_parameters(folder, vdd, band, v_lock):
     deck = "\n".join([deck_head("pump, filter and bias at the lock point", body), body, *control])
     text = run_ngspice(deck, folder / "blocks", "blocks", 10)
     values = {}
-    for name in ("icp_up", "icp_dn", "filter_r", "filter_c1", "filter_c2", "bias_pole"):
+    for name in ("icp_up", "icp_dn", "filter_r", "filter_c1", "filter_c2", "bias_pole", "vn_lock"):
         found = re.findall(rf"(?m)^{name} (\S+)\s*$", text)
         try:
             values[name] = float(found[-1])
@@ -445,23 +481,29 @@ def settling_edges(folder, name, vdd):
     return data, ref_edges, fb_edges
 
 
-def release_run(folder, vdd, band, oscillator, d_ref):
-    """Release from the preset with fb PHASE_ERROR late, and settle."""
-    f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
-    fb_period = N / f_preset
-    t_fb = oscillator.first_fb(f_preset) + 3 * fb_period
-    first_ref = t_fb - PHASE_ERROR - d_ref
-    ref_start = first_ref - math.floor((first_ref - 2e-9) / T_REF) * T_REF
-    t_release = first_ref - 10e-9
-    t_end = first_ref + RELEASE_CYCLES * T_REF + T_REF / 2
-    body = "\n".join([
-        supply(), reference_source(reference_edges(ref_start, math.inf, t_end), vdd), common_controls(),
-        control_source("vpreset", "preset_en", t_release, vdd, False),
-        control_source("vloop", "loop_en", t_release, vdd, True),
+def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
+    return "\n".join([
+        supply(), reference_source(sources, vdd), common_controls(), controls,
         "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
         oscillator.netlist(band),
         "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
+        initial,
     ])
+
+
+def release_run(folder, vdd, band, oscillator, d_ref, cycles):
+    """Release from the preset with fb PHASE_ERROR late, and settle."""
+    # the first reference edge is the detector's first, so it pairs with the first fb edge
+    f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
+    first_ref = oscillator.first_fb(f_preset) - PHASE_ERROR - d_ref
+    t_release = first_ref - 5e-9
+    if t_release < 2e-9:
+        raise RunFailed(f"the first fb edge at {first_ref * 1e9 + 2:.1f} ns leaves no time before release")
+    t_end = first_ref + cycles * T_REF + T_REF / 2
+    sources = reference_edges(first_ref, math.inf, t_end)
+    controls = "\n".join([control_source("vpreset", "preset_en", t_release, vdd, False),
+                          control_source("vloop", "loop_en", t_release, vdd, True)])
+    body = loop_deck(oscillator, band, vdd, sources, controls)
     run_ngspice(settling_deck("settling run from the preset, event-driven oscillator", "release", body, t_end),
                 folder / "release", "release", 30)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
@@ -475,48 +517,75 @@ def release_run(folder, vdd, band, oscillator, d_ref):
     settle = measure.settle_time(when - t_release, errors - static, 50e-12)
     np.savetxt(folder / "release" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
                header="t_ref_s,error_s", comments="")
-    last = t > t_end - 10 * T_REF
-    sources = np.array(reference_edges(ref_start, math.inf, t_end))
     return {
-        "figures": figures, "settle": settle, "when": when, "errors": errors, "t_release": t_release,
+        "figures": figures, "settle": settle, "when": when, "errors": errors, "static": static,
         "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
-        "vctrl": float(np.mean(data["v(vctrl)"][last])), "vc1": float(np.mean(data["v(xloop.vc1)"][last])),
-        "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))), "static": static,
-        "offset": float(np.mean(measure.phase_errors(sources, fb_edges)[1][-16:])),
+        "vctrl": float(np.mean(data["v(vctrl)"][t > t_end - 10 * T_REF])),
         "f_preset": f_preset,
+        "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))),
     }
 
 
-def step_run(folder, vdd, band, oscillator, d_ref):
-    """Started in lock at the table's lock point, then a reference frequency step."""
-    v_lock = oscillator.lock["vctrl"]
-    t_fb = oscillator.first_fb(N * F_REF) + T_REF
-    first_ref = t_fb - d_ref
-    t_step = first_ref + LOCK_CYCLES * T_REF
-    t_end = t_step + STEP_CYCLES * T_REF + T_REF / 2
+def in_lock(oscillator, vdd, v_ctrl, v_c1, offset, d_ref, cycles, t_step=math.inf):
+    """Reference edges that meet the oscillator's fb edges offset late at the detector, with the loop enabled.
+
+    The first reference edge comes ahead of the first fb edge, because an fb edge with no reference edge
+    before it would leave the detector pairing each fb edge with the next reference edge.
+    """
+    frequency = oscillator.frequency_at(oscillator.vn_at(v_ctrl))
+    first_ref = oscillator.first_fb(frequency) - offset - d_ref
+    if first_ref < 2e-9:
+        raise RunFailed(f"the first fb edge at {first_ref * 1e9 + offset * 1e9:.1f} ns comes too early to lead")
+    t_end = first_ref + cycles * T_REF + T_REF / 2
     sources = reference_edges(first_ref, t_step, t_end)
-    body = "\n".join([
-        supply(), reference_source(sources, vdd), common_controls(),
-        "vpreset preset_en 0 0",
-        control_source("vloop", "loop_en", first_ref - 10e-9, vdd, True),
-        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
-        oscillator.netlist(band),
-        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
-        f".ic v(vctrl)={v_lock:.5f} v(xloop.vc1)={v_lock:.5f}",
-    ])
+    controls = "\n".join(["vpreset preset_en 0 0", "vloop loop_en 0 {vdd}"])
+    initial = f".ic v(vctrl)={v_ctrl:.6f} v(xloop.vc1)={v_c1:.6f}"
+    return first_ref, sources, controls, initial, t_end
+
+
+def lock_run(folder, vdd, band, oscillator, d_ref):
+    """Started in lock at the table's lock point, for the settled vctrl and phase."""
+    v_lock = oscillator.lock["vctrl"]
+    first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, v_lock, v_lock, 0.0, d_ref, LOCK_CYCLES)
+    body = loop_deck(oscillator, band, vdd, sources, controls, initial)
+    run_ngspice(settling_deck("settling run started in lock, event-driven oscillator", "lock", body, t_end),
+                folder / "lock", "lock", 15)
+    data, ref_edges, fb_edges = settling_edges(folder, "lock", vdd)
+    t = data["time"]
+    when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
+    if errors.size < LOCK_CYCLES - 2:
+        raise RunFailed(f"the lock run matched {errors.size} cycles")
+    # the offset is fb against the reference source, which is what a later run places
+    source_when, source_errors = measure.phase_errors(np.array(sources), fb_edges)
+    last = t > when[-1] - 2 * T_REF
+    return {
+        "when": when, "errors": errors, "static": float(np.mean(errors[-8:])),
+        "scatter": measure.cycle_scatter(errors[-8:]),
+        "offset": float(np.mean(source_errors[-4:])) - d_ref,
+        "vctrl": float(np.mean(data["v(vctrl)"][last])), "vc1": float(np.mean(data["v(xloop.vc1)"][last])),
+    }
+
+
+def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
+    """Started at the lock run's settled state, then a reference frequency step."""
+    first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, settled["vctrl"], settled["vc1"], settled["offset"],
+                                                           d_ref, STEP_START + cycles)
+    t_step = sources[STEP_START]
+    sources = reference_edges(first_ref, t_step, t_end)
+    body = loop_deck(oscillator, band, vdd, sources, controls, initial)
     run_ngspice(settling_deck("settling run in lock with a frequency step, event-driven oscillator", "step", body, t_end),
                 folder / "step", "step", 30)
     data, ref_edges, fb_edges = settling_edges(folder, "step", vdd)
-    ref_edges = ref_edges[ref_edges < fb_edges[-1]]
-    when, errors = measure.phase_errors(ref_edges, fb_edges)
+    when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
     np.savetxt(folder / "step" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
                header="t_ref_s,error_s", comments="")
-    before = when < t_step
-    if np.count_nonzero(before) < LOCK_CYCLES - 2 or np.count_nonzero(~before) < STEP_CYCLES - 2:
+    # the step reaches the detector one refbuf delay after the source edge
+    t_step += d_ref
+    before = when < t_step - T_REF / 2
+    if np.count_nonzero(before) < STEP_START - 2 or np.count_nonzero(when > t_step + T_REF / 2) < cycles - 2:
         raise RunFailed(f"the step run matched {np.count_nonzero(before)} cycles before the step and "
-                        f"{np.count_nonzero(~before)} after it")
-    return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before][-8:])),
-            "scatter": measure.cycle_scatter(errors[before][-8:])}
+                        f"{np.count_nonzero(when > t_step + T_REF / 2)} after it")
+    return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before]))}
 
 
 def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
@@ -562,7 +631,8 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     next_fb = (probe["last"] + probe["period"]) * scale
     first_ref = next_fb - lead
     ref_start = first_ref - math.floor((first_ref - 2e-9) / T_REF) * T_REF
-    t_release = first_ref - 10e-9
+    # release just after the previous pair of edges, so that the pump's enable has settled by the first
+    t_release = first_ref - T_REF + max(lead, 0.0) + 2e-9
     t_end = first_ref + cycles * T_REF + 2e-9
     body = transistor_body(band, reference_source(reference_edges(ref_start, 1.0, t_end), vdd), t_release, v_ctrl, v_c1, vdd)
     run_ngspice(transistor_deck("transistor loop started in lock", name, body, t_end), folder / name, name, 20)
@@ -581,8 +651,8 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     when, errors = when[:cycles - 1], errors[:cycles - 1]
     # charge on the filter from 5 ns before each reference edge to 5 ns before the next, when the pump is idle
     samples = np.append(when, when[-1] + T_REF) - 5e-9
-    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], blocks.result()["filter_c1"],
-                                     blocks.result()["filter_c2"], samples)
+    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], blocks["filter_c1"],
+                                     blocks["filter_c2"], samples)
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
     power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
@@ -618,6 +688,21 @@ def frequency_step_agreement(parameters, step):
     return loop.agreement_pct(model, measured, np.max(np.abs(model))), model
 
 
+
+def run_lengths(parameters, oscillator, vdd):
+    """Release and step run lengths from the model: settled within SETTLE_BAND plus the lock window, and the
+    step response back inside a twentieth of its peak."""
+    times = np.arange(RELEASE_CYCLES[1]) * T_REF
+    f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
+    release = (loop.phase_step_error(parameters, times, PHASE_ERROR)
+               + loop.frequency_step_error(parameters, times, N * F_REF / f_preset - 1))
+    outside = np.nonzero(np.abs(release) > SETTLE_BAND)[0]
+    settle = int(outside[-1]) + 1 if outside.size else 0
+    times = np.arange(STEP_CYCLES[1]) * T_REF
+    response = np.abs(loop.frequency_step_error(parameters, times, FREQUENCY_STEP))
+    back = int(np.nonzero(response > 0.05 * response.max())[0][-1]) + 1
+    return (int(np.clip(settle + 64 + 8, *RELEASE_CYCLES)), int(np.clip(back + 4, *STEP_CYCLES)))
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--progress", action="store_true", help="kept for the make target; progress always goes to stderr")
@@ -646,23 +731,28 @@ def main(argv=None):
         f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
     d_ref = refbuf.result()
 
-    say("settling runs, the block run and the probe run side by side")
-    blocks = pool.submit(block_parameters, folder, vdd, band, lock["vctrl"])
-    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
-    step = pool.submit(step_run, folder, vdd, band, oscillator, d_ref)
+    blocks = block_parameters(folder, vdd, band, lock["vctrl"])
+    oscillator.calibrate(blocks["vn_lock"])
+    lock = oscillator.lock
+    say(f"vn at the lock point {blocks['vn_lock']:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
+
+    say("lock run and probe run side by side")
+    settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
+    parameters = model_parameters(blocks, lock)
+    release_cycles, step_cycles = run_lengths(parameters, oscillator, vdd)
+    say(f"model: {loop.bandwidth_hz(parameters) / 1e6:.2f} MHz, {loop.peaking_db(parameters):.2f} dB; "
+        f"release run {release_cycles} cycles, step run {step_cycles} cycles after the step")
+
+    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref, release_cycles)
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
                                                TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], blocks))
+    step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
+    second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
+                                                settled.result()["vc1"], settled.result()["offset"] + d_ref,
+                                                SETTLED_CYCLES, lock["kvco"], blocks))
+    settled, release, step, whole, second = settled.result(), release.result(), step.result(), first.result(), second.result()
 
-    def settled_run():
-        settled = release.result()
-        return transistor_run(folder, vdd, band, "settled", probe.result(), settled["vctrl"], settled["vc1"],
-                              settled["offset"], SETTLED_CYCLES, lock["kvco"], blocks)
-
-    second = pool.submit(settled_run)
-    blocks, release, step, whole, settled = blocks.result(), release.result(), step.result(), first.result(), second.result()
-
-    parameters = model_parameters(blocks, lock)
     phase_agreement, _ = phase_step_agreement(parameters, release)
     frequency_agreement, _ = frequency_step_agreement(parameters, step)
     model_charge = loop.first_correction(parameters, whole["errors"][0])
@@ -671,7 +761,7 @@ def main(argv=None):
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(figures["locked"] and count_ok and sign_ok)
-    settled_error = float(np.mean(settled["errors"][-SETTLED_LAST:]))
+    settled_error = float(np.mean(second["errors"][-SETTLED_LAST:]))
 
     print(f"band = {band}")
     print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
@@ -697,8 +787,9 @@ def main(argv=None):
     print(f"settle_scatter_ps = {release['scatter'] * 1e12:.2f}")
     print(f"settle_max_error_ps = {figures['max_error_ps']:.2f}")
     print(f"settle_vctrl_v = {release['vctrl']:.4f}")
+    print(f"lock_static_error_ps = {settled['static'] * 1e12:.2f}")
+    print(f"lock_scatter_ps = {settled['scatter'] * 1e12:.2f}")
     print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
-    print(f"step_scatter_ps = {step['scatter'] * 1e12:.2f}")
     print(f"phase_step_error_pct = {phase_agreement:.2f}")
     print(f"freq_step_error_pct = {frequency_agreement:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
@@ -708,7 +799,7 @@ def main(argv=None):
     print(f"model_first_charge_fc = {model_charge * 1e15:.3f}")
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
-    print(f"settled_first_error_ps = {settled['errors'][0] * 1e12:.2f}")
+    print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
     print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
@@ -716,9 +807,21 @@ def main(argv=None):
     return 0
 
 
+def stop_runs():
+    """Ends the runs still going when one has failed, so that no ngspice outlives the bench."""
+    STOPPING.set()
+    for process in list(RUNNING):
+        process.terminate()
+
+
 if __name__ == "__main__":
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     try:
         sys.exit(main())
     except (RunFailed, ValueError) as error:
+        stop_runs()
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)
+    except BaseException:
+        stop_runs()
+        raise
