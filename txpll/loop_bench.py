@@ -37,20 +37,21 @@ REF_EDGE = 0.5e-9
 SEARCH_FRACTION = 0.5
 TABLE_FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 PRESET_FRACTION = 0.5
+# lead of the reference edge that clears the detector before the first fb edge
+CLEAR_LEAD = 1e-9
 
 # the ring runs stop at this tap0 rise and measure over the ten periods before it
 RING_RISES = 17
 RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
 
-RELEASE_CYCLES = (100, 220)
+RELEASE_CYCLES = (100, 240)
 LOCK_CYCLES = 24
-STEP_START = 4
+STEP_START = 14
 STEP_CYCLES = (40, 120)
 SETTLE_MAX_STEP = 0.2e-9
 BLOCK_FREQUENCY = 1e6
 SCATTER_CYCLES = 32
-SETTLE_BAND = 25e-12
 
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 6
@@ -259,7 +260,7 @@ def refbuf_delay(folder, vdd):
 def search_band(folder, vdd, target, pool):
     """The band search as the logic runs it: three binary trials at VDD/2, then the nearer bracketing band.
 
-    Both candidates of the second trial run beside the first, so the trials take two rounds.
+    Both candidates of the second trial run beside the first, so the search takes two rounds.
     """
     def trial(band):
         return pool.submit(ring_point, folder, vdd, band, SEARCH_FRACTION)
@@ -268,8 +269,10 @@ def search_band(folder, vdd, target, pool):
     band = 0
     for bit in (2, 1, 0):
         candidate = band | (1 << bit)
-        if candidate not in seen:
-            seen[candidate] = trial(candidate)
+        # the last trial's lower neighbour runs beside it, since the bracket needs it whenever the trial is too fast
+        for needed in (candidate, band) if bit == 0 else (candidate,):
+            if needed not in seen:
+                seen[needed] = trial(needed)
         frequency = seen[candidate].result()["frequency"]
         say(f"trial band {candidate}: {frequency / 1e6:.1f} MHz at VDD/2")
         if frequency <= target:
@@ -493,14 +496,15 @@ def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
 
 def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     """Release from the preset with fb PHASE_ERROR late, and settle."""
-    # the first reference edge is the detector's first, so it pairs with the first fb edge
+    # a first reference edge just ahead of the first fb edge clears the detector before release
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
-    first_ref = oscillator.first_fb(f_preset) - PHASE_ERROR - d_ref
-    t_release = first_ref - 5e-9
-    if t_release < 2e-9:
-        raise RunFailed(f"the first fb edge at {first_ref * 1e9 + 2:.1f} ns leaves no time before release")
+    t_fb = oscillator.first_fb(f_preset)
+    first_ref = t_fb + N / f_preset - PHASE_ERROR - d_ref
+    t_release = t_fb + 2e-9
+    if first_ref - t_release < 5e-9:
+        raise RunFailed(f"the preset frequency {f_preset / 1e6:.0f} MHz leaves no time between release and the first error")
     t_end = first_ref + cycles * T_REF + T_REF / 2
-    sources = reference_edges(first_ref, math.inf, t_end)
+    sources = [t_fb - d_ref - CLEAR_LEAD, *reference_edges(first_ref, math.inf, t_end)]
     controls = "\n".join([control_source("vpreset", "preset_en", t_release, vdd, False),
                           control_source("vloop", "loop_en", t_release, vdd, True)])
     body = loop_deck(oscillator, band, vdd, sources, controls)
@@ -527,18 +531,19 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
 
 
 def in_lock(oscillator, vdd, v_ctrl, v_c1, offset, d_ref, cycles, t_step=math.inf):
-    """Reference edges that meet the oscillator's fb edges offset late at the detector, with the loop enabled.
+    """Reference edges that meet the oscillator's fb edges offset late at the detector.
 
-    The first reference edge comes ahead of the first fb edge, because an fb edge with no reference edge
-    before it would leave the detector pairing each fb edge with the next reference edge.
+    The detector's flip-flops start in whatever state the operating point gives them, so the pump is
+    enabled only after the first pair of edges has reset it, and the first reference edge comes first.
     """
     frequency = oscillator.frequency_at(oscillator.vn_at(v_ctrl))
-    first_ref = oscillator.first_fb(frequency) - offset - d_ref
+    t_fb = oscillator.first_fb(frequency)
+    first_ref = t_fb - offset - d_ref
     if first_ref < 2e-9:
-        raise RunFailed(f"the first fb edge at {first_ref * 1e9 + offset * 1e9:.1f} ns comes too early to lead")
+        raise RunFailed(f"the first fb edge at {t_fb * 1e9:.1f} ns comes too early to lead")
     t_end = first_ref + cycles * T_REF + T_REF / 2
     sources = reference_edges(first_ref, t_step, t_end)
-    controls = "\n".join(["vpreset preset_en 0 0", "vloop loop_en 0 {vdd}"])
+    controls = "\n".join(["vpreset preset_en 0 0", control_source("vloop", "loop_en", t_fb + 2e-9, vdd, True)])
     initial = f".ic v(vctrl)={v_ctrl:.6f} v(xloop.vc1)={v_c1:.6f}"
     return first_ref, sources, controls, initial, t_end
 
@@ -553,6 +558,7 @@ def lock_run(folder, vdd, band, oscillator, d_ref):
     data, ref_edges, fb_edges = settling_edges(folder, "lock", vdd)
     t = data["time"]
     when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
+    when, errors = when[when > first_ref + T_REF / 2], errors[when > first_ref + T_REF / 2]
     if errors.size < LOCK_CYCLES - 2:
         raise RunFailed(f"the lock run matched {errors.size} cycles")
     # the offset is fb against the reference source, which is what a later run places
@@ -567,7 +573,7 @@ def lock_run(folder, vdd, band, oscillator, d_ref):
 
 
 def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
-    """Started at the lock run's settled state, then a reference frequency step."""
+    """Started at the lock run's settled state, then a reference frequency step once the pump's enable has settled."""
     first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, settled["vctrl"], settled["vc1"], settled["offset"],
                                                            d_ref, STEP_START + cycles)
     t_step = sources[STEP_START]
@@ -581,11 +587,11 @@ def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
                header="t_ref_s,error_s", comments="")
     # the step reaches the detector one refbuf delay after the source edge
     t_step += d_ref
-    before = when < t_step - T_REF / 2
+    before = (when < t_step - T_REF / 2) & (when > first_ref + T_REF / 2)
     if np.count_nonzero(before) < STEP_START - 2 or np.count_nonzero(when > t_step + T_REF / 2) < cycles - 2:
         raise RunFailed(f"the step run matched {np.count_nonzero(before)} cycles before the step and "
                         f"{np.count_nonzero(when > t_step + T_REF / 2)} after it")
-    return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before]))}
+    return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before][-4:]))}
 
 
 def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
@@ -690,18 +696,25 @@ def frequency_step_agreement(parameters, step):
 
 
 def run_lengths(parameters, oscillator, vdd):
-    """Release and step run lengths from the model: settled within SETTLE_BAND plus the lock window, and the
-    step response back inside a twentieth of its peak."""
+    """Release and step run lengths from the model.
+
+    The release run lasts until the model's last 64 cycles pass the lock test with half its drift and max
+    error, and the step run until the model's response stays within a twentieth of its peak.
+    """
     times = np.arange(RELEASE_CYCLES[1]) * T_REF
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     release = (loop.phase_step_error(parameters, times, PHASE_ERROR)
                + loop.frequency_step_error(parameters, times, N * F_REF / f_preset - 1))
-    outside = np.nonzero(np.abs(release) > SETTLE_BAND)[0]
-    settle = int(outside[-1]) + 1 if outside.size else 0
+    cycles = RELEASE_CYCLES[1]
+    for end in range(RELEASE_CYCLES[0], RELEASE_CYCLES[1] + 1):
+        window = release[end - 64:end]
+        if abs(np.mean(window[32:]) - np.mean(window[:32])) < 5e-12 and np.max(np.abs(window)) < 250e-12:
+            cycles = end + 4
+            break
     times = np.arange(STEP_CYCLES[1]) * T_REF
     response = np.abs(loop.frequency_step_error(parameters, times, FREQUENCY_STEP))
     back = int(np.nonzero(response > 0.05 * response.max())[0][-1]) + 1
-    return (int(np.clip(settle + 64 + 8, *RELEASE_CYCLES)), int(np.clip(back + 4, *STEP_CYCLES)))
+    return min(cycles, RELEASE_CYCLES[1]), int(np.clip(back + 4, *STEP_CYCLES))
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -755,6 +768,9 @@ def main(argv=None):
 
     phase_agreement, _ = phase_step_agreement(parameters, release)
     frequency_agreement, _ = frequency_step_agreement(parameters, step)
+    undelayed = model_parameters(blocks, lock, delay=0.0)
+    phase_undelayed, _ = phase_step_agreement(undelayed, release)
+    frequency_undelayed, _ = frequency_step_agreement(undelayed, step)
     model_charge = loop.first_correction(parameters, whole["errors"][0])
 
     figures = release["figures"]
@@ -792,6 +808,8 @@ def main(argv=None):
     print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
     print(f"phase_step_error_pct = {phase_agreement:.2f}")
     print(f"freq_step_error_pct = {frequency_agreement:.2f}")
+    print(f"phase_step_error_undelayed_pct = {phase_undelayed:.2f}")
+    print(f"freq_step_error_undelayed_pct = {frequency_undelayed:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
     print(f"transistor_first_error_ps = {whole['errors'][0] * 1e12:.1f}")
