@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop
+from model import blocks, loop
 from txpll import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -115,7 +115,7 @@ def hand_environment(folder):
     netlist.write_text("\n".join(path.read_text() for path in cells))
     osdi = sorted((pdk / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n")
-    os.environ.update({"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt",
+    os.environ.update({"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)})
 
 
@@ -124,13 +124,13 @@ def kit_cells(netlist_text, used_text):
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
     wanted = {name.lower() for name in re.findall(r"(?i)\bsg13g2_\w+", used_text)} - defined
     source = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS).read_text()
-    blocks = []
+    found_cells = []
     for name in sorted(wanted):
         found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", source)
         if not found:
             raise RunFailed(f"the kit's standard cells have no {name}")
-        blocks.append(found[0])
-    return "\n".join(blocks)
+        found_cells.append(found[0])
+    return "\n".join(found_cells)
 
 
 def deck_head(title, bench_text):
@@ -417,53 +417,37 @@ def gate_load(band, vdd):
     ])
 
 
-def block_parameters(folder, vdd, band, v_lock):
-    """Pump current, filter values and the bias pole at the lock point, for the model."""
-    omega = 2 * math.pi * BLOCK_FREQUENCY
+def bias_vn(folder, vdd, band, v_lock):
+    """vn that the bias makes at the lock point, with the ring's gate load on it."""
     body = "\n".join([
-        supply(), common_controls(), "vloop loop_en 0 {vdd}", gate_load(band, vdd),
-        "* bias and pump at the lock point, vctrl driven for the bias pole",
-        f"vctrl vctrl 0 dc {v_lock:.5f} ac 1",
+        supply(), "vbias_en bias_en 0 {vdd}", gate_load(band, vdd),
+        f"vctrl vctrl 0 {v_lock:.6f}",
         "xbias vctrl bias_en vn vp vdd vss bias",
-        "xcp_load upl upbl dnl dnbl vctrl vn vp trim2 trim1 trim0 loop_en vdd vss cp",
-        "vupl upl 0 0", "vupbl upbl 0 {vdd}", "vdnl dnl 0 0", "vdnbl dnbl 0 {vdd}",
-        "* pump copies on a bias copy, with up or dn held on into a source at the lock point",
-        f"vctrl_dc vctrl_dc 0 {v_lock:.5f}",
-        "xbias_dc vctrl_dc bias_en vn_dc vp_dc vdd vss bias",
-        "vup_on up_on 0 {vdd}", "vup_off up_off 0 0",
-        "xcp_up up_on up_off up_off up_on pump_up vn_dc vp_dc trim2 trim1 trim0 loop_en vdd vss cp",
-        "xcp_dn up_off up_on up_on up_off pump_dn vn_dc vp_dc trim2 trim1 trim0 loop_en vdd vss cp",
-        f"vpump_up pump_up 0 {v_lock:.5f}", f"vpump_dn pump_dn 0 {v_lock:.5f}",
-        "* filter driven at vctrl with vc1 grounded, and at vc1 with vctrl grounded",
-        f"vlf_a lf_a 0 dc {v_lock:.5f} ac 1", f"vlf_a1 lf_a1 0 {v_lock:.5f}",
-        "xlf_a lf_a lf_a1 vss lf",
-        f"vlf_b lf_b 0 {v_lock:.5f}", f"vlf_b1 lf_b1 0 dc {v_lock:.5f} ac 1",
-        "xlf_b lf_b lf_b1 vss lf",
     ])
-    control = [".control", "set num_threads=1", "op",
-               "let icp_up = i(vpump_up)", "let icp_dn = -i(vpump_dn)",
-               "echo icp_up $&icp_up", "echo icp_dn $&icp_dn", "let vn_lock = v(vn_dc)", "echo vn_lock $&vn_lock",
-               f"ac lin 1 {BLOCK_FREQUENCY:.6e} {BLOCK_FREQUENCY:.6e}",
-               "let ya = -i(vlf_a)", "let yb = -i(vlf_b1)",
-               "let conductance = real(ya)", f"let c2 = imag(ya)/{omega:.9e}", f"let c1 = imag(yb)/{omega:.9e}",
-               "let r = 1/conductance", "echo filter_r $&r", "echo filter_c1 $&c1", "echo filter_c2 $&c2",
-               "ac dec 50 1e5 1e11",
-               "let gain = mag(v(vn))/mag(v(vn)[0])",
-               "meas ac bias_pole when gain=0.7071067811865476 fall=1",
-               "echo bias_pole $&bias_pole",
-               ".endc", ".end"]
-    deck = "\n".join([deck_head("pump, filter and bias at the lock point", body), body, *control])
-    text = run_ngspice(deck, folder / "blocks", "blocks", 10)
-    values = {}
-    for name in ("icp_up", "icp_dn", "filter_r", "filter_c1", "filter_c2", "bias_pole", "vn_lock"):
-        found = re.findall(rf"(?m)^{name} (\S+)\s*$", text)
-        try:
-            values[name] = float(found[-1])
-        except (IndexError, ValueError):
-            raise RunFailed(f"the block run printed no {name}; see {folder / 'blocks'}") from None
-        if not math.isfinite(values[name]) or values[name] <= 0:
-            raise RunFailed(f"the block run gave {name} = {values[name]}; see {folder / 'blocks'}")
-    return values
+    control = [".control", "set num_threads=1", "op", "let vn_lock = v(vn)", "echo vn_lock $&vn_lock", ".endc", ".end"]
+    text = run_ngspice("\n".join([deck_head("bias at the lock point", body), body, *control]), folder / "bias_vn", "bias_vn", 5)
+    found = re.findall(r"(?m)^vn_lock (\S+)\s*$", text)
+    if not found:
+        raise RunFailed(f"the bias run printed no vn; see {folder / 'bias_vn'}")
+    return float(found[-1])
+
+
+def block_parameters(folder, vdd, band, v_lock, pool):
+    """Pump current, filter values and bias pole at the lock point from the model's block runs, and vn there."""
+    corner = blocks.corner_from_environment()
+
+    def held(job):
+        with SLOTS:
+            return job()
+
+    pump = pool.submit(held, lambda: blocks.pump_currents(corner, [v_lock]))
+    filter_values = pool.submit(held, lambda: blocks.filter_values(corner))
+    pole = pool.submit(held, lambda: blocks.bias_poles(corner, [(band, v_lock)]))
+    vn_lock = bias_vn(folder, vdd, band, v_lock)
+    (up,), (down,) = pump.result()
+    r, c1, c2 = filter_values.result()
+    return {"icp_up": float(up), "icp_dn": float(down), "filter_r": r, "filter_c1": c1, "filter_c2": c2,
+            "bias_pole": pole.result()[0], "vn_lock": vn_lock}
 
 
 SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
@@ -630,7 +614,7 @@ def probe_run(folder, vdd, band, v_lock):
     return {"last": float(fb_edges[-1]), "period": float(fb_edges[-1] - fb_edges[-2]), "vctrl": v_lock}
 
 
-def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco, blocks):
+def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco, measured):
     """The whole loop on transistors from the probe's state, with the reference source lead ahead of fb."""
     # a start away from the probe's vctrl moves every fb edge by the relative frequency change
     scale = 1 / (1 + kvco * (v_ctrl - probe["vctrl"]) / (N * F_REF))
@@ -657,8 +641,8 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     when, errors = when[:cycles - 1], errors[:cycles - 1]
     # charge on the filter from 5 ns before each reference edge to 5 ns before the next, when the pump is idle
     samples = np.append(when, when[-1] + T_REF) - 5e-9
-    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], blocks["filter_c1"],
-                                     blocks["filter_c2"], samples)
+    charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], measured["filter_c1"],
+                                     measured["filter_c2"], samples)
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
     power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
@@ -670,10 +654,10 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
 
 
 
-def model_parameters(blocks, lock, delay=None):
-    return loop.LoopParameters(f_ref=F_REF, n=N, icp=0.5 * (blocks["icp_up"] + blocks["icp_dn"]), kvco=lock["kvco"],
-                               r=blocks["filter_r"], c1=blocks["filter_c1"], c2=blocks["filter_c2"],
-                               bias_pole=blocks["bias_pole"], delay=delay)
+def model_parameters(measured, lock):
+    return loop.LoopParameters(f_ref=F_REF, n=N, icp=0.5 * (measured["icp_up"] + measured["icp_dn"]), kvco=lock["kvco"],
+                               r=measured["filter_r"], c1=measured["filter_c1"], c2=measured["filter_c2"],
+                               bias_pole=measured["bias_pole"])
 
 
 def phase_step_agreement(parameters, release):
@@ -744,33 +728,30 @@ def main(argv=None):
         f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
     d_ref = refbuf.result()
 
-    blocks = block_parameters(folder, vdd, band, lock["vctrl"])
-    oscillator.calibrate(blocks["vn_lock"])
+    measured = block_parameters(folder, vdd, band, lock["vctrl"], pool)
+    oscillator.calibrate(measured["vn_lock"])
     lock = oscillator.lock
-    say(f"vn at the lock point {blocks['vn_lock']:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
+    say(f"vn at the lock point {measured['vn_lock']:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
 
     say("lock run and probe run side by side")
     settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
-    parameters = model_parameters(blocks, lock)
+    parameters = model_parameters(measured, lock)
     release_cycles, step_cycles = run_lengths(parameters, oscillator, vdd)
     say(f"model: {loop.bandwidth_hz(parameters) / 1e6:.2f} MHz, {loop.peaking_db(parameters):.2f} dB; "
         f"release run {release_cycles} cycles, step run {step_cycles} cycles after the step")
 
     release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref, release_cycles)
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
-                                               TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], blocks))
+                                               TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], measured))
     step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
                                                 settled.result()["vc1"], settled.result()["offset"] + d_ref,
-                                                SETTLED_CYCLES, lock["kvco"], blocks))
+                                                SETTLED_CYCLES, lock["kvco"], measured))
     settled, release, step, whole, second = settled.result(), release.result(), step.result(), first.result(), second.result()
 
     phase_agreement, _ = phase_step_agreement(parameters, release)
     frequency_agreement, _ = frequency_step_agreement(parameters, step)
-    undelayed = model_parameters(blocks, lock, delay=0.0)
-    phase_undelayed, _ = phase_step_agreement(undelayed, release)
-    frequency_undelayed, _ = frequency_step_agreement(undelayed, step)
     model_charge = loop.first_correction(parameters, whole["errors"][0])
 
     figures = release["figures"]
@@ -788,12 +769,12 @@ def main(argv=None):
     print(f"kvco_lock_mhz_per_v = {lock['kvco'] / 1e6:.2f}")
     print(f"divider_delay_ps = {oscillator.divider_delay * 1e12:.1f}")
     print(f"refbuf_delay_ps = {d_ref * 1e12:.1f}")
-    print(f"icp_up_ua = {blocks['icp_up'] * 1e6:.3f}")
-    print(f"icp_dn_ua = {blocks['icp_dn'] * 1e6:.3f}")
-    print(f"filter_r_kohm = {blocks['filter_r'] / 1e3:.3f}")
-    print(f"filter_c1_pf = {blocks['filter_c1'] * 1e12:.3f}")
-    print(f"filter_c2_pf = {blocks['filter_c2'] * 1e12:.4f}")
-    print(f"bias_pole_mhz = {blocks['bias_pole'] / 1e6:.2f}")
+    print(f"icp_up_ua = {measured['icp_up'] * 1e6:.3f}")
+    print(f"icp_dn_ua = {measured['icp_dn'] * 1e6:.3f}")
+    print(f"filter_r_kohm = {measured['filter_r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {measured['filter_c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {measured['filter_c2'] * 1e12:.4f}")
+    print(f"bias_pole_mhz = {measured['bias_pole'] / 1e6:.2f}")
     print(f"model_bw_mhz = {loop.bandwidth_hz(parameters) / 1e6:.3f}")
     print(f"model_peaking_db = {loop.peaking_db(parameters):.3f}")
     print(f"model_pm_deg = {loop.phase_margin_deg(parameters):.2f}")
@@ -808,8 +789,6 @@ def main(argv=None):
     print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
     print(f"phase_step_error_pct = {phase_agreement:.2f}")
     print(f"freq_step_error_pct = {frequency_agreement:.2f}")
-    print(f"phase_step_error_undelayed_pct = {phase_undelayed:.2f}")
-    print(f"freq_step_error_undelayed_pct = {frequency_undelayed:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
     print(f"transistor_first_error_ps = {whole['errors'][0] * 1e12:.1f}")
@@ -836,7 +815,7 @@ if __name__ == "__main__":
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     try:
         sys.exit(main())
-    except (RunFailed, ValueError) as error:
+    except (RunFailed, blocks.RunFailed, ValueError) as error:
         stop_runs()
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)

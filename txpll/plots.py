@@ -49,7 +49,7 @@ def tuning_plot(log, out, label):
 
 def lock_plot(folder, out, label, vdd):
     names = ["time", "v(vctrl)", "v(xloop.refb)", "v(fb)"]
-    data = measure.read_wrdata(Path(folder) / "settle.txt", names)
+    data = measure.read_wrdata(Path(folder) / "release" / "release.txt", names)
     t = data["time"]
     ref = measure.crossings(t, data["v(xloop.refb)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
@@ -78,7 +78,7 @@ def main(argv=None):
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     tuning_plot(ROOT / args.vco_log, out / "tuning_tt.png", "vco bench at tt, schematic")
-    lock_plot(ROOT / args.loop_folder, out / "lock_tt.png", "settling run of the loop bench at tt, N = 12", args.vdd)
+    lock_plot(ROOT / args.loop_folder, out / "lock_tt.png", "release run of the loop bench at tt, N = 12", args.vdd)
     return 0
 
 
