@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from model import loop
+from txpll import loop_bench
+
+MEASURED = {"icp_up": 15.0e-6, "icp_dn": 15.2e-6, "filter_r": 22e3, "filter_c1": 24e-12, "filter_c2": 0.5e-12,
+            "bias_pole": 78e6, "vn_lock": 0.479}
+LOCK = {"vctrl": 0.565, "vn": 0.479, "kvco": 665e6, "kvco_vn": 2.7e9}
+PARAMETERS = loop_bench.model_parameters(MEASURED, LOCK)
+T_REF = loop_bench.T_REF
+
+
+def release_record(scale=1.0, static=12e-12, relative=-0.036, step=2e-9, claimed=None):
+    when = 40e-9 + np.arange(150) * T_REF
+    times = when - when[0]
+    model = loop.phase_step_error(PARAMETERS, times, step) + loop.frequency_step_error(PARAMETERS, times, relative)
+    f_release = loop_bench.N * loop_bench.F_REF / (1 + (relative if claimed is None else claimed))
+    errors = scale * model + static
+    errors[0] = step + static
+    return {"when": when, "errors": errors, "static": static, "f_release": f_release}
+
+
+def step_record(scale=1.0, static=-8e-12):
+    when = 30e-9 + np.arange(-10, 80) * T_REF
+    t_step = 30e-9
+    after = when > t_step
+    errors = np.full(when.size, static)
+    errors[after] += scale * loop.frequency_step_error(PARAMETERS, when[after] - t_step, loop_bench.FREQUENCY_STEP)
+    return {"when": when, "errors": errors, "t_step": t_step, "static": static}
+
+
+def test_model_parameters_take_mean_pump_current():
+    assert PARAMETERS.icp == pytest.approx(15.1e-6, rel=1e-12)
+    assert PARAMETERS.kvco == 665e6
+    assert (PARAMETERS.r, PARAMETERS.c1, PARAMETERS.c2, PARAMETERS.bias_pole) == (22e3, 24e-12, 0.5e-12, 78e6)
+
+
+def test_phase_step_agreement_of_the_model_itself():
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, release_record())
+    assert agreement == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("record", [release_record(scale=2.0), release_record(scale=-1.0), release_record(relative=0.036, claimed=-0.036)])
+def test_phase_step_agreement_catches_gain_and_sign(record):
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, record)
+    assert agreement > 40
+
+
+def test_phase_step_agreement_rejects_empty_record():
+    record = release_record()
+    record["when"], record["errors"] = record["when"][:0], record["errors"][:0]
+    with pytest.raises((ValueError, IndexError)):
+        loop_bench.phase_step_agreement(PARAMETERS, record)
+
+
+def test_frequency_step_agreement_of_the_model_itself():
+    agreement, model = loop_bench.frequency_step_agreement(PARAMETERS, step_record())
+    assert agreement == pytest.approx(0.0, abs=1e-9)
+    assert np.max(model) > 0
+
+
+@pytest.mark.parametrize("scale, expected", [(2.0, 100.0), (0.5, 50.0), (-1.0, 200.0)])
+def test_frequency_step_agreement_is_share_of_model_peak(scale, expected):
+    agreement, _ = loop_bench.frequency_step_agreement(PARAMETERS, step_record(scale=scale))
+    assert agreement == pytest.approx(expected, rel=1e-6)
+
+
+def test_frequency_step_agreement_needs_cycles_after_the_step():
+    record = step_record()
+    record["t_step"] = record["when"][-1] + T_REF
+    with pytest.raises(ValueError):
+        loop_bench.frequency_step_agreement(PARAMETERS, record)
+
+
+def table(vn):
+    return [{"vn": v, "frequency": f, "vctrl": c, "rise_time": 80e-12, "fall_time": 70e-12,
+             "buffer_delay": 86e-12, "divider_delay": 320e-12}
+            for v, f, c in zip(vn, [436e6, 543e6, 622e6, 683e6, 721e6], [0.36, 0.48, 0.6, 0.72, 0.84])]
+
+
+def test_oscillator_lock_point_and_divider_delay():
+    oscillator = loop_bench.Oscillator(table([0.421, 0.457, 0.487, 0.513, 0.532]), 1.2)
+    assert oscillator.lock["vn"] == pytest.approx(0.457 + 0.030 * 57 / 79, rel=1e-9)
+    assert oscillator.divider_delay == pytest.approx(280e-12, rel=1e-9)
+    assert oscillator.frequency_at(oscillator.lock["vn"]) == pytest.approx(600e6, rel=1e-9)
+
+
+def test_oscillator_calibration_moves_lock_point_against_vn():
+    oscillator = loop_bench.Oscillator(table([0.421, 0.457, 0.487, 0.513, 0.532]), 1.2)
+    before = oscillator.lock["vctrl"]
+    oscillator.calibrate(oscillator.lock["vn"] + 0.4e-3)
+    # a bias that gives 0.4 mV more vn than the table reaches the lock vn at a lower vctrl
+    assert oscillator.lock["vctrl"] < before
+    assert oscillator.vn_at(oscillator.lock["vctrl"]) == pytest.approx(oscillator.lock["vn"], abs=1e-7)
+    assert oscillator.vn_at(0.48) == pytest.approx(0.457, abs=1e-12)
+
+
+def test_oscillator_rejects_table_that_turns_over():
+    with pytest.raises(loop_bench.RunFailed):
+        loop_bench.Oscillator(table([0.421, 0.457, 0.487, 0.480, 0.532]), 1.2)
