@@ -440,11 +440,12 @@ def block_parameters(folder, vdd, band, v_lock, pool):
         with SLOTS:
             return job()
 
-    pump = pool.submit(held, lambda: blocks.pump_currents(corner, [v_lock]))
+    # the pump run takes at least two points, since ngspice cannot index a one-point vector
+    pump = pool.submit(held, lambda: blocks.pump_currents(corner, [v_lock, v_lock + 0.02]))
     filter_values = pool.submit(held, lambda: blocks.filter_values(corner))
     pole = pool.submit(held, lambda: blocks.bias_poles(corner, [(band, v_lock)]))
     vn_lock = bias_vn(folder, vdd, band, v_lock)
-    (up,), (down,) = pump.result()
+    up, down = (currents[0] for currents in pump.result())
     r, c1, c2 = filter_values.result()
     return {"icp_up": float(up), "icp_dn": float(down), "filter_r": r, "filter_c1": c1, "filter_c2": c2,
             "bias_pole": pole.result()[0], "vn_lock": vn_lock}
