@@ -37,8 +37,9 @@ REF_EDGE = 0.5e-9
 SEARCH_FRACTION = 0.5
 TABLE_FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 PRESET_FRACTION = 0.5
-# lead of the reference edge that clears the detector before the first fb edge
+# two reference edges ahead of the first fb edge leave the detector clear from any starting state
 CLEAR_LEAD = 1e-9
+CLEAR_GAP = 4e-9
 
 # the ring runs stop at this tap0 rise and measure over the ten periods before it
 RING_RISES = 17
@@ -53,7 +54,7 @@ SETTLE_MAX_STEP = 0.2e-9
 SCATTER_CYCLES = 32
 
 TRANSISTOR_CYCLES = 10
-SETTLED_CYCLES = 6
+SETTLED_CYCLES = 12
 SETTLED_LAST = 4
 TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 65e-9
@@ -488,7 +489,8 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     if first_ref - t_release < 5e-9:
         raise RunFailed(f"the preset frequency {f_preset / 1e6:.0f} MHz leaves no time between release and the first error")
     t_end = first_ref + cycles * T_REF + T_REF / 2
-    sources = [t_fb - d_ref - CLEAR_LEAD, *reference_edges(first_ref, math.inf, t_end)]
+    clear = t_fb - d_ref - CLEAR_LEAD
+    sources = [clear - CLEAR_GAP, clear, *reference_edges(first_ref, math.inf, t_end)]
     controls = "\n".join([control_source("vpreset", "preset_en", t_release, vdd, False),
                           control_source("vloop", "loop_en", t_release, vdd, True)])
     body = loop_deck(oscillator, band, vdd, sources, controls)
@@ -517,13 +519,13 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
 def in_lock(oscillator, vdd, v_ctrl, v_c1, offset, d_ref, cycles, t_step=math.inf):
     """Reference edges that meet the oscillator's fb edges offset late at the detector.
 
-    The detector's flip-flops start in whatever state the operating point gives them, so the pump is
-    enabled only after the first pair of edges has reset it, and the first reference edge comes first.
+    The detector's flip-flops start in whatever state the operating point gives them, so two reference
+    edges come ahead of the first fb edge and the pump is enabled only after that pair has reset it.
     """
     frequency = oscillator.frequency_at(oscillator.vn_at(v_ctrl))
     t_fb = oscillator.first_fb(frequency)
     first_ref = t_fb - offset - d_ref
-    if first_ref < 2e-9:
+    if first_ref - CLEAR_GAP < 2e-9:
         raise RunFailed(f"the first fb edge at {t_fb * 1e9:.1f} ns comes too early to lead")
     t_end = first_ref + cycles * T_REF + T_REF / 2
     sources = reference_edges(first_ref, t_step, t_end)
@@ -536,7 +538,7 @@ def lock_run(folder, vdd, band, oscillator, d_ref):
     """Started in lock at the table's lock point, for the settled vctrl and phase."""
     v_lock = oscillator.lock["vctrl"]
     first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, v_lock, v_lock, 0.0, d_ref, LOCK_CYCLES)
-    body = loop_deck(oscillator, band, vdd, sources, controls, initial)
+    body = loop_deck(oscillator, band, vdd, [first_ref - CLEAR_GAP, *sources], controls, initial)
     run_ngspice(settling_deck("settling run started in lock, event-driven oscillator", "lock", body, t_end),
                 folder / "lock", "lock", 15)
     data, ref_edges, fb_edges = settling_edges(folder, "lock", vdd)
@@ -562,7 +564,7 @@ def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
                                                            d_ref, STEP_START + cycles)
     t_step = sources[STEP_START]
     sources = reference_edges(first_ref, t_step, t_end)
-    body = loop_deck(oscillator, band, vdd, sources, controls, initial)
+    body = loop_deck(oscillator, band, vdd, [first_ref - CLEAR_GAP, *sources], controls, initial)
     run_ngspice(settling_deck("settling run in lock with a frequency step, event-driven oscillator", "step", body, t_end),
                 folder / "step", "step", 30)
     data, ref_edges, fb_edges = settling_edges(folder, "step", vdd)
@@ -614,17 +616,21 @@ def probe_run(folder, vdd, band, v_lock):
     return {"last": float(fb_edges[-1]), "period": float(fb_edges[-1] - fb_edges[-2]), "vctrl": v_lock}
 
 
-def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco, measured):
-    """The whole loop on transistors from the probe's state, with the reference source lead ahead of fb."""
+def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, kvco, measured, early=False):
+    """The whole loop on transistors from the probe's state, with the reference source lead ahead of fb.
+
+    The loop is released just after the pair of edges before the first judged one, or with early just after
+    the run's first pair, which gives the pump's enable transient (doc note loop-pump-enable) time to settle.
+    """
     # a start away from the probe's vctrl moves every fb edge by the relative frequency change
     scale = 1 / (1 + kvco * (v_ctrl - probe["vctrl"]) / (N * F_REF))
     next_fb = (probe["last"] + probe["period"]) * scale
     first_ref = next_fb - lead
-    ref_start = first_ref - math.floor((first_ref - 2e-9) / T_REF) * T_REF
-    # release just after the previous pair of edges, so that the pump's enable has settled by the first
-    t_release = first_ref - T_REF + max(lead, 0.0) + 2e-9
+    ref_start = first_ref - math.floor((first_ref - 2e-9 - CLEAR_GAP) / T_REF) * T_REF
+    t_release = (ref_start if early else first_ref - T_REF) + max(lead, 0.0) + 2e-9
     t_end = first_ref + cycles * T_REF + 2e-9
-    body = transistor_body(band, reference_source(reference_edges(ref_start, 1.0, t_end), vdd), t_release, v_ctrl, v_c1, vdd)
+    sources = [ref_start - CLEAR_GAP, *reference_edges(ref_start, 1.0, t_end)]
+    body = transistor_body(band, reference_source(sources, vdd), t_release, v_ctrl, v_c1, vdd)
     run_ngspice(transistor_deck("transistor loop started in lock", name, body, t_end), folder / name, name, 20)
     data = measure.read_wrdata(folder / name / f"{name}.txt", TRANSISTOR_VECTORS)
     t = data["time"]
@@ -644,9 +650,11 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     charges = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], measured["filter_c1"],
                                      measured["filter_c2"], samples)
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
+    enable_charge = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], measured["filter_c1"],
+                                           measured["filter_c2"], [t_release, samples[0]])[0]
     power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
-        "errors": errors, "charges": charges,
+        "errors": errors, "charges": charges, "enable_charge": float(enable_charge),
         "out_per_fb": out_count / (cycles - 1),
         "fb_period_ratio": float(np.mean(np.diff(fb_edges[:cycles])) / T_REF),
         "cycles_judged": judged, "cycles_agreeing": agreeing, "power_mw": power,
@@ -747,7 +755,7 @@ def main(argv=None):
     step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
                                                 settled.result()["vc1"], settled.result()["offset"] + d_ref,
-                                                SETTLED_CYCLES, lock["kvco"], measured))
+                                                SETTLED_CYCLES, lock["kvco"], measured, early=True))
     settled, release, step, whole, second = settled.result(), release.result(), step.result(), first.result(), second.result()
 
     phase_agreement, _ = phase_step_agreement(parameters, release)
@@ -794,6 +802,7 @@ def main(argv=None):
     print(f"transistor_first_error_ps = {whole['errors'][0] * 1e12:.1f}")
     print(f"transistor_first_charge_fc = {whole['charges'][0] * 1e15:.3f}")
     print(f"model_first_charge_fc = {model_charge * 1e15:.3f}")
+    print(f"transistor_enable_charge_fc = {whole['enable_charge'] * 1e15:.3f}")
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
