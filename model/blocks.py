@@ -89,7 +89,7 @@ def deck(corner, title, body, control):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, text, minutes=10):
+def run(corner, name, text, minutes=40):
     """Runs one deck in its own folder and returns (folder, log text)."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -401,7 +401,7 @@ def detector_run(corner, point, cycles=8):
     control = ["option rshunt=1e12", f"tran 10p {t_end:.4e} 0 50p",
                "wrdata detector.txt v(refb) v(fb) v(up) v(dn) v(vctrl)"]
     folder, _ = run(corner, f"detector_n{point.n}", deck(corner, f"detector and pump in lock, N = {point.n}", body,
-                                                         "\n".join(control)), minutes=12)
+                                                         "\n".join(control)), minutes=40)
     data = read_table(folder / "detector.txt", ["time", "v(refb)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"])
     return detector_figures(data, corner.vdd, F_REF, skip=3)
 
@@ -540,7 +540,7 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
                'echo "vn_v = $&vn_v"', 'echo "vp_v = $&vp_v"',
                "wrdata isf.txt v(xring.node0) v(xring.node4)"]
     folder, output = run(corner, "isf", deck(corner, f"ring impulse sensitivity, {kicks} kicks", body,
-                                                 "\n".join(control)), minutes=12)
+                                                 "\n".join(control)), minutes=40)
     data = read_table(folder / "isf.txt", ["time", "v(xring.node0)", "v(xring.node4)"])
     return data, np.array(times), charge, echoed(output, "vn_v")[-1], echoed(output, "vp_v")[-1]
 

@@ -79,6 +79,11 @@ RUNNING = set()
 STOPPING = threading.Event()
 
 
+# a guard against a hung run only; runs slow down several times on a loaded CI machine,
+# so it sits just under the bench's own limit in signoff/txpll.toml
+RUN_MINUTES = 70
+
+
 class RunFailed(RuntimeError):
     pass
 
@@ -221,7 +226,7 @@ def ring_point(folder, vdd, band, fraction):
                f"tran {RING_MAX_STEP:.3g} {RING_LIMIT:.3g} 0 {RING_MAX_STEP:.3g}",
                f"wrdata {name}.txt v(tap0) v(xmmd.mod1) v(fb) v(vn)", ".endc", ".end"]
     deck = "\n".join([deck_head(f"ring point, band {band} at {fraction} of vdd", body), body, *control])
-    run_ngspice(deck, folder / name, name, 10)
+    run_ngspice(deck, folder / name, name, RUN_MINUTES)
     data = measure.read_wrdata(folder / name / f"{name}.txt", ["time", "v(tap0)", "v(xmmd.mod1)", "v(fb)", "v(vn)"])
     t = data["time"]
     rises = measure.crossings(t, data["v(tap0)"], vdd / 2, "rise")
@@ -252,7 +257,7 @@ def refbuf_delay(folder, vdd):
     ])
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 20p {edges[-1] + 5e-9:.6e} 0 20p", "wrdata refbuf.txt v(refb)", ".endc", ".end"]
-    run_ngspice("\n".join([deck_head("refbuf delay", body), body, *control]), folder / "refbuf", "refbuf", 10)
+    run_ngspice("\n".join([deck_head("refbuf delay", body), body, *control]), folder / "refbuf", "refbuf", RUN_MINUTES)
     data = measure.read_wrdata(folder / "refbuf" / "refbuf.txt", ["time", "v(refb)"])
     return measure.stage_delay(np.array(edges), measure.crossings(data["time"], data["v(refb)"], vdd / 2, "rise"))
 
@@ -425,7 +430,7 @@ def bias_vn(folder, vdd, band, v_lock):
         "xbias vctrl bias_en vn vp vdd vss bias",
     ])
     control = [".control", "set num_threads=1", "op", "let vn_lock = v(vn)", "echo vn_lock $&vn_lock", ".endc", ".end"]
-    text = run_ngspice("\n".join([deck_head("bias at the lock point", body), body, *control]), folder / "bias_vn", "bias_vn", 5)
+    text = run_ngspice("\n".join([deck_head("bias at the lock point", body), body, *control]), folder / "bias_vn", "bias_vn", RUN_MINUTES)
     found = re.findall(r"(?m)^vn_lock (\S+)\s*$", text)
     if not found:
         raise RunFailed(f"the bias run printed no vn; see {folder / 'bias_vn'}")
@@ -495,7 +500,7 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
                           control_source("vloop", "loop_en", t_release, vdd, True)])
     body = loop_deck(oscillator, band, vdd, sources, controls)
     run_ngspice(settling_deck("settling run from the preset, event-driven oscillator", "release", body, t_end),
-                folder / "release", "release", 30)
+                folder / "release", "release", RUN_MINUTES)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
@@ -540,7 +545,7 @@ def lock_run(folder, vdd, band, oscillator, d_ref):
     first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, v_lock, v_lock, 0.0, d_ref, LOCK_CYCLES)
     body = loop_deck(oscillator, band, vdd, [first_ref - CLEAR_GAP, *sources], controls, initial)
     run_ngspice(settling_deck("settling run started in lock, event-driven oscillator", "lock", body, t_end),
-                folder / "lock", "lock", 15)
+                folder / "lock", "lock", RUN_MINUTES)
     data, ref_edges, fb_edges = settling_edges(folder, "lock", vdd)
     t = data["time"]
     when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
@@ -566,7 +571,7 @@ def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
     sources = reference_edges(first_ref, t_step, t_end)
     body = loop_deck(oscillator, band, vdd, [first_ref - CLEAR_GAP, *sources], controls, initial)
     run_ngspice(settling_deck("settling run in lock with a frequency step, event-driven oscillator", "step", body, t_end),
-                folder / "step", "step", 30)
+                folder / "step", "step", RUN_MINUTES)
     data, ref_edges, fb_edges = settling_edges(folder, "step", vdd)
     when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
     np.savetxt(folder / "step" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
@@ -608,7 +613,7 @@ def probe_run(folder, vdd, band, v_lock):
     """The whole loop on transistors with the loop open, for the times of its first fb edges."""
     body = transistor_body(band, "vref ref 0 0\n", 1.0, v_lock, v_lock, vdd)
     run_ngspice(transistor_deck("transistor loop, fb phase probe", "probe", body, TRANSISTOR_PROBE),
-                folder / "probe", "probe", 15)
+                folder / "probe", "probe", RUN_MINUTES)
     data = measure.read_wrdata(folder / "probe" / "probe.txt", ["time", "v(fb)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     if len(fb_edges) < 2:
@@ -631,7 +636,7 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     t_end = first_ref + cycles * T_REF + 2e-9
     sources = [ref_start - CLEAR_GAP, *reference_edges(ref_start, 1.0, t_end)]
     body = transistor_body(band, reference_source(sources, vdd), t_release, v_ctrl, v_c1, vdd)
-    run_ngspice(transistor_deck("transistor loop started in lock", name, body, t_end), folder / name, name, 20)
+    run_ngspice(transistor_deck("transistor loop started in lock", name, body, t_end), folder / name, name, RUN_MINUTES)
     data = measure.read_wrdata(folder / name / f"{name}.txt", TRANSISTOR_VECTORS)
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(xdut.xloop.refb)"], vdd / 2, "rise")
