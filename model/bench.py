@@ -202,10 +202,13 @@ def main(argv=None):
     bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
     for n in ratios:
         plant = {"vdd": vdd, "icp": fitted[n].icp, "r": r, "c1": c1, "c2": c2, "bias_start_s": BIAS_START}
+        # no lock within the bounded run prints the run's length, which fails the row, rather than
+        # voiding the loop figures above
         try:
             lock_time = lock.lock_time_us(bands, plant, n, corner.folder / "logic")
         except lock.LockError as failure:
-            raise RunFailed(f"the logic did not lock around the model at N = {n}: {failure}") from None
+            blocks.say(f"N = {n}: the logic did not lock around the model ({failure}); lock time given as the run's length")
+            lock_time = lock.RUN_CYCLES / F_REF * 1e6
         show(f"lock_n{n}_us", lock_time)
         show("lock_time_us", lock_time)
     blocks.say(f"done in {(time.monotonic() - start) / 60:.1f} min")
