@@ -368,7 +368,7 @@ cases below by arithmetic, a loop calculation and three short transistor runs at
      - α = 1.88 had been taken from the smaller unit's leg-current slope. With the new unit R_s is about
        46.5 kΩ a unit, so Icp·Kvco/N came to 1213 A·Hz/V instead of 470 and the bandwidth to about 8 MHz,
        6 MHz even at the lowest trim.
-     - α rescaled for the new unit: 0.69 at code 4.
+     - α rescaled for the new unit, and again when the leg current was lowered for the range: 0.78 at code 4.
      - The cp bench prints α at every code; the model rows bw_min, bw_max and peaking.
    * - T2
      - major
