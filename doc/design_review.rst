@@ -375,8 +375,8 @@ cases below by arithmetic, a loop calculation and three short transistor runs at
      - No single rppd and rsil mix holds 0.04 %/K at band 0 and band 7 together, because s differs between
        them (about 0.87 and 0.55 to 0.66). The middle mix leaves band 7 at +0.11 %/K, 17.8 % over 165 K,
        against about 16.6 % of room below the middle of the window.
-     - R_s is about 80 % rsil, giving the leg current about -0.24 %/K. What is left is judged by the drift row
-       rather than by a per-kelvin budget.
+     - R_s was first made about 80 % rsil (-0.24 %/K), which broke vco_fmin at ff_cold (D2), and is now about
+       29 % rsil (-0.10 %/K). What is left is judged by the drift rows, which stay open.
      - The drift row (band picked at one temperature end, target held at the other, at every corner), and the
        logic bench's cases that search on the -40 °C table and run on the 125 °C table.
    * - T3
