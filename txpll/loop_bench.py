@@ -25,7 +25,6 @@ from model import blocks, loop
 from txpll import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 N = 12
 NDIV_BITS = (1, 1, 0, 0)
@@ -124,26 +123,12 @@ def hand_environment(folder):
                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)})
 
 
-def kit_cells(netlist_text, used_text):
-    """Kit cells that the levels and the bench use but the netlist does not define."""
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-    wanted = {name.lower() for name in re.findall(r"(?i)\bsg13g2_\w+", used_text)} - defined
-    source = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS).read_text()
-    found_cells = []
-    for name in sorted(wanted):
-        found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", source)
-        if not found:
-            raise RunFailed(f"the kit's standard cells have no {name}")
-        found_cells.append(found[0])
-    return "\n".join(found_cells)
-
-
 def deck_head(title, bench_text):
     header = Path(setting("HEADER")).read_text()
     netlist_path = Path(setting("NETLIST"))
     netlist = netlist_path.read_text()
     levels = "\n".join((ROOT / "spice" / name).read_text() for name in ("ring.spice", "mmd.spice", "txpll.spice"))
-    kit = kit_cells(netlist, netlist + levels + bench_text)
+    kit = blocks.kit_cells(netlist, netlist + levels + bench_text)
     return "\n".join([f"* {title}", header, f".include {netlist_path}", kit, levels, CLOCK_PIN])
 
 
@@ -459,11 +444,15 @@ def block_parameters(folder, vdd, band, v_lock, pool):
 SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
 
 
-def settling_deck(title, name, body, t_end):
+def recorded_deck(title, name, body, t_end, max_step, vectors):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran {SETTLE_MAX_STEP:.3g} {t_end:.6e} 0 {SETTLE_MAX_STEP:.3g}",
-               f"wrdata {name}.txt " + " ".join(SETTLE_VECTORS[1:]), ".endc", ".end"]
+               f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}",
+               f"wrdata {name}.txt " + " ".join(vectors[1:]), ".endc", ".end"]
     return "\n".join([deck_head(title, body), body, *control])
+
+
+def settling_deck(title, name, body, t_end):
+    return recorded_deck(title, name, body, t_end, SETTLE_MAX_STEP, SETTLE_VECTORS)
 
 
 def settling_edges(folder, name, vdd):
@@ -603,10 +592,7 @@ TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xd
 
 
 def transistor_deck(title, name, body, t_end):
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran {TRANSISTOR_MAX_STEP:.3g} {t_end:.6e} 0 {TRANSISTOR_MAX_STEP:.3g}",
-               f"wrdata {name}.txt " + " ".join(TRANSISTOR_VECTORS[1:]), ".endc", ".end"]
-    return "\n".join([deck_head(title, body), body, *control])
+    return recorded_deck(title, name, body, t_end, TRANSISTOR_MAX_STEP, TRANSISTOR_VECTORS)
 
 
 def probe_run(folder, vdd, band, v_lock):
