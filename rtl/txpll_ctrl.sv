@@ -138,6 +138,12 @@ module txpll_ctrl
                      && ((lockwin_sync && dirty_run == 3'(DIRTY_SAMPLES - 1)) || (run_end && !run_in_bound));
   assign search_start = state == STATE_BIAS ? timer == 8'(BIAS_CYCLES - 1) : restart || lock_lost;
 
+  // the loop is released after an override's settle or a passed edge check
+  logic loop_release;
+
+  assign loop_release = (state == STATE_OVERRIDE && timer == 8'(SETTLE_CYCLES - 1))
+                        || (state == STATE_EDGE_COUNT && timer == 8'(EDGE_CYCLES - 1) && edge_pass);
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state <= STATE_BIAS;
@@ -195,14 +201,6 @@ module txpll_ctrl
               window_start <= fb_now;
               if (state == STATE_TRIAL_SETTLE) state <= STATE_TRIAL_COUNT;
               else if (state == STATE_EDGE_SETTLE) state <= STATE_EDGE_COUNT;
-              else begin
-                preset_en <= 1'b0;
-                loop_en <= 1'b1;
-                clean_run <= '0;
-                run_timer <= '0;
-                run_start <= fb_now;
-                state <= STATE_ACQUIRE;
-              end
             end
 
           // binary search at VDD/2, band 4 first
@@ -233,12 +231,7 @@ module txpll_ctrl
             if (timer == 8'(EDGE_CYCLES - 1)) begin
               timer <= '0;
               if (edge_pass) begin
-                preset_en <= 1'b0;
-                loop_en <= 1'b1;
-                clean_run <= '0;
-                run_timer <= '0;
-                run_start <= fb_now;
-                state <= STATE_ACQUIRE;
+                // released below
               end else if (moved || (check_up && band == 3'd7) || (!check_up && band == 3'd0)) begin
                 preset_sel <= 2'(PRESET_MID);
                 oor <= 1'b1;
@@ -286,6 +279,15 @@ module txpll_ctrl
 
           default: state <= STATE_BIAS;
         endcase
+
+        if (loop_release) begin
+          preset_en <= 1'b0;
+          loop_en <= 1'b1;
+          clean_run <= '0;
+          run_timer <= '0;
+          run_start <= fb_now;
+          state <= STATE_ACQUIRE;
+        end
       end
     end
   end
