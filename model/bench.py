@@ -4,10 +4,11 @@ import argparse
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from logic import lock
+from logic import lock, sim
 from model import blocks, loop, noise
 from model.blocks import F_REF, WINDOW, RunFailed
 
@@ -15,6 +16,9 @@ DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 # the bias block's start-up bound (architecture, Blocks), which the bias bench holds; the model does not simulate it
 BIAS_START = 1e-6
 JITTER_N = 12
+ISF_KICKS = 24
+# the kicks are split over runs side by side, each with its own start-up
+ISF_RUNS = 2
 STAGE_POINTS = 16
 NOISE_START, NOISE_STOP = 1e3, 1e9
 
@@ -71,21 +75,18 @@ def jitter_shares(p, corner, frequency, spectra, ring, detector, icp):
     }
 
 
-def jitter_figures(corner, point, p, isf, bias, pump, detector):
+def jitter_figures(corner, p, isf, cycle, stage, bias, pump, detector):
     """Ring sensitivity and stage noise over the cycle, then the jitter at the output by source."""
     vdd = corner.vdd
     frequency, bias_spectrum = bias
     pump_frequency, pump_on, pump_off = pump
 
-    # impulse sensitivity and the stage noise over the cycle
-    isf_data, kick_times, charge, vn, vp = isf
-    t = isf_data["time"]
-    edges = blocks.crossings(t, isf_data["v(xring.node0)"], vdd / 2)
-    phases, shifts, period = blocks.kick_response(edges, kick_times)
-    phases, sensitivity = blocks.isf_from_kicks(phases, shifts, period, charge)
-    cycle = cycle_points(isf_data, kick_times[0], vdd)
-    stage_frequency, stage_spectra = blocks.stage_noise(corner, point, [(a, b) for a, b, _ in cycle], vn, vp,
-                                                    NOISE_START, NOISE_STOP)
+    # impulse sensitivity from every kick run, and the stage noise over the first run's clean cycle
+    runs = [(blocks.crossings(data["time"], data["v(xring.node0)"], vdd / 2), kick_times, charge)
+            for data, kick_times, charge, _, _ in isf]
+    phases, sensitivity, period = blocks.isf_from_runs(runs)
+
+    stage_frequency, stage_spectra = stage
     split = [blocks.white_and_flicker(stage_frequency, spectrum) for spectrum in stage_spectra]
     white = np.array([w for w, _ in split])
     flicker = np.array([f for _, f in split])
@@ -115,99 +116,143 @@ def jitter_figures(corner, point, p, isf, bias, pump, detector):
     show("rj_ps", math.sqrt(total) * 1e12)
 
 
+def impulse_part(corner, point, first, kicks):
+    """One run of the kick plan; the first run also gives the stage noise over its clean cycle."""
+    isf = blocks.isf_run(corner, point, kicks=kicks, first=first)
+    if first:
+        return isf, None
+    data, kick_times, _, vn, vp = isf
+    cycle = cycle_points(data, kick_times[0], corner.vdd)
+    stage = blocks.stage_noise(corner, point, [(a, b) for a, b, _ in cycle], vn, vp, NOISE_START, NOISE_STOP)
+    return isf, (cycle, stage)
+
+
+def logic_build(corner):
+    start = time.monotonic()
+    sim.build(corner.folder / "logic", 1)
+    blocks.say(f"logic build took {time.monotonic() - start:.0f} s")
+
+
+def lock_times(corner, bands, pump_volts, points, filter_values, pump_run, build_run):
+    """Reset to lock for each N, with the compiled logic around the plant fitted here."""
+    up, down = pump_run.result()
+    build_run.result()
+    start = time.monotonic()
+    r, c1, c2 = filter_values
+    times = {}
+    for n, point in points.items():
+        icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
+        plant = {"vdd": corner.vdd, "icp": icp, "r": r, "c1": c1, "c2": c2, "bias_start_s": BIAS_START}
+        try:
+            times[n] = lock.lock_time_us(bands, plant, n, corner.folder / "logic")
+        except lock.LockError as failure:
+            times[n] = failure
+    blocks.say(f"lock runs took {time.monotonic() - start:.0f} s")
+    return times
+
+
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     start = time.monotonic()
     corner = blocks.corner_from_environment()
     vdd = corner.vdd
     blocks.say(f"corner {corner.name}, {vdd} V, {corner.temp} C")
-
-    # band table, pump and filter
     volts = np.array(WINDOW) * vdd
     pump_volts = np.linspace(0.25, 0.75, 11) * vdd
-    jobs = [lambda band=band: blocks.ring_table(corner, band) for band in range(8)]
-    jobs += [lambda: blocks.pump_currents(corner, pump_volts), lambda: blocks.filter_values(corner)]
-    results = blocks.in_parallel(jobs)
-    table = {band: np.array(results[band]) for band in range(8)}
-    up, down = results[8]
-    filter_values = results[9]
-    for band in range(8):
-        for fraction, frequency in zip(WINDOW, table[band]):
-            show(f"band{band}_f{round(100 * fraction)}_mhz", frequency / 1e6)
-    r, c1, c2 = filter_values
-    show("r_kohm", r / 1e3)
-    show("c1_pf", c1 * 1e12)
-    show("c2_pf", c2 * 1e12)
-    # an N that no band reaches fails the run, after the others have been measured
-    points, unreached = {}, []
-    for n in DIVIDE_RATIOS:
-        try:
-            points[n] = blocks.lock_point(table, n, vdd)
-        except RunFailed as failure:
-            blocks.say(f"N = {n}: {failure}")
-            unreached.append(n)
-    ratios = sorted(points)
-    if not ratios:
-        raise RunFailed("no band holds any N from 8 to 12 inside the window")
-    jitter_point = points.get(JITTER_N)
 
-    # lock-point runs, the long impulse-sensitivity run first
-    jobs = []
-    if jitter_point:
-        jobs += [lambda: blocks.isf_run(corner, jitter_point),
-                 lambda: blocks.bias_noise(corner, jitter_point, NOISE_START, NOISE_STOP),
-                 lambda: blocks.pump_noise(corner, jitter_point, NOISE_START, NOISE_STOP)]
-    jobs += [lambda: blocks.bias_poles(corner, [(points[n].band, points[n].vctrl) for n in ratios])]
-    jobs += [lambda n=n: blocks.detector_run(corner, points[n]) for n in ratios]
-    results = blocks.in_parallel(jobs)
-    noise_results = results[:3] if jitter_point else []
-    results = results[len(noise_results):]
-    poles = dict(zip(ratios, results[0]))
-    detectors = dict(zip(ratios, results[1:]))
+    # one pool for every run, each list submitted longest first
+    pool = ThreadPoolExecutor(max_workers=blocks.PARALLEL_RUNS)
+    try:
+        # band table, the higher bands first as they take the finer steps, then the short runs
+        band_runs = {band: pool.submit(blocks.ring_table, corner, band) for band in reversed(range(8))}
+        filter_run = pool.submit(blocks.filter_values, corner)
+        pump_run = pool.submit(blocks.pump_currents, corner, pump_volts)
+        build_run = pool.submit(logic_build, corner)
+        table = {band: np.array(band_runs[band].result()) for band in range(8)}
+        for band in range(8):
+            for fraction, frequency in zip(WINDOW, table[band]):
+                show(f"band{band}_f{round(100 * fraction)}_mhz", frequency / 1e6)
+        filter_values = filter_run.result()
+        r, c1, c2 = filter_values
+        show("r_kohm", r / 1e3)
+        show("c1_pf", c1 * 1e12)
+        show("c2_pf", c2 * 1e12)
 
-    # loop figures at each lock point
-    fitted = {}
+        # an N that no band reaches fails the run, after the others have been measured
+        points, unreached = {}, []
+        for n in DIVIDE_RATIOS:
+            try:
+                points[n] = blocks.lock_point(table, n, vdd)
+            except RunFailed as failure:
+                blocks.say(f"N = {n}: {failure}")
+                unreached.append(n)
+        ratios = sorted(points)
+        if not ratios:
+            raise RunFailed("no band holds any N from 8 to 12 inside the window")
+        jitter_point = points.get(JITTER_N)
+
+        # lock-point runs
+        impulse_runs = []
+        if jitter_point:
+            impulse_runs = [pool.submit(impulse_part, corner, jitter_point, first, ISF_KICKS // ISF_RUNS)
+                            for first in range(0, ISF_KICKS, ISF_KICKS // ISF_RUNS)]
+        bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
+        detector_runs = {n: pool.submit(blocks.detector_run, corner, points[n]) for n in ratios}
+        lock_run = pool.submit(lock_times, corner, bands, pump_volts, points, filter_values, pump_run, build_run)
+        pole_run = pool.submit(blocks.bias_poles, corner, [(points[n].band, points[n].vctrl) for n in ratios])
+        if jitter_point:
+            bias_run = pool.submit(blocks.bias_noise, corner, jitter_point, NOISE_START, NOISE_STOP)
+            pump_noise_run = pool.submit(blocks.pump_noise, corner, jitter_point, NOISE_START, NOISE_STOP)
+
+        poles = dict(zip(ratios, pole_run.result()))
+        detectors = {n: run.result() for n, run in detector_runs.items()}
+        up, down = pump_run.result()
+        lock_results = lock_run.result()
+
+        # loop figures at each lock point
+        fitted = {}
+        for n in ratios:
+            point = points[n]
+            icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
+            p = parameters(point, icp, filter_values, poles[n])
+            fitted[n] = p
+            show(f"band_n{n}", point.band)
+            show(f"vctrl_n{n}_v", point.vctrl)
+            show(f"kvco_n{n}_mhz_per_v", point.kvco / 1e6)
+            show(f"icp_n{n}_ua", icp * 1e6)
+            show(f"icp_kvco_over_n_n{n}", p.gain)
+            show(f"bias_pole_n{n}_mhz", p.bias_pole / 1e6)
+            show(f"pm_n{n}_deg", loop.phase_margin_deg(p))
+            bandwidth = loop.bandwidth_hz(p) / 1e6
+            peaking = loop.peaking_db(p)
+            show(f"bw_n{n}_mhz", bandwidth)
+            show(f"peaking_n{n}_db", peaking)
+            show("bw_min_mhz", bandwidth)
+            show("bw_max_mhz", bandwidth)
+            show("peaking_db", peaking)
+            detector = detectors[n]
+            spur = noise.spur_dbc(point.kvco, detector["ripple_v"], F_REF, p.bias_pole)
+            show(f"reset_up_n{n}_ps", detector["reset_up_s"] * 1e12)
+            show(f"reset_down_n{n}_ps", detector["reset_down_s"] * 1e12)
+            show(f"ripple_n{n}_mv", detector["ripple_v"] * 1e3)
+            show(f"spur_n{n}_dbc", spur)
+            show("spur_dbc", spur)
+
+        if jitter_point:
+            parts = [run.result() for run in impulse_runs]
+            isf = [part for part, _ in parts]
+            cycle, stage = parts[0][1]
+            jitter_figures(corner, fitted[JITTER_N], isf, cycle, stage, bias_run.result(),
+                           pump_noise_run.result(), detectors[JITTER_N])
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    # no lock within the bounded run prints the run's length, which fails the row, rather than voiding the
+    # loop figures above
     for n in ratios:
-        point = points[n]
-        icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
-        p = parameters(point, icp, filter_values, poles[n])
-        fitted[n] = p
-        show(f"band_n{n}", point.band)
-        show(f"vctrl_n{n}_v", point.vctrl)
-        show(f"kvco_n{n}_mhz_per_v", point.kvco / 1e6)
-        show(f"icp_n{n}_ua", icp * 1e6)
-        show(f"icp_kvco_over_n_n{n}", p.gain)
-        show(f"bias_pole_n{n}_mhz", p.bias_pole / 1e6)
-        show(f"pm_n{n}_deg", loop.phase_margin_deg(p))
-        bandwidth = loop.bandwidth_hz(p) / 1e6
-        peaking = loop.peaking_db(p)
-        show(f"bw_n{n}_mhz", bandwidth)
-        show(f"peaking_n{n}_db", peaking)
-        show("bw_min_mhz", bandwidth)
-        show("bw_max_mhz", bandwidth)
-        show("peaking_db", peaking)
-        detector = detectors[n]
-        spur = noise.spur_dbc(point.kvco, detector["ripple_v"], F_REF, p.bias_pole)
-        show(f"reset_up_n{n}_ps", detector["reset_up_s"] * 1e12)
-        show(f"reset_down_n{n}_ps", detector["reset_down_s"] * 1e12)
-        show(f"ripple_n{n}_mv", detector["ripple_v"] * 1e3)
-        show(f"spur_n{n}_dbc", spur)
-        show("spur_dbc", spur)
-
-    if jitter_point:
-        isf, bias, pump = noise_results
-        jitter_figures(corner, jitter_point, fitted[JITTER_N], isf, bias, pump, detectors[JITTER_N])
-
-    # reset to lock, the compiled logic around the plant fitted here
-    bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
-    for n in ratios:
-        plant = {"vdd": vdd, "icp": fitted[n].icp, "r": r, "c1": c1, "c2": c2, "bias_start_s": BIAS_START}
-        # no lock within the bounded run prints the run's length, which fails the row, rather than
-        # voiding the loop figures above
-        try:
-            lock_time = lock.lock_time_us(bands, plant, n, corner.folder / "logic")
-        except lock.LockError as failure:
-            blocks.say(f"N = {n}: the logic did not lock around the model ({failure}); lock time given as the run's length")
+        lock_time = lock_results[n]
+        if isinstance(lock_time, lock.LockError):
+            blocks.say(f"N = {n}: the logic did not lock around the model ({lock_time}); lock time given as the run's length")
             lock_time = lock.RUN_CYCLES / F_REF * 1e6
         show(f"lock_n{n}_us", lock_time)
         show("lock_time_us", lock_time)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -96,18 +97,34 @@ def run(corner, name, text, minutes=40):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     start = time.monotonic()
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RunFailed(f"{name} had not finished after {minutes} minutes; see {log}") from None
+    expired = threading.Event()
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise RunFailed(f"ngspice did not start ({error})") from None
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
+        # wait4 rather than wait, so the run's own CPU time is known while other runs go on beside it
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise RunFailed(f"{name} had not finished after {minutes} minutes; see {log}")
     output = log.read_text(errors="replace")
     bad = [line for line in output.split("\n")
            if re.match(r"(?i)^\s*(error|fatal)|.*simulation\(s\) aborted|.*timestep too small|.*no such vector", line)]
-    if result.returncode != 0 or bad:
-        raise RunFailed(f"{name} failed ({bad[0].strip() if bad else f'exit {result.returncode}'}); see {log}")
-    say(f"{name} took {time.monotonic() - start:.0f} s")
+    if process.returncode != 0 or bad:
+        raise RunFailed(f"{name} failed ({bad[0].strip() if bad else f'exit {process.returncode}'}); see {log}")
+    say(f"{name} took {time.monotonic() - start:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
     return folder, output
 
 
@@ -299,22 +316,28 @@ def pump_currents(corner, volts):
         "xcp up upb dn dnb out vn vp trim2 trim1 trim0 vdd vdd vss cp",
         "vmeter out vctrl 0",
     ])
-    points = " ".join(f"{v:.6f}" for v in volts)
-    control = [f"compose points values {points}", "let count = length(points)",
-               "let off = vector(count)", "let upon = vector(count)", "let dnon = vector(count)", "let k = 0",
-               "while k < count",
-               "  alter vctl dc = points[k]",
-               "  alter vup_in dc = 0", "  alter vdn_in dc = 0", "  op", "  let off[k] = i(vmeter)", "  destroy",
-               "  alter vup_in dc = {}".format(corner.vdd), "  op", "  let upon[k] = i(vmeter)", "  destroy",
-               "  alter vup_in dc = 0", "  alter vdn_in dc = {}".format(corner.vdd), "  op",
-               "  let dnon[k] = i(vmeter)", "  destroy",
-               "  let up_a = upon[k] - off[k]", "  let down_a = off[k] - dnon[k]",
-               '  echo "up_a = $&up_a"', '  echo "down_a = $&down_a"',
+    # three dc sweeps, each point starting from the last one's solution rather than from gmin stepping
+    volts = np.asarray(volts, dtype=float)
+    step = (volts[-1] - volts[0]) / max(volts.size - 1, 1)
+    if volts.size < 2 or not step > 0 or not np.allclose(np.diff(volts), step, rtol=0, atol=1e-9):
+        raise RunFailed(f"the pump needs two or more rising points evenly spaced ({volts})")
+    sweep = f"dc vctl {volts[0]:.6f} {volts[-1] + step / 2:.6f} {step:.6f}"
+    control = [sweep, "let off = i(vmeter)", "let swept = v(vctrl)",
+               f"alter vup_in dc = {corner.vdd}", sweep, "let upon = i(vmeter)",
+               "alter vup_in dc = 0", f"alter vdn_in dc = {corner.vdd}", sweep, "let dnon = i(vmeter)",
+               "let up_all = dc2.upon - dc1.off", "let down_all = dc1.off - dc3.dnon", "let swept = dc1.swept",
+               "let k = 0",
+               "while k < length(up_all)",
+               "  let up_a = up_all[k]", "  let down_a = down_all[k]", "  let point_v = swept[k]",
+               '  echo "point_v = $&point_v"', '  echo "up_a = $&up_a"', '  echo "down_a = $&down_a"',
                "  let k = k + 1", "end"]
     _, output = run(corner, "pump", deck(corner, "pump currents over the control window", body, "\n".join(control)))
     up, down = np.array(echoed(output, "up_a")), np.array(echoed(output, "down_a"))
-    if up.size != len(volts) or down.size != len(volts):
-        raise RunFailed("the pump run gave a current for fewer points than asked")
+    swept = np.array(echoed(output, "point_v"))
+    if up.size != volts.size or down.size != volts.size or swept.size != volts.size:
+        raise RunFailed("the pump run gave a current for other points than asked")
+    if not np.allclose(swept, volts, rtol=0, atol=1e-5):
+        raise RunFailed(f"the pump run swept {swept} rather than {volts}")
     if np.any(up <= 0) or np.any(down <= 0):
         raise RunFailed(f"a pump current has the wrong sign (up {up}, down {down})")
     return up, down
@@ -370,7 +393,7 @@ def bias_poles(corner, points):
 
 # detector, pump and filter in lock
 
-def detector_run(corner, point, cycles=8):
+def detector_run(corner, point, cycles=5, skip=1):
     """Reference and feedback aligned at the detector; returns reset pulses, vctrl ripple at f_ref and drift."""
     period = 1 / F_REF
     start = 4e-9
@@ -398,12 +421,13 @@ def detector_run(corner, point, cycles=8):
         f".ic v(vctrl)={point.vctrl:.6f} v(vc1)={point.vctrl:.6f}",
     ])
     t_end = start + cycles * period
-    control = ["option rshunt=1e12", f"tran 10p {t_end:.4e} 0 50p",
+    # both gmin steppings fail on this deck before source stepping finds the operating point, so they are skipped
+    control = ["option rshunt=1e12 gminsteps=0", f"tran 10p {t_end:.4e} 0 50p",
                "wrdata detector.txt v(refb) v(fb) v(up) v(dn) v(vctrl)"]
     folder, _ = run(corner, f"detector_n{point.n}", deck(corner, f"detector and pump in lock, N = {point.n}", body,
                                                          "\n".join(control)), minutes=40)
     data = read_table(folder / "detector.txt", ["time", "v(refb)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"])
-    return detector_figures(data, corner.vdd, F_REF, skip=3)
+    return detector_figures(data, corner.vdd, F_REF, skip=skip)
 
 
 def crossings(t, v, level, rising=True):
@@ -517,12 +541,15 @@ def pump_noise(corner, point, start=1e3, stop=1e9):
 
 # impulse sensitivity
 
-def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME + 4e-9):
-    """Ring transient with small charge kicks on node0; returns the clean waveform, kick times and vn, vp."""
+def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME + 4e-9, first=0):
+    """Ring transient with small charge kicks on node0; returns the clean waveform, kick times and vn, vp.
+
+    Kicks first to first + kicks - 1 of the plan are placed, so the plan can be shared between runs.
+    """
     period = 1 / (point.n * F_REF)
     # each kick lands 1/20 of a cycle later in the cycle than the one before, so 24 kicks span the whole
     # cycle with room for the ring's period to differ from the target's
-    times = [settle + k * (spacing * period + period / 20) for k in range(kicks)]
+    times = [settle + k * spacing * period + (first + k) * period / 20 for k in range(kicks)]
     width = 10e-12
     peak = charge / width
     pwl = ["0 0"]
@@ -539,8 +566,9 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
                f"meas tran vn_v avg v(vn) from={SETTLE_TIME:.4e}", f"meas tran vp_v avg v(vp) from={SETTLE_TIME:.4e}",
                'echo "vn_v = $&vn_v"', 'echo "vp_v = $&vp_v"',
                "wrdata isf.txt v(xring.node0) v(xring.node4)"]
-    folder, output = run(corner, "isf", deck(corner, f"ring impulse sensitivity, {kicks} kicks", body,
-                                                 "\n".join(control)), minutes=40)
+    name = f"isf{first}" if first else "isf"
+    title = f"ring impulse sensitivity, kicks {first} to {first + kicks - 1}"
+    folder, output = run(corner, name, deck(corner, title, body, "\n".join(control)), minutes=40)
     data = read_table(folder / "isf.txt", ["time", "v(xring.node0)", "v(xring.node4)"])
     return data, np.array(times), charge, echoed(output, "vn_v")[-1], echoed(output, "vp_v")[-1]
 
@@ -581,6 +609,23 @@ def isf_from_kicks(phases, shifts, period, charge):
         raise ValueError("kick phases and shifts must be finite")
     order = np.argsort(phases)
     return phases[order], -2 * np.pi * shifts[order] / period / charge
+
+
+def isf_from_runs(runs):
+    """Sensitivity over every kick of several runs, each given as (rising edges, kick times, charge),
+    sorted by phase, and the mean period of the runs."""
+    if not runs:
+        raise ValueError("isf needs at least one kick run")
+    phases, sensitivity, periods = [], [], []
+    for edges, kick_times, charge in runs:
+        found, shifts, period = kick_response(edges, kick_times)
+        found, values = isf_from_kicks(found, shifts, period, charge)
+        phases.append(found)
+        sensitivity.append(values)
+        periods.append(period)
+    phases, sensitivity = np.concatenate(phases), np.concatenate(sensitivity)
+    order = np.argsort(phases)
+    return phases[order], sensitivity[order], float(np.mean(periods))
 
 
 def periodic_interp(x, xp, fp):

@@ -212,7 +212,7 @@ def test_jitter_rejects_bad_spectra(frequency, psd):
         noise.jitter_rms(frequency, psd)
 
 
-def sine_kicks(amplitude=2e13, period=1.6e-9, charge=1e-15, kicks=24, spacing=6):
+def sine_kicks(amplitude=2e13, period=1.6e-9, charge=1e-15, kicks=24, spacing=6, offset=0.5):
     # edges of an oscillator whose sensitivity is amplitude * sin(2 pi x) [rad/C]
     edges, kick_times, t, phase_index = [], [], 0.0, 0
     for k in range(kicks + 1):
@@ -221,7 +221,7 @@ def sine_kicks(amplitude=2e13, period=1.6e-9, charge=1e-15, kicks=24, spacing=6)
             t += period
         if k == kicks:
             break
-        x = (k + 0.5) / kicks
+        x = (k + offset) / kicks
         kick_times.append(edges[-1] + x * period)
         shift = -amplitude * math.sin(2 * math.pi * x) * charge * period / (2 * math.pi)
         # the next edge still comes after the kick, then every later edge keeps the shift
@@ -237,6 +237,27 @@ def test_isf_of_a_sine():
     assert np.allclose(sensitivity, 2e13 * np.sin(2 * np.pi * phases), atol=2e13 * 0.01)
     # a kick a quarter cycle after the rising edge advances the edges
     assert sensitivity[np.argmin(np.abs(phases - 0.25))] > 0
+
+
+def test_isf_from_two_runs_in_either_order():
+    first = sine_kicks(period=1.6e-9, kicks=12, offset=0.25)
+    second = sine_kicks(period=1.62e-9, kicks=12, offset=0.75)
+    runs = [(edges, kick_times, charge) for edges, kick_times, _, charge in (first, second)]
+    phases, sensitivity, period = blocks.isf_from_runs(runs)
+    assert phases.size == 24 and np.all(np.diff(phases) > 0)
+    assert np.allclose(phases, (np.arange(24) + 0.5) / 24, atol=1e-3)
+    assert np.allclose(sensitivity, 2e13 * np.sin(2 * np.pi * phases), atol=2e13 * 0.01)
+    assert period == pytest.approx(1.61e-9, rel=1e-9)
+    swapped = blocks.isf_from_runs(runs[::-1])
+    assert np.array_equal(swapped[0], phases) and np.array_equal(swapped[1], sensitivity)
+
+
+def test_isf_from_runs_rejects_missing_runs():
+    with pytest.raises(ValueError):
+        blocks.isf_from_runs([])
+    edges, kick_times, _, charge = sine_kicks(kicks=4)
+    with pytest.raises(ValueError):
+        blocks.isf_from_runs([(edges[:3], kick_times, charge)])
 
 
 def test_ring_phase_noise_of_a_sine():
@@ -347,6 +368,13 @@ def test_white_and_flicker_split():
     white, flicker = blocks.white_and_flicker(frequency, spectrum)
     assert white == pytest.approx(1e-24, rel=0.02)
     assert flicker == pytest.approx(1e-18, rel=0.02)
+
+
+def test_run_without_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    corner = blocks.Corner("tt", 1.2, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    with pytest.raises(RunFailed):
+        blocks.run(corner, "empty", "* empty\n.end\n")
 
 
 def test_environment_must_be_complete(monkeypatch):
