@@ -316,22 +316,33 @@ def pump_currents(corner, volts):
         "xcp up upb dn dnb out vn vp trim2 trim1 trim0 vdd vdd vss cp",
         "vmeter out vctrl 0",
     ])
-    # three dc sweeps, each point starting from the last one's solution rather than from gmin stepping
+    _, output = run(corner, "pump", deck(corner, "pump currents over the control window", body,
+                                         "\n".join(pump_control(corner.vdd, volts))))
+    return pump_readings(output, volts)
+
+
+def pump_control(vdd, volts):
+    """Control lines for three dc sweeps of vctl (pump off, up on, down on) that echo each point's currents."""
     volts = np.asarray(volts, dtype=float)
     step = (volts[-1] - volts[0]) / max(volts.size - 1, 1)
     if volts.size < 2 or not step > 0 or not np.allclose(np.diff(volts), step, rtol=0, atol=1e-9):
         raise RunFailed(f"the pump needs two or more rising points evenly spaced ({volts})")
+    # each point of a sweep starts from the last one's solution rather than from gmin stepping
     sweep = f"dc vctl {volts[0]:.6f} {volts[-1] + step / 2:.6f} {step:.6f}"
-    control = [sweep, "let off = i(vmeter)", "let swept = v(vctrl)",
-               f"alter vup_in dc = {corner.vdd}", sweep, "let upon = i(vmeter)",
-               "alter vup_in dc = 0", f"alter vdn_in dc = {corner.vdd}", sweep, "let dnon = i(vmeter)",
-               "let up_all = dc2.upon - dc1.off", "let down_all = dc1.off - dc3.dnon", "let swept = dc1.swept",
-               "let k = 0",
-               "while k < length(up_all)",
-               "  let up_a = up_all[k]", "  let down_a = down_all[k]", "  let point_v = swept[k]",
-               '  echo "point_v = $&point_v"', '  echo "up_a = $&up_a"', '  echo "down_a = $&down_a"',
-               "  let k = k + 1", "end"]
-    _, output = run(corner, "pump", deck(corner, "pump currents over the control window", body, "\n".join(control)))
+    return [sweep, "let off = i(vmeter)", "let swept = v(vctrl)",
+            f"alter vup_in dc = {vdd}", sweep, "let upon = i(vmeter)",
+            "alter vup_in dc = 0", f"alter vdn_in dc = {vdd}", sweep, "let dnon = i(vmeter)",
+            "let up_all = dc2.upon - dc1.off", "let down_all = dc1.off - dc3.dnon", "let swept = dc1.swept",
+            "let k = 0",
+            "while k < length(up_all)",
+            "  let up_a = up_all[k]", "  let down_a = down_all[k]", "  let point_v = swept[k]",
+            '  echo "point_v = $&point_v"', '  echo "up_a = $&up_a"', '  echo "down_a = $&down_a"',
+            "  let k = k + 1", "end"]
+
+
+def pump_readings(output, volts):
+    """Up and down currents [A] from the log of the pump sweeps, checked against the points asked for."""
+    volts = np.asarray(volts, dtype=float)
     up, down = np.array(echoed(output, "up_a")), np.array(echoed(output, "down_a"))
     swept = np.array(echoed(output, "point_v"))
     if up.size != volts.size or down.size != volts.size or swept.size != volts.size:
@@ -547,9 +558,7 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
     Kicks first to first + kicks - 1 of the plan are placed, so the plan can be shared between runs.
     """
     period = 1 / (point.n * F_REF)
-    # each kick lands 1/20 of a cycle later in the cycle than the one before, so 24 kicks span the whole
-    # cycle with room for the ring's period to differ from the target's
-    times = [settle + k * spacing * period + (first + k) * period / 20 for k in range(kicks)]
+    times = kick_plan(settle, period, kicks, spacing, first)
     width = 10e-12
     peak = charge / width
     pwl = ["0 0"]
@@ -571,6 +580,15 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
     folder, output = run(corner, name, deck(corner, title, body, "\n".join(control)), minutes=40)
     data = read_table(folder / "isf.txt", ["time", "v(xring.node0)", "v(xring.node4)"])
     return data, np.array(times), charge, echoed(output, "vn_v")[-1], echoed(output, "vp_v")[-1]
+
+
+def kick_plan(settle, period, kicks, spacing=4, first=0):
+    """Times of kicks first to first + kicks - 1 of the plan, the first of them at settle."""
+    if kicks < 1 or first < 0 or spacing < 1 or not period > 0:
+        raise ValueError("a kick plan needs kicks, a period and a spacing of a cycle or more")
+    # each kick lands 1/20 of a cycle later in the cycle than the one before, so 24 kicks span the whole
+    # cycle with room for the ring's period to differ from the target's
+    return [settle + k * spacing * period + (first + k) * period / 20 for k in range(kicks)]
 
 
 def kick_response(edges, kick_times, skip=1):

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -260,6 +261,25 @@ def test_isf_from_runs_rejects_missing_runs():
         blocks.isf_from_runs([(edges[:3], kick_times, charge)])
 
 
+def test_kick_plan_split_in_two_keeps_every_phase():
+    period, settle = 1 / 600e6, 26e-9
+    whole = blocks.kick_plan(settle, period, 24)
+    halves = blocks.kick_plan(settle, period, 12) + blocks.kick_plan(settle, period, 12, first=12)
+    assert whole[:12] == halves[:12]
+    # kick j of the plan lands j/20 of a cycle into its cycle, in either run
+    for times in (whole, halves):
+        phases = ((np.array(times) - settle) / period) % 1
+        assert np.allclose(phases, (np.arange(24) / 20) % 1, atol=1e-9)
+    assert halves[12] == pytest.approx(settle + 0.6 * period, rel=1e-12)
+    assert np.all(np.diff(halves[12:]) == pytest.approx(4.05 * period, rel=1e-12))
+
+
+def test_kick_plan_rejects_a_bad_plan():
+    for kicks, period, spacing, first in ((0, 1e-9, 4, 0), (12, 0.0, 4, 0), (12, 1e-9, 0, 0), (12, 1e-9, 4, -1)):
+        with pytest.raises(ValueError):
+            blocks.kick_plan(20e-9, period, kicks, spacing, first)
+
+
 def test_ring_phase_noise_of_a_sine():
     x = np.arange(64) / 64
     h = 2e13 * np.sin(2 * np.pi * x)
@@ -289,6 +309,50 @@ def test_ripple_amplitude_of_sine_on_a_ramp():
     assert blocks.ripple_amplitude(t, v, 50e6, 20e-9, 15) == pytest.approx(1.5e-3, rel=1e-3)
     with pytest.raises(RunFailed):
         blocks.ripple_amplitude(t, v, 50e6, 20e-9, 30)
+
+
+def detector_record(cycles=5, ripple=0.2e-3, up_width=120e-12, down_width=70e-12, vdd=1.2):
+    # reference edges 4.15 ns into each cycle, up and down pulses from them, and vctrl settling from a 5 mV
+    # step within the first cycle onto a slow ramp with a ripple at 50 MHz
+    period = 1 / F_REF
+    t = np.arange(0, 4e-9 + cycles * period, 5e-12)
+    edges = 4.15e-9 + period * np.arange(cycles)
+    since = (t[:, None] - edges[None, :]) % period
+    since = np.where(t[:, None] >= edges[None, :], since, np.inf).min(axis=1)
+    record = {
+        "time": t,
+        "v(refb)": np.where(since < period / 2, vdd, 0.0),
+        "v(fb)": np.where(since < period / 2, vdd, 0.0),
+        "v(up)": np.where(since < up_width, vdd, 0.0),
+        "v(dn)": np.where(since < down_width, vdd, 0.0),
+        "v(vctrl)": 0.6 + 5e-3 * np.exp(-t / 1e-9) + 2e3 * t + ripple * np.sin(2 * np.pi * F_REF * t + 0.4),
+    }
+    return record
+
+
+def test_detector_figures_on_five_cycles():
+    figures = blocks.detector_figures(detector_record(), 1.2, F_REF, skip=1)
+    assert figures["ripple_v"] == pytest.approx(0.2e-3, rel=2e-3)
+    assert figures["reset_up_s"] == pytest.approx(120e-12, abs=6e-12)
+    assert figures["reset_down_s"] == pytest.approx(70e-12, abs=6e-12)
+    assert figures["slews"]["v(up)"] > 0
+    # twice the ripple reads twice
+    doubled = blocks.detector_figures(detector_record(ripple=0.4e-3), 1.2, F_REF, skip=1)
+    assert doubled["ripple_v"] == pytest.approx(0.4e-3, rel=2e-3)
+
+
+def test_detector_figures_reject_short_and_garbled_records():
+    with pytest.raises(RunFailed):
+        blocks.detector_figures(detector_record(cycles=3), 1.2, F_REF, skip=1)
+    record = detector_record()
+    record["v(dn)"] = np.zeros_like(record["time"])
+    with pytest.raises(RunFailed):
+        blocks.detector_figures(record, 1.2, F_REF, skip=1)
+    record = detector_record()
+    record["time"] = record["time"][: record["time"].size // 2]
+    record = {name: values[: record["time"].size] for name, values in record.items()}
+    with pytest.raises(RunFailed):
+        blocks.detector_figures(record, 1.2, F_REF, skip=1)
 
 
 def test_edge_jitter_of_kt_over_c():
@@ -375,6 +439,52 @@ def test_run_without_ngspice_fails(monkeypatch, tmp_path):
     corner = blocks.Corner("tt", 1.2, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
     with pytest.raises(RunFailed):
         blocks.run(corner, "empty", "* empty\n.end\n")
+
+
+PUMP_STAND_IN = """* pump sweep with known currents
+vctl vctrl 0 dc 0.3
+vup_in up_in 0 0
+vdn_in dn_in 0 0
+vmeter out vctrl 0
+bpump 0 out i = 1e-6*v(vctrl) + 10e-6*(1+0.5*v(vctrl))*v(up_in)/1.2 - 8e-6*(1+0.2*v(vctrl))*v(dn_in)/1.2
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def test_pump_sweeps_give_known_currents(tmp_path):
+    volts = np.linspace(0.25, 0.75, 11) * 1.2
+    path = tmp_path / "pump.sp"
+    path.write_text(PUMP_STAND_IN.format(control="\n".join(blocks.pump_control(1.2, volts))))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    up, down = blocks.pump_readings(result.stdout, volts)
+    assert np.allclose(up, 10e-6 * (1 + 0.5 * volts), rtol=1e-6, atol=0)
+    assert np.allclose(down, 8e-6 * (1 + 0.2 * volts), rtol=1e-6, atol=0)
+
+
+def test_pump_points_must_be_even_and_rising():
+    for volts in ([0.3], [0.6, 0.3], [0.3, 0.4, 0.6], [0.3, 0.3]):
+        with pytest.raises(RunFailed):
+            blocks.pump_control(1.2, volts)
+
+
+def test_pump_readings_reject_missing_and_garbled():
+    volts = [0.3, 0.4, 0.5]
+    good = "".join(f"point_v = {v}\nup_a = 1e-05\ndown_a = 9e-06\n" for v in volts)
+    up, down = blocks.pump_readings(good, volts)
+    assert np.all(up == 1e-5) and np.all(down == 9e-6)
+    bad = [good.replace("point_v = 0.5\n", ""),
+           good.replace("down_a", "dn_a"),
+           good.replace("point_v = 0.4", "point_v = 0.45"),
+           good.replace("up_a = 1e-05\ndown_a = 9e-06\npoint_v = 0.5", "up_a = -1e-05\ndown_a = 9e-06\npoint_v = 0.5"),
+           good.replace("up_a = 1e-05", "up_a = nan", 1),
+           ""]
+    for output in bad:
+        with pytest.raises(RunFailed):
+            blocks.pump_readings(output, volts)
 
 
 def test_environment_must_be_complete(monkeypatch):
