@@ -1,0 +1,51 @@
+# Model: the bench took twice its time a corner
+
+In the last full CI run the model bench took 766 to 821 s a corner, against the 10 minutes of the architecture's bench table, and the planted fault lf_r_tenth runs it again at every corner. A `signoff sim` of the bench at tt on this tree took 721 s of wall time and 1352 s of CPU time with the shared machine at a load of 8 to 14.
+
+The time went as follows. The eight band runs and then the pump run took the first 350 s, with the pump's 33 operating points (each from gmin stepping, 41 s) running alone after the last band. The kick run (24 kicks in 188 ns at a 10 ps maximum step, 350 s) then ran beside the detector runs and was the last to finish. The stage noise, the Verilator build of the logic (about 20 s) and the five lock runs (about 18 s) followed one after the other.
+
+## Changes
+
+Every run of a corner now goes through one pool of four ngspice processes, and each group is submitted longest first.
+
+| part | before | after |
+|---|---|---|
+| band table | bands 0 to 7, then pump and filter | bands 7 to 0, then filter, pump and the logic build in the last slots |
+| pump currents | three operating points at each of 11 points | three dc sweeps over the same 11 points |
+| kicks | one run of 24 kicks | two runs of 12 kicks side by side, each with its own 26 ns start-up |
+| stage noise | after every other run | right after the first kick run, in the same slot |
+| detector runs | 8 cycles, the first 3 left out | 5 cycles, the first left out, gmin stepping skipped |
+| lock runs | after every other run | beside the detector runs, once the pump run and the build are done |
+
+The dc sweeps start each point from the solution of the previous one, so they skip the gmin stepping of every point. Their currents agree with the separate operating points within 2e-5 at tt.
+
+Both gmin steppings fail on the detector deck at every corner (tt, ss_hot and ff_cold in the last CI run) before source stepping finds the operating point. They are now skipped, which gives the same waveform file byte for byte at tt and halves the operating point's 14 s.
+
+In the detector run the reset pulses settle within 0.01 ps after the first reference cycle, and the ripple fitted over two cycles changes by 0.1 % between one and three cycles left out. The ripple fitted over three cycles after the first is 0.6 % below the fit over cycles four to seven. With the first cycle left out, fits over two to six cycles give 0.1936 to 0.1961 mV at N = 8, so the ripple depends more on the length of the fit than on the settling.
+
+The second kick run places its kicks from 12/20 of a cycle on, in the same 1/20 steps. The ring at the lock point runs at 1659 ps against the 1667 ps of the target, so in one long run each kick had landed 0.069 of a cycle after the previous one. The second run's kicks therefore land about 0.22 of a cycle earlier than kicks 12 to 23 of the single run did, and the 24 kicks still cover the whole cycle, with a largest gap of 0.071 of a cycle against 0.068 before.
+
+## Figures
+
+At tt the band table, the filter, every lock point, Kvco, the bias poles, the bandwidths, the peaking and the lock times are unchanged. The pump currents move by at most 2e-5 (bw_n8 from 2.3673 to 2.3672 MHz).
+
+| figure | before | after |
+|---|---|---|
+| ripple, N = 8 to 12 | 0.1946 to 0.1977 mV | 0.1934 to 0.1965 mV |
+| spur_dbc, N = 8 to 12 | -62.86 to -60.70 dBc | -62.91 to -60.75 dBc |
+| isf_max_rad_per_fc | 0.0408 | 0.0416 |
+| ring_free_running_1mhz_dbc | -92.56 | -92.35 |
+| rj_ring_ps | 10.18 | 10.43 |
+| rj_ps | 31.19 | 31.27 |
+
+## Run time
+
+The same `signoff sim` at tt took 367 s of wall time and 1209 s of CPU time at a load of 8 to 10. Each band run took 67 to 80 s of CPU time, each kick run 135 to 144 s, each detector run 48 to 58 s, the pump run 5 s, the logic build 27 s and the lock runs 18 s.
+
+On four processes the bench cannot take less than a quarter of its CPU time, about 290 s. The band table (about 70 s a band) and the kick runs set that figure, and both depend on their maximum step, so they were left as they are. Three other cuts were tried at tt and not kept:
+
+- A settling time of 18 ns instead of 22 ns in the band runs saved no measurable CPU time (54 to 66 s a band under the same load) and moved the band table by up to 0.76 % (band 0 at 0.7·VDD).
+- A 100 ps maximum step in the detector run gave a ripple of 0.014 mV instead of 0.196 mV and reset pulses 16 to 26 ps longer.
+- A 15 or 20 ps maximum step in the first kick run moved the ring's period by 0.05 and 0.1 %, the kick phases by up to 0.024 and 0.056 of a cycle, and the sensitivity at the same phase by up to 16 and 27 % of its largest value.
+
+The band runs also show how much the table depends on the step. Band 0 at 0.7·VDD reads 496.3 MHz at the bench's step of 45 ps (50 steps a cycle of the previous point) and 502.9 MHz at 10 ps, measured over the same window from 22 ns on.
