@@ -49,3 +49,44 @@ On four processes the bench cannot take less than a quarter of its CPU time, abo
 - A 15 or 20 ps maximum step in the first kick run moved the ring's period by 0.05 and 0.1 %, the kick phases by up to 0.024 and 0.056 of a cycle, and the sensitivity at the same phase by up to 16 and 27 % of its largest value.
 
 The band runs also show how much the table depends on the step. Band 0 at 0.7·VDD reads 496.3 MHz at the bench's step of 45 ps (50 steps a cycle of the previous point) and 502.9 MHz at 10 ps, measured over the same window from 22 ns on.
+
+## At ss_hot
+
+The same `signoff sim` at ss_hot, on the schematic, took 398 s of wall time and 1212 s of CPU time at a load of 8 to 11. Each band run took 59 to 81 s of CPU time, each kick run 154 and 156 s, each detector run 46 to 53 s, the pump run 5 s, the logic build 32 s and the lock runs 23 s.
+
+| figure | ss_hot |
+|---|---|
+| bw_n8 to bw_n12 | 2.2249 to 1.7645 MHz |
+| peaking_n8 to peaking_n12 | 0.889 to 1.048 dB |
+| spur_dbc, N = 8 to 12 | -77.47 to -73.72 dBc |
+| lock_time_us, N = 8 to 12 | 12.22 to 12.54 us |
+| rj_ps | 40.84 ps |
+| rj_ring_ps | 12.68 ps |
+| rj_bias_lines_ps | 38.50 ps |
+| rj_pump_filter_ps | 4.95 ps |
+| rj_divider_detector_ps | 0.054 ps |
+| rj_reference_ps | 0.274 ps |
+| isf_max_rad_per_fc | 0.0386 |
+| ring_free_running_1mhz_dbc | -91.39 |
+
+Before the kick run was split, the jitter row gave 40.1 ps at ss_hot with 10.2 ps from the ring. One run of 24 kicks, repeated at ss_hot with the same stage noise and loop, gives 10.22 ps, so the split alone moved the ring's share to 12.68 ps. That is within the spread of the kick plan itself (model note on the kick phases).
+
+## Planted fault
+
+With lf_r_tenth planted in a copy of this tree, the bench at tt measures R at 2.62 kohm and prints peaking_db of 11.88 to 12.40 dB against the row's 2 dB, so the peaking row still fails. The bandwidth falls to 1.06 to 1.14 MHz and rj_ps rises to 96.0 ps. That run took 635 s of wall time and 1425 s of CPU time at a load of 8 to 12, with the band runs taking 238 to 256 s of wall time for 96 to 102 s of CPU time while other simulations held the cores.
+
+## Kick runs three cycles apart
+
+Kicks three cycles apart instead of four were tried on the kick runs alone at ss_hot and tt. Each trial took the bench's own runs at that corner, the same two runs with every kick 1/40 of a cycle later, and the two runs with kicks three cycles apart, all with the stage noise and loop of the bench's run. A kick run then took 14 to 18 % less CPU time (141 and 148 s against 170 and 173 s at ss_hot, 158 and 163 s against 193 and 197 s at tt, four runs side by side at a load of 8 to 12).
+
+| figure | corner | four cycles apart | four apart, 1/40 later | one run of 24 kicks | three cycles apart |
+|---|---|---|---|---|---|
+| isf_max_rad_per_fc | ss_hot | 0.0386 | 0.0361 | 0.0362 | 0.0367 |
+| isf_max_rad_per_fc | tt | 0.0416 | 0.0414 | 0.0408 | 0.0436 |
+| ring_free_running_1mhz_dbc | ss_hot | -91.39 | -93.01 | -93.27 | -91.90 |
+| ring_free_running_1mhz_dbc | tt | -92.35 | -92.55 | -92.56 | -92.66 |
+| rj_ring_ps | ss_hot | 12.68 | 10.52 | 10.22 | 11.95 |
+
+The tt figures of one run are those of the run before the split (first table). The tt trial took its ring deck from the run with the planted fault, whose ring deck holds no filter, so rj_ring_ps, which goes through the loop, is left out at tt. The cut was not kept, because it moved isf_max_rad_per_fc at tt by 4.9 %, beyond the 2 % spread of the plans with kicks four cycles apart.
+
+The band table was not cut. Its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
