@@ -218,7 +218,8 @@ def ring_table(corner, band, fractions=WINDOW):
     # each point starts from an operating point with the ring stopped, and the bias lines move for about
     # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
     # later points are faster, so each run ends 4.5 of the previous point's periods after the settling time
-    control = ["let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
+    # gmin stepping is skipped, because source stepping alone finds each point's operating point sooner
+    control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
                     "tran $&tstep $&tstop 0 $&tstep",

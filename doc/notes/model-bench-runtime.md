@@ -89,4 +89,22 @@ Kicks three cycles apart instead of four were tried on the kick runs alone at ss
 
 The tt figures of one run are those of the run before the split (first table). The tt trial took its ring deck from the run with the planted fault, whose ring deck holds no filter, so rj_ring_ps, which goes through the loop, is left out at tt. The cut was not kept, because it moved isf_max_rad_per_fc at tt by 4.9 %, beyond the 2 % spread of the plans with kicks four cycles apart.
 
-The band table was not cut. Its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
+## Band runs without gmin stepping
+
+Each point of a band run started from an operating point that plain Newton iteration missed and gmin stepping then found. Source stepping alone finds the same points, at all five window points of bands 0 and 7 at tt, ss_hot and ff_cold (operating points only, with vn within 1.3e-5 V of the gmin result). Run in pairs side by side at ss_hot, band 0 took 67.9 s of CPU time instead of 73.5 s and band 7 took 93.5 s instead of 96.7 s, so gmin stepping is now skipped in the band runs.
+
+A second `signoff sim` at ss_hot with that change took 567 s of wall time and 1366 s of CPU time at a load of 7 to 10. The machine was busier than during the first ss_hot run, and runs that did not change took more CPU time (detector runs 53 to 60 s against 46 to 53 s, kick runs 185 and 186 s against 154 and 156 s), so the saving shows only in the pairs above. Of the 149 printed values, 64 are unchanged and none moved by more than 0.14 %.
+
+| figure | before | after |
+|---|---|---|
+| band table, largest move | band0_f70 416.49 MHz | 416.51 MHz |
+| kvco_n8_mhz_per_v | 415.11 | 415.07 |
+| bw_n9_mhz | 2.1370 | 2.1373 |
+| bw_n12_mhz | 1.7645 | 1.7647 |
+| peaking_n9_db | 0.91356 | 0.91349 |
+| isf_max_rad_per_fc | 0.038615 | 0.038596 |
+| isf_mean_rad_per_fc | -0.0012322 | -0.0012339 |
+| rj_ring_ps | 12.679 | 12.668 |
+| rj_ps | 40.835 | 40.833 |
+
+The spur, the lock times, the lock points' bands and vctrl and the ring's period did not move. The band table was not cut further, because its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
