@@ -107,4 +107,4 @@ A second `signoff sim` at ss_hot with that change took 567 s of wall time and 13
 | rj_ring_ps | 12.679 | 12.668 |
 | rj_ps | 40.835 | 40.833 |
 
-The spur, the lock times, the lock points' bands and vctrl and the ring's period did not move. The band table was not cut further, because its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
+The lock times, the lock points' bands and vctrl, the ring's period and the worst spur (-73.72 dBc) did not move, and no other spur moved by more than 0.001 dB. The band table was not cut further, because its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
