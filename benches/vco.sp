@@ -66,8 +66,8 @@ let iphi = 0
 let failures = 0
 let delays = vector(5)
 
-* the first run length covers band 0 at its slowest, and later bands use
-* the previous band's low point, which is always slower
+* the step of each band comes from band 0 at its slowest, and later bands
+* use the previous band's low point, which is always slower
 let period = 5n
 
 let band = 0
@@ -80,15 +80,18 @@ while band < 8
   alterparam b0 = $&bit0
   let tstop = 14 * period
   let tstep = period / 50
+  let bound = period
 
   let point = 0
   while point < 3
     let frac = 0.3 + 0.2 * point
     alterparam vfrac = $&frac
 
-    * settle 4 cycles, measure over the next 8; a band slower than the one
-    * before it gets a second, three times longer run
-    let length = tstop
+    * settle 4 cycles and measure over the next 8, which end near 12.5
+    * periods; the run ends 13.5 periods of the point below, which is slower,
+    * and a band slower than the one before it gets a second run of 42
+    * periods of its step's period
+    let length = 13.5 * bound
     let attempt = 0
     while attempt < 2
       reset
@@ -101,7 +104,7 @@ while band < 8
       if tend < 0
         if attempt < 2
           destroy all
-          let length = 3 * length
+          let length = 3 * tstop
         end
       else
         let attempt = 2
@@ -120,6 +123,8 @@ while band < 8
     if freq = 0
       echo "meas failed at band $&band point $&point"
       let failures = failures + 1
+    else
+      let bound = 1 / freq
     end
 
     * unit leg current, from the two pump legs of each polarity
