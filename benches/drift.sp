@@ -53,8 +53,9 @@ let failures = 0
 let freq = 0
 
 * the temperature is set after each reset, which would otherwise restore the
-* corner's own; a run too short for a slower ring gets a second, three times
-* longer one
+* corner's own; a run too short for a slower ring gets a second one of 14
+* periods measured over its own rises 3 to 5, then one of 42 periods of the
+* step's period, all at the same step
 let tnow = 27
 let period = 2n
 
@@ -72,9 +73,9 @@ while side < 2
     alterparam b0 = $&bit0
     alterparam vfrac = 0.5
     let tstep = period / 45
-    let length = 14 * period
+    let length = 13.5 * period
     let attempt = 0
-    while attempt < 2
+    while attempt < 3
       reset
       option temp = $&tnow
       tran $&tstep $&length
@@ -84,12 +85,21 @@ while side < 2
       meas tran tend when v(tap0)=$&vh rise=13
       let attempt = attempt + 1
       if tend < 0
-        if attempt < 2
+        if attempt < 3
+          let rise_c = -1
+          if tstart > 0
+            meas tran rise_c when v(tap0)=$&vh rise=3
+          end
+          let length = 42 * period
+          if attempt = 1
+            if rise_c > 0
+              let length = 7 * (tstart - rise_c)
+            end
+          end
           destroy all
-          let length = 3 * length
         end
       else
-        let attempt = 2
+        let attempt = 3
       end
     end
     let freq = 0
@@ -165,7 +175,7 @@ while side < 2
       let tstep = period / 45
       let length = 14 * period
       let attempt = 0
-      while attempt < 2
+      while attempt < 3
         reset
         option temp = $&tnow
         tran $&tstep $&length
@@ -175,12 +185,21 @@ while side < 2
         meas tran tend when v(tap0)=$&vh rise=13
         let attempt = attempt + 1
         if tend < 0
-          if attempt < 2
+          if attempt < 3
+            let rise_c = -1
+            if tstart > 0
+              meas tran rise_c when v(tap0)=$&vh rise=3
+            end
+            let length = 42 * period
+            if attempt = 1
+              if rise_c > 0
+                let length = 7 * (tstart - rise_c)
+              end
+            end
             destroy all
-            let length = 3 * length
           end
         else
-          let attempt = 2
+          let attempt = 3
         end
       end
       let f_b = 0
