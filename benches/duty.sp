@@ -62,43 +62,78 @@ set num_threads=1
 let duty = vector(2)
 let freq = vector(2)
 let failures = 0
+let band7_period = 0
 
-let point = 0
-while point < 2
-  if point = 0
+* band 7 runs first, so that its period can bound band 0's coarse run
+let point = 1
+while point > -1
+  if point = 1
+    alterparam band = 7
+    alterparam vfrac = 0.7
+    let step = 30p
+    let stop = 9n
+    let long_stop = 24n
+    let rise_lo = 3
+    let rise_hi = 5
+    let first_rise = 10
+  else
     alterparam band = 0
     alterparam vfrac = 0.3
     let step = 80p
     let stop = 60n
-  else
-    alterparam band = 7
-    alterparam vfrac = 0.7
-    let step = 30p
-    let stop = 24n
+    if band7_period > 0
+      let stop = 48 * band7_period
+      if stop > 60n
+        let stop = 60n
+      end
+    end
+    let long_stop = 60n
+    let rise_lo = 8
+    let rise_hi = 12
+    let first_rise = 14
   end
-  reset
+  let last_rise = first_rise + 10
 
-  * a coarse run finds the settled period over cycles 8 to 12, so the main
-  * run can take 40 steps a cycle and end 25 cycles after start
-  tran $&step $&stop
-  let rise_a = -1
-  let rise_b = -1
-  meas tran rise_a when v(clk_out)={vdd/2} rise=8
-  meas tran rise_b when v(clk_out)={vdd/2} rise=12
+  * the coarse run finds the period for the main run's step; a run too
+  * short for its rises is repeated at the full length with the same step
+  let attempt = 0
+  while attempt < 2
+    reset
+    tran $&step $&stop
+    let rise_a = -1
+    let rise_b = -1
+    meas tran rise_a when v(clk_out)={vdd/2} rise=$&rise_lo
+    meas tran rise_b when v(clk_out)={vdd/2} rise=$&rise_hi
+    let attempt = attempt + 1
+    if rise_b < 0
+      if attempt < 2
+        destroy all
+        let stop = long_stop
+      end
+    else
+      let attempt = 2
+    end
+  end
   if rise_a < 0 or rise_b < 0
     let failures = failures + 1
     let period = stop / 12
   else
-    let period = (rise_b - rise_a) / 4
+    let period = (rise_b - rise_a) / (rise_hi - rise_lo)
   end
+
+  * band 0 settles slowly with the bias lines and is averaged over cycles
+  * 14 to 23; band 7 settles within 0.01 point of duty by cycle 6 and is
+  * averaged over cycles 10 to 19
   let step = period / 40
-  let stop = 25 * period
+  let stop = (last_rise + 1) * period
+  if point = 1
+    let band7_period = period
+  end
   tran $&step $&stop
 
-  * mean duty over cycles 14 to 23
   let high = 0
-  let k = 14
-  while k < 24
+  let k = first_rise
+  while k < last_rise
     let up = -1
     let down = -1
     meas tran up when v(clk_out)={vdd/2} rise=$&k
@@ -112,15 +147,16 @@ while point < 2
   end
   let first = -1
   let last = -1
-  meas tran first when v(clk_out)={vdd/2} rise=14
-  meas tran last when v(clk_out)={vdd/2} rise=24
+  meas tran first when v(clk_out)={vdd/2} rise=$&first_rise
+  meas tran last when v(clk_out)={vdd/2} rise=$&last_rise
   if first < 0 or last < 0
     let failures = failures + 1
   else
     let duty[point] = 100 * high / (last - first)
     let freq[point] = 10 / (last - first) / 1e6
   end
-  let point = point + 1
+  destroy all
+  let point = point - 1
 end
 
 if failures > 0

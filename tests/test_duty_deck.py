@@ -1,0 +1,63 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/duty.sp"
+
+
+def run(tmp_path, duty_band0, duty_band7, period_band0="4n", period_band7="1.25n", flat=False):
+    """Run the duty bench's control lines on a clock of known duty and period for each band."""
+    text = DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    if flat:
+        clock = "vclk clk_out 0 0"
+    else:
+        # 20 ps edges, so the high time at VDD/2 is the pulse width plus 20 ps
+        clock = "vclk clk_out 0 pulse(0 {vdd} 0.3n 20p 20p {width} {per})"
+    deck = f"""duty bench control lines on a clock of known duty
+.param vdd=1.2
+.param vfrac=0.3 band=0
+.param per={{{period_band0} + ({period_band7} - {period_band0}) * band / 7}}
+.param share={{{duty_band0} + ({duty_band7} - {duty_band0}) * band / 7}}
+.param width={{share * per - 20p}}
+vsup vdd 0 {{vdd}}
+{clock}
+rclk clk_out 0 1meg
+{control}
+.end
+"""
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def test_known_duty_and_frequency(tmp_path):
+    _, figures = run(tmp_path, 0.4, 0.6)
+    assert figures["band"] == [0, 7]
+    assert figures["duty_pct"] == pytest.approx([40.0, 60.0], abs=0.05)
+    assert figures["f_mhz"] == pytest.approx([250.0, 800.0], rel=1e-3)
+
+
+def test_duty_follows_each_band_in_both_orders(tmp_path):
+    _, figures = run(tmp_path, 0.6, 0.45)
+    assert figures["duty_pct"] == pytest.approx([60.0, 45.0], abs=0.05)
+
+
+def test_slow_band_7_takes_the_long_coarse_run(tmp_path):
+    # a 2.5 ns band 7 has no fifth rise in its 9 ns coarse run
+    _, figures = run(tmp_path, 0.45, 0.55, period_band7="2.5n")
+    assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
+    assert figures["f_mhz"] == pytest.approx([250.0, 400.0], rel=1e-3)
+
+
+def test_missing_clock_fails(tmp_path):
+    result, figures = run(tmp_path, 0.5, 0.5, flat=True)
+    assert "duty edges not found" in result.stdout
+    assert all(not 47 <= value <= 53 for value in figures["duty_pct"])
