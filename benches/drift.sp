@@ -163,10 +163,19 @@ while side < 2
     alterparam b0 = $&bit0
 
     * secant search on the control voltage from the middle of the window,
-    * the first step from the band's frequency at the picking temperature
+    * starting from the band's frequency at the holding temperature; the
+    * first step takes the frequency to move by 1.1 times itself over the
+    * supply, about what the vco bench measures over the window, and the
+    * search stops within 0.1 % of the target
     let v_a = 0.5
     let f_a = fmid[8 * (1 - side) + pick]
-    let v_b = 0.5 + 0.2 * (target - f_a) / f_a
+    let v_b = 0.5 + (target - f_a) / (1.1 * f_a)
+    if v_b < 0.1
+      let v_b = 0.1
+    end
+    if v_b > 0.9
+      let v_b = 0.9
+    end
     let f_b = 0
     let period = 1 / target
     let step = 0
@@ -234,6 +243,9 @@ while side < 2
         let f_a = f_b
         let v_b = v_next
         let step = step + 1
+        if abs(f_a - target) < 1e-3 * target
+          let step = 4
+        end
       end
     end
     let target_mhz = target / 1e6
