@@ -1,0 +1,106 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/vco.sp"
+T0 = 0.4e-9
+
+
+def run(tmp_path, middle_mhz, dead=False):
+    """Run the vco bench's control lines on five ideal taps with a known period T0 + K/I_leg.
+
+    The unit leg current is 10 uA * (1 + vfrac), so the window ends and middle carry 13, 17 and
+    15 uA, and K is set so that each band runs at its given frequency at VDD/2.
+    """
+    text = DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    table = " ".join(f"{value}e6" for value in middle_mhz)
+    middle = "{" + " + ".join(f"{value}e6 * (band == {index})" for index, value in enumerate(middle_mhz)) + "}"
+    taps = []
+    for index in range(5):
+        low, high = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
+        delay = f"{{0.2n + {index} * per / 10}}"
+        taps.append(f"vtap{index} tap{index} 0 pulse({low} {high} {delay} 10p 10p {{per / 2 - 10p}} {{per}})")
+    if dead:
+        taps[0] = "vtap0 tap0 0 0"
+    deck = f"""vco bench control lines on ideal taps ({table})
+.param vdd=1.2
+.param vfrac=0.5 b2=1 b1=1 b0=1 full=0
+.param band={{4 * b2 + 2 * b1 + b0}}
+.param fmid={middle}
+.param ileg={{10u * (1 + vfrac)}}
+.param slope={{(1 / fmid - {T0}) * 15u}}
+.param per={{full > 0.5 ? 1 / 3e9 : {T0} + slope / ileg}}
+vsup vdd 0 {{vdd}}
+{chr(10).join(taps)}
+rtap0 tap0 0 1meg
+vpn pumpn 0 0.1
+bpn pumpn 0 i={{2 * ileg}}
+vpp pumpp 0 {{vdd - 0.1}}
+bpp 0 pumpp i={{2 * ileg}}
+{control}
+.end
+"""
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def expected(middle_hz, vfrac):
+    slope = (1 / middle_hz - T0) * 15e-6
+    return 1 / (T0 + slope / (10e-6 * (1 + vfrac)))
+
+
+MIDDLE = [400, 470, 540, 610, 680, 750, 820, 890]
+
+
+def test_known_ring(tmp_path):
+    _, figures = run(tmp_path, MIDDLE)
+    for name, vfrac in (("f_lo_mhz", 0.3), ("f_mid_mhz", 0.5), ("f_hi_mhz", 0.7)):
+        assert figures[name] == pytest.approx([expected(m * 1e6, vfrac) / 1e6 for m in MIDDLE], rel=2e-3)
+    assert figures["t0_ps"] == pytest.approx([400] * 8, abs=4)
+    assert figures["s_mid"] == pytest.approx([1 - m * 1e6 * T0 for m in MIDDLE], abs=3e-3)
+    assert figures["i_leg_lo_ua"] == pytest.approx([13], rel=1e-3)
+    assert figures["i_leg_hi_ua"] == pytest.approx([17], rel=1e-3)
+    assert figures["ip_leg_mid_ua"] == pytest.approx([15], rel=1e-3)
+    assert figures["f_unstarved_mhz"] == pytest.approx([3000], rel=2e-3)
+    tap_ps = 1e12 / expected(890e6, 0.5) / 10
+    for index in range(5):
+        assert figures[f"tap_delay{index}_ps"] == pytest.approx([tap_ps], abs=2)
+    assert figures["failures"] == [0]
+
+
+def test_overlap_and_lock_points(tmp_path):
+    _, figures = run(tmp_path, MIDDLE)
+    lo = [expected(m * 1e6, 0.3) for m in MIDDLE]
+    hi = [expected(m * 1e6, 0.7) for m in MIDDLE]
+    overlap = []
+    for band in range(7):
+        narrow = min(hi[band] - lo[band], hi[band + 1] - lo[band + 1])
+        overlap.append(100 * (hi[band] - lo[band + 1]) / narrow)
+    assert figures["overlap_pct"] == pytest.approx(overlap, abs=0.3)
+    assert figures["fmin_mhz"] == pytest.approx([lo[0] / 1e6], rel=2e-3)
+    assert figures["fmax_mhz"] == pytest.approx([hi[7] / 1e6], rel=2e-3)
+    # 400 MHz sits on band 0; 450 MHz is nearer band 1 (470) than band 0 (400)
+    assert figures["lock_band"][:2] == [0, 1]
+
+
+def test_band_slower_than_the_one_below(tmp_path):
+    # band 4 slower than band 3 takes the long second run and counts as a negative overlap
+    middle = [400, 470, 540, 610, 430, 750, 820, 890]
+    _, figures = run(tmp_path, middle)
+    assert figures["f_mid_mhz"][4] == pytest.approx(430, rel=2e-3)
+    assert figures["overlap_pct"][3] < 0
+    assert figures["failures"] == [0]
+
+
+def test_dead_tap_is_counted(tmp_path):
+    _, figures = run(tmp_path, MIDDLE, dead=True)
+    assert figures["failures"][0] > 0
