@@ -31,11 +31,42 @@ The shortened duty deck and the previous one were run side by side with signoff 
 
 The band-0 figures are the same to every printed digit in both decks, because band 0 keeps its step and its window. The band-7 duty moves by -0.026 to +0.009 point and its frequency by -0.05 to -0.11 %, because its period now comes from rises 3 to 5 and its window is cycles 10 to 19. The CPU time of each run was within 6 s of its wall time, and the time points fell from about 3900 to 3250 a sample, so a sample still costs about 35 ms of CPU time a point and 110 to 160 s in all.
 
+## Duty operating point
+
+Every duty run starts from the transient operating point, with two ring nodes held by .ic. By default ngspice tries Newton iteration, then dynamic and true gmin stepping, then source stepping. A profile of sample 1 at ss_hot (the deck that signoff sim wrote, run by hand with rusage after each run, load average about 6) gave 126 s of CPU time. The four operating points took 3591, 2693, 3528 and 2050 iterations, which is 49 s at about 4 ms an iteration for the 1309 equations. Gmin stepping failed in both coarse runs and succeeded in both main runs, which start from the state the coarse run left.
+
+Source stepping alone finds band 7's operating point in about 330 iterations, and the coarse period comes out the same to all seven digits that the measurement keeps. Band 7's runs therefore skip gmin stepping (option gminsteps=0). Band 0 keeps the default, because its figure depends on the path to its operating point. With source stepping alone in band 0's coarse run, its period moved by 0.13 %, the main run's step with it, and the band-0 duty of sample 1 from 51.053 to 50.782 %. With source stepping in all four runs it went to 50.869 %. The next check ran both decks with signoff sim at ss_hot, two samples at a time, at a load average of 8 to 13.
+
+| sample | band 7 MHz, before | band 7 MHz, after | band 7 duty %, before | band 7 duty %, after | CPU s, before | CPU s, after |
+|---|---|---|---|---|---|---|
+| 1 | 785.990 | 785.969 | 51.8917 | 51.8927 | about 144 | 113 |
+| 2 | 768.778 | 768.778 | 51.2805 | 51.2804 | about 160 | 114 |
+| 3 | 775.529 | 775.555 | 51.2325 | 51.2341 | 148 | 126 |
+| 4 | 775.573 | 775.581 | 53.1328 | 53.1361 | 111 | 98 |
+
+All band-0 figures are unchanged to the printed digits. CPU times marked "about" are the wall time less 3 s, since those runs were not sampled.
+
+## Band 0 cost and accuracy
+
+Band 0's two runs are now most of a sample (in the profile 21 s of operating point and 48 s of transient out of 126 s). They are kept as they are, because any change to them moves the band-0 figure by up to 0.3 point.
+
+That figure is not converged in the step. Runs of band 0 alone from the deck of sample 1 at ss_hot, made by hand with source stepping and a fixed step, gave these single-cycle duties over cycles 14 to 23.
+
+| step | single cycles, % | duty % | MHz |
+|---|---|---|---|
+| 100 ps (the bench, 40 steps a cycle) | 50.62 to 51.37 | 51.053 | 251.562 |
+| 80 ps | 50.75 to 51.04 | 50.914 | 251.860 |
+| 40 ps | 50.81 to 50.82 | 50.822 | 252.525 |
+| 25 ps | 50.83 to 50.84 | 50.842 | 252.674 |
+
+The band-0 runs at 40 and 25 ps took 62 and 83 s of CPU time at a load average of about 10. Band 7 at 32 ps gives single cycles within ±0.02 point. The clk_out edges come from the same output buffer in both bands, so the error follows the absolute step and not the steps a cycle, and the band-0 figure of the bench lies about 0.2 point high and 0.4 % low in frequency. The 40 ps run also shows that band 0 settles over about 11 cycles (268 MHz at cycle 3, 250.9 at cycle 7 and 252.5 from cycle 11 on), so the window of cycles 14 to 23 is needed.
+
 ## Rejected ways
 
 | way | result |
 |---|---|
 | stop the run at the 13th edge with ngspice's `stop when` and `resume` | bands 1 to 7 agreed to 1e-6, but band 0 at 0.7·VDD (20 steps a cycle) moved from 498.40 to 495.88 MHz, and T0 and s of band 0 by 4.6 % and 1.0 % |
+| one run a band at a fixed 30 ps (band 7) and 80 ps (band 0), source stepping throughout, no coarse runs | 66 to 73 s of CPU time a sample at ss_hot (samples 1 to 4, load average about 10), band 7 moved by +0.011 to +0.027 point and band 0 by -0.18 to +0.17 point |
 | KLU in place of Sparse | 16 % faster on one vco run, and band 0 at 0.7·VDD moved from 498.40 to 497.54 MHz |
 
 Band 0 at the top of the window in the vco bench runs at 20 steps a cycle and its frequency is sensitive to rounding at the 0.2 to 0.5 % level, so no change of solver or step pattern was kept.
