@@ -10,7 +10,7 @@ The trajectory does not depend on the end time while the step is kept, so every 
 
 ## Drift search
 
-The search for the control voltage that holds 400 or 600 MHz used to make four secant steps from VDD/2, the first one taking the frequency to move by five times itself over the supply. The bands move by about 1.1 times their frequency over the supply (vco bench), so that step went about a fifth of the way, and after four steps the frequency still missed the target by up to 0.18 % at tt. The first step now takes 1.1 times the frequency, and the search stops once a step lands within 0.1 % of the target, which is about the scatter of the measurement itself from one step to the next. At tt the four searches took 2, 4, 2 and 2 runs in place of 16, and every end frequency lies within 0.06 % of its target. The control voltages moved by -0.00045, -0.0019, +0.0005 and -0.00014 of VDD. The largest of them (0.657 of VDD, 600 MHz picked at 125 °C and held at -40 °C) moved away from its 0.7 limit, and the one that moved most (0.163 to 0.161, 600 MHz picked at -40 °C) was already below its 0.3 limit and now ends at 599.99 MHz in place of 601.10 MHz.
+The search for the control voltage that holds 400 or 600 MHz used to make four secant steps from VDD/2, the first one taking the frequency to move by five times itself over the supply. The bands move by about 1.1 times their frequency over the supply (vco bench), so that step went about a fifth of the way, and after four steps the frequency still missed the target by up to 0.18 % at tt. The first step now takes 1.1 times the frequency, and the search stops once a step lands within 0.1 % of the target, which is about the scatter of the measurement itself from one step to the next. At tt the four searches took 2, 4, 2 and 2 runs in place of 16, and every end frequency lies within 0.1 % of its target (399.78, 599.99, 400.38 and 599.98 MHz). The control voltages moved by -0.00045, -0.0019, +0.0005 and -0.00014 of VDD. The largest of them (0.657 of VDD, 600 MHz picked at 125 °C and held at -40 °C) moved away from its 0.7 limit, and the one that moved most (0.163 to 0.161, 600 MHz picked at -40 °C) was already below its 0.3 limit and now ends at 599.99 MHz in place of 601.10 MHz.
 
 ## Duty
 
@@ -60,6 +60,21 @@ That figure is not converged in the step. Runs of band 0 alone from the deck of 
 | 25 ps | 50.83 to 50.84 | 50.842 | 252.674 |
 
 The band-0 runs at 40 and 25 ps took 62 and 83 s of CPU time at a load average of about 10. Band 7 at 32 ps gives single cycles within ±0.02 point. The clk_out edges come from the same output buffer in both bands, so the error follows the absolute step and not the steps a cycle, and the band-0 figure of the bench lies about 0.2 point high and 0.4 % low in frequency. The 40 ps run also shows that band 0 settles over about 11 cycles (268 MHz at cycle 3, 250.9 at cycle 7 and 252.5 from cycle 11 on), so the window of cycles 14 to 23 is needed.
+
+## Run times
+
+The previous decks (main) and the present ones were timed with signoff sim on the schematic. Wall time is that of signoff sim, and CPU time that of its ngspice run, sampled every 2 s.
+
+| bench | corner | deck | wall s | CPU s | load average |
+|---|---|---|---|---|---|
+| vco | tt | previous | 395 | 378 | 9 to 12 |
+| vco | tt | present | 358 | 319 | about 10 |
+| drift | tt | previous | 595 | 575 | 9 to 12 |
+| drift | tt | present | 483 | 463 | 7 to 10 |
+| duty, one sample | ss_hot | previous | 136 to 173 | 134 to 167 | 10 to 13 |
+| duty, one sample | ss_hot | present | 103 to 132 | 98 to 126 | 8 to 10 |
+
+The vco figures of both decks agree to every printed digit (100 figures). In the drift bench only the search results differ, as described above.
 
 ## Rejected ways
 
