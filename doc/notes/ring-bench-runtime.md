@@ -1,6 +1,6 @@
 # Ring benches: run time
 
-The vco, duty and drift benches each time the ring over a count of edges in a transient that starts from a held node and the bias at its operating point. Their cost is set by the number of time points, which is the run length over the maximum step, so the runs now end shortly after the last edge that is measured, and the maximum step of every figure that is already settled is kept.
+The vco, duty and drift benches each time the ring over a count of edges in a transient that starts from a held node and the bias at its operating point. Their cost is set by the number of time points, which is the run length over the maximum step, and in the duty bench also by its operating points. The runs now end shortly after the last edge that is measured, and the maximum step of every figure that is already settled is kept.
 
 ## Run lengths
 
@@ -22,7 +22,7 @@ Band 0 at 0.3·VDD keeps its coarse run (80 ps step, rises 8 to 12) and its main
 
 The shortened duty deck and the previous one were run side by side with signoff sim at ss_hot on mismatch samples 1 to 4 (schematic, one core each, load average 10 to 13 on the 8 threads of the machine).
 
-| sample | band 0 MHz | band 0 duty % | band 7 MHz, previous | band 7 MHz, now | band 7 duty %, previous | band 7 duty %, now | wall s, previous | wall s, now |
+| sample | band 0 MHz | band 0 duty % | band 7 MHz, previous | band 7 MHz, shortened | band 7 duty %, previous | band 7 duty %, shortened | wall s, previous | wall s, shortened |
 |---|---|---|---|---|---|---|---|---|
 | 1 | 251.562 | 51.0533 | 786.367 | 785.990 | 51.8982 | 51.8917 | 172 | 147 |
 | 2 | 242.156 | 50.6498 | 769.117 | 768.778 | 51.2883 | 51.2805 | 173 | 163 |
@@ -59,7 +59,7 @@ That figure is not converged in the step. Runs of band 0 alone from the deck of 
 | 40 ps | 50.81 to 50.82 | 50.822 | 252.525 |
 | 25 ps | 50.83 to 50.84 | 50.842 | 252.674 |
 
-The band-0 runs at 40 and 25 ps took 62 and 83 s of CPU time at a load average of about 10. Band 7 at 32 ps gives single cycles within ±0.02 point. The clk_out edges come from the same output buffer in both bands, so the error follows the absolute step and not the steps a cycle, and the band-0 figure of the bench lies about 0.2 point high and 0.4 % low in frequency. The 40 ps run also shows that band 0 settles over about 11 cycles (268 MHz at cycle 3, 250.9 at cycle 7 and 252.5 from cycle 11 on), so the window of cycles 14 to 23 is needed.
+The band-0 runs at 40 and 25 ps took 62 and 83 s of CPU time at a load average of about 10. Band 7 at 32 ps gives single cycles within ±0.02 point. The clk_out edges come from the same output buffer in both bands, so the error follows the absolute step and not the steps a cycle, and the band-0 figure of the bench lies about 0.2 point high and 0.4 % low in frequency in this sample. The 40 ps run also shows that band 0 settles over about 11 cycles (268 MHz at cycle 3, 250.9 at cycle 7 and 252.5 from cycle 11 on), so the window of cycles 14 to 23 is needed.
 
 ## Run times
 
@@ -71,7 +71,7 @@ The previous decks (main) and the present ones were timed with signoff sim on th
 | vco | tt | present | 358 | 319 | about 10 |
 | drift | tt | previous | 595 | 575 | 9 to 12 |
 | drift | tt | present | 483 | 463 | 7 to 10 |
-| duty, one sample | ss_hot | previous | 136 to 173 | 134 to 167 | 10 to 13 |
+| duty, one sample | ss_hot | previous | 136 to 173 | 134 to 170 | 10 to 13 |
 | duty, one sample | ss_hot | present | 103 to 132 | 98 to 126 | 8 to 10 |
 
 The vco figures of both decks agree to every printed digit (100 figures). In the drift bench only the search results differ, as described above.
