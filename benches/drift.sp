@@ -53,8 +53,9 @@ let failures = 0
 let freq = 0
 
 * the temperature is set after each reset, which would otherwise restore the
-* corner's own; a run too short for a slower ring gets a second, three times
-* longer one
+* corner's own; a run too short for a slower ring gets a second one of 14
+* periods measured over its own rises 3 to 5, then one of 42 periods of the
+* step's period, all at the same step
 let tnow = 27
 let period = 2n
 
@@ -72,9 +73,9 @@ while side < 2
     alterparam b0 = $&bit0
     alterparam vfrac = 0.5
     let tstep = period / 45
-    let length = 14 * period
+    let length = 13.5 * period
     let attempt = 0
-    while attempt < 2
+    while attempt < 3
       reset
       option temp = $&tnow
       tran $&tstep $&length
@@ -84,12 +85,21 @@ while side < 2
       meas tran tend when v(tap0)=$&vh rise=13
       let attempt = attempt + 1
       if tend < 0
-        if attempt < 2
+        if attempt < 3
+          let rise_c = -1
+          if tstart > 0
+            meas tran rise_c when v(tap0)=$&vh rise=3
+          end
+          let length = 42 * period
+          if attempt = 1
+            if rise_c > 0
+              let length = 7 * (tstart - rise_c)
+            end
+          end
           destroy all
-          let length = 3 * length
         end
       else
-        let attempt = 2
+        let attempt = 3
       end
     end
     let freq = 0
@@ -153,10 +163,19 @@ while side < 2
     alterparam b0 = $&bit0
 
     * secant search on the control voltage from the middle of the window,
-    * the first step from the band's frequency at the picking temperature
+    * starting from the band's frequency at the holding temperature; the
+    * first step takes the frequency to move by 1.1 times itself over the
+    * supply, about what the vco bench measures over the window, and the
+    * search stops within 0.1 % of the target
     let v_a = 0.5
     let f_a = fmid[8 * (1 - side) + pick]
-    let v_b = 0.5 + 0.2 * (target - f_a) / f_a
+    let v_b = 0.5 + (target - f_a) / (1.1 * f_a)
+    if v_b < 0.1
+      let v_b = 0.1
+    end
+    if v_b > 0.9
+      let v_b = 0.9
+    end
     let f_b = 0
     let period = 1 / target
     let step = 0
@@ -165,7 +184,7 @@ while side < 2
       let tstep = period / 45
       let length = 14 * period
       let attempt = 0
-      while attempt < 2
+      while attempt < 3
         reset
         option temp = $&tnow
         tran $&tstep $&length
@@ -175,12 +194,21 @@ while side < 2
         meas tran tend when v(tap0)=$&vh rise=13
         let attempt = attempt + 1
         if tend < 0
-          if attempt < 2
+          if attempt < 3
+            let rise_c = -1
+            if tstart > 0
+              meas tran rise_c when v(tap0)=$&vh rise=3
+            end
+            let length = 42 * period
+            if attempt = 1
+              if rise_c > 0
+                let length = 7 * (tstart - rise_c)
+              end
+            end
             destroy all
-            let length = 3 * length
           end
         else
-          let attempt = 2
+          let attempt = 3
         end
       end
       let f_b = 0
@@ -215,6 +243,9 @@ while side < 2
         let f_a = f_b
         let v_b = v_next
         let step = step + 1
+        if abs(f_a - target) < 1e-3 * target
+          let step = 4
+        end
       end
     end
     let target_mhz = target / 1e6
