@@ -48,14 +48,17 @@ set num_threads=1
 
 * vctrl has no dc path while both currents steer to the dummy node, so a 1 Tohm shunt
 * on every node lets the operating point converge at ss and -40 C
+* with vctrl and vc1 held by .ic, gmin stepping fails and source stepping finds the point,
+* so every transient goes straight to source stepping
 option rshunt=1e12
-op
-set vsup = $&v(vdd)
-let vhalf = v(vdd) / 2
-set vhalf = $&vhalf
+option gminsteps=0
 
 * align fb with ref at the detector pins
-tran 10p 30n 0 20p
+tran 10p 27n 0 20p
+let supply = v(vdd)[0]
+set vsup = $&supply
+let vhalf = supply / 2
+set vhalf = $&vhalf
 meas tran tref when v(refb)=$vhalf rise=2
 meas tran tfb when v(fb)=$vhalf rise=2
 let skew = tfb - tref
@@ -66,7 +69,7 @@ echo "align_skew_ps = $&skew_ps"
 
 * zero phase error: pump pulses, reset line and net charge over one cycle
 alter @vfbs[pulse] = [ $vsup 0 $tzero 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
-tran 10p 90n 0 20p
+tran 10p 85n 0 20p
 meas tran tr4 when v(refb)=$vhalf rise=4
 meas tran tf4 when v(fb)=$vhalf rise=4
 let tpre = tr4 - 1e-9
@@ -111,6 +114,8 @@ echo "window_fb_ps = $&window_fb_ps"
 echo "lockwin_zero = $&lockwin_zero"
 
 * phase window cases, fb shifted from the aligned edge (negative leads)
+* these runs stop just after the fourth ref edge and take a 50 ps step, which moves the
+* detector's edges by tens of ps while every case clears the window by 0.5 ns or more
 set tags = ( lead2 lead10 lag2 lead02 lag02 )
 set idx = 0
 foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
@@ -120,7 +125,7 @@ foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
   let tfb = $tzero + ($offset) + 20e-9
   set tfb = $&tfb
   alter @vfbs[pulse] = [ $vsup 0 $tfb 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
-  tran 10p 90n 0 20p
+  tran 10p 67n 0 50p
   meas tran trs when v(refb)=$vhalf rise=4
   let t_lw = trs - 1e-9
   meas tran lw find v(lockwin) at=$&t_lw
