@@ -44,10 +44,12 @@ while modulus < 16
   alterparam code = $&code
   reset
   let step = 1 / (50 * fin)
-  let stop = (20 + (periods + 1) * modulus) / fin
+  let stop = (12 + (periods + 1) * modulus) / fin
 
   * the TSPC nodes float at DC, so start from uic and skip the first fb
   * period, which the chain needs to leave an arbitrary start state
+  * the fifth fb edge has come within 4N + 7.4 input cycles at tt, ss_hot and ff_cold,
+  * so the run ends at 4N + 12
   tran $&step $&stop uic
 
   let ratio = 0
@@ -90,7 +92,8 @@ alterparam fin = $&fin
 alterparam code = 4
 reset
 let step = 1 / (50 * fin)
-let stop = 80 / fin
+* the fourth fb edge has come within 43 input cycles at tt, ss_hot and ff_cold
+let stop = 48 / fin
 tran $&step $&stop uic
 let edge_a = -1
 let edge_b = -1
