@@ -78,17 +78,53 @@ destroy all
 
 * start-up from all-zero nodes, bias_en 100 ns after the supply
 * the final value is the mean of the last 100 ns, and the drift prints how far it still moves
+* the 1.5 us run pauses every 100 ns from 0.6 us and ends at the first pause where both legs
+* crossed into their 1 % band before the last 200 ns and moved less than 0.01 % between the
+* last two 100 ns means, so a start-up near the 1 us limit still gets the full run
+let settled = 0
+let pause = 0.6e-6
+stop when time > $&pause
 tran 50p 1.5u uic
-meas tran n_final avg v(mn3) from=1.4u to=1.5u
-meas tran p_final avg v(mp3) from=1.4u to=1.5u
-meas tran n_before avg v(mn3) from=1.3u to=1.4u
-meas tran p_before avg v(mp3) from=1.3u to=1.4u
-let errn = abs(v(mn3) - n_final) / n_final
-let errp = abs(v(mp3) - p_final) / p_final
-let tn = -1
-let tp = -1
-meas tran tn when errn=0.01 cross=last
-meas tran tp when errp=0.01 cross=last
+while settled = 0
+  let tend = time[length(time) - 1]
+  let start_run_ns = tend * 1e9
+  let t2 = tend - 100n
+  let t1 = tend - 200n
+  meas tran n_final avg v(mn3) from=$&t2 to=$&tend
+  meas tran p_final avg v(mp3) from=$&t2 to=$&tend
+  meas tran n_before avg v(mn3) from=$&t1 to=$&t2
+  meas tran p_before avg v(mp3) from=$&t1 to=$&t2
+  let errn = abs(v(mn3) - n_final) / n_final
+  let errp = abs(v(mp3) - p_final) / p_final
+  let tn = -1
+  let tp = -1
+  meas tran tn when errn=0.01 cross=last
+  meas tran tp when errp=0.01 cross=last
+  let drift_n = 100 * (n_final - n_before) / n_final
+  let drift_p = 100 * (p_final - p_before) / p_final
+  if tn > 0 and tp > 0 and tn < t1 and tp < t1 and abs(drift_n) < 0.01 and abs(drift_p) < 0.01
+    let settled = 1
+  end
+  if tend > 1.499e-6
+    let settled = 2
+  end
+
+  * a run that ended short of its pause will not go on
+  if tend < pause - 1n
+    let failures = failures + 1
+    let settled = 3
+  end
+  if settled = 0
+    delete all
+    let pause = pause + 100n
+    if pause < 1.45e-6
+      stop when time > $&pause
+    end
+    resume
+  end
+end
+delete all
+print start_run_ns
 if tn < 0
   let failures = failures + 1
 else
@@ -101,9 +137,9 @@ else
   let start_ns = (tp - 100n) * 1e9
   print start_ns
 end
-let start_drift_pct = 100 * (n_final - n_before) / n_final
+let start_drift_pct = drift_n
 print start_drift_pct
-let start_drift_pct = 100 * (p_final - p_before) / p_final
+let start_drift_pct = drift_p
 print start_drift_pct
 destroy all
 

@@ -16,12 +16,13 @@ def bench_parts():
     return meters, text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
-def run(tmp_path, n_tau, p_tau, pole_ohms=1000):
+def run(tmp_path, n_tau, p_tau, pole_ohms=1000, drop=()):
     """Run the bias bench's own meters and control lines on ideal legs that settle with known time constants.
 
     Each line is vctrl through a resistor onto 1.59 pF, so its pole and its noise are known.
     """
     meters, control = bench_parts()
+    meters = "\n".join(line for line in meters.splitlines() if not line.startswith(tuple(drop)))
     deck = f"""bias bench control lines on ideal legs
 vsup vdd 0 dc 1.2 pwl(0 0 50n 1.2)
 vctl vctrl 0 0.6 ac 1
@@ -55,6 +56,29 @@ def test_start_time_follows_each_leg(tmp_path):
     assert all(abs(value) < 0.01 for value in figures["start_drift_pct"])
 
 
+def test_settled_legs_stop_at_the_first_pause(tmp_path):
+    _, figures = run(tmp_path, "20n", "30n")
+    assert figures["start_run_ns"] == pytest.approx([600], abs=1)
+    fast, slow = figures["start_ns"]
+    assert fast == pytest.approx(20 * math.log(100) + 10, abs=6)
+    assert slow == pytest.approx(30 * math.log(100) + 10, abs=6)
+    assert figures["failures"] == [0]
+
+
+def test_slow_leg_runs_to_a_later_pause(tmp_path):
+    _, figures = run(tmp_path, "20n", "100n")
+    assert figures["start_run_ns"] == pytest.approx([1200], abs=1)
+    assert figures["start_ns"][1] == pytest.approx(100 * math.log(100) + 10, abs=6)
+    assert all(abs(value) < 0.01 for value in figures["start_drift_pct"])
+
+
+def test_unsettled_leg_takes_the_whole_run(tmp_path):
+    _, figures = run(tmp_path, "20n", "150n")
+    assert figures["start_run_ns"] == pytest.approx([1500], abs=1)
+    assert figures["start_ns"][1] == pytest.approx(150 * math.log(100) + 10, abs=6)
+    assert abs(figures["start_drift_pct"][1]) > 0.01
+
+
 def test_start_time_order_follows_the_legs(tmp_path):
     _, figures = run(tmp_path, "100n", "50n")
     slow, fast = figures["start_ns"]
@@ -74,3 +98,9 @@ def test_unsettled_leg_is_not_reported_settled(tmp_path):
     result, figures = run(tmp_path, "50n", "2u")
     assert figures["start_ns"][1] > 1000
     assert figures["start_drift_pct"][1] > 1
+
+
+def test_missing_meter_fails(tmp_path):
+    _, figures = run(tmp_path, "20n", "30n", drop=("rmp2", "cmp3"))
+    assert figures["failures"][-1] > 0
+    assert len(figures.get("start_ns", [])) < 2
