@@ -78,7 +78,7 @@ destroy all
 
 * start-up from all-zero nodes, bias_en 100 ns after the supply
 * the final value is the mean of the last 100 ns, and the drift prints how far it still moves
-* the 1.5 us run pauses every 100 ns from 0.6 us and ends at the first pause where both legs
+* the 1.5 us run pauses every 50 ns from 0.6 us and ends at the first pause where both legs
 * crossed into their 1 % band before the last 200 ns and moved less than 0.01 % between the
 * last two 100 ns means, so a start-up near the 1 us limit still gets the full run
 let settled = 0
@@ -116,7 +116,7 @@ while settled = 0
   end
   if settled = 0
     delete all
-    let pause = pause + 100n
+    let pause = pause + 50n
     if pause < 1.45e-6
       stop when time > $&pause
     end

@@ -67,7 +67,7 @@ def test_settled_legs_stop_at_the_first_pause(tmp_path):
 
 def test_slow_leg_runs_to_a_later_pause(tmp_path):
     _, figures = run(tmp_path, "20n", "100n")
-    assert figures["start_run_ns"] == pytest.approx([1200], abs=1)
+    assert figures["start_run_ns"] == pytest.approx([1150], abs=1)
     assert figures["start_ns"][1] == pytest.approx(100 * math.log(100) + 10, abs=6)
     assert all(abs(value) < 0.01 for value in figures["start_drift_pct"])
 

@@ -2,19 +2,21 @@
 
 The bias bench runs one transient, the start-up of the bias with the whole ring, its tap loads and the pump's gate load, then an AC run and two noise runs at the operating point. The transient takes nearly all of the time. The ring runs at about 820 MHz at tt with every band on, and the 50 ps maximum step sets every solver point (8048 points for 0.4 µs in a hand run at tt), so the cost follows the simulated time at about 17 ms a point. In CI the bench took 1042 to 1131 s a corner on a loaded machine, against 200 s.
 
-The transient used to run 1.5 µs at every corner, although the legs settle about 340 ns after the start at tt and 390 ns at ss_hot. It now pauses every 100 ns from 0.6 µs (ngspice stop and resume) and ends at the first pause where both legs crossed into their 1 % band before the last 200 ns and moved less than 0.01 % between the last two 100 ns means. A start-up near the 1 µs limit still gets the whole 1.5 µs, and the length of the run is printed as start_run_ns. A run that ends short of its pause counts as a failure. In a hand run at tt, a 0.4 µs transient paused at 200 ns and resumed gave leg means over its last 100 ns within 4 ppm of the same run without the pause.
+The transient used to run 1.5 µs at every corner, although the legs settle about 340 ns after the start at tt and 390 ns at ss_hot. It now pauses every 50 ns from 0.6 µs (ngspice stop and resume) and ends at the first pause where both legs crossed into their 1 % band before the last 200 ns and moved less than 0.01 % between the last two 100 ns means. A start-up near the 1 µs limit still gets the whole 1.5 µs, and the length of the run is printed as start_run_ns. A run that ends short of its pause counts as a failure. In a hand run at tt, a 0.4 µs transient paused at 200 ns and resumed gave leg means over its last 100 ns within 4 ppm of the same run without the pause.
 
 | figure | 1.5 µs run | pause and resume |
 |---|---|---|
-| start_run_ns | 1500 | 700 |
+| start_run_ns | 1500 | 650 |
 | start_ns (n, p) | 241.32, 238.56 | 241.33, 238.58 |
-| start_drift_pct (n, p) | 0.00035, 0.00026 | 0, 0.00035 |
+| start_drift_pct (n, p) | 0.00035, 0.00026 | 0.0018, 0.0026 |
 | ileg_n_ua, ileg_p_ua | 11.41, 11.427 | 11.41, 11.427 |
 | vctrl_bw_mhz | 68.199, 72.853 | 68.199, 72.853 |
 | vn noise at 10 kHz, 100 kHz, 1 MHz (nV/√Hz) | 74.272, 25.632, 13.036 | 74.272, 25.632, 13.036 |
 | vp noise at 10 kHz, 100 kHz, 1 MHz (nV/√Hz) | 66.282, 23.382, 12.68 | 66.282, 23.382, 12.68 |
 
-Both columns are signoff sim of the bias bench at tt on the schematic. The 1.5 µs run took 710 s (694 s of CPU) with a load average of 7 to 11 on the 8 cores. The paused run took 368 s (341 s of CPU) with a load average of 4 to 9. At 0.6 µs the n leg still moved 0.03 % between its last two means, so the run went on to 0.7 µs.
+Both columns are signoff sim of the bias bench at tt on the schematic. The 1.5 µs run took 710 s (694 s of CPU) with a load average of 7 to 11 on the 8 cores. The paused run took 352 s (342 s of CPU) with a load average of 4 to 9. At 0.6 µs the n leg still moved 0.03 % between its last two means, so the run went on to 0.65 µs. With pauses every 100 ns the same run ended at 0.7 µs with the same start_ns and took 368 s (341 s of CPU), so under this load the CPU time scatters by about as much as the 50 ns saves.
+
+At ss_hot the run ended at 0.75 µs with start_ns of 292.05 and 284.25 ns, drift of 0.0020 and 0.0025 % and every other figure as in the README, in 317 s (316 s of CPU) with a load average of 2 to 5 (signoff sim of the bias bench at ss_hot). Pauses every 100 ns gave 0.8 µs and 292.04 and 284.24 ns there.
 
 A fixed 0.8 µs run that fell back to a separate 1.5 µs run gave the same figures (241.33 and 238.57 ns) in 381 s (367 s of CPU), but it costs 2.3 µs of simulated time wherever the short run is not enough.
 

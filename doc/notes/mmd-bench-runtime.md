@@ -16,6 +16,6 @@ The runs now end closer to the last edge they measure. Each modulus run measures
 
 Both columns are signoff sim of the mmd bench at tt on the schematic, run side by side with a load average of 7 to 11 on the 8 cores. The run took 347 s (310 s of CPU) before and 286 s (252 s of CPU) after, which is still above 150 s.
 
-At ss_hot the shortened bench still found every edge it measures (signoff sim of the mmd bench, div8 to div15 at 8 to 15, n_errors 0, mmd_power_mw 0.0593, fb_rise_ps 48.7, fb_fall_ps 41.9) in 274 s (270 s of CPU) with a load average of 7 to 10.
+At ss_hot the shortened bench still found every edge it measures (signoff sim of the mmd bench, div8 to div15 at 8 to 15, n_errors 0, mmd_power_mw 0.0593, fb_rise_ps 48.7, fb_fall_ps 41.9) in 274 s (270 s of CPU) with a load average of 7 to 10. At ff_cold it did too (n_errors 0, mmd_power_mw 0.0764) in 238 s (237 s of CPU) with a load average of 4 to 7.
 
 The rest of the time is the solver's points. The N = 15 run at 1.5 GHz (72 input cycles) took 4474 points in a hand run at tt, 24 % above the 3600 that the maximum step sets, and the KLU solver took the same points in the same CPU time. A coarser step or fewer measured periods would weaken the check at 1.5 GHz, so neither was taken.

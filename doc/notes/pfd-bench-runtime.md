@@ -19,3 +19,5 @@ Three things were cut. The operating point that used to come first is gone, and 
 | lockwin_lead2, lead10, lag2 | 1, 1, 1 | 1, 1, 1 |
 
 Both columns are signoff sim of the pfd bench at tt on the schematic, run side by side with a load average of 9 to 11 on the 8 cores. The run took 437 s (432 s of CPU) before and 199 s (196 s of CPU) after.
+
+At ss_hot every figure is the same before and after as well, apart from qnet_fc (0.160268 and 0.160269) and vctrl_ripple_mv (0.953344 and 0.953341), with a reset pulse of 369.32 ps and a window of 1748.9 ps (signoff sim of the pfd bench at ss_hot). The run took 557 s (542 s of CPU) before and 259 s (224 s of CPU) after, with a load average of 4 to 10.
