@@ -16,7 +16,9 @@ The transient used to run 1.5 µs at every corner, although the legs settle abou
 
 Both columns are signoff sim of the bias bench at tt on the schematic. The 1.5 µs run took 710 s (694 s of CPU) with a load average of 7 to 11 on the 8 cores. The paused run took 352 s (342 s of CPU) with a load average of 4 to 9. At 0.6 µs the n leg still moved 0.03 % between its last two means, so the run went on to 0.65 µs. With pauses every 100 ns the same run ended at 0.7 µs with the same start_ns and took 368 s (341 s of CPU), so under this load the CPU time scatters by about as much as the 50 ns saves.
 
-At ss_hot the run ended at 0.75 µs with start_ns of 292.05 and 284.25 ns, drift of 0.0020 and 0.0025 % and every other figure as in the README, in 317 s (316 s of CPU) with a load average of 2 to 5 (signoff sim of the bias bench at ss_hot). Pauses every 100 ns gave 0.8 µs and 292.04 and 284.24 ns there.
+At ss_hot the run ended at 0.75 µs with start_ns of 292.05 and 284.25 ns, drift of 0.0020 and 0.0025 % and vctrl_bw_mhz of 42.2 and 46.3, in 317 s (316 s of CPU) with a load average of 2 to 5 (signoff sim of the bias bench at ss_hot). Pauses every 100 ns gave 0.8 µs and 292.04 and 284.24 ns there.
+
+What is left is 13000 to 15000 points of the whole ring at 50 ps, so the bench stays above its 200 s at tt and ss_hot.
 
 A fixed 0.8 µs run that fell back to a separate 1.5 µs run gave the same figures (241.33 and 238.57 ns) in 381 s (367 s of CPU), but it costs 2.3 µs of simulated time wherever the short run is not enough.
 
