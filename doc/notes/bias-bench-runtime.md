@@ -18,7 +18,9 @@ Both columns are signoff sim of the bias bench at tt on the schematic. The 1.5 �
 
 At ss_hot the run ended at 0.75 µs with start_ns of 292.05 and 284.25 ns, drift of 0.0020 and 0.0025 % and vctrl_bw_mhz of 42.2 and 46.3, in 317 s (316 s of CPU) with a load average of 2 to 5 (signoff sim of the bias bench at ss_hot). Pauses every 100 ns gave 0.8 µs and 292.04 and 284.24 ns there.
 
-What is left is 13000 to 15000 points of the whole ring at 50 ps, so the bench stays above its 200 s at tt and ss_hot.
+At ff_cold the run ended at the first pause, 0.6 µs, with start_ns of 191.82 and 190.36 ns and vctrl_bw_mhz of 101.3 and 107.3, as in the README, in 314 s (314 s of CPU) with a load average of 1 to 5 (signoff sim of the bias bench at ff_cold).
+
+What is left is 13000 to 15000 points of the whole ring at 50 ps, so the bench stays above its 200 s at every corner.
 
 A fixed 0.8 µs run that fell back to a separate 1.5 µs run gave the same figures (241.33 and 238.57 ns) in 381 s (367 s of CPU), but it costs 2.3 µs of simulated time wherever the short run is not enough.
 
