@@ -99,3 +99,53 @@ def test_oscillator_calibration_moves_lock_point_against_vn():
 def test_oscillator_rejects_table_that_turns_over():
     with pytest.raises(loop_bench.RunFailed):
         loop_bench.Oscillator(table([0.421, 0.457, 0.487, 0.480, 0.532]), 1.2)
+
+
+def settled_record(static, offset=-0.003, lead=-100e-12, noise=0.0):
+    # a loop released off its lock point: fb starts lead early on an oscillator that runs slow
+    times = np.arange(11) * T_REF
+    errors = (static + loop.phase_step_error(PARAMETERS, times, lead)
+              + loop.oscillator_offset_error(PARAMETERS, times, offset))
+    charges = PARAMETERS.icp * (errors - static) + noise * np.cos(np.arange(11) * 2.1) * 1e-15
+    return errors, charges
+
+
+@pytest.mark.parametrize("static", [20e-12, 40e-12, -35e-12, 0.0])
+def test_static_error_is_zero_of_the_charge(static):
+    errors, charges = settled_record(static)
+    found, gain = loop_bench.static_error(errors, charges)
+    assert found == pytest.approx(static, abs=0.01e-12)
+    assert gain == pytest.approx(PARAMETERS.icp, rel=1e-9)
+    # the record still wanders, so its last cycles alone give another answer
+    assert abs(np.mean(errors[-4:]) - static) > 50e-12
+
+
+def test_static_error_with_charge_scatter():
+    errors, charges = settled_record(-12e-12, noise=0.05)
+    found, _ = loop_bench.static_error(errors, charges)
+    assert found == pytest.approx(-12e-12, abs=1e-12)
+
+
+def test_static_error_does_not_depend_on_cycle_order():
+    errors, charges = settled_record(25e-12)
+    reverse, _ = loop_bench.static_error(errors[::-1], charges[::-1])
+    assert reverse == pytest.approx(25e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "length", "flat", "sign", "empty"])
+def test_static_error_rejects_garbled_records(change):
+    errors, charges = settled_record(20e-12)
+    if change == "short":
+        errors, charges = errors[:5], charges[:5]
+    elif change == "nan":
+        charges[3] = np.nan
+    elif change == "length":
+        charges = charges[:-1]
+    elif change == "flat":
+        errors = np.full(errors.size, 20e-12) + np.arange(errors.size) * 0.5e-12
+    elif change == "sign":
+        charges = -charges
+    else:
+        errors, charges = errors[:0], charges[:0]
+    with pytest.raises(ValueError):
+        loop_bench.static_error(errors, charges)

@@ -55,6 +55,8 @@ SCATTER_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 12
 SETTLED_LAST = 4
+# the fitted line needs errors this far apart to place its zero
+STATIC_SPREAD = 10e-12
 TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 65e-9
 TRANSISTOR_MAX_STEP = 25e-12
@@ -653,6 +655,28 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
 
 
 
+def static_error(errors, charges):
+    """Phase error at which the pump puts no net charge on the filter, and the charge per second of error.
+
+    A straight line is fitted to each cycle's filter charge against its phase error. Its zero is the error
+    that the loop holds once the filter stops moving, whatever frequency offset the run starts with.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or charges.ndim != 1 or errors.size != charges.size:
+        raise ValueError(f"errors and charges must be records of one length, not {errors.shape} and {charges.shape}")
+    if errors.size < 6:
+        raise ValueError(f"a static error needs at least 6 cycles, not {errors.size}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("errors and charges must be finite")
+    if np.ptp(errors) < STATIC_SPREAD:
+        raise ValueError(f"the errors span {np.ptp(errors) * 1e12:.1f} ps, too little to place the zero of the fit")
+    gain, offset = np.polyfit(errors, charges, 1)
+    if not gain > 0:
+        raise ValueError(f"the filter charge falls as fb lags ({gain * 1e6:.3g} uA), so the pump does not correct")
+    return float(-offset / gain), float(gain)
+
+
 def model_parameters(measured, lock):
     return loop.LoopParameters(f_ref=F_REF, n=N, icp=0.5 * (measured["icp_up"] + measured["icp_dn"]), kvco=lock["kvco"],
                                r=measured["filter_r"], c1=measured["filter_c1"], c2=measured["filter_c2"],
@@ -757,7 +781,8 @@ def main(argv=None):
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(figures["locked"] and count_ok and sign_ok)
-    settled_error = float(np.mean(second["errors"][-SETTLED_LAST:]))
+    settled_mean = float(np.mean(second["errors"][-SETTLED_LAST:]))
+    settled_error, settled_gain = static_error(second["errors"], second["charges"])
 
     print(f"band = {band}")
     print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
@@ -797,6 +822,8 @@ def main(argv=None):
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
+    print(f"settled_mean_error_ps = {settled_mean * 1e12:.2f}")
+    print(f"settled_pump_gain_ua = {settled_gain * 1e6:.3f}")
     print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
