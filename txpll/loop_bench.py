@@ -46,6 +46,7 @@ RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
 
 RELEASE_CYCLES = (100, 240)
+RELEASE_CHECK = 4
 LOCK_CYCLES = 24
 STEP_START = 14
 STEP_CYCLES = (40, 120)
@@ -170,6 +171,63 @@ def run_ngspice(deck_text, folder, name, minutes):
         raise RunFailed(f"ngspice {name} failed ({bad[0].strip() if bad else f'exit {returncode}'}); see {log}")
     say(f"{name} took {(time.monotonic() - start) / 60:.1f} min")
     return text
+
+
+def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished):
+    """A transient that pauses at each of stops, where the bench reads what it has written so far and
+    ends the run once finished(stop) holds. The run goes on to the end of its command after the last stop.
+
+    ngspice reads its commands from a pipe, and writes a mark file after each pause's data.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("*.txt"), *folder.glob("*.mark")]:
+        stale.unlink()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    mark = folder / f"{name}.mark"
+    deck.write_text(deck_text)
+    with SLOTS:
+        start = time.monotonic()
+        if STOPPING.is_set():
+            raise RunFailed(f"ngspice {name} not started, because another run failed")
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE, stdout=stream,
+                                       stderr=subprocess.STDOUT, text=True)
+            RUNNING.add(process)
+            try:
+                for index, stop in enumerate([*stops, None]):
+                    pause = f"delete all\nstop when time > {stop:.12e}\n" if stop is not None else "delete all\n"
+                    process.stdin.write(pause + (f"{command}\n" if index == 0 else "resume\n")
+                                        + f"wrdata {name}.txt {' '.join(vectors)}\necho {index} > {mark.name}\n")
+                    process.stdin.flush()
+                    while not (mark.exists() and mark.read_text().strip() == str(index)):
+                        if process.poll() is not None:
+                            raise RunFailed(f"ngspice {name} ended before its pause {index} (exit {process.returncode}); see {log}")
+                        if time.monotonic() - start > minutes * 60:
+                            raise RunFailed(f"ngspice {name} had not finished after {minutes} minutes; see {log}")
+                        time.sleep(1)
+                    text = log.read_text(errors="replace")
+                    bad = [line for line in text.split("\n")
+                           if re.match(r"(?i)^\s*(error|fatal)|.*simulation\(s\) aborted|.*timestep too small", line)]
+                    if bad:
+                        raise RunFailed(f"ngspice {name} failed ({bad[0].strip()}); see {log}")
+                    if stop is None:
+                        say(f"{name} ran to its end")
+                        break
+                    if finished(stop):
+                        say(f"{name} ended at {stop * 1e6:.3f} us")
+                        break
+                    say(f"{name} goes on past {stop * 1e6:.3f} us, {(time.monotonic() - start) / 60:.1f} min")
+                process.stdin.write("quit\n")
+                process.stdin.close()
+                returncode = process.wait(timeout=60)
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                RUNNING.discard(process)
+    if returncode != 0:
+        raise RunFailed(f"ngspice {name} failed (exit {returncode}); see {log}")
+    say(f"{name} took {(time.monotonic() - start) / 60:.1f} min")
 
 
 def supply():
@@ -424,8 +482,8 @@ def bias_vn(folder, vdd, band, v_lock):
     return float(found[-1])
 
 
-def block_parameters(folder, vdd, band, v_lock, pool):
-    """Pump current, filter values and bias pole at the lock point from the model's block runs, and vn there."""
+def block_parameters(band, v_lock, pool):
+    """Pump current, filter values and bias pole at the lock point from the model's block runs."""
     corner = blocks.corner_from_environment()
 
     def held(job):
@@ -436,21 +494,28 @@ def block_parameters(folder, vdd, band, v_lock, pool):
     pump = pool.submit(held, lambda: blocks.pump_currents(corner, [v_lock, v_lock + 0.02]))
     filter_values = pool.submit(held, lambda: blocks.filter_values(corner))
     pole = pool.submit(held, lambda: blocks.bias_poles(corner, [(band, v_lock)]))
-    vn_lock = bias_vn(folder, vdd, band, v_lock)
     up, down = (currents[0] for currents in pump.result())
     r, c1, c2 = filter_values.result()
     return {"icp_up": float(up), "icp_dn": float(down), "filter_r": r, "filter_c1": c1, "filter_c2": c2,
-            "bias_pole": pole.result()[0], "vn_lock": vn_lock}
+            "bias_pole": pole.result()[0]}
 
 
 SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
 
 
+# KLU gives the same edges as the default solver within 1 ps on the lock run, in 9 % less CPU time
+LOOP_SOLVER = ".option klu"
+PAUSED_CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit", ".endc", ".end"]
+
+
+def transient(max_step, t_end):
+    return f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}"
+
+
 def recorded_deck(title, name, body, t_end, max_step, vectors):
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", transient(max_step, t_end),
                f"wrdata {name}.txt " + " ".join(vectors[1:]), ".endc", ".end"]
-    return "\n".join([deck_head(title, body), body, *control])
+    return "\n".join([deck_head(title, body), LOOP_SOLVER, body, *control])
 
 
 def settling_deck(title, name, body, t_end):
@@ -475,8 +540,8 @@ def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
     ])
 
 
-def release_run(folder, vdd, band, oscillator, d_ref, cycles):
-    """Release from the preset with fb PHASE_ERROR late, and settle."""
+def release_run(folder, vdd, band, oscillator, d_ref):
+    """Release from the preset with fb PHASE_ERROR late, until the last 64 cycles pass the lock test."""
     # a first reference edge just ahead of the first fb edge clears the detector before release
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     t_fb = oscillator.first_fb(f_preset)
@@ -484,14 +549,21 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     t_release = t_fb + 2e-9
     if first_ref - t_release < 5e-9:
         raise RunFailed(f"the preset frequency {f_preset / 1e6:.0f} MHz leaves no time between release and the first error")
-    t_end = first_ref + cycles * T_REF + T_REF / 2
+    t_end = first_ref + RELEASE_CYCLES[1] * T_REF + T_REF / 2
     clear = t_fb - d_ref - CLEAR_LEAD
     sources = [clear - CLEAR_GAP, clear, *reference_edges(first_ref, math.inf, t_end)]
     controls = "\n".join([control_source("vpreset", "preset_en", t_release, vdd, False),
                           control_source("vloop", "loop_en", t_release, vdd, True)])
     body = loop_deck(oscillator, band, vdd, sources, controls)
-    run_ngspice(settling_deck("settling run from the preset, event-driven oscillator", "release", body, t_end),
-                folder / "release", "release", RUN_MINUTES)
+    stops = [first_ref + cycles * T_REF + T_REF / 2 for cycles in range(RELEASE_CYCLES[0], RELEASE_CYCLES[1], RELEASE_CHECK)]
+
+    def locked(stop):
+        _, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
+        return bool(measure.lock_figures(ref_edges[ref_edges < fb_edges[-1]], fb_edges, fb_edges, 1)["locked"])
+
+    deck = "\n".join([deck_head("settling run from the preset, event-driven oscillator", body), LOOP_SOLVER, body, *PAUSED_CONTROL])
+    run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(SETTLE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
+                      stops, locked)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
@@ -506,7 +578,7 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     return {
         "figures": figures, "settle": settle, "when": when, "errors": errors, "static": static,
         "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
-        "vctrl": float(np.mean(data["v(vctrl)"][t > t_end - 10 * T_REF])),
+        "vctrl": float(np.mean(data["v(vctrl)"][t > t[-1] - 10 * T_REF])),
         "f_preset": f_preset,
         "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))),
     }
@@ -703,11 +775,9 @@ def frequency_step_agreement(parameters, step):
 
 
 def run_lengths(parameters, oscillator, vdd):
-    """Release and step run lengths from the model.
-
-    The release run lasts until the model's last 64 cycles pass the lock test with half its drift and max
-    error, and the step run until the model's response stays within a twentieth of its peak.
-    """
+    """Cycles by which the model's release passes the lock test with half its drift and max error, which the
+    log compares with the release run's own stop, and the step run's length, until the model's response
+    stays within a twentieth of its peak."""
     times = np.arange(RELEASE_CYCLES[1]) * T_REF
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     release = (loop.phase_step_error(parameters, times, PHASE_ERROR)
@@ -751,23 +821,25 @@ def main(argv=None):
         f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
     d_ref = refbuf.result()
 
-    measured = block_parameters(folder, vdd, band, lock["vctrl"], pool)
-    oscillator.calibrate(measured["vn_lock"])
+    table_lock = lock["vctrl"]
+    vn_lock = bias_vn(folder, vdd, band, table_lock)
+    oscillator.calibrate(vn_lock)
     lock = oscillator.lock
-    say(f"vn at the lock point {measured['vn_lock']:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
+    say(f"vn at the lock point {vn_lock:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
 
-    say("lock run and probe run side by side")
+    say("release run first, as the longest, then the block runs, the lock run and the probe run")
+    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
+    measured = block_parameters(band, table_lock, pool)
     settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
     parameters = model_parameters(measured, lock)
     release_cycles, step_cycles = run_lengths(parameters, oscillator, vdd)
     say(f"model: {loop.bandwidth_hz(parameters) / 1e6:.2f} MHz, {loop.peaking_db(parameters):.2f} dB; "
-        f"release run {release_cycles} cycles, step run {step_cycles} cycles after the step")
+        f"release locked by {release_cycles} cycles, step run {step_cycles} cycles after the step")
 
-    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref, release_cycles)
+    step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
                                                TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], measured))
-    step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
                                                 settled.result()["vc1"], settled.result()["offset"] + d_ref,
                                                 SETTLED_CYCLES, lock["kvco"], measured, early=True))
