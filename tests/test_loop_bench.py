@@ -110,29 +110,46 @@ def settled_record(static, offset=-0.003, lead=-100e-12, noise=0.0):
     return errors, charges
 
 
-@pytest.mark.parametrize("static", [20e-12, 40e-12, -35e-12, 0.0])
+@pytest.mark.parametrize("static", [20e-12, 40e-12, -35e-12, -80e-12, 0.0])
 def test_static_error_is_zero_of_the_charge(static):
     errors, charges = settled_record(static)
-    found, gain = loop_bench.static_error(errors, charges)
+    found, gain, residual = loop_bench.static_error(errors, charges)
     assert found == pytest.approx(static, abs=0.01e-12)
     assert gain == pytest.approx(PARAMETERS.icp, rel=1e-9)
+    assert residual < 0.01e-12
     # the record still wanders, so its last cycles alone give another answer
     assert abs(np.mean(errors[-4:]) - static) > 50e-12
 
 
+def test_static_error_follows_pump_gain():
+    errors, charges = settled_record(30e-12)
+    found, gain, _ = loop_bench.static_error(errors, 2 * charges)
+    assert found == pytest.approx(30e-12, abs=0.01e-12)
+    assert gain == pytest.approx(2 * PARAMETERS.icp, rel=1e-9)
+
+
 def test_static_error_with_charge_scatter():
     errors, charges = settled_record(-12e-12, noise=0.05)
-    found, _ = loop_bench.static_error(errors, charges)
+    found, _, residual = loop_bench.static_error(errors, charges)
     assert found == pytest.approx(-12e-12, abs=1e-12)
+    # 0.05 fC at about 15 uA
+    assert 2e-12 < residual < 4e-12
 
 
 def test_static_error_does_not_depend_on_cycle_order():
     errors, charges = settled_record(25e-12)
-    reverse, _ = loop_bench.static_error(errors[::-1], charges[::-1])
+    reverse, _, _ = loop_bench.static_error(errors[::-1], charges[::-1])
     assert reverse == pytest.approx(25e-12, abs=0.01e-12)
 
 
-@pytest.mark.parametrize("change", ["short", "nan", "length", "flat", "sign", "empty"])
+def test_static_error_takes_a_span_just_over_its_least():
+    errors = 20e-12 + np.linspace(-5.5e-12, 5.5e-12, 8)
+    found, _, _ = loop_bench.static_error(errors, PARAMETERS.icp * (errors - 20e-12))
+    assert found == pytest.approx(20e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "length", "flat", "narrow", "sign", "empty", "swapped", "scatter",
+                                    "text", "none", "table"])
 def test_static_error_rejects_garbled_records(change):
     errors, charges = settled_record(20e-12)
     if change == "short":
@@ -143,9 +160,23 @@ def test_static_error_rejects_garbled_records(change):
         charges = charges[:-1]
     elif change == "flat":
         errors = np.full(errors.size, 20e-12) + np.arange(errors.size) * 0.5e-12
+    elif change == "narrow":
+        errors = 20e-12 + np.linspace(-4.5e-12, 4.5e-12, errors.size)
+        charges = PARAMETERS.icp * (errors - 20e-12)
     elif change == "sign":
         charges = -charges
-    else:
+    elif change == "empty":
         errors, charges = errors[:0], charges[:0]
+    elif change == "swapped":
+        errors, charges = charges, errors
+    elif change == "scatter":
+        # 0.5 fC of scatter is about 33 ps of error at the pump current
+        charges = charges + 0.5e-15 * np.cos(np.arange(charges.size) * 2.1)
+    elif change == "text":
+        charges = ["0.1fC"] * errors.size
+    elif change == "none":
+        charges = [None] * errors.size
+    else:
+        errors, charges = np.column_stack([errors, errors]), np.column_stack([charges, charges])
     with pytest.raises(ValueError):
         loop_bench.static_error(errors, charges)

@@ -56,8 +56,9 @@ SCATTER_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 12
 SETTLED_LAST = 4
-# the fitted line needs errors this far apart to place its zero
+# the fitted line needs errors this far apart, and every cycle this close to it, to place its zero
 STATIC_SPREAD = 10e-12
+STATIC_RESIDUAL = 20e-12
 TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 65e-9
 TRANSISTOR_MAX_STEP = 25e-12
@@ -728,13 +729,17 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
 
 
 def static_error(errors, charges):
-    """Phase error at which the pump puts no net charge on the filter, and the charge per second of error.
+    """Phase error at which the pump puts no net charge on the filter, the charge per second of error, and the
+    largest distance of a cycle from the fitted line, as error at that gain.
 
     A straight line is fitted to each cycle's filter charge against its phase error. Its zero is the error
     that the loop holds once the filter stops moving, whatever frequency offset the run starts with.
     """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
+    try:
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("errors and charges must be numbers") from error
     if errors.ndim != 1 or charges.ndim != 1 or errors.size != charges.size:
         raise ValueError(f"errors and charges must be records of one length, not {errors.shape} and {charges.shape}")
     if errors.size < 6:
@@ -746,7 +751,10 @@ def static_error(errors, charges):
     gain, offset = np.polyfit(errors, charges, 1)
     if not gain > 0:
         raise ValueError(f"the filter charge falls as fb lags ({gain * 1e6:.3g} uA), so the pump does not correct")
-    return float(-offset / gain), float(gain)
+    residual = float(np.max(np.abs(charges - (gain * errors + offset))) / gain)
+    if residual > STATIC_RESIDUAL:
+        raise ValueError(f"a cycle lies {residual * 1e12:.1f} ps from the fitted line, too far to trust its zero")
+    return float(-offset / gain), float(gain), residual
 
 
 def model_parameters(measured, lock):
@@ -854,7 +862,7 @@ def main(argv=None):
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(figures["locked"] and count_ok and sign_ok)
     settled_mean = float(np.mean(second["errors"][-SETTLED_LAST:]))
-    settled_error, settled_gain = static_error(second["errors"], second["charges"])
+    settled_error, settled_gain, settled_residual = static_error(second["errors"], second["charges"])
 
     print(f"band = {band}")
     print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
@@ -896,6 +904,7 @@ def main(argv=None):
     print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
     print(f"settled_mean_error_ps = {settled_mean * 1e12:.2f}")
     print(f"settled_pump_gain_ua = {settled_gain * 1e6:.3f}")
+    print(f"settled_fit_residual_ps = {settled_residual * 1e12:.2f}")
     print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
