@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -180,3 +182,14 @@ def test_static_error_rejects_garbled_records(change):
         errors, charges = np.column_stack([errors, errors]), np.column_stack([charges, charges])
     with pytest.raises(ValueError):
         loop_bench.static_error(errors, charges)
+
+
+@pytest.mark.parametrize("target, expected", [(600e6, 2), (640e6, 3), (400e6, 0), (1100e6, 7), (900e6, 5)])
+def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, target, expected):
+    frequencies = [420e6, 510e6, 570e6, 660e6, 760e6, 850e6, 950e6, 1050e6]
+    monkeypatch.setattr(loop_bench, "ring_point", lambda folder, vdd, band, fraction: {"frequency": frequencies[band]})
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        first = {trial: pool.submit(loop_bench.ring_point, None, 1.2, trial, 0.5) for trial in loop_bench.FIRST_TRIALS}
+        band, seen = loop_bench.search_band(None, 1.2, target, pool, first)
+    assert band == expected
+    assert set(first) <= set(seen)

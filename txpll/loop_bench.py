@@ -16,7 +16,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +34,7 @@ PHASE_ERROR = 2e-9
 FREQUENCY_STEP = 0.005
 REF_EDGE = 0.5e-9
 SEARCH_FRACTION = 0.5
+FIRST_TRIALS = (4, 2, 6)
 TABLE_FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 PRESET_FRACTION = 0.5
 # two reference edges ahead of the first fb edge leave the detector clear from any starting state
@@ -206,7 +207,7 @@ def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops,
                             raise RunFailed(f"ngspice {name} ended before its pause {index} (exit {process.returncode}); see {log}")
                         if time.monotonic() - start > minutes * 60:
                             raise RunFailed(f"ngspice {name} had not finished after {minutes} minutes; see {log}")
-                        time.sleep(1)
+                        time.sleep(0.1)
                     text = log.read_text(errors="replace")
                     bad = [line for line in text.split("\n")
                            if re.match(r"(?i)^\s*(error|fatal)|.*simulation\(s\) aborted|.*timestep too small", line)]
@@ -308,7 +309,7 @@ def refbuf_delay(folder, vdd):
     return measure.stage_delay(np.array(edges), measure.crossings(data["time"], data["v(refb)"], vdd / 2, "rise"))
 
 
-def search_band(folder, vdd, target, pool):
+def search_band(folder, vdd, target, pool, first_trials):
     """The band search as the logic runs it: three binary trials at VDD/2, then the nearer bracketing band.
 
     Both candidates of the second trial run beside the first, so the search takes two rounds.
@@ -316,7 +317,7 @@ def search_band(folder, vdd, target, pool):
     def trial(band):
         return pool.submit(ring_point, folder, vdd, band, SEARCH_FRACTION)
 
-    seen = {band: trial(band) for band in (4, 2, 6)}
+    seen = dict(first_trials)
     band = 0
     for bit in (2, 1, 0):
         candidate = band | (1 << bit)
@@ -818,8 +819,10 @@ def main(argv=None):
     pool = ThreadPoolExecutor(max_workers=8)
 
     say(f"corner {setting('CORNER', 'tt')}: band search for {target / 1e6:.0f} MHz on the transistor ring")
-    refbuf = pool.submit(refbuf_delay, folder, vdd)
-    band, seen = search_band(folder, vdd, target, pool)
+    first_trials = {trial: pool.submit(ring_point, folder, vdd, trial, SEARCH_FRACTION) for trial in FIRST_TRIALS}
+    # refbuf takes the first slot that a trial frees, so the first round of trials runs at once
+    refbuf = pool.submit(lambda: (wait(first_trials.values(), return_when=FIRST_COMPLETED), refbuf_delay(folder, vdd))[1])
+    band, seen = search_band(folder, vdd, target, pool, first_trials)
     table = tuning_table(folder, vdd, band, seen, pool)
     oscillator = Oscillator(table, vdd)
     lock = oscillator.lock
