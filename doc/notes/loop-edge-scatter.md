@@ -9,3 +9,5 @@ The settling runs now use an event-driven oscillator and divider. XSPICE d_osc i
 In the first runs of the new form (tt, hand runs of the loop bench) the reference period read at the detector varied by at most 1.3 ps from cycle to cycle with the default tolerances, and by up to 7 ps with reltol = 3e-3, which is therefore not used. The bench prints the largest cycle-to-cycle change of the phase error over the last 32 cycles of the release run (settle_scatter_ps), which must stay under 5 ps. At tt (signoff sim of the loop bench) it was 0.94 ps, and 0.98 ps over the last eight cycles of the lock run, and the model agreed with the release run within 5.95 % of the step and with the frequency step within 4.13 % of its peak. At ss_hot the scatter was 3.17 ps and the agreement 4.61 % and 2.76 %.
 
 At ff_cold (band 0, signoff sim of the loop bench) the scatter was 19.1 ps over the last 32 cycles of the release run and 12.3 ps over the last eight of the lock run, and the error before and after the frequency step wobbles by about 15 ps over some ten cycles. The agreement there was 2.48 % for the release and 15.62 % for the frequency step. The cause of the wobble has not been found, and the 5 ps limit on the scatter is missed at ff_cold.
+
+In a later run at ff_cold (band 1 of the current ring, signoff sim of the loop bench, with KLU and the release run ending at its first passing lock check after 140 cycles) the scatter was 2.25 ps over the last 32 cycles of the release run and 2.01 ps over the last eight of the lock run. The agreement was 14.54 % for the release and 10.25 % for the frequency step. The ring and its band at ff_cold changed between the two runs, so the earlier wobble is still not explained and may return on band 0.

@@ -1,0 +1,31 @@
+# Loop bench: the release run sets the wall time
+
+At ff_cold the loop bench took 37.3 minutes of wall time and 4965 s of CPU time (signoff sim of the loop bench, schematic, load average 7 to 12 on the 8 cores from other benches). Its runs fall in two phases, and only the second overlaps its runs fully.
+
+| phase | runs | minutes from the start |
+|---|---|---|
+| ring | 11 ring points and refbuf, three at a time | 0 to 7.2 |
+| loop | release, then lock, probe, block runs, transistor, step and settled beside it | 7.2 to 37.3 |
+
+The release run alone took 30.2 minutes. It stopped at its check after 140 cycles, where its last 64 cycles first passed the lock test (the model's stricter test asks for 156). It took 308 solver points a cycle, which is 12.9 s a cycle at about 42 ms a point on the loaded machine. The lock, probe, transistor, step and settled runs shared the other two slots and ended at 35.6 minutes, so they do not add to the wall time.
+
+## First round of the band search
+
+refbuf was submitted before the three first band trials and held one of the three slots for 0.6 minutes, so the band 4 trial started late and the first round of the search ended at 2.6 minutes instead of about 2.0. refbuf now waits for the first trial to finish and runs in the slot that it frees. Its delay is needed only when the release run starts.
+
+| ff_cold run | first round ends | release run starts |
+|---|---|---|
+| before | 2.6 min | 7.2 min |
+| after | 1.5 min | 6.5 min |
+
+The decks of the ring points, refbuf, release, lock and probe runs of the two runs are identical apart from their folder, so no figure can move. The ring points ran 1.2 to 1.6 minutes each in the second run against 1.3 to 2.0 minutes in the first, so part of the gain comes from a lighter load.
+
+The release run polls its pauses every 0.1 s instead of every second, which saves about half a second at each of its 11 checks at ff_cold.
+
+## What is left
+
+The 15-minute limit cannot be met by the order of the runs. The release run alone takes twice the limit at ff_cold, and the loop phase's runs took 79 slot-minutes together, which three slots cannot finish in under 26 minutes. A reference cycle of the lock run in lock costs 266 points: 100 from the 0.2 ns maximum step, about 105 at the rising edges and about 75 at the falling edges of ref and fb, which the detector ignores. The edge points come from the transistor blocks' own time steps, with trtol held at 1 in runs that hold XSPICE devices (doc note loop-transistor-runtime). Any cut to these moves the settling runs' edges, and that note gives the earlier attempts with reltol, itl4 and trtol.
+
+Two cuts remain that keep every figure:
+- The release run could start once the table points on both sides of the lock point and the preset are in, with the rest of the table beside it, because d_osc interpolates between neighbouring points only. The run must then check that vn never left those points. This saves one round of ring points (about 1.5 minutes).
+- A release that locks sooner needs fewer cycles. At ff_cold the preset starts the ring at 572.4 MHz, 4.6 % below 600 MHz, and vc1 has to reach the lock point through R (R·C1 = 0.40 us at ff_cold). That is the preset's design, not the bench's.
