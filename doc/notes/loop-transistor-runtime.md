@@ -17,6 +17,6 @@ The bench therefore uses the two kinds of run that the specification allows in t
 
 The runs are independent apart from the lock point and the settled state, and they run side by side in folders of their own, three ngspice processes at a time with one thread each. The settling runs take about 290 solver points a reference cycle at tt: 75 from the 0.2 ns maximum step and the rest at the reference edges, where refbuf, the detector's flip-flops and the pump switch. With about 3.7 Newton iterations a point and 5.6 ms a load, a cycle costs 6 to 9 s on the shared machine, so the release run is the longest of the bench.
 
-That makes the bench miss its budget of 15 minutes a corner. At tt (signoff sim of the loop bench) the release run needed 196 cycles by the model and took 26.5 minutes, and the whole bench 29.2 minutes: 5 minutes of ring runs, then the release run beside the probe (2.1), lock (3.5), settled (6.1), transistor (8.0) and step (11.8 minutes) runs. The preset starts the ring 3.7 % fast at tt, and vc1 has to move to the lock point through R, so the error decays on the tail of the filter zero (R·C1 = 0.53 us, about 26 cycles). The lock test needs that tail under about 20 ps at the start of its 64-cycle window. Relaxing reltol to 3e-3 cut the points a cycle by a third but broke the 5 ps scatter limit, and itl4 and trtol made no difference. The bench's minutes in the configuration are 45.
+That makes the bench miss its budget of 15 minutes a corner. At tt (signoff sim of the loop bench) the release run needed 196 cycles by the model and took 26.5 minutes, and the whole bench 29.2 minutes: 5 minutes of ring runs, then the release run beside the probe (2.1), lock (3.5), settled (6.1), transistor (8.0) and step (11.8 minutes) runs. The preset starts the ring 3.7 % fast at tt, and vc1 has to move to the lock point through R, so the error decays on the tail of the filter zero (R·C1 = 0.53 us, about 26 cycles). The lock test needs that tail under about 20 ps at the start of its 64-cycle window. Relaxing reltol to 3e-3 cut the points a cycle by a third but broke the 5 ps scatter limit, and itl4 and trtol made no difference. The bench's time-out in the configuration is 75 minutes, for a loaded machine.
 
 A first form of the correction test compared the mean phase error of the ten cycles with the change of vc1 and asked for at least 50 ps of mean error. The transistor ring at the fitted lock voltage ran 0.2 % fast at tt and ff_cold, so the error fell from about 300 ps through zero within the ten cycles, and the mean (17 and 50 ps) left the test undecided although every cycle was corrected in the right direction. The per-cycle charge test replaced it.
