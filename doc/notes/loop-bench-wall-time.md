@@ -13,12 +13,12 @@ The release run alone took 30.2 minutes. It stopped at its check after 140 cycle
 
 refbuf was submitted before the three first band trials and held one of the three slots for 0.6 minutes, so the band 4 trial started late and the first round of the search ended at 2.6 minutes instead of about 2.0. refbuf now waits for the first trial to finish and runs in the slot that it frees. Its delay is needed only when the release run starts.
 
-| ff_cold run | first round ends | release run starts |
-|---|---|---|
-| before | 2.6 min | 7.2 min |
-| after | 1.5 min | 6.5 min |
+| ff_cold run | first round ends | release run starts | release run | bench | CPU time |
+|---|---|---|---|---|---|
+| before | 2.6 min | 7.2 min | 30.2 min | 37.3 min | 4965 s |
+| after | 1.5 min | 6.5 min | 30.7 min | 37.3 min | 5452 s |
 
-The decks of the ring points, refbuf, release, lock and probe runs of the two runs are identical apart from their folder, so no figure can move. The ring points ran 1.2 to 1.6 minutes each in the second run against 1.3 to 2.0 minutes in the first, so part of the gain comes from a lighter load.
+The decks of the ring points, refbuf, release, lock and probe runs of the two runs are identical apart from their folder, so no figure can move, and every printed figure is the same in both. The second run met a heavier load once the release run had started (its lock run took 5.9 minutes against 4.4), which took back the 0.7 minutes gained in the ring phase. The ring points ran 1.2 to 1.6 minutes each in the second run against 1.3 to 2.0 minutes in the first, so part of the gain comes from a lighter load.
 
 The release run polls its pauses every 0.1 s instead of every second, which saves about half a second at each of its 11 checks at ff_cold.
 
