@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -99,3 +101,95 @@ def test_oscillator_calibration_moves_lock_point_against_vn():
 def test_oscillator_rejects_table_that_turns_over():
     with pytest.raises(loop_bench.RunFailed):
         loop_bench.Oscillator(table([0.421, 0.457, 0.487, 0.480, 0.532]), 1.2)
+
+
+def settled_record(static, offset=-0.003, lead=-100e-12, noise=0.0):
+    # a loop released off its lock point: fb starts lead early on an oscillator that runs slow
+    times = np.arange(11) * T_REF
+    errors = (static + loop.phase_step_error(PARAMETERS, times, lead)
+              + loop.oscillator_offset_error(PARAMETERS, times, offset))
+    charges = PARAMETERS.icp * (errors - static) + noise * np.cos(np.arange(11) * 2.1) * 1e-15
+    return errors, charges
+
+
+@pytest.mark.parametrize("static", [20e-12, 40e-12, -35e-12, -80e-12, 0.0])
+def test_static_error_is_zero_of_the_charge(static):
+    errors, charges = settled_record(static)
+    found, gain, residual = loop_bench.static_error(errors, charges)
+    assert found == pytest.approx(static, abs=0.01e-12)
+    assert gain == pytest.approx(PARAMETERS.icp, rel=1e-9)
+    assert residual < 0.01e-12
+    # the record still wanders, so its last cycles alone give another answer
+    assert abs(np.mean(errors[-4:]) - static) > 50e-12
+
+
+def test_static_error_follows_pump_gain():
+    errors, charges = settled_record(30e-12)
+    found, gain, _ = loop_bench.static_error(errors, 2 * charges)
+    assert found == pytest.approx(30e-12, abs=0.01e-12)
+    assert gain == pytest.approx(2 * PARAMETERS.icp, rel=1e-9)
+
+
+def test_static_error_with_charge_scatter():
+    errors, charges = settled_record(-12e-12, noise=0.05)
+    found, _, residual = loop_bench.static_error(errors, charges)
+    assert found == pytest.approx(-12e-12, abs=1e-12)
+    # 0.05 fC at about 15 uA
+    assert 2e-12 < residual < 4e-12
+
+
+def test_static_error_does_not_depend_on_cycle_order():
+    errors, charges = settled_record(25e-12)
+    reverse, _, _ = loop_bench.static_error(errors[::-1], charges[::-1])
+    assert reverse == pytest.approx(25e-12, abs=0.01e-12)
+
+
+def test_static_error_takes_a_span_just_over_its_least():
+    errors = 20e-12 + np.linspace(-5.5e-12, 5.5e-12, 8)
+    found, _, _ = loop_bench.static_error(errors, PARAMETERS.icp * (errors - 20e-12))
+    assert found == pytest.approx(20e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "length", "flat", "narrow", "sign", "empty", "swapped", "scatter",
+                                    "text", "none", "table"])
+def test_static_error_rejects_garbled_records(change):
+    errors, charges = settled_record(20e-12)
+    if change == "short":
+        errors, charges = errors[:5], charges[:5]
+    elif change == "nan":
+        charges[3] = np.nan
+    elif change == "length":
+        charges = charges[:-1]
+    elif change == "flat":
+        errors = np.full(errors.size, 20e-12) + np.arange(errors.size) * 0.5e-12
+    elif change == "narrow":
+        errors = 20e-12 + np.linspace(-4.5e-12, 4.5e-12, errors.size)
+        charges = PARAMETERS.icp * (errors - 20e-12)
+    elif change == "sign":
+        charges = -charges
+    elif change == "empty":
+        errors, charges = errors[:0], charges[:0]
+    elif change == "swapped":
+        errors, charges = charges, errors
+    elif change == "scatter":
+        # 0.5 fC of scatter is about 33 ps of error at the pump current
+        charges = charges + 0.5e-15 * np.cos(np.arange(charges.size) * 2.1)
+    elif change == "text":
+        charges = ["0.1fC"] * errors.size
+    elif change == "none":
+        charges = [None] * errors.size
+    else:
+        errors, charges = np.column_stack([errors, errors]), np.column_stack([charges, charges])
+    with pytest.raises(ValueError):
+        loop_bench.static_error(errors, charges)
+
+
+@pytest.mark.parametrize("target, expected", [(600e6, 2), (640e6, 3), (400e6, 0), (1100e6, 7), (900e6, 5)])
+def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, target, expected):
+    frequencies = [420e6, 510e6, 570e6, 660e6, 760e6, 850e6, 950e6, 1050e6]
+    monkeypatch.setattr(loop_bench, "ring_point", lambda folder, vdd, band, fraction: {"frequency": frequencies[band]})
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        first = {trial: pool.submit(loop_bench.ring_point, None, 1.2, trial, 0.5) for trial in loop_bench.FIRST_TRIALS}
+        band, seen = loop_bench.search_band(None, 1.2, target, pool, first)
+    assert band == expected
+    assert set(first) <= set(seen)

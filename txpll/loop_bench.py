@@ -16,7 +16,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +34,7 @@ PHASE_ERROR = 2e-9
 FREQUENCY_STEP = 0.005
 REF_EDGE = 0.5e-9
 SEARCH_FRACTION = 0.5
+FIRST_TRIALS = (4, 2, 6)
 TABLE_FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 PRESET_FRACTION = 0.5
 # two reference edges ahead of the first fb edge leave the detector clear from any starting state
@@ -46,6 +47,7 @@ RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
 
 RELEASE_CYCLES = (100, 240)
+RELEASE_CHECK = 4
 LOCK_CYCLES = 24
 STEP_START = 14
 STEP_CYCLES = (40, 120)
@@ -55,6 +57,9 @@ SCATTER_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 12
 SETTLED_LAST = 4
+# the fitted line needs errors this far apart, and every cycle this close to it, to place its zero
+STATIC_SPREAD = 10e-12
+STATIC_RESIDUAL = 20e-12
 TRANSISTOR_LAG = 700e-12
 TRANSISTOR_PROBE = 65e-9
 TRANSISTOR_MAX_STEP = 25e-12
@@ -170,6 +175,63 @@ def run_ngspice(deck_text, folder, name, minutes):
     return text
 
 
+def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished):
+    """A transient that pauses at each of stops, where the bench reads what it has written so far and
+    ends the run once finished(stop) holds. The run goes on to the end of its command after the last stop.
+
+    ngspice reads its commands from a pipe, and writes a mark file after each pause's data.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("*.txt"), *folder.glob("*.mark")]:
+        stale.unlink()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    mark = folder / f"{name}.mark"
+    deck.write_text(deck_text)
+    with SLOTS:
+        start = time.monotonic()
+        if STOPPING.is_set():
+            raise RunFailed(f"ngspice {name} not started, because another run failed")
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE, stdout=stream,
+                                       stderr=subprocess.STDOUT, text=True)
+            RUNNING.add(process)
+            try:
+                for index, stop in enumerate([*stops, None]):
+                    pause = f"delete all\nstop when time > {stop:.12e}\n" if stop is not None else "delete all\n"
+                    process.stdin.write(pause + (f"{command}\n" if index == 0 else "resume\n")
+                                        + f"wrdata {name}.txt {' '.join(vectors)}\necho {index} > {mark.name}\n")
+                    process.stdin.flush()
+                    while not (mark.exists() and mark.read_text().strip() == str(index)):
+                        if process.poll() is not None:
+                            raise RunFailed(f"ngspice {name} ended before its pause {index} (exit {process.returncode}); see {log}")
+                        if time.monotonic() - start > minutes * 60:
+                            raise RunFailed(f"ngspice {name} had not finished after {minutes} minutes; see {log}")
+                        time.sleep(0.1)
+                    text = log.read_text(errors="replace")
+                    bad = [line for line in text.split("\n")
+                           if re.match(r"(?i)^\s*(error|fatal)|.*simulation\(s\) aborted|.*timestep too small", line)]
+                    if bad:
+                        raise RunFailed(f"ngspice {name} failed ({bad[0].strip()}); see {log}")
+                    if stop is None:
+                        say(f"{name} ran to its end")
+                        break
+                    if finished(stop):
+                        say(f"{name} ended at {stop * 1e6:.3f} us")
+                        break
+                    say(f"{name} goes on past {stop * 1e6:.3f} us, {(time.monotonic() - start) / 60:.1f} min")
+                process.stdin.write("quit\n")
+                process.stdin.close()
+                returncode = process.wait(timeout=60)
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                RUNNING.discard(process)
+    if returncode != 0:
+        raise RunFailed(f"ngspice {name} failed (exit {returncode}); see {log}")
+    say(f"{name} took {(time.monotonic() - start) / 60:.1f} min")
+
+
 def supply():
     return "vsupply vdd 0 {vdd}\nvground vss 0 0\n"
 
@@ -247,7 +309,7 @@ def refbuf_delay(folder, vdd):
     return measure.stage_delay(np.array(edges), measure.crossings(data["time"], data["v(refb)"], vdd / 2, "rise"))
 
 
-def search_band(folder, vdd, target, pool):
+def search_band(folder, vdd, target, pool, first_trials):
     """The band search as the logic runs it: three binary trials at VDD/2, then the nearer bracketing band.
 
     Both candidates of the second trial run beside the first, so the search takes two rounds.
@@ -255,7 +317,7 @@ def search_band(folder, vdd, target, pool):
     def trial(band):
         return pool.submit(ring_point, folder, vdd, band, SEARCH_FRACTION)
 
-    seen = {band: trial(band) for band in (4, 2, 6)}
+    seen = dict(first_trials)
     band = 0
     for bit in (2, 1, 0):
         candidate = band | (1 << bit)
@@ -422,8 +484,8 @@ def bias_vn(folder, vdd, band, v_lock):
     return float(found[-1])
 
 
-def block_parameters(folder, vdd, band, v_lock, pool):
-    """Pump current, filter values and bias pole at the lock point from the model's block runs, and vn there."""
+def block_parameters(band, v_lock, pool):
+    """Pump current, filter values and bias pole at the lock point from the model's block runs."""
     corner = blocks.corner_from_environment()
 
     def held(job):
@@ -434,21 +496,28 @@ def block_parameters(folder, vdd, band, v_lock, pool):
     pump = pool.submit(held, lambda: blocks.pump_currents(corner, [v_lock, v_lock + 0.02]))
     filter_values = pool.submit(held, lambda: blocks.filter_values(corner))
     pole = pool.submit(held, lambda: blocks.bias_poles(corner, [(band, v_lock)]))
-    vn_lock = bias_vn(folder, vdd, band, v_lock)
     up, down = (currents[0] for currents in pump.result())
     r, c1, c2 = filter_values.result()
     return {"icp_up": float(up), "icp_dn": float(down), "filter_r": r, "filter_c1": c1, "filter_c2": c2,
-            "bias_pole": pole.result()[0], "vn_lock": vn_lock}
+            "bias_pole": pole.result()[0]}
 
 
 SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", "v(vn)", "v(lockwin)"]
 
 
+# KLU gives the same edges as the default solver within 1 ps on the lock run, in 9 % less CPU time
+LOOP_SOLVER = ".option klu"
+PAUSED_CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit", ".endc", ".end"]
+
+
+def transient(max_step, t_end):
+    return f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}"
+
+
 def recorded_deck(title, name, body, t_end, max_step, vectors):
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", transient(max_step, t_end),
                f"wrdata {name}.txt " + " ".join(vectors[1:]), ".endc", ".end"]
-    return "\n".join([deck_head(title, body), body, *control])
+    return "\n".join([deck_head(title, body), LOOP_SOLVER, body, *control])
 
 
 def settling_deck(title, name, body, t_end):
@@ -473,8 +542,8 @@ def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
     ])
 
 
-def release_run(folder, vdd, band, oscillator, d_ref, cycles):
-    """Release from the preset with fb PHASE_ERROR late, and settle."""
+def release_run(folder, vdd, band, oscillator, d_ref):
+    """Release from the preset with fb PHASE_ERROR late, until the last 64 cycles pass the lock test."""
     # a first reference edge just ahead of the first fb edge clears the detector before release
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     t_fb = oscillator.first_fb(f_preset)
@@ -482,14 +551,21 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     t_release = t_fb + 2e-9
     if first_ref - t_release < 5e-9:
         raise RunFailed(f"the preset frequency {f_preset / 1e6:.0f} MHz leaves no time between release and the first error")
-    t_end = first_ref + cycles * T_REF + T_REF / 2
+    t_end = first_ref + RELEASE_CYCLES[1] * T_REF + T_REF / 2
     clear = t_fb - d_ref - CLEAR_LEAD
     sources = [clear - CLEAR_GAP, clear, *reference_edges(first_ref, math.inf, t_end)]
     controls = "\n".join([control_source("vpreset", "preset_en", t_release, vdd, False),
                           control_source("vloop", "loop_en", t_release, vdd, True)])
     body = loop_deck(oscillator, band, vdd, sources, controls)
-    run_ngspice(settling_deck("settling run from the preset, event-driven oscillator", "release", body, t_end),
-                folder / "release", "release", RUN_MINUTES)
+    stops = [first_ref + cycles * T_REF + T_REF / 2 for cycles in range(RELEASE_CYCLES[0], RELEASE_CYCLES[1], RELEASE_CHECK)]
+
+    def locked(stop):
+        _, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
+        return bool(measure.lock_figures(ref_edges[ref_edges < fb_edges[-1]], fb_edges, fb_edges, 1)["locked"])
+
+    deck = "\n".join([deck_head("settling run from the preset, event-driven oscillator", body), LOOP_SOLVER, body, *PAUSED_CONTROL])
+    run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(SETTLE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
+                      stops, locked)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
@@ -504,7 +580,7 @@ def release_run(folder, vdd, band, oscillator, d_ref, cycles):
     return {
         "figures": figures, "settle": settle, "when": when, "errors": errors, "static": static,
         "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
-        "vctrl": float(np.mean(data["v(vctrl)"][t > t_end - 10 * T_REF])),
+        "vctrl": float(np.mean(data["v(vctrl)"][t > t[-1] - 10 * T_REF])),
         "f_preset": f_preset,
         "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))),
     }
@@ -653,6 +729,35 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
 
 
 
+def static_error(errors, charges):
+    """Phase error at which the pump puts no net charge on the filter, the charge per second of error, and the
+    largest distance of a cycle from the fitted line, as error at that gain.
+
+    A straight line is fitted to each cycle's filter charge against its phase error. Its zero is the error
+    that the loop holds once the filter stops moving, whatever frequency offset the run starts with.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("errors and charges must be numbers") from error
+    if errors.ndim != 1 or charges.ndim != 1 or errors.size != charges.size:
+        raise ValueError(f"errors and charges must be records of one length, not {errors.shape} and {charges.shape}")
+    if errors.size < 6:
+        raise ValueError(f"a static error needs at least 6 cycles, not {errors.size}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("errors and charges must be finite")
+    if np.ptp(errors) < STATIC_SPREAD:
+        raise ValueError(f"the errors span {np.ptp(errors) * 1e12:.1f} ps, too little to place the zero of the fit")
+    gain, offset = np.polyfit(errors, charges, 1)
+    if not gain > 0:
+        raise ValueError(f"the filter charge falls as fb lags ({gain * 1e6:.3g} uA), so the pump does not correct")
+    residual = float(np.max(np.abs(charges - (gain * errors + offset))) / gain)
+    if residual > STATIC_RESIDUAL:
+        raise ValueError(f"a cycle lies {residual * 1e12:.1f} ps from the fitted line, too far to trust its zero")
+    return float(-offset / gain), float(gain), residual
+
+
 def model_parameters(measured, lock):
     return loop.LoopParameters(f_ref=F_REF, n=N, icp=0.5 * (measured["icp_up"] + measured["icp_dn"]), kvco=lock["kvco"],
                                r=measured["filter_r"], c1=measured["filter_c1"], c2=measured["filter_c2"],
@@ -679,11 +784,9 @@ def frequency_step_agreement(parameters, step):
 
 
 def run_lengths(parameters, oscillator, vdd):
-    """Release and step run lengths from the model.
-
-    The release run lasts until the model's last 64 cycles pass the lock test with half its drift and max
-    error, and the step run until the model's response stays within a twentieth of its peak.
-    """
+    """Cycles by which the model's release passes the lock test with half its drift and max error, which the
+    log compares with the release run's own stop, and the step run's length, until the model's response
+    stays within a twentieth of its peak."""
     times = np.arange(RELEASE_CYCLES[1]) * T_REF
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     release = (loop.phase_step_error(parameters, times, PHASE_ERROR)
@@ -716,8 +819,10 @@ def main(argv=None):
     pool = ThreadPoolExecutor(max_workers=8)
 
     say(f"corner {setting('CORNER', 'tt')}: band search for {target / 1e6:.0f} MHz on the transistor ring")
-    refbuf = pool.submit(refbuf_delay, folder, vdd)
-    band, seen = search_band(folder, vdd, target, pool)
+    first_trials = {trial: pool.submit(ring_point, folder, vdd, trial, SEARCH_FRACTION) for trial in FIRST_TRIALS}
+    # refbuf takes the first slot that a trial frees, so the first round of trials runs at once
+    refbuf = pool.submit(lambda: (wait(first_trials.values(), return_when=FIRST_COMPLETED), refbuf_delay(folder, vdd))[1])
+    band, seen = search_band(folder, vdd, target, pool, first_trials)
     table = tuning_table(folder, vdd, band, seen, pool)
     oscillator = Oscillator(table, vdd)
     lock = oscillator.lock
@@ -727,23 +832,25 @@ def main(argv=None):
         f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
     d_ref = refbuf.result()
 
-    measured = block_parameters(folder, vdd, band, lock["vctrl"], pool)
-    oscillator.calibrate(measured["vn_lock"])
+    table_lock = lock["vctrl"]
+    vn_lock = bias_vn(folder, vdd, band, table_lock)
+    oscillator.calibrate(vn_lock)
     lock = oscillator.lock
-    say(f"vn at the lock point {measured['vn_lock']:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
+    say(f"vn at the lock point {vn_lock:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
 
-    say("lock run and probe run side by side")
+    say("release run first, as the longest, then the block runs, the lock run and the probe run")
+    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
+    measured = block_parameters(band, table_lock, pool)
     settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
     parameters = model_parameters(measured, lock)
     release_cycles, step_cycles = run_lengths(parameters, oscillator, vdd)
     say(f"model: {loop.bandwidth_hz(parameters) / 1e6:.2f} MHz, {loop.peaking_db(parameters):.2f} dB; "
-        f"release run {release_cycles} cycles, step run {step_cycles} cycles after the step")
+        f"release locked by {release_cycles} cycles, step run {step_cycles} cycles after the step")
 
-    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref, release_cycles)
+    step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
                                                TRANSISTOR_LAG, TRANSISTOR_CYCLES, lock["kvco"], measured))
-    step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
                                                 settled.result()["vc1"], settled.result()["offset"] + d_ref,
                                                 SETTLED_CYCLES, lock["kvco"], measured, early=True))
@@ -757,7 +864,8 @@ def main(argv=None):
     count_ok = round(whole["out_per_fb"] * 1e6) == N * 1e6 and abs(whole["fb_period_ratio"] - 1) < 0.01
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(figures["locked"] and count_ok and sign_ok)
-    settled_error = float(np.mean(second["errors"][-SETTLED_LAST:]))
+    settled_mean = float(np.mean(second["errors"][-SETTLED_LAST:]))
+    settled_error, settled_gain, settled_residual = static_error(second["errors"], second["charges"])
 
     print(f"band = {band}")
     print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
@@ -797,6 +905,9 @@ def main(argv=None):
     print(f"transistor_cycles_judged = {whole['cycles_judged']}")
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
+    print(f"settled_mean_error_ps = {settled_mean * 1e12:.2f}")
+    print(f"settled_pump_gain_ua = {settled_gain * 1e6:.3f}")
+    print(f"settled_fit_residual_ps = {settled_residual * 1e12:.2f}")
     print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
