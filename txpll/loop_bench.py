@@ -865,7 +865,12 @@ def main(argv=None):
     sign_ok = whole["cycles_judged"] > 0 and whole["cycles_agreeing"] == whole["cycles_judged"]
     locked = int(figures["locked"] and count_ok and sign_ok)
     settled_mean = float(np.mean(second["errors"][-SETTLED_LAST:]))
-    settled_error, settled_gain, settled_residual = static_error(second["errors"], second["charges"])
+    # a settled run that cannot place the zero leaves phase_error unprinted, so that row alone fails
+    try:
+        settled_error, settled_gain, settled_residual = static_error(second["errors"], second["charges"])
+    except ValueError as error:
+        say(f"no static phase error: {error}")
+        settled_error = None
 
     print(f"band = {band}")
     print(f"band_preset_mhz = {release['f_preset'] / 1e6:.2f}")
@@ -906,9 +911,10 @@ def main(argv=None):
     print(f"transistor_cycles_right_sign = {whole['cycles_agreeing']}")
     print(f"settled_first_error_ps = {second['errors'][0] * 1e12:.2f}")
     print(f"settled_mean_error_ps = {settled_mean * 1e12:.2f}")
-    print(f"settled_pump_gain_ua = {settled_gain * 1e6:.3f}")
-    print(f"settled_fit_residual_ps = {settled_residual * 1e12:.2f}")
-    print(f"phase_error_ps = {settled_error * 1e12:.2f}")
+    if settled_error is not None:
+        print(f"settled_pump_gain_ua = {settled_gain * 1e6:.3f}")
+        print(f"settled_fit_residual_ps = {settled_residual * 1e12:.2f}")
+        print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {whole['power_mw']:.3f}")
     say(f"bench took {(time.monotonic() - start) / 60:.1f} min")
