@@ -29,3 +29,7 @@ The 15-minute limit cannot be met by the order of the runs. The release run alon
 Two cuts remain that keep every figure:
 - The release run could start once the table points on both sides of the lock point and the preset are in, with the rest of the table beside it, because d_osc interpolates between neighbouring points only. The run must then check that vn never left those points. This saves one round of ring points (about 1.5 minutes).
 - A release that locks sooner needs fewer cycles. At ff_cold the preset starts the ring at 572.4 MHz, 4.6 % below 600 MHz, and vc1 has to reach the lock point through R (R·C1 = 0.40 us at ff_cold). That is the preset's design, not the bench's.
+
+## Oscillator at the reference rate
+
+An oscillator whose table holds f/N, with the divider's delay on its own output and no d_fdiv, puts only two events on the analog solver in a reference cycle instead of about 24. It was tried on the lock run at ff_cold (24 cycles, the same deck otherwise, run by hand beside the unchanged deck on a quiet machine). It took 9011 points and 348 s of CPU time, against 7025 points and 266 s, so the oscillator's events are not what sets the cost, and the change was not kept.
