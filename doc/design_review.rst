@@ -511,3 +511,21 @@ model and the logic were built. Each was run in the bench named in the last colu
      - Noise on the bias lines dominates the jitter estimate, far above its 3 ps line of the budget.
      - None yet.
      - The model's jitter row by source (model.rj_bias_lines_ps) at every corner.
+   * - D15
+     - serious
+     - The settled transistor run starts about 0.5 % off frequency, because the oscillator's table is linear
+       between points 0.1·VDD apart and the transistor runs take coarser steps, so the mean of its last cycles
+       read 306 ps at ff_cold while the settling runs held -3 to +11 ps.
+     - phase_error is the error at which the pump puts no net charge on the filter, the zero of a line fitted to
+       each settled cycle's charge against its error; the fit fails on too few cycles, too small a span, a
+       falling charge or a residual over 20 ps. The mean of the last cycles is still printed.
+     - The row phase_error at every corner, and tests/test_loop_bench.py.
+   * - D16
+     - major
+     - CI took 97 minutes on 8 cores against 45. The loop bench took 37 minutes a corner against 15, most of it
+       in the release run (140 cycles at about 13 s a cycle at ff_cold); the duty bench's 60 samples, the model
+       bench and its planted fault came next.
+     - Paused runs that end once settled or locked, the model's block runs from one pool, shorter detector,
+       divider and duty runs, and source stepping where gmin stepping failed. The loop bench is not yet within
+       its budget.
+     - The time of every bench run that .ci/run prints; loop_bench_time in signoff/pending.
