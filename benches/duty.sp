@@ -177,12 +177,12 @@ while point < 2
   let band = 7 * point
   let f_mhz = freq[point]
   let duty_pct = duty[point]
-  if failures > 0
-    let duty_pct = 0
-  end
   echo band = $&band
-  echo f_mhz = $&f_mhz
-  echo duty_pct = $&duty_pct
+  * a sample with a missing edge prints no duty, so the row has no value there and fails
+  if failures = 0
+    echo f_mhz = $&f_mhz
+    echo duty_pct = $&duty_pct
+  end
   let point = point + 1
 end
 .endc

@@ -60,4 +60,4 @@ def test_slow_band_7_takes_the_long_coarse_run(tmp_path):
 def test_missing_clock_fails(tmp_path):
     result, figures = run(tmp_path, 0.5, 0.5, flat=True)
     assert "duty edges not found" in result.stdout
-    assert all(not 47 <= value <= 53 for value in figures["duty_pct"])
+    assert "duty_pct" not in figures
