@@ -1,9 +1,9 @@
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from deck_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/bias_dc.sp"
@@ -32,13 +32,7 @@ bp 0 legp i={p_law}
 """
     if drop:
         deck = deck.replace(drop, "")
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_deck(tmp_path, deck, timeout=60)
 
 
 def expected_linearity(law):

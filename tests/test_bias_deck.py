@@ -1,9 +1,9 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/bias.sp"
@@ -38,13 +38,7 @@ cvp vp 0 1.59p
 {control}
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_deck(tmp_path, deck, timeout=120)
 
 
 def test_start_time_follows_each_leg(tmp_path):

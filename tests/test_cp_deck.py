@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from deck_run import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/cp.sp"
 CODE = "(12+4*v(trim2)/1.2+2*v(trim1)/1.2+v(trim0)/1.2)/16"
@@ -35,13 +37,7 @@ rleak out 0 {leak_ohms}
 {control_block()}
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_deck(tmp_path, deck, timeout=60)
 
 
 def test_alpha_at_every_code(tmp_path):

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_run import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/vco.sp"
@@ -44,13 +44,7 @@ bpp 0 pumpp i={{2 * ileg}}
 {control}
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_deck(tmp_path, deck, timeout=300)
 
 
 def expected(middle_hz, vfrac):
