@@ -33,3 +33,5 @@ Two cuts remain that keep every figure:
 ## Oscillator at the reference rate
 
 An oscillator whose table holds f/N, with the divider's delay on its own output and no d_fdiv, puts only two events on the analog solver in a reference cycle instead of about 24. It was tried on the lock run at ff_cold (24 cycles, the same deck otherwise, run by hand beside the unchanged deck on a quiet machine). It took 9011 points and 348 s of CPU time, against 7025 points and 266 s, so the oscillator's events are not what sets the cost, and the change was not kept.
+
+A maximum step of 0.5 ns in place of 0.2 ns was tried on the same lock run at ff_cold. It took 5847 points against 7025 (17 % fewer), and the phase error of single cycles moved by up to 4.8 ps and no longer fell smoothly from cycle to cycle, which is the size of the 5 ps scatter limit, so it was not kept.
