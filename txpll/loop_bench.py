@@ -57,6 +57,8 @@ SCATTER_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 SETTLED_CYCLES = 12
 SETTLED_LAST = 4
+# the first two settled cycles hold the pump's enable transient and its spread from C2 to C1, off the charge line
+SETTLED_SKIP = 2
 # the fitted line needs errors this far apart, and every cycle this close to it, to place its zero
 STATIC_SPREAD = 10e-12
 STATIC_RESIDUAL = 20e-12
@@ -867,7 +869,7 @@ def main(argv=None):
     settled_mean = float(np.mean(second["errors"][-SETTLED_LAST:]))
     # a settled run that cannot place the zero leaves phase_error unprinted, so that row alone fails
     try:
-        settled_error, settled_gain, settled_residual = static_error(second["errors"], second["charges"])
+        settled_error, settled_gain, settled_residual = static_error(second["errors"][SETTLED_SKIP:], second["charges"][SETTLED_SKIP:])
     except ValueError as error:
         say(f"no static phase error: {error}")
         settled_error = None
