@@ -76,7 +76,6 @@ while point > -1
     let rise_lo = 3
     let rise_hi = 5
     let first_rise = 10
-    let gmin_steps = 0
   else
     alterparam band = 0
     alterparam vfrac = 0.3
@@ -92,7 +91,6 @@ while point > -1
     let rise_lo = 8
     let rise_hi = 12
     let first_rise = 14
-    let gmin_steps = 1
   end
   let last_rise = first_rise + 10
 
@@ -101,11 +99,6 @@ while point > -1
   let attempt = 0
   while attempt < 2
     reset
-
-    * band 7 finds its operating point by source stepping alone, because gmin
-    * stepping spends 2700 to 3600 iterations there. band 0 keeps the default
-    * path, since its figure moves by up to 0.3 point with its operating point.
-    option gminsteps=$&gmin_steps
     tran $&step $&stop
     let rise_a = -1
     let rise_b = -1
@@ -136,7 +129,6 @@ while point > -1
   if point = 1
     let band7_period = period
   end
-  option gminsteps=$&gmin_steps
   tran $&step $&stop
 
   let high = 0
