@@ -46,6 +46,8 @@ Source stepping alone finds band 7's operating point in about 330 iterations, an
 
 All band-0 figures are unchanged to the printed digits. CPU times marked "about" are the wall time less 3 s, since those runs were not sampled.
 
+This cut was withdrawn. In the next CI run, source stepping alone failed on band 7's main run at ff_cold for samples 8 and 10 ("Transient op failed, timestep too small"), so those two samples printed no duty. Band 7's runs take the default path again.
+
 ## Band 0 cost and accuracy
 
 Band 0's two runs are now most of a sample (in the profile 21 s of operating point and 48 s of transient out of 126 s). They are kept as they are, because any change to them moves the band-0 figure by up to 0.3 point.
