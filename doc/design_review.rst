@@ -526,6 +526,6 @@ model and the logic were built. Each was run in the bench named in the last colu
        in the release run (140 cycles at about 13 s a cycle at ff_cold); the duty bench's 60 samples, the model
        bench and its planted fault came next.
      - Paused runs that end once settled or locked, the model's block runs from one pool, shorter detector,
-       divider and duty runs, and source stepping where gmin stepping failed. The loop bench is not yet within
-       its budget.
+       divider and duty runs, and source stepping where gmin stepping failed. CI then took 87 minutes, with the
+       loop bench at 48 to 55 minutes a corner, so neither is within its budget yet.
      - The time of every bench run that .ci/run prints; loop_bench_time in signoff/pending.
