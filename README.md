@@ -41,15 +41,16 @@ Every figure below comes from the schematic (xschem netlists with the kit's junc
 wire loads) or from the phase-domain model fitted to schematic block runs; nothing is extracted yet. All of
 them come from one CI run (`.ci/run` on a fresh clone of commit 56e7a4e with an empty HOME, 87 minutes on
 8 cores), which ended SIGNOFF OPEN. In that run the duty bench's band-7 runs at ff_cold failed to find their
-operating point for samples 8 and 10, so ff_cold holds 18 samples; the deck's operating-point cut that
-caused it has since been withdrawn (doc/notes/ring-bench-runtime.md).
+operating point for samples 8 and 10. The deck's operating-point cut that caused it has since been withdrawn
+(doc/notes/ring-bench-runtime.md), and the duty figures at ff_cold come from `signoff sim` of the duty bench
+at ff_cold with all 20 samples on the withdrawn deck.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
 | vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 292.9 | 246.0 | 364.6 | vco bench | met |
 | vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 975.6 | 774.2 | 1303 | vco bench | met |
 | band_overlap | at least 10 % | 73.8 to 81.6 | 76.3 to 84.3 | 63.7 to 66.8 | vco bench | met |
-| duty, 20 mismatch samples | 47 to 53 % | 49.52 to 52.65 | 49.86 to 54.09 | 49.48 to 52.34 (18 samples) | duty bench | missed at ss_hot (pending) |
+| duty, 20 mismatch samples | 47 to 53 % | 49.52 to 52.65 | 49.86 to 54.09 | 49.48 to 52.49 | duty bench | missed at ss_hot (pending) |
 | duty_stretch | 48.5 to 51.5 % | as above | as above | as above | duty bench | missed (stretch) |
 | bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.07 to 2.37 | 1.76 to 2.22 | 2.17 to 2.54 | model bench | met |
 | peaking | at most 2 dB | 1.07 to 1.17 | 0.89 to 1.05 | 1.28 to 1.44 | model bench | met |

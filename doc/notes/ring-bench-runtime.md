@@ -46,7 +46,7 @@ Source stepping alone finds band 7's operating point in about 330 iterations, an
 
 All band-0 figures are unchanged to the printed digits. CPU times marked "about" are the wall time less 3 s, since those runs were not sampled.
 
-This cut was withdrawn. In the next CI run, source stepping alone failed on band 7's main run at ff_cold for samples 8 and 10 ("Transient op failed, timestep too small"), so those two samples printed no duty. Band 7's runs take the default path again.
+This cut was withdrawn. In the next CI run, source stepping alone failed on band 7's main run at ff_cold for samples 8 and 10 ("Transient op failed, timestep too small"), so those two samples printed no duty. Band 7's runs take the default path again, and signoff sim of the duty bench at ff_cold on that deck ran all 20 samples, with duties of 49.48 to 52.49 % (52.49 % at sample 8) in 9.7 minutes of wall time.
 
 ## Band 0 cost and accuracy
 
