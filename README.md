@@ -43,7 +43,7 @@ them come from one CI run (`.ci/run` on a fresh clone of commit 56e7a4e with an 
 8 cores), which ended SIGNOFF OPEN. In that run the duty bench's band-7 runs at ff_cold failed to find their
 operating point for samples 8 and 10. The deck's operating-point cut that caused it has since been withdrawn
 (doc/notes/ring-bench-runtime.md), and the duty figures at ff_cold come from `signoff sim` of the duty bench
-at ff_cold with all 20 samples on the withdrawn deck.
+at ff_cold with all 20 samples on the deck without that cut.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
