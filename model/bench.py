@@ -116,10 +116,10 @@ def jitter_figures(corner, p, isf, cycle, stage, bias, pump, detector):
     show("rj_ps", math.sqrt(total) * 1e12)
 
 
-def impulse_part(corner, point, first, kicks):
-    """One run of the kick plan; the first run also gives the stage noise over its clean cycle."""
-    isf = blocks.isf_run(corner, point, kicks=kicks, first=first)
-    if first:
+def impulse_part(corner, point, first_kick, kicks):
+    """One run of the kick plan; the run that starts the plan also gives the stage noise over its clean cycle."""
+    isf = blocks.isf_run(corner, point, kicks=kicks, first=first_kick)
+    if first_kick > 0:
         return isf, None
     data, kick_times, _, vn, vp = isf
     cycle = cycle_points(data, kick_times[0], corner.vdd)
@@ -194,8 +194,8 @@ def main(argv=None):
         # lock-point runs
         impulse_runs = []
         if jitter_point:
-            impulse_runs = [pool.submit(impulse_part, corner, jitter_point, first, ISF_KICKS // ISF_RUNS)
-                            for first in range(0, ISF_KICKS, ISF_KICKS // ISF_RUNS)]
+            impulse_runs = [pool.submit(impulse_part, corner, jitter_point, first_kick, ISF_KICKS // ISF_RUNS)
+                            for first_kick in range(0, ISF_KICKS, ISF_KICKS // ISF_RUNS)]
         bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
         detector_runs = {n: pool.submit(blocks.detector_run, corner, points[n]) for n in ratios}
         lock_run = pool.submit(lock_times, corner, bands, pump_volts, points, filter_values, pump_run, build_run)

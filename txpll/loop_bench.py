@@ -823,7 +823,11 @@ def main(argv=None):
     say(f"corner {setting('CORNER', 'tt')}: band search for {target / 1e6:.0f} MHz on the transistor ring")
     first_trials = {trial: pool.submit(ring_point, folder, vdd, trial, SEARCH_FRACTION) for trial in FIRST_TRIALS}
     # refbuf takes the first slot that a trial frees, so the first round of trials runs at once
-    refbuf = pool.submit(lambda: (wait(first_trials.values(), return_when=FIRST_COMPLETED), refbuf_delay(folder, vdd))[1])
+    def refbuf_after_first_trial():
+        wait(first_trials.values(), return_when=FIRST_COMPLETED)
+        return refbuf_delay(folder, vdd)
+
+    refbuf = pool.submit(refbuf_after_first_trial)
     band, seen = search_band(folder, vdd, target, pool, first_trials)
     table = tuning_table(folder, vdd, band, seen, pool)
     oscillator = Oscillator(table, vdd)
