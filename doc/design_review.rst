@@ -529,3 +529,11 @@ model and the logic were built. Each was run in the bench named in the last colu
        divider and duty runs, and source stepping where gmin stepping failed. CI then took 87 minutes, with the
        loop bench at 48 to 55 minutes a corner, so neither is within its budget yet.
      - The time of every bench run that .ci/run prints; loop_bench_time in signoff/pending.
+   * - D17
+     - minor
+     - The planted reversed search comparison could not be caught, because logic_bench already missed on its
+       drift and override cases and a row that fails without the fault cannot turn from pass to fail.
+     - The logic bench also prints the failed checks of its band-edge sweep alone, which the row logic_search
+       holds at zero. The reversed comparison raised them from 0 to 872 (signoff sim of the logic bench on a
+       patched copy), and logic_bench from 4 to 906.
+     - The fault search_reversed, and tests/test_logic_bench.py.

@@ -315,11 +315,12 @@ def closed_loops(folder, only_cases=False):
         jobs.append(("sweep", sweep_loops(tables, rng), SWEEP_CYCLES))
     jobs.append(("cases", case_loops(tables, rng, package), CASE_CYCLES))
 
-    failed = 0
+    failed = {}
     checked = 0
     misses = []
     lock_times = {}
     for name, loops, cycles in jobs:
+        failed[name] = 0
         if not loops:
             continue
         start = time.monotonic()
@@ -329,7 +330,7 @@ def closed_loops(folder, only_cases=False):
         for index, entry in enumerate(loops):
             failures, notes = check_loop(entry, index, trace, names, package)
             checked += 1
-            failed += len(failures)
+            failed[name] += len(failures)
             verdict = "pass" if not failures else "FAIL " + "; ".join(failures)
             print(f"case {entry['name']}: {verdict} ({', '.join(notes) or 'no lock'})")
             if failures:
@@ -340,7 +341,7 @@ def closed_loops(folder, only_cases=False):
                 lock_times.setdefault(key, []).append(first_cycle(locked) / F_REF * 1e6)
     for key, values in sorted(lock_times.items()):
         print(f"lock time on {key}: {min(values):.2f} to {max(values):.2f} us over {len(values)} locked loops")
-    print(f"cases checked: {checked}, failed checks: {failed}")
+    print(f"cases checked: {checked}, failed checks: {sum(failed.values())}")
     for name in misses:
         print(f"miss: {name}")
     return failed
@@ -401,8 +402,11 @@ def main(argv=None):
     unknown = reset_test(args.folder / "reset")
     print(f"unknown_outputs = {unknown}")
     failures = lint_and_synthesis(args.folder / "rtl")
-    failures += closed_loops(args.folder, only_cases=args.cases_only)
-    print(f"failures = {failures}")
+    by_job = closed_loops(args.folder, only_cases=args.cases_only)
+    # the band-edge sweep alone, so that a broken search shows while other cases are listed misses
+    if "sweep" in by_job:
+        print(f"sweep_failures = {by_job['sweep']}")
+    print(f"failures = {failures + sum(by_job.values())}")
 
 
 if __name__ == "__main__":
