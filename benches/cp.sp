@@ -40,38 +40,40 @@ vt2 trim2 0 {vdd}
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* out is held by the meter source, with the filter beside it as the real load
+* out is held through the meter source, with the filter beside it as the real load
+* the dc sweeps step vcase through the output cases 0.3, 0.45, 0.6, 0.75, VDD - 0.3 and VDD/2 V,
+* so each case starts from the last one's solution instead of a new operating point
 xcp up upb dn dnb out vn vp trim2 trim1 trim0 loop_en vdd 0 cp
-vout out 0 {vdd/2}
+vcase case 0 0
+bout drive 0 v=pwl(v(case), 0, 0.3, 1, 0.45, 2, 0.6, 3, 0.75, 4, {vdd-0.3}, 5, {vdd/2})
+vout out drive 0
 xlf out vc1 0 lf
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-set vsup = $&supply
-let tmp = v(vdd) / 2
-set vmid = $&tmp
-let tmp = v(vdd) - 0.3
-set vtop = $&tmp
 
-* alpha at every trim code, up current over the unit pmos leg
+* alpha at every trim code, up current over the unit pmos leg, out at VDD/2
+* trim0 and trim1 are swept as a pair for each trim2, so index k holds code 4*trim2 + k
+let supply = @vsup[dc]
+set vsup = $&supply
+alter vcase dc = 5
 alter ven_in dc = $vsup
 alter vup_in dc = $vsup
 alter vdn_in dc = 0
-foreach code 0 1 2 3 4 5 6 7
-  let bit2 = floor($code / 4)
-  let bit1 = floor($code / 2) - 2 * bit2
-  let bit0 = $code - 4 * bit2 - 2 * bit1
-  let tmp = bit2 * $vsup
+foreach bit2 0 1
+  let tmp = $bit2 * $vsup
   alter vt2 dc = $&tmp
-  let tmp = bit1 * $vsup
-  alter vt1 dc = $&tmp
-  let tmp = bit0 * $vsup
-  alter vt0 dc = $&tmp
-  op
-  let alpha = i(vout) / i(vleg_p)
-  echo "alpha_code$code = $&alpha"
+  dc vt0 0 $vsup $vsup vt1 0 $vsup $vsup
+  let alpha_codes = i(vout) / i(vleg_p)
+  if length(alpha_codes) ne 4
+    echo "Error: trim sweep incomplete"
+  else
+    foreach k 0 1 2 3
+      let code = 4 * $bit2 + $k
+      let alpha = alpha_codes[$k]
+      echo "alpha_code$&code = $&alpha"
+    end
+  end
 end
 alter vt2 dc = $vsup
 alter vt1 dc = 0
@@ -85,26 +87,30 @@ foreach celsius -40 27 125
     set tag = $celsius
   end
 
-  * pump and leg currents at mid supply
+  * up and down currents over the output cases, loop_en high
+  * a case that starts from the last one's solution stops within the default tolerance of it,
+  * up to 0.001 point of mismatch away from a fresh operating point, so the tolerance is tightened
+  option reltol=1e-5
   alter ven_in dc = $vsup
-  alter vout dc = $vmid
   alter vup_in dc = $vsup
   alter vdn_in dc = 0
-  op
-  let tmp = i(vout)
-  set up_current = $&tmp
-  let tmp = i(vleg_p)
-  set p_leg = $&tmp
-  let tmp = -i(vleg_n)
-  set n_leg = $&tmp
+  dc vcase 0 5 1
+  set upplot = $curplot
   alter vup_in dc = 0
   alter vdn_in dc = $vsup
-  op
-  let icp_up_ua = $up_current * 1e6
-  let icp_dn_ua = -i(vout) * 1e6
-  let ileg_p_ua = $p_leg * 1e6
-  let ileg_n_ua = $n_leg * 1e6
-  let alpha = $up_current / $p_leg
+  dc vcase 0 5 1
+  let up_current = {$upplot}.i(vout)
+  let down_current = -i(vout)
+  if length(up_current) ne 6 or length(down_current) ne 6
+    echo "Error: output case sweep incomplete"
+  end
+
+  * pump and leg currents at mid supply
+  let icp_up_ua = up_current[5] * 1e6
+  let icp_dn_ua = down_current[5] * 1e6
+  let ileg_p_ua = {$upplot}.i(vleg_p)[5] * 1e6
+  let ileg_n_ua = -{$upplot}.i(vleg_n)[5] * 1e6
+  let alpha = icp_up_ua / ileg_p_ua
   echo "icp_up_{$tag}_ua = $&icp_up_ua"
   echo "icp_dn_{$tag}_ua = $&icp_dn_ua"
   echo "ileg_p_{$tag}_ua = $&ileg_p_ua"
@@ -112,25 +118,18 @@ foreach celsius -40 27 125
   echo "alpha_{$tag} = $&alpha"
 
   * signed mismatch, up over down, across the compliance range
-  foreach vo 0.3 0.45 0.6 0.75 $vtop
-    alter vout dc = $vo
-    alter vup_in dc = $vsup
-    alter vdn_in dc = 0
-    op
-    let tmp = i(vout)
-    set up_current = $&tmp
-    alter vup_in dc = 0
-    alter vdn_in dc = $vsup
-    op
-    let down_current = -i(vout)
-    let mismatch_pct = 200 * ($up_current - down_current) / ($up_current + down_current)
+  foreach k 0 1 2 3 4
+    let mismatch_pct = 200 * (up_current[$k] - down_current[$k]) / (up_current[$k] + down_current[$k])
     echo "mismatch_pct = $&mismatch_pct"
   end
 
-  * leakage with loop_en low, both switch states
+  * leakage with loop_en low, both switch states, each from a fresh operating point at the
+  * default tolerance, because the pump's off nodes float and a sweep or a tight tolerance
+  * can settle them elsewhere (279 nA at ss_hot and -40 C)
+  option reltol=1e-3
   alter ven_in dc = 0
-  foreach vo 0.3 $vmid $vtop
-    alter vout dc = $vo
+  foreach k 0 5 4
+    alter vcase dc = $k
     alter vup_in dc = 0
     alter vdn_in dc = 0
     op

@@ -26,7 +26,9 @@ ven_in en_in 0 0
 vt2 trim2 0 1.2
 vt1 trim1 0 0
 vt0 trim0 0 0
-vout out 0 0.6
+vcase case 0 0
+bout drive 0 v=pwl(v(case), 0, 0.3, 1, 0.45, 2, 0.6, 3, 0.75, 4, 0.9, 5, 0.6)
+vout out drive 0
 vleg_p dleg_p 0 1.1
 vleg_n dleg_n 0 0.1
 bleg_p 0 dleg_p i=1e-5
@@ -64,7 +66,7 @@ def test_leakage_is_read_at_each_output_voltage(tmp_path):
 
 def test_missing_pump_fails(tmp_path):
     result, figures = run(tmp_path, 1.0, 1.0)
-    deck = (tmp_path / "deck.sp").read_text().replace("vout out 0 0.6\n", "")
+    deck = (tmp_path / "deck.sp").read_text().replace("vout out drive 0\n", "")
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(tmp_path / "deck.sp")], capture_output=True, text=True, timeout=60)
     assert "rror" in result.stdout + result.stderr
