@@ -53,26 +53,28 @@ set num_threads=1
 option rshunt=1e12
 option gminsteps=0
 
-* align fb with ref at the detector pins
-tran 10p 27n 0 20p
+* align fb with ref at the detector pins, at the first edges, which give the same skew as
+* the second to 0.01 ps
+tran 10p 8n 0 20p
 let supply = v(vdd)[0]
 set vsup = $&supply
 let vhalf = supply / 2
 set vhalf = $&vhalf
-meas tran tref when v(refb)=$vhalf rise=2
-meas tran tfb when v(fb)=$vhalf rise=2
+meas tran tref when v(refb)=$vhalf rise=1
+meas tran tfb when v(fb)=$vhalf rise=1
 let skew = tfb - tref
 let tzero = 5e-9 - skew
 set tzero = $&tzero
 let skew_ps = skew * 1e12
 echo "align_skew_ps = $&skew_ps"
 
-* zero phase error: pump pulses, reset line and net charge over one cycle
+* zero phase error: pump pulses, reset line and net charge over the third cycle, which
+* matches the fourth to the printed digits
 alter @vfbs[pulse] = [ $vsup 0 $tzero 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
-tran 10p 85n 0 20p
-meas tran tr4 when v(refb)=$vhalf rise=4
-meas tran tf4 when v(fb)=$vhalf rise=4
-let tpre = tr4 - 1e-9
+tran 10p 65n 0 20p
+meas tran tr3 when v(refb)=$vhalf rise=3
+meas tran tf3 when v(fb)=$vhalf rise=3
+let tpre = tr3 - 1e-9
 set tpre = $&tpre
 meas tran up_rise when v(up)=$vhalf rise=1 td=$tpre
 meas tran up_fall when v(up)=$vhalf fall=1 td=$tpre
@@ -83,8 +85,8 @@ meas tran rst_rise when v(xpfd.rstb)=$vhalf rise=1 td=$tpre
 let reset_up = (up_fall - up_rise) * 1e12
 let reset_dn = (dn_fall - dn_rise) * 1e12
 let rst_low = (rst_rise - rst_fall) * 1e12
-let residual = (tf4 - tr4) * 1e12
-let tq0 = tr4 - 2e-9
+let residual = (tf3 - tr3) * 1e12
+let tq0 = tr3 - 2e-9
 let tq1 = tq0 + 20e-9
 meas tran qnet integ i(vmeas) from=$&tq0 to=$&tq1
 let qnet_fc = qnet * 1e15
@@ -92,9 +94,9 @@ meas tran ripple pp v(vctrl) from=$&tq0 to=$&tq1
 let ripple_mv = ripple * 1e3
 meas tran win_ref when v(xpfd.ref_d4)=$vhalf rise=1 td=$tpre
 meas tran win_fb when v(xpfd.fb_d4)=$vhalf rise=1 td=$tpre
-let window_ps = (win_ref - tr4) * 1e12
-let window_fb_ps = (win_fb - tf4) * 1e12
-let t_lw = tr4 + 18e-9
+let window_ps = (win_ref - tr3) * 1e12
+let window_fb_ps = (win_fb - tf3) * 1e12
+let t_lw = tr3 + 18e-9
 meas tran lw0 find v(lockwin) at=$&t_lw
 let lockwin_zero = lw0 gt $vhalf
 echo "residual_ps = $&residual"
@@ -114,8 +116,10 @@ echo "window_fb_ps = $&window_fb_ps"
 echo "lockwin_zero = $&lockwin_zero"
 
 * phase window cases, fb shifted from the aligned edge (negative leads)
-* these runs stop just after the fourth ref edge and take a 50 ps step, which moves the
-* detector's edges by tens of ps while every case clears the window by 0.5 ns or more
+* these runs take a 50 ps step, which moves the detector's edges by tens of ps while every
+* case clears the window by 0.5 ns or more
+* lockwin is read 6 ns after the third ref edge, once both window flops of that cycle have
+* been clocked, and holds until the fourth edge
 set tags = ( lead2 lead10 lag2 lead02 lag02 )
 set idx = 0
 foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
@@ -125,9 +129,9 @@ foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
   let tfb = $tzero + ($offset) + 20e-9
   set tfb = $&tfb
   alter @vfbs[pulse] = [ $vsup 0 $tfb 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
-  tran 10p 67n 0 50p
-  meas tran trs when v(refb)=$vhalf rise=4
-  let t_lw = trs - 1e-9
+  tran 10p 53n 0 50p
+  meas tran trs when v(refb)=$vhalf rise=3
+  let t_lw = trs + 6e-9
   meas tran lw find v(lockwin) at=$&t_lw
   let lw_bit = lw gt $vhalf
   set lw_{$case} = $&lw_bit
