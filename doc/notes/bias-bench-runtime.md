@@ -24,4 +24,4 @@ What is left is 13000 to 15000 points of the whole ring at 50 ps, so the bench s
 
 A fixed 0.8 µs run that fell back to a separate 1.5 µs run gave the same figures (241.33 and 238.57 ns) in 381 s (367 s of CPU), but it costs 2.3 µs of simulated time wherever the short run is not enough.
 
-A 100 ps maximum step was not taken, because it would leave 12 points in each ring cycle at tt. The KLU solver made no difference to the divider bench's time for the same points, and it breaks the noise runs here, so it was not tried on this bench.
+A 100 ps maximum step was tried and rejected. In a hand run of the bench at tt, the transient then took 9833 points to the first pause at 0.6 µs against about 12000, but 5.5 Newton iterations a point, so the bench used 232 s of CPU as before. It ended at 650 ns as before, with start_ns of 241.48 and 238.70 ns against 241.33 and 238.58 ns. With the larger step the truncation error sets the step instead, at 61 ps on average. The operating point, the AC run and the two noise runs took under 2 s of CPU each, so the transient is the whole cost. The KLU solver made no difference to the divider bench's time for the same points, and it breaks the noise runs here, so it was not tried on this bench.
