@@ -11,11 +11,17 @@ mmd modulus sweep at the highest input frequency
 .param fin=1.5e9
 .param tedge=50p
 .param code=0
+.param pulsed=0
 
 * clock through 50 ohm and a kit inverter
+* the modulus runs take the pulse's own waveform from a behavioural source, which sets no
+* breakpoints, so the solver does not restart with short steps at the pulse's four corners in
+* every cycle; the 600 MHz run keeps the pulse source and its extra points, which move its
+* power by up to 0.8 % and its fb edges by about 1 ps
 vdd vdd 0 {vdd}
 vmmd vddmmd 0 {vdd}
-vclk src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vclk pclk 0 pulse(0 {vdd} {1-pulsed} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+bclk src 0 v = {pulsed} > 0.5 ? v(pclk) : {vdd} * max(0, min(1, min((time*{fin} - floor(time*{fin})) / ({tedge*fin}), (({0.5 + tedge*fin}) - time*{fin} + floor(time*{fin})) / ({tedge*fin}))))
 rclk src srcr 50
 xdrv tap srcr vdd 0 sg13g2_inv_2
 
@@ -90,6 +96,7 @@ echo fmax_ok_mhz = $&fmax
 let fin = 600e6
 alterparam fin = $&fin
 alterparam code = 4
+alterparam pulsed = 1
 reset
 let step = 1 / (50 * fin)
 * the fourth fb edge has come within 43 input cycles at tt, ss_hot and ff_cold

@@ -4,7 +4,7 @@ The pump bench solves the pump with its bias, leg replicas and filter at every t
 
 The cases with loop_en high are now points of dc sweeps, which start each point from the last solution and need a few tens of iterations for it. The output voltage is set through a behavioural source that maps a case index to 0.3, 0.45, 0.6, 0.75, VDD - 0.3 and VDD/2 V, with vout kept as the meter in series, so one sweep covers every output case of one switch state. The trim codes are a nested sweep of trim0 and trim1 for each value of trim2. The leakage cases still take a fresh operating point each, because with loop_en low the pump's off nodes float. A sweep there, or a tighter tolerance, settled the off state elsewhere and read 279 nA at ss_hot and -40 C.
 
-A swept point stops within the default tolerance of its starting point, and at tt that left the mismatch up to 0.0013 point away from a fresh operating point. The sweeps therefore run at reltol = 1e-5. The figures then match a run with reltol = 1e-5 and abstol = 1e-15 to 5e-5 point, and the old deck matches it equally well.
+A swept point stops within the default tolerance of its starting point, and at tt that left the mismatch up to 0.0013 point away from a fresh operating point. The sweeps therefore run at reltol = 1e-5. The figures then match a run with reltol = 1e-5 and abstol = 1e-15 to 5e-5 point at tt, and the old deck matches it equally well. At ff_cold the sweeps stay up to 4.7e-4 point from the old deck's figures, which is 2e-6 of the pump currents, below the sixth digit that the bench prints for them. Those values did not move with reltol = 1e-6 or vntol = 1e-9 in hand runs at ff_cold, and the old deck with reltol = 1e-5 or with vout behind a separate source reproduced its own figures exactly, so the remaining difference comes from the sweep and not from its tolerance.
 
 | figure (pump bench) | before, tt | after, tt | before, ss_hot | after, ss_hot | before, ff_cold | after, ff_cold |
 |---|---|---|---|---|---|---|

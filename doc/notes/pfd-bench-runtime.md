@@ -26,7 +26,7 @@ At ss_hot every figure is the same before and after as well, apart from qnet_fc 
 
 A hand run of the bench at tt with every transient instrumented gave 18.5 s of CPU for the alignment run, 56 s for the run at zero error and about 25 s for each window case, of which 3.3 to 4 s is the operating point's source stepping. The same run read every figure a second time one cycle earlier, and these now end there.
 
-The alignment run reads the skew at the first edges of ref and fb, which give -15.351 ps against -15.35 ps at the second, so it ends at 8 ns instead of 27 ns. The run at zero error measures the third cycle instead of the fourth and ends at 65 ns instead of 85 ns. Each window case reads lockwin 6 ns after the third ref edge instead of 1 ns before the fourth, and ends at 53 ns instead of 67 ns. Both window flops of the third cycle have been clocked by then, 1.2 ns after the ref edge and at most 2 ns later for fb at tt (1.75 ns at ss_hot), and lockwin holds until the fourth edge clocks them again. Together the runs take 9395 points instead of 12966.
+The alignment run reads the skew at the first edges of ref and fb, which give -15.351 ps against -15.35 ps at the second, so it ends at 8 ns instead of 27 ns. The run at zero error measures the third cycle instead of the fourth and ends at 65 ns instead of 85 ns. Each window case reads lockwin 6 ns after the third ref edge instead of 1 ns before the fourth, and ends at 53 ns instead of 67 ns. The window flops are clocked 1.23 ns after the ref edge and 1.25 ns after the fb edge at tt (1.75 and 1.78 ns at ss_hot), and fb comes at most 2 ns after ref, so both flops of the third cycle have been clocked about 4 ns after its ref edge at the slowest corner. lockwin then holds until the fourth edges clock them again. Together the runs take 9395 points instead of 12966.
 
 | figure | before | after |
 |---|---|---|
