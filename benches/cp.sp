@@ -124,8 +124,8 @@ foreach celsius -40 27 125
   end
 
   * leakage with loop_en low, both switch states, each from a fresh operating point at the
-  * default tolerance, because the pump's off nodes float and a sweep or a tight tolerance
-  * can settle them elsewhere (279 nA at ss_hot and -40 C)
+  * default tolerance, because the pump's off nodes float and the tight tolerance settled
+  * them elsewhere at ss_hot and -40 C (279 nA)
   option reltol=1e-3
   alter ven_in dc = 0
   foreach k 0 5 4

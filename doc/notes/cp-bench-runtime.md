@@ -2,9 +2,9 @@
 
 The pump bench solves the pump with its bias, leg replicas and filter at every trim code, and at three temperatures at each output case with up or down on and with loop_en low. It used to take 63 separate operating points. Every one of them failed its first Newton attempt and went through dynamic gmin stepping, about 770 iterations each (a hand run at tt), so the bench took 65 s of CPU at tt and 88 to 147 s a corner in CI.
 
-The cases with loop_en high are now points of dc sweeps, which start each point from the last solution and need a few tens of iterations for it. The output voltage is set through a behavioural source that maps a case index to 0.3, 0.45, 0.6, 0.75, VDD - 0.3 and VDD/2 V, with vout kept as the meter in series, so one sweep covers every output case of one switch state. The trim codes are a nested sweep of trim0 and trim1 for each value of trim2. The leakage cases still take a fresh operating point each, because with loop_en low the pump's off nodes float. A sweep there, or a tighter tolerance, settled the off state elsewhere and read 279 nA at ss_hot and -40 C.
+The cases with loop_en high are now points of dc sweeps, which start each point from the last solution and need a few tens of iterations for it. The output voltage is set through a behavioural source that maps a case index to 0.3, 0.45, 0.6, 0.75, VDD - 0.3 and VDD/2 V, with vout kept as the meter in series, so one sweep covers every output case of one switch state. The trim codes are a nested sweep of trim0 and trim1 for each value of trim2. The leakage cases still take a fresh operating point each at the default tolerance, because with loop_en low the pump's off nodes float. With the sweeps' tighter tolerance there, the first operating point at ss_hot and -40 C failed gmin and source stepping, and the transient fallback settled the off state elsewhere (279 nA).
 
-A swept point stops within the default tolerance of its starting point, and at tt that left the mismatch up to 0.0013 point away from a fresh operating point. The sweeps therefore run at reltol = 1e-5. The figures then match a run with reltol = 1e-5 and abstol = 1e-15 to 5e-5 point at tt, and the old deck matches it equally well. At ff_cold the sweeps stay up to 4.7e-4 point from the old deck's figures, which is 2e-6 of the pump currents, below the sixth digit that the bench prints for them. Those values did not move with reltol = 1e-6 or vntol = 1e-9 in hand runs at ff_cold, and the old deck with reltol = 1e-5 or with vout behind a separate source reproduced its own figures exactly, so the remaining difference comes from the sweep and not from its tolerance.
+A swept point stops within the default tolerance of the point before it, and at tt that left the mismatch up to 0.0013 point away from a fresh operating point. The sweeps therefore run at reltol = 1e-5, which brings them within 5.5e-5 point of the old deck at tt and 6.1e-5 at ss_hot. At ff_cold they stay up to 4.7e-4 point away, which is 2e-6 of the pump currents, below the sixth digit that the bench prints for them. In hand runs at ff_cold those values did not move with reltol = 1e-6 or vntol = 1e-9, and the old deck reproduced its own figures exactly with reltol = 1e-5 and with vout behind a separate source, so the difference comes from the sweep and not from its tolerance.
 
 | figure (pump bench) | before, tt | after, tt | before, ss_hot | after, ss_hot | before, ff_cold | after, ff_cold |
 |---|---|---|---|---|---|---|
