@@ -38,4 +38,6 @@ The 600 MHz run keeps the pulse source. Its power and fb edges are resolved by t
 
 Both columns are signoff sim of the mmd bench at tt on the schematic. Every fb edge of the modulus runs came 0.80 to 0.83 ps later than before. The run took 206 s (205 s of CPU) before with a load average of 2 to 8 on the 8 cores, and 177 s (176 s of CPU) after with a load average of 12 to 13.
 
+At ss_hot every figure was the same as in the last CI run apart from div9, which read 8.99999 against 9, in 188 s (184 s of CPU). At ff_cold div8 and div9 read 7.99999 and 8.99999 against 8 and 9, and every other figure was the same, in 173 s (171 s of CPU). The load average was 6 to 13 during both (signoff sim of the mmd bench, schematic).
+
 A coarser maximum step was tried first. With 1/25 of the input cycle at 1.5 GHz, the modulus runs took 39 % fewer points, but the odd moduli started with an extra early fb edge and read 7.57 for 9, 8.93 for 11, 10.28 for 13 and 11.57 for 15 (n_errors 4), so the step stays at 1/50.
