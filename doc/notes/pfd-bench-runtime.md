@@ -42,4 +42,4 @@ The alignment run reads the skew at the first edges of ref and fb, which give -1
 
 Both columns are signoff sim of the pfd bench at tt on the schematic. The run took 202 s (200 s of CPU) before with a load average of 2 to 8 on the 8 cores, and 171 s (157 s of CPU) after with a load average of 8 to 13. The net charge moved by 5e-5 fC, as much as the earlier cut of the window step moved it.
 
-At ss_hot the shortened bench gave align_skew_ps of -19.363 against -19.37, residual_ps of -0.04 against -0.03, reset_ps of 369.31 against 369.32, qnet_fc of 0.160132 against 0.160269 and vctrl_ripple_mv of 0.953081 against 0.953341, with every other figure the same as in the last CI run, in 152 s (147 s of CPU). At ff_cold it gave -18.441 against -18.45, -0.58 against -0.57, reset_ps of 174.16 as before, qnet_fc of 0.163156 against 0.163434 and vctrl_ripple_mv of 1.3143 against 1.31412, in 171 s (167 s of CPU). The load average was 12 to 15 during both (signoff sim of the pfd bench, schematic). The net charge follows the residual error at the pump's current, about 1e-4 fC for each 0.01 ps, and it moved by 5e-5 fC between the third and fourth cycles of the same run at tt, so these shifts are of the size of its own scatter.
+At ss_hot the shortened bench gave align_skew_ps of -19.363 against -19.37, residual_ps of -0.04 against -0.03, reset_ps of 369.31 against 369.32, qnet_fc of 0.160132 against 0.160269 and vctrl_ripple_mv of 0.953081 against 0.953341, with every other figure the same as in the last CI run (window_ps 1748.91 against 1748.9), in 152 s (147 s of CPU). At ff_cold it gave -18.441 against -18.45, -0.58 against -0.57, reset_ps of 174.16 as before and the other pulse and window figures within 0.01 ps, qnet_fc of 0.163156 against 0.163434 and vctrl_ripple_mv of 1.3143 against 1.31412, in 171 s (167 s of CPU). The load average was 12 to 15 during both (signoff sim of the pfd bench, schematic). The net charge follows the residual error at the pump's current, about 1e-4 fC for each 0.01 ps, and it moved by 5e-5 fC between the third and fourth cycles of the same run at tt, so these shifts are of the size of its own scatter.
