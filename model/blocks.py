@@ -219,20 +219,34 @@ def ring_table(corner, band, fractions=WINDOW):
     # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
     # later points are faster, so each run ends 4.5 of the previous point's periods after the settling time
     # gmin stepping is skipped, because source stepping alone finds each point's operating point sooner
+    # ngspice's meas misplaces the first crossing when an edge starts within a step after from=, by up to a
+    # step, so it only sizes the next point's step and the frequency is taken from the written record
     control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
     for index, fraction in enumerate(fractions):
         control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
                     "tran $&tstep $&tstop 0 $&tstep",
+                    f"wrdata point{index}.txt v(tap0)",
                     f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=1 from={SETTLE_TIME:.4e}",
                     f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=4 from={SETTLE_TIME:.4e}",
                     "let period = (t_last - t_first) / 3",
-                    "let frequency = 1 / period",
-                    f'echo "frequency_{index} = $&frequency"',
                     "let tstep = period / 50",
                     f"let tstop = {SETTLE_TIME:.4e} + 4.5 * period + 0.5n",
                     "destroy all"]
-    _, output = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
-    return [echoed(output, f"frequency_{index}")[-1] for index in range(len(fractions))]
+    folder, _ = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
+    frequencies = []
+    for index in range(len(fractions)):
+        data = read_table(folder / f"point{index}.txt", ["time", "v(tap0)"])
+        frequencies.append(ring_frequency(data["time"], data["v(tap0)"], corner.vdd / 2, SETTLE_TIME))
+    return frequencies
+
+
+def ring_frequency(t, v, level, start, periods=3):
+    """Frequency over whole periods from the first rising crossing of level at or after start."""
+    edges = crossings(t, v, level)
+    edges = edges[edges >= start]
+    if edges.size < periods + 1:
+        raise RunFailed(f"the ring gave {edges.size} rising edges after {start * 1e9:.0f} ns, fewer than {periods + 1}")
+    return periods / (edges[periods] - edges[0])
 
 
 def band_table(corner):
@@ -432,13 +446,17 @@ def detector_run(corner, point, cycles=5, skip=1):
         "cw_refb refb vss 10f\ncw_fb fb vss 10f\ncw_up up vss 5f\ncw_upb upb vss 5f\ncw_dn dn vss 5f\ncw_dnb dnb vss 5f",
         f".ic v(vctrl)={point.vctrl:.6f} v(vc1)={point.vctrl:.6f}",
     ])
-    t_end = start + cycles * period
+    # the run ends once the last edge's reset pulse is over, because the record after it is not used
+    t_end = start + (cycles - 1) * period + 2e-9
     # both gmin steppings fail on this deck before source stepping finds the operating point, so they are skipped
     control = ["option rshunt=1e12 gminsteps=0", f"tran 10p {t_end:.4e} 0 50p",
                "wrdata detector.txt v(refb) v(fb) v(up) v(dn) v(vctrl)"]
     folder, _ = run(corner, f"detector_n{point.n}", deck(corner, f"detector and pump in lock, N = {point.n}", body,
                                                          "\n".join(control)), minutes=40)
     data = read_table(folder / "detector.txt", ["time", "v(refb)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"])
+    edges = crossings(data["time"], data["v(refb)"], corner.vdd / 2)
+    if edges.size != cycles:
+        raise RunFailed(f"the detector run gave {edges.size} reference edges instead of {cycles}")
     return detector_figures(data, corner.vdd, F_REF, skip=skip)
 
 
@@ -566,8 +584,10 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
     for t in times:
         pwl += [f"{t:.6e} 0", f"{t + width:.6e} {peak:.6e}", f"{t + 2 * width:.6e} 0"]
     t_end = times[-1] + spacing * period
+    # the idle pump's gate load moves the sensitivity by less than the spread of the kick plan, and costs a
+    # third of the run
     body = "\n".join([
-        oscillator(point.band, point.vctrl),
+        oscillator(point.band, point.vctrl, idle_pump=False),
         "* charge kicks into node0 of the ring",
         "ikick 0 xring.node0 pwl(" + " ".join(pwl) + ")",
         ".ic v(xring.node0)=0",

@@ -311,11 +311,11 @@ def test_ripple_amplitude_of_sine_on_a_ramp():
         blocks.ripple_amplitude(t, v, 50e6, 20e-9, 30)
 
 
-def detector_record(cycles=5, ripple=0.2e-3, up_width=120e-12, down_width=70e-12, vdd=1.2):
+def detector_record(cycles=5, ripple=0.2e-3, up_width=120e-12, down_width=70e-12, vdd=1.2, tail=None):
     # reference edges 4.15 ns into each cycle, up and down pulses from them, and vctrl settling from a 5 mV
     # step within the first cycle onto a slow ramp with a ripple at 50 MHz
     period = 1 / F_REF
-    t = np.arange(0, 4e-9 + cycles * period, 5e-12)
+    t = np.arange(0, 4e-9 + (cycles - 1) * period + (period if tail is None else tail), 5e-12)
     edges = 4.15e-9 + period * np.arange(cycles)
     since = (t[:, None] - edges[None, :]) % period
     since = np.where(t[:, None] >= edges[None, :], since, np.inf).min(axis=1)
@@ -341,6 +341,14 @@ def test_detector_figures_on_five_cycles():
     assert doubled["ripple_v"] == pytest.approx(0.4e-3, rel=2e-3)
 
 
+def test_detector_figures_end_with_the_last_reset_pulse():
+    full = blocks.detector_figures(detector_record(), 1.2, F_REF, skip=1)
+    short = blocks.detector_figures(detector_record(tail=2e-9), 1.2, F_REF, skip=1)
+    assert short["ripple_v"] == pytest.approx(full["ripple_v"], rel=1e-9)
+    assert short["reset_up_s"] == pytest.approx(full["reset_up_s"], rel=1e-9)
+    assert short["reset_down_s"] == pytest.approx(full["reset_down_s"], rel=1e-9)
+
+
 def test_detector_figures_reject_short_and_garbled_records():
     with pytest.raises(RunFailed):
         blocks.detector_figures(detector_record(cycles=3), 1.2, F_REF, skip=1)
@@ -353,6 +361,30 @@ def test_detector_figures_reject_short_and_garbled_records():
     record = {name: values[: record["time"].size] for name, values in record.items()}
     with pytest.raises(RunFailed):
         blocks.detector_figures(record, 1.2, F_REF, skip=1)
+
+
+def ring_record(frequency, first_edge, step=44.665e-12, stop=30e-9, vdd=1.2):
+    # steep rising edges at first_edge + k / frequency, sampled on a fixed grid as a ring run writes them
+    t = np.arange(0, stop, step)
+    return t, vdd / 2 + vdd / 2 * np.tanh(6 * np.sin(2 * np.pi * frequency * (t - first_edge)))
+
+
+def test_ring_frequency_with_an_edge_just_after_the_start():
+    # an edge 46 ps after the start, which ngspice's meas from= placed 37 ps early (497.05 MHz)
+    t, v = ring_record(500e6, 22.045e-9)
+    assert blocks.ring_frequency(t, v, 0.6, 22e-9) == pytest.approx(500e6, rel=5e-4)
+    t, v = ring_record(250e6, 22.045e-9, stop=40e-9)
+    assert blocks.ring_frequency(t, v, 0.6, 22e-9) == pytest.approx(250e6, rel=5e-4)
+    # the falling crossings are not counted
+    assert blocks.ring_frequency(t, -v + 1.2, 0.6, 22e-9) == pytest.approx(250e6, rel=5e-4)
+
+
+def test_ring_frequency_rejects_short_and_garbled_records():
+    t, v = ring_record(500e6, 22.045e-9, stop=27e-9)
+    with pytest.raises(RunFailed):
+        blocks.ring_frequency(t, v, 0.6, 22e-9)
+    with pytest.raises(RunFailed):
+        blocks.ring_frequency(t, np.zeros_like(t), 0.6, 22e-9)
 
 
 def test_edge_jitter_of_kt_over_c():
