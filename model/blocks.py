@@ -584,8 +584,8 @@ def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME
     for t in times:
         pwl += [f"{t:.6e} 0", f"{t + width:.6e} {peak:.6e}", f"{t + 2 * width:.6e} 0"]
     t_end = times[-1] + spacing * period
-    # the idle pump's gate load moves the sensitivity by less than the spread of the kick plan, and costs a
-    # third of the run
+    # the idle pump is left out, because its gate load moves the sensitivity far less than the kick plan's
+    # spread and its devices cost a quarter of the run
     body = "\n".join([
         oscillator(point.band, point.vctrl, idle_pump=False),
         "* charge kicks into node0 of the ring",

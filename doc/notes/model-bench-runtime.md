@@ -108,3 +108,31 @@ A second `signoff sim` at ss_hot with that change took 567 s of wall time and 13
 | rj_ps | 40.835 | 40.833 |
 
 The lock times, the lock points' bands and vctrl, the ring's period and the worst spur (-73.72 dBc) did not move, and no other spur moved by more than 0.001 dB. The band table was not cut further, because its cost is the settling time and the maximum step of each point, and both move the table (cuts tried above).
+
+## Kick runs without the idle pump
+
+A kick run is held by its maximum step (10 ps, about 10700 steps), and nearly all of its time goes into evaluating the devices at about 3.5 Newton iterations a step. The idle pump, whose only part in the run is the gate load of its mirrors on vn and vp, was a quarter of those devices. It is now left out of the kick runs, as it already was in the band runs. The bias noise run keeps it, because that run is short.
+
+Both kick runs at tt without the idle pump, recomputed with the stage noise and loop of the bench's own run, gave isf_max_rad_per_fc of 0.041605 against 0.041634, ring_free_running_1mhz_dbc of -92.341 against -92.339 and rj_ring_ps of 10.432 against 10.434. The ring's period (1659.1 ps) did not move. In 12 ns runs of the kick deck side by side, the deck without the pump took 16.4 s of CPU time against 21.8 s with it.
+
+## Detector runs end after the last pulse
+
+The detector run lasted a whole reference period after its fifth edge, and nothing after that edge's reset pulse is used. It now ends 2 ns after the fifth edge (86 ns instead of 104 ns), and the run fails unless it holds exactly five reference edges. Ripple, reset pulses and slews at N = 10 to 12 are unchanged in every printed digit at tt. N = 8 and 9 moved only with their lock points (model note on the band table's measurement).
+
+## Gmin stepping in the band runs
+
+The duty bench lost its figures without gmin stepping because its band-0 operating point depends on the path taken to it under mismatch. The model runs on the schematic without mismatch, and each band point starts from a transient operating point with node0 held at 0 V. At ff_cold the starting points of all eight bands at all five window points were found with and without gmin stepping (hand runs of the bench's band decks). On vn, vp, the ring nodes and the taps they agree within 4 µV. The largest difference, 0.1 mV, is on the source nodes of band legs that are switched off. The plain operating points of all eight bands at ss_hot agree within 2.4 µV on the bias and within 0.33 mV on the same disabled legs. With bands 0 and 7 already checked at tt and ss_hot, the band runs keep skipping gmin stepping at every corner. The detector runs skip it too, because it fails there at every corner before source stepping takes over.
+
+## Run time after these cuts
+
+| run, tt (model bench, schematic) | before, CPU s | after, CPU s |
+|---|---|---|
+| each band run | 54 to 71 | 63 to 86 |
+| each kick run | 155 | 115 and 117 |
+| each detector run | 52 to 58 | 42 to 49 |
+| whole bench | 1188 | 1167 |
+| wall time | 345 s | 630 s |
+
+The run before was made at a load average of 3 to 8, and the run after at 9 to 15, with other simulations holding the cores. The band runs did not change and took 20 % more CPU time in the second run, so the load alone adds about a fifth. Scaled by that factor, a kick run takes about 97 s (38 % less) and the five detector runs about 194 s (30 % less), which puts the bench at about 990 s of CPU time a corner. A schedule of the pool with each run's CPU time at the lower load gives about 250 s of wall time on a quiet machine, against 298 s before.
+
+The band table is now about half of the bench. Its cost is the 22 ns each point waits for the bias lines, at a fiftieth of a period a step. A single run for each band that steps vctl between points was tried on bands 0 and 7 at tt and not kept. After each step the ring's frequency rose and then swung back over about 20 ns (band 7 from 0.3 to 0.4·VDD, 676 to 766 and back to 758 MHz, against 746.6 MHz in the table), so each point would still need about as long as it takes from the operating point. KLU instead of the default solver gave the same detector figures to six digits for 10 % less CPU time in a detector run and 5 % less in a band run. It was not taken up, because the kit's own ngspice setup warns that KLU is not right for every simulation and the gain does not justify checking it at every corner.
