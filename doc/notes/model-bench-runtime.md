@@ -135,4 +135,8 @@ The duty bench lost its figures without gmin stepping because its band-0 operati
 
 The run before was made at a load average of 3 to 8, and the run after at 9 to 15, with other simulations holding the cores. The band runs did not change and took 20 % more CPU time in the second run, so the load alone adds about a fifth. Scaled by that factor, a kick run takes about 97 s (38 % less) and the five detector runs about 194 s (30 % less), which puts the bench at about 990 s of CPU time a corner. A schedule of the pool with each run's CPU time at the lower load gives about 250 s of wall time on a quiet machine, against 298 s before.
 
+At ff_cold the same `signoff sim` took 594 s of wall time and 1220 s of CPU time at a load of 7 to 14. Against the last CI run at ff_cold, 145 of the 149 printed values moved by less than 0.01 %. The band table's measurement moved band3_f60_mhz from 830.81 to 830.51 MHz and band7_f50_mhz from 1121.1 to 1121.3 MHz, and the kick runs without the pump moved isf_max_rad_per_fc from 0.071519 to 0.071502 and isf_mean_rad_per_fc from -0.0052966 to -0.0052937. The band runs took 26 % more CPU time than in that CI run, and the kick runs 25 % less (103 and 108 s against 141 and 145 s).
+
+With lf_r_tenth planted in a copy of this tree, the bench at tt measured R at 2.62 kohm and printed peaking_db of 11.90 to 12.40 dB, so the peaking row still fails. That run took 387 s of wall time and 1041 s of CPU time at a load of 6 to 10.
+
 The band table is now about half of the bench. Its cost is the 22 ns each point waits for the bias lines, at a fiftieth of a period a step. A single run for each band that steps vctl between points was tried on bands 0 and 7 at tt and not kept. After each step the ring's frequency rose and then swung back over about 20 ns (band 7 from 0.3 to 0.4·VDD, 676 to 766 and back to 758 MHz, against 746.6 MHz in the table), so each point would still need about as long as it takes from the operating point. KLU instead of the default solver gave the same detector figures to six digits for 10 % less CPU time in a detector run and 5 % less in a band run. It was not taken up, because the kit's own ngspice setup warns that KLU is not right for every simulation and the gain does not justify checking it at every corner.
