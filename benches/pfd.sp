@@ -116,10 +116,14 @@ echo "window_fb_ps = $&window_fb_ps"
 echo "lockwin_zero = $&lockwin_zero"
 
 * phase window cases, fb shifted from the aligned edge (negative leads)
+* ref's first edge moves 20 ns later, so that the leading input's first edge comes first and the
+* detector settles on the intended side; from reset with ref first, fb leading by 2 ns would read
+* as ref leading by 18 ns
 * these runs take a 50 ps step, which moves the detector's edges by tens of ps while every
 * case clears the window by 0.5 ns or more
-* lockwin is read 6 ns after the third ref edge, once both window flops of that cycle have
-* been clocked, and holds until the fourth edge
+* lockwin is read 6 ns after the second ref edge, once both window flops of that cycle have
+* been clocked, and holds until the third edge
+alter @vrefs[pulse] = [ 0 $vsup 25e-9 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
 set tags = ( lead2 lead10 lag2 lead02 lag02 )
 set idx = 0
 foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
@@ -130,11 +134,21 @@ foreach offset -2e-9 -10e-9 2e-9 -0.2e-9 0.2e-9
   set tfb = $&tfb
   alter @vfbs[pulse] = [ $vsup 0 $tfb 0.5e-9 0.5e-9 9.5e-9 20e-9 ]
   tran 10p 53n 0 50p
-  meas tran trs when v(refb)=$vhalf rise=3
+  meas tran trs when v(refb)=$vhalf rise=2
   let t_lw = trs + 6e-9
   meas tran lw find v(lockwin) at=$&t_lw
   let lw_bit = lw gt $vhalf
   set lw_{$case} = $&lw_bit
+
+  * second up and dn pulses, which show the side the detector settled on
+  meas tran upr when v(up)=$vhalf rise=2
+  meas tran upf when v(up)=$vhalf fall=2
+  meas tran dnr when v(dn)=$vhalf rise=2
+  meas tran dnf when v(dn)=$vhalf fall=2
+  let up_ps = (upf - upr) * 1e12
+  let dn_ps = (dnf - dnr) * 1e12
+  echo "window_{$case}_up_ps = $&up_ps"
+  echo "window_{$case}_dn_ps = $&dn_ps"
 end
 
 let lockwin_small = $lw_lead02 + $lw_lag02
