@@ -88,12 +88,10 @@ while band < 8
     alterparam vfrac = $&frac
 
     * settle 4 cycles and measure over the next 8, which end near 12.5
-    * periods; the run ends 13.5 periods of the point below, which is slower,
-    * and a band slower than the one before it gets a second run of 42
-    * periods of its step's period
+    * periods; the run ends 13.5 periods of the point below, which is slower
     let length = 13.5 * bound
     let attempt = 0
-    while attempt < 2
+    while attempt < 3
       reset
       tran $&tstep $&length
       let tstart = -1
@@ -102,12 +100,32 @@ while band < 8
       meas tran tend when v(tap0)=$&vh rise=13
       let attempt = attempt + 1
       if tend < 0
-        if attempt < 2
-          destroy all
+        if attempt < 3
+
+          * a band slower than the one before it is run again to 10 periods
+          * after its 5th rise, with the period taken from its rises 3 to 5,
+          * and takes its step from that period, so that it costs no more than
+          * a band in order; without those rises it gets a run of 42 periods
+          * of its step's period
+          let rise_c = -1
+          if tstart > 0
+            meas tran rise_c when v(tap0)=$&vh rise=3
+          end
           let length = 3 * tstop
+          if attempt = 1
+            if rise_c > 0
+              let own = (tstart - rise_c) / 2
+              let length = tstart + 10 * own
+              if point = 0
+                let tstep = own / 50
+                let tstop = 14 * own
+              end
+            end
+          end
+          destroy all
         end
       else
-        let attempt = 2
+        let attempt = 3
       end
     end
     let freq = 0
@@ -195,16 +213,37 @@ while band < 8
   let band = band + 1
 end
 
-* ring with its legs fully on, band 7
+* ring with its legs fully on, band 7; it runs at 2.9 to 3.4 times band 7
+* at the top of the window, so the run ends 16 of its periods at 2.8 times,
+* and is repeated at 8 ns if its 15th rise is missing
 alterparam full = 1
 alterparam vfrac = 0.5
-reset
 let tstep = 1 / (50 * 3e9)
-tran $&tstep 8n
-let tstart = -1
-let tend = -1
-meas tran tstart when v(tap0)=$&vh rise=7
-meas tran tend when v(tap0)=$&vh rise=15
+let length = 8n
+if fhi[7] > 0
+  let length = 16 / (2.8 * fhi[7])
+  if length > 8n
+    let length = 8n
+  end
+end
+let attempt = 0
+while attempt < 2
+  reset
+  tran $&tstep $&length
+  let tstart = -1
+  let tend = -1
+  meas tran tstart when v(tap0)=$&vh rise=7
+  meas tran tend when v(tap0)=$&vh rise=15
+  let attempt = attempt + 1
+  if tend < 0
+    if attempt < 2
+      destroy all
+      let length = 8n
+    end
+  else
+    let attempt = 2
+  end
+end
 let f_unstarved_mhz = 0
 if tstart > 0
   if tend > 0

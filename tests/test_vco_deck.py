@@ -87,10 +87,11 @@ def test_overlap_and_lock_points(tmp_path):
 
 
 def test_band_slower_than_the_one_below(tmp_path):
-    # band 4 slower than band 3 takes the long second run and counts as a negative overlap
+    # band 4 slower than band 3 is run again over its own periods and counts as a negative overlap
     middle = [400, 470, 540, 610, 430, 750, 820, 890]
     _, figures = run(tmp_path, middle)
-    assert figures["f_mid_mhz"][4] == pytest.approx(430, rel=2e-3)
+    for name, vfrac in (("f_lo_mhz", 0.3), ("f_mid_mhz", 0.5), ("f_hi_mhz", 0.7)):
+        assert figures[name] == pytest.approx([expected(m * 1e6, vfrac) / 1e6 for m in middle], rel=2e-3)
     assert figures["overlap_pct"][3] < 0
     assert figures["failures"] == [0]
 
