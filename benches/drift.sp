@@ -53,9 +53,10 @@ let failures = 0
 let freq = 0
 
 * the temperature is set after each reset, which would otherwise restore the
-* corner's own; a run too short for a slower ring gets a second one of 14
-* periods measured over its own rises 3 to 5, then one of 42 periods of the
-* step's period, all at the same step
+* corner's own; a run too short for a slower ring gets a second one that ends
+* 10 periods after its 5th rise, with the period taken from its rises 3 to 5,
+* then one of 42 periods of the step's period, all at the same step; the
+* margin covers a ring that is still slowing down after its start
 let tnow = 27
 let period = 2n
 
@@ -93,7 +94,7 @@ while side < 2
           let length = 42 * period
           if attempt = 1
             if rise_c > 0
-              let length = 7 * (tstart - rise_c)
+              let length = tstart + 5 * (tstart - rise_c)
             end
           end
           destroy all
@@ -202,7 +203,7 @@ while side < 2
             let length = 42 * period
             if attempt = 1
               if rise_c > 0
-                let length = 7 * (tstart - rise_c)
+                let length = tstart + 5 * (tstart - rise_c)
               end
             end
             destroy all
