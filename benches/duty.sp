@@ -63,74 +63,91 @@ let duty = vector(2)
 let freq = vector(2)
 let failures = 0
 let band7_period = 0
+let period = 0
+let step = 0
+let stop = 0
+let stage = 0
+let rise_a = -1
+let rise_b = -1
+let reach = -1
 
-* band 7 runs first, so that its period can bound band 0's coarse run
 let point = 1
 while point > -1
   if point = 1
     alterparam band = 7
     alterparam vfrac = 0.7
-    let step = 30p
-    let stop = 9n
-    let long_stop = 24n
-    let rise_lo = 3
-    let rise_hi = 5
     let first_rise = 10
   else
     alterparam band = 0
     alterparam vfrac = 0.3
-    let step = 80p
-    let stop = 60n
-    if band7_period > 0
-      let stop = 48 * band7_period
-      if stop > 60n
-        let stop = 60n
-      end
-    end
-    let long_stop = 60n
-    let rise_lo = 8
-    let rise_hi = 12
     let first_rise = 14
   end
   let last_rise = first_rise + 10
 
-  * the coarse run finds the period for the main run's step; a run too
-  * short for its rises is repeated at the full length with the same step
-  let attempt = 0
-  while attempt < 2
-    reset
-    tran $&step $&stop
-    let rise_a = -1
-    let rise_b = -1
-    meas tran rise_a when v(clk_out)={vdd/2} rise=$&rise_lo
-    meas tran rise_b when v(clk_out)={vdd/2} rise=$&rise_hi
-    let attempt = attempt + 1
-    if rise_b < 0
-      if attempt < 2
-        destroy all
-        let stop = long_stop
-      end
-    else
-      let attempt = 2
+  * band 7 has a coarse run (30 ps, rises 3 to 5) that sets its main run's
+  * step to a fortieth of its period; band 0's main run has a fixed 40 ps
+  * step, because its duty error follows the absolute step at the output
+  * edges, and its length comes from band 7's period, 2.5 times it plus
+  * 1.1 ns being above every band 0 period seen across corners and samples
+  if point = 1
+    let stage = 0
+    let step = 30p
+    let stop = 9n
+  else
+    let stage = 2
+    let step = 40p
+    let stop = 120n
+    if band7_period > 0
+      let stop = (last_rise + 1) * (2.5 * band7_period + 1.1n)
     end
   end
-  if rise_a < 0 or rise_b < 0
-    let failures = failures + 1
-    let period = stop / 12
-  else
-    let period = (rise_b - rise_a) / (rise_hi - rise_lo)
+
+  * stages: 0 and 1 are band 7's coarse run and its repeat at 24 ns, 2 and 3
+  * the main run and its repeat at 1.5 times the length
+  * every run is reset and finds its transient operating point by source
+  * stepping alone, in about a tenth of the iterations of the default path,
+  * which spends most of them on gmin stepping that fails here; the option
+  * is set again after each reset, which restores the deck's own
+  while stage < 4
+    destroy all
+    reset
+    option gminsteps=0
+    tran $&step $&stop
+
+    if stage < 2
+      let rise_a = -1
+      let rise_b = -1
+      meas tran rise_a when v(clk_out)={vdd/2} rise=3
+      meas tran rise_b when v(clk_out)={vdd/2} rise=5
+      if rise_b < 0 and stage = 0
+        let stop = 24n
+        let stage = 1
+      else
+        if rise_a < 0 or rise_b < 0
+          let failures = failures + 1
+          let period = stop / 12
+        else
+          let period = (rise_b - rise_a) / 2
+        end
+        let step = period / 40
+        let stop = (last_rise + 1) * period
+        let stage = 2
+      end
+    else
+      let reach = -1
+      meas tran reach when v(clk_out)={vdd/2} rise=$&last_rise
+      if reach < 0 and stage = 2
+        let stop = 1.5 * stop
+        let stage = 3
+      else
+        let stage = 4
+      end
+    end
   end
 
   * band 0 settles slowly with the bias lines and is averaged over cycles
   * 14 to 23; band 7 settles within 0.01 point of duty by cycle 6 and is
   * averaged over cycles 10 to 19
-  let step = period / 40
-  let stop = (last_rise + 1) * period
-  if point = 1
-    let band7_period = period
-  end
-  tran $&step $&stop
-
   let high = 0
   let k = first_rise
   while k < last_rise
@@ -154,6 +171,9 @@ while point > -1
   else
     let duty[point] = 100 * high / (last - first)
     let freq[point] = 10 / (last - first) / 1e6
+    if point = 1
+      let band7_period = (last - first) / 10
+    end
   end
   destroy all
   let point = point - 1

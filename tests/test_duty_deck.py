@@ -55,3 +55,10 @@ def test_missing_clock_fails(tmp_path):
     result, figures = run(tmp_path, 0.5, 0.5, flat=True)
     assert "duty edges not found" in result.stdout
     assert "duty_pct" not in figures
+
+
+def test_slow_band_0_takes_the_long_main_run(tmp_path):
+    # a 5 ns band 0 is past the length that band 7's 1.25 ns gives, so its 24th rise comes in the repeat
+    _, figures = run(tmp_path, 0.45, 0.55, period_band0="5n")
+    assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
+    assert figures["f_mhz"] == pytest.approx([200.0, 800.0], rel=1e-3)
