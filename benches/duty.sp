@@ -84,11 +84,10 @@ while point > -1
   end
   let last_rise = first_rise + 10
 
-  * band 7 has a coarse run (30 ps, rises 3 to 5) that sets its main run's
-  * step to a fortieth of its period; band 0's main run has a fixed 40 ps
-  * step, because its duty error follows the absolute step at the output
-  * edges, and its length comes from band 7's period, 2.5 times it plus
-  * 1.1 ns being above every band 0 period seen across corners and samples
+  * band 7's coarse run (30 ps, rises 3 to 5) sets its main run's step to a
+  * fortieth of its period; band 0 runs once at a fixed 40 ps, because its
+  * duty error follows the absolute step at the output edges, for 25 times
+  * 2.5 band-7 periods plus 1.1 ns, above every band-0 period seen in CI
   if point = 1
     let stage = 0
     let step = 30p
@@ -102,15 +101,14 @@ while point > -1
     end
   end
 
-  * stages: 0 and 1 are band 7's coarse run and its repeat at 24 ns, 2 and 3
-  * the main run and its repeat at 1.5 times the length
-  * every run is reset and finds its transient operating point by source
-  * stepping alone, in about a tenth of the iterations of the default path,
-  * which spends most of them on gmin stepping that fails here; the option
-  * is set again after each reset, which restores the deck's own
+  * stages 0 and 1: coarse run and its repeat at 24 ns; 2 and 3: main run
+  * and its repeat at 1.5 times its length
   while stage < 4
     destroy all
     reset
+
+    * source stepping alone takes a tenth of the default path's iterations,
+    * which are mostly failing gmin steps; reset restores the deck's options
     option gminsteps=0
     tran $&step $&stop
 

@@ -4,7 +4,7 @@ The vco, duty and drift benches each time the ring over a count of edges in a tr
 
 ## Run lengths
 
-In the vco bench every run keeps its step (a fiftieth of the period of the band below at the bottom of the window, 5 ns for band 0) and its window (rises 5 to 13 of tap0). The 13th rise comes at about 12.2 to 12.5 periods, so a run now ends 13.5 periods of the nearest point that is slower: the band below for the bottom of the window, and the point just measured for the middle and the top. A run too short for its 13th rise is repeated at 42 periods of the step's period, as before. The drift bench ends its band-table runs at 13.5 periods of the band below, and a run that misses its 13th rise (band 0 at the 2 ns start value) is repeated at 14 periods measured over its own rises 3 to 5 before falling back to 42 periods.
+In the vco bench every run keeps its step (a fiftieth of the period of the band below at the bottom of the window, 5 ns for band 0) and its window (rises 5 to 13 of tap0). The 13th rise comes at about 12.2 to 12.5 periods, so a run now ends 13.5 periods of the nearest point that is slower: the band below for the bottom of the window, and the point just measured for the middle and the top. The drift bench ends its band-table runs at 13.5 periods of the band below. In both benches a run that misses its 13th rise is repeated so that it ends 10 periods after its 5th rise, with the period taken from its rises 3 to 5, and only a run without those rises falls back to 42 periods of the step's period. The unstarved run of the vco bench ends after 16 of its periods, taken as 2.8 times band 7 at the top of the window, and is repeated at 8 ns if its 15th rise is missing.
 
 The trajectory does not depend on the end time while the step is kept, so every figure of both benches is unchanged to the printed digits at tt (100 vco figures, and the 33 drift figures before the search change below).
 
@@ -16,7 +16,7 @@ The search for the control voltage that holds 400 or 600 MHz used to make four s
 
 Band 7 at 0.7·VDD settles quickly. In a 45-cycle run of sample 1 at ss_hot the mean duty of any ten cycles from cycle 4 on lies within 0.01 point of the mean of cycles 14 to 23 (51.898 %). Its period is therefore found over rises 3 to 5 of a 9 ns run at a 30 ps step (24 ns if that run is too short), and the main run at 40 steps a cycle is averaged over cycles 10 to 19.
 
-Band 0 at 0.3·VDD keeps its coarse run (80 ps step, rises 8 to 12) and its main run (40 steps a cycle, cycles 14 to 23). Its coarse run now ends at 48 band-7 periods when that is shorter than 60 ns, and is repeated at 60 ns when the 12th rise is missing, so the band-0 figures are unchanged. Band 0 could not be shortened further, because its figure scatters with the numerical step. At 40 steps a cycle the step is about 100 ps on a 4 ns period, the duty of single cycles scatters by ±0.5 point, and in the same 45-cycle run the windows of cycles 14 to 23, 20 to 29 and 30 to 39 gave 51.05, 50.84 and 51.00 %. A change of step or window moves the band-0 figure by up to 0.2 point, which is more than the figure's own agreement with its previous value should be.
+Band 0 at 0.3·VDD has a single run at a fixed 40 ps step, averaged over cycles 14 to 23. Its length is 25 times 2.5 band-7 periods plus 1.1 ns, which is above the band-0 period of every sample at every corner in CI (band 0 ran at 2.5 band-7 periods plus 0.72 to 0.96 ns), and the run is repeated at 1.5 times that length if its 24th rise is missing. The coarse run that used to set band 0's step is gone, together with its operating point. The section on band 0 below gives the reason for the fixed step.
 
 ## Duty check at ss_hot
 
@@ -48,9 +48,11 @@ All band-0 figures are unchanged to the printed digits. CPU times marked "about"
 
 This cut was withdrawn. In the next CI run, source stepping alone failed on band 7's main run at ff_cold for samples 8 and 10 ("Transient op failed, timestep too small"), so those two samples printed no duty. Band 7's runs take the default path again, and signoff sim of the duty bench at ff_cold on that deck ran all 20 samples, with duties of 49.48 to 52.49 % (52.49 % at sample 8) in 9.7 minutes of wall time.
 
+That failure came from a main run that started without a reset, from the state that the coarse run left. Every duty run is now reset first and finds its operating point by source stepping alone (option gminsteps=0, set again after each reset, which restores the deck's options). From a reset, source stepping found every operating point of samples 8 and 10 at ff_cold (decks that signoff sim wrote in CI, run by hand with the present control lines, no errors), and band 7 of sample 8 gave 1166.26 MHz and 52.4421 %, the same as the previous deck run by hand on the default path. At tt the four runs of sample 1 took 2216, 4920 and 12164 iterations in all, operating point included, against 5164, 8044, 8824 and 11938 for the previous deck. The operating points alone took about 450 iterations each, against 3400 to 3700.
+
 ## Band 0 cost and accuracy
 
-Band 0's two runs are now most of a sample (in the profile 21 s of operating point and 48 s of transient out of 126 s). They are kept as they are, because any change to them moves the band-0 figure by up to 0.3 point.
+Band 0's two runs used to be most of a sample (in the profile 21 s of operating point and 48 s of transient out of 126 s), and its figure was not converged in the step.
 
 That figure is not converged in the step. Runs of band 0 alone from the deck of sample 1 at ss_hot, made by hand with source stepping and a fixed step, gave these single-cycle duties over cycles 14 to 23.
 
@@ -63,20 +65,39 @@ That figure is not converged in the step. Runs of band 0 alone from the deck of 
 
 The band-0 runs at 40 and 25 ps took 62 and 83 s of CPU time at a load average of about 10. Band 7 at 32 ps gives single cycles within ±0.02 point. The clk_out edges come from the same output buffer in both bands, so the error follows the absolute step and not the steps a cycle, and the band-0 figure of the bench lies about 0.2 point high and 0.4 % low in frequency in this sample. The 40 ps run also shows that band 0 settles over about 11 cycles (268 MHz at cycle 3, 250.9 at cycle 7 and 252.5 from cycle 11 on), so the window of cycles 14 to 23 is needed.
 
+Band 0 therefore runs once at a fixed 40 ps step. At 40 ps the figure no longer depends on the path to the operating point. Sample 1 at tt gave 50.8672 % on the default path and 50.8661 % by source stepping, at 301.32 MHz in both, and single cycles lay within ±0.05 point. The same run took 65 ps to 50.7212 % and 50 ps to 50.8461 %. Sample 4 at tt gave 51.6818 % and 295.278 MHz at 40 ps against 51.6729 % and 295.557 MHz at 25 ps, and 51.5559 % and 293.972 MHz on the previous deck.
+
+The duty bench was run with signoff sim on the schematic, on the previous deck and on the present one. At tt both decks ran samples 1 to 4, two at a time. At ss_hot and ff_cold the present deck ran samples 1 and 2, and the previous figures are those of the last CI run, whose band-7 runs skipped gmin stepping at every corner (on the default path band 7 of samples 1 and 2 at ss_hot gave 785.990 and 768.778 MHz, and 51.8917 and 51.2805 %, as the table of the operating point shows).
+
+| corner | sample | band 0 MHz, previous | band 0 MHz, present | band 0 duty %, previous | band 0 duty %, present | band 7 MHz, previous | band 7 MHz, present | band 7 duty %, previous | band 7 duty %, present |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 300.319 | 301.32 | 50.8975 | 50.8661 | 990.449 | 990.449 | 50.7725 | 50.7725 |
+| tt | 2 | 289.613 | 290.868 | 50.8055 | 50.7983 | 972.147 | 972.147 | 50.2153 | 50.2153 |
+| tt | 3 | 289.155 | 290.269 | 51.0374 | 51.1038 | 969.974 | 969.974 | 50.025 | 50.025 |
+| tt | 4 | 293.972 | 295.278 | 51.5559 | 51.6818 | 982.125 | 982.125 | 51.8223 | 51.8223 |
+| ss_hot | 1 | 251.562 | 252.525 | 51.0533 | 50.8215 | 785.969 | 785.969 | 51.8927 | 51.8927 |
+| ss_hot | 2 | 242.156 | 243.265 | 50.6498 | 50.7793 | 768.778 | 768.778 | 51.2804 | 51.2805 |
+| ff_cold | 1 | 370.824 | 372.167 | 51.6215 | 51.5977 | 1319.88 | 1319.87 | 50.6527 | 50.6531 |
+| ff_cold | 2 | 357.165 | 358.953 | 51.5459 | 51.5233 | 1298.57 | 1298.57 | 50.1345 | 50.1346 |
+
+Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side at a load average of about 10, the previous deck took 139 s of CPU time and the present one 90 s. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). Samples 8 and 10 at ff_cold took 77 s each by hand, and sample 8 took 129 s on the previous deck.
+
+A sample still costs about 19000 iterations at 4 to 5 ms each on a loaded machine, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
+
 ## Run times
 
-The previous decks (main) and the present ones were timed with signoff sim on the schematic. Wall time is that of signoff sim, and CPU time that of its ngspice run, sampled every 2 s.
+The decks before the run lengths above and the decks with them were timed with signoff sim on the schematic. Wall time is that of signoff sim, and CPU time that of its ngspice run, sampled every 2 s.
 
 | bench | corner | deck | wall s | CPU s | load average |
 |---|---|---|---|---|---|
-| vco | tt | previous | 395 | 378 | 9 to 12 |
-| vco | tt | present | 358 | 319 | about 10 |
-| drift | tt | previous | 595 | 575 | 9 to 12 |
-| drift | tt | present | 483 | 463 | 7 to 10 |
-| duty, one sample | ss_hot | previous | 136 to 173 | 134 to 170 | 10 to 13 |
-| duty, one sample | ss_hot | present | 103 to 132 | 98 to 126 | 8 to 10 |
+| vco | tt | before | 395 | 378 | 9 to 12 |
+| vco | tt | shortened | 358 | 319 | about 10 |
+| drift | tt | before | 595 | 575 | 9 to 12 |
+| drift | tt | shortened | 483 | 463 | 7 to 10 |
+| duty, one sample | ss_hot | before | 136 to 173 | 134 to 170 | 10 to 13 |
+| duty, one sample | ss_hot | shortened | 103 to 132 | 98 to 126 | 8 to 10 |
 
-The vco figures of both decks agree to every printed digit (100 figures). In the drift bench only the search results differ, as described above.
+The vco figures of both decks agreed to every printed digit (100 figures). In the drift bench only the search results differ, as described above.
 
 ## Rejected ways
 
