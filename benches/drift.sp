@@ -55,8 +55,9 @@ let freq = 0
 * the temperature is set after each reset, which would otherwise restore the
 * corner's own; a run too short for a slower ring gets a second one that ends
 * 10 periods after its 5th rise, with the period taken from its rises 3 to 5,
-* then one of 42 periods of the step's period, all at the same step; the
-* margin covers a ring that is still slowing down after its start
+* then one of 42 periods of the step's period, all at the same step, and a
+* run is never repeated at the length it already had; the margin covers a
+* ring that is still slowing down after its start
 let tnow = 27
 let period = 2n
 
@@ -91,13 +92,18 @@ while side < 2
           if tstart > 0
             meas tran rise_c when v(tap0)=$&vh rise=3
           end
+          let previous = length
           let length = 42 * period
           if attempt = 1
             if rise_c > 0
               let length = tstart + 5 * (tstart - rise_c)
             end
           end
-          destroy all
+          if length = previous
+            let attempt = 3
+          else
+            destroy all
+          end
         end
       else
         let attempt = 3
@@ -200,13 +206,18 @@ while side < 2
             if tstart > 0
               meas tran rise_c when v(tap0)=$&vh rise=3
             end
+            let previous = length
             let length = 42 * period
             if attempt = 1
               if rise_c > 0
                 let length = tstart + 5 * (tstart - rise_c)
               end
             end
-            destroy all
+            if length = previous
+              let attempt = 3
+            else
+              destroy all
+            end
           end
         else
           let attempt = 3

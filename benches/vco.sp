@@ -106,11 +106,12 @@ while band < 8
           * after its 5th rise, with the period taken from its rises 3 to 5,
           * and takes its step from that period, so that it costs no more than
           * a band in order; without those rises it gets a run of 42 periods
-          * of its step's period
+          * of its step's period, and no run is repeated at the same length
           let rise_c = -1
           if tstart > 0
             meas tran rise_c when v(tap0)=$&vh rise=3
           end
+          let previous = length
           let length = 3 * tstop
           if attempt = 1
             if rise_c > 0
@@ -122,7 +123,11 @@ while band < 8
               end
             end
           end
-          destroy all
+          if length = previous
+            let attempt = 3
+          else
+            destroy all
+          end
         end
       else
         let attempt = 3
