@@ -103,10 +103,11 @@ while band < 8
         if attempt < 3
 
           * a band slower than the one before it is run again to 10 periods
-          * after its 5th rise, with the period taken from its rises 3 to 5,
-          * and takes its step from that period, so that it costs no more than
-          * a band in order; without those rises it gets a run of 42 periods
-          * of its step's period, and no run is repeated at the same length
+          * after its 5th rise, with the period taken from its rises 3 to 5;
+          * as a band in order, it takes its step from the nearest slower band
+          * measured so far, or from that period if there is none; without
+          * those rises it gets a run of 42 periods of its step's period, and
+          * no run is repeated at the same length
           let rise_c = -1
           if tstart > 0
             meas tran rise_c when v(tap0)=$&vh rise=3
@@ -118,7 +119,20 @@ while band < 8
               let own = (tstart - rise_c) / 2
               let length = tstart + 10 * own
               if point = 0
+                let slower = 0
+                let other = 0
+                while other < band
+                  if flo[other] < 1 / own
+                    if flo[other] > slower
+                      let slower = flo[other]
+                    end
+                  end
+                  let other = other + 1
+                end
                 let tstep = own / 50
+                if slower > 0
+                  let tstep = 1 / (50 * slower)
+                end
                 let tstop = 14 * own
               end
             end
