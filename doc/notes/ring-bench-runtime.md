@@ -82,9 +82,9 @@ The duty bench was run with signoff sim on the schematic, on the previous deck a
 | ff_cold | 1 | 370.824 | 372.167 | 51.6215 | 51.5977 | 1319.88 | 1319.87 | 50.6527 | 50.6531 |
 | ff_cold | 2 | 357.165 | 358.953 | 51.5459 | 51.5233 | 1298.57 | 1298.57 | 50.1345 | 50.1346 |
 
-Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side at a load average of about 10, the previous deck took 139 s of CPU time and the present one 90 s. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). Samples 8 and 10 at ff_cold took 77 s each by hand, and sample 8 took 129 s on the previous deck.
+Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). Samples 8 and 10 at ff_cold took 77 s each by hand, and sample 8 took 129 s on the previous deck.
 
-A sample still costs about 19000 iterations at 4 to 5 ms each on a loaded machine, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
+A sample still costs about 19000 iterations at 3 to 5 ms each, depending on the load, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
 
 ## Run times
 
