@@ -14,3 +14,5 @@ signoff sim of the vco bench at tt on the schematic, with the fault applied to a
 | faulted, present deck | 15279 | 263 | 296 | about 10 |
 
 The normal run lost 321 points to the shorter unstarved run, and its 100 figures agree with the previous deck to every printed digit, at ss_hot as well (15255 points in place of 15348). The faulted run still misses band_overlap, now at -152.31 % in place of -147.11 % (at least 30). Its figures for the slow bands and the bands after them moved by up to 1 % (band 4 at the top of the window from 576.78 to 571.20 MHz), because those bands now run at fewer steps a cycle, like band 0 at the top of the window in the normal bench. The faulted run is 2 % longer in points than the normal one, which is the three short first runs of the slow bands (683 points each) less what the coarser steps saved.
+
+At ff_cold the faulted run had 15066 time points and took 268 s of CPU time at a load average of about 7, against 15584 points for the normal run in CI (about 540 fewer with the present unstarved run), and band_overlap missed at -192.75 % (-187.72 % in CI).
