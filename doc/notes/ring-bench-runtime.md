@@ -10,6 +10,8 @@ The trajectory does not depend on the end time while the step is kept, so every 
 
 A ring that slows down after its start used to miss its 13th rise again in the run of 14 periods from its rises 3 to 5. In the search at tt, 600 MHz picked at -40 °C and held at 125 °C, the ring ran rises 3 to 5 at 1.60 ns and the next eight at 1.66 ns, so two steps of that search each took a short run, a second one of 681 and 618 points and a third of 42 periods (1898 points). At ff_cold a step that lost the ring at 0.1 of VDD ran its 42-period run twice, with the same result. With the second run ending 10 periods after the 5th rise, and no run repeated at its own length, signoff sim of the drift bench gave every one of its 25 figures to the printed digits of the last CI run, at tt in 30 runs and 19305 time points in place of 32 runs and 22841 points (341 s of CPU time at a load average of 12 to 15), and at ff_cold in 29 runs and 20740 points in place of 30 and 22598 (300 s at about 10). Band 0 at 125 °C at ff_cold still needs its 42-period run, because it runs its rises 3 to 5 at 1.8 ns and settles near 2.8 ns.
 
+Run by hand side by side at tt at a load average of 5 to 7, the previous drift deck took 372 s of CPU time and the present one 343 s. The saving is smaller than the share of points, because the points saved were those of long runs at a step small for their ring, which take fewer iterations each. The rest is 16 band-table runs and 8 to 10 search runs of about 640 points each, so 250 s a corner needs fewer or shorter runs, and either would change the figures.
+
 ## Drift search
 
 The search for the control voltage that holds 400 or 600 MHz used to make four secant steps from VDD/2, the first one taking the frequency to move by five times itself over the supply. The bands move by about 1.1 times their frequency over the supply (vco bench), so that step went about a fifth of the way, and after four steps the frequency still missed the target by up to 0.18 % at tt. The first step now takes 1.1 times the frequency, and the search stops once a step lands within 0.1 % of the target, which is about the scatter of the measurement itself from one step to the next. At tt the four searches took 2, 4, 2 and 2 runs in place of 16, and every end frequency lies within 0.1 % of its target (399.78, 599.99, 400.38 and 599.98 MHz). The control voltages moved by -0.00045, -0.0019, +0.0005 and -0.00014 of VDD. The largest of them (0.657 of VDD, 600 MHz picked at 125 °C and held at -40 °C) moved away from its 0.7 limit, and the one that moved most (0.163 to 0.161, 600 MHz picked at -40 °C) was already below its 0.3 limit and now ends at 599.99 MHz in place of 601.10 MHz.
