@@ -20,7 +20,7 @@ The search for the control voltage that holds 400 or 600 MHz used to make four s
 
 Band 7 at 0.7·VDD settles quickly. In a 45-cycle run of sample 1 at ss_hot the mean duty of any ten cycles from cycle 4 on lies within 0.01 point of the mean of cycles 14 to 23 (51.898 %). Its period is therefore found over rises 3 to 5 of a 9 ns run at a 30 ps step (24 ns if that run is too short), and the main run at 40 steps a cycle is averaged over cycles 10 to 19.
 
-Band 0 at 0.3·VDD has a single run at a fixed 40 ps step, averaged over cycles 14 to 23. Its length is 25 times 2.5 band-7 periods plus 1.1 ns, which is above the band-0 period of every sample at every corner in CI (band 0 ran at 2.5 band-7 periods plus 0.72 to 0.96 ns), and the run is repeated at 1.5 times that length if its 24th rise is missing. The coarse run that used to set band 0's step is gone, together with its operating point. The section on band 0 below gives the reason for the fixed step.
+Band 0 at 0.3·VDD has a single run at a fixed 40 ps step, averaged over cycles 14 to 23. Its length is 25 times a bound on its period of 2.5 band-7 periods plus 1.1 ns, which lies above the band-0 period of every sample at every corner in CI (band 0 ran at 2.5 band-7 periods plus 0.72 to 0.96 ns), and the run is repeated at 1.5 times that length if its 24th rise is missing. The coarse run that used to set band 0's step is gone, together with its operating point. The section on band 0 below gives the reason for the fixed step.
 
 ## Duty check at ss_hot
 
