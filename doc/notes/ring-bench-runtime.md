@@ -52,7 +52,7 @@ All band-0 figures are unchanged to the printed digits. CPU times marked "about"
 
 This cut was withdrawn. In the next CI run, source stepping alone failed on band 7's main run at ff_cold for samples 8 and 10 ("Transient op failed, timestep too small"), so those two samples printed no duty. Band 7's runs take the default path again, and signoff sim of the duty bench at ff_cold on that deck ran all 20 samples, with duties of 49.48 to 52.49 % (52.49 % at sample 8) in 9.7 minutes of wall time.
 
-That failure came from a main run that started without a reset, from the state that the coarse run left. Every duty run is now reset first and finds its operating point by source stepping alone (option gminsteps=0, set again after each reset, which restores the deck's options). From a reset, source stepping found every operating point of samples 8 and 10 at ff_cold (decks that signoff sim wrote in CI, run by hand with the present control lines, no errors), and band 7 of sample 8 gave 1166.26 MHz and 52.4421 %, the same as the previous deck run by hand on the default path. At tt the four runs of sample 1 took 2216, 4920 and 12164 iterations in all, operating point included, against 5164, 8044, 8824 and 11938 for the previous deck. The operating points alone took about 450 iterations each, against 3400 to 3700.
+That failure came from a main run that started without a reset, from the state that the coarse run left. Every duty run is now reset first and finds its operating point by source stepping alone (option gminsteps=0, set again after each reset, which restores the deck's options). From a reset, source stepping found every operating point of all 20 samples at ff_cold (signoff sim of the duty bench, no errors), including samples 8 and 10, whose band-7 coarse edges match those of the CI run. The same deck run by hand outside signoff sim draws another mismatch, and on such a draw at ff_cold band 7 gave 1166.26 MHz and 52.4421 % on both the present deck and the previous one. At tt the four runs of sample 1 took 2216, 4920 and 12164 iterations in all, operating point included, against 5164, 8044, 8824 and 11938 for the previous deck. The operating points alone took about 450 iterations each, against 3400 to 3700.
 
 ## Band 0 cost and accuracy
 
@@ -84,7 +84,7 @@ The duty bench was run with signoff sim on the schematic, on the previous deck a
 | ff_cold | 1 | 370.824 | 372.167 | 51.6215 | 51.5977 | 1319.88 | 1319.87 | 50.6527 | 50.6531 |
 | ff_cold | 2 | 357.165 | 358.953 | 51.5459 | 51.5233 | 1298.57 | 1298.57 | 50.1345 | 50.1346 |
 
-Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). Samples 8 and 10 at ff_cold took 77 s each by hand, and sample 8 took 129 s on the previous deck.
+Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). The 20 samples at tt took 1628 s of CPU time and those at ff_cold 1688 s, run at the same time two samples each, at a load average of 6 to 7. The hand-run draw at ff_cold above took 77 s on the present deck and 129 s on the previous one.
 
 A sample still costs about 19000 iterations at 3 to 5 ms each, depending on the load, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
 
