@@ -84,7 +84,7 @@ The duty bench was run with signoff sim on the schematic, on the previous deck a
 | ff_cold | 1 | 370.824 | 372.167 | 51.6215 | 51.5977 | 1319.88 | 1319.87 | 50.6527 | 50.6531 |
 | ff_cold | 2 | 357.165 | 358.953 | 51.5459 | 51.5233 | 1298.57 | 1298.57 | 50.1345 | 50.1346 |
 
-Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). The 20 samples at tt took 1628 s of CPU time and those at ff_cold 1688 s, run at the same time two samples each, at a load average of 6 to 7. The hand-run draw at ff_cold above took 77 s on the present deck and 129 s on the previous one.
+Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). The 20 samples at tt took 1628 s of CPU time and those at ff_cold 1688 s, run at the same time two samples each, at a load average of 6 to 7, and the 20 at ss_hot 1506 s, three at a time at 4 to 6. Over the 20 samples the duty spans 49.525 to 52.652 % at tt, 49.710 to 54.081 % at ss_hot (band 7 above 53 % in 8 samples, 53.057 to 54.081 %) and 49.476 to 52.466 % at ff_cold. Band 0 alone spans 49.874 to 52.067 %, 49.710 to 52.459 % and 50.603 to 52.466 %, against 49.706 to 51.887 %, 49.858 to 52.171 % and 50.472 to 52.336 % in the last CI run (18 samples at ff_cold). The hand-run draw at ff_cold above took 77 s on the present deck and 129 s on the previous one.
 
 A sample still costs about 19000 iterations at 3 to 5 ms each, depending on the load, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
 
