@@ -1,4 +1,4 @@
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -193,3 +193,66 @@ def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, target, expec
         band, seen = loop_bench.search_band(None, 1.2, target, pool, first)
     assert band == expected
     assert set(first) <= set(seen)
+
+
+FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
+FREQUENCIES = (430e6, 460e6, 520e6, 590e6, 650e6, 720e6, 755e6)
+
+
+def ring_points(fractions=FRACTIONS):
+    return {fraction: {"fraction": fraction, "frequency": frequency}
+            for fraction, frequency in zip(FRACTIONS, FREQUENCIES) if fraction in fractions}
+
+
+@pytest.mark.parametrize("target, expected", [(600e6, (0.4, 0.5, 0.6, 0.7)), (560e6, (0.3, 0.4, 0.5, 0.6)),
+                                              (700e6, (0.4, 0.5, 0.6, 0.7, 0.75)), (500e6, (0.25, 0.3, 0.4, 0.5, 0.6))])
+def test_release_points_hold_the_path_and_one_point_beyond(target, expected):
+    needed = loop_bench.release_points(ring_points(), target)
+    assert tuple(point["fraction"] for point in needed) == expected
+
+
+@pytest.mark.parametrize("target, missing", [(600e6, 0.4), (600e6, 0.7), (600e6, 0.6), (560e6, 0.3)])
+def test_release_points_wait_for_a_missing_point(target, missing):
+    assert loop_bench.release_points(ring_points([f for f in FRACTIONS if f != missing]), target) is None
+
+
+@pytest.mark.parametrize("target", [740e6, 440e6, 400e6, 800e6])
+def test_release_points_need_the_whole_table_at_its_ends(target):
+    assert loop_bench.release_points(ring_points(), target) is None
+
+
+def test_first_table_returns_early_or_whole():
+    futures = {}
+    for fraction, point in ring_points().items():
+        futures[fraction] = Future()
+        if fraction not in (0.25, 0.75):
+            futures[fraction].set_result(point)
+    assert [point["fraction"] for point in loop_bench.first_table(futures, 600e6)] == [0.4, 0.5, 0.6, 0.7]
+    for fraction in (0.25, 0.75):
+        futures[fraction].set_result(ring_points()[fraction])
+    assert [point["fraction"] for point in loop_bench.first_table(futures, 740e6)] == list(FRACTIONS)
+
+
+@pytest.mark.parametrize("frequency, order", [(590e6, [0.6, 0.4, 0.7, 0.3, 0.75, 0.25]),
+                                              (612e6, [0.4, 0.6, 0.3, 0.7, 0.25, 0.75])])
+def test_tuning_table_runs_the_lock_side_first(frequency, order):
+    class Pool:
+        def __init__(self):
+            self.order = []
+
+        def submit(self, job, folder, vdd, band, fraction):
+            self.order.append(fraction)
+            return Future()
+
+    pool = Pool()
+    found = Future()
+    found.set_result({"frequency": frequency})
+    runs = loop_bench.tuning_table(None, 1.2, 3, {3: found}, pool, 600e6)
+    assert pool.order == order
+    assert set(runs) == set(FRACTIONS)
+
+
+def test_gate_load_holds_five_stages():
+    lines = [line for line in loop_bench.gate_load(3, 1.2).split("\n") if line.endswith(("ring_stage m=3", "ring_stage m=2"))]
+    assert [line.split()[1] for line in lines] == ["vss", "vdd"]
+    assert "xload clk_out vdd vss clock_pin m=8" in loop_bench.SERIALIZER_LOAD

@@ -16,7 +16,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -77,8 +77,8 @@ xp2 clkpos clkneg vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends clock_pin
 """
 
-SERIALIZER_LOAD = "* clock pins of eight serializer flip-flops and their wire\n" + "\n".join(
-    f"xload{index} clk_out vdd vss clock_pin" for index in range(8)) + "\ncw_clk_out clk_out vss 100f\n"
+SERIALIZER_LOAD = "\n".join(["* clock pins of eight serializer flip-flops and their wire",
+                             "xload clk_out vdd vss clock_pin m=8", "cw_clk_out clk_out vss 100f", ""])
 
 SLOTS = threading.BoundedSemaphore(int(os.environ.get("LOOP_JOBS", "3")))
 RUNNING = set()
@@ -341,10 +341,54 @@ def search_band(folder, vdd, target, pool, first_trials):
     return band, seen
 
 
-def tuning_table(folder, vdd, band, seen, pool):
-    runs = [seen[band] if fraction == SEARCH_FRACTION and band in seen else pool.submit(ring_point, folder, vdd, band, fraction)
-            for fraction in TABLE_FRACTIONS]
-    return [run.result() for run in runs]
+def tuning_table(folder, vdd, band, seen, pool, target):
+    """Ring points of the chosen band, submitted nearest the lock side first, as futures by fraction."""
+    faster = seen[band].result()["frequency"] < target
+
+    def nearness(fraction):
+        distance = abs(fraction - SEARCH_FRACTION)
+        return distance - 0.05 if (fraction > SEARCH_FRACTION) == faster else distance
+
+    runs = {SEARCH_FRACTION: seen[band]}
+    for fraction in sorted(TABLE_FRACTIONS, key=nearness):
+        if fraction not in runs:
+            runs[fraction] = pool.submit(ring_point, folder, vdd, band, fraction)
+    return runs
+
+
+def release_points(points, target):
+    """The table points that a release run reads, once they are in: the segment that holds target, the preset
+    point, and one point beyond them on each side. None while they are not all in.
+
+    d_osc interpolates between neighbouring points only, so a release whose vn stays inside these points runs
+    exactly as it would on the whole table.
+    """
+    fractions = sorted(TABLE_FRACTIONS)
+    preset = fractions.index(PRESET_FRACTION)
+    for index in range(len(fractions) - 1):
+        pair = [points.get(fractions[index]), points.get(fractions[index + 1])]
+        if None in pair or not pair[0]["frequency"] <= target <= pair[1]["frequency"]:
+            continue
+        low, high = min(index, preset) - 1, max(index + 1, preset) + 1
+        if low < 0 or high >= len(fractions):
+            return None
+        needed = [points.get(fraction) for fraction in fractions[low:high + 1]]
+        return None if None in needed else needed
+    return None
+
+
+def first_table(runs, target):
+    """Waits for the points that the release run needs, or for the whole table if they never suffice alone."""
+    done = {}
+    pending = {future: fraction for fraction, future in runs.items()}
+    while pending:
+        finished, _ = wait(list(pending), return_when=FIRST_COMPLETED)
+        for future in finished:
+            done[pending.pop(future)] = future.result()
+        needed = release_points(done, target)
+        if needed and pending:
+            return needed
+    return [done[fraction] for fraction in TABLE_FRACTIONS]
 
 
 def reference_edges(start, t_step, t_end):
@@ -464,9 +508,9 @@ class Oscillator:
 def gate_load(band, vdd):
     return "\n".join([
         band_sources(band, vdd),
-        "* five ring stages held still, as the gate load on vn and vp",
-        *(f"xgate{k} {'vdd' if k % 2 else 'vss'} gate{k} vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage"
-          for k in range(5)),
+        "* five ring stages held still, as the gate load on vn and vp, three with their input low and two high",
+        "xgate_low vss gate_low vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=3",
+        "xgate_high vdd gate_high vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=2",
         "cw_vn vn vss 30f", "cw_vp vp vss 30f",
     ])
 
@@ -581,11 +625,23 @@ def release_run(folder, vdd, band, oscillator, d_ref):
                header="t_ref_s,error_s", comments="")
     return {
         "figures": figures, "settle": settle, "when": when, "errors": errors, "static": static,
+        "vn_range": (float(np.min(data["v(vn)"])), float(np.max(data["v(vn)"]))),
         "scatter": measure.cycle_scatter(errors[-SCATTER_CYCLES:]),
         "vctrl": float(np.mean(data["v(vctrl)"][t > t[-1] - 10 * T_REF])),
         "f_preset": f_preset,
         "f_release": oscillator.frequency_at(float(np.interp(t_release, t, data["v(vn)"]))),
     }
+
+
+def release_in_table(folder, vdd, band, partial, whole_table, d_ref):
+    """The release run on the table points around its path, run again on the whole table if vn left them."""
+    release = release_run(folder, vdd, band, partial, d_ref)
+    low, high = release["vn_range"]
+    if partial.vn.size == len(TABLE_FRACTIONS) or partial.vn.min() <= low and high <= partial.vn.max():
+        return release
+    say(f"release vn went from {low:.4f} to {high:.4f} V, outside the points {partial.vn.min():.4f} to "
+        f"{partial.vn.max():.4f} V; run again on the whole table")
+    return release_run(folder, vdd, band, whole_table.result(), d_ref)
 
 
 def in_lock(oscillator, vdd, v_ctrl, v_c1, offset, d_ref, cycles, t_step=math.inf):
@@ -829,23 +885,38 @@ def main(argv=None):
 
     refbuf = pool.submit(refbuf_after_first_trial)
     band, seen = search_band(folder, vdd, target, pool, first_trials)
-    table = tuning_table(folder, vdd, band, seen, pool)
-    oscillator = Oscillator(table, vdd)
-    lock = oscillator.lock
-    for point in table:
-        say(f"band {band} at {point['fraction']:.2f} of vdd: vn {point['vn']:.4f} V, {point['frequency'] / 1e6:.1f} MHz")
-    say(f"lock point vctrl {lock['vctrl']:.4f} V, vn {lock['vn']:.4f} V, Kvco {lock['kvco'] / 1e6:.0f} MHz/V; "
-        f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
+    runs = tuning_table(folder, vdd, band, seen, pool, target)
+    partial = Oscillator(first_table(runs, target), vdd)
+    table_lock = partial.lock["vctrl"]
     d_ref = refbuf.result()
-
-    table_lock = lock["vctrl"]
     vn_lock = bias_vn(folder, vdd, band, table_lock)
-    oscillator.calibrate(vn_lock)
-    lock = oscillator.lock
-    say(f"vn at the lock point {vn_lock:.4f} V from the bias, lock point moved to vctrl {lock['vctrl']:.4f} V")
+    partial.calibrate(vn_lock)
+    say(f"vn at the lock point {vn_lock:.4f} V from the bias, lock point moved to vctrl {partial.lock['vctrl']:.4f} V")
 
-    say("release run first, as the longest, then the block runs, the lock run and the probe run")
-    release = pool.submit(release_run, folder, vdd, band, oscillator, d_ref)
+    whole_table = Future()
+    say(f"release run first, as the longest, on the {partial.vn.size} table points around its path")
+    release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref)
+
+    # the release run may wait on the whole table, so it must hear of a failure here
+    try:
+        table = [runs[fraction].result() for fraction in TABLE_FRACTIONS]
+        oscillator = Oscillator(table, vdd)
+        lock = oscillator.lock
+        for point in table:
+            say(f"band {band} at {point['fraction']:.2f} of vdd: vn {point['vn']:.4f} V, {point['frequency'] / 1e6:.1f} MHz")
+        say(f"lock point vctrl {lock['vctrl']:.4f} V, vn {lock['vn']:.4f} V, Kvco {lock['kvco'] / 1e6:.0f} MHz/V; "
+            f"divider {oscillator.divider_delay * 1e12:.0f} ps, fb buffer {oscillator.buffer_delay * 1e12:.0f} ps")
+        if lock["vctrl"] != table_lock:
+            raise RunFailed(f"the whole table puts the lock point at {lock['vctrl']:.6f} V, "
+                            f"the release's points at {table_lock:.6f} V")
+        oscillator.calibrate(vn_lock)
+        lock = oscillator.lock
+    except BaseException as error:
+        whole_table.set_exception(error)
+        raise
+    whole_table.set_result(oscillator)
+
+    say("then the block runs, the lock run and the probe run")
     measured = block_parameters(band, table_lock, pool)
     settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
