@@ -52,6 +52,8 @@ LOCK_CYCLES = 24
 STEP_START = 14
 STEP_CYCLES = (40, 120)
 SETTLE_MAX_STEP = 0.2e-9
+# the release's figures are means and limits over many cycles, so it can take a coarser step than the lock and step runs
+RELEASE_MAX_STEP = 0.5e-9
 SCATTER_CYCLES = 32
 
 TRANSISTOR_CYCLES = 10
@@ -610,7 +612,7 @@ def release_run(folder, vdd, band, oscillator, d_ref):
         return bool(measure.lock_figures(ref_edges[ref_edges < fb_edges[-1]], fb_edges, fb_edges, 1)["locked"])
 
     deck = "\n".join([deck_head("settling run from the preset, event-driven oscillator", body), LOOP_SOLVER, body, *PAUSED_CONTROL])
-    run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(SETTLE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
+    run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(RELEASE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
                       stops, locked)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
