@@ -1,3 +1,4 @@
+import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
@@ -221,33 +222,53 @@ def test_release_points_need_the_whole_table_at_its_ends(target):
     assert loop_bench.release_points(ring_points(), target) is None
 
 
-def test_first_table_returns_early_or_whole():
-    futures = {}
-    for fraction, point in ring_points().items():
-        futures[fraction] = Future()
-        if fraction not in (0.25, 0.75):
-            futures[fraction].set_result(point)
-    assert [point["fraction"] for point in loop_bench.first_table(futures, 600e6)] == [0.4, 0.5, 0.6, 0.7]
-    for fraction in (0.25, 0.75):
-        futures[fraction].set_result(ring_points()[fraction])
-    assert [point["fraction"] for point in loop_bench.first_table(futures, 740e6)] == list(FRACTIONS)
+class RecordingPool:
+    def __init__(self, points=None):
+        self.order = []
+        self.points = points
+
+    def submit(self, job, folder, vdd, band, fraction):
+        self.order.append(fraction)
+        future = Future()
+        if self.points and fraction in self.points:
+            future.set_result(self.points[fraction])
+        return future
+
+
+def search_point(frequency):
+    found = Future()
+    found.set_result({"fraction": 0.5, "frequency": frequency})
+    return {3: found}
+
+
+def test_first_table_returns_early_and_submits_as_points_finish():
+    points = ring_points()
+    pool = RecordingPool({fraction: points[fraction] for fraction in (0.4, 0.6)})
+    runs, submit_next = loop_bench.tuning_table(None, 1.2, 3, search_point(590e6), pool, 600e6)
+    assert pool.order == [0.6, 0.4, 0.7]
+    late = threading.Timer(0.2, lambda: runs[0.7].set_result(points[0.7]))
+    late.start()
+    assert [point["fraction"] for point in loop_bench.first_table(runs, submit_next, 600e6)] == [0.4, 0.5, 0.6, 0.7]
+    # the finished 0.6 and 0.4 each called in one more point
+    assert pool.order == [0.6, 0.4, 0.7, 0.3, 0.75]
+
+
+def test_first_table_waits_for_the_whole_table_at_its_end():
+    points = ring_points()
+    pool = RecordingPool(points)
+    runs, submit_next = loop_bench.tuning_table(None, 1.2, 3, search_point(590e6), pool, 740e6)
+    assert [point["fraction"] for point in loop_bench.first_table(runs, submit_next, 740e6)] == list(FRACTIONS)
+    assert sorted(pool.order) == sorted(f for f in FRACTIONS if f != 0.5)
 
 
 @pytest.mark.parametrize("frequency, order", [(590e6, [0.6, 0.4, 0.7, 0.3, 0.75, 0.25]),
                                               (612e6, [0.4, 0.6, 0.3, 0.7, 0.25, 0.75])])
 def test_tuning_table_runs_the_lock_side_first(frequency, order):
-    class Pool:
-        def __init__(self):
-            self.order = []
-
-        def submit(self, job, folder, vdd, band, fraction):
-            self.order.append(fraction)
-            return Future()
-
-    pool = Pool()
-    found = Future()
-    found.set_result({"frequency": frequency})
-    runs = loop_bench.tuning_table(None, 1.2, 3, {3: found}, pool, 600e6)
+    pool = RecordingPool()
+    runs, submit_next = loop_bench.tuning_table(None, 1.2, 3, search_point(frequency), pool, 600e6)
+    assert pool.order == order[:3]
+    while submit_next():
+        pass
     assert pool.order == order
     assert set(runs) == set(FRACTIONS)
 

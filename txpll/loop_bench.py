@@ -344,7 +344,9 @@ def search_band(folder, vdd, target, pool, first_trials):
 
 
 def tuning_table(folder, vdd, band, seen, pool, target):
-    """Ring points of the chosen band, submitted nearest the lock side first, as futures by fraction."""
+    """Ring points of the chosen band, nearest the lock side first, as futures by fraction. The first three
+    are submitted at once, and each further one by the returned call, so that they never queue ahead of the
+    release run."""
     faster = seen[band].result()["frequency"] < target
 
     def nearness(fraction):
@@ -352,10 +354,17 @@ def tuning_table(folder, vdd, band, seen, pool, target):
         return distance - 0.05 if (fraction > SEARCH_FRACTION) == faster else distance
 
     runs = {SEARCH_FRACTION: seen[band]}
-    for fraction in sorted(TABLE_FRACTIONS, key=nearness):
-        if fraction not in runs:
+    waiting = [fraction for fraction in sorted(TABLE_FRACTIONS, key=nearness) if fraction not in runs]
+
+    def submit_next():
+        if waiting:
+            fraction = waiting.pop(0)
             runs[fraction] = pool.submit(ring_point, folder, vdd, band, fraction)
-    return runs
+        return bool(waiting)
+
+    for _ in range(3):
+        submit_next()
+    return runs, submit_next
 
 
 def release_points(points, target):
@@ -379,18 +388,23 @@ def release_points(points, target):
     return None
 
 
-def first_table(runs, target):
-    """Waits for the points that the release run needs, or for the whole table if they never suffice alone."""
+def first_table(runs, submit_next, target):
+    """Waits for the points that the release run needs, submitting one more point as each finishes, or for the
+    whole table if those points never suffice alone."""
     done = {}
-    pending = {future: fraction for fraction, future in runs.items()}
-    while pending:
+    while True:
+        pending = {future: fraction for fraction, future in runs.items() if fraction not in done}
+        if not pending:
+            return [done[fraction] for fraction in TABLE_FRACTIONS]
         finished, _ = wait(list(pending), return_when=FIRST_COMPLETED)
         for future in finished:
-            done[pending.pop(future)] = future.result()
+            done[pending[future]] = future.result()
         needed = release_points(done, target)
-        if needed and pending:
+        if needed and len(done) < len(TABLE_FRACTIONS):
             return needed
-    return [done[fraction] for fraction in TABLE_FRACTIONS]
+        for future in finished:
+            if pending[future] != SEARCH_FRACTION:
+                submit_next()
 
 
 def reference_edges(start, t_step, t_end):
@@ -887,8 +901,8 @@ def main(argv=None):
 
     refbuf = pool.submit(refbuf_after_first_trial)
     band, seen = search_band(folder, vdd, target, pool, first_trials)
-    runs = tuning_table(folder, vdd, band, seen, pool, target)
-    partial = Oscillator(first_table(runs, target), vdd)
+    runs, submit_next = tuning_table(folder, vdd, band, seen, pool, target)
+    partial = Oscillator(first_table(runs, submit_next, target), vdd)
     table_lock = partial.lock["vctrl"]
     d_ref = refbuf.result()
     vn_lock = bias_vn(folder, vdd, band, table_lock)
@@ -898,6 +912,8 @@ def main(argv=None):
     whole_table = Future()
     say(f"release run first, as the longest, on the {partial.vn.size} table points around its path")
     release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref)
+    while submit_next():
+        pass
 
     # the release run may wait on the whole table, so it must hear of a failure here
     try:
