@@ -26,12 +26,10 @@ The release run polls its pauses every 0.1 s instead of every second, which save
 
 The 15-minute limit cannot be met by the order of the runs. The release run alone takes twice the limit at ff_cold, and the loop phase's runs took 79 slot-minutes together, which three slots cannot finish in under 26 minutes. A reference cycle of the lock run in lock costs 266 points: 100 from the 0.2 ns maximum step, about 105 at the rising edges and about 75 at the falling edges of ref and fb, which the detector ignores. The edge points come from the transistor blocks' own time steps, with trtol held at 1 in runs that hold XSPICE devices (doc note loop-transistor-runtime). Any cut to these moves the settling runs' edges, and that note gives the earlier attempts with reltol, itl4 and trtol.
 
-Two cuts remain that keep every figure:
-- The release run could start once the table points on both sides of the lock point and the preset are in, with the rest of the table beside it, because d_osc interpolates between neighbouring points only. The run must then check that vn never left those points. This saves one round of ring points (about 1.5 minutes).
-- A release that locks sooner needs fewer cycles. At ff_cold the preset starts the ring at 572.4 MHz, 4.6 % below 600 MHz, and vc1 has to reach the lock point through R (R·C1 = 0.40 us at ff_cold). That is the preset's design, not the bench's.
+The release run now starts once the table points on both sides of its path are in, with the rest of the table beside it, and checks that vn never left those points (doc note loop-bench-cpu-time). A release that locks sooner would need fewer cycles. At ff_cold the preset starts the ring at 572.4 MHz, 4.6 % below 600 MHz, and vc1 has to reach the lock point through R (R·C1 = 0.40 us at ff_cold). That is the preset's design, not the bench's.
 
 ## Oscillator at the reference rate
 
 An oscillator whose table holds f/N, with the divider's delay on its own output and no d_fdiv, puts only two events on the analog solver in a reference cycle instead of about 24. It was tried on the lock run at ff_cold (24 cycles, the same deck otherwise, run by hand beside the unchanged deck on a quiet machine). It took 9011 points and 348 s of CPU time, against 7025 points and 266 s, so the oscillator's events are not what sets the cost, and the change was not kept.
 
-A maximum step of 0.5 ns in place of 0.2 ns was tried on the same lock run at ff_cold. It took 5847 points against 7025 (17 % fewer), and the phase error of single cycles moved by up to 4.8 ps and no longer fell smoothly from cycle to cycle, which is the size of the 5 ps scatter limit, so it was not kept.
+A maximum step of 0.5 ns in place of 0.2 ns was tried on the same lock run at ff_cold. It took 5847 points against 7025 (17 % fewer), and the phase error of single cycles moved by up to 4.8 ps and no longer fell smoothly from cycle to cycle, which is the size of the 5 ps scatter limit, so it was not kept. The release run alone now runs at 0.5 ns, because its figures are means over many cycles (doc note loop-bench-cpu-time).

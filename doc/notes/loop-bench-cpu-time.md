@@ -1,0 +1,76 @@
+# Loop bench: where its CPU time goes
+
+Every run of the loop bench spends about 90 % of its CPU time loading the matrix, which is the evaluation of the PSP transistor models. In the lock run at tt (the deck of the last CI run, by hand) the matrix load took 201 of 223 s, factoring 8 s and solving 3 s. The CPU time of a run therefore follows the number of transistors times the number of Newton iterations. The settling runs hold 605 transistors, the ring points 367 and the whole-loop transistor runs 789 (counted from the decks). About a fifth of the settling runs' solver points are rejected (1874 of 8671 in that lock run), whatever the maximum step.
+
+| change | runs | CPU time | figures | kept |
+|---|---|---|---|---|
+| still ring stages as two multiplied instances | settling runs, bias_vn | lock run 223.8 to 204.2 s | within 2 ps a cycle | yes |
+| eight serializer clock pins as one instance with m=8 | ring points, probe, transistor, settled | 28 fewer transistors | identical in a short test | yes |
+| release at a 0.5 ns maximum step | release | about 11 % | within 0.5 ps, same stop | yes |
+| release started on the table points around its path | release | none, wall time only | identical | yes |
+| shorter step run | step | | agree_freq_step falls | no |
+| 33 ps maximum step in the transistor runs | probe, transistor, settled | 23 % fewer points | fb moves 86 ps in 3 cycles | no |
+| fewer ring rises | ring points | | table moves 0.6 to 0.8 % | no |
+
+## Gate load of the settling runs
+
+The ring's gate load on vn and vp was five whole ring_stage instances held still. The three held with their input low are identical, and so are the two held high, so one instance with m=3 and one with m=2 carry the same load with 44 transistors instead of 110. This ngspice (45) applies m on a subcircuit instance to every device inside it. The check below is the bias at the tt lock point (0.623989 V) with each form of the load, an operating point and an AC run from vctrl. The pole is where the mean of the vn and vp responses falls by 3 dB.
+
+| gate load | vn | vp | pole |
+|---|---|---|---|
+| five instances | 0.325981 V | 0.779585 V | 73.80 MHz |
+| m=3 and m=2 | 0.325981 V | 0.779585 V | 73.80 MHz |
+| two instances without m | 0.325981 V | 0.779585 V | 84.09 MHz |
+
+A dropped multiplier would move the pole by 14 %, so the check can tell. The lock run of the last CI run at tt, run by hand with each load on the same loaded machine, took 223.8 s and 204.2 s of CPU time. Its single-cycle phase errors moved by at most 2.0 ps, its static error from -32.93 to -32.68 ps, and its cycle scatter stayed at 1.91 ps. The saving is 9 % and not the 38 % that the stages' share of the ring would suggest, because the detector's five flip-flops, the pump, the preset and the bias hold most of the 605 transistors.
+
+The eight serializer clock pins on clk_out are likewise one clock_pin instance with m=8. In a 6 ns transient driving clk_out through 500 ohm, both forms gave the same edge delay (2.70543 ns) and supply charge (0.224685 pC) to six digits, while a single pin without m gave 0.0283 pC.
+
+## Maximum step of the release run
+
+The lock deck at tt was run by hand at three maximum steps, with the multiplied gate load.
+
+| maximum step | CPU time | accepted / rejected points | largest change of a cycle's error | static error | cycle scatter |
+|---|---|---|---|---|---|
+| 0.2 ns | 204.2 s | 6820 / 1850 | | -32.68 ps | 1.91 ps |
+| 0.5 ns | 180.9 s | 5591 / 1876 | 2.7 ps | -33.21 ps | 4.10 ps |
+| 1 ns | 178.2 s | 5230 / 1869 | 6.3 ps | -33.58 ps | 2.09 ps |
+
+A step of 1 ns saves little more than 0.5 ns and moves single cycles by twice as much. The lock and step runs keep 0.2 ns, because their scatter must stay under 5 ps. The release run's figures are means over 32 cycles, a settling time against a 50 ps band and a lock test on the drift of 32-cycle means, so it takes 0.5 ns. The release deck of the last CI run at tt was run by hand at 0.5 ns to that run's stop (3.248 us), and both records were measured by the same script.
+
+| figure | 0.2 ns, CI run | 0.5 ns, by hand |
+|---|---|---|
+| accepted points | 46864 | 39490 |
+| first check that passes the lock test | 3.248 us | 3.248 us |
+| settle_us | 1.616 | 1.616 |
+| settle_phase_error_ps | 8.74 | 9.26 |
+| settle_scatter_ps | 1.76 | 1.14 |
+| settle_max_error_ps | 28.87 | 28.46 |
+| settle_vctrl_v | 0.6218 | 0.6218 |
+| phase_step_error_pct | 4.52 | 4.49 |
+
+The script takes the model's parameters from the printed, rounded figures, so its phase step agreement is 4.52 % where the bench printed 4.58 %. The drift of the lock test differed by at most 0.4 ps at each of the 17 checks from 1.968 to 3.248 us. The run at 0.5 ns took 1346 s of CPU time.
+
+## Start of the release run
+
+The release run reads the oscillator table only between the lowest and highest vn that it passes through, and d_osc interpolates between neighbouring points only. A d_osc driven by a vn ramp inside the middle three points of the tt table put its 500th and 550th rises at the same times (to seven digits) with those three points as with all seven. The release therefore starts once it has the table points of the lock segment and the preset point, with one more point beyond each side, and the other table points run beside it. The points are submitted nearest the lock side first, three at a time, and each further point only when one finishes, so that none queues ahead of the release run. At tt the release's vn went from 0.3208 to 0.3270 V, below the preset point's 0.3242 V, which is why one point beyond is kept on each side. After the run the bench checks that vn stayed inside the points it was given, and runs the release again on the whole table if it did not. The lock point from the whole table must equal the one from the release's points, or the bench fails.
+
+## Step run length
+
+agree_freq_step is the largest difference between the model and the step run over the whole run after the step. The difference grows towards the end of the run at every corner of the last CI run, and its largest value lies in the last cycle at tt and ff_cold.
+
+| cycles after the step | 20 | 40 | 60 | 80 | whole run |
+|---|---|---|---|---|---|
+| tt, 80 cycles | 4.21 % | 8.75 % | 11.08 % | 12.67 % | 12.67 % |
+| ss_hot, 110 cycles | 7.00 % | 8.28 % | 9.18 % | 10.42 % | 12.14 % |
+| ff_cold, 60 cycles | 4.90 % | 7.41 % | 10.26 % | | 10.26 % |
+
+A shorter run would print a smaller figure by leaving out the cycles that set it, so the step run keeps its length.
+
+## Transistor runs
+
+The whole-loop runs take a 25 ps maximum step, about 67 points of the 600 MHz ring's period. The probe run of the last CI run at tt, run by hand at 33 ps, took 2032 points instead of 2627 (131 s of CPU time), but its three fb edges moved by 22, 48 and 86 ps, which is 0.14 % of the ring's frequency. The transistor runs place their reference edges from the probe and judge errors of a few picoseconds, and the ring points use the same 25 ps step, so the step was not changed.
+
+## Ring points
+
+Each ring point measures tap0 over the ten periods before the 17th rise, and the ring is still settling there. In the last CI run at tt the 10 periods from the 3rd rise gave 428.90, 590.34 and 758.90 MHz at 0.25, 0.5 and 0.75 of VDD, against 426.37, 586.75 and 753.99 MHz from the 5th rise. Two fewer rises would move the table by 0.6 to 0.8 %, which moves the lock point, so the ring points were left as they are.
