@@ -24,7 +24,7 @@ The ring's gate load on vn and vp was five whole ring_stage instances held still
 
 A dropped multiplier would move the pole by 14 %, so the check can tell. The lock run of the last CI run at tt, run by hand with each load on the same loaded machine, took 223.8 s and 204.2 s of CPU time. Its single-cycle phase errors moved by at most 2.0 ps, its static error from -32.93 to -32.68 ps, and its cycle scatter stayed at 1.91 ps. The saving is 9 % and not the 38 % that the stages' share of the ring would suggest, because the detector's five flip-flops, the pump, the preset and the bias hold most of the 605 transistors.
 
-The eight serializer clock pins on clk_out are likewise one clock_pin instance with m=8. In a 6 ns transient driving clk_out through 500 ohm, both forms gave the same edge delay (2.70543 ns) and supply charge (0.224685 pC) to six digits, while a single pin without m gave 0.0283 pC.
+The eight serializer clock pins on clk_out are likewise one clock_pin instance with m=8. In a 6 ns transient driving clk_out through 500 ohm, both forms gave the same edge delay (2.70543 ns) and supply charge (0.224685 pC) to six digits, while a single pin without m gave 0.0283 pC. In the ring point at band 3 and VDD/2 (the last CI run's deck at tt, by hand) m=8 gave 586.770 MHz against 586.746 MHz. That is inside the ring points' numerical scatter, since raising the 100 fF wire on clk_out by 1 aF gave 586.725 MHz and raising the 30 fF on vn by 0.3 aF gave 586.760 MHz. Listing the eight pins in reverse order gave the same 586.746 MHz.
 
 ## Maximum step of the release run
 
