@@ -12,6 +12,20 @@ Every run of the loop bench spends about 90 % of its CPU time loading the matrix
 | 33 ps maximum step in the transistor runs | probe, transistor, settled | 23 % fewer points | fb moves 86 ps in 3 cycles | no |
 | fewer ring rises | ring points | | table moves 0.6 to 0.8 % | no |
 
+## The bench at tt
+
+The bench was run at tt (signoff sim of the loop bench, schematic) with the multiplied instances and the earlier start, first with the release at 0.2 ns and then with every change. The last CI run at tt is the comparison, with eight benches side by side.
+
+| run | load average | release starts | release | step | bench | CPU time |
+|---|---|---|---|---|---|---|
+| last CI run | about 8 | 8.2 min | 40.5 min | 21.9 min | 49.0 min | |
+| release at 0.2 ns | 5.7 to 15.9 | 4.7 min | 32.9 min | 16.0 min | 37.6 min | 4362 s |
+| every change | 3.4 to 7.6 | 2.4 min | 23.6 min | 13.9 min | 29.6 min | 4291 s |
+
+The CPU time of a run grows with the machine's load, so the two CPU times above are not a measure of the release's step alone. In the last run the step run could start only at 15.7 minutes, when the transistor run freed a slot, and it ended 3.6 minutes after the release.
+
+Every printed figure at tt agrees with the last CI run within the following. The table's frequencies moved by 0.009 to 0.050 MHz (at most 0.008 %), which is of the order of the ring points' own scatter (0.021 MHz at VDD/2, below), and Kvco at the lock point by 0.04 %. The release's figures moved by at most 0.38 ps, and phase_step_error_pct from 4.58 to 4.64 %. freq_step_error_pct went from 12.67 to 12.49 %, and the lock run's cycle scatter from 1.91 to 2.98 ps. The settled run's figures moved most, its mean error from 67.87 to 71.72 ps, its first error from 170.70 to 167.81 ps, its fit residual from 1.67 to 3.33 ps and phase_error_ps from 2.73 to 2.80 ps. The settled run starts at the lock run's vctrl and vc1, which were 40 and 50 uV lower than in the CI run. That is the shift of the lock point that the table's 0.027 MHz rise near VDD/2 gives at 553 MHz/V, and it slows the transistor ring by 4e-5 of its frequency, so fb lags a few picoseconds more by the settled run's last cycles. locked, power_mw and the transistor run's counts are unchanged. icp_up_ua and bias_pole_mhz moved in their last digit, because the block runs are taken at the table's lock point, which moved by 0.1 mV.
+
 ## Gate load of the settling runs
 
 The ring's gate load on vn and vp was five whole ring_stage instances held still. The three held with their input low are identical, and so are the two held high, so one instance with m=3 and one with m=2 carry the same load with 44 transistors instead of 110. This ngspice (45) applies m on a subcircuit instance to every device inside it. The check below is the bias at the tt lock point (0.623989 V) with each form of the load, an operating point and an AC run from vctrl. The pole is where the mean of the vn and vp responses falls by 3 dB.
