@@ -24,7 +24,7 @@ The bench was run at tt (signoff sim of the loop bench, schematic) with the mult
 
 The CPU time of a run grows with the machine's load, so the two CPU times above are not a measure of the release's step alone. In the last run the step run could start only at 15.7 minutes, when the transistor run freed a slot, and it ended 3.6 minutes after the release.
 
-Every printed figure at tt agrees with the last CI run within the following. The table's frequencies moved by 0.009 to 0.050 MHz (at most 0.008 %), which is of the order of the ring points' own scatter (0.021 MHz at VDD/2, below), and Kvco at the lock point by 0.04 %. The release's figures moved by at most 0.38 ps, and phase_step_error_pct from 4.58 to 4.64 %. freq_step_error_pct went from 12.67 to 12.49 %, and the lock run's cycle scatter from 1.91 to 2.98 ps. The settled run's figures moved most, its mean error from 67.87 to 71.72 ps, its first error from 170.70 to 167.81 ps, its fit residual from 1.67 to 3.33 ps and phase_error_ps from 2.73 to 2.80 ps. The settled run starts at the lock run's vctrl and vc1, which were 40 and 50 uV lower than in the CI run. That is the shift of the lock point that the table's 0.027 MHz rise near VDD/2 gives at 553 MHz/V, and it slows the transistor ring by 4e-5 of its frequency, so fb lags a few picoseconds more by the settled run's last cycles. locked, power_mw and the transistor run's counts are unchanged. icp_up_ua and bias_pole_mhz moved in their last digit, because the block runs are taken at the table's lock point, which moved by 0.1 mV.
+Every printed figure at tt agrees with the last CI run within the following. The table's frequencies moved by 0.009 to 0.050 MHz (at most 0.008 %), which is of the order of the ring points' own scatter (0.021 MHz at VDD/2, below), and Kvco at the lock point by 0.04 %. The release's figures moved by at most 0.38 ps, and phase_step_error_pct from 4.58 to 4.64 %. freq_step_error_pct went from 12.67 to 12.49 %, and the lock run's cycle scatter from 1.91 to 2.98 ps. The settled run's figures moved most, its mean error from 67.87 to 71.72 ps, its first error from 170.70 to 167.81 ps, its fit residual from 1.67 to 3.33 ps and phase_error_ps from 2.73 to 2.80 ps. The settled run starts at the lock run's vctrl and vc1, which were 40 and 50 uV lower than in the CI run. That is the shift of the lock point that the table's 0.027 MHz rise near VDD/2 gives at 553 MHz/V, and it slows the transistor ring by 4e-5 of its frequency, so fb lags a few picoseconds more by the settled run's last cycles. The settled deck of the last tt run, run by hand with the eight clock pins as separate instances, gave a mean error of 70.75 ps, a first error of 168.27 ps, a fit residual of 1.68 ps, a pump gain of 9.751 uA and phase_error_ps of 2.96 ps, against 71.72, 167.81, 3.33, 9.557 and 2.80 with m=8. That is the settled run's own numerical scatter, since both forms are the same circuit. locked, power_mw and the transistor run's counts are unchanged. icp_up_ua and bias_pole_mhz moved in their last digit, because the block runs are taken at the table's lock point, which moved by 0.1 mV.
 
 ## Gate load of the settling runs
 
