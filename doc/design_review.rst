@@ -527,8 +527,13 @@ model and the logic were built. Each was run in the bench named in the last colu
        bench and its planted fault came next.
      - Paused runs that end once settled or locked, the model's block runs from one pool, shorter detector,
        divider and duty runs, and source stepping where gmin stepping failed. CI then took 87 minutes, with the
-       loop bench at 48 to 55 minutes a corner, so neither is within its budget yet.
-     - The time of every bench run that .ci/run prints; loop_bench_time in signoff/pending.
+       loop bench at 48 to 55 minutes a corner. A second round held the loop's still ring stages and clock
+       pins as multiplied instances, ran the release at a 0.5 ns step, swept the pump's cases from the last
+       solution, clocked the divider's modulus runs from a source with no breakpoints, ran duty band 0 once
+       at a fixed step and dropped the idle pump from the model's kick runs. CI then took 81 minutes and 548
+       minutes of CPU time, with the loop bench at 44 to 51 minutes a corner, so neither is within its budget
+       yet.
+     - The time of every bench run that .ci/run prints; loop_bench_time and ci_time in signoff/pending.
    * - D17
      - minor
      - The planted reversed search comparison could not be caught, because logic_bench already missed on its
@@ -537,3 +542,20 @@ model and the logic were built. Each was run in the bench named in the last colu
        holds at zero. The reversed comparison raised them from 0 to 872 (signoff sim of the logic bench on a
        patched copy), and logic_bench from 4 to 906.
      - The fault search_reversed, and tests/test_logic_bench.py.
+   * - D18
+     - serious
+     - The detector bench's fb-leading window cases started with ref's edge first, so the detector settled
+       with the reference leading by 18 and 10 ns, and lockwin_fb_leading and lockwin_fb_far_leading were met
+       through the flop that flags ref leading. The flop that must flag fb leading was never asked to flag.
+     - ref's first edge moves 20 ns later in the window cases, so that the leading input's edge comes first,
+       and each case prints the widths of its second up and dn pulses (lead2 at tt: 2255 ps of dn against
+       268 ps of up).
+     - The lockwin rows at every corner. The deck has no known-answer test on an ideal detector
+       (pfd_deck_tests in signoff/pending).
+   * - D19
+     - serious
+     - The model's band table read 4 of its 80 points up to 0.87 % low at tt and ff_cold, because ngspice's
+       measure of the first crossing after a time puts it too early when an edge starts within one time step
+       of that time, so three periods read up to one step long.
+     - Each band point writes its tap0 record and the frequency is taken from its crossings in Python.
+     - tests/test_model.py and the model bench at every corner.

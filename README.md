@@ -39,41 +39,41 @@ simulations that its own bench makes, and gives the bandwidth, peaking, jitter, 
 
 Every figure below comes from the schematic (xschem netlists with the kit's junction areas and estimated
 wire loads) or from the phase-domain model fitted to schematic block runs; nothing is extracted yet. All of
-them come from one CI run (`.ci/run` on a fresh clone of commit 56e7a4e with an empty HOME, 87 minutes on
-8 cores), which ended SIGNOFF OPEN. In that run the duty bench's band-7 runs at ff_cold failed to find their
-operating point for samples 8 and 10. The deck's operating-point cut that caused it has since been withdrawn
-(doc/notes/ring-bench-runtime.md), and the duty figures at ff_cold come from `signoff sim` of the duty bench
-at ff_cold with all 20 samples on the deck without that cut.
+them come from one CI run (`.ci/run` on a fresh clone of commit 01b273c with an empty HOME, 81 minutes on
+8 cores), which ended SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
 | vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 292.9 | 246.0 | 364.6 | vco bench | met |
 | vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 975.6 | 774.2 | 1303 | vco bench | met |
 | band_overlap | at least 10 % | 73.8 to 81.6 | 76.3 to 84.3 | 63.7 to 66.8 | vco bench | met |
-| duty, 20 mismatch samples | 47 to 53 % | 49.52 to 52.65 | 49.86 to 54.09 | 49.48 to 52.49 | duty bench | missed at ss_hot (pending) |
+| duty, 20 mismatch samples | 47 to 53 % | 49.52 to 52.65 | 49.71 to 54.08 | 49.48 to 52.47 | duty bench | missed at ss_hot (pending) |
 | duty_stretch | 48.5 to 51.5 % | as above | as above | as above | duty bench | missed (stretch) |
-| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.07 to 2.37 | 1.76 to 2.22 | 2.17 to 2.54 | model bench | met |
+| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.07 to 2.36 | 1.76 to 2.22 | 2.17 to 2.54 | model bench | met |
 | peaking | at most 2 dB | 1.07 to 1.17 | 0.89 to 1.05 | 1.28 to 1.44 | model bench | met |
 | jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 31.3 | 40.8 | 27.7 | model bench | missed (pending) |
-| spur | at most -35 dBc | -62.9 to -60.8 | -77.5 to -73.7 | -82.1 to -69.7 | model bench | met |
-| lock_time, from reset | at most 20 µs | 11.5 to 12.0 | 12.2 to 12.5 | 10.4 to 13.8 | model bench with the compiled logic | met |
+| spur | at most -35 dBc | -63.0 to -60.8 | -77.5 to -73.7 | -82.1 to -69.7 | model bench | met |
+| lock_time, from reset | at most 20 µs | 11.6 to 11.8 | 12.2 to 12.5 | 10.4 to 13.8 | model bench with the compiled logic | met |
 | lock and lock_tt | locked | 1 | 1 | 1 | loop bench | met |
-| phase_error (static, whole transistor loop) | ±100 ps | 2.73 | 8.54 | 3.41 | loop bench | met, with an open item |
+| phase_error (static, whole transistor loop) | ±100 ps | 2.80 | 2.00 | 1.87 | loop bench | met, with an open item |
 | power | at most 14 mW | 2.02 | 1.60 | 2.57 | loop bench | met |
-| agree_phase_step | at most 20 % | 4.58 | 5.76 | 14.54 | loop bench against the model | met |
-| agree_freq_step | at most 20 % | 12.67 | 12.14 | 10.25 | loop bench against the model | met |
+| agree_phase_step | at most 20 % | 4.64 | 5.86 | 15.54 | loop bench against the model | met |
+| agree_freq_step | at most 20 % | 12.49 | 11.52 | 9.95 | loop bench against the model | met |
 | logic_bench | no failed check | 4 of 955 | | | logic bench | missed (pending) |
 | logic_reset | no unknown output | 0 | | | logic bench | met |
 | flow_route, flow_setup, flow_hold | | | | | logic flow | not built (pending) |
 
 The static phase error is the zero of a line fitted to each settled cycle's filter charge against its phase
-error, because the settled transistor run starts 0.2 to 0.5 % off frequency; the mean of its last four cycles
-reads 67.9, 57.9 and 306.7 ps, and at tt and ss_hot the zero lies 40 to 50 ps outside the errors that the run
-reached (doc/notes/loop-settled-phase-error.md). The jitter estimate splits as follows (model bench, ps rms):
-bias lines 29.2, 38.5 and 22.1, ring 10.4, 12.7 and 16.5, pump and filter 3.8, 4.9 and 2.8, divider and
-detector under 0.1 (a kT/C estimate only), and reference 0.3, at tt, ss_hot and ff_cold.
+error, because the settled transistor run starts 0.2 to 0.5 % off frequency. The mean of its last four
+cycles reads 71.7, 67.3 and 299.1 ps, and the zero lies 16, 31 and 107 ps below the smallest error that the
+fitted cycles reached at tt, ss_hot and ff_cold, so it is an extrapolation at every corner
+(doc/notes/loop-settled-phase-error.md, and loop_phase_error in signoff/pending). The jitter estimate splits
+as follows (model bench, ps rms): bias lines 29.2, 38.5 and 22.1, ring 10.4, 12.7 and 16.5, pump and filter
+3.8, 4.9 and 2.8, divider and detector under 0.1 (a kT/C estimate only), and reference 0.3, at tt, ss_hot
+and ff_cold.
 
-Rows of the project's own configuration, which hold the block budgets of the architecture:
+Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
+band search:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -85,14 +85,16 @@ Rows of the project's own configuration, which hold the block budgets of the arc
 | drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | 0.16 to 0.66 | 0.36 to 0.67 | search lost the ring at 125 °C | drift bench (pending) |
 | vctrl_bandwidth (vn, vp) | at least 30 MHz | 68.2, 72.9 | 42.2, 46.3 | 101.3, 107.3 | bias bench |
 | bias_start | at most 1 µs | 239 to 241 ns | 284 to 292 ns | 190 to 192 ns | bias bench |
-| leg_match | ±5 % | -0.53 to 0.66 | -0.69 to 0.19 | -0.38 to 0.97 | bias_dc bench |
+| leg_match | ±5 % | -0.24 to 0.66 | -0.58 to 0.19 | -0.11 to 0.97 | bias_dc bench |
 | leg_linearity | at most 2 % | 0.51 to 0.90 | 0.50 to 0.88 | 0.54 to 0.91 | bias_dc bench |
 | pump_match, signed | -3 to 3 % | -1.98 to -0.20 | -1.56 to -0.09 | -2.42 to -0.26 | cp bench |
 | pump_leakage | at most 10 nA | 0.09 | 0.08 | 0.10 | cp bench |
 | reset_pulse | 150 to 400 ps | 241.1 | 369.3 | 174.2 | pfd bench |
+| lockwin, fb leading 2 and 10 ns, lagging 2 ns, and within 0.2 ns | flag, flag, flag, clean | 1, 1, 1, 0 | 1, 1, 1, 0 | 1, 1, 1, 0 | pfd bench |
 | preset_settle | at most 5 mV | 0.21 | 1.72 | 1.18 | preset bench |
 | preset_leakage | at most 1 nA | 0.59 | 0.47 | 0.89 | preset bench |
 | divider_moduli at 1.5 GHz | no miss | 0 | 0 | 0 | mmd bench |
+| logic_search, failed checks of the band-edge sweep | none | 0 | | | logic bench |
 
 Figures that no row holds yet (vco bench, same CI run): the fixed delay T0 is 461 to 522 ps at tt, 548 to
 608 ps at ss_hot and 464 to 589 ps at ff_cold over the bands, the unstarved ring runs 3186, 2239 and 4403 MHz,
@@ -100,29 +102,31 @@ and Kvco is 428 to 628 MHz/V at tt, 376 to 548 at ss_hot and 478 to 570 at ff_co
 11.4 and 15.1 µA at 0.3, 0.5 and 0.7·VDD at tt (bias_dc bench), and α is 0.78 at trim code 4 (cp bench).
 signoff/pending lists what is not met or not built.
 
-The planted faults band_legs_swapped (vco bench) and lf_r_tenth (model bench, peaking) were caught in the same
-run. search_reversed cannot be caught by logic_bench while that row already misses, and stays pending.
+The planted faults band_legs_swapped (vco bench, band_overlap), lf_r_tenth (model bench, peaking) and
+search_reversed (logic bench, logic_search) were caught in the same run.
 
 Wall time of each bench run in that CI run, with eight runs side by side and the loop and model benches
-running three and four ngspice processes each (load average up to 19):
+running three and four ngspice processes each (548 minutes of CPU time in all, user and system, from `time` around .ci/run):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop | 2945 s | 3272 s | 2885 s |
-| model | 671 s | 643 s | 744 s |
-| drift | 616 s | 537 s | 456 s |
-| mmd | 431 s | 414 s | 412 s |
-| pfd | 426 s | 399 s | 430 s |
-| bias | 333 s | 372 s | 430 s |
-| vco | 186 s | 195 s | 198 s |
-| cp | 88 s | 147 s | 112 s |
-| duty, 20 samples | 16 to 191 s a sample, 5053 s for all 60 | | |
-| logic | 241 s | | |
+| loop | 2637 s | 3066 s | 2892 s |
+| model | 808 s | 748 s | 897 s |
+| bias | 720 s | 662 s | 597 s |
+| drift | 641 s | 577 s | 469 s |
+| mmd | 420 s | 409 s | 415 s |
+| pfd | 300 s | 287 s | 322 s |
+| vco | 288 s | 295 s | 290 s |
+| cp | 67 s | 90 s | 55 s |
+| preset | 34 s | 24 s | 33 s |
+| duty, 20 samples | up to 195 s a sample, 5476 s for all 60 | | |
+| logic | 502 s | | |
 
-The planted faults took 493 to 607 s (vco), 446 to 538 s (model) and 339 s (logic). The loop bench is over its
-15 minutes a corner and CI over its 45 minutes (loop_bench_time in signoff/pending).
+The planted faults took 351 to 504 s (vco), 390 to 469 s (model) and 329 s (logic). The spec phase took 3922
+s and the fault phase 858 s. The loop bench is over its 15 minutes a corner and CI over its 45 minutes
+(loop_bench_time and ci_time in signoff/pending).
 
-The tuning curves and the lock transient in doc/plots are from the previous landing's cells and are not
+The tuning curves and the lock transient in doc/plots are from an earlier landing's cells and are not
 redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
 
 ## Use
