@@ -11,4 +11,4 @@ signoff starts bench runs in the order of the rows, about eight at a time: the t
 | faults | 1094 s | 858 s |
 | whole of .ci/run | 87 minutes | 81 minutes |
 
-The CPU cuts of this round (doc/notes/loop-bench-cpu-time.md, ring-bench-runtime.md, model-bench-runtime.md, and the pump, detector and divider notes) saved less wall time than CPU time, because the benches that had waited for a core ran sooner and slower. For CI to take 45 minutes its CPU time must fall to about 360 minutes at the same use of the cores. Nearly all of that time is the evaluation of the transistor models, so what remains is fewer transistor runs or shorter ones: the loop bench's release run alone costs about 160 cycles at tt and 238 at ss_hot, at about 7.5 s of CPU time each.
+The CPU cuts of this round (doc/notes/loop-bench-cpu-time.md, ring-bench-runtime.md, model-bench-runtime.md, and the pump, detector and divider notes) saved less wall time than CPU time. The bias bench, whose deck did not change, took 597 to 720 s against 333 to 430 s, because it started at 883 s instead of 1333 s and ran beside the three loop benches. For CI to take 45 minutes its CPU time must fall to about 360 minutes at the same use of the cores. Nearly all of that time is the evaluation of the transistor models, so what remains is fewer transistor runs or shorter ones: the loop bench's release run alone costs about 160 cycles at tt and 238 at ss_hot, at about 7.5 s of CPU time each.
