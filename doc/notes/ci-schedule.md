@@ -13,4 +13,4 @@ signoff starts bench runs in the order of the rows, about eight at a time: the t
 
 The CPU cuts of this round (doc/notes/loop-bench-cpu-time.md, ring-bench-runtime.md, model-bench-runtime.md, and the pump, detector and divider notes) saved less wall time than CPU time. The bias bench, whose deck did not change, took 597 to 720 s against 333 to 430 s, because it started at 883 s instead of 1333 s and ran beside the three loop benches. For CI to take 45 minutes its CPU time must fall to about 360 minutes at the same use of the cores. Nearly all of that time is the evaluation of the transistor models, so what remains is fewer transistor runs or shorter ones: the loop bench's release run alone costs about 160 cycles at tt and 238 at ss_hot, at about 7.5 s of CPU time each.
 
-The settling runs' 605 transistors are mostly the detector's (counted from the tt release deck of this run): pfd 254, of which 170 are its five kit flip-flops of 34 transistors each, cp 92, bias 63, preset 38, the ring's gate load 44 and the lockwin load flip-flop 34. Each cycle's cost therefore follows the detector's size more than the loop's analog blocks.
+The detector holds the largest share of the settling runs' 605 transistors (counted from the tt release deck of this run, 529 of them in these blocks): pfd 254, of which 170 are its five kit flip-flops of 34 transistors each, cp 92, bias 63, preset 38, the ring's gate load 44, the lockwin load flip-flop 34 and refbuf 4.
