@@ -19,6 +19,10 @@ LEVELS = ("ring.spice", "mmd.spice", "txpll.spice")
 
 F_REF = 50e6
 SETTLE_TIME = 22e-9
+# a band point's run ends this many of the previous point's periods and steps after SETTLE_TIME, the first
+# point's this many periods of its own rises before the pause
+POINT_END = (4, 3)
+FIRST_POINT_END = 4.4
 WINDOW = (0.3, 0.4, 0.5, 0.6, 0.7)
 TRIM_CENTRE = (1, 0, 0)
 PARALLEL_RUNS = 4
@@ -201,12 +205,14 @@ def oscillator(band, vctrl, idle_pump=True):
 
 
 def ring_gate_load(band):
-    """Five ring stages held still, half of them each way, as the ring's gate load on vn and vp."""
-    lines = [band_sources(band)]
-    for stage in range(5):
-        level = "vdd" if stage % 2 else "vss"
-        lines.append(f"xload{stage} {level} load_out{stage} vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage")
-    return "\n".join(lines)
+    """Five ring stages held still, three with their input low and two high, as the ring's gate load on vn and vp."""
+    # stages held alike are identical, so each group is one instance with m, which this ngspice applies to every
+    # device inside it
+    return "\n".join([
+        band_sources(band),
+        "xload_low vss load_low vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=3",
+        "xload_high vdd load_high vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=2",
+    ])
 
 
 # band table
@@ -215,29 +221,52 @@ def ring_table(corner, band, fractions=WINDOW):
     """Ring frequency at tap0 for one band at each vctrl fraction of VDD."""
     # the idle pump only adds gate load on vn and vp, which does not move the frequency
     body = oscillator(band, fractions[0] * corner.vdd, idle_pump=False) + "\n.ic v(xring.node0)=0\n"
-    # each point starts from an operating point with the ring stopped, and the bias lines move for about
-    # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
-    # later points are faster, so each run ends 4.5 of the previous point's periods after the settling time
-    # gmin stepping is skipped, because source stepping alone finds each point's operating point sooner
-    # ngspice's meas misplaces the first crossing when an edge starts within a step after from=, by up to a
-    # step, so it only sizes the next point's step and the frequency is taken from the written record
-    control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
-    for index, fraction in enumerate(fractions):
-        control += [f"alter vctl dc={fraction * corner.vdd:.6f}",
-                    "tran $&tstep $&tstop 0 $&tstep",
-                    f"wrdata point{index}.txt v(tap0)",
-                    f"meas tran t_first when v(tap0)={corner.vdd / 2} rise=1 from={SETTLE_TIME:.4e}",
-                    f"meas tran t_last when v(tap0)={corner.vdd / 2} rise=4 from={SETTLE_TIME:.4e}",
-                    "let period = (t_last - t_first) / 3",
-                    "let tstep = period / 50",
-                    f"let tstop = {SETTLE_TIME:.4e} + 4.5 * period + 0.5n",
-                    "destroy all"]
-    folder, _ = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body, "\n".join(control)))
+    folder, _ = run(corner, f"band{band}", deck(corner, f"ring frequency, band {band}", body,
+                                                "\n".join(ring_table_control(corner.vdd, fractions))))
     frequencies = []
     for index in range(len(fractions)):
         data = read_table(folder / f"point{index}.txt", ["time", "v(tap0)"])
         frequencies.append(ring_frequency(data["time"], data["v(tap0)"], corner.vdd / 2, SETTLE_TIME))
     return frequencies
+
+
+def ring_table_control(vdd, fractions=WINDOW):
+    """Control lines that run the band table's points one after the other, each writing point<index>.txt."""
+    # each point starts from an operating point with the ring stopped, and the bias lines move for about
+    # 20 ns once the ring runs, so the period is taken from SETTLE_TIME on
+    # gmin stepping is skipped, because source stepping alone finds each point's operating point sooner
+    # ngspice's meas misplaces the first crossing when an edge starts within a step after from=, by up to a
+    # step, so it only sizes the next point's step and the frequency is taken from the written record
+    level = vdd / 2
+    probe = SETTLE_TIME - 1e-9
+    control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
+    for index, fraction in enumerate(fractions):
+        control.append(f"alter vctl dc={fraction * vdd:.6f}")
+        if index == 0:
+            # no earlier period sizes the first point, so it pauses 1 ns before the settling time and then runs
+            # FIRST_POINT_END of its latest periods past it, or to tstop
+            control += [f"stop when time > {probe:.4e}",
+                        "tran $&tstep $&tstop 0 $&tstep",
+                        f"meas tran t_probe when v(tap0)={level} rise=last",
+                        "let t_probe_to = t_probe - 1p",
+                        f"meas tran t_probe_before when v(tap0)={level} rise=last to=$&t_probe_to",
+                        f"let t_end = {SETTLE_TIME:.4e} + {FIRST_POINT_END} * (t_probe - t_probe_before)",
+                        "delete all",
+                        "stop when time > $&t_end",
+                        "resume",
+                        "delete all"]
+        else:
+            control.append("tran $&tstep $&tstop 0 $&tstep")
+        # later points are faster, so POINT_END of the previous point's periods and steps after the settling
+        # time hold the first rise, three periods and the sample after the last rise
+        control += [f"wrdata point{index}.txt v(tap0)",
+                    f"meas tran t_first when v(tap0)={level} rise=1 from={SETTLE_TIME:.4e}",
+                    f"meas tran t_last when v(tap0)={level} rise=4 from={SETTLE_TIME:.4e}",
+                    "let period = (t_last - t_first) / 3",
+                    "let tstep = period / 50",
+                    f"let tstop = {SETTLE_TIME:.4e} + {POINT_END[0]} * period + {POINT_END[1]} * tstep",
+                    "destroy all"]
+    return control
 
 
 def ring_frequency(t, v, level, start, periods=3):

@@ -387,6 +387,42 @@ def test_ring_frequency_rejects_short_and_garbled_records():
         blocks.ring_frequency(t, np.zeros_like(t), 0.6, 22e-9)
 
 
+def test_band_point_ends_after_its_fourth_rise():
+    previous = 1 / 440e6
+    periods, steps = blocks.POINT_END
+    stop = blocks.SETTLE_TIME + periods * previous + steps * previous / 50
+    # a point 8 % faster than the one before, its first rise just short of a period after the settling time
+    frequency = 440e6 / 0.92
+    t, v = ring_record(frequency, blocks.SETTLE_TIME + 0.999 / frequency, step=previous / 50, stop=stop)
+    assert blocks.ring_frequency(t, v, 0.6, blocks.SETTLE_TIME) == pytest.approx(frequency, rel=5e-4)
+    # a point slower than the one before runs out of record, and the band fails
+    frequency = 440e6 / 1.1
+    t, v = ring_record(frequency, blocks.SETTLE_TIME + 0.999 / frequency, step=previous / 50, stop=stop)
+    with pytest.raises(RunFailed):
+        blocks.ring_frequency(t, v, 0.6, blocks.SETTLE_TIME)
+
+
+def test_first_band_point_runs_past_the_settling_time_on_its_own_period():
+    control = blocks.ring_table_control(1.2)
+    runs = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(runs) == len(blocks.WINDOW)
+    # the first run pauses before the settling time, resumes to its end, and drops both pauses
+    first = control[:runs[1]]
+    assert first[runs[0] - 1] == f"stop when time > {blocks.SETTLE_TIME - 1e-9:.4e}"
+    assert first.index("resume") > first.index("stop when time > $&t_end")
+    assert first[-2] == "destroy all" and first.count("delete all") == 2
+    assert f"{blocks.SETTLE_TIME:.4e} + {blocks.FIRST_POINT_END} * (t_probe - t_probe_before)" in " ".join(first)
+    # later runs neither pause nor resume, and each writes its own record
+    assert not any(line.startswith(("stop", "resume")) for line in control[runs[1]:])
+    assert [line for line in control if line.startswith("wrdata")] == [
+        f"wrdata point{index}.txt v(tap0)" for index in range(len(blocks.WINDOW))]
+
+
+def test_ring_gate_load_holds_five_stages():
+    lines = [line.split() for line in blocks.ring_gate_load(3).split("\n") if "ring_stage" in line]
+    assert [(line[1], line[-1]) for line in lines] == [("vss", "m=3"), ("vdd", "m=2")]
+
+
 def test_edge_jitter_of_kt_over_c():
     expected = math.sqrt(noise.BOLTZMANN * 300 / 10e-15) / 1e10
     assert noise.edge_jitter([10e-15], [1e10], 300) == pytest.approx(expected)
