@@ -245,6 +245,8 @@ def ring_table_control(vdd, fractions=WINDOW):
         if index == 0:
             # no earlier period sizes the first point, so it pauses 1 ns before the settling time and then runs
             # FIRST_POINT_END of its latest periods past it, or to tstop
+            # ngspice logs the first pause as too many iterations without convergence, but no iteration failed
+            # and the run goes on as if a source had a corner there
             control += [f"stop when time > {probe:.4e}",
                         "tran $&tstep $&tstop 0 $&tstep",
                         f"meas tran t_probe when v(tap0)={level} rise=last",
