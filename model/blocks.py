@@ -237,6 +237,8 @@ def ring_table_control(vdd, fractions=WINDOW):
     # gmin stepping is skipped, because source stepping alone finds each point's operating point sooner
     # ngspice's meas misplaces the first crossing when an edge starts within a step after from=, by up to a
     # step, so it only sizes the next point's step and the frequency is taken from the written record
+    if any(later <= earlier for earlier, later in zip(fractions, fractions[1:])):
+        raise RunFailed(f"the band table's points must rise in vctrl, since each run is sized from the last ({fractions})")
     level = vdd / 2
     probe = SETTLE_TIME - 1e-9
     control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]

@@ -418,6 +418,11 @@ def test_first_band_point_runs_past_the_settling_time_on_its_own_period():
         f"wrdata point{index}.txt v(tap0)" for index in range(len(blocks.WINDOW))]
 
 
+def test_band_points_must_rise_in_vctrl():
+    with pytest.raises(RunFailed):
+        blocks.ring_table_control(1.2, (0.3, 0.5, 0.4))
+
+
 def test_ring_gate_load_holds_five_stages():
     lines = [line.split() for line in blocks.ring_gate_load(3).split("\n") if "ring_stage" in line]
     assert [(line[1], line[-1]) for line in lines] == [("vss", "m=3"), ("vdd", "m=2")]
