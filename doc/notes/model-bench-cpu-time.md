@@ -79,3 +79,24 @@ Of the 149 printed values, 103 are unchanged and none moved by more than 0.19 %.
 | ring_free_running_1mhz_dbc | -92.340 | -92.341 |
 
 bw_min_mhz (2.0727), bw_max_mhz (2.3583 against 2.3584), peaking_db (1.1709 against 1.1708), spur_dbc (-60.752), lock_time_us (11.64 to 11.84), rj_ps (31.277) with each source's share, R, C1, C2 and every reset pulse are unchanged. The cubic fit carries the table's small moves into Kvco. Read one period later, the same tt records move kvco_n8 by 0.53 %, bw_n8 by 0.54 % and peaking_n8 by 0.38 %, so the moves above lie within the fitted values' own scatter.
+
+## At ff_cold
+
+The same `signoff sim` at ff_cold took 1129 s of CPU time and 374 s of wall time at a load of 10 to 13. Against the last CI run at ff_cold, which ran the decks from before these cuts, 90 of the 149 printed values are unchanged, and the band table moved by at most 0.008 % (band3_f30_mhz from 632.76 to 632.71 MHz).
+
+| figure | before | after |
+|---|---|---|
+| kvco_n11_mhz_per_v | 507.35 | 507.13 |
+| bw_n11_mhz | 2.2152 | 2.2142 |
+| peaking_n11_db | 1.4130 | 1.4135 |
+| isf_max_rad_per_fc | 0.071502 | 0.071280 |
+| isf_mean_rad_per_fc | -0.0052937 | -0.0052842 |
+| rj_ring_ps | 16.477 | 16.460 |
+| rj_ps | 27.723 | 27.711 |
+| lock_n9_us | 10.40 | 10.38 |
+
+The kick runs did not change, but they run at the N = 12 lock point, whose vctrl moved by 20 µV. The kicks then fall at slightly different phases, and 0.31 % lies well inside the 2 % spread of the kick plans (model note on the bench's run time). lock_n9_us moved by one reference cycle. In the CI run the band runs took 744 s and the detector runs 272 s of CPU time at a load near 15, against 591 s and 214 s here, so most of that difference is the load.
+
+## Planted fault
+
+With lf_r_tenth planted in a copy of this tree, the bench at tt measured R at 2.62 kohm and printed peaking_db of 11.90 to 12.40 dB, so the peaking row still fails. The bandwidth fell to 1.06 to 1.14 MHz and rj_ps rose to 96.0 ps. The run took 1111 s of CPU time and 475 s of wall time at a load of 6 to 16.
