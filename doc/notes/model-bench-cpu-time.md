@@ -9,7 +9,7 @@ A `signoff sim` of the model bench at tt (schematic) took 1171 s of CPU time and
 | kick runs, two | 225 s | 20 % |
 | bias poles, bias, pump and stage noise, pump currents | 33 s | 3 % |
 
-The logic build and the lock runs take most of the remaining 70 s. Every transient run spends about 90 % of its time evaluating the PSP transistors (loop bench note on its CPU time), so its cost is the number of transistors times the Newton iterations. The ring runs take about 5 iterations a time point at 50 steps a cycle. With reltol at 1e-2 instead of 1e-3 a band point still took 4.6, so the iterations are not set by the tolerance, and the cost of a ring run follows its time points.
+The logic build and the lock runs take most of the remaining 70 s. Every transient run spends about 90 % of its time evaluating the PSP transistors (loop bench note on its CPU time), so its cost is the number of transistors times the Newton iterations. The ring runs take about 5 iterations a time point at 50 steps a cycle. With reltol at 1e-2 instead of 1e-3 a band point still took 4.7, so the iterations are not set by the tolerance, and the cost of a ring run follows its time points.
 
 ## Band table
 
