@@ -84,20 +84,21 @@ while point > -1
   end
   let last_rise = first_rise + 10
 
-  * band 7's coarse run (30 ps, rises 3 to 5) sets its main run's step to a
-  * fortieth of its period; band 0 runs once at a fixed 40 ps, because its
-  * duty error follows the absolute step at the output edges, for 25 times
-  * 2.5 band-7 periods plus 1.1 ns, above every band-0 period seen in CI
+  * band 7's coarse run (30 ps, rises 3 to 5, which came by 7 ns in CI) sets
+  * its main run's step to a fortieth of its period; band 0 runs once at a
+  * fixed 40 ps, because its duty error follows the absolute step at the
+  * output edges, for 24 times 2.5 band-7 periods plus 1.1 ns, a bound on
+  * the band-0 period; its 24th rise came by 23 times that bound in CI
   if point = 1
     let stage = 0
     let step = 30p
-    let stop = 9n
+    let stop = 8n
   else
     let stage = 2
     let step = 40p
     let stop = 120n
     if band7_period > 0
-      let stop = (last_rise + 1) * (2.5 * band7_period + 1.1n)
+      let stop = last_rise * (2.5 * band7_period + 1.1n)
     end
   end
 
