@@ -18,9 +18,9 @@ The search for the control voltage that holds 400 or 600 MHz used to make four s
 
 ## Duty
 
-Band 7 at 0.7·VDD settles quickly. In a 45-cycle run of sample 1 at ss_hot the mean duty of any ten cycles from cycle 4 on lies within 0.01 point of the mean of cycles 14 to 23 (51.898 %). Its period is therefore found over rises 3 to 5 of a 9 ns run at a 30 ps step (24 ns if that run is too short), and the main run at 40 steps a cycle is averaged over cycles 10 to 19.
+Band 7 at 0.7·VDD settles quickly. In a 45-cycle run of sample 1 at ss_hot the mean duty of any ten cycles from cycle 4 on lies within 0.01 point of the mean of cycles 14 to 23 (51.898 %). Its period is therefore found over rises 3 to 5 of an 8 ns run at a 30 ps step (24 ns if that run is too short), and the main run at 40 steps a cycle is averaged over cycles 10 to 19. The 5th rise came at 4.0 to 7.0 ns in all 60 samples of the last CI run, so the 8 ns run keeps a margin of 14 %.
 
-Band 0 at 0.3·VDD has a single run at a fixed 40 ps step, averaged over cycles 14 to 23. Its length is 25 times a bound on its period of 2.5 band-7 periods plus 1.1 ns, which lies above the band-0 period of every sample at every corner in CI (band 0 ran at 2.5 band-7 periods plus 0.72 to 0.96 ns), and the run is repeated at 1.5 times that length if its 24th rise is missing. The coarse run that used to set band 0's step is gone, together with its operating point. The section on band 0 below gives the reason for the fixed step.
+Band 0 at 0.3·VDD has a single run at a fixed 40 ps step, averaged over cycles 14 to 23. Its length is 24 times a bound on its period of 2.5 band-7 periods plus 1.1 ns, which lies above the band-0 period of every sample at every corner in CI (band 0 ran at 2.5 band-7 periods plus 0.72 to 0.96 ns), and the run is repeated at 1.5 times that length if its 24th rise is missing. In the 60 samples of the last CI run the 24th rise came at 21.1 to 23.0 times the bound, so the run keeps a margin of 4 %. The coarse run that used to set band 0's step is gone, together with its operating point. The section on band 0 below gives the reason for the fixed step.
 
 ## Duty check at ss_hot
 
@@ -87,6 +87,62 @@ The duty bench was run with signoff sim on the schematic, on the previous deck a
 Band 7 is unchanged to within 0.0004 point. Band 0 moved by -0.23 to +0.13 point and by +0.33 to +0.50 % in frequency, towards the figures of the finer steps above. On tt sample 1, run by hand side by side, the previous deck took 139 s of CPU time and the present one 90 s at a load average of about 10, and 112 s and 63 s at 5 to 7. With signoff sim the four tt samples took 503 s of CPU time on the previous deck (load average about 11) and 330 s on the present one (13 to 15), the two ss_hot samples 155 s and the two ff_cold samples 163 s (load average 11 to 13). The 20 samples at tt took 1628 s of CPU time and those at ff_cold 1688 s, run at the same time two samples each, at a load average of 6 to 7, and the 20 at ss_hot 1506 s, three at a time at 4 to 6. Over the 20 samples the duty spans 49.525 to 52.652 % at tt, 49.710 to 54.081 % at ss_hot (band 7 above 53 % in 8 samples, 53.057 to 54.081 %) and 49.476 to 52.466 % at ff_cold. Band 0 alone spans 49.874 to 52.067 %, 49.710 to 52.459 % and 50.603 to 52.466 %, against 49.706 to 51.887 %, 49.858 to 52.171 % and 50.472 to 52.336 % in the last CI run (18 samples at ff_cold). The hand-run draw at ff_cold above took 77 s on the present deck and 129 s on the previous one.
 
 A sample still costs about 19000 iterations at 3 to 5 ms each, depending on the load, of which band 0's run is 12000, so 30 s a sample is out of reach without a coarser step or fewer cycles, and both would make band 0 less exact.
+
+## Duty sample profile
+
+The deck that signoff sim wrote for tt sample 1 was run by hand with ngspice's rusage after each run, at a load average of 3 to 4 (schematic).
+
+| run | time points | iterations, operating point included | analysis s |
+|---|---|---|---|
+| band 7, coarse | 364 | 2216 | 9.5 |
+| band 7, main | 962 | 4920 | 21.1 |
+| band 0 | 2544 | 12164 | 52.2 |
+
+The whole run took 87.5 s of CPU time. The other 4.7 s are the four loads of the deck (the first one and the reset before each run), each about 1.4 s of subcircuit and parameter expansion of the kit's corner libraries. Every operating point takes about 450 iterations of source stepping. In band 0's run the matrix load, which is the transistor model evaluation of the 1309 equations, took 49.7 s of the 54.9 s, against 2.5 s for factoring and 0.7 s for solving, so the cost follows the number of iterations and nothing else. A transient point takes 4.6 iterations at the 40 ps step and 3.8 at 20 ps.
+
+The band-0 run reaches its 24th rise at 23.9 of its periods, and 24 bounds end it 1 to 2 periods later. The band-7 coarse run is held to about 25 ps by the truncation error during the ring's start, not by its 30 ps step, so it has 324 points in 8 ns against 364 in 9 ns. Both runs keep their steps, so every figure is unchanged. The decks before and after were run by hand side by side on tt sample 1 at a load average of 6 to 10.
+
+| deck | time points | iterations | CPU s |
+|---|---|---|---|
+| previous (9 ns coarse run, 25 bounds) | 3870 | 19300 | 84.9 |
+| present (8 ns, 24 bounds) | 3729 | 18621 | 78.7 |
+
+signoff sim of the duty bench on the schematic printed the same figures to every digit as the last CI run for tt samples 1 to 4 and for ss_hot and ff_cold samples 1 and 2, with no repeated run (table below). The four tt samples took 346 s of CPU time at a load average of 5 to 11, and the previous deck 293 s at 6 to 8 right after, which shows how far the load moves the CPU time of one run on this machine. The count of iterations is the better measure of the cut.
+
+| corner | sample | band 0 MHz | band 0 duty % | band 7 MHz | band 7 duty % | CPU s of the corner's run | load average |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 301.32 | 50.8661 | 990.449 | 50.7725 | 346 for 4 samples | 5 to 11 |
+| tt | 2 | 290.868 | 50.7983 | 972.147 | 50.2153 | | |
+| tt | 3 | 290.269 | 51.1038 | 969.974 | 50.025 | | |
+| tt | 4 | 295.278 | 51.6818 | 982.125 | 51.8223 | | |
+| ss_hot | 1 | 252.525 | 50.8215 | 785.969 | 51.8927 | 170 for 2 samples | 9 to 13 |
+| ss_hot | 2 | 243.265 | 50.7793 | 768.778 | 51.2805 | | |
+| ff_cold | 1 | 372.167 | 51.5977 | 1319.87 | 50.6531 | 172 for 2 samples | 12 to 15 |
+| ff_cold | 2 | 358.953 | 51.5233 | 1298.57 | 50.1346 | | |
+
+## Band 0 window and solver settings
+
+A run of tt sample 1's band 0 for 30 cycles at 40 ps gave these single cycles. The duty reaches its settled level by cycle 9 and the period by cycle 6, but the period still drifts from 3320 ps over cycles 10 to 19 to 3314 ps over cycles 25 to 30, with the bias lines. A window of cycles 10 to 19 would end the run four cycles earlier and give 50.863 % and 301.15 MHz, against 50.866 % and 301.32 MHz for cycles 14 to 23, so it would make band 0 less settled and was not taken.
+
+| cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 14 to 23 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| period ps | 2416 | 2934 | 3121 | 3246 | 3301 | 3318 | 3319 | 3315 | 3319 | 3320 | 3316 to 3323 |
+| duty % | 35.45 | 46.69 | 48.91 | 49.90 | 50.41 | 50.66 | 50.71 | 50.78 | 50.87 | 50.89 | 50.82 to 50.89 |
+
+The same band-0 run (tt sample 1, 40 ps) was repeated by hand with other solver settings. None of them cuts the iterations by more than 2 %, while each moves the duty by as much as the step does between 40 and 20 ps.
+
+| setting | band 0 MHz | band 0 duty % | transient iterations | time points |
+|---|---|---|---|---|
+| bench | 301.32 | 50.8661 | 11711 | 2544 |
+| KLU | 301.321 | 50.8611 | 11718 | 2548 |
+| abstol=1e-10 | 301.326 | 50.8363 | 11678 | 2548 |
+| vntol=1e-5 | 301.312 | 50.8441 | 11536 | 2548 |
+| abstol=1e-10 and vntol=1e-5 | 301.339 | 50.8355 | 11487 | 2534 |
+| noopiter (operating point 352 iterations in place of 453) | 301.303 | 50.8596 | 11737 | 2547 |
+| 20 ps step | 301.658 | 50.8727 | 17726 | 4636 |
+| 80 ps maximum step with trtol=1 | 301.199 | 50.8784 | 25260 | 6399, 2159 of them rejected |
+
+The 20 ps run took 74 s of CPU time against 56 s for the bench's step, at a load average of 8 to 13.
 
 ## Run times
 
