@@ -44,7 +44,8 @@ xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 .control
 set num_threads=1
-let vh = 0.5 * @vsup[dc]
+let supply = @vsup[dc]
+let vh = 0.5 * supply
 let temps = vector(2)
 let temps[0] = -40
 let temps[1] = 125
@@ -52,12 +53,13 @@ let fmid = vector(16)
 let failures = 0
 let freq = 0
 
-* the temperature is set after each reset, which would otherwise restore the
-* corner's own; a run too short for a slower ring gets a second one that ends
-* 10 periods after its 5th rise, with the period taken from its rises 3 to 5,
-* then one of 42 periods of the step's period, all at the same step, and a
-* run is never repeated at the length it already had; the margin covers a
-* ring that is still slowing down after its start
+* the band code and the control voltage go onto their sources, because a
+* reset after alterparam reloads the kit's libraries, about 1 s a run; a run
+* too short for a slower ring gets a second one that ends 10 periods after
+* its 5th rise, with the period taken from its rises 3 to 5, then one of 42
+* periods of the step's period, all at the same step, and a run is never
+* repeated at the length it already had; the margin covers a ring that is
+* still slowing down after its start
 let tnow = 27
 let period = 2n
 
@@ -70,15 +72,23 @@ while side < 2
     let bit2 = floor(band / 4)
     let bit1 = floor(band / 2) - 2 * bit2
     let bit0 = band - 2 * floor(band / 2)
-    alterparam b2 = $&bit2
-    alterparam b1 = $&bit1
-    alterparam b0 = $&bit0
-    alterparam vfrac = 0.5
+    let level = bit2 * supply
+    alter vb2 dc = $&level
+    let level = supply - level
+    alter vbb2 dc = $&level
+    let level = bit1 * supply
+    alter vb1 dc = $&level
+    let level = supply - level
+    alter vbb1 dc = $&level
+    let level = bit0 * supply
+    alter vb0 dc = $&level
+    let level = supply - level
+    alter vbb0 dc = $&level
+    alter vctl dc = $&vh
     let tstep = period / 45
     let length = 13.5 * period
     let attempt = 0
     while attempt < 3
-      reset
       option temp = $&tnow
       tran $&tstep $&length
       let tstart = -1
@@ -165,9 +175,18 @@ while side < 2
     let bit2 = floor(pick / 4)
     let bit1 = floor(pick / 2) - 2 * bit2
     let bit0 = pick - 2 * floor(pick / 2)
-    alterparam b2 = $&bit2
-    alterparam b1 = $&bit1
-    alterparam b0 = $&bit0
+    let level = bit2 * supply
+    alter vb2 dc = $&level
+    let level = supply - level
+    alter vbb2 dc = $&level
+    let level = bit1 * supply
+    alter vb1 dc = $&level
+    let level = supply - level
+    alter vbb1 dc = $&level
+    let level = bit0 * supply
+    alter vb0 dc = $&level
+    let level = supply - level
+    alter vbb0 dc = $&level
 
     * secant search on the control voltage from the middle of the window,
     * starting from the band's frequency at the holding temperature; the
@@ -187,12 +206,12 @@ while side < 2
     let period = 1 / target
     let step = 0
     while step < 4
-      alterparam vfrac = $&v_b
+      let level = v_b * supply
+      alter vctl dc = $&level
       let tstep = period / 45
       let length = 14 * period
       let attempt = 0
       while attempt < 3
-        reset
         option temp = $&tnow
         tran $&tstep $&length
         let tstart = -1

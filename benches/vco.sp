@@ -25,7 +25,7 @@ vbb1 bandb1 0 {(1-b1)*vdd}
 vbb0 bandb0 0 {(1-b0)*vdd}
 
 * oscillator, or for the unstarved run the same ring with its legs fully on;
-* the reset after each alterparam builds only the ring of that run
+* the reset after alterparam full builds only the ring of that run
 .if (full == 0)
 xbias vctrl vdd vn vp vdd 0 bias
 xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
@@ -53,7 +53,8 @@ xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 .control
 set num_threads=1
-let vh = 0.5 * @vsup[dc]
+let supply = @vsup[dc]
+let vh = 0.5 * supply
 let flo = vector(8)
 let fmid = vector(8)
 let fhi = vector(8)
@@ -78,6 +79,24 @@ while band < 8
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
+
+  * the band code and the control voltage also go onto their sources, so
+  * that a run needs no reset, which reloads the kit's libraries (about 1 s);
+  * band 0 runs at 16 to 20 steps a cycle at the top of the window, where
+  * its figures move by up to 0.8 % with the path to the operating point, so
+  * band 0 keeps a reset before each run
+  let level = bit2 * supply
+  alter vb2 dc = $&level
+  let level = supply - level
+  alter vbb2 dc = $&level
+  let level = bit1 * supply
+  alter vb1 dc = $&level
+  let level = supply - level
+  alter vbb1 dc = $&level
+  let level = bit0 * supply
+  alter vb0 dc = $&level
+  let level = supply - level
+  alter vbb0 dc = $&level
   let tstop = 14 * period
   let tstep = period / 50
   let bound = period
@@ -86,13 +105,17 @@ while band < 8
   while point < 3
     let frac = 0.3 + 0.2 * point
     alterparam vfrac = $&frac
+    let level = frac * supply
+    alter vctl dc = $&level
 
     * settle 4 cycles and measure over the next 8, which end near 12.5
     * periods; the run ends 13.5 periods of the point below, which is slower
     let length = 13.5 * bound
     let attempt = 0
     while attempt < 3
-      reset
+      if band = 0
+        reset
+      end
       tran $&tstep $&length
       let tstart = -1
       let tend = -1

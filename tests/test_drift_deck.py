@@ -13,19 +13,26 @@ def run(tmp_path, drift_per_k, gain=1.1, dead=False):
     """Run the drift bench's control lines on an ideal tap0 whose frequency is known.
 
     Band b runs at MIDDLE[b] MHz at VDD/2 and 27 C, moves by gain times itself over the supply,
-    and by drift_per_k of itself for each kelvin.
+    and by drift_per_k of itself for each kelvin. The tap follows the control voltage and band
+    lines, which the bench sets on their sources.
     """
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    middle = "{" + " + ".join(f"{value}e6 * (band == {index})" for index, value in enumerate(MIDDLE)) + "}"
-    frequency = f"fmid * (1 + {gain} * (vfrac - 0.5)) * (1 + {drift_per_k} * (temper - 27))"
+    band = "(4 * v(band2) + 2 * v(band1) + v(band0)) / {vdd}"
+    middle = "(" + " + ".join(f"{value}e6 * (abs({band} - {index}) < 0.5)" for index, value in enumerate(MIDDLE)) + ")"
+    frequency = f"{middle} * (1 + {gain} * (v(vctrl) / {{vdd}} - 0.5)) * (1 + {drift_per_k} * (temper - 27))"
     tap = "btap0 tap0 0 v = 0" if dead else f"btap0 tap0 0 v = 0.6 + 0.6 * tanh(8 * sin(6.283185307 * {frequency} * time))"
     deck = f"""drift bench control lines on an ideal tap
 .param vdd=1.2
 .param vfrac=0.5 b2=1 b1=1 b0=1
-.param band={{4 * b2 + 2 * b1 + b0}}
-.param fmid={middle}
 vsup vdd 0 {{vdd}}
+vctl vctrl 0 {{vfrac * vdd}}
+vb2 band2 0 {{b2 * vdd}}
+vb1 band1 0 {{b1 * vdd}}
+vb0 band0 0 {{b0 * vdd}}
+vbb2 bandb2 0 {{(1 - b2) * vdd}}
+vbb1 bandb1 0 {{(1 - b1) * vdd}}
+vbb0 bandb0 0 {{(1 - b0) * vdd}}
 {tap}
 rtap0 tap0 0 1meg
 {control}

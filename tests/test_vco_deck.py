@@ -12,35 +12,41 @@ T0 = 0.4e-9
 def run(tmp_path, middle_mhz, dead=False):
     """Run the vco bench's control lines on five ideal taps with a known period T0 + K/I_leg.
 
-    The unit leg current is 10 uA * (1 + vfrac), so the window ends and middle carry 13, 17 and
-    15 uA, and K is set so that each band runs at its given frequency at VDD/2.
+    The taps and pump currents follow the control voltage and band lines, which the bench sets on
+    their sources. The unit leg current is 10 uA * (1 + vctrl / VDD), so the window ends and middle
+    carry 13, 17 and 15 uA, and K is set so that each band runs at its given frequency at VDD/2.
     """
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     table = " ".join(f"{value}e6" for value in middle_mhz)
-    middle = "{" + " + ".join(f"{value}e6 * (band == {index})" for index, value in enumerate(middle_mhz)) + "}"
+    band = "(4 * v(band2) + 2 * v(band1) + v(band0)) / {vdd}"
+    middle = "(" + " + ".join(f"{value}e6 * (abs({band} - {index}) < 0.5)" for index, value in enumerate(middle_mhz)) + ")"
+    leg = "(10u * (1 + v(vctrl) / {vdd}))"
+    period = f"({{full}} > 0.5 ? 1 / 3e9 : {T0} + (1 / {middle} - {T0}) * 15u / {leg})"
     taps = []
     for index in range(5):
-        low, high = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
-        delay = f"{{0.2n + {index} * per / 10}}"
-        taps.append(f"vtap{index} tap{index} 0 pulse({low} {high} {delay} 10p 10p {{per / 2 - 10p}} {{per}})")
+        sign = "+" if index % 2 == 0 else "-"
+        phase = f"6.283185307 * (time - 0.2n - {index} * {period} / 10) / {period}"
+        taps.append(f"btap{index} tap{index} 0 v = {{vdd}} / 2 * (1 {sign} tanh(3 * sin({phase})))")
     if dead:
         taps[0] = "vtap0 tap0 0 0"
     deck = f"""vco bench control lines on ideal taps ({table})
 .param vdd=1.2
 .param vfrac=0.5 b2=1 b1=1 b0=1 full=0
-.param band={{4 * b2 + 2 * b1 + b0}}
-.param fmid={middle}
-.param ileg={{10u * (1 + vfrac)}}
-.param slope={{(1 / fmid - {T0}) * 15u}}
-.param per={{full > 0.5 ? 1 / 3e9 : {T0} + slope / ileg}}
 vsup vdd 0 {{vdd}}
+vctl vctrl 0 {{vfrac * vdd}}
+vb2 band2 0 {{b2 * vdd}}
+vb1 band1 0 {{b1 * vdd}}
+vb0 band0 0 {{b0 * vdd}}
+vbb2 bandb2 0 {{(1 - b2) * vdd}}
+vbb1 bandb1 0 {{(1 - b1) * vdd}}
+vbb0 bandb0 0 {{(1 - b0) * vdd}}
 {chr(10).join(taps)}
 rtap0 tap0 0 1meg
 vpn pumpn 0 0.1
-bpn pumpn 0 i={{2 * ileg}}
+bpn pumpn 0 i = 2 * {leg}
 vpp pumpp 0 {{vdd - 0.1}}
-bpp 0 pumpp i={{2 * ileg}}
+bpp 0 pumpp i = 2 * {leg}
 {control}
 .end
 """

@@ -100,7 +100,7 @@ The deck that signoff sim wrote for tt sample 1 was run by hand with ngspice's r
 
 The whole run took 87.5 s of CPU time. The other 4.7 s are the four loads of the deck (the first one and the reset before each run), each about 1.4 s of subcircuit and parameter expansion of the kit's corner libraries. Every operating point takes about 450 iterations of source stepping. In band 0's run the matrix load, which is the transistor model evaluation of the 1309 equations, took 49.7 s of the 54.9 s, against 2.5 s for factoring and 0.7 s for solving, so the cost follows the number of iterations and nothing else. A transient point takes 4.6 iterations at the 40 ps step and 3.8 at 20 ps.
 
-The band-0 run reaches its 24th rise at 23.9 of its periods, and 24 bounds end it 1 to 2 periods later. The band-7 coarse run is held to about 25 ps by the truncation error during the ring's start, not by its 30 ps step, so it has 324 points in 8 ns against 364 in 9 ns. Both runs keep their steps, so every figure is unchanged. The decks before and after were run by hand side by side on tt sample 1 at a load average of 6 to 10.
+The band-0 run reaches its 24th rise at 23.9 of its periods, and 24 bounds end it 1.0 to 3.4 periods later. The band-7 coarse run is held to about 25 ps by the truncation error during the ring's start, not by its 30 ps step, so it has 324 points in 8 ns against 364 in 9 ns. Both runs keep their steps, so every figure is unchanged. The decks before and after were run by hand side by side on tt sample 1 at a load average of 6 to 10.
 
 | deck | time points | iterations | CPU s |
 |---|---|---|---|
@@ -122,14 +122,14 @@ signoff sim of the duty bench on the schematic printed the same figures to every
 
 ## Band 0 window and solver settings
 
-A run of tt sample 1's band 0 for 30 cycles at 40 ps gave these single cycles. The duty reaches its settled level by cycle 9 and the period by cycle 6, but the period still drifts from 3320 ps over cycles 10 to 19 to 3314 ps over cycles 25 to 30, with the bias lines. A window of cycles 10 to 19 would end the run four cycles earlier and give 50.863 % and 301.15 MHz, against 50.866 % and 301.32 MHz for cycles 14 to 23, so it would make band 0 less settled and was not taken.
+A run of tt sample 1's band 0 for 30 cycles at 40 ps gave these single cycles. The duty reaches its settled level by cycle 9 and the period by cycle 6, but the period still drifts from 3320 ps over cycles 10 to 19 to 3314 ps over cycles 25 to 30. A window of cycles 10 to 19 would end the run four cycles earlier and give 50.863 % and 301.15 MHz, against 50.866 % and 301.32 MHz for cycles 14 to 23, so it would make band 0 less settled and was not taken.
 
 | cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 14 to 23 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | period ps | 2416 | 2934 | 3121 | 3246 | 3301 | 3318 | 3319 | 3315 | 3319 | 3320 | 3316 to 3323 |
 | duty % | 35.45 | 46.69 | 48.91 | 49.90 | 50.41 | 50.66 | 50.71 | 50.78 | 50.87 | 50.89 | 50.82 to 50.89 |
 
-The same band-0 run (tt sample 1, 40 ps) was repeated by hand with other solver settings. None of them cuts the iterations by more than 2 %, while each moves the duty by as much as the step does between 40 and 20 ps.
+The same band-0 run (tt sample 1, 40 ps) was repeated by hand with other solver settings. None of them cuts the iterations by more than 2 %, and each moves the duty by 0.005 to 0.03 point, as much as halving the step does (0.007 point) or more.
 
 | setting | band 0 MHz | band 0 duty % | transient iterations | time points |
 |---|---|---|---|---|
@@ -143,6 +143,36 @@ The same band-0 run (tt sample 1, 40 ps) was repeated by hand with other solver 
 | 80 ps maximum step with trtol=1 | 301.199 | 50.8784 | 25260 | 6399, 2159 of them rejected |
 
 The 20 ps run took 74 s of CPU time against 56 s for the bench's step, at a load average of 8 to 13.
+
+## Band code and control voltage without a reset
+
+The vco and drift benches used to set the band code and the control voltage of every run with alterparam and a reset. A reset reloads the deck, and the subcircuit and parameter expansion of the kit's corner libraries takes about 1.1 s of CPU time each time (6.4 s for six loads of the vco deck by hand), against 25 runs in the vco bench and about 30 in the drift bench. The band lines and vctrl are now set with alter on their sources. The drift bench runs without a reset. The vco bench keeps the reset for the three runs of band 0 and for the unstarved run, which needs the .if on full. Each operating point is found on the default path as before, and took the same number of iterations with and without the reset.
+
+Band 0 keeps its reset because of its top point. It runs at 20 steps a cycle at tt and 16 at ff_cold, and its figures move with any change of the numerical path. With every vco run reset-free, signoff sim at tt moved 8 of the 100 figures, all from that run (f_hi_mhz of band 0 from 498.40 to 496.59 MHz and its t0_ps from 461.1 to 475.8 ps), and at ff_cold it moved f_hi_mhz of band 0 from 605.66 to 600.59 MHz and t0_ps from 464.3 to 492.8 ps. The CI deck with KLU in place of Sparse moved the same figures at ff_cold by -0.14 % and +0.4 %, so the reset-free band 0 was not within a scatter that could be shown.
+
+The decks of the last CI run at tt, and the same decks with every run reset-free, were run by hand side by side (schematic, one core each).
+
+| bench | deck | CPU s | wall s | load average |
+|---|---|---|---|---|
+| vco | reset before each run | 280.5 | 284 | 7 to 11 |
+| vco | no reset | 260.4 | 265 | 7 to 11 |
+| drift | reset before each run | 350.8 | 449 | 11 to 15 |
+| drift | no reset | 330.7 | 436 | 11 to 15 |
+
+The vco bench now skips 21 of its 25 resets, which is about 18 s of CPU time at each corner.
+
+signoff sim of the present vco deck on the schematic gave these results against the last CI run.
+
+| corner | figures the same to every printed digit | CPU s | wall s | load average |
+|---|---|---|---|---|
+| tt | 100 of 100 | 257 | 262 | 4 to 6 |
+| ss_hot | 100 of 100 (every run reset-free) | 246 | 284 | 6 to 9 |
+| ff_cold | 95 of 100 | 242 | 245 | 4 to 6 |
+| tt, under band_legs_swapped | 100 of 100 | 295 | 299 | 4 to 6 |
+
+The five figures that moved at ff_cold are those of band 7 at the top of the window, by 1.5e-7 of their value (f_hi_mhz 1209.59517 to 1209.59536). Under the planted fault band_overlap still misses at -152.31 %.
+
+In the drift bench the 8 drift figures and the 4 picked bands are unchanged to every printed digit at tt and ff_cold, and at ss_hot band 3 drifts by 0.0926872 %/K in place of 0.0926869 %/K. The search results moved by at most 8e-7 of VDD in vctrl_frac and 0.014 MHz in f_end_mhz (400.378 to 400.392 MHz at tt, 400 MHz picked at 125 °C and held at -40 °C), because the control voltage now reaches its source through alter with a rounding of its own and the search follows it. Every search still ends within 0.1 % of its target, and the case that lost the ring at ff_cold (600 MHz picked at -40 °C) still prints -1. signoff sim of the drift bench took 312 s of CPU time at tt (load average 7 to 11), 276 s at ss_hot and 311 s at ff_cold (6 to 9).
 
 ## Run times
 
@@ -166,5 +196,9 @@ The vco figures of both decks agreed to every printed digit (100 figures). In th
 | stop the run at the 13th edge with ngspice's `stop when` and `resume` | bands 1 to 7 agreed to 1e-6, but band 0 at 0.7·VDD (20 steps a cycle) moved from 498.40 to 495.88 MHz, and T0 and s of band 0 by 4.6 % and 1.0 % |
 | one run a band at a fixed 30 ps (band 7) and 80 ps (band 0), source stepping throughout, no coarse runs | 66 to 73 s of CPU time a sample at ss_hot (samples 1 to 4, load average about 10), band 7 moved by +0.011 to +0.027 point and band 0 by -0.18 to +0.17 point |
 | KLU in place of Sparse | 16 % faster on one vco run, and band 0 at 0.7·VDD moved from 498.40 to 497.54 MHz |
+| band 7's coarse duty run at 60 ps in place of 30 ps | 326 points in place of 364, since the ring's start holds the step near 25 ps by its truncation error, and band 7 of tt sample 1 moved from 990.449 to 990.398 MHz and from 50.7725 to 50.7849 % |
+| band 0's duty run started from the ring's metastable operating point with a 12 fC kick on node0, in place of the .ic, so that the bias lines start with the legs conducting | source stepping failed on the operating point (NaN in the bias) |
+| band 0's duty window at cycles 10 to 19 | four cycles shorter, and less settled (section on the band 0 window) |
+| every vco run without a reset, band 0 included | 7 % less CPU time at tt, but band 0 at the top of the window moved by -0.36 % at tt and -0.84 % at ff_cold (section on the band code without a reset) |
 
-Band 0 at the top of the window in the vco bench runs at 20 steps a cycle and its frequency is sensitive to rounding at the 0.2 to 0.5 % level, so no change of solver or step pattern was kept.
+Band 0 at the top of the window in the vco bench runs at 20 steps a cycle and its frequency is sensitive to rounding at the 0.2 to 0.5 % level (0.8 % at ff_cold), so no change of solver or step pattern was kept, and its runs keep their reset.
