@@ -159,7 +159,7 @@ The decks of the last CI run at tt, and the same decks with every run reset-free
 | drift | reset before each run | 350.8 | 449 | 11 to 15 |
 | drift | no reset | 330.7 | 436 | 11 to 15 |
 
-The vco bench now skips 21 of its 25 resets, which is about 18 s of CPU time at each corner.
+The vco bench now skips 21 of its 25 resets. The CI deck and the present one, run by hand side by side at tt at a load average of 2 to 6, took 189.1 and 181.6 s of CPU time, with all 100 figures the same, so a reset costs less on a quiet machine than the 1.1 s measured at a load average of about 8.
 
 signoff sim of the present vco deck on the schematic gave these results against the last CI run.
 
