@@ -172,7 +172,7 @@ signoff sim of the present vco deck on the schematic gave these results against 
 
 The five figures that moved at ff_cold are those of band 7 at the top of the window, by 1.5e-7 of their value (f_hi_mhz 1209.59517 to 1209.59536). Under the planted fault band_overlap still misses at -152.31 %.
 
-In the drift bench the 8 drift figures and the 4 picked bands are unchanged to every printed digit at tt and ff_cold, and at ss_hot band 3 drifts by 0.0926872 %/K in place of 0.0926869 %/K. The search results moved by at most 8e-7 of VDD in vctrl_frac and 0.014 MHz in f_end_mhz (400.378 to 400.392 MHz at tt, 400 MHz picked at 125 °C and held at -40 °C), because the control voltage now reaches its source through alter with a rounding of its own and the search follows it. Every search still ends within 0.1 % of its target, and the case that lost the ring at ff_cold (600 MHz picked at -40 °C) still prints -1. signoff sim of the drift bench took 312 s of CPU time at tt (load average 7 to 11), 276 s at ss_hot and 311 s at ff_cold (6 to 9).
+In the drift bench the 8 drift figures and the 4 picked bands are unchanged to every printed digit at tt and ff_cold, and at ss_hot band 3 drifts by 0.0926872 %/K in place of 0.0926869 %/K. The search results moved by at most 8e-7 of VDD in vctrl_frac and 0.014 MHz in f_end_mhz (400.378 to 400.392 MHz at tt, 400 MHz picked at 125 °C and held at -40 °C), because the control voltage now reaches its source through alter with a rounding of its own and the search follows it. Every search still ends within 0.1 % of its target, and the case that lost the ring at ff_cold (600 MHz picked at -40 °C) still prints -1. signoff sim of the drift bench took 312 s of CPU time at tt (load average 7 to 11), 276 s at ss_hot and 311 s at ff_cold (6 to 9). The CI deck and the present one, run by hand side by side at tt at a load average of 2 to 3, took 266.6 and 253.2 s.
 
 ## Run times
 
