@@ -196,6 +196,38 @@ def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, target, expec
     assert set(first) <= set(seen)
 
 
+@pytest.mark.parametrize("message, retried", [("Warning: source stepping failed", True),
+                                              ("Error: timestep too small", False), (None, False)])
+def test_ring_point_falls_back_to_gmin_stepping_only_when_source_stepping_fails(monkeypatch, tmp_path, message, retried):
+    calls = []
+
+    def ring_run(folder, vdd, band, fraction, name, stepping):
+        calls.append(stepping)
+        if len(calls) == 1:
+            if message is not None:
+                (folder / name).mkdir(parents=True)
+                (folder / name / f"{name}.log").write_text(f"Note: Starting source stepping\n{message}\n")
+            raise loop_bench.RunFailed("op failed")
+
+    monkeypatch.setattr(loop_bench, "ring_run", ring_run)
+    monkeypatch.setattr(loop_bench, "ring_figures", lambda folder, vdd, band, fraction, name: {"name": name})
+    if retried:
+        assert loop_bench.ring_point(tmp_path, 1.2, 3, 0.6) == {"name": "ring_b3_60"}
+        assert calls == [loop_bench.SOURCE_STEPPING, ""]
+    else:
+        with pytest.raises(loop_bench.RunFailed):
+            loop_bench.ring_point(tmp_path, 1.2, 3, 0.6)
+        assert calls == [loop_bench.SOURCE_STEPPING]
+
+
+def test_ring_point_tries_source_stepping_first(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(loop_bench, "ring_run", lambda folder, vdd, band, fraction, name, stepping: calls.append(stepping))
+    monkeypatch.setattr(loop_bench, "ring_figures", lambda folder, vdd, band, fraction, name: {"name": name})
+    assert loop_bench.ring_point(tmp_path, 1.2, 2, 0.25) == {"name": "ring_b2_25"}
+    assert calls == [".option gminsteps=0"]
+
+
 FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 FREQUENCIES = (430e6, 460e6, 520e6, 590e6, 650e6, 720e6, 755e6)
 

@@ -45,6 +45,9 @@ CLEAR_GAP = 4e-9
 RING_RISES = 17
 RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
+# the held ring fails both gmin stepping methods at most points before source stepping finds its operating
+# point, which took a quarter of a point's CPU time, so source stepping is tried first
+SOURCE_STEPPING = ".option gminsteps=0"
 
 RELEASE_CYCLES = (100, 240)
 RELEASE_CHECK = 4
@@ -254,6 +257,18 @@ def band_sources(band, vdd):
 def ring_point(folder, vdd, band, fraction):
     """Tap0 frequency, vn and the divider's delays for one band at one vctrl, on the transistor ring."""
     name = f"ring_b{band}_{round(fraction * 100):02d}"
+    try:
+        ring_run(folder, vdd, band, fraction, name, SOURCE_STEPPING)
+    except RunFailed:
+        log = folder / name / f"{name}.log"
+        if not (log.exists() and "source stepping failed" in log.read_text(errors="replace").lower()):
+            raise
+        say(f"{name}: source stepping alone found no operating point; run again with gmin stepping")
+        ring_run(folder, vdd, band, fraction, name, "")
+    return ring_figures(folder, vdd, band, fraction, name)
+
+
+def ring_run(folder, vdd, band, fraction, name, stepping):
     body = "\n".join([
         supply(), SERIALIZER_LOAD, f"vctrl vctrl 0 {fraction * vdd:.5f}", "vbias_en bias_en 0 {vdd}",
         band_sources(band, vdd),
@@ -271,6 +286,7 @@ def ring_point(folder, vdd, band, fraction):
         ".model count_bridge dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
         "rcount count 0 1meg",
         ".ic v(xring.node0)=0",
+        stepping,
     ])
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "stop when v(count) > 0.5",
@@ -278,6 +294,9 @@ def ring_point(folder, vdd, band, fraction):
                f"wrdata {name}.txt v(tap0) v(xmmd.mod1) v(fb) v(vn)", ".endc", ".end"]
     deck = "\n".join([deck_head(f"ring point, band {band} at {fraction} of vdd", body), body, *control])
     run_ngspice(deck, folder / name, name, RUN_MINUTES)
+
+
+def ring_figures(folder, vdd, band, fraction, name):
     data = measure.read_wrdata(folder / name / f"{name}.txt", ["time", "v(tap0)", "v(xmmd.mod1)", "v(fb)", "v(vn)"])
     t = data["time"]
     rises = measure.crossings(t, data["v(tap0)"], vdd / 2, "rise")
