@@ -309,3 +309,34 @@ def test_gate_load_holds_five_stages():
     lines = [line for line in loop_bench.gate_load(3, 1.2).split("\n") if line.endswith(("ring_stage m=3", "ring_stage m=2"))]
     assert [line.split()[1] for line in lines] == ["vss", "vdd"]
     assert "xload clk_out vdd vss clock_pin m=8" in loop_bench.SERIALIZER_LOAD
+
+
+def test_release_announces_its_start_only_once_it_holds_a_slot(monkeypatch, tmp_path):
+    started = threading.Event()
+    seen = []
+
+    def popen(*args, **kwargs):
+        seen.append((started.is_set(), loop_bench.SLOTS.acquire(blocking=False)))
+        raise OSError("no ngspice here")
+
+    monkeypatch.setattr(loop_bench, "SLOTS", threading.BoundedSemaphore(1))
+    monkeypatch.setattr(loop_bench.subprocess, "Popen", popen)
+    with pytest.raises(OSError):
+        loop_bench.run_ngspice_until("* deck\n", tmp_path, "release", 1, "tran 1n 10n", ["v(fb)"], [5e-9],
+                                     lambda stop: True, started)
+    assert seen == [(True, False)]
+    assert loop_bench.SLOTS.acquire(blocking=False)
+
+
+def test_release_in_table_hands_its_start_to_the_first_run(monkeypatch):
+    calls = []
+
+    def release_run(folder, vdd, band, oscillator, d_ref, started=None):
+        calls.append(started)
+        return {"vn_range": (0.31, 0.33)}
+
+    monkeypatch.setattr(loop_bench, "release_run", release_run)
+    partial = type("Partial", (), {"vn": np.array([0.30, 0.32, 0.34])})()
+    started = threading.Event()
+    loop_bench.release_in_table(None, 1.2, 3, partial, Future(), 400e-12, started)
+    assert calls == [started]

@@ -182,7 +182,7 @@ def run_ngspice(deck_text, folder, name, minutes):
     return text
 
 
-def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished):
+def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished, started=None):
     """A transient that pauses at each of stops, where the bench reads what it has written so far and
     ends the run once finished(stop) holds. The run goes on to the end of its command after the last stop.
 
@@ -197,6 +197,8 @@ def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops,
     deck.write_text(deck_text)
     with SLOTS:
         start = time.monotonic()
+        if started is not None:
+            started.set()
         if STOPPING.is_set():
             raise RunFailed(f"ngspice {name} not started, because another run failed")
         with open(log, "w") as stream:
@@ -623,7 +625,7 @@ def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
     ])
 
 
-def release_run(folder, vdd, band, oscillator, d_ref):
+def release_run(folder, vdd, band, oscillator, d_ref, started=None):
     """Release from the preset with fb PHASE_ERROR late, until the last 64 cycles pass the lock test."""
     # a first reference edge just ahead of the first fb edge clears the detector before release
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
@@ -646,7 +648,7 @@ def release_run(folder, vdd, band, oscillator, d_ref):
 
     deck = "\n".join([deck_head("settling run from the preset, event-driven oscillator", body), LOOP_SOLVER, body, *PAUSED_CONTROL])
     run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(RELEASE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
-                      stops, locked)
+                      stops, locked, started)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
@@ -668,9 +670,9 @@ def release_run(folder, vdd, band, oscillator, d_ref):
     }
 
 
-def release_in_table(folder, vdd, band, partial, whole_table, d_ref):
+def release_in_table(folder, vdd, band, partial, whole_table, d_ref, started=None):
     """The release run on the table points around its path, run again on the whole table if vn left them."""
-    release = release_run(folder, vdd, band, partial, d_ref)
+    release = release_run(folder, vdd, band, partial, d_ref, started)
     low, high = release["vn_range"]
     if partial.vn.size == len(TABLE_FRACTIONS) or partial.vn.min() <= low and high <= partial.vn.max():
         return release
@@ -930,7 +932,11 @@ def main(argv=None):
 
     whole_table = Future()
     say(f"release run first, as the longest, on the {partial.vn.size} table points around its path")
-    release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref)
+    started = threading.Event()
+    release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref, started)
+    # a table point submitted at once can take the free slot while the release still writes its deck
+    while not started.wait(0.1) and not release.done():
+        pass
     while submit_next():
         pass
 
