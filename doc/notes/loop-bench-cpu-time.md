@@ -11,6 +11,11 @@ Every run of the loop bench spends about 90 % of its CPU time loading the matrix
 | shorter step run | step | | agree_freq_step falls | no |
 | 33 ps maximum step in the transistor runs | probe, transistor, settled | 23 % fewer points | fb moves 86 ps in 3 cycles | no |
 | fewer ring rises | ring points | | table moves 0.6 to 0.8 % | no |
+| source stepping first for the operating point | ring points | about 22 % a point | identical, or 0.008 % where gmin stepping had converged | yes |
+| xtrtol=2, 3 or 7 | lock | 18 to 40 % | a cycle's error moves 4 to 32 ps | no |
+| reltol=2e-3 | release, step | 15 to 20 % | release scatter 2.0 to 4.2 ps, agree_freq_step 12.49 to 11.59 % | no |
+| method=gear | lock | 39 % more | | no |
+| step run at a 0.5 ns maximum step | step | about 7 % | within scatter, but scatter before the step up at ff_cold | no |
 
 ## The bench at tt
 
@@ -88,3 +93,37 @@ The whole-loop runs take a 25 ps maximum step, about 67 points of the 600 MHz ri
 ## Ring points
 
 Each ring point measures tap0 over the ten periods before the 17th rise, and the ring is still settling there. In the last CI run at tt the 10 periods from the 3rd rise gave 428.90, 590.34 and 758.90 MHz at 0.25, 0.5 and 0.75 of VDD, against 426.37, 586.75 and 753.99 MHz from the 5th rise. Two fewer rises would move the table by 0.6 to 0.8 %, which moves the lock point, so the ring points were left as they are.
+
+## Solver settings of the settling runs
+
+ngspice lowers trtol from 7 to 1 in every run that holds XSPICE devices, and says so in each log ("Reducing trtol to 1 for xspice 'A' devices"), which is why `.option trtol` changed nothing in these runs. `set xtrtol=N` in the control section overrides it. The lock deck of the last CI run at tt was run by hand with each setting. The load ranged from 5 to 13, so the CPU times are a guide only, while the point counts do not depend on the load.
+
+| setting | CPU time | accepted / rejected points | largest change of a cycle's error | static error | cycle scatter |
+|---|---|---|---|---|---|
+| as in the bench | 224.8 s | 6826 / 1853 | | -32.78 ps | 2.98 ps |
+| xtrtol=2 | 185.1 s | 5519 / 1106 | 4.45 ps | -31.43 ps | 4.10 ps |
+| xtrtol=3 | 163.4 s | 4877 / 841 | 13.99 ps | -45.16 ps | 3.35 ps |
+| xtrtol=7 | 135.9 s | 3779 / 358 | 32.35 ps | -40.59 ps | 10.30 ps |
+| method=gear maxord=2 | 312.7 s | 8823 / 2673 | 4.76 ps | -35.92 ps | 2.57 ps |
+
+The release deck of the same run was run by hand to that run's stop (3.248 us) with reltol=2e-3, and with reltol=2e-3 and xtrtol=2. Each record was measured by the same script, which takes the model's parameters from the printed, rounded figures, so its phase step agreement reads 4.54 % where the bench printed 4.64 %.
+
+| figure | CI run | reltol=2e-3 | reltol=2e-3, xtrtol=2 |
+|---|---|---|---|
+| accepted points | 39461 | 30245 | 22331 |
+| CPU time | 1346 s (0.5 ns, earlier by hand) | 1146 s | 919 s |
+| first check that passes the lock test | 3.248 us | 3.168 us | 3.088 us |
+| settle_us | 1.616 | 1.576 | 1.516 |
+| settle_phase_error_ps | 9.08 | 7.76 | 17.14 |
+| settle_scatter_ps | 1.97 | 4.23 | 9.09 |
+| settle_max_error_ps | 28.49 | 27.60 | 49.54 |
+| settle_vctrl_v | 0.6217 | 0.6217 | 0.6218 |
+| phase_step_error_pct | 4.54 | 4.73 | 5.02 |
+
+Single cycles moved by up to 13 and 22 ps. The release's stop and its scatter follow single cycles, so neither setting was kept. The step deck of the same run with reltol=2e-3 took 21338 points instead of 26761, but moved step_static_error_ps from -51.81 to -49.60 and freq_step_error_pct from 12.49 to 11.59 %, against 0.2 % between two CI runs whose decks differed only in the table's last digits.
+
+The step deck at a 0.5 ns maximum step held its figures at tt (-51.78 ps and 12.44 %) and at ff_cold (-34.41 against -33.49 ps, 9.84 against 9.97 %, the same script on both records). Its Newton iterations fell by only 7 % (126427 to 117412 at tt), because the rejected points at the edges (7778 and 7787) stay. The scatter of the eight cycles before the step went from 11.8 to 13.4 ps at ff_cold, already above the 5 ps that the step and lock runs are held to, so the step run keeps 0.2 ns.
+
+## Order of the runs
+
+Once the release starts, the other two slots hold the rest of the table, the lock, probe, transistor, step and settled runs. In the last CI run at tt these took 66 slot-minutes, so two slots need at least 33 minutes against the release's 36. The step run waits for the lock run, which waits for the whole table, and that chain (table, lock, step) took 33 minutes. Starting the probe and the transistor run beside the rest of the table, which the lock point would allow, saves at most 2 minutes in that schedule and none while the release is the longest run, so the order was left as it is.

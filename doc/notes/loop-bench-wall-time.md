@@ -22,6 +22,10 @@ The decks of the ring points, refbuf, release, lock and probe runs of the two ru
 
 The release run polls its pauses every 0.1 s instead of every second, which saves about half a second at each of its 11 checks at ff_cold.
 
+## A table point could take the release's slot
+
+The release run is submitted first and the rest of the table after it, but the release writes its deck before it asks for a slot, and writing a ring point's deck is quicker. In a run at tt (signoff sim of the loop bench, schematic) the 0.25 point took the slot that the bias run freed, and the release, whose deck was written at 157 s, started only at 219 s, when the 0.75 point ended. The rest of the table is now submitted only once the release holds its slot, as the earlier runs of the bench did by chance (in the last CI run at tt the release started at 452 s, as soon as its deck was written).
+
 ## What is left
 
 The 15-minute limit cannot be met by the order of the runs. The release run alone takes twice the limit at ff_cold, and the loop phase's runs took 79 slot-minutes together, which three slots cannot finish in under 26 minutes. A reference cycle of the lock run in lock costs 266 points: 100 from the 0.2 ns maximum step, about 105 at the rising edges and about 75 at the falling edges of ref and fb, which the detector ignores. The edge points come from the transistor blocks' own time steps, with trtol held at 1 in runs that hold XSPICE devices (doc note loop-transistor-runtime). Any cut to these moves the settling runs' edges, and that note gives the earlier attempts with reltol, itl4 and trtol.
