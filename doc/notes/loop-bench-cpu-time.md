@@ -15,6 +15,7 @@ Every run of the loop bench spends about 90 % of its CPU time loading the matrix
 | xtrtol=2, 3 or 7 | lock | 18 to 40 % | a cycle's error moves 4 to 32 ps | no |
 | reltol=2e-3 | release, step | 15 to 20 % | release scatter 2.0 to 4.2 ps, agree_freq_step 12.49 to 11.59 % | no |
 | method=gear | lock | 39 % more | | no |
+| vntol=1e-5 abstol=1e-10 | lock, release | about 5 % | settle_us one cycle earlier | no |
 | step run at a 0.5 ns maximum step | step | about 7 % | within scatter, but scatter before the step up at ff_cold | no |
 
 ## The bench at tt
@@ -120,10 +121,12 @@ The release deck of the same run was run by hand to that run's stop (3.248 us) w
 | settle_vctrl_v | 0.6217 | 0.6217 | 0.6218 |
 | phase_step_error_pct | 4.54 | 4.73 | 5.02 |
 
-Single cycles moved by up to 13 and 22 ps. The release's stop and its scatter follow single cycles, so neither setting was kept. The step deck of the same run with reltol=2e-3 took 21338 points instead of 26761, but moved step_static_error_ps from -51.81 to -49.60 and freq_step_error_pct from 12.49 to 11.59 %, against 0.2 % between two CI runs whose decks differed only in the table's last digits.
+Single cycles moved by up to 13 and 22 ps. The release's stop and its scatter follow single cycles, so neither setting was kept. The step deck of the same run with reltol=2e-3 took 21338 points instead of 26761, but moved step_static_error_ps from -51.81 to -49.60 and freq_step_error_pct from 12.49 to 11.59 %, against 0.18 % between the last two CI runs.
+
+The lock deck with vntol=1e-5 and abstol=1e-10, run side by side with the unchanged deck on a quiet machine, took 177.8 s against 188.5 s and 30487 Newton iterations against 31775, and moved single cycles by up to 2.0 ps. The release deck with the same setting stopped at the same check with 39449 points, but its settle_us went from 1.616 to 1.596 us, settle_phase_error_ps from 9.08 to 9.47 and settle_max_error_ps from 28.49 to 29.04, so 5 % was not worth the move of the settling time.
 
 The step deck at a 0.5 ns maximum step held its figures at tt (-51.78 ps and 12.44 %) and at ff_cold (-34.41 against -33.49 ps, 9.84 against 9.97 %, the same script on both records). Its Newton iterations fell by only 7 % (126427 to 117412 at tt), because the rejected points at the edges (7778 and 7787) stay. The scatter of the eight cycles before the step went from 11.8 to 13.4 ps at ff_cold, already above the 5 ps that the step and lock runs are held to, so the step run keeps 0.2 ns.
 
 ## Order of the runs
 
-Once the release starts, the other two slots hold the rest of the table, the lock, probe, transistor, step and settled runs. In the last CI run at tt these took 66 slot-minutes, so two slots need at least 33 minutes against the release's 36. The step run waits for the lock run, which waits for the whole table, and that chain (table, lock, step) took 33 minutes. Starting the probe and the transistor run beside the rest of the table, which the lock point would allow, saves at most 2 minutes in that schedule and none while the release is the longest run, so the order was left as it is.
+Once the release starts, the other two slots hold the rest of the table, the lock, probe, transistor, step and settled runs. In the last CI run at tt these took 66 slot-minutes, so two slots need at least 33 minutes against the release's 36. The step run waits for the lock run, which waits for the whole table, and that chain (table, lock, step) took 33 minutes. Starting the probe and the transistor run beside the rest of the table, which the lock point would allow, saves at most 2 minutes in that schedule and none while the release is the longest run, so the order was left as it is. The release does now take its slot before the rest of the table is submitted (doc note loop-bench-wall-time).
