@@ -196,6 +196,38 @@ def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, target, expec
     assert set(first) <= set(seen)
 
 
+@pytest.mark.parametrize("message, retried", [("Warning: source stepping failed", True),
+                                              ("Error: timestep too small", False), (None, False)])
+def test_ring_point_falls_back_to_gmin_stepping_only_when_source_stepping_fails(monkeypatch, tmp_path, message, retried):
+    calls = []
+
+    def ring_run(folder, vdd, band, fraction, name, stepping):
+        calls.append(stepping)
+        if len(calls) == 1:
+            if message is not None:
+                (folder / name).mkdir(parents=True)
+                (folder / name / f"{name}.log").write_text(f"Note: Starting source stepping\n{message}\n")
+            raise loop_bench.RunFailed("op failed")
+
+    monkeypatch.setattr(loop_bench, "ring_run", ring_run)
+    monkeypatch.setattr(loop_bench, "ring_figures", lambda folder, vdd, band, fraction, name: {"name": name})
+    if retried:
+        assert loop_bench.ring_point(tmp_path, 1.2, 3, 0.6) == {"name": "ring_b3_60"}
+        assert calls == [loop_bench.SOURCE_STEPPING, ""]
+    else:
+        with pytest.raises(loop_bench.RunFailed):
+            loop_bench.ring_point(tmp_path, 1.2, 3, 0.6)
+        assert calls == [loop_bench.SOURCE_STEPPING]
+
+
+def test_ring_point_tries_source_stepping_first(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(loop_bench, "ring_run", lambda folder, vdd, band, fraction, name, stepping: calls.append(stepping))
+    monkeypatch.setattr(loop_bench, "ring_figures", lambda folder, vdd, band, fraction, name: {"name": name})
+    assert loop_bench.ring_point(tmp_path, 1.2, 2, 0.25) == {"name": "ring_b2_25"}
+    assert calls == [".option gminsteps=0"]
+
+
 FRACTIONS = (0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75)
 FREQUENCIES = (430e6, 460e6, 520e6, 590e6, 650e6, 720e6, 755e6)
 
@@ -277,3 +309,34 @@ def test_gate_load_holds_five_stages():
     lines = [line for line in loop_bench.gate_load(3, 1.2).split("\n") if line.endswith(("ring_stage m=3", "ring_stage m=2"))]
     assert [line.split()[1] for line in lines] == ["vss", "vdd"]
     assert "xload clk_out vdd vss clock_pin m=8" in loop_bench.SERIALIZER_LOAD
+
+
+def test_release_announces_its_start_only_once_it_holds_a_slot(monkeypatch, tmp_path):
+    started = threading.Event()
+    seen = []
+
+    def popen(*args, **kwargs):
+        seen.append((started.is_set(), loop_bench.SLOTS.acquire(blocking=False)))
+        raise OSError("no ngspice here")
+
+    monkeypatch.setattr(loop_bench, "SLOTS", threading.BoundedSemaphore(1))
+    monkeypatch.setattr(loop_bench.subprocess, "Popen", popen)
+    with pytest.raises(OSError):
+        loop_bench.run_ngspice_until("* deck\n", tmp_path, "release", 1, "tran 1n 10n", ["v(fb)"], [5e-9],
+                                     lambda stop: True, started)
+    assert seen == [(True, False)]
+    assert loop_bench.SLOTS.acquire(blocking=False)
+
+
+def test_release_in_table_hands_its_start_to_the_first_run(monkeypatch):
+    calls = []
+
+    def release_run(folder, vdd, band, oscillator, d_ref, started=None):
+        calls.append(started)
+        return {"vn_range": (0.31, 0.33)}
+
+    monkeypatch.setattr(loop_bench, "release_run", release_run)
+    partial = type("Partial", (), {"vn": np.array([0.30, 0.32, 0.34])})()
+    started = threading.Event()
+    loop_bench.release_in_table(None, 1.2, 3, partial, Future(), 400e-12, started)
+    assert calls == [started]

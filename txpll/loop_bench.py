@@ -45,6 +45,9 @@ CLEAR_GAP = 4e-9
 RING_RISES = 17
 RING_LIMIT = 150e-9
 RING_MAX_STEP = 25e-12
+# the held ring fails both gmin stepping methods at most points before source stepping finds its operating
+# point, which took a quarter of a point's CPU time, so source stepping is tried first
+SOURCE_STEPPING = ".option gminsteps=0"
 
 RELEASE_CYCLES = (100, 240)
 RELEASE_CHECK = 4
@@ -179,7 +182,7 @@ def run_ngspice(deck_text, folder, name, minutes):
     return text
 
 
-def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished):
+def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops, finished, started=None):
     """A transient that pauses at each of stops, where the bench reads what it has written so far and
     ends the run once finished(stop) holds. The run goes on to the end of its command after the last stop.
 
@@ -194,6 +197,8 @@ def run_ngspice_until(deck_text, folder, name, minutes, command, vectors, stops,
     deck.write_text(deck_text)
     with SLOTS:
         start = time.monotonic()
+        if started is not None:
+            started.set()
         if STOPPING.is_set():
             raise RunFailed(f"ngspice {name} not started, because another run failed")
         with open(log, "w") as stream:
@@ -254,6 +259,18 @@ def band_sources(band, vdd):
 def ring_point(folder, vdd, band, fraction):
     """Tap0 frequency, vn and the divider's delays for one band at one vctrl, on the transistor ring."""
     name = f"ring_b{band}_{round(fraction * 100):02d}"
+    try:
+        ring_run(folder, vdd, band, fraction, name, SOURCE_STEPPING)
+    except RunFailed:
+        log = folder / name / f"{name}.log"
+        if not (log.exists() and "source stepping failed" in log.read_text(errors="replace").lower()):
+            raise
+        say(f"{name}: source stepping alone found no operating point; run again with gmin stepping")
+        ring_run(folder, vdd, band, fraction, name, "")
+    return ring_figures(folder, vdd, band, fraction, name)
+
+
+def ring_run(folder, vdd, band, fraction, name, stepping):
     body = "\n".join([
         supply(), SERIALIZER_LOAD, f"vctrl vctrl 0 {fraction * vdd:.5f}", "vbias_en bias_en 0 {vdd}",
         band_sources(band, vdd),
@@ -271,6 +288,7 @@ def ring_point(folder, vdd, band, fraction):
         ".model count_bridge dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)",
         "rcount count 0 1meg",
         ".ic v(xring.node0)=0",
+        stepping,
     ])
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "stop when v(count) > 0.5",
@@ -278,6 +296,9 @@ def ring_point(folder, vdd, band, fraction):
                f"wrdata {name}.txt v(tap0) v(xmmd.mod1) v(fb) v(vn)", ".endc", ".end"]
     deck = "\n".join([deck_head(f"ring point, band {band} at {fraction} of vdd", body), body, *control])
     run_ngspice(deck, folder / name, name, RUN_MINUTES)
+
+
+def ring_figures(folder, vdd, band, fraction, name):
     data = measure.read_wrdata(folder / name / f"{name}.txt", ["time", "v(tap0)", "v(xmmd.mod1)", "v(fb)", "v(vn)"])
     t = data["time"]
     rises = measure.crossings(t, data["v(tap0)"], vdd / 2, "rise")
@@ -604,7 +625,7 @@ def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
     ])
 
 
-def release_run(folder, vdd, band, oscillator, d_ref):
+def release_run(folder, vdd, band, oscillator, d_ref, started=None):
     """Release from the preset with fb PHASE_ERROR late, until the last 64 cycles pass the lock test."""
     # a first reference edge just ahead of the first fb edge clears the detector before release
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
@@ -627,7 +648,7 @@ def release_run(folder, vdd, band, oscillator, d_ref):
 
     deck = "\n".join([deck_head("settling run from the preset, event-driven oscillator", body), LOOP_SOLVER, body, *PAUSED_CONTROL])
     run_ngspice_until(deck, folder / "release", "release", RUN_MINUTES, transient(RELEASE_MAX_STEP, t_end), SETTLE_VECTORS[1:],
-                      stops, locked)
+                      stops, locked, started)
     data, ref_edges, fb_edges = settling_edges(folder, "release", vdd)
     t = data["time"]
     ref_edges = ref_edges[ref_edges < fb_edges[-1]]
@@ -649,9 +670,9 @@ def release_run(folder, vdd, band, oscillator, d_ref):
     }
 
 
-def release_in_table(folder, vdd, band, partial, whole_table, d_ref):
+def release_in_table(folder, vdd, band, partial, whole_table, d_ref, started=None):
     """The release run on the table points around its path, run again on the whole table if vn left them."""
-    release = release_run(folder, vdd, band, partial, d_ref)
+    release = release_run(folder, vdd, band, partial, d_ref, started)
     low, high = release["vn_range"]
     if partial.vn.size == len(TABLE_FRACTIONS) or partial.vn.min() <= low and high <= partial.vn.max():
         return release
@@ -911,7 +932,11 @@ def main(argv=None):
 
     whole_table = Future()
     say(f"release run first, as the longest, on the {partial.vn.size} table points around its path")
-    release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref)
+    started = threading.Event()
+    release = pool.submit(release_in_table, folder, vdd, band, partial, whole_table, d_ref, started)
+    # a table point submitted at once can take the free slot while the release still writes its deck
+    while not started.wait(0.1) and not release.done():
+        pass
     while submit_next():
         pass
 
