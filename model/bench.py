@@ -11,6 +11,7 @@ import numpy as np
 from logic import lock, sim
 from model import blocks, loop, noise
 from model.blocks import F_REF, WINDOW, RunFailed
+from txpll import measure
 
 DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 # the bias block's start-up bound (architecture, Blocks), which the bias bench holds; the model does not simulate it
@@ -40,7 +41,7 @@ def parameters(point, icp, filter_values, pole):
 def cycle_points(data, first_kick, vdd, count=STAGE_POINTS):
     """(vin, vout, rising) of the stage that drives node0 at count phases of the last clean cycle."""
     t = data["time"]
-    edges = blocks.crossings(t, data["v(xring.node0)"], vdd / 2)
+    edges = measure.crossings(t, data["v(xring.node0)"], vdd / 2, "rise")
     edges = edges[edges < first_kick]
     if edges.size < 3:
         raise RunFailed("the impulse-sensitivity run has no clean cycle before its first kick")
@@ -82,7 +83,7 @@ def jitter_figures(corner, p, isf, cycle, stage, bias, pump, detector):
     pump_frequency, pump_on, pump_off = pump
 
     # impulse sensitivity from every kick run, and the stage noise over the first run's clean cycle
-    runs = [(blocks.crossings(data["time"], data["v(xring.node0)"], vdd / 2), kick_times, charge)
+    runs = [(measure.crossings(data["time"], data["v(xring.node0)"], vdd / 2, "rise"), kick_times, charge)
             for data, kick_times, charge, _, _ in isf]
     phases, sensitivity, period = blocks.isf_from_runs(runs)
 

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from txpll.measure import crossings
+
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ("ring.spice", "mmd.spice", "txpll.spice")
@@ -275,7 +277,7 @@ def ring_table_control(vdd, fractions=WINDOW):
 
 def ring_frequency(t, v, level, start, periods=3):
     """Frequency over whole periods from the first rising crossing of level at or after start."""
-    edges = crossings(t, v, level)
+    edges = crossings(t, v, level, "rise")
     edges = edges[edges >= start]
     if edges.size < periods + 1:
         raise RunFailed(f"the ring gave {edges.size} rising edges after {start * 1e9:.0f} ns, fewer than {periods + 1}")
@@ -487,18 +489,10 @@ def detector_run(corner, point, cycles=5, skip=1):
     folder, _ = run(corner, f"detector_n{point.n}", deck(corner, f"detector and pump in lock, N = {point.n}", body,
                                                          "\n".join(control)), minutes=40)
     data = read_table(folder / "detector.txt", ["time", "v(refb)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)"])
-    edges = crossings(data["time"], data["v(refb)"], corner.vdd / 2)
+    edges = crossings(data["time"], data["v(refb)"], corner.vdd / 2, "rise")
     if edges.size != cycles:
         raise RunFailed(f"the detector run gave {edges.size} reference edges instead of {cycles}")
     return detector_figures(data, corner.vdd, F_REF, skip=skip)
-
-
-def crossings(t, v, level, rising=True):
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    above = v > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
 
 
 def rising_slews(t, v, level):
@@ -510,7 +504,7 @@ def rising_slews(t, v, level):
 
 
 def pulse_widths(t, v, level):
-    rises, falls = crossings(t, v, level, True), crossings(t, v, level, False)
+    rises, falls = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
     widths = []
     for rise in rises:
         after = falls[falls > rise]
@@ -534,7 +528,7 @@ def ripple_amplitude(t, v, frequency, start, cycles):
 
 def detector_figures(data, vdd, f_ref, skip):
     t = data["time"]
-    edges = crossings(t, data["v(refb)"], vdd / 2)
+    edges = crossings(t, data["v(refb)"], vdd / 2, "rise")
     if edges.size < skip + 3:
         raise RunFailed(f"the detector run gave {edges.size} reference edges")
     up = pulse_widths(t, data["v(up)"], vdd / 2)

@@ -375,8 +375,17 @@ def test_ring_frequency_with_an_edge_just_after_the_start():
     assert blocks.ring_frequency(t, v, 0.6, 22e-9) == pytest.approx(500e6, rel=5e-4)
     t, v = ring_record(250e6, 22.045e-9, stop=40e-9)
     assert blocks.ring_frequency(t, v, 0.6, 22e-9) == pytest.approx(250e6, rel=5e-4)
-    # the falling crossings are not counted
-    assert blocks.ring_frequency(t, -v + 1.2, 0.6, 22e-9) == pytest.approx(250e6, rel=5e-4)
+
+
+def test_ring_frequency_counts_rising_crossings():
+    # rises every 2 ns, falls after a high time that changes each cycle, so the falls span 6.4 ns over three periods
+    rises = 22.1e-9 + 2e-9 * np.arange(5)
+    highs = np.array([0.5, 0.9, 0.5, 0.9, 0.5]) * 1e-9
+    t = np.arange(21e-9, 32e-9, 1e-12)
+    v = np.zeros_like(t)
+    for rise, high in zip(rises, highs):
+        v[(t >= rise) & (t < rise + high)] = 1.2
+    assert blocks.ring_frequency(t, v, 0.6, 22e-9) == pytest.approx(500e6, rel=1e-3)
 
 
 def test_ring_frequency_rejects_short_and_garbled_records():
