@@ -531,8 +531,12 @@ model and the logic were built. Each was run in the bench named in the last colu
        pins as multiplied instances, ran the release at a 0.5 ns step, swept the pump's cases from the last
        solution, clocked the divider's modulus runs from a source with no breakpoints, ran duty band 0 once
        at a fixed step and dropped the idle pump from the model's kick runs. CI then took 81 minutes and 548
-       minutes of CPU time, with the loop bench at 44 to 51 minutes a corner, so neither is within its budget
-       yet.
+       minutes of CPU time, with the loop bench at 44 to 51 minutes a corner. A third round ran the ring points
+       and duty from source stepping first, shortened the band-point and duty runs, multiplied the ring load of
+       the detector runs, dropped the vco and drift runs' reloads and started the release ahead of the table.
+       CI then took 76 minutes and 522 minutes of CPU time, with the loop bench at 44 to 47 minutes a corner.
+       The release run at ss_hot alone needs about 30 minutes of CPU time, so neither budget can be met by
+       faster runs of the same simulations.
      - The time of every bench run that .ci/run prints; loop_bench_time and ci_time in signoff/pending.
    * - D17
      - minor
@@ -559,3 +563,11 @@ model and the logic were built. Each was run in the bench named in the last colu
        of that time, so three periods read up to one step long.
      - Each band point writes its tap0 record and the frequency is taken from its crossings in Python.
      - tests/test_model.py and the model bench at every corner.
+   * - D20
+     - major
+     - A CI run ended SIGNOFF FAIL with logic_search failed, so search_reversed could catch nothing. The logic
+       bench had taken 502 s of its 600 s time-out in the run before, beside the loop and model benches, and
+       its figures are fixed by its seed (sweep_failures 0 and failures 4 again by hand, with and without
+       numpy's AVX-512 kernels), so the time-out was the likely cause; the failing item was not printed.
+     - The logic bench has 30 minutes.
+     - The logic bench's run time that .ci/run prints (544 s in the CI run of 7f2e231); doc/notes/logic-bench-time-out.md.

@@ -39,7 +39,7 @@ simulations that its own bench makes, and gives the bandwidth, peaking, jitter, 
 
 Every figure below comes from the schematic (xschem netlists with the kit's junction areas and estimated
 wire loads) or from the phase-domain model fitted to schematic block runs; nothing is extracted yet. All of
-them come from one CI run (`.ci/run` on a fresh clone of commit 01b273c with an empty HOME, 81 minutes on
+them come from one CI run (`.ci/run` on a fresh clone of commit 7f2e231 with an empty HOME, 76 minutes on
 8 cores), which ended SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
@@ -55,18 +55,18 @@ them come from one CI run (`.ci/run` on a fresh clone of commit 01b273c with an 
 | spur | at most -35 dBc | -63.0 to -60.8 | -77.5 to -73.7 | -82.1 to -69.7 | model bench | met |
 | lock_time, from reset | at most 20 µs | 11.6 to 11.8 | 12.2 to 12.5 | 10.4 to 13.8 | model bench with the compiled logic | met |
 | lock and lock_tt | locked | 1 | 1 | 1 | loop bench | met |
-| phase_error (static, whole transistor loop) | ±100 ps | 2.80 | 2.00 | 1.87 | loop bench | met, with an open item |
+| phase_error (static, whole transistor loop) | ±100 ps | 2.79 | 1.61 | 0.82 | loop bench | met, with an open item |
 | power | at most 14 mW | 2.02 | 1.60 | 2.57 | loop bench | met |
-| agree_phase_step | at most 20 % | 4.64 | 5.86 | 15.54 | loop bench against the model | met |
-| agree_freq_step | at most 20 % | 12.49 | 11.52 | 9.95 | loop bench against the model | met |
+| agree_phase_step | at most 20 % | 4.57 | 5.71 | 15.36 | loop bench against the model | met |
+| agree_freq_step | at most 20 % | 12.70 | 11.41 | 9.95 | loop bench against the model | met |
 | logic_bench | no failed check | 4 of 955 | | | logic bench | missed (pending) |
 | logic_reset | no unknown output | 0 | | | logic bench | met |
 | flow_route, flow_setup, flow_hold | | | | | logic flow | not built (pending) |
 
 The static phase error is the zero of a line fitted to each settled cycle's filter charge against its phase
 error, because the settled transistor run starts 0.2 to 0.5 % off frequency. The mean of its last four
-cycles reads 71.7, 67.3 and 299.1 ps, and the zero lies 16, 31 and 107 ps below the smallest error that the
-fitted cycles reached at tt, ss_hot and ff_cold, so it is an extrapolation at every corner
+cycles reads 71.8, 69.5 and 298.5 ps at tt, ss_hot and ff_cold. In the previous CI run (01b273c) the zero lay
+16, 31 and 107 ps below the smallest error that the fitted cycles reached, so it is an extrapolation at every corner
 (doc/notes/loop-settled-phase-error.md, and loop_phase_error in signoff/pending). The jitter estimate splits
 as follows (model bench, ps rms): bias lines 29.2, 38.5 and 22.1, ring 10.4, 12.7 and 16.5, pump and filter
 3.8, 4.9 and 2.8, divider and detector under 0.1 (a kT/C estimate only), and reference 0.3, at tt, ss_hot
@@ -106,25 +106,26 @@ The planted faults band_legs_swapped (vco bench, band_overlap), lf_r_tenth (mode
 search_reversed (logic bench, logic_search) were caught in the same run.
 
 Wall time of each bench run in that CI run, with eight runs side by side and the loop and model benches
-running three and four ngspice processes each (548 minutes of CPU time in all, user and system, from `time` around .ci/run):
+running three and four ngspice processes each (522 minutes of CPU time in all, user and system, from `time` around .ci/run):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop | 2637 s | 3066 s | 2892 s |
-| model | 808 s | 748 s | 897 s |
-| bias | 720 s | 662 s | 597 s |
-| drift | 641 s | 577 s | 469 s |
-| mmd | 420 s | 409 s | 415 s |
-| pfd | 300 s | 287 s | 322 s |
-| vco | 288 s | 295 s | 290 s |
-| cp | 67 s | 90 s | 55 s |
-| preset | 34 s | 24 s | 33 s |
-| duty, 20 samples | up to 195 s a sample, 5476 s for all 60 | | |
-| logic | 502 s | | |
+| loop | 2847 s | 2824 s | 2669 s |
+| model | 770 s | 745 s | 835 s |
+| bias | 717 s | 534 s | 519 s |
+| drift | 606 s | 540 s | 503 s |
+| mmd | 389 s | 392 s | 384 s |
+| pfd | 253 s | 229 s | 265 s |
+| vco | 315 s | 316 s | 319 s |
+| cp | 52 s | 87 s | 48 s |
+| preset | 29 s | 23 s | 29 s |
+| duty, 20 samples | up to 190 s a sample, 5734 s for all 60 | | |
+| logic | 544 s | | |
 
-The planted faults took 351 to 504 s (vco), 390 to 469 s (model) and 329 s (logic). The spec phase took 3922
-s and the fault phase 858 s. The loop bench is over its 15 minutes a corner and CI over its 45 minutes
-(loop_bench_time and ci_time in signoff/pending).
+The planted faults took 340 to 431 s (vco), 349 to 415 s (model) and 325 s (logic). The spec phase took 3697
+s and the fault phase 771 s. The loop bench is over its 15 minutes a corner and CI over its 45 minutes
+(loop_bench_time and ci_time in signoff/pending). doc/notes/ci-schedule.md gives the three rounds of cuts
+so far and why the loop's release run at ss_hot, about 30 minutes of CPU time, keeps CI over 45 minutes.
 
 The tuning curves and the lock transient in doc/plots are from an earlier landing's cells and are not
 redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
