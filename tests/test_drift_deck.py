@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_run import run_deck
+from deck_run import BAND_SOURCES, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/drift.sp"
@@ -27,13 +27,7 @@ def run(tmp_path, drift_per_k, gain=1.1, dead=False):
 .param vfrac=0.5 b2=1 b1=1 b0=1
 vsup vdd 0 {{vdd}}
 vctl vctrl 0 {{vfrac * vdd}}
-vb2 band2 0 {{b2 * vdd}}
-vb1 band1 0 {{b1 * vdd}}
-vb0 band0 0 {{b0 * vdd}}
-vbb2 bandb2 0 {{(1 - b2) * vdd}}
-vbb1 bandb1 0 {{(1 - b1) * vdd}}
-vbb0 bandb0 0 {{(1 - b0) * vdd}}
-{tap}
+{BAND_SOURCES}{tap}
 rtap0 tap0 0 1meg
 {control}
 .end

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_run import run_deck
+from deck_run import BAND_SOURCES, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/vco.sp"
@@ -35,13 +35,7 @@ def run(tmp_path, middle_mhz, dead=False):
 .param vfrac=0.5 b2=1 b1=1 b0=1 full=0
 vsup vdd 0 {{vdd}}
 vctl vctrl 0 {{vfrac * vdd}}
-vb2 band2 0 {{b2 * vdd}}
-vb1 band1 0 {{b1 * vdd}}
-vb0 band0 0 {{b0 * vdd}}
-vbb2 bandb2 0 {{(1 - b2) * vdd}}
-vbb1 bandb1 0 {{(1 - b1) * vdd}}
-vbb0 bandb0 0 {{(1 - b0) * vdd}}
-{chr(10).join(taps)}
+{BAND_SOURCES}{chr(10).join(taps)}
 rtap0 tap0 0 1meg
 vpn pumpn 0 0.1
 bpn pumpn 0 i = 2 * {leg}
