@@ -72,18 +72,12 @@ while side < 2
     let bit2 = floor(band / 4)
     let bit1 = floor(band / 2) - 2 * bit2
     let bit0 = band - 2 * floor(band / 2)
-    let level = bit2 * supply
-    alter vb2 dc = $&level
-    let level = supply - level
-    alter vbb2 dc = $&level
-    let level = bit1 * supply
-    alter vb1 dc = $&level
-    let level = supply - level
-    alter vbb1 dc = $&level
-    let level = bit0 * supply
-    alter vb0 dc = $&level
-    let level = supply - level
-    alter vbb0 dc = $&level
+    foreach bit 2 1 0
+      let level = bit$bit * supply
+      alter vb$bit dc = $&level
+      let level = supply - level
+      alter vbb$bit dc = $&level
+    end
     alter vctl dc = $&vh
     let tstep = period / 45
     let length = 13.5 * period
@@ -175,18 +169,12 @@ while side < 2
     let bit2 = floor(pick / 4)
     let bit1 = floor(pick / 2) - 2 * bit2
     let bit0 = pick - 2 * floor(pick / 2)
-    let level = bit2 * supply
-    alter vb2 dc = $&level
-    let level = supply - level
-    alter vbb2 dc = $&level
-    let level = bit1 * supply
-    alter vb1 dc = $&level
-    let level = supply - level
-    alter vbb1 dc = $&level
-    let level = bit0 * supply
-    alter vb0 dc = $&level
-    let level = supply - level
-    alter vbb0 dc = $&level
+    foreach bit 2 1 0
+      let level = bit$bit * supply
+      alter vb$bit dc = $&level
+      let level = supply - level
+      alter vbb$bit dc = $&level
+    end
 
     * secant search on the control voltage from the middle of the window,
     * starting from the band's frequency at the holding temperature; the

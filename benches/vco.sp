@@ -85,18 +85,12 @@ while band < 8
   * band 0 runs at 16 to 20 steps a cycle at the top of the window, where
   * its figures move by up to 0.8 % with the path to the operating point, so
   * band 0 keeps a reset before each run
-  let level = bit2 * supply
-  alter vb2 dc = $&level
-  let level = supply - level
-  alter vbb2 dc = $&level
-  let level = bit1 * supply
-  alter vb1 dc = $&level
-  let level = supply - level
-  alter vbb1 dc = $&level
-  let level = bit0 * supply
-  alter vb0 dc = $&level
-  let level = supply - level
-  alter vbb0 dc = $&level
+  foreach bit 2 1 0
+    let level = bit$bit * supply
+    alter vb$bit dc = $&level
+    let level = supply - level
+    alter vbb$bit dc = $&level
+  end
   let tstop = 14 * period
   let tstep = period / 50
   let bound = period
