@@ -24,16 +24,4 @@ xdummydiv3 tap3 vdd vss tap_dummy_div
 xdummyout3 tap3 vdd vss tap_dummy_out
 xdummydiv4 tap4 vdd vss tap_dummy_div
 xdummyout4 tap4 vdd vss tap_dummy_out
-
-* wiring
-cw_node0 node0 vss 8f ; wire estimate
-cw_node1 node1 vss 8f ; wire estimate
-cw_node2 node2 vss 8f ; wire estimate
-cw_node3 node3 vss 8f ; wire estimate
-cw_node4 node4 vss 8f ; wire estimate
-cw_tap0 tap0 vss 4f ; wire estimate
-cw_tap1 tap1 vss 4f ; wire estimate
-cw_tap2 tap2 vss 4f ; wire estimate
-cw_tap3 tap3 vss 4f ; wire estimate
-cw_tap4 tap4 vss 4f ; wire estimate
 .ends ring
