@@ -9,8 +9,9 @@ vco bench: bias, ring, taps and replica loads over every band at the window ends
 .include ../build/cells/tap_dummy_out.spice
 .include ../build/cells/bias.spice
 .include ../spice/ring.spice
+.include ../build/schematic/ring.spice
 
-.param vfrac=0.5 b2=1 b1=1 b0=1 full=0
+.param vfrac=0.5 b2=1 b1=1 b0=1 full=0 sch=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -24,9 +25,13 @@ vbb2 bandb2 0 {(1-b2)*vdd}
 vbb1 bandb1 0 {(1-b1)*vdd}
 vbb0 bandb0 0 {(1-b0)*vdd}
 
-* oscillator, or for the unstarved run the same ring with its legs fully on;
-* the reset after alterparam full builds only the ring of that run
-.if (full == 0)
+* oscillator, the same ring from its schematic for the ratio of their
+* frequencies, or for the unstarved run the ring with its legs fully on;
+* the reset after alterparam full or sch builds only the ring of that run
+.if (sch == 1)
+xbias vctrl vdd vn vp vdd 0 bias
+xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring_schematic
+.elseif (full == 0)
 xbias vctrl vdd vn vp vdd 0 bias
 xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
 .else
@@ -292,6 +297,30 @@ if f_unstarved_mhz = 0
 end
 print f_unstarved_mhz
 destroy all
+
+* the schematic ring at bands 0 and 7 at VDD/2, for the ratio of the
+* ring's frequency to its schematic's; its measures are not in may_fail,
+* so a missing rise voids the run
+alterparam full = 0
+alterparam sch = 1
+alterparam vfrac = 0.5
+foreach band 0 7
+  let bit = floor($band / 4)
+  alterparam b2 = $&bit
+  let bit = floor($band / 2) - 2 * floor($band / 4)
+  alterparam b1 = $&bit
+  let bit = $band - 2 * floor($band / 2)
+  alterparam b0 = $&bit
+  reset
+  let tstep = 1 / (50 * fmid[$band])
+  let length = 13.5 / fmid[$band]
+  tran $&tstep $&length
+  meas tran sch_start when v(tap0)=$&vh rise=5
+  meas tran sch_end when v(tap0)=$&vh rise=13
+  let ratio_band$band = fmid[$band] * (sch_end - sch_start) / 8
+  print ratio_band$band
+  destroy all
+end
 
 * fixed part of the period from the two leg currents of each band,
 * T = T0 + K / I, and the current-controlled share at VDD/2

@@ -86,11 +86,27 @@ def kit_cells(netlist_text, used_text):
     return "\n".join(blocks)
 
 
+def levels(netlist_text):
+    """The hand-written levels above the cells, less any subcircuit that the netlist already defines.
+
+    A drawn level (the ring) comes extracted in the netlist, and a second definition would replace it.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    kept = []
+    for name in LEVELS:
+        text = (ROOT / "spice" / name).read_text()
+        blocks = re.findall(r"(?ims)^(\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*)", text)
+        if not blocks:
+            raise RunFailed(f"spice/{name} defines no subcircuit")
+        kept += [block for block, subckt in blocks if subckt.lower() not in defined]
+    return "\n".join(kept) + "\n"
+
+
 def deck(corner, title, body, control):
     netlist = corner.netlist.read_text()
-    levels = "\n".join((ROOT / "spice" / name).read_text() for name in LEVELS)
-    kit = kit_cells(netlist, netlist + levels + body)
-    lines = [f"* {title}", corner.header.read_text(), f".include {corner.netlist}", kit, levels,
+    levels_text = levels(netlist)
+    kit = kit_cells(netlist, netlist + levels_text + body)
+    lines = [f"* {title}", corner.header.read_text(), f".include {corner.netlist}", kit, levels_text,
              "vsupply vdd 0 {vdd}", "vground vss 0 0", body,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -7,9 +7,11 @@ from deck_run import BAND_SOURCES, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/vco.sp"
 T0 = 0.4e-9
+# the schematic ring's period as a share of the ring's, so the ratio of their frequencies is 0.8
+SCHEMATIC = 0.8
 
 
-def run(tmp_path, middle_mhz, dead=False):
+def run(tmp_path, middle_mhz, dead=False, dead_schematic=False):
     """Run the vco bench's control lines on five ideal taps with a known period T0 + K/I_leg.
 
     The taps and pump currents follow the control voltage and band lines, which the bench sets on
@@ -22,7 +24,7 @@ def run(tmp_path, middle_mhz, dead=False):
     band = "(4 * v(band2) + 2 * v(band1) + v(band0)) / {vdd}"
     middle = "(" + " + ".join(f"{value}e6 * (abs({band} - {index}) < 0.5)" for index, value in enumerate(middle_mhz)) + ")"
     leg = "(10u * (1 + v(vctrl) / {vdd}))"
-    period = f"({{full}} > 0.5 ? 1 / 3e9 : {T0} + (1 / {middle} - {T0}) * 15u / {leg})"
+    period = f"({{full}} > 0.5 ? 1 / 3e9 : ({T0} + (1 / {middle} - {T0}) * 15u / {leg}) * ({{sch}} > 0.5 ? {SCHEMATIC} : 1))"
     taps = []
     for index in range(5):
         sign = "+" if index % 2 == 0 else "-"
@@ -30,9 +32,11 @@ def run(tmp_path, middle_mhz, dead=False):
         taps.append(f"btap{index} tap{index} 0 v = {{vdd}} / 2 * (1 {sign} tanh(3 * sin({phase})))")
     if dead:
         taps[0] = "vtap0 tap0 0 0"
+    if dead_schematic:
+        taps[0] = taps[0].replace("v = ", "v = {sch} > 0.5 ? 0 : ", 1)
     deck = f"""vco bench control lines on ideal taps ({table})
 .param vdd=1.2
-.param vfrac=0.5 b2=1 b1=1 b0=1 full=0
+.param vfrac=0.5 b2=1 b1=1 b0=1 full=0 sch=0
 vsup vdd 0 {{vdd}}
 vctl vctrl 0 {{vfrac * vdd}}
 {BAND_SOURCES}{chr(10).join(taps)}
@@ -69,6 +73,8 @@ def test_known_ring(tmp_path):
     for index in range(5):
         assert figures[f"tap_delay{index}_ps"] == pytest.approx([tap_ps], abs=2)
     assert figures["failures"] == [0]
+    assert figures["ratio_band0"] == pytest.approx([SCHEMATIC], rel=2e-3)
+    assert figures["ratio_band7"] == pytest.approx([SCHEMATIC], rel=2e-3)
 
 
 def test_overlap_and_lock_points(tmp_path):
@@ -99,3 +105,10 @@ def test_band_slower_than_the_one_below(tmp_path):
 def test_dead_tap_is_counted(tmp_path):
     _, figures = run(tmp_path, MIDDLE, dead=True)
     assert figures["failures"][0] > 0
+
+
+def test_dead_schematic_ring_voids_the_ratio(tmp_path):
+    result, figures = run(tmp_path, MIDDLE, dead_schematic=True)
+    assert figures["failures"] == [0]
+    assert "ratio_band0" not in figures and "ratio_band7" not in figures
+    assert "sch_start" in result.stdout + result.stderr

@@ -139,7 +139,7 @@ def deck_head(title, bench_text):
     header = Path(setting("HEADER")).read_text()
     netlist_path = Path(setting("NETLIST"))
     netlist = netlist_path.read_text()
-    levels = "\n".join((ROOT / "spice" / name).read_text() for name in ("ring.spice", "mmd.spice", "txpll.spice"))
+    levels = blocks.levels(netlist)
     kit = blocks.kit_cells(netlist, netlist + levels + bench_text)
     return "\n".join([f"* {title}", header, f".include {netlist_path}", kit, levels, CLOCK_PIN])
 
