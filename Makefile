@@ -48,3 +48,13 @@ logic:
 # band tables for the logic bench, from the vco bench circuit at both temperature ends of tt and ss
 band-tables: cells
 	$(PYTHON) -m logic.band_tables
+
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ring_inv.gds
+
+build/layout/ring_inv.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1 || { tail -20 ring.log; exit 1; }
