@@ -102,13 +102,13 @@ proc finish {cell} {
     set errors [drc list count total]
     foreach {why boxes} [drc listall why] { puts "drc: $why ([llength $boxes]) [lrange $boxes 0 1]" }
     save $cell
-    gds write $cell
 
     # magic exits 0 on its own errors, so a drawing error must stop make here
     if {$errors > 0} {
         puts stderr "$cell: $errors magic drc errors"
         exit 1
     }
+    gds write $cell
 }
 
 # a stale .mag would be loaded and painted over
