@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring.tcl
-# run from build/layout; writes CELL.mag and CELL.gds there for ring_inv and ring_stage
+# make layout runs this in build/layout
 
 # geometry in microns on the 5 nm grid
 proc snap {value} {
@@ -155,7 +154,7 @@ set total [expr {$x - 1.0}]
 
 # devices
 set main_x [lindex $column_x 0]
-set main_right [draw_mos pmos $main_x $row_b 24 6.0 0.5]
+draw_mos pmos $main_x $row_b 24 6.0 0.5
 draw_mos pmos $main_x $row_c 12 1.05 0.13
 draw_mos nmos $main_x $row_d 12 0.375 0.13
 draw_mos nmos $main_x $row_e 12 4.0 0.5
