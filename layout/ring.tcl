@@ -1,8 +1,76 @@
 # make layout runs this in build/layout
 
+# device sizes: cell, device, type, total width and length in um, fingers
+set device_table {
+    ring_stage     XM1   pmos  144   0.5   24
+    ring_stage     XM2   pmos  12.6  0.13  12
+    ring_stage     XM3   nmos  4.5   0.13  12
+    ring_stage     XM4   nmos  48    0.5   12
+    ring_stage     XM5   pmos  24    0.13  4
+    ring_stage     XM6   pmos  24    0.5   4
+    ring_stage     XM7   pmos  2.1   0.13  2
+    ring_stage     XM8   nmos  0.75  0.13  2
+    ring_stage     XM9   nmos  8     0.5   2
+    ring_stage     XM10  nmos  8     0.13  2
+    ring_stage     XM11  pmos  48    0.13  8
+    ring_stage     XM12  pmos  48    0.5   8
+    ring_stage     XM13  pmos  4.2   0.13  4
+    ring_stage     XM14  nmos  1.5   0.13  4
+    ring_stage     XM15  nmos  16    0.5   4
+    ring_stage     XM16  nmos  16    0.13  4
+    ring_stage     XM17  pmos  96    0.13  16
+    ring_stage     XM18  pmos  96    0.5   16
+    ring_stage     XM19  pmos  8.4   0.13  8
+    ring_stage     XM20  nmos  3     0.13  8
+    ring_stage     XM21  nmos  32    0.5   8
+    ring_stage     XM22  nmos  32    0.13  8
+    tap_buf        XM1   pmos  1.5   0.13  1
+    tap_buf        XM2   nmos  0.3   0.13  1
+    tap_buf        XM3   pmos  2.4   0.13  2
+    tap_buf        XM4   nmos  1     0.13  2
+    tap_dummy_div  XM1   pmos  1     0.13  1
+    tap_dummy_div  XM2   nmos  0.5   0.13  1
+    tap_dummy_div  XM3   pmos  2     0.13  1
+    tap_dummy_div  XM4   nmos  1     0.13  1
+    tap_dummy_out  XM1   pmos  1     0.13  1
+    tap_dummy_out  XM2   nmos  0.5   0.13  1
+    tap_dummy_out  XM3   pmos  3     0.13  1
+    tap_dummy_out  XM4   nmos  1.5   0.13  1
+}
+
 # geometry in microns on the 5 nm grid
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# type, finger width, length and fingers of one device
+proc size {cell device} {
+    global device_table
+    foreach {name instance type width length fingers} $device_table {
+        if {$name eq $cell && $instance eq $device} {
+            return [list $type [snap [expr {double($width) / $fingers}]] $length $fingers]
+        }
+    }
+    error "no size for $device of $cell"
+}
+
+proc finger_width {cell device} {
+    return [lindex [size $cell $device] 1]
+}
+
+proc mos_right {nf length} {
+    return [expr {0.30 + $nf * (0.38 + $length)}]
+}
+
+proc device_right {cell device} {
+    lassign [size $cell $device] type width length fingers
+    return [mos_right $fingers $length]
+}
+
+# end of a device's gate bar, from its diffusion edge
+proc bar_end {cell device} {
+    lassign [size $cell $device] type width length fingers
+    return [expr {0.425 + ($fingers - 1) * (0.38 + $length) + $length}]
 }
 
 # one rectangle in device coordinates, mirrored in y when sign is -1
@@ -80,7 +148,7 @@ proc draw_mos {type x y nf width length {tie 0}} {
         if {$column % 2 == 0} {
             paint_rect metal1 $left -0.37 [expr {$left + 0.16}] [expr {$width - 0.02}]
         } else {
-            paint_rect metal1 [expr {$left - 0.025}] 0.02 [expr {$left + 0.185}] [expr {$width + 0.20}]
+            paint_rect metal1 [expr {$left - 0.025}] [expr {min(0.02, $middle - 0.15)}] [expr {$left + 0.185}] [expr {$width + 0.20}]
             paint_rect via1 [expr {$left - 0.02}] [expr {$middle - 0.10}] [expr {$left + 0.18}] [expr {$middle + 0.10}]
         }
     }
@@ -93,6 +161,23 @@ proc draw_mos {type x y nf width length {tie 0}} {
     }
     paint_rect metal1 0 -0.66 $right -0.36
     return $right
+}
+
+proc place_mos {cell device x y {tie 0}} {
+    lassign [size $cell $device] type width length fingers
+    return [draw_mos $type $x $y $fingers $width $length $tie]
+}
+
+# vias from metal$from up to metal$to centred at (x, y), with pads of the
+# minimum area on the layers between
+proc via_stack {x y from to} {
+    absolute
+    for {set layer $from} {$layer < $to} {incr layer} {
+        if {$layer > $from} {
+            paint_rect metal$layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
+        paint_rect via$layer [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    }
 }
 
 proc finish {cell} {
@@ -116,59 +201,151 @@ proc start {cell} {
     load $cell
 }
 
-# inverter of the ring stage's fast branch
-start ring_inv
-set right [draw_mos nmos 0 0 12 0.375 0.13 1]
-draw_mos pmos 0 4.0 12 1.05 0.13 1
-absolute
-paint_rect nwell -0.31 2.64 [expr {$right + 0.31}] 5.0
-label_rect in metal1 0.26 0.835 0.52 2.49
-label_rect out metal2 [expr {$right - 0.345}] 0.035 [expr {$right - 0.045}] 3.625
-label_rect vss metal1 0 -0.66 $right -0.36
-label_rect vdd metal1 0 4.36 $right 4.66
-finish ring_inv
-
-# ring stage: four starved branches side by side, the fast one first
-# rows from the top: pmos band switch, pmos starve, pmos inverter,
-# nmos inverter, nmos starve, nmos band switch
-proc mos_right {nf length} {
-    return [expr {0.30 + $nf * (0.38 + $length)}]
+# tap buffer and tap loads: two inverters from the rails, the first one's
+# input on the left, all three cells with the same rows so that they abut
+set small_cells {tap_buf tap_dummy_div tap_dummy_out}
+set small_n 0.0
+set small_p 0.0
+foreach cell $small_cells {
+    foreach device {XM2 XM4} { set small_n [expr {max($small_n, [finger_width $cell $device])}] }
+    foreach device {XM1 XM3} { set small_p [expr {max($small_p, [finger_width $cell $device])}] }
 }
+set small_row_p [snap [expr {$small_n + 0.74 + 1.2 + 0.74 + $small_p}]]
+set small_middle [snap [expr {($small_n + $small_row_p - $small_p) / 2.0}]]
+set small_in_y [snap [expr {$small_middle + 0.8}]]
+set small_in_x 0.39
+
+proc draw_small {cell} {
+    global small_row_p small_middle small_in_y small_p
+    start $cell
+
+    # first inverter, then the second one 1 um to its right
+    set x 0.0
+    set lefts {}
+    set rights {}
+    foreach {n p} {XM2 XM1 XM4 XM3} {
+        lappend lefts $x
+        set right [expr {max([device_right $cell $n], [device_right $cell $p])}]
+        place_mos $cell $n $x 0.0 1
+        place_mos $cell $p $x $small_row_p 1
+        absolute
+        set wn [finger_width $cell $n]
+        set wp [finger_width $cell $p]
+        paint_rect metal1 [expr {$x + 0.26}] [expr {$wn + 0.46}] [expr {$x + 0.52}] [expr {$small_row_p - $wp - 0.46}]
+
+        # a one-finger drain is too close to the input's via, so the output
+        # strap sits past the device with the drain buses extended to it
+        set n_drain [snap [expr {$wn / 2.0}]]
+        set p_drain [expr {$small_row_p - [snap [expr {$wp / 2.0}]]}]
+        set out_left [expr {max($right - 0.345, 0.75)}]
+        set right [expr {$out_left + 0.345}]
+        paint_rect metal2 [expr {$x + $out_left}] [expr {$n_drain - 0.15}] [expr {$x + $right - 0.045}] [expr {$p_drain + 0.15}]
+        foreach y [list $n_drain $p_drain] {
+            paint_rect metal2 [expr {$x + 0.045}] [expr {$y - 0.15}] [expr {$x + $right - 0.045}] [expr {$y + 0.15}]
+        }
+        lappend rights [expr {$x + $right}]
+        set x [expr {$x + $right + 1.0}]
+    }
+    set total [expr {$x - 1.0}]
+
+    # first output to second input
+    set out_x [expr {[lindex $rights 0] - 0.345}]
+    set second_x [lindex $lefts 1]
+    paint_rect metal2 $out_x [expr {$small_middle - 0.15}] [expr {$second_x + 0.54}] [expr {$small_middle + 0.15}]
+    paint_rect via1 [expr {$second_x + 0.29}] [expr {$small_middle - 0.10}] [expr {$second_x + 0.49}] [expr {$small_middle + 0.10}]
+
+    # rails, ties and well
+    paint_rect psd 0 -0.69 $total -0.33
+    paint_rect psc 0.07 -0.61 [expr {$total - 0.07}] -0.41
+    paint_rect nsd 0 [expr {$small_row_p + 0.33}] $total [expr {$small_row_p + 0.69}]
+    paint_rect nsc 0.07 [expr {$small_row_p + 0.41}] [expr {$total - 0.07}] [expr {$small_row_p + 0.61}]
+    paint_rect nwell -0.31 [expr {$small_row_p - $small_p - 0.31}] [expr {$total + 0.31}] [expr {$small_row_p + 1.0}]
+
+    label_rect in metal1 0.26 [expr {$small_in_y - 0.3}] 0.52 [expr {$small_in_y + 0.3}]
+    if {$cell eq "tap_buf"} {
+        set right [lindex $rights 1]
+        label_rect out metal2 [expr {$right - 0.345}] [expr {$small_middle - 0.3}] [expr {$right - 0.045}] [expr {$small_middle + 0.3}]
+    }
+    label_rect vdd metal1 0 [expr {$small_row_p + 0.36}] $total [expr {$small_row_p + 0.66}]
+    label_rect vss metal1 0 -0.66 $total -0.36
+    finish $cell
+    return [list $total [expr {[lindex $rights 1] - 0.195}]]
+}
+
+set small_width 0.0
+foreach cell $small_cells {
+    lassign [draw_small $cell] width out_x
+    set small_width [expr {max($small_width, $width)}]
+    set small_out_x($cell) $out_x
+}
+
+# Ring stage: four starved branches side by side (band 2, band 0, band 1 and
+# the fast one). Rows from the top: pmos band switch, pmos starve, pmos
+# inverter, nmos inverter, nmos starve, nmos band switch. The inverters sit
+# together (band 2's at the right of its column, the others at the left) so
+# that the in and out buses are short.
+set stage_columns {band2 band0 band1 fast}
+array set stage_devices {
+    fast  {{} XM1 XM2 XM3 XM4 {}}
+    band0 {XM5 XM6 XM7 XM8 XM9 XM10}
+    band1 {XM11 XM12 XM13 XM14 XM15 XM16}
+    band2 {XM17 XM18 XM19 XM20 XM21 XM22}
+}
+
+# a row needs one finger width to share its gate line
+for {set row 0} {$row < 6} {incr row} {
+    set row_width($row) {}
+    foreach column $stage_columns {
+        set device [lindex $stage_devices($column) $row]
+        if {$device eq ""} continue
+        set width [finger_width ring_stage $device]
+        if {$row_width($row) ne "" && $row_width($row) != $width} {
+            error "row $row of ring_stage mixes finger widths"
+        }
+        set row_width($row) $width
+    }
+}
+set row_y(0) 0.0
+set row_y(1) [expr {$row_y(0) - ($row_width(0) + 0.74) - 0.96}]
+set row_y(2) [expr {$row_y(1) - ($row_width(1) + 0.74) - 0.96}]
+set row_y(3) [expr {$row_y(2) - ($row_width(2) + 0.74) - 0.50 - ($row_width(3) + 0.74)}]
+set row_y(4) [expr {$row_y(3) - 0.96 - ($row_width(4) + 0.74)}]
+set row_y(5) [expr {$row_y(4) - 0.96 - ($row_width(5) + 0.74)}]
+
+# columns as wide as their widest device
+set x 0.0
+foreach column $stage_columns {
+    set column_x($column) $x
+    set width 0.0
+    foreach device $stage_devices($column) {
+        if {$device ne ""} { set width [expr {max($width, [device_right ring_stage $device])}] }
+    }
+    set column_w($column) $width
+    set x [expr {$x + $width + 1.0}]
+}
+set stage_total [expr {$x - 1.0}]
+foreach column $stage_columns {
+    lassign [lrange $stage_devices($column) 2 3] p n
+    set inverter_w($column) [expr {max([device_right ring_stage $p], [device_right ring_stage $n])}]
+    if {$column eq [lindex $stage_columns 0]} {
+        set inverter_x($column) [expr {$column_x($column) + $column_w($column) - $inverter_w($column)}]
+    } else {
+        set inverter_x($column) $column_x($column)
+    }
+}
+set first [lindex $stage_columns 0]
+set last [lindex $stage_columns end]
 
 start ring_stage
-set row_a 0.0
-set row_b [expr {$row_a - (6.0 + 0.74) - 0.96}]
-set row_c [expr {$row_b - (6.0 + 0.74) - 0.96}]
-set row_d [expr {$row_c - (1.05 + 0.74) - 0.50 - (0.375 + 0.74)}]
-set row_e [expr {$row_d - 0.96 - (4.0 + 0.74)}]
-set row_f [expr {$row_e - 0.96 - (4.0 + 0.74)}]
-
-# columns as wide as their pmos starve device
-set column_x {}
-set x 0.0
-foreach starve {24 4 8 16} {
-    lappend column_x $x
-    set x [expr {$x + [mos_right $starve 0.5] + 1.0}]
-}
-set total [expr {$x - 1.0}]
 
 # devices
-set main_x [lindex $column_x 0]
-draw_mos pmos $main_x $row_b 24 6.0 0.5
-draw_mos pmos $main_x $row_c 12 1.05 0.13
-draw_mos nmos $main_x $row_d 12 0.375 0.13
-draw_mos nmos $main_x $row_e 12 4.0 0.5
-set gate_ends {}
-foreach band {0 1 2} fingers {2 4 8} {
-    set x [lindex $column_x [expr {$band + 1}]]
-    set switch [expr {2 * $fingers}]
-    draw_mos pmos $x $row_a $switch 6.0 0.13 1
-    draw_mos pmos $x $row_b $switch 6.0 0.5
-    draw_mos pmos $x $row_c $fingers 1.05 0.13
-    draw_mos nmos $x $row_d $fingers 0.375 0.13
-    draw_mos nmos $x $row_e $fingers 4.0 0.5
-    draw_mos nmos $x $row_f $fingers 4.0 0.13 1
-    lappend gate_ends [expr {$x + 0.425 + ($switch - 1) * 0.51 + 0.13}] [expr {$x + 0.425 + ($fingers - 1) * 0.51 + 0.13}]
+foreach column $stage_columns {
+    for {set row 0} {$row < 6} {incr row} {
+        set device [lindex $stage_devices($column) $row]
+        if {$device eq ""} continue
+        set x [expr {$row == 2 || $row == 3 ? $inverter_x($column) : $column_x($column)}]
+        place_mos ring_stage $device $x $row_y($row) [expr {$row == 0 || $row == 5}]
+    }
 }
 absolute
 
@@ -179,49 +356,100 @@ proc strap {x from to} {
     paint_rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
     paint_rect via1 [expr {$x - 0.10}] [expr {$to - 0.10}] [expr {$x + 0.10}] [expr {$to + 0.10}]
 }
-foreach x $column_x column {0 1 2 3} {
-    set x [expr {$x + 0.195}]
-    if {$column > 0} {
-        strap $x [expr {$row_a - 3.0}] [expr {$row_b + 0.51}]
-        strap $x [expr {$row_f + 2.0}] [expr {$row_e - 0.51}]
+foreach column $stage_columns {
+    set x [expr {$column_x($column) + 0.195}]
+    set xi [expr {$inverter_x($column) + 0.195}]
+    if {$column ne "fast"} {
+        strap $x [expr {$row_y(0) - [snap [expr {$row_width(0) / 2.0}]]}] [expr {$row_y(1) + 0.51}]
+        strap $x [expr {$row_y(5) + [snap [expr {$row_width(5) / 2.0}]]}] [expr {$row_y(4) - 0.51}]
     }
-    strap $x [expr {$row_b - 3.0}] [expr {$row_c + 0.51}]
-    strap $x [expr {$row_e + 2.0}] [expr {$row_d - 0.51}]
+    set p_drain [expr {$row_y(1) - [snap [expr {$row_width(1) / 2.0}]]}]
+    set n_drain [expr {$row_y(4) + [snap [expr {$row_width(4) / 2.0}]]}]
+    strap $xi $p_drain [expr {$row_y(2) + 0.51}]
+    strap $xi $n_drain [expr {$row_y(3) - 0.51}]
+
+    # a starve device narrower than its column reaches the inverter along its drain bus
+    foreach y [list $p_drain $n_drain] {
+        paint_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$xi + 0.15}] [expr {$y + 0.15}]
+    }
 }
 
 # fast branch to the rails, through the empty switch rows
-paint_rect metal1 $main_x [expr {$row_b + 0.36}] [expr {$main_x + 0.30}] [expr {$row_a + 0.66}]
-paint_rect metal1 $main_x [expr {$row_f - 0.66}] [expr {$main_x + 0.30}] [expr {$row_e - 0.36}]
+set x $column_x(fast)
+paint_rect metal1 $x [expr {$row_y(1) + 0.36}] [expr {$x + 0.30}] [expr {$row_y(0) + 0.66}]
+paint_rect metal1 $x [expr {$row_y(5) - 0.66}] [expr {$x + 0.30}] [expr {$row_y(4) - 0.36}]
 
 # rails and their ties
-paint_rect nsd 0 [expr {$row_a + 0.33}] $total [expr {$row_a + 0.69}]
-paint_rect nsc 0.07 [expr {$row_a + 0.41}] [expr {$total - 0.07}] [expr {$row_a + 0.61}]
-paint_rect psd 0 [expr {$row_f - 0.69}] $total [expr {$row_f - 0.33}]
-paint_rect psc 0.07 [expr {$row_f - 0.61}] [expr {$total - 0.07}] [expr {$row_f - 0.41}]
-paint_rect nwell -0.31 [expr {$row_c - 1.05 - 0.31}] [expr {$total + 0.31}] [expr {$row_a + 1.0}]
-label_rect vdd metal1 0 [expr {$row_a + 0.36}] $total [expr {$row_a + 0.66}]
-label_rect vss metal1 0 [expr {$row_f - 0.66}] $total [expr {$row_f - 0.36}]
+paint_rect nsd 0 [expr {$row_y(0) + 0.33}] $stage_total [expr {$row_y(0) + 0.69}]
+paint_rect nsc 0.07 [expr {$row_y(0) + 0.41}] [expr {$stage_total - 0.07}] [expr {$row_y(0) + 0.61}]
+paint_rect psd 0 [expr {$row_y(5) - 0.69}] $stage_total [expr {$row_y(5) - 0.33}]
+paint_rect psc 0.07 [expr {$row_y(5) - 0.61}] [expr {$stage_total - 0.07}] [expr {$row_y(5) - 0.41}]
+paint_rect nwell -0.31 [expr {$row_y(2) - $row_width(2) - 0.31}] [expr {$stage_total + 0.31}] [expr {$row_y(0) + 1.0}]
 
-# shared gates and the output
-set last_x [lindex $column_x 3]
-set starve_end [expr {$last_x + 0.425 + 15 * 0.88 + 0.5}]
-set inverter_end [expr {$last_x + 0.425 + 7 * 0.51 + 0.13}]
-label_rect vp metal1 0.255 [expr {$row_b - 6.72}] $starve_end [expr {$row_b - 6.46}]
-label_rect vn metal1 0.255 [expr {$row_e + 4.46}] $starve_end [expr {$row_e + 4.72}]
-paint_rect metal1 0.255 [expr {$row_c - 1.77}] $inverter_end [expr {$row_c - 1.51}]
-paint_rect metal1 0.255 [expr {$row_d + 0.835}] $inverter_end [expr {$row_d + 1.095}]
-label_rect in metal1 0.26 [expr {$row_d + 0.835}] 0.52 [expr {$row_c - 1.51}]
-set inverter_right [expr {$last_x + [mos_right 8 0.13] - 0.045}]
-paint_rect metal2 0.045 [expr {$row_c - 0.525 - 0.15}] $inverter_right [expr {$row_c - 0.525 + 0.15}]
-paint_rect metal2 0.045 [expr {$row_d + 0.19 - 0.15}] $inverter_right [expr {$row_d + 0.19 + 0.15}]
-label_rect out metal2 5.85 [expr {$row_d + 0.19 - 0.15}] 6.15 [expr {$row_c - 0.525 + 0.15}]
-
-# band gates
-foreach band {0 1 2} {
-    set x [lindex $column_x [expr {$band + 1}]]
-    label_rect bandb$band metal1 [expr {$x + 0.255}] [expr {$row_a - 6.72}] [lindex $gate_ends [expr {2 * $band}]] [expr {$row_a - 6.46}]
-    label_rect band$band metal1 [expr {$x + 0.255}] [expr {$row_f + 4.46}] [lindex $gate_ends [expr {2 * $band + 1}]] [expr {$row_f + 4.72}]
+# well and substrate ties beside every inverter, strapped in metal3 to the rails
+foreach column $stage_columns {
+    set x [expr {$inverter_x($column) + $inverter_w($column) + 0.32}]
+    set centre [expr {$x + 0.18}]
+    set top $row_y(2)
+    paint_rect nsd $x [expr {$top - $row_width(2)}] [expr {$x + 0.36}] [expr {$top + 0.69}]
+    paint_rect nsc [expr {$x + 0.08}] [expr {$top - $row_width(2) + 0.08}] [expr {$x + 0.28}] [expr {$top + 0.61}]
+    paint_rect metal1 $x [expr {$top - $row_width(2) + 0.02}] [expr {$x + 0.36}] [expr {$top + 0.78}]
+    via_stack $centre [expr {$top + 0.55}] 1 3
+    paint_rect metal3 [expr {$centre - 0.15}] [expr {$top + 0.40}] [expr {$centre + 0.15}] [expr {$row_y(0) + 0.66}]
+    via_stack $centre [expr {$row_y(0) + 0.51}] 1 3
+    set bottom $row_y(3)
+    paint_rect psd $x [expr {$bottom - 0.69}] [expr {$x + 0.36}] [expr {$bottom + $row_width(3)}]
+    paint_rect psc [expr {$x + 0.08}] [expr {$bottom - 0.61}] [expr {$x + 0.28}] [expr {$bottom + $row_width(3) - 0.08}]
+    paint_rect metal1 $x [expr {$bottom - 0.78}] [expr {$x + 0.36}] [expr {$bottom + $row_width(3) - 0.02}]
+    via_stack $centre [expr {$bottom - 0.55}] 1 3
+    paint_rect metal3 [expr {$centre - 0.15}] [expr {$row_y(5) - 0.66}] [expr {$centre + 0.15}] [expr {$bottom - 0.40}]
+    via_stack $centre [expr {$row_y(5) - 0.51}] 1 3
 }
+label_rect vdd metal1 0 [expr {$row_y(0) + 0.36}] $stage_total [expr {$row_y(0) + 0.66}]
+label_rect vss metal1 0 [expr {$row_y(5) - 0.66}] $stage_total [expr {$row_y(5) - 0.36}]
+
+# bias gate lines across every column
+set starve_end [expr {$column_x($last) + [bar_end ring_stage [lindex $stage_devices($last) 1]]}]
+set stage_vp_y [expr {$row_y(1) - $row_width(1) - 0.59}]
+set stage_vn_y [expr {$row_y(4) + $row_width(4) + 0.59}]
+label_rect vp metal1 0.255 [expr {$stage_vp_y - 0.13}] $starve_end [expr {$stage_vp_y + 0.13}]
+label_rect vn metal1 0.255 [expr {$stage_vn_y - 0.13}] $starve_end [expr {$stage_vn_y + 0.13}]
+
+# in and out buses over the inverters only
+set x0 $inverter_x($first)
+set inverter_end [expr {$inverter_x($last) + [bar_end ring_stage [lindex $stage_devices($last) 2]]}]
+set inverter_right [expr {$inverter_x($last) + $inverter_w($last)}]
+set p_bar [expr {$row_y(2) - $row_width(2) - 0.59}]
+set n_bar [expr {$row_y(3) + $row_width(3) + 0.59}]
+paint_rect metal1 [expr {$x0 + 0.255}] [expr {$p_bar - 0.13}] $inverter_end [expr {$p_bar + 0.13}]
+paint_rect metal1 [expr {$x0 + 0.255}] [expr {$n_bar - 0.13}] $inverter_end [expr {$n_bar + 0.13}]
+set p_drain [expr {$row_y(2) - [snap [expr {$row_width(2) / 2.0}]]}]
+set n_drain [expr {$row_y(3) + [snap [expr {$row_width(3) / 2.0}]]}]
+paint_rect metal2 [expr {$x0 + 0.045}] [expr {$p_drain - 0.15}] [expr {$inverter_right - 0.045}] [expr {$p_drain + 0.15}]
+paint_rect metal2 [expr {$x0 + 0.045}] [expr {$n_drain - 0.15}] [expr {$inverter_right - 0.045}] [expr {$n_drain + 0.15}]
+label_rect in metal1 [expr {$x0 + 0.26}] [expr {$n_bar - 0.13}] [expr {$x0 + 0.52}] [expr {$p_bar + 0.13}]
+label_rect out metal2 [expr {$x0 + 0.90}] [expr {$n_drain - 0.15}] [expr {$x0 + 1.20}] [expr {$p_drain + 0.15}]
+set stage_in_x [expr {$x0 + 0.39}]
+set stage_in_y [snap [expr {($p_bar + $n_bar) / 2.0}]]
+set stage_out_x [expr {$x0 + 1.05}]
+set stage_out_y $p_drain
+
+# band gates, with the via places of the ring level's band lines
+foreach band {0 1 2} {
+    set column band$band
+    set x $column_x($column)
+    lassign $stage_devices($column) switch_p - - - - switch_n
+    set y [expr {$row_y(0) - $row_width(0) - 0.59}]
+    label_rect bandb$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] [expr {$x + [bar_end ring_stage $switch_p]}] [expr {$y + 0.13}]
+    set stage_gate(bandb$band) [list [expr {$x + 1.25}] $y]
+    set y [expr {$row_y(5) + $row_width(5) + 0.59}]
+    label_rect band$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] [expr {$x + [bar_end ring_stage $switch_n]}] [expr {$y + 0.13}]
+    set stage_gate(band$band) [list [expr {$x + 0.80}] $y]
+}
+set stage_top [expr {$row_y(0) + 1.0}]
+set stage_bottom [expr {$row_y(5) - 0.69}]
+set stage_vdd_y [expr {$row_y(0) + 0.51}]
+set stage_vss_y [expr {$row_y(5) - 0.51}]
 finish ring_stage
 
 quit -noprompt
