@@ -53,9 +53,9 @@ band-tables: cells
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ring_stage.gds
+layout: build/layout/ring.gds
 
-# one run writes every cell of the script, ring_stage last
-build/layout/ring_stage.gds: layout/ring.tcl
+# one run writes every cell of the script, ring last
+build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1 || { tail -20 ring.log; exit 1; }

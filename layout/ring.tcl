@@ -452,4 +452,188 @@ set stage_vdd_y [expr {$row_y(0) + 0.51}]
 set stage_vss_y [expr {$row_y(5) - 0.51}]
 finish ring_stage
 
+# Ring: the stages in one column in the order 0 4 1 3 2, so that no node
+# spans more than two stage pitches. Every node is an out stub and an in
+# stub in metal3 across the whole channel and a metal4 track of one length
+# between vss shields. Each tap buffer sits at the channel's far side on its
+# own stage's out stub, with the divider and output loads beyond it.
+start ring
+set order {0 4 1 3 2}
+set stage_pitch [expr {$stage_top - $stage_bottom + 2.0}]
+foreach stage {0 1 2 3 4} {
+    set stage_y($stage) [expr {-[lsearch $order $stage] * $stage_pitch}]
+    box 0 $stage_y($stage) 0 $stage_y($stage)
+    getcell ring_stage child 0 0 parent 0 $stage_y($stage)
+    identify xstage$stage
+}
+set column_top $stage_top
+set column_bottom [expr {-4 * $stage_pitch + $stage_bottom}]
+set column_middle [expr {($column_top + $column_bottom) / 2.0}]
+
+# channel lines from the stage outwards: shield, node, shield, ...
+set line_pitch 1.0
+set channel_right -1.5
+for {set line 0} {$line <= 10} {incr line} {
+    set line_x($line) [expr {$channel_right - 0.15 - $line * $line_pitch}]
+}
+set tap_x [expr {$line_x(10) - 0.15 - 1.0}]
+
+# node ends, and the longest span that every track is drawn to
+set span 0.0
+foreach node {0 1 2 3 4} {
+    set next [expr {($node + 1) % 5}]
+    set out_y($node) [expr {$stage_y($node) + $stage_out_y}]
+    set in_y($node) [expr {$stage_y($next) + $stage_in_y}]
+    set span [expr {max($span, abs($out_y($node) - $in_y($node)))}]
+}
+set track_top $column_bottom
+foreach node {0 1 2 3 4} {
+    set x $line_x([expr {2 * $node + 1}])
+    via_stack $stage_out_x $out_y($node) 2 3
+    via_stack $stage_in_x $in_y($node) 1 3
+    foreach y [list $out_y($node) $in_y($node)] {
+        absolute
+        paint_rect metal3 [expr {$tap_x - 0.15}] [expr {$y - 0.15}] [expr {$stage_out_x + 0.15}] [expr {$y + 0.15}]
+        via_stack $x $y 3 4
+    }
+
+    # a short node runs on towards the middle of the column, to the same length
+    set top [expr {max($out_y($node), $in_y($node))}]
+    set bottom [expr {min($out_y($node), $in_y($node))}]
+    set extra [expr {$span - ($top - $bottom)}]
+    if {($top + $bottom) / 2.0 > $column_middle} {
+        set bottom [expr {$bottom - $extra}]
+    } else {
+        set top [expr {$top + $extra}]
+    }
+    paint_rect metal4 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    set track_top [expr {max($track_top, $top + 0.15)}]
+}
+
+# tap rows: buffer, divider load slot, output load slot, all mirrored so
+# that their inputs face the channel
+set slot_pitch [expr {$small_width + 1.5}]
+set loads {0 {out} 1 {div out} 2 {div} 3 {div out} 4 {div out}}
+foreach node {0 1 2 3 4} {
+    set y $out_y($node)
+    set cell_y [expr {$y - $small_in_y}]
+    foreach slot {0 1 2} cell {tap_buf tap_dummy_div tap_dummy_out} name [list xtap$node xdummydiv$node xdummyout$node] kind {buf div out} {
+        if {$slot > 0 && [lsearch [dict get $loads $node] $kind] < 0} continue
+        set origin [expr {$tap_x + $small_in_x - $slot * $slot_pitch}]
+        box $origin $cell_y $origin $cell_y
+        getcell $cell h child 0 0 parent $origin $cell_y
+        identify $name
+        via_stack [expr {$tap_x - $slot * $slot_pitch}] $y 1 3
+    }
+    set tap_out_x [expr {$tap_x + $small_in_x - $small_out_x(tap_buf)}]
+    via_stack $tap_out_x $y 2 3
+    set tap_row_vdd($node) [expr {$cell_y + $small_row_p + 0.51}]
+    set tap_row_vss($node) [expr {$cell_y - 0.51}]
+}
+set tap_row_left [expr {$tap_x + $small_in_x - 2 * $slot_pitch - $small_width}]
+
+# supply and bias trunks in metal2, left of the tap rows and right of the stages
+set vss_left_x [expr {$tap_row_left - 1.5}]
+set vdd_left_x [expr {$vss_left_x - 1.5}]
+set vp_x [expr {$stage_total + 1.5}]
+set vn_x [expr {$stage_total + 2.5}]
+set vdd_right_x [expr {$stage_total + 3.5}]
+set vss_right_x [expr {$stage_total + 4.5}]
+set left_edge [expr {$vdd_left_x - 0.2}]
+set right_edge [expr {$vss_right_x + 0.2}]
+set vdd_bar [expr {$column_top + 1.2}]
+set vss_bar [expr {$column_bottom - 1.2}]
+set ptap_gap 1.5
+set ptap_top [expr {$vdd_bar + 0.2 + $ptap_gap + 0.28}]
+set ptap_bottom [expr {$vss_bar - 0.2 - $ptap_gap - 0.28}]
+set ptap_left [expr {$left_edge - $ptap_gap - 0.28}]
+set ptap_right [expr {$right_edge + $ptap_gap + 0.28}]
+set ntap_top [expr {$ptap_top + 2.5}]
+set ntap_bottom [expr {$ptap_bottom - 2.5}]
+set ntap_left [expr {$ptap_left - 2.5}]
+set ntap_right [expr {$ptap_right + 2.5}]
+set block_top [expr {$ntap_top + 1.5}]
+set block_left [expr {$ntap_left - 1.5}]
+
+absolute
+foreach node {0 1 2 3 4} {
+    paint_rect metal1 [expr {$vdd_left_x - 0.2}] [expr {$tap_row_vdd($node) - 0.15}] [expr {$tap_x + $small_in_x}] [expr {$tap_row_vdd($node) + 0.15}]
+    paint_rect metal1 [expr {$vss_left_x - 0.2}] [expr {$tap_row_vss($node) - 0.15}] [expr {$tap_x + $small_in_x}] [expr {$tap_row_vss($node) + 0.15}]
+    via_stack $vdd_left_x $tap_row_vdd($node) 1 2
+    via_stack $vss_left_x $tap_row_vss($node) 1 2
+}
+foreach stage {0 1 2 3 4} {
+    set y $stage_y($stage)
+    foreach {line_y line_end trunk_x} [list $stage_vp_y $starve_end $vp_x $stage_vn_y $starve_end $vn_x \
+                                          $stage_vdd_y $stage_total $vdd_right_x $stage_vss_y $stage_total $vss_right_x] {
+        paint_rect metal1 [expr {$line_end - 0.1}] [expr {$y + $line_y - 0.13}] [expr {$trunk_x + 0.2}] [expr {$y + $line_y + 0.13}]
+        via_stack $trunk_x [expr {$y + $line_y}] 1 2
+    }
+}
+set lowest [expr {$stage_y(2)}]
+set highest [expr {$stage_y(0)}]
+paint_rect metal2 [expr {$vdd_left_x - 0.2}] [expr {$tap_row_vdd(2) - 0.25}] [expr {$vdd_left_x + 0.2}] $ntap_top
+paint_rect metal2 [expr {$vss_left_x - 0.2}] $ptap_bottom [expr {$vss_left_x + 0.2}] [expr {$tap_row_vss(0) + 0.25}]
+paint_rect metal2 [expr {$vp_x - 0.2}] [expr {$lowest + $stage_vp_y - 0.25}] [expr {$vp_x + 0.2}] $block_top
+paint_rect metal2 [expr {$vn_x - 0.2}] [expr {$lowest + $stage_vn_y - 0.25}] [expr {$vn_x + 0.2}] $block_top
+paint_rect metal2 [expr {$vdd_right_x - 0.2}] [expr {$lowest + $stage_vdd_y - 0.25}] [expr {$vdd_right_x + 0.2}] $ntap_top
+paint_rect metal2 [expr {$vss_right_x - 0.2}] $ptap_bottom [expr {$vss_right_x + 0.2}] [expr {$highest + $stage_vss_y + 0.25}]
+
+# supply bars in metal3, the shields ending on the vss bar
+paint_rect metal3 $left_edge [expr {$vdd_bar - 0.2}] $right_edge [expr {$vdd_bar + 0.2}]
+paint_rect metal3 $left_edge [expr {$vss_bar - 0.2}] $right_edge [expr {$vss_bar + 0.2}]
+foreach x [list $vdd_left_x $vdd_right_x] { via_stack $x $vdd_bar 2 3 }
+foreach x [list $vss_left_x $vss_right_x] { via_stack $x $vss_bar 2 3 }
+foreach line {0 2 4 6 8 10} {
+    set x $line_x($line)
+    paint_rect metal4 [expr {$x - 0.15}] [expr {$vss_bar - 0.2}] [expr {$x + 0.15}] $track_top
+    via_stack $x $vss_bar 3 4
+}
+
+# band lines in metal4 over the stages
+foreach gate {band2 band1 band0 bandb2 bandb1 bandb0} {
+    lassign $stage_gate($gate) x gate_y
+    foreach stage {0 1 2 3 4} { via_stack $x [expr {$stage_y($stage) + $gate_y}] 1 4 }
+    paint_rect metal4 [expr {$x - 0.1}] [expr {$lowest + $gate_y - 0.25}] [expr {$x + 0.1}] $block_top
+}
+
+# substrate ring inside, n-well ring outside, each on its own supply
+proc tie_ring {left bottom right top diff contact} {
+    foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.56}] \
+                               $left [expr {$top - 0.56}] $right $top \
+                               $left $bottom [expr {$left + 0.56}] $top \
+                               [expr {$right - 0.56}] $bottom $right $top] {
+        paint_rect $diff $x1 $y1 $x2 $y2
+        paint_rect metal1 [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+        paint_rect $contact [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
+    }
+}
+tie_ring $ptap_left $ptap_bottom $ptap_right $ptap_top psd psc
+tie_ring $ntap_left $ntap_bottom $ntap_right $ntap_top nsd nsc
+foreach {x1 y1 x2 y2} [list $ntap_left $ntap_bottom $ntap_right [expr {$ntap_bottom + 0.56}] \
+                           $ntap_left [expr {$ntap_top - 0.56}] $ntap_right $ntap_top \
+                           $ntap_left $ntap_bottom [expr {$ntap_left + 0.56}] $ntap_top \
+                           [expr {$ntap_right - 0.56}] $ntap_bottom $ntap_right $ntap_top] {
+    paint_rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+}
+foreach x [list $vss_left_x $vss_right_x] { via_stack $x [expr {$ptap_bottom + 0.28}] 1 2 }
+foreach x [list $vdd_left_x $vdd_right_x] { via_stack $x [expr {$ntap_top - 0.28}] 1 2 }
+
+# ports, in the schematic's order
+label_rect vn metal2 [expr {$vn_x - 0.2}] [expr {$block_top - 0.6}] [expr {$vn_x + 0.2}] $block_top
+label_rect vp metal2 [expr {$vp_x - 0.2}] [expr {$block_top - 0.6}] [expr {$vp_x + 0.2}] $block_top
+foreach gate {band2 band1 band0 bandb2 bandb1 bandb0} {
+    set x [lindex $stage_gate($gate) 0]
+    label_rect $gate metal4 [expr {$x - 0.1}] [expr {$block_top - 0.6}] [expr {$x + 0.1}] $block_top
+}
+foreach node {0 1 2 3 4} {
+    set y $out_y($node)
+    absolute
+    paint_rect metal3 $block_left [expr {$y - 0.15}] [expr {$tap_x + $small_in_x - $small_out_x(tap_buf) + 0.15}] [expr {$y + 0.15}]
+    label_rect tap$node metal3 $block_left [expr {$y - 0.15}] [expr {$block_left + 0.6}] [expr {$y + 0.15}]
+}
+label_rect vdd metal3 [expr {$right_edge - 0.6}] [expr {$vdd_bar - 0.2}] $right_edge [expr {$vdd_bar + 0.2}]
+label_rect vss metal3 [expr {$right_edge - 0.6}] [expr {$vss_bar - 0.2}] $right_edge [expr {$vss_bar + 0.2}]
+finish ring
+
 quit -noprompt
