@@ -3,25 +3,25 @@
 # device sizes: cell, device, type, total width and length in um, fingers
 set device_table {
     ring_stage     XM1   pmos  144   0.5   24
-    ring_stage     XM2   pmos  12.6  0.13  12
-    ring_stage     XM3   nmos  4.5   0.13  12
+    ring_stage     XM2   pmos  12.6  0.13  6
+    ring_stage     XM3   nmos  4.5   0.13  6
     ring_stage     XM4   nmos  48    0.5   12
     ring_stage     XM5   pmos  24    0.13  4
     ring_stage     XM6   pmos  24    0.5   4
-    ring_stage     XM7   pmos  2.1   0.13  2
-    ring_stage     XM8   nmos  0.75  0.13  2
+    ring_stage     XM7   pmos  2.1   0.13  1
+    ring_stage     XM8   nmos  0.75  0.13  1
     ring_stage     XM9   nmos  8     0.5   2
     ring_stage     XM10  nmos  8     0.13  2
     ring_stage     XM11  pmos  48    0.13  8
     ring_stage     XM12  pmos  48    0.5   8
-    ring_stage     XM13  pmos  4.2   0.13  4
-    ring_stage     XM14  nmos  1.5   0.13  4
+    ring_stage     XM13  pmos  4.2   0.13  2
+    ring_stage     XM14  nmos  1.5   0.13  2
     ring_stage     XM15  nmos  16    0.5   4
     ring_stage     XM16  nmos  16    0.13  4
     ring_stage     XM17  pmos  96    0.13  16
     ring_stage     XM18  pmos  96    0.5   16
-    ring_stage     XM19  pmos  8.4   0.13  8
-    ring_stage     XM20  nmos  3     0.13  8
+    ring_stage     XM19  pmos  8.4   0.13  4
+    ring_stage     XM20  nmos  3     0.13  4
     ring_stage     XM21  nmos  32    0.5   8
     ring_stage     XM22  nmos  32    0.13  8
     tap_buf        XM1   pmos  1.5   0.13  1
@@ -389,6 +389,10 @@ paint_rect nwell -0.31 [expr {$row_y(2) - $row_width(2) - 0.31}] [expr {$stage_t
 # well and substrate ties beside every inverter, strapped in metal3 to the rails
 foreach column $stage_columns {
     set x [expr {$inverter_x($column) + $inverter_w($column) + 0.32}]
+    if {$column ne $first && $column ne "fast"} {
+        # clear of the band lines' vias at 0.8 and 1.25 um into the column
+        set x [expr {max($x, $column_x($column) + 1.6)}]
+    }
     set centre [expr {$x + 0.18}]
     set top $row_y(2)
     paint_rect nsd $x [expr {$top - $row_width(2)}] [expr {$x + 0.36}] [expr {$top + 0.69}]
@@ -471,7 +475,7 @@ set column_bottom [expr {-4 * $stage_pitch + $stage_bottom}]
 set column_middle [expr {($column_top + $column_bottom) / 2.0}]
 
 # channel lines from the stage outwards: shield, node, shield, ...
-set line_pitch 1.0
+set line_pitch 2.0
 set channel_right -1.5
 for {set line 0} {$line <= 10} {incr line} {
     set line_x($line) [expr {$channel_right - 0.15 - $line * $line_pitch}]
@@ -494,7 +498,7 @@ foreach node {0 1 2 3 4} {
     foreach y [list $out_y($node) $in_y($node)] {
         absolute
         paint_rect metal3 [expr {$tap_x - 0.15}] [expr {$y - 0.15}] [expr {$stage_out_x + 0.15}] [expr {$y + 0.15}]
-        via_stack $x $y 3 4
+        via_stack $x $y 3 5
     }
 
     # a short node runs on towards the middle of the column, to the same length
@@ -506,7 +510,7 @@ foreach node {0 1 2 3 4} {
     } else {
         set top [expr {$top + $extra}]
     }
-    paint_rect metal4 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    paint_rect metal5 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
     set track_top [expr {max($track_top, $top + 0.15)}]
 }
 
@@ -586,8 +590,8 @@ foreach x [list $vdd_left_x $vdd_right_x] { via_stack $x $vdd_bar 2 3 }
 foreach x [list $vss_left_x $vss_right_x] { via_stack $x $vss_bar 2 3 }
 foreach line {0 2 4 6 8 10} {
     set x $line_x($line)
-    paint_rect metal4 [expr {$x - 0.15}] [expr {$vss_bar - 0.2}] [expr {$x + 0.15}] $track_top
-    via_stack $x $vss_bar 3 4
+    paint_rect metal5 [expr {$x - 0.15}] [expr {$vss_bar - 0.2}] [expr {$x + 0.15}] $track_top
+    via_stack $x $vss_bar 3 5
 }
 
 # band lines in metal4 over the stages
