@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .PHONY: all cells test loop signoff sim plots clean
 
-all: cells
+all: cells layout
 
 cells: $(NETLISTS)
 
@@ -49,9 +49,10 @@ logic:
 band-tables: cells
 	$(PYTHON) -m logic.band_tables
 
-.PHONY: layout
+.PHONY: layout ring-plot
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/layout/ring.gds
 
@@ -59,3 +60,9 @@ layout: build/layout/ring.gds
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1 || { tail -20 ring.log; exit 1; }
+
+# picture of the drawn ring, with klayout's python module
+ring-plot: doc/ring_layout.png
+
+doc/ring_layout.png: build/layout/ring.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds ring $@
