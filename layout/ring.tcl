@@ -543,8 +543,10 @@ set vp_x [expr {$stage_total + 1.5}]
 set vn_x [expr {$stage_total + 2.5}]
 set vdd_right_x [expr {$stage_total + 3.5}]
 set vss_right_x [expr {$stage_total + 4.5}]
+set mim_size 30.0
+set mim_left [expr {$vss_right_x + 2.0}]
 set left_edge [expr {$vdd_left_x - 0.2}]
-set right_edge [expr {$vss_right_x + 0.2}]
+set right_edge [expr {$mim_left + $mim_size + 1.2}]
 set vdd_bar [expr {$column_top + 1.2}]
 set vss_bar [expr {$column_bottom - 1.2}]
 set ptap_gap 1.5
@@ -592,6 +594,32 @@ foreach line {0 2 4 6 8 10} {
     set x $line_x($line)
     paint_rect metal5 [expr {$x - 0.15}] [expr {$vss_bar - 0.2}] [expr {$x + 0.15}] $track_top
     via_stack $x $vss_bar 3 5
+}
+
+# MIM decoupling, vp to vdd and vn to vss, each plate reached from its trunk
+proc draw_mim {left bottom size bottom_x top_x} {
+    absolute
+    set right [expr {$left + $size + 1.2}]
+    set top [expr {$bottom + $size + 1.2}]
+    paint_rect metal5 $left $bottom $right $top
+    paint_rect mimcap [expr {$left + 0.6}] [expr {$bottom + 0.6}] [expr {$right - 0.6}] [expr {$top - 0.6}]
+    paint_rect mimcc [expr {$left + 0.8}] [expr {$bottom + 0.8}] [expr {$right - 0.8}] [expr {$top - 0.8}]
+    paint_rect metal5 [expr {$bottom_x - 0.3}] [expr {$bottom + 0.6}] $left [expr {$bottom + 1.4}]
+    via_stack $bottom_x [expr {$bottom + 1.0}] 2 5
+    set y [expr {$top - 2.0}]
+    paint_rect metal6 [expr {$top_x - 0.82}] [expr {$y - 0.82}] [expr {$left + 2.0}] [expr {$y + 0.82}]
+    paint_rect metal5 [expr {$top_x - 0.31}] [expr {$y - 0.31}] [expr {$top_x + 0.31}] [expr {$y + 0.31}]
+    paint_rect via5 [expr {$top_x - 0.31}] [expr {$y - 0.31}] [expr {$top_x + 0.31}] [expr {$y + 0.31}]
+    via_stack $top_x $y 2 5
+}
+set mim_pitch [expr {$mim_size + 1.2 + 2.0}]
+foreach slot {0 1 2 3} net {vp vp vn vn} {
+    set bottom [expr {$column_top - ($slot + 1) * $mim_pitch + 2.0}]
+    if {$net eq "vp"} {
+        draw_mim $mim_left $bottom $mim_size $vdd_right_x $vp_x
+    } else {
+        draw_mim $mim_left $bottom $mim_size $vss_right_x $vn_x
+    }
 }
 
 # band lines in metal4 over the stages

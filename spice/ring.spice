@@ -24,4 +24,10 @@ xdummydiv3 tap3 vdd vss tap_dummy_div
 xdummyout3 tap3 vdd vss tap_dummy_out
 xdummydiv4 tap4 vdd vss tap_dummy_div
 xdummyout4 tap4 vdd vss tap_dummy_out
+
+* bias decoupling, drawn beside the stages (top plate first)
+xcvp0 vp vdd cap_cmim w=30u l=30u
+xcvp1 vp vdd cap_cmim w=30u l=30u
+xcvn0 vn vss cap_cmim w=30u l=30u
+xcvn1 vn vss cap_cmim w=30u l=30u
 .ends ring
