@@ -9,17 +9,17 @@ Every device's type, total width, length and finger count is one line of the tab
 | cell | drawing | size (um) |
 |---|---|---|
 | tap_buf, tap_dummy_div, tap_dummy_out | two inverters from the rails with the input strap on the left, in the same rows in all three cells so that they line up in a tap row | 4.0 (tap_buf) or 3.8 by 8.9 |
-| ring_stage | four columns (band 2, band 0, band 1, fast branch), six rows from the top: pmos band switch, pmos starve, pmos inverter, nmos inverter, nmos starve, nmos band switch | 50.6 by 33.4 |
-| ring | the stages, tap rows, node channel, trunks, MIM decoupling and tie rings | 137.1 by 188.0 |
+| ring_stage | four columns (band 2, band 0, band 1, fast branch), six rows from the top: pmos band switch, pmos starve, pmos inverter, nmos inverter, nmos starve, nmos band switch | 50.6 by 29.4 |
+| ring | the stages, tap rows, node channel, trunks, MIM decoupling and tie rings | 138.4 by 163.2 |
 
-In ring_stage the four inverters sit together (band 2's at the right edge of its column, the others at the left edge of theirs), so the in and out buses span 20 um of inverters rather than the whole stage. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um). LVS merges the fingers, so the widths still match, and each node loses 4.6 fF of gate bars and drain columns. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
+In ring_stage the four inverters sit together (band 2's at the right edge of its column, the others at the left edge of theirs), so the in and out buses span 20 um of inverters rather than the whole stage. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um), and the nmos starve and switch rows with twice the fingers at 2 um. LVS merges the fingers, so the widths still match. The inverters lose 4.6 fF of gate bars and drain columns on each node, and the stage is 4 um lower. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
 
-The ring level places the stages in one column in the order 0, 4, 1, 3, 2, so that no node spans more than two stage pitches. Every node is drawn the same way:
+The ring level places the stages in one column, 0.8 um apart, in the order 0, 4, 1, 3, 2, so that no node spans more than two stage pitches. Every node is drawn the same way:
 
-- the out stub of its stage and the in stub of the next stage, in metal3, each from the stage's pin across the whole channel to the tap buffer's input;
-- a metal5 track in the channel, between two vss shields on a 2 um pitch, drawn to the length of the longest node (a node that spans one pitch runs on towards the middle of the column as an open stub).
+- the out stub of its stage and the in stub of the next stage, in metal3, each from the stage's pin across the channel to the outermost node track;
+- a metal5 track in the channel, between two vss shields on a 2.5 um pitch, drawn to the length of the longest node (a node that spans one pitch runs on towards the middle of the column as an open stub).
 
-Each node's tap buffer sits at the channel's far side on its own stage's out stub, mirrored so that its input faces the channel. The divider load slot and the output load slot follow to the left, and the tap wire runs in metal3 through both slots to the port at the block's edge. The tap0 divider slot and the tap2 output slot stay empty, because those inputs are outside the ring. vp and vn run in metal2 trunks at the right of the stages, and each stage reaches them by its gate line extended the same way. Two 30 by 30 um cap_cmim each decouple vp to vdd and vn to vss. The band lines are metal4 trunks over the stages. A ptap ring on vss and an n-well ring on vdd surround the block, and every port is labelled at the block's edge.
+Each node's tap buffer takes its input at the end of its own stage's out stub, under the channel's outer lines, mirrored so that its input faces the stages. The divider load slot and the output load slot follow to the left, and the tap wire runs in metal3 through both slots to the port at the block's edge. The tap0 divider slot and the tap2 output slot stay empty, because those inputs are outside the ring. vp and vn run in metal2 trunks at the right of the stages, and each stage reaches them by its gate line extended the same way. Two 30 by 30 um cap_cmim each decouple vp to vdd and vn to vss. The band lines are metal4 trunks over the stages. A ptap ring on vss and an n-well ring on vdd surround the block, and every port is labelled at the block's edge.
 
 ## Commands
 
@@ -27,37 +27,36 @@ Each node's tap buffer sits at the channel's far side on its own stage's out stu
 |---|---|---|
 | draw | `make layout` | 2.3 s, 2.2 s for all five cells |
 | match and extract | `signoff extract signoff/ring.toml ring` | 6.4 s, 6.4 s, build/extracted/ring.spice |
-| DRC, LVS and wiring | `signoff run signoff/ring.toml --only drc,lvs,pex -v` | 23 s, 53 s for all five cells |
-| planted fault | `signoff run signoff/ring.toml --only faults -v` | 17 s, 23 s |
+| DRC, LVS, wiring and the planted fault | `signoff run signoff/ring.toml --only drc,lvs,pex,faults -v` | 28 s, 61 s for all five cells |
 | picture | `make ring-plot` | 0.5 s, doc/ring_layout.png |
 
-These were measured at a load average of 2.3 to 3.7 on 8 cores.
+These were measured at a load average of 2.3 to 2.9 on 8 cores.
 
 ## Figures
 
-From `signoff run signoff/ring.toml --only drc,lvs,pex -v`, every cell has no violation in the kit's KLayout deck and matches its schematic. The ring matches spice/ring.spice with 166 devices and 15 ports.
+From `signoff run signoff/ring.toml --only drc,lvs,pex,faults -v`, every cell has no violation in the kit's KLayout deck and matches its schematic. The ring matches spice/ring.spice with 166 devices and 15 ports.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| ring_stage | 1688.9 | 153.1 |
+| ring_stage | 1486.5 | 162.1 |
 | tap_buf | 35.9 | 4.2 |
 | tap_dummy_div | 33.9 | 3.7 |
 | tap_dummy_out | 33.9 | 3.8 |
-| ring | 25765 | 1158 |
+| ring | 22585 | 1170 |
 
 Wiring capacitance of each net, from build/extracted/ring.spice:
 
 | net | wiring (fF) |
 |---|---|
-| node0 to node4 | 27.18 to 27.29 |
-| tap1, tap3, tap4 | 4.81 |
-| tap0 (no divider slot), tap2 (no output slot) | 3.74, 3.73 |
-| vn | 141.4 |
-| vp | 249.2 |
+| node0 to node4 | 25.86 to 26.02 |
+| tap1, tap3, tap4 | 4.86 |
+| tap0 (no divider slot), tap2 (no output slot) | 3.77, 3.77 |
+| vn | 162.5 |
+| vp | 246.7 |
 
-Of a node's 27.3 fF, the stage's out pin carries 8.7 fF and the next stage's in pin 6.4 fF (signoff extract of ring_stage alone), and the rest is the route. Each node couples 3.0 fF to each of its two neighbours in the ring and under 0.1 fF to the other two. doc/notes/ring-node-wiring.md compares this with the schematic's estimate.
+Of a node's 25.9 fF, the stage's out pin carries 8.7 fF and the next stage's in pin 6.4 fF (signoff extract of ring_stage alone), and the rest is the route. Each node couples 2.2 to 2.3 fF to each of its two neighbours in the ring and under 0.1 fF to the other two. doc/notes/ring-node-wiring.md compares this with the schematic's estimate.
 
-The planted fault tests/faults/starving_narrow.patch draws the fast branch's nmos starve device with 11 of its 12 fingers in the stage cell. lvs:ring catches it in every stage (W=48 in the schematic and W=44 in the layout).
+The planted fault tests/faults/starving_narrow.patch draws the fast branch's nmos starve device with 23 of its 24 fingers in the stage cell. lvs:ring catches it in every stage (W=48 in the schematic and W=46 in the layout).
 
 ## Traps
 
