@@ -327,14 +327,17 @@ set stage_total [expr {$x - 1.0}]
 foreach column $stage_columns {
     lassign [lrange $stage_devices($column) 2 3] p n
     set inverter_w($column) [expr {max([device_right ring_stage $p], [device_right ring_stage $n])}]
-    if {$column eq [lindex $stage_columns 0]} {
-        set inverter_x($column) [expr {$column_x($column) + $column_w($column) - $inverter_w($column)}]
-    } else {
-        set inverter_x($column) $column_x($column)
-    }
 }
 set first [lindex $stage_columns 0]
 set last [lindex $stage_columns end]
+
+# inverters packed 1 um apart from the right edge of the first column, each
+# gap holding a tie
+set x [expr {$column_x($first) + $column_w($first) - $inverter_w($first)}]
+foreach column $stage_columns {
+    set inverter_x($column) $x
+    set x [expr {$x + $inverter_w($column) + 1.0}]
+}
 
 start ring_stage
 
@@ -350,6 +353,7 @@ foreach column $stage_columns {
 absolute
 
 # stack straps, drain bus to the next source bus
+set routes 0
 proc strap {x from to} {
     set bottom [expr {min($from, $to) - 0.15}]
     set top [expr {max($from, $to) + 0.15}]
@@ -365,13 +369,29 @@ foreach column $stage_columns {
     }
     set p_drain [expr {$row_y(1) - [snap [expr {$row_width(1) / 2.0}]]}]
     set n_drain [expr {$row_y(4) + [snap [expr {$row_width(4) / 2.0}]]}]
-    strap $xi $p_drain [expr {$row_y(2) + 0.51}]
-    strap $xi $n_drain [expr {$row_y(3) - 0.51}]
-
-    # a starve device narrower than its column reaches the inverter along its drain bus
-    foreach y [list $p_drain $n_drain] {
-        paint_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$xi + 0.15}] [expr {$y + 0.15}]
+    lassign [lrange $stage_devices($column) 1 4] p_starve - - n_starve
+    set p_right [expr {$column_x($column) + [device_right ring_stage $p_starve] - 0.195}]
+    set n_right [expr {$column_x($column) + [device_right ring_stage $n_starve] - 0.195}]
+    if {$xi >= $x && $xi <= min($p_right, $n_right)} {
+        strap $xi $p_drain [expr {$row_y(2) + 0.51}]
+        strap $xi $n_drain [expr {$row_y(3) - 0.51}]
+        continue
     }
+
+    # An inverter away from its starve devices is reached along metal2 below
+    # the pmos drain bus and above the nmos one. The route of a column further
+    # left runs nearer the drain bus, so that no route crosses another's strap.
+    set p_route [expr {$p_drain - 0.9 - $routes * 0.7}]
+    set n_route [expr {$n_drain + 0.6 + $routes * 0.65}]
+    incr routes
+    foreach drain [list $p_drain $n_drain] route [list $p_route $n_route] {
+        set bottom [expr {min($drain, $route) - 0.15}]
+        set top [expr {max($drain, $route) + 0.15}]
+        paint_rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+        paint_rect metal2 [expr {min($x, $xi) - 0.15}] [expr {$route - 0.15}] [expr {max($x, $xi) + 0.15}] [expr {$route + 0.15}]
+    }
+    strap $xi $p_route [expr {$row_y(2) + 0.51}]
+    strap $xi $n_route [expr {$row_y(3) - 0.51}]
 }
 
 # fast branch to the rails, through the empty switch rows
@@ -387,13 +407,11 @@ paint_rect psc 0.07 [expr {$row_y(5) - 0.61}] [expr {$stage_total - 0.07}] [expr
 paint_rect nwell -0.31 [expr {$row_y(2) - $row_width(2) - 0.31}] [expr {$stage_total + 0.31}] [expr {$row_y(0) + 1.0}]
 
 # well and substrate ties beside every inverter, strapped in metal3 to the rails
+set tie_centres {}
 foreach column $stage_columns {
     set x [expr {$inverter_x($column) + $inverter_w($column) + 0.32}]
-    if {$column ne $first && $column ne "fast"} {
-        # clear of the band lines' vias at 0.8 and 1.25 um into the column
-        set x [expr {max($x, $column_x($column) + 1.6)}]
-    }
     set centre [expr {$x + 0.18}]
+    lappend tie_centres $centre
     set top $row_y(2)
     paint_rect nsd $x [expr {$top - $row_width(2)}] [expr {$x + 0.36}] [expr {$top + 0.69}]
     paint_rect nsc [expr {$x + 0.08}] [expr {$top - $row_width(2) + 0.08}] [expr {$x + 0.28}] [expr {$top + 0.61}]
@@ -438,17 +456,33 @@ set stage_in_y [snap [expr {($p_bar + $n_bar) / 2.0}]]
 set stage_out_x [expr {$x0 + 1.05}]
 set stage_out_y $p_drain
 
-# band gates, with the via places of the ring level's band lines
+# first place on a band line's bar for the ring level's via stack, clear of
+# the switch strap, the tie straps and the other band line's via
+proc gate_via {from to others} {
+    global tie_centres
+    for {set x $from} {$x <= $to} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach centre $tie_centres { if {abs($x - $centre) < 0.51} { set clear 0 } }
+        foreach other $others { if {abs($x - $other) < 0.41} { set clear 0 } }
+        if {$clear} { return [snap $x] }
+    }
+    error "no place for a band line's via between $from and $to"
+}
+
+# band gates
 foreach band {0 1 2} {
     set column band$band
     set x $column_x($column)
     lassign $stage_devices($column) switch_p - - - - switch_n
-    set y [expr {$row_y(0) - $row_width(0) - 0.59}]
-    label_rect bandb$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] [expr {$x + [bar_end ring_stage $switch_p]}] [expr {$y + 0.13}]
-    set stage_gate(bandb$band) [list [expr {$x + 1.25}] $y]
     set y [expr {$row_y(5) + $row_width(5) + 0.59}]
-    label_rect band$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] [expr {$x + [bar_end ring_stage $switch_n]}] [expr {$y + 0.13}]
-    set stage_gate(band$band) [list [expr {$x + 0.80}] $y]
+    set end [expr {$x + [bar_end ring_stage $switch_n]}]
+    label_rect band$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] $end [expr {$y + 0.13}]
+    set band_x [gate_via [expr {$x + 0.705}] [expr {$end - 0.15}] {}]
+    set stage_gate(band$band) [list $band_x $y]
+    set y [expr {$row_y(0) - $row_width(0) - 0.59}]
+    set end [expr {$x + [bar_end ring_stage $switch_p]}]
+    label_rect bandb$band metal1 [expr {$x + 0.255}] [expr {$y - 0.13}] $end [expr {$y + 0.13}]
+    set stage_gate(bandb$band) [list [gate_via [expr {$x + 0.705}] [expr {$end - 0.15}] [list $band_x]] $y]
 }
 set stage_top [expr {$row_y(0) + 1.0}]
 set stage_bottom [expr {$row_y(5) - 0.69}]
