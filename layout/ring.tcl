@@ -169,12 +169,14 @@ proc place_mos {cell device x y {tie 0}} {
 }
 
 # vias from metal$from up to metal$to centred at (x, y), with pads of the
-# minimum area on the layers between
-proc via_stack {x y from to} {
+# minimum area on the layers between, upright or lying
+proc via_stack {x y from to {lying 0}} {
     absolute
+    set half_x [expr {$lying ? 0.25 : 0.15}]
+    set half_y [expr {$lying ? 0.15 : 0.25}]
     for {set layer $from} {$layer < $to} {incr layer} {
         if {$layer > $from} {
-            paint_rect metal$layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            paint_rect metal$layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
         }
         paint_rect via$layer [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     }
@@ -282,8 +284,8 @@ foreach cell $small_cells {
 # Ring stage: four starved branches side by side (band 2, band 0, band 1 and
 # the fast one). Rows from the top: pmos band switch, pmos starve, pmos
 # inverter, nmos inverter, nmos starve, nmos band switch. The inverters sit
-# together (band 2's at the right of its column, the others at the left) so
-# that the in and out buses are short.
+# together at the left edge, where the ring level's stubs come in, so that
+# the in and out buses are short.
 set stage_columns {band2 band0 band1 fast}
 array set stage_devices {
     fast  {{} XM1 XM2 XM3 XM4 {}}
@@ -331,9 +333,8 @@ foreach column $stage_columns {
 set first [lindex $stage_columns 0]
 set last [lindex $stage_columns end]
 
-# inverters packed 1 um apart from the right edge of the first column, each
-# gap holding a tie
-set x [expr {$column_x($first) + $column_w($first) - $inverter_w($first)}]
+# inverters packed 1 um apart from the stage's left edge, each gap holding a tie
+set x $column_x($first)
 foreach column $stage_columns {
     set inverter_x($column) $x
     set x [expr {$x + $inverter_w($column) + 1.0}]
@@ -382,7 +383,7 @@ foreach column $stage_columns {
     # the pmos drain bus and above the nmos one. The route of a column further
     # left runs nearer the drain bus, so that no route crosses another's strap.
     set p_route [expr {$p_drain - 0.9 - $routes * 0.7}]
-    set n_route [expr {$n_drain + 0.6 + $routes * 0.65}]
+    set n_route [expr {$n_drain + 0.6 + $routes * 0.51}]
     incr routes
     foreach drain [list $p_drain $n_drain] route [list $p_route $n_route] {
         set bottom [expr {min($drain, $route) - 0.15}]
@@ -423,7 +424,7 @@ foreach column $stage_columns {
     paint_rect psd $x [expr {$bottom - 0.69}] [expr {$x + 0.36}] [expr {$bottom + $row_width(3)}]
     paint_rect psc [expr {$x + 0.08}] [expr {$bottom - 0.61}] [expr {$x + 0.28}] [expr {$bottom + $row_width(3) - 0.08}]
     paint_rect metal1 $x [expr {$bottom - 0.78}] [expr {$x + 0.36}] [expr {$bottom + $row_width(3) - 0.02}]
-    via_stack $centre [expr {$bottom - 0.55}] 1 3
+    via_stack $centre [expr {$bottom - 0.55}] 1 3 1
     paint_rect metal3 [expr {$centre - 0.15}] [expr {$row_y(5) - 0.66}] [expr {$centre + 0.15}] [expr {$bottom - 0.40}]
     via_stack $centre [expr {$row_y(5) - 0.51}] 1 3
 }
