@@ -12,7 +12,7 @@ Every device's type, total width, length and finger count is one line of the tab
 | ring_stage | four columns (band 2, band 0, band 1, fast branch), six rows from the top: pmos band switch, pmos starve, pmos inverter, nmos inverter, nmos starve, nmos band switch | 50.6 by 29.4 |
 | ring | the stages, tap rows, node channel, trunks, MIM decoupling and tie rings | 138.4 by 163.2 |
 
-In ring_stage the four inverters sit together (band 2's at the right edge of its column, the others at the left edge of theirs), so the in and out buses span 20 um of inverters rather than the whole stage. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um), and the nmos starve and switch rows with twice the fingers at 2 um. LVS merges the fingers, so the widths still match. The inverters lose 4.6 fF of gate bars and drain columns on each node, and the stage is 4 um lower. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
+In ring_stage the four inverters sit together at the stage's left edge, where the ring level's stubs come in, 1 um apart with a tie in each gap. The in and out buses then span 10.8 um rather than the whole stage. Band 2's inverter lies under its own starve devices, and each of the other three is reached from its starve devices' drain buses along a metal2 route below the pmos drain bus and above the nmos one. The route of a column further left runs nearer the drain bus, so that no route crosses another's strap. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um), and the nmos starve and switch rows with twice the fingers at 2 um. LVS merges the fingers, so the widths still match. The inverters lose 4.6 fF of gate bars and drain columns on each node, and the stage is 4 um lower. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
 
 The ring level places the stages in one column, 0.8 um apart, in the order 0, 4, 1, 3, 2, so that no node spans more than two stage pitches. Every node is drawn the same way:
 
@@ -38,23 +38,23 @@ From `signoff run signoff/ring.toml --only drc,lvs,pex,faults -v`, every cell ha
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| ring_stage | 1486.5 | 162.1 |
+| ring_stage | 1486.5 | 176.7 |
 | tap_buf | 35.9 | 4.2 |
 | tap_dummy_div | 33.9 | 3.7 |
 | tap_dummy_out | 33.9 | 3.8 |
-| ring | 22585 | 1170 |
+| ring | 22585 | 1232 |
 
 Wiring capacitance of each net, from build/extracted/ring.spice:
 
 | net | wiring (fF) |
 |---|---|
-| node0 to node4 | 25.86 to 26.02 |
+| node0 to node4 | 21.93 to 22.06 |
 | tap1, tap3, tap4 | 4.86 |
 | tap0 (no divider slot), tap2 (no output slot) | 3.77, 3.77 |
-| vn | 162.5 |
-| vp | 246.7 |
+| vn | 164.3 |
+| vp | 247.5 |
 
-Of a node's 25.9 fF, the stage's out pin carries 8.7 fF and the next stage's in pin 6.4 fF (signoff extract of ring_stage alone), and the rest is the route. Each node couples 2.2 to 2.3 fF to each of its two neighbours in the ring and under 0.1 fF to the other two. doc/notes/ring-node-wiring.md compares this with the schematic's estimate.
+Of a node's 22.0 fF, the stage's out pin carries 7.7 fF and the next stage's in pin 5.2 fF (signoff extract of ring_stage alone), and the rest is the route. Each node couples 1.8 to 1.9 fF to each of its two neighbours in the ring and under 0.1 fF to the other two. doc/notes/ring-node-wiring.md compares this with the schematic's estimate.
 
 The planted fault tests/faults/starving_narrow.patch draws the fast branch's nmos starve device with 23 of its 24 fingers in the stage cell. lvs:ring catches it in every stage (W=48 in the schematic and W=46 in the layout).
 
@@ -69,8 +69,9 @@ The planted fault tests/faults/starving_narrow.patch draws the fast branch's nmo
 | The drain pad of a 0.375 um finger is too small for one via. | `Metal1 minimum area < 0.09 (M1.d)` | The pad extends 0.2 um towards the gate bar. |
 | On a 0.3 um finger the drain via sits 0.03 um from the pad's end. | `Metal1 overlap of Via1 < 0.045 in one direction (V1.c1 - M2.c)` | The pad starts 0.15 um below the via's centre. |
 | A one-finger inverter's output strap lies 0.2 um from its input via. | LVS: `4 nets in the layout, 5 in the schematic` in both tap loads | The output strap is at least 0.75 um from the device's edge, with the drain buses extended to it. |
-| A starve device narrower than its column (band 2's nmos, 7.3 um against 14.4 um) ends short of the inverter above it. | LVS: `unmatched nets of the layout: net@(0.84,-24.505)` | The drain bus runs on to the inverter's strap. |
-| A tie beside a narrow inverter lands on the band lines' vias. | LVS: `the ports bandb0 and vdd are shorted` | Ties in the band columns start at least 1.6 um into the column. |
+| A starve device narrower than its column (band 2's nmos, 7.3 um against 14.4 um) ends short of the inverter above it. | LVS: `unmatched nets of the layout: net@(0.84,-24.505)` | An inverter outside its starve device's extent is reached along a metal2 route. |
+| A starve route within 0.2 um of a tie's via pad, in a trial with 3 um pmos fingers, shorted the starved supplies to the rail. | LVS: `in the layout, port vdd also has 2 sg13_lv_pmos source/drain` | Magic's DRC does not flag it, because the shapes merge. The routes must keep clear of the tie pads: the pmos routes sit 1.45 um above them, and the nmos routes are on a 0.51 um pitch under substrate tie pads that lie flat, 0.23 um clear. |
+| A tie beside a narrow inverter lands on the band lines' vias. | LVS: `the ports bandb0 and vdd are shorted` | The band lines' vias are placed by a search along the bar that keeps them 0.51 um from every tie strap. |
 | Magic's via5 includes its metal5 enclosure. | `via5 width < 0.62 (TV1.a + 2 * TV1.c)` | via5 is painted 0.62 um square. |
 | A drawn MIM must be in the schematic, top plate first. | LVS: `cap_cmim: 2 in the layout, 0 in the schematic (parallel ones as one)` | spice/ring.spice holds the four cap_cmim. |
 | The kit's MIM generator names its cell with a random suffix (cap_cmim_PJG3YY). | a different GDS on every build | The MIMs are painted (metal5, mimcap, mimcc) in the ring cell. |

@@ -1,14 +1,14 @@
 # Ring node wiring of the drawn ring
 
-Each node of the drawn ring carries 25.86 to 26.02 fF of wiring (signoff extract of ring, build/extracted/ring.spice, layout), where spice/ring.spice estimated 8 fF a node before the ring was drawn. At 0.5 to 1 % of the ring's frequency for every fF, the 18 fF more take 9 to 18 % off. Band 7 at 0.7 VDD at ss_hot, 774 MHz on the schematic with the estimate, would then fall to about 635 to 704 MHz against its 690 MHz margin row. That is an estimate from the rule of thumb, and the vco bench on the extracted ring gives the figure.
+Each node of the drawn ring carries 21.93 to 22.06 fF of wiring (signoff extract of ring, build/extracted/ring.spice, layout), where spice/ring.spice estimated 8 fF a node before the ring was drawn. At 0.5 to 1 % of the ring's frequency for every fF, the 14 fF more take 7 to 14 % off. Band 7 at 0.7 VDD at ss_hot, 774 MHz on the schematic with the estimate, would then fall to about 666 to 720 MHz against its 690 MHz margin row. That is an estimate from the rule of thumb, and the vco bench on the extracted ring gives the figure.
 
 | part of one node | wiring (fF) |
 |---|---|
-| out pin of the driving stage (drain columns, out buses) | 8.7 |
-| in pin of the next stage (gate bars, in lines) | 6.4 |
-| route (stubs, track between its shields, tap buffer input) | 10.8 |
+| out pin of the driving stage (drain columns, out buses) | 7.7 |
+| in pin of the next stage (gate bars, in lines) | 5.2 |
+| route (stubs, track between its shields, tap buffer input) | 9.1 |
 
-The two pin figures are from signoff extract of ring_stage alone, and they include the 1.25 fF between in and out inside one stage. The five nodes differ by 0.16 fF, and each couples 2.2 to 2.3 fF to each of its ring neighbours.
+The two pin figures are from signoff extract of ring_stage alone, and they include the 1.11 fF between in and out inside one stage. The five nodes differ by 0.13 fF, and each couples 1.8 to 1.9 fF to each of its ring neighbours.
 
 ## Steps
 
@@ -25,10 +25,16 @@ Every figure is the node wiring from signoff extract of ring after `make layout`
 | stages 0.8 um apart instead of 2 um | 26.43 to 26.53 |
 | both stubs end at the outer node track, with the tap buffer's input there | 25.98 to 26.14 |
 | channel pitch 1.5, 2.5, 3.0 and 3.5 um | 26.82 to 26.96, 25.86 to 26.02, 26.04 to 26.21, 26.39 to 26.57 |
+| inverters packed 1 um apart from the right edge of band 2's column, two of them reached along metal2 routes | 23.60 to 23.77 |
+| inverters packed at the stage's left edge, three of them routed | 21.93 to 22.06 |
+| channel pitch 2.0, 3.0 and 3.5 um, with the inverters at the left edge | 22.05 to 22.18, 22.11 to 22.26, 22.46 to 22.61 |
+| pmos starve and switch rows with 3 um fingers, stage 6 um lower and 96 um wide, 25 um MIMs | 21.20 to 21.34 |
 
-Half the inverter fingers took the stage's in pin from 9.69 to 6.43 fF and its out pin from 10.22 to 8.72 fF. Grouping the four inverters had already taken them from 11.69 and 11.96 fF (the stage with its buses across all columns) to 9.69 and 10.22 fF.
+For the stage's own pins, grouping the four inverters under their columns took the in pin from 11.69 fF (the stage with its buses across all columns) to 9.69 fF and the out pin from 11.96 to 10.22 fF, half the inverter fingers to 6.43 and 8.72 fF, and packing the inverters to 5.23 and 7.69 fF.
 
-The 2.5 um pitch is kept. A wider pitch lengthens the stubs by more than it saves on the shields. Removing the shields (29.09 to 29.66 fF on the 1 um metal4 pitch) leaves each node with other nodes as neighbours, which differ from node to node. The track costs about 0.09 fF for each um. With the two short nodes left at their own length, in the layout of the fifth line, they read 24.28 and 24.35 fF against 27.2 fF.
+The 3 um pmos fingers are rejected: they gain 0.7 fF a node but make the stage 52 % larger and leave no room for the 30 um MIMs in the lower column.
+
+The 2.5 um pitch is kept, in both floor plans of the stage. A wider pitch lengthens the stubs by more than it saves on the shields. Removing the shields (29.09 to 29.66 fF on the 1 um metal4 pitch) leaves each node with other nodes as neighbours, which differ from node to node. The track costs about 0.09 fF for each um. With the two short nodes left at their own length, in the layout of the fifth line, they read 24.28 and 24.35 fF against 27.2 fF.
 
 ## Open
 
