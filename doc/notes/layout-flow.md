@@ -12,7 +12,7 @@ Every device's type, total width, length and finger count is one line of the tab
 | ring_stage | four columns (band 2, band 0, band 1, fast branch), six rows from the top: pmos band switch, pmos starve, pmos inverter, nmos inverter, nmos starve, nmos band switch | 50.6 by 29.4 |
 | ring | the stages, tap rows, node channel, trunks, MIM decoupling and tie rings | 138.4 by 163.2 |
 
-In ring_stage the four inverters sit together at the stage's left edge, where the ring level's stubs come in, 1 um apart with a tie in each gap. The in and out buses then span 10.8 um rather than the whole stage. Band 2's inverter lies under its own starve devices, and each of the other three is reached from its starve devices' drain buses along a metal2 route below the pmos drain bus and above the nmos one. The route of a column further left runs nearer the drain bus, so that no route crosses another's strap. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um), and the nmos starve and switch rows with twice the fingers at 2 um. LVS merges the fingers, so the widths still match. The inverters lose 4.6 fF of gate bars and drain columns on each node, and the stage is 4 um lower. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
+In ring_stage the four inverters sit together at the stage's left edge, where the ring level's stubs come in, 1 um apart with a tie in each gap. The in and out buses then span 10.8 um rather than the whole stage. Band 2's inverter lies under its own starve devices, and each of the other three is reached from its starve devices' drain buses along a metal2 route below the pmos drain bus and above the nmos one. The route of a column further left runs nearer the drain bus, so that no route crosses another's strap. The inverters are drawn with half the schematic's fingers at twice the finger width (pmos 2.1 um, nmos 0.75 um), and the nmos starve and switch rows with twice the fingers at 2 um. LVS merges the fingers, so the widths still match. The inverters then carry 4.7 fF less of gate bars and drain columns on each node, and the stage is 4 um lower. A well tie and a substrate tie sit beside every inverter, strapped in metal3 to the rails.
 
 The ring level places the stages in one column, 0.8 um apart, in the order 0, 4, 1, 3, 2, so that no node spans more than two stage pitches. Every node is drawn the same way:
 
@@ -25,12 +25,13 @@ Each node's tap buffer takes its input at the end of its own stage's out stub, u
 
 | step | command | wall time, CPU time |
 |---|---|---|
-| draw | `make layout` | 2.3 s, 2.2 s for all five cells |
+| draw | `make layout` | 2.4 s, 2.4 s for all five cells |
 | match and extract | `signoff extract signoff/ring.toml ring` | 6.4 s, 6.4 s, build/extracted/ring.spice |
-| DRC, LVS, wiring and the planted fault | `signoff run signoff/ring.toml --only drc,lvs,pex,faults -v` | 28 s, 61 s for all five cells |
+| DRC, LVS and wiring | `signoff run signoff/ring.toml --only drc,lvs,pex -v` | 22 s, 55 s for all five cells |
+| the same with the planted fault | `signoff run signoff/ring.toml --only drc,lvs,pex,faults -v` | 30 s, 63 s |
 | picture | `make ring-plot` | 0.5 s, doc/ring_layout.png |
 
-These were measured at a load average of 2.3 to 2.9 on 8 cores.
+These were measured at a load average of 2.0 to 3.2 on 8 cores.
 
 ## Figures
 
