@@ -13,7 +13,7 @@ RING_NAMES := ring $(RING_CELLS)
 
 .PHONY: all cells test loop signoff sim plots clean
 
-all: cells
+all: cells layout
 
 cells: $(NETLISTS) build/schematic/ring.spice
 
@@ -57,3 +57,21 @@ logic:
 # band tables for the logic bench, from the vco bench circuit at both temperature ends of tt and ss
 band-tables: cells
 	$(PYTHON) -m logic.band_tables
+
+.PHONY: layout ring-plot
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/ring.gds
+
+# one run writes every cell of the script, ring last
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1 || { tail -20 ring.log; exit 1; }
+
+# picture of the drawn ring, with klayout's python module
+ring-plot: doc/ring_layout.png
+
+doc/ring_layout.png: build/layout/ring.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds ring $@
