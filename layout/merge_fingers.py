@@ -60,9 +60,12 @@ def merge(text):
             out.append(line)
             continue
 
-        # a transistor is X d g s b model name=value ...
+        # a transistor is X d g s b model name=value ...; other devices (cap_cmim) are kept as they are
         nets = [word for word in words[1:] if "=" not in word]
         values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if nets and not re.search(r"[np]mos$", nets[-1].lower()):
+            out.append(line)
+            continue
         if len(nets) != 5 or not {"w", "l"} <= values.keys():
             raise Garbled(f"not a four-terminal device with w and l: {line}")
         if values.get("m", "1") != "1":

@@ -65,6 +65,12 @@ def test_other_length_width_gate_or_model_stays_apart():
                      "a vdd b vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
 
 
+def test_other_devices_are_kept():
+    text = merge_fingers.merge(netlist("X0 vdd a cap_cmim l=30u w=30u", "X1 a g b vss sg13_lv_nmos w=1u l=0.13u"))
+    assert "X0 vdd a cap_cmim l=30u w=30u" in text
+    assert len([line for line in text.splitlines() if line.startswith("XM")]) == 1
+
+
 def test_continuation_lines_are_read():
     found = devices(merge_fingers.merge(netlist("X0 a g b vss sg13_lv_nmos", "+ w=1u l=0.13u")))
     assert found[("a", "g", "b", "vss", "sg13_lv_nmos")]["w"] == "1u"
@@ -72,6 +78,7 @@ def test_continuation_lines_are_read():
 
 @pytest.mark.parametrize("body", [
     "X0 a g vss sg13_lv_nmos w=1u l=0.13u",
+    "X0 a g b c vss sg13_lv_pmos w=1u l=0.13u",
     "X0 a g b vss sg13_lv_nmos w=1u",
     "X0 a g b vss sg13_lv_nmos w=1x l=0.13u",
     "X0 a g b vss sg13_lv_nmos w=1u l=0.13u m=2",
