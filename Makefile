@@ -13,7 +13,7 @@ RING_NAMES := ring $(RING_CELLS)
 
 .PHONY: all cells test loop signoff sim plots clean
 
-all: cells layout
+all: cells layout extracted
 
 cells: $(NETLISTS) build/schematic/ring.spice
 
@@ -58,7 +58,7 @@ logic:
 band-tables: cells
 	$(PYTHON) -m logic.band_tables
 
-.PHONY: layout ring-plot
+.PHONY: layout ring-plot extracted
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -69,6 +69,17 @@ layout: build/layout/ring.gds
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > ring.log 2>&1 || { tail -20 ring.log; exit 1; }
+
+# Magic's extraction of each drawn cell, with every transistor's fingers as one multiplied device
+DRAWN := ring $(RING_CELLS)
+extracted: $(patsubst %,build/extracted/%.merged.spice,$(DRAWN))
+
+# signoff extract refuses a configuration whose extracted netlist does not exist yet, so it reads a copy without it
+build/extracted/%.merged.spice: build/layout/ring.gds signoff/ring.toml layout/merge_fingers.py
+	@mkdir -p build/extracted
+	grep -v '^extracted *=' signoff/ring.toml > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # picture of the drawn ring, with klayout's python module
 ring-plot: doc/ring_layout.png

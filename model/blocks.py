@@ -222,14 +222,30 @@ def oscillator(band, vctrl, idle_pump=True):
     ])
 
 
-def ring_gate_load(band):
-    """Five ring stages held still, three with their input low and two high, as the ring's gate load on vn and vp."""
+def ring_decoupling(netlist_text):
+    """The ring level's MIM capacitors from vn and vp to the rails, as lines for a deck without the ring."""
+    text = netlist_text if re.search(r"(?im)^\.subckt\s+ring\s", netlist_text) else levels("")
+    found = re.search(r"(?ims)^\.subckt\s+ring\s+(.*?)^\.ends", text)
+    if not found:
+        raise RunFailed("no ring subcircuit to take the decoupling of vn and vp from")
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() == "cap_cmim" \
+                and {words[1].lower(), words[2].lower()} <= {"vn", "vp", "vdd", "vss"}:
+            lines.append(" ".join([f"xring_{words[0]}", *words[1:]]))
+    return "\n".join(lines)
+
+
+def ring_gate_load(band, netlist_text):
+    """Five ring stages held still, three with their input low and two high, and the ring's decoupling of vn and vp."""
     # stages held alike are identical, so each group is one instance with m, which this ngspice applies to every
     # device inside it
     return "\n".join([
         band_sources(band),
         "xload_low vss load_low vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=3",
         "xload_high vdd load_high vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=2",
+        ring_decoupling(netlist_text),
     ])
 
 
@@ -481,7 +497,7 @@ def detector_run(corner, point, cycles=5, skip=1):
         trim_sources(),
         "xbias vctrl bias_en vn vp vdd vss bias",
         "* the oscillating ring would set the time step; its gate load is taken from stages held still",
-        ring_gate_load(point.band),
+        ring_gate_load(point.band, corner.netlist.read_text()),
         WIRES,
         f"vref ref_source 0 {source}",
         "rref ref_source ref 50",

@@ -432,9 +432,36 @@ def test_band_points_must_rise_in_vctrl():
         blocks.ring_table_control(1.2, (0.3, 0.5, 0.4))
 
 
+EXTRACTED_RING = """.subckt ring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd vss
+XM1 node1 node0 xstage0_sp vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 m=6
+X276 vp vdd cap_cmim l=30u w=30u
+X423 vn vss cap_cmim l=20u w=20u
+X500 node0 vss cap_cmim l=5u w=5u
+C1 vn vss 1.2e-13
+.ends ring
+"""
+
+
 def test_ring_gate_load_holds_five_stages():
-    lines = [line.split() for line in blocks.ring_gate_load(3).split("\n") if "ring_stage" in line]
+    lines = [line.split() for line in blocks.ring_gate_load(3, EXTRACTED_RING).split("\n") if "ring_stage" in line]
     assert [(line[1], line[-1]) for line in lines] == [("vss", "m=3"), ("vdd", "m=2")]
+
+
+def test_ring_decoupling_from_the_extracted_ring():
+    lines = blocks.ring_decoupling(EXTRACTED_RING).split("\n")
+    assert lines == ["xring_X276 vp vdd cap_cmim l=30u w=30u", "xring_X423 vn vss cap_cmim l=20u w=20u"]
+
+
+def test_ring_decoupling_from_the_schematic_ring():
+    lines = blocks.ring_decoupling(".subckt ring_stage in out vdd vss\n.ends\n").split("\n")
+    assert len(lines) == 4 and all("cap_cmim" in line for line in lines)
+    assert sorted(line.split()[1] for line in lines) == ["vn", "vn", "vp", "vp"]
+
+
+def test_ring_decoupling_needs_a_ring(monkeypatch):
+    monkeypatch.setattr(blocks, "levels", lambda netlist_text: ".subckt mmd clk fb vdd vss\n.ends\n")
+    with pytest.raises(RunFailed):
+        blocks.ring_decoupling("")
 
 
 def test_edge_jitter_of_kt_over_c():

@@ -548,6 +548,7 @@ def gate_load(band, vdd):
         "* five ring stages held still, as the gate load on vn and vp, three with their input low and two high",
         "xgate_low vss gate_low vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=3",
         "xgate_high vdd gate_high vn vp band2 band1 band0 bandb2 bandb1 bandb0 vdd vss ring_stage m=2",
+        blocks.ring_decoupling(Path(setting("NETLIST")).read_text()),
         "cw_vn vn vss 30f", "cw_vp vp vss 30f",
     ])
 
