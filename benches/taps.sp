@@ -1,0 +1,188 @@
+taps bench: tap spacing of the ring alone at band 0 and band 7, vctrl at VDD/2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.include ../build/cells/ring_stage.spice
+.include ../build/cells/tap_buf.spice
+.include ../build/cells/tap_dummy_div.spice
+.include ../build/cells/tap_dummy_out.spice
+.include ../spice/ring.spice
+
+.param b2=0 b1=0 b0=0
+
+* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 11.41 and
+* 11.43 uA, ss_hot 9.01 and 8.99 uA, ff_cold 14.32 and 14.38 uA), picked by the
+* corner's supply because the corners differ in it
+.param ileg_n={vdd < 1.17 ? 9.01u : (vdd > 1.23 ? 14.32u : 11.41u)}
+.param ileg_p={vdd < 1.17 ? 8.99u : (vdd > 1.23 ? 14.38u : 11.43u)}
+
+* supplies
+vsup vdd 0 {vdd}
+
+* band code
+vb2 band2 0 {b2*vdd}
+vb1 band1 0 {b1*vdd}
+vb0 band0 0 {b0*vdd}
+vbb2 bandb2 0 {(1-b2)*vdd}
+vbb1 bandb1 0 {(1-b1)*vdd}
+vbb0 bandb0 0 {(1-b0)*vdd}
+
+* leg bias
+* each line comes from a unit-leg replica whose drain an ideal amplifier holds
+* 0.1 V from its rail, as the bias holds its own and the ring holds sn and sp;
+* the amplifier's output stays between the rails, since unbounded it lets the
+* operating point latch with the replica off, and the 1 uF holds it at its
+* operating point, so the lines are stiff
+iln vdd dn {ileg_n}
+xrn dn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+cdn dn 0 1u
+bvn vn 0 v = {vdd} / 2 * (1 + tanh(1000 * (v(dn) - 0.1)))
+ilp dp 0 {ileg_p}
+xrp dp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+cdp dp 0 1u
+bvp vp 0 v = {vdd} / 2 * (1 + tanh(1000 * (v(dp) - {vdd} + 0.1)))
+
+* ring alone
+xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
+
+* divider and output buffer inputs
+xdiv tap0 vdd 0 tap_dummy_div
+xout tap2 vdd 0 tap_dummy_out
+
+* an unbalanced start so the ring does not sit at its metastable point
+.ic v(xring.node0)=0
+
+.control
+set num_threads=1
+let supply = @vsup[dc]
+let vh = 0.5 * supply
+let failures = 0
+let period = vector(2)
+let spacing = vector(10)
+
+* the ten tap edges of a cycle in ring order, from a tap0 rise; edge e is on
+* tap e mod 5, rising for even e, and tap k's rise is the edge rise_edge[k]
+let rise_edge = vector(5)
+let rise_edge[0] = 0
+let rise_edge[1] = 6
+let rise_edge[2] = 2
+let rise_edge[3] = 8
+let rise_edge[4] = 4
+
+* an uneven spacing left by the start decays by about 15 % a cycle at
+* band 0, so the spacing settles within 0.01 point by the 24th cycle; the
+* bench averages cycles 25 to 28, an even count because the step leaves a
+* two-cycle pattern; each run lasts 29.5 times a bound on the period of the
+* extracted ring at its slowest corner (0.45 of the speed that the vco bench
+* gave at ss_hot with wire estimates, 3.02 and 1.54 ns), with 20 and 8 ps steps
+let settle = 24
+let cycles = 4
+let point = 0
+while point < 2
+  let band = 7 * point
+  let bit = point
+  alterparam b2 = $&bit
+  alterparam b1 = $&bit
+  alterparam b0 = $&bit
+  reset
+  let bound = 7n
+  let tstep = 20p
+  if band = 7
+    let bound = 3.5n
+    let tstep = 8p
+  end
+  let length = (settle + cycles + 1.5) * bound
+  tran $&tstep $&length
+
+  let first = -1
+  let last = -1
+  let from_rise = settle + 1
+  let to_rise = settle + cycles + 1
+  meas tran first when v(tap0)=$&vh rise=$&from_rise
+  meas tran last when v(tap0)=$&vh rise=$&to_rise
+  if first < 0 or last < 0
+    let failures = failures + 1
+    let cycle_time = 1
+  else
+    let cycle_time = (last - first) / cycles
+  end
+  let period[point] = cycle_time
+
+  * every cycle's chain must close on the next tap0 rise within a
+  * twentieth of the period, or its edges are not in ring order
+  let delays = vector(10) * 0
+  let cycle = 0
+  while cycle < cycles
+    let which = from_rise + cycle
+    let edges = vector(11) * 0 - 1
+    let mark = -1
+    meas tran mark when v(tap0)=$&vh rise=$&which
+    let edges[0] = mark
+    let e = 1
+    while e < 11
+      let tap = e - 5 * floor(e / 5)
+      let start = edges[e - 1]
+      let mark = -1
+      if start > 0
+        if e - 2 * floor(e / 2) = 0
+          meas tran mark when v(tap$&tap)=$&vh rise=1 td=$&start
+        else
+          meas tran mark when v(tap$&tap)=$&vh fall=1 td=$&start
+        end
+      end
+      let edges[e] = mark
+      let e = e + 1
+    end
+    let next = -1
+    let which = which + 1
+    meas tran next when v(tap0)=$&vh rise=$&which
+    if vecmin(edges) < 0 or next < 0
+      let failures = failures + 1
+    else
+      if abs(edges[10] - next) > 0.05 * cycle_time
+        let failures = failures + 1
+      end
+      let e = 0
+      while e < 10
+        let delays[e] = delays[e] + (edges[e + 1] - edges[e]) / cycles
+        let e = e + 1
+      end
+    end
+    let cycle = cycle + 1
+  end
+
+  * tap k rise against tap k+1 fall
+  let k = 0
+  while k < 5
+    let e = rise_edge[k]
+    let spacing[5 * point + k] = 100 * abs(delays[e] - cycle_time / 10) / cycle_time
+    let k = k + 1
+  end
+  destroy all
+  let point = point + 1
+end
+
+if failures > 0
+  echo "tap edges not found or out of ring order"
+end
+
+* a run with a missing or misplaced edge prints no spacing, so the row fails
+let point = 0
+while point < 2
+  let band = 7 * point
+  let period_ps = period[point] * 1e12
+  echo band = $&band
+  if failures = 0
+    echo period_ps = $&period_ps
+    let k = 0
+    while k < 5
+      let spacing_error_pct = spacing[5 * point + k]
+      echo spacing_error_pct = $&spacing_error_pct
+      let k = k + 1
+    end
+  end
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,54 @@
+# Taps bench
+
+The taps bench (benches/taps.sp) runs the ring level alone, with the divider input on tap0 and the output buffer input on tap2 as in the vco bench, at band 0 and band 7. The bias cell is not simulated. Each leg line comes from a unit-leg replica (8u/0.5u NMOS, 24u/0.5u PMOS) fed with the unit-leg current that the bias dc bench gives at vctrl = VDD/2 at the corner, and an ideal amplifier holds the replica's drain 0.1 V from its rail, where the bias holds its own replicas and the ring holds sn and sp. The lines are therefore stiff.
+
+| corner | NMOS unit leg | PMOS unit leg |
+|---|---|---|
+| tt | 11.41 uA | 11.43 uA |
+| ss_hot | 9.01 uA | 8.99 uA |
+| ff_cold | 14.32 uA | 14.38 uA |
+
+The deck picks the row by the corner's supply. In a hand run at tt, band 7, the ring ran at 956.8 ps with the bias cell on its lines and at 963.2 ps with the bench's lines, with vn at 0.3243 and 0.3244 V and vp at 0.7814 and 0.7813 V.
+
+## Measurement
+
+The ten tap edges of a cycle are taken in ring order from a tap0 rise: tap0 rising, tap1 falling, tap2 rising and so on to the next tap0 rise. For each tap the interval from its rising edge to the next tap's falling edge is averaged over cycles 25 to 28, and the bench prints its departure from a tenth of the period as a share of the period, five figures for each band, together with the band's period. A cycle whose edges are not all found, or whose chain does not close on the next tap0 rise within a twentieth of the period, voids the spacing figures of the whole run.
+
+In a ring of identical stages the five figures are equal, and the signed departure is also the offset of each tap's duty cycle from 50 %, because a tap is high for three rising-to-falling intervals and two falling-to-rising ones.
+
+Each run lasts 29.5 times a bound on the period (7 ns at band 0 and 3.5 ns at band 7, 0.45 of the speed that the vco bench gave at ss_hot with wire estimates), so that the extracted ring still reaches its 29th rise. The step is 20 ps at band 0 and 8 ps at band 7.
+
+## Settling
+
+Band 7 settles within 0.002 point by the 5th cycle at tt and ss_hot. At band 0 an uneven spacing left by the start decays slowly. At tt the five pairs spread over 0.46 point at cycle 8 and 0.02 point from cycle 24 on. At ff_cold the spread was still 0.065 point at cycle 25 and 0.043 at cycle 61, a pattern that moves slowly from pair to pair, and a start with the five ring nodes on a uniform sine pattern did not reduce it. The row takes the largest pair, so at ff_cold band 0 the bench reads up to about 0.04 point above the mean of the five pairs.
+
+The 20 ps step at band 0 reads about 0.013 point high at tt and 0.02 point high at ff_cold against 5 and 10 ps runs. Both residual errors therefore make the reading higher.
+
+The figures above come from hand runs of the bench's netlist with one cycle printed at a time, on the schematic.
+
+## Results
+
+signoff sim of the taps bench on the schematic (a configuration of kind analog with the locked signoff/ring.limits.toml, ring from spice/ring.spice with no layout):
+
+| corner | band 0 period | band 0 spacing error | band 7 period | band 7 spacing error | wall time | CPU time | load average |
+|---|---|---|---|---|---|---|---|
+| tt | 2030.2 ps | 0.547 to 0.550 % | 963.2 ps | 0.060 % | 175 s | 175 s | 2.5 to 2.9 |
+| ss_hot | 2497.2 ps | 0.843 to 0.845 % | 1240.3 ps | 1.168 to 1.169 % | 166 s | 162 s | 2.2 to 3.8 |
+| ff_cold | 1569.5 ps | 0.923 to 0.985 % | 682.8 ps | 0.328 to 0.330 % | 184 s | 181 s | 1.9 to 2.8 |
+
+Band 7 at ss_hot misses the 1 % of the tap_spacing row. Every departure is negative, so the interval from a tap's rise to the next tap's fall is the short one, and each tap's duty cycle sits below 50 % by the same amount.
+
+## Cause and mending
+
+The tap buffer's input cell (1.5u/0.3u) switches near 0.55 VDD to centre the output duty cycle (doc note outbuf-duty-path). A rising ring node reaches it late and a falling one early, and its weak NMOS makes the tap's rising edge slow, so every rising-to-falling tap interval is shortened (doc note ring-edge-balance).
+
+Hand runs at ss_hot, band 7, with the tap buffer changed in a copy of the netlist (the cells are unchanged):
+
+| tap_buf change | band 7 at ss_hot | band 7 at tt |
+|---|---|---|
+| none | -1.169 % | -0.060 % |
+| input NMOS 0.3u to 0.6u | +4.39 % | not run |
+| second-stage PMOS 2.4u to 3.2u | -0.49 % | +0.74 % |
+| second-stage PMOS 2.4u to 4.8u | +0.52 % | not run |
+
+The input cell's threshold moves the taps far more than is needed. The second stage's PMOS at 3.2u moves every figure by about +0.7 point, which would put the six bench figures between about -0.5 and +0.75 %, so a PMOS near 3.0u centres them best. Because the output buffer inverts, the same change lowers the duty cycle at clk_out by about as much, which is the direction that the duty misses at ss_hot need, but the duty bench has not been run with it.
