@@ -20,9 +20,9 @@ Each run lasts 29.5 times a bound on the period (7 ns at band 0 and 3.5 ns at ba
 
 ## Settling
 
-Band 7 settles within 0.002 point by the 5th cycle at tt and ss_hot. At band 0 an uneven spacing left by the start decays slowly. At tt the five pairs spread over 0.46 point at cycle 8 and 0.02 point from cycle 24 on. At ff_cold the spread was still 0.065 point at cycle 25 and 0.043 at cycle 61, a pattern that moves slowly from pair to pair, and a start with the five ring nodes on a uniform sine pattern did not reduce it. The row takes the largest pair, so at ff_cold band 0 the bench reads up to about 0.04 point above the mean of the five pairs.
+Band 7 settles within 0.002 point by the 5th cycle at tt and ss_hot. At band 0 an uneven spacing left by the start decays slowly. At tt the five pairs spread over 0.46 point at cycle 8 and 0.02 point from cycle 24 on. At ff_cold the spread was still 0.065 point at cycle 25 and 0.043 at cycle 61, a pattern that moves slowly from pair to pair, and a start with the five ring nodes on a uniform sine pattern did not reduce it. In a run of 125 cycles at a 10 ps step the five pairs came within 0.013 point of each other only from cycle 80, at -0.92 %. Waiting that long would take 85 bounds of 7 ns, so the bench keeps its 24 cycles, and at ff_cold band 0 it reads the largest pair up to about 0.04 point above the mean of the five.
 
-The 20 ps step at band 0 reads about 0.013 point high at tt and 0.02 point high at ff_cold against 5 and 10 ps runs. Both residual errors therefore make the reading higher.
+The 20 ps step at band 0 reads about 0.013 point high at tt and 0.02 point high at ff_cold against 5 and 10 ps runs. Both residual errors therefore make the reading higher, and at ff_cold band 0 the bench's 0.985 % stands against a settled -0.92 %.
 
 The figures above come from hand runs of the bench's netlist with one cycle printed at a time, on the schematic.
 
@@ -42,13 +42,13 @@ Band 7 at ss_hot misses the 1 % of the tap_spacing row. Every departure is negat
 
 The tap buffer's input cell (1.5u/0.3u) switches near 0.55 VDD to centre the output duty cycle (doc note outbuf-duty-path). A rising ring node reaches it late and a falling one early, and its weak NMOS makes the tap's rising edge slow, so every rising-to-falling tap interval is shortened (doc note ring-edge-balance).
 
-Hand runs at ss_hot, band 7, with the tap buffer changed in a copy of the netlist (the cells are unchanged):
+Hand runs of the bench's netlist with the tap buffer changed in a copy of the netlist (the cells are unchanged) gave these signed departures, the largest of the five pairs at band 0:
 
-| tap_buf change | band 7 at ss_hot | band 7 at tt |
-|---|---|---|
-| none | -1.169 % | -0.060 % |
-| input NMOS 0.3u to 0.6u | +4.39 % | not run |
-| second-stage PMOS 2.4u to 3.2u | -0.49 % | +0.74 % |
-| second-stage PMOS 2.4u to 4.8u | +0.52 % | not run |
+| tap_buf change | band 7, ss_hot | band 7, tt | band 0, tt | band 0, ff_cold |
+|---|---|---|---|---|
+| none | -1.169 % | -0.060 % | -0.55 % | -0.98 % |
+| input NMOS 0.3u to 0.6u | +4.39 % | not run | not run | not run |
+| second-stage PMOS 2.4u to 3.2u | -0.49 % | +0.74 % | -0.02 % | -0.45 % |
+| second-stage PMOS 2.4u to 4.8u | +0.52 % | not run | not run | not run |
 
-The input cell's threshold moves the taps far more than is needed. The second stage's PMOS at 3.2u moves every figure by about +0.7 point, which would put the six bench figures between about -0.5 and +0.75 %, so a PMOS near 3.0u centres them best. Because the output buffer inverts, the same change lowers the duty cycle at clk_out by about as much, which is the direction that the duty misses at ss_hot need, but the duty bench has not been run with it.
+The input cell's threshold moves the taps far more than is needed. The second stage's PMOS at 3.2u moves every figure by +0.54 to +0.8 point and keeps all four within 1 %, and a PMOS near 3.0u would centre them best. Band 0 at ss_hot and band 7 at ff_cold were not run with the change. Because the output buffer inverts, the same change lowers the duty cycle at clk_out by about as much, which is the direction that the duty misses at ss_hot need, but the duty bench has not been run with it.
