@@ -70,13 +70,13 @@ let rise_edge[2] = 2
 let rise_edge[3] = 8
 let rise_edge[4] = 4
 
-* an uneven spacing left by the start decays by about 15 % a cycle at
-* band 0, so the spacing settles within 0.01 point by the 24th cycle; the
-* bench averages cycles 25 to 28, an even count because the step leaves a
-* two-cycle pattern; each run lasts 29.5 times a bound on the period of the
+* an uneven spacing left by the start decays slowly at band 0 (to 0.02 point
+* by cycle 24 at tt, 0.065 at ff_cold) and is gone by cycle 5 at band 7; the
+* bench averages 4 cycles, an even count because the step leaves a two-cycle
+* pattern, after 24 cycles at band 0 and 10 at band 7; each run lasts to 1.5
+* bounds on the period after its last cycle, the bound being that of the
 * extracted ring at its slowest corner (0.45 of the speed that the vco bench
-* gave at ss_hot with wire estimates, 3.02 and 1.54 ns), with 20 and 8 ps steps
-let settle = 24
+* gave at ss_hot with wire estimates, 3.02 and 1.54 ns)
 let cycles = 4
 let point = 0
 while point < 2
@@ -86,9 +86,11 @@ while point < 2
   alterparam b1 = $&bit
   alterparam b0 = $&bit
   reset
+  let settle = 24
   let bound = 7n
   let tstep = 20p
   if band = 7
+    let settle = 10
     let bound = 3.5n
     let tstep = 8p
   end

@@ -12,15 +12,15 @@ The deck picks the row by the corner's supply. In a hand run at tt, band 7, the 
 
 ## Measurement
 
-The ten tap edges of a cycle are taken in ring order from a tap0 rise: tap0 rising, tap1 falling, tap2 rising and so on to the next tap0 rise. For each tap the interval from its rising edge to the next tap's falling edge is averaged over cycles 25 to 28, and the bench prints its departure from a tenth of the period as a share of the period, five figures for each band, together with the band's period. A cycle whose edges are not all found, or whose chain does not close on the next tap0 rise within a twentieth of the period, voids the spacing figures of the whole run.
+The ten tap edges of a cycle are taken in ring order from a tap0 rise: tap0 rising, tap1 falling, tap2 rising and so on to the next tap0 rise. For each tap the interval from its rising edge to the next tap's falling edge is averaged over four cycles (25 to 28 at band 0, 11 to 14 at band 7), and the bench prints its departure from a tenth of the period as a share of the period, five figures for each band, together with the band's period. A cycle whose edges are not all found, or whose chain does not close on the next tap0 rise within a twentieth of the period, voids the spacing figures of the whole run.
 
 In a ring of identical stages the five figures are equal, and the signed departure is also the offset of each tap's duty cycle from 50 %, because a tap is high for three rising-to-falling intervals and two falling-to-rising ones.
 
-Each run lasts 29.5 times a bound on the period (7 ns at band 0 and 3.5 ns at band 7, 0.45 of the speed that the vco bench gave at ss_hot with wire estimates), so that the extracted ring still reaches its 29th rise. The step is 20 ps at band 0 and 8 ps at band 7.
+Each run ends 1.5 bounds on the period after its last measured cycle, the bound being 7 ns at band 0 and 3.5 ns at band 7 (0.45 of the speed that the vco bench gave at ss_hot with wire estimates), so that the extracted ring still reaches its last rise. The step is 20 ps at band 0 and 8 ps at band 7.
 
 ## Settling
 
-Band 7 settles within 0.002 point by the 5th cycle at tt and ss_hot. At band 0 an uneven spacing left by the start decays slowly. At tt the five pairs spread over 0.46 point at cycle 8 and 0.02 point from cycle 24 on. At ff_cold the spread was still 0.065 point at cycle 25 and 0.043 at cycle 61, a pattern that moves slowly from pair to pair, and a start with the five ring nodes on a uniform sine pattern did not reduce it. In a run of 125 cycles at a 10 ps step the five pairs came within 0.013 point of each other only from cycle 80, at -0.92 %. Waiting that long would take 85 bounds of 7 ns, so the bench keeps its 24 cycles, and at ff_cold band 0 it reads the largest pair up to about 0.04 point above the mean of the five.
+Band 7 settles within 0.002 point by the 5th cycle at tt and ss_hot, so its run is averaged from cycle 11. At band 0 an uneven spacing left by the start decays slowly. At tt the five pairs spread over 0.46 point at cycle 8 and 0.02 point from cycle 24 on. At ff_cold the spread was still 0.065 point at cycle 25 and 0.043 at cycle 61, a pattern that moves slowly from pair to pair, and a start with the five ring nodes on a uniform sine pattern did not reduce it. In a run of 125 cycles at a 10 ps step the five pairs came within 0.013 point of each other only from cycle 80, at -0.92 %. Waiting that long would take 85 bounds of 7 ns, so the bench keeps its 24 cycles, and at ff_cold band 0 it reads the largest pair up to about 0.04 point above the mean of the five.
 
 The 20 ps step at band 0 reads about 0.013 point high at tt and 0.02 point high at ff_cold against 5 and 10 ps runs. Both residual errors therefore make the reading higher, and at ff_cold band 0 the bench's 0.985 % stands against a settled -0.92 %.
 
@@ -32,9 +32,11 @@ signoff sim of the taps bench on the schematic (a configuration of kind analog w
 
 | corner | band 0 period | band 0 spacing error | band 7 period | band 7 spacing error | wall time | CPU time | load average |
 |---|---|---|---|---|---|---|---|
-| tt | 2030.2 ps | 0.547 to 0.550 % | 963.2 ps | 0.060 % | 175 s | 175 s | 2.5 to 2.9 |
-| ss_hot | 2497.2 ps | 0.843 to 0.845 % | 1240.3 ps | 1.168 to 1.169 % | 166 s | 162 s | 2.2 to 3.8 |
-| ff_cold | 1569.5 ps | 0.923 to 0.985 % | 682.8 ps | 0.328 to 0.330 % | 184 s | 181 s | 1.9 to 2.8 |
+| tt | 2030.2 ps | 0.547 to 0.550 % | 963.2 ps | 0.059 to 0.060 % | 130 s | 129 s | 2.3 to 2.5 |
+| ss_hot | 2497.2 ps | 0.843 to 0.845 % | 1240.3 ps | 1.169 % | 129 s | 128 s | 2.5 to 3.2 |
+| ff_cold | 1569.5 ps | 0.923 to 0.985 % | 682.8 ps | 0.329 to 0.331 % | 125 s | 125 s | 2.4 to 3.2 |
+
+Averaging band 7 from cycle 11 in place of cycle 25 moved its figures by at most 0.002 point at every corner and cut the CPU time from 175, 162 and 181 s (tt, ss_hot, ff_cold, same command, load average 1.9 to 3.8).
 
 Band 7 at ss_hot misses the 1 % of the tap_spacing row. Every departure is negative, so the interval from a tap's rise to the next tap's fall is the short one, and each tap's duty cycle sits below 50 % by the same amount.
 
