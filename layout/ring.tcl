@@ -5,25 +5,25 @@ set device_table {
     ring_stage     XM1   pmos  144   0.5   24
     ring_stage     XM2   pmos  12.6  0.13  6
     ring_stage     XM3   nmos  4.5   0.13  6
-    ring_stage     XM4   nmos  48    0.5   24
+    ring_stage     XM4   nmos  48    0.5   12
     ring_stage     XM5   pmos  24    0.13  4
     ring_stage     XM6   pmos  24    0.5   4
     ring_stage     XM7   pmos  2.1   0.13  1
     ring_stage     XM8   nmos  0.75  0.13  1
-    ring_stage     XM9   nmos  8     0.5   4
-    ring_stage     XM10  nmos  8     0.13  4
+    ring_stage     XM9   nmos  8     0.5   2
+    ring_stage     XM10  nmos  8     0.13  2
     ring_stage     XM11  pmos  48    0.13  8
     ring_stage     XM12  pmos  48    0.5   8
     ring_stage     XM13  pmos  4.2   0.13  2
     ring_stage     XM14  nmos  1.5   0.13  2
-    ring_stage     XM15  nmos  16    0.5   8
-    ring_stage     XM16  nmos  16    0.13  8
+    ring_stage     XM15  nmos  16    0.5   4
+    ring_stage     XM16  nmos  16    0.13  4
     ring_stage     XM17  pmos  96    0.13  16
     ring_stage     XM18  pmos  96    0.5   16
     ring_stage     XM19  pmos  8.4   0.13  4
     ring_stage     XM20  nmos  3     0.13  4
-    ring_stage     XM21  nmos  32    0.5   16
-    ring_stage     XM22  nmos  32    0.13  16
+    ring_stage     XM21  nmos  32    0.5   8
+    ring_stage     XM22  nmos  32    0.13  8
     tap_buf        XM1   pmos  1.5   0.13  1
     tap_buf        XM2   nmos  0.3   0.13  1
     tap_buf        XM3   pmos  2.4   0.13  2
