@@ -305,9 +305,14 @@ def test_tuning_table_runs_the_lock_side_first(frequency, order):
     assert set(runs) == set(FRACTIONS)
 
 
-def test_gate_load_holds_five_stages():
-    lines = [line for line in loop_bench.gate_load(3, 1.2).split("\n") if line.endswith(("ring_stage m=3", "ring_stage m=2"))]
+def test_gate_load_holds_five_stages_and_the_ring_decoupling(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vn vp vdd vss\nX7 vp vdd cap_cmim l=30u w=30u\nX8 vn vss cap_cmim l=30u w=30u\n.ends ring\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    load = loop_bench.gate_load(3, 1.2).split("\n")
+    lines = [line for line in load if line.endswith(("ring_stage m=3", "ring_stage m=2"))]
     assert [line.split()[1] for line in lines] == ["vss", "vdd"]
+    assert "xring_X7 vp vdd cap_cmim l=30u w=30u" in load and "xring_X8 vn vss cap_cmim l=30u w=30u" in load
     assert "xload clk_out vdd vss clock_pin m=8" in loop_bench.SERIALIZER_LOAD
 
 
