@@ -6,10 +6,12 @@ S {}
 E {}
 T {input cell} -60 -220 0 0 0.3 0.3 {}
 T {driver} 260 -220 0 0 0.3 0.3 {}
-T {P over N of the input cell puts its
-threshold near 0.55 VDD, where the
-slow ring edges cross, so the tap adds
-no duty offset there.} -60 200 0 0 0.2 0.2 {}
+T {P over N of the input cell sets its
+threshold just above VDD/2; the NMOS
+width is the one that holds each tap's
+rise to the next tap's fall within 1 %
+of a tenth of the period at both band
+ends on the extracted ring.} -60 200 0 0 0.2 0.2 {}
 N -200 -160 20 -160 {lab=vdd}
 N 20 -160 320 -160 {lab=vdd}
 N -200 160 20 160 {lab=vss}
@@ -39,7 +41,7 @@ C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -60 0 1 {name=l3 lab=vdd}

@@ -25,7 +25,7 @@ set device_table {
     ring_stage     XM21  nmos  32    0.5   8
     ring_stage     XM22  nmos  32    0.13  8
     tap_buf        XM1   pmos  1.5   0.13  1
-    tap_buf        XM2   nmos  0.3   0.13  1
+    tap_buf        XM2   nmos  0.35  0.13  1
     tap_buf        XM3   pmos  2.4   0.13  2
     tap_buf        XM4   nmos  1     0.13  2
     tap_dummy_div  XM1   pmos  1     0.13  1
