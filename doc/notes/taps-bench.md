@@ -54,3 +54,22 @@ Hand runs of the bench's netlist with the tap buffer changed in a copy of the ne
 | second-stage PMOS 2.4u to 4.8u | +0.52 % | not run | not run | not run |
 
 The input cell's threshold moves the taps far more than is needed. The second stage's PMOS at 3.2u moves every figure by +0.54 to +0.8 point and keeps all four within 1 %, and a PMOS near 3.0u would centre them best. Band 0 at ss_hot and band 7 at ff_cold were not run with the change. Because the output buffer inverts, the same change lowers the duty cycle at clk_out by about as much, which is the direction that the duty misses at ss_hot need, but the duty bench has not been run with it.
+
+## On the extracted ring
+
+With the drawn ring extracted (signoff sim of the taps bench in signoff/ring.toml, nmos starve devices in 4 um fingers, input NMOS 0.3u) the departures grew to 1.30 to 1.44 % at band 0 and 0.85 to 1.10 % at band 7 at tt, 1.74 to 1.89 % and 2.08 to 2.35 % at ss_hot, and 1.50 to 1.64 % and 0.26 to 0.52 % at ff_cold, every one negative. The drawn ring's wiring loads its nodes by 22 fF each, which slows the ring's edges at the input cell.
+
+Hand runs of the bench's netlist with the tap buffer's devices changed in a copy of the extracted netlist gave the largest of the five pairs in each case (signed where the sign is known from the trend):
+
+| input NMOS | second-stage PMOS | tt band 0 | tt band 7 | ss_hot band 0 | ss_hot band 7 | ff_cold band 0 | ff_cold band 7 |
+|---|---|---|---|---|---|---|---|
+| 0.3u | 2.4u | -1.44 | -1.10 | -1.89 | -2.35 | -1.64 | -0.52 |
+| 0.3u | 3.2u | not run | not run | -1.47 | -1.69 | not run | not run |
+| 0.3u | 4.0u | not run | not run | -1.16 | -1.21 | not run | not run |
+| 0.34u | 2.4u | not run | not run | not run | not run | -1.09 | +0.70 |
+| 0.35u | 2.4u | -0.66 | +0.38 | -0.94 | -0.89 | -0.95 | +0.93 |
+| 0.36u | 2.4u | -0.53 | +0.60 | -0.77 | +0.63 | -0.82 | +1.15 |
+| 0.38u | 2.4u | -0.25 | +1.03 | -0.44 | +0.12 | -0.56 | +1.58 |
+| 0.4u | 2.4u | +0.14 | +1.43 | +0.13 | +0.58 | -0.31 | +1.99 |
+
+The input NMOS moves band 7 about twice as far as band 0, so band 7 crosses zero first, and at ff_cold the two bands end up about 2 points apart. 0.35u is the one width that holds all six within 1 %, so tap_buf's input NMOS is now 0.35u. The margin is small at ff_cold band 0 and band 7 and at ss_hot band 0 (0.94 to 0.95 %), and the bench reads ff_cold band 0 a few hundredths of a point high (see Settling).
