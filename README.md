@@ -146,14 +146,22 @@ The logic's self-checking bench (cocotb on Verilator around the plant model) and
 with `make logic`, and `make band-tables` remakes the band tables in tests/cases from the ring in the tree.
 One bench at one corner runs with `make sim BENCH=vco CORNER=ss_hot`.
 
-These need the kit under `PDK_ROOT` (default /opt/pdk), ngspice, xschem, Verilator, Icarus Verilog, Yosys
-and the Python packages in requirements.txt.
+The ring is drawn by layout/ring.tcl, a Magic script that `make layout` runs into build/layout. `make
+extracted` has `signoff extract` write Magic's netlist of each drawn cell and layout/merge_fingers.py write
+each transistor's fingers as one device with m, the netlist that both configurations simulate (doc note
+ring-extracted-netlist). `make ring-plot` draws doc/ring_layout.png.
+
+These need the kit under `PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Verilator, Icarus Verilog,
+Yosys and the Python packages in requirements.txt, and the plot of the layout needs KLayout's Python module
+(`PYTHON_EXE`).
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs the
 benches of signoff/txpll.toml at the corners of the locked limits and holds each figure to the
-specification. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends
+specification, with the ring and its cells simulated as extracted from their layout. signoff/ring.toml
+holds the drawn ring to zero DRC errors in the kit's deck, an LVS match and the tap spacing of the taps
+bench. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends
 SIGNOFF OPEN, and signoff/pending lists every row, part and fault that is not met or not built, each with
 its reason. CI (.ci/run) builds the netlists, runs the tests and `signoff run` on every configuration in
 signoff/, and prints signoff/pending.
@@ -163,6 +171,7 @@ signoff/, and prints signoff/pending.
 | folder | content |
 |---|---|
 | cells/ | xschem leaf cells, netlisted by `make cells` into build/cells |
+| layout/ | the Magic script that draws the ring, the finger merge of its extracted netlist and the layout plot |
 | spice/ | hand-written levels: ring, mmd and txpll |
 | benches/ | ngspice benches, and the behavioural loop that fixed the design point |
 | txpll/ | the closed-loop bench, the measurement code and the plot script |
@@ -170,5 +179,5 @@ signoff/, and prints signoff/pending.
 | rtl/ | the control logic in SystemVerilog |
 | tb/, logic/ | the logic's cocotb bench and reset test, and the Python that builds and runs them |
 | tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review, design notes and plots |
