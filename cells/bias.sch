@@ -72,11 +72,11 @@ C {lab_pin.sym} 1780 200 0 0 {name=l42 lab=gx}
 C {lab_pin.sym} 1820 170 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 200 0 0 {name=l44 lab=vdd}
 T {three leg units, wide so it stays saturated with 0.3*VDD at 125 C} 1840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=R2 w=0.5u l=98.9u model=rsil body=vss spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=R2 w=0.5u l=107.5u model=rsil body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=x}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=xm}
 T {R_s/3 with R2B, about 30 % rsil so the leg current falls by about 0.1 %/K} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R2B w=1u l=36.8u model=rppd body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R2B w=1u l=40u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 520 370 0 0 {name=l47 lab=xm}
 C {lab_pin.sym} 520 430 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=M13 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -226,11 +226,11 @@ C {lab_pin.sym} 220 1430 0 0 {name=l147 lab=xf}
 C {lab_pin.sym} 180 1400 0 0 {name=l148 lab=gf}
 C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l150 lab=vdd}
-C {sg13g2_pr/rsil.sym} 520 1400 0 0 {name=R7 w=0.5u l=98.9u model=rsil body=vss spiceprefix=X b=17 m=1}
+C {sg13g2_pr/rsil.sym} 520 1400 0 0 {name=R7 w=0.5u l=107.5u model=rsil body=vss spiceprefix=X b=17 m=1}
 C {lab_pin.sym} 520 1370 0 0 {name=l151 lab=xf}
 C {lab_pin.sym} 520 1430 0 0 {name=l152 lab=xfm}
 T {3 R2 of the same mix with R7B, so the fixed part adds VDD/6 over R_s} 560 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1400 0 0 {name=R7B w=1u l=36.46u model=rppd body=vss spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rppd.sym} 840 1400 0 0 {name=R7B w=1u l=39.63u model=rppd body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 840 1370 0 0 {name=l153 lab=xfm}
 C {lab_pin.sym} 840 1430 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=M25 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
