@@ -571,3 +571,78 @@ model and the logic were built. Each was run in the bench named in the last colu
        numpy's AVX-512 kernels), so the time-out was the likely cause; the failing item was not printed.
      - The logic bench has 30 minutes.
      - The logic bench's run time that .ci/run prints (544 s in the CI run of 7f2e231); doc/notes/logic-bench-time-out.md.
+
+Faults found while drawing the ring
+-----------------------------------
+
+These were found while the ring was drawn by layout/ring.tcl and its extracted netlist was put into every
+bench that holds the ring. Each figure names the run that gave it; "extracted" is the netlist of the drawn
+ring as make extracted writes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D21
+     - serious
+     - Magic writes each finger of a transistor as a device of its own, 786 for the ring's 162, so a vco
+       bench on extracted stages ran for over 20 minutes against about 5. Writing the fingers as one device
+       with ng, as the schematic does, ran the ring at 1009 MHz against 816 MHz for the separate fingers
+       (band 7, VDD/2, tt, hand runs), because the kit's model divides the outer fringe capacitance by ng
+       (3.87 against 5.48 fF of gate capacitance for 12 fingers of 0.375 µm).
+     - layout/merge_fingers.py writes the fingers as one device with m and each finger's mean junction
+       areas, which gives the separate fingers' current and capacitances exactly (815.69 MHz in 17 s
+       against 89 s).
+     - tests/test_merge_fingers.py, which simulates merged against separate fingers on the kit's models;
+       signoff's lvs and pex of the merged netlist in both configurations.
+   * - D22
+     - serious
+     - The first drawing put the nmos starve and switch devices in 2 µm fingers, while the bias replicas
+       that set the leg current are in 4 µm fingers. An 8 µm nmos at l = 0.5 µm carries 6.7 to 8.1 % less
+       in four fingers than in two at the same gate voltage (hand run at tt), so the ring's nmos legs would
+       have run about 7 % below the pmos legs.
+     - The nmos starve and switch devices are drawn in 4 µm fingers again (node wiring 22.4 to 22.5 fF
+       against 21.9 to 22.1 fF).
+     - Not covered by a test: lvs holds the total width of merged fingers, not the finger width. The
+       schematic now gives the drawn finger counts (doc/notes/ring-leg-finger-width.md).
+   * - D23
+     - major
+     - On the extracted ring every tap's rise came early against the next tap's fall: 1.30 to 1.44 % of the
+       period at tt, 1.74 to 2.35 % at ss_hot and 0.26 to 1.64 % at ff_cold (taps bench), against 1 %.
+     - The tap input cell's nmos is 0.35 µm instead of 0.3 µm, which lowers its threshold. Hand runs of the
+       taps bench gave 0.14 to 0.95 % at the three corners; signoff sim at ff_cold gave 0.69 to 0.95 %.
+     - The row tap_spacing of signoff/ring.toml at every corner (doc/notes/taps-bench.md).
+   * - D24
+     - serious
+     - The extracted ring ran band 0 at 0.3·VDD at 423.8 MHz at ff_cold, against the 400 MHz that vco_fmin
+       allows, so the model found no band for N = 8 there (vco and model benches). The schematic with 8 fF
+       wire estimates had given 364.6 MHz: the extracted devices carry the drawn junction areas and the
+       kit's post-layout overlap, and the 22 fF of drawn wiring on a node slows band 0 by only 8 % at
+       ff_cold and band 7 not at all (ratio printed by the vco bench).
+     - The leg current is 20 % lower (R_s 1.25 times longer, same mix), and the pump's sources and sinks are
+       1.45 times wider, so α is 1.10 at trim code 4 (cp bench at tt). Band 0 at 0.3·VDD gave 366.9 MHz at
+       ff_cold and band 7 at 0.7·VDD 708.5 MHz at ss_hot (vco bench).
+     - The rows vco_fmin, vco_fmax and the model's bandwidth rows on the extracted ring at every corner. The
+       project's margin row vco_fmax_margin (750 MHz at ss_hot) is missed and listed in signoff/pending.
+   * - D25
+     - major
+     - The fitted fixed part of the extracted ring's period grows as the leg current falls: 746 to 777 ps at
+       ss_hot at the first leg current, 925 to 1013 ps at the present one (vco bench). s at the 600 MHz lock
+       point at ss_hot fell to 0.445, so ring_share (0.5) and ring_share_spread (0.625) are missed and the
+       loop bandwidth follows s down there.
+     - Still open. α is re-centred on the extracted ring so that the bandwidth rows keep their margin; a
+       ring with a smaller fixed delay is not designed yet.
+     - The rows ring_share and ring_share_spread (signoff/pending) and bw_min at ss_hot.
+   * - D26
+     - major
+     - The drawn ring decouples vn and vp to their rails with four 30 by 30 µm MIMs, but the model's
+       detector runs and the loop's settling run load the bias lines with still stages only, so their bias
+       pole would have left the MIMs out.
+     - Those runs take the ring's MIM lines from the netlist they are given, extracted or schematic.
+     - tests/test_model.py and tests/test_loop_bench.py; the bias bench runs the whole extracted ring
+       (vctrl_bandwidth 38.4 to 42.7 MHz at ss_hot).
