@@ -35,3 +35,17 @@ With the bias at commit 98661b9 the duty bench (ring, tap buffers, divider on ta
 | ff_cold | 51.55 and 51.62 % | 50.13 and 50.68 % |
 
 The full run of 20 samples at each corner was not made on this bias. At ss_hot the first tries stopped their coarse runs before twelve cycles (band 0 at 246 MHz, band 7 at 774 MHz), so those runs were lengthened to 60 and 24 ns.
+
+## On the extracted ring
+
+With the ring extracted, the tap input cell's nmos at 0.35u and the leg current 20 % lower (commit 083ae4e), the duty bench at ss_hot (signoff sim, 20 mismatch samples) gave 50.06 to 54.56 %, and 4 of its 40 figures were above 53 %: samples 13, 16 and 20 at band 7 (53.83, 53.47 and 54.56 %) and sample 20 at band 0 (54.24 %). The figures spread with a sigma of 1.05 point about a mean near 51.7 %, so centring the mean alone would leave the largest sample near 53 %. Before, on the schematic, 8 of the 20 samples missed at ss_hot (53.06 to 54.08 %).
+
+Hand runs of two of those samples with the output buffer's first nmos widened in a copy of the netlist:
+
+| first nmos | sample 20, band 0 | sample 20, band 7 | sample 4, band 0 | sample 4, band 7 |
+|---|---|---|---|---|
+| 0.5u | 54.24 % | 54.56 % | 50.51 % | 50.06 % |
+| 0.6u | 53.89 % | 53.51 % | 50.18 % | 48.98 % |
+| 0.7u | 53.63 % | 52.67 % | 49.92 % | 48.19 % |
+
+The first stage moves band 7 about three times as far as band 0, so it cannot bring sample 20's band 0 inside 53 % without taking band 7 of other samples towards 47 %, and tt and ff_cold were not run with it. It was not kept. The spread comes from the mismatch of the minimum-size devices that slice the edge (the tap input cell is 1.5u/0.35u at 0.13 um), so the next attempt is a larger input cell and output buffer first stage, whose extra load on the ring node must then be paid for in the range and the tap spacing.
