@@ -134,7 +134,7 @@ C {lab_pin.sym} 1620 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=vpg}
 C {lab_pin.sym} 1620 430 0 0 {name=l75 lab=su}
 C {lab_pin.sym} 1620 400 0 0 {name=l76 lab=vdd}
-T {base, 12 of the 16 equal fingers at code 4, sized so alpha is about 1.48 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
+T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 1.47 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=7.12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=pg2}

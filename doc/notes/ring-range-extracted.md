@@ -10,7 +10,8 @@ The leg current was lowered through R_s, with its rsil and rppd parts lengthened
 | 1.15 | 1.03 | 387.2 MHz | 739.8 MHz | 0.48 to 0.64 | not run | not run |
 | 1.25 | 1.10 | 366.9 MHz | 708.5 MHz | 0.45 to 0.61 | 1.27 to 1.85 MHz | 1.88 to 2.44 MHz |
 | 1.25 | 1.35 | as above | as above | as above | 1.56 to 2.31 MHz | 2.25 to 2.97 MHz |
+| 1.25 | 1.47 | as above | as above | as above | 1.71 to 2.55 MHz | 2.43 to 3.25 MHz |
 
-The figures come from signoff sim of the vco, cp and model benches at the corner named. The fitted fixed part of the period rises as the leg current falls (746 to 777 ps at ss_hot at the former current, 925 to 1013 ps at 1.25 R_s), so s at the 600 MHz lock point at ss_hot fell from 0.54 to 0.45 and the bandwidth at ss_hot fell further than Icp alone would give. R_s at 1.25 times keeps vco_fmin at ff_cold with 8 % margin and vco_fmax at ss_hot with 18 %, and α was then raised until the bandwidth sat between its limits at both corners. The project's rows vco_fmax_margin, ring_share and ring_share_spread are missed and listed in signoff/pending.
+The figures come from signoff sim of the vco, cp and model benches at the corner named. The fitted fixed part of the period rises as the leg current falls (746 to 777 ps at ss_hot at the former current, 925 to 1013 ps at 1.25 R_s), so s at the 600 MHz lock point at ss_hot fell from 0.54 to 0.45 and the bandwidth at ss_hot fell further than Icp alone would give. R_s at 1.25 times keeps vco_fmin at ff_cold with 8 % margin and vco_fmax at ss_hot with 18 %, and α was then raised to 1.47, where the bandwidth keeps 14 % above bw_min at ss_hot and 19 % below bw_max at ff_cold, and peaking fell to 0.82 to 1.08 dB at ss_hot and 1.08 to 1.32 dB at ff_cold (model bench). The project's rows vco_fmax_margin, ring_share and ring_share_spread are missed and listed in signoff/pending.
 
 A base slice of five units instead of six would slow band 0 by about a sixth while band 7 loses about a thirteenth, so the leg current could stay at its former value with s near 0.54 at ss_hot. It changes the band plan of the architecture and the drawn stage, and was not made.
