@@ -624,9 +624,10 @@ ring as make extracted writes it.
        wire estimates had given 364.6 MHz: the extracted devices carry the drawn junction areas and the
        kit's post-layout overlap, and the 22 fF of drawn wiring on a node slows band 0 by only 8 % at
        ff_cold and band 7 not at all (ratio printed by the vco bench).
-     - The leg current is 20 % lower (R_s 1.25 times longer, same mix), and the pump's sources and sinks are
-       1.45 times wider, so α is 1.10 at trim code 4 (cp bench at tt). Band 0 at 0.3·VDD gave 366.9 MHz at
-       ff_cold and band 7 at 0.7·VDD 708.5 MHz at ss_hot (vco bench).
+     - The leg current is 20 % lower (R_s 1.25 times longer, same mix). Band 0 at 0.3·VDD gave 366.9 MHz at
+       ff_cold and band 7 at 0.7·VDD 708.5 MHz at ss_hot (vco bench). The pump's sources and sinks are 2.0
+       times wider, so α is 1.47 at trim code 4 (cp bench at tt), and the bandwidth is 1.71 to 2.55 MHz at
+       ss_hot and 2.43 to 3.25 MHz at ff_cold (model bench; doc/notes/ring-range-extracted.md).
      - The rows vco_fmin, vco_fmax and the model's bandwidth rows on the extracted ring at every corner. The
        project's margin row vco_fmax_margin (750 MHz at ss_hot) is missed and listed in signoff/pending.
    * - D25
