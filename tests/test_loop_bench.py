@@ -345,3 +345,11 @@ def test_release_in_table_hands_its_start_to_the_first_run(monkeypatch):
     started = threading.Event()
     loop_bench.release_in_table(None, 1.2, 3, partial, Future(), 400e-12, started)
     assert calls == [started]
+
+
+def test_transistor_runs_start_the_ring_with_a_pull_not_an_ic():
+    body = loop_bench.transistor_body(7, "vref ref 0 0\n", 1.0, 0.51, 0.52, 1.14).split("\n")
+    kicks = [line for line in body if line.startswith("ikick xdut.xring.node0 0 pwl(0 0 ")]
+    assert len(kicks) == 1
+    ics = [line for line in body if line.startswith(".ic")]
+    assert ics == [".ic v(xdut.vctrl)=0.51000 v(xdut.xloop.vc1)=0.52000"]

@@ -756,7 +756,10 @@ def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
         "xdut ref clk_out fb lockwin band2 band1 band0 trim2 trim1 trim0 ndiv3 ndiv2 ndiv1 ndiv0",
         "+ preset_en sel1 sel0 loop_en bias_en vdd vss txpll",
         "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
-        f".ic v(xdut.xring.node0)=0 v(xdut.vctrl)={v_ctrl:.5f} v(xdut.xloop.vc1)={v_c1:.5f}",
+        "* a 100 fC pull on node0 just after the start sets the ring's phase alike in every run; an .ic there left",
+        "* the extracted loop at ss_hot with no operating point, and its transient search never ended",
+        "ikick xdut.xring.node0 0 pwl(0 0 1p 4m 26p 4m 27p 0)",
+        f".ic v(xdut.vctrl)={v_ctrl:.5f} v(xdut.xloop.vc1)={v_c1:.5f}",
     ])
 
 
