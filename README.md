@@ -9,7 +9,7 @@ Every starving leg of the ring carries one leg current, which the bias block mak
 with the fixed part taken from a resistor string across VDD. R_s is a series mix of rsil and rppd (about
 29 % rsil), so the leg current falls by about 0.10 %/K and cancels part of the ring's own speed-up when hot.
 The replicas of the unit leg hold their drains at VDD/12 and 11·VDD/12, where the ring's source nodes sit.
-The pump's sources sit on the ring's own vn and vp, so the pump current is α·I_leg (α = 0.78 at trim code 4),
+The pump's sources sit on the ring's own vn and vp, so the pump current is α·I_leg (α = 1.47 at trim code 4),
 and Icp·Kvco/N is α·s·f_ref/R_s, where s is the share of the ring's period that the leg current sets. The
 filter's zero resistor is the same rsil and rppd mix, so R/R_s holds over temperature.
 
@@ -18,6 +18,13 @@ minimum-length switching pair (PMOS 2.8 times the NMOS) with its own starving le
 slice is switched off at the rail side of its legs. Every ring node drives the next stage and one tap
 buffer, and every tap carries one divider-input and one outbuf-input replica, with the real input in place
 of its replica on the two used taps (divider on tap0, outbuf on tap2).
+
+The ring is drawn by a Magic script (layout/ring.tcl, doc/ring_layout.png): the five stages stand in one
+column in the order 0, 4, 1, 3, 2, so that every node, the return included, is two stubs and one metal5 track
+of the same length between vss shields, and each node carries 22.4 to 22.5 fF of wiring. Each tap buffer
+and its two load slots are placed alike on every node, vn and vp run in matched trunks decoupled by four
+30 by 30 µm MIMs, and ptap and n-well rings surround the block (138 by 183 µm). Every bench that holds the
+ring simulates it as extracted from that drawing.
 
 ```
 ref ─► refbuf ─► pfd ──up/dn──► cp ──► vctrl ──► lf (rsil+rppd R, cmim C1, C2)
