@@ -647,3 +647,14 @@ ring as make extracted writes it.
      - Those runs take the ring's MIM lines from the netlist they are given, extracted or schematic.
      - tests/test_model.py and tests/test_loop_bench.py; the bias bench runs the whole extracted ring
        (vctrl_bandwidth 38.4 to 42.7 MHz at ss_hot).
+   * - D27
+     - serious
+     - The loop bench's transistor runs started the ring with an .ic of 0 V on node0. On the extracted loop at
+       ss_hot their first operating point failed gmin and source stepping, and ngspice's transient operating
+       point had not ended after 40 minutes, so the CI run of 0b543ef was stopped before the loop bench at
+       ss_hot could time out.
+     - The runs start from the operating point without that .ic, which source stepping finds in 32 s, and a
+       100 fC pull on node0 just after the start sets the ring going from the same phase in the probe and
+       the transistor run.
+     - tests/test_loop_bench.py, and the loop bench's transistor runs at every corner
+       (doc/notes/loop-transistor-start.md).
