@@ -44,58 +44,58 @@ simulations that its own bench makes, and gives the bandwidth, peaking, jitter, 
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with the kit's junction areas and estimated
-wire loads) or from the phase-domain model fitted to schematic block runs; nothing is extracted yet. All of
-them come from one CI run (`.ci/run` on a fresh clone of commit 7f2e231 with an empty HOME, 76 minutes on
-8 cores), which ended SIGNOFF OPEN.
+The ring and its cells are simulated as extracted from their drawing (Magic, capacitance only, with each
+transistor's fingers written as one device with m); every other block is its schematic, and the model is
+fitted to those runs. All figures come from one CI run (`.ci/run` on a fresh clone of commit fcda400 with an
+empty HOME, 78 minutes on 8 cores). signoff/ring.toml ended SIGNOFF PASS; signoff/txpll.toml ended SIGNOFF FAIL, because the planted fault band_legs_swapped could no longer be caught (below). The README at commit 4dda583 gives the schematic figures of the
+CI run of 7f2e231 for comparison.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 292.9 | 246.0 | 364.6 | vco bench | met |
-| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 975.6 | 774.2 | 1303 | vco bench | met |
-| band_overlap | at least 10 % | 73.8 to 81.6 | 76.3 to 84.3 | 63.7 to 66.8 | vco bench | met |
-| duty, 20 mismatch samples | 47 to 53 % | 49.52 to 52.65 | 49.71 to 54.08 | 49.48 to 52.47 | duty bench | missed at ss_hot (pending) |
-| duty_stretch | 48.5 to 51.5 % | as above | as above | as above | duty bench | missed (stretch) |
-| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.07 to 2.36 | 1.76 to 2.22 | 2.17 to 2.54 | model bench | met |
-| peaking | at most 2 dB | 1.07 to 1.17 | 0.89 to 1.05 | 1.28 to 1.44 | model bench | met |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 31.3 | 40.8 | 27.7 | model bench | missed (pending) |
-| spur | at most -35 dBc | -63.0 to -60.8 | -77.5 to -73.7 | -82.1 to -69.7 | model bench | met |
-| lock_time, from reset | at most 20 µs | 11.6 to 11.8 | 12.2 to 12.5 | 10.4 to 13.8 | model bench with the compiled logic | met |
-| lock and lock_tt | locked | 1 | 1 | 1 | loop bench | met |
-| phase_error (static, whole transistor loop) | ±100 ps | 2.79 | 1.61 | 0.82 | loop bench | met, with an open item |
-| power | at most 14 mW | 2.02 | 1.60 | 2.57 | loop bench | met |
-| agree_phase_step | at most 20 % | 4.57 | 5.71 | 15.36 | loop bench against the model | met |
-| agree_freq_step | at most 20 % | 12.70 | 11.41 | 9.95 | loop bench against the model | met |
+| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 274.5 | 215.9 | 366.9 | vco bench | met |
+| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 945 | 708.5 | 1396 | vco bench | met |
+| band_overlap | at least 10 % | 55.7 to 64.6 | 63.6 to 72.5 | 39.7 to 54.6 | vco bench | met |
+| tap_spacing (signoff/ring.toml) | at most 1 % | 0.14 to 0.67 | 0.64 to 0.94 | 0.69 to 0.95 | taps bench | met |
+| duty, 20 mismatch samples | 47 to 53 % | 48.84 to 54.24 | 50.06 to 54.56 | 48.28 to 54.75 | duty bench | missed (pending) |
+| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 1.90 to 2.81 | 1.71 to 2.55 | 2.43 to 3.25 | model bench | met |
+| peaking | at most 2 dB | 0.95 to 1.25 | 0.82 to 1.08 | 1.08 to 1.32 | model bench | met |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 26.3 | 30.5 | 21.4 | model bench | missed (pending) |
+| spur | at most -35 dBc | -62.7 to -61.0 | -80.0 to -72.1 | -74.0 to -66.2 | model bench | met |
+| lock_time, from reset | at most 20 µs | 11.48 to 11.62 | 11.86 to 12.14 | 10.54 to 14.24 | model bench with the compiled logic | met |
+| lock | locked | 1 | 1 | 1 | loop bench | met |
+| phase_error (static, whole transistor loop) | ±100 ps | -1.85 | -10.61 | 15.26 | loop bench | met |
+| power | at most 14 mW | 1.75 | 1.47 | 2.28 | loop bench | met |
+| agree_phase_step | at most 20 % | 23.37 | 6.12 | 4.05 | loop bench against the model | missed at tt (pending) |
+| agree_freq_step | at most 20 % | 7.26 | 6.87 | 12.65 | loop bench against the model | met |
 | logic_bench | no failed check | 4 of 955 | | | logic bench | missed (pending) |
 | logic_reset | no unknown output | 0 | | | logic bench | met |
 | flow_route, flow_setup, flow_hold | | | | | logic flow | not built (pending) |
 
-The static phase error is the zero of a line fitted to each settled cycle's filter charge against its phase
-error, because the settled transistor run starts 0.2 to 0.5 % off frequency. The mean of its last four
-cycles reads 71.8, 69.5 and 298.5 ps at tt, ss_hot and ff_cold. In the previous CI run (01b273c) the zero lay
-16, 31 and 107 ps below the smallest error that the fitted cycles reached, so it is an extrapolation at every corner
-(doc/notes/loop-settled-phase-error.md, and loop_phase_error in signoff/pending). The jitter estimate splits
-as follows (model bench, ps rms): bias lines 29.2, 38.5 and 22.1, ring 10.4, 12.7 and 16.5, pump and filter
-3.8, 4.9 and 2.8, divider and detector under 0.1 (a kT/C estimate only), and reference 0.3, at tt, ss_hot
-and ff_cold.
+The vco bench also runs the schematic ring at bands 0 and 7 at VDD/2 beside the extracted one: the extracted
+ring runs at 0.883 and 0.952 of it at tt, 0.858 and 0.897 at ss_hot and 0.920 and 1.013 at ff_cold. Each
+drawn node carries 22.4 to 22.5 fF of wiring, and the extracted devices carry the drawn junction areas and
+the kit's post-layout overlap, which is smaller than its schematic default (doc/notes/ring-range-extracted.md).
+The jitter estimate splits as follows (model bench, ps rms): bias lines 22.3, 27.2 and 18.0, ring 13.7, 13.2
+and 11.3, pump and filter 2.8, 3.5 and 2.2, divider and detector under 0.1 (a kT/C estimate only), and
+reference 0.3, at tt, ss_hot and ff_cold.
 
 Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
 band search:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.69 to 0.82 | 0.64 to 0.77 | 0.67 to 0.81 | vco bench |
-| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 774.2 | | vco bench |
-| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 364.6 | vco bench |
-| band_overlap_margin | at least 30 % | 73.8 to 81.6 | 76.3 to 84.3 | 63.7 to 66.8 | vco bench |
-| ring_drift at VDD/2 | within ±0.04 %/K | +0.03 to +0.17 | +0.07 to +0.14 | -0.19 to +0.21 | drift bench (pending) |
-| drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | 0.16 to 0.66 | 0.36 to 0.67 | search lost the ring at 125 °C | drift bench (pending) |
-| vctrl_bandwidth (vn, vp) | at least 30 MHz | 68.2, 72.9 | 42.2, 46.3 | 101.3, 107.3 | bias bench |
-| bias_start | at most 1 µs | 239 to 241 ns | 284 to 292 ns | 190 to 192 ns | bias bench |
-| leg_match | ±5 % | -0.24 to 0.66 | -0.58 to 0.19 | -0.11 to 0.97 | bias_dc bench |
-| leg_linearity | at most 2 % | 0.51 to 0.90 | 0.50 to 0.88 | 0.54 to 0.91 | bias_dc bench |
-| pump_match, signed | -3 to 3 % | -1.98 to -0.20 | -1.56 to -0.09 | -2.42 to -0.26 | cp bench |
-| pump_leakage | at most 10 nA | 0.09 | 0.08 | 0.10 | cp bench |
+| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.499 to 0.633 | 0.445 to 0.606 | 0.537 to 0.713 | vco bench (pending) |
+| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 708.5 | | vco bench (pending) |
+| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 366.9 | vco bench |
+| band_overlap_margin | at least 30 % | 55.7 to 64.6 | 63.6 to 72.5 | 39.7 to 54.6 | vco bench |
+| ring_drift at VDD/2 | within ±0.04 %/K | +0.11 to +0.24 | +0.09 to +0.18 | +0.13 to +0.20 | drift bench (pending) |
+| drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | 0.11 to 0.80 | 0.17 to 0.79 | search lost the ring | drift bench (pending) |
+| vctrl_bandwidth (vn, vp) | at least 30 MHz | 63.2, 68.5 | 38.3, 42.6 | 93.5, 100.6 | bias bench |
+| bias_start | at most 1 µs | 233 to 236 ns | 282 to 289 ns | 183 to 185 ns | bias bench |
+| leg_match | ±5 % | -0.24 to 1.12 | -0.43 to 0.71 | -0.07 to 1.41 | bias_dc bench |
+| leg_linearity | at most 2 % | 0.49 to 0.90 | 0.48 to 0.87 | 0.55 to 0.91 | bias_dc bench |
+| pump_match, signed | -3 to 3 % | -2.19 to -0.22 | -1.70 to -0.10 | -2.82 to -0.28 | cp bench |
+| pump_leakage | at most 10 nA | 0.09 | 0.07 | 0.54 | cp bench |
 | reset_pulse | 150 to 400 ps | 241.1 | 369.3 | 174.2 | pfd bench |
 | lockwin, fb leading 2 and 10 ns, lagging 2 ns, and within 0.2 ns | flag, flag, flag, clean | 1, 1, 1, 0 | 1, 1, 1, 0 | 1, 1, 1, 0 | pfd bench |
 | preset_settle | at most 5 mV | 0.21 | 1.72 | 1.18 | preset bench |
@@ -103,39 +103,25 @@ band search:
 | divider_moduli at 1.5 GHz | no miss | 0 | 0 | 0 | mmd bench |
 | logic_search, failed checks of the band-edge sweep | none | 0 | | | logic bench |
 
-Figures that no row holds yet (vco bench, same CI run): the fixed delay T0 is 461 to 522 ps at tt, 548 to
-608 ps at ss_hot and 464 to 589 ps at ff_cold over the bands, the unstarved ring runs 3186, 2239 and 4403 MHz,
-and Kvco is 428 to 628 MHz/V at tt, 376 to 548 at ss_hot and 478 to 570 at ff_cold. The unit leg carries 7.9,
-11.4 and 15.1 µA at 0.3, 0.5 and 0.7·VDD at tt (bias_dc bench), and α is 0.78 at trim code 4 (cp bench).
+Figures that no row holds (same CI run): the fitted fixed delay T0 is 774 to 917 ps at tt, 925 to 1013 ps
+at ss_hot and 553 to 772 ps at ff_cold over the bands, the unstarved ring runs 3140, 2182 and 4382 MHz, and
+Kvco is 323 to 395 MHz/V at tt, 283 to 363 at ss_hot and 400 to 465 at ff_cold. The unit leg carries 6.39,
+9.20 and 12.18 µA at 0.3, 0.5 and 0.7·VDD at tt (vco bench), and α is 1.47 at trim code 4 (cp bench).
 signoff/pending lists what is not met or not built.
 
-The planted faults band_legs_swapped (vco bench, band_overlap), lf_r_tenth (model bench, peaking) and
-search_reversed (logic bench, logic_search) were caught in the same run.
+The planted faults lf_r_tenth (model bench, peaking), search_reversed (logic bench, logic_search) and
+starving_narrow (signoff/ring.toml, lvs) were caught in that run. band_legs_swapped was not: it patches
+the band lines in cells/ring_stage.sch only, and with the ring simulated as extracted from its drawing the
+patched schematic no longer matches the extracted netlist, so every vco run gave no value and no row went
+from pass to fail. The slip must be planted in the schematic and the drawing alike; that patch is not
+written yet.
 
-Wall time of each bench run in that CI run, with eight runs side by side and the loop and model benches
-running three and four ngspice processes each (522 minutes of CPU time in all, user and system, from `time` around .ci/run):
+CI took 78 minutes (4688 s) against 45: build and tests 71 s, signoff/ring.toml 223 s beside
+signoff/txpll.toml 4583 s, whose spec phase took 3940 s and fault phase 642 s. The loop bench took 47.3,
+49.6 and 44.9 minutes at tt, ss_hot and ff_cold (loop_bench_time and ci_time in signoff/pending).
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop | 2847 s | 2824 s | 2669 s |
-| model | 770 s | 745 s | 835 s |
-| bias | 717 s | 534 s | 519 s |
-| drift | 606 s | 540 s | 503 s |
-| mmd | 389 s | 392 s | 384 s |
-| pfd | 253 s | 229 s | 265 s |
-| vco | 315 s | 316 s | 319 s |
-| cp | 52 s | 87 s | 48 s |
-| preset | 29 s | 23 s | 29 s |
-| duty, 20 samples | up to 190 s a sample, 5734 s for all 60 | | |
-| logic | 544 s | | |
-
-The planted faults took 340 to 431 s (vco), 349 to 415 s (model) and 325 s (logic). The spec phase took 3697
-s and the fault phase 771 s. The loop bench is over its 15 minutes a corner and CI over its 45 minutes
-(loop_bench_time and ci_time in signoff/pending). doc/notes/ci-schedule.md gives the three rounds of cuts
-so far and why the loop's release run at ss_hot, about 30 minutes of CPU time, keeps CI over 45 minutes.
-
-The tuning curves and the lock transient in doc/plots are from an earlier landing's cells and are not
-redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
+The tuning curves and the lock transient in doc/plots are from an earlier landing's schematic cells and are
+not redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
 
 ## Use
 
