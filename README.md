@@ -113,8 +113,9 @@ The planted faults lf_r_tenth (model bench, peaking), search_reversed (logic ben
 starving_narrow (signoff/ring.toml, lvs) were caught in that run. band_legs_swapped was not: it patches
 the band lines in cells/ring_stage.sch only, and with the ring simulated as extracted from its drawing the
 patched schematic no longer matches the extracted netlist, so every vco run gave no value and no row went
-from pass to fail. The slip must be planted in the schematic and the drawing alike; that patch is not
-written yet.
+from pass to fail. The patch now plants the slip in the schematic and the drawing alike and the fault builds
+the layout and its extraction again; it applied and extracted in a scratch clone, and has not been run
+through signoff since.
 
 CI took 78 minutes (4688 s) against 45: build and tests 71 s, signoff/ring.toml 223 s beside
 signoff/txpll.toml 4583 s, whose spec phase took 3940 s and fault phase 642 s. The loop bench took 47.3,
