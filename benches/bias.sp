@@ -48,8 +48,8 @@ xcp up upb dn dnb out vn vp trim2 trim1 trim0 loop_en vdd 0 cp
 * unit legs with their drains where the ring holds them
 vmn legn 0 {sn}
 vmp legp 0 {vdd-sp_drop}
-xln legn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
-xlp legp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xln legn vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10
+xlp legp vp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20
 
 * leg current meters, two 5 ns poles that average the ring's ripple
 bmn 0 mn1 i=-i(vmn)

@@ -16,8 +16,8 @@ xbias vctrl bias_en vn vp vdd 0 bias
 * unit legs with their drains where the ring holds them
 vmn legn 0 {sn}
 vmp legp 0 {vdd-sp_drop}
-xln legn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
-xlp legp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xln legn vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10
+xlp legp vp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20
 
 .control
 set num_threads=1

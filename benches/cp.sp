@@ -21,9 +21,9 @@ cgn vn 0 2.6p
 cgp vp 0 8.8p
 
 * unit legs with their drains where the ring holds them
-xleg_n dleg_n vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+xleg_n dleg_n vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10 m=1
 vleg_n dleg_n 0 {sn}
-xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 m=1
+xleg_p dleg_p vp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 m=1
 vleg_p dleg_p 0 {vdd-sp_drop}
 
 * pump controls through kit inverters

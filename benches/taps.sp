@@ -11,11 +11,11 @@ taps bench: tap spacing of the ring alone at band 0 and band 7, vctrl at VDD/2
 
 .param b2=0 b1=0 b0=0
 
-* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 11.41 and
-* 11.43 uA, ss_hot 9.01 and 8.99 uA, ff_cold 14.32 and 14.38 uA), picked by the
+* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 57.05 and
+* 57.15 uA, ss_hot 45.05 and 44.95 uA, ff_cold 71.6 and 71.9 uA), picked by the
 * corner's supply because the corners differ in it
-.param ileg_n={vdd < 1.17 ? 9.01u : (vdd > 1.23 ? 14.32u : 11.41u)}
-.param ileg_p={vdd < 1.17 ? 8.99u : (vdd > 1.23 ? 14.38u : 11.43u)}
+.param ileg_n={vdd < 1.17 ? 45.05u : (vdd > 1.23 ? 71.6u : 57.05u)}
+.param ileg_p={vdd < 1.17 ? 44.95u : (vdd > 1.23 ? 71.9u : 57.15u)}
 
 * supplies
 vsup vdd 0 {vdd}
@@ -35,11 +35,11 @@ vbb0 bandb0 0 {(1-b0)*vdd}
 * operating point latch with the replica off, and the 1 uF holds it at its
 * operating point, so the lines are stiff
 iln vdd dn {ileg_n}
-xrn dn vn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xrn dn vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10
 cdn dn 0 1u
 bvn vn 0 v = {vdd} / 2 * (1 + tanh(1000 * (v(dn) - 0.1)))
 ilp dp 0 {ileg_p}
-xrp dp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+xrp dp vp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20
 cdp dp 0 1u
 bvp vp 0 v = {vdd} / 2 * (1 + tanh(1000 * (v(dp) - {vdd} + 0.1)))
 

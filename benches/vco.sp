@@ -186,9 +186,9 @@ while band < 8
       let bound = 1 / freq
     end
 
-    * unit leg current, from the two pump legs of each polarity
-    let ileg = -ileg / 2
-    let ipleg = ipleg / 2
+    * unit leg current, from the two pump legs of each polarity; the ring's unit leg is five times their size
+    let ileg = -ileg * 5 / 2
+    let ipleg = ipleg * 5 / 2
     if point = 0
       let flo[band] = freq
       let ilo[band] = ileg

@@ -8,13 +8,13 @@ C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -560 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=first}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {first stage, replicated by tap_dummy_out} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l5 lab=first}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=vdd}

@@ -95,62 +95,62 @@ C {ipin.sym} -400 40 0 0 {name=p9 lab=bandb1}
 C {ipin.sym} -400 80 0 0 {name=p10 lab=bandb0}
 C {iopin.sym} -200 -400 0 1 {name=p11 lab=vdd}
 C {iopin.sym} -200 400 0 1 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M1 l=0.5u w=144u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M1 l=0.5u w=720u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -240 0 0 {name=l1 lab=vp}
 C {lab_pin.sym} 20 -240 0 1 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=12.6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=63u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=0.13u w=4.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=0.13u w=22.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M4 l=0.5u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M4 l=0.5u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 240 0 0 {name=l5 lab=vn}
 C {lab_pin.sym} 20 240 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -330 0 0 {name=M5 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -330 0 0 {name=M5 l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 0 {name=l7 lab=bandb0}
 C {lab_pin.sym} 420 -330 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=M6 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=M6 l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -240 0 0 {name=l9 lab=vp}
 C {lab_pin.sym} 420 -240 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=M7 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=M7 l=0.13u w=10.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M8 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M8 l=0.13u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=M9 l=0.5u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 240 0 0 {name=l13 lab=vn}
 C {lab_pin.sym} 420 240 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 330 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 330 0 0 {name=M10 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 330 0 0 {name=l15 lab=band0}
 C {lab_pin.sym} 420 330 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -330 0 0 {name=M11 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -330 0 0 {name=M11 l=0.13u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 0 {name=l17 lab=bandb1}
 C {lab_pin.sym} 820 -330 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=M12 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=M12 l=0.5u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -240 0 0 {name=l19 lab=vp}
 C {lab_pin.sym} 820 -240 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=M13 l=0.13u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=M13 l=0.13u w=21u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -120 0 1 {name=l21 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M14 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M14 l=0.13u w=7.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=M15 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=M15 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 240 0 0 {name=l23 lab=vn}
 C {lab_pin.sym} 820 240 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 330 0 0 {name=M16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 330 0 0 {name=M16 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 330 0 0 {name=l25 lab=band1}
 C {lab_pin.sym} 820 330 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -330 0 0 {name=M17 l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -330 0 0 {name=M17 l=0.13u w=480u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -330 0 0 {name=l27 lab=bandb2}
 C {lab_pin.sym} 1220 -330 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=M18 l=0.5u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=M18 l=0.5u w=480u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -240 0 0 {name=l29 lab=vp}
 C {lab_pin.sym} 1220 -240 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M19 l=0.13u w=8.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M19 l=0.13u w=42u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -120 0 1 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=M20 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=M20 l=0.13u w=15u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M21 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=M21 l=0.5u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 240 0 0 {name=l33 lab=vn}
 C {lab_pin.sym} 1220 240 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 330 0 0 {name=M22 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 330 0 0 {name=M22 l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 330 0 0 {name=l35 lab=band2}
 C {lab_pin.sym} 1220 330 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l37 lab=sp}

@@ -2,38 +2,38 @@
 
 # device sizes: cell, device, type, total width and length in um, fingers
 set device_table {
-    ring_stage     XM1   pmos  144   0.5   24
-    ring_stage     XM2   pmos  12.6  0.13  6
-    ring_stage     XM3   nmos  4.5   0.13  6
-    ring_stage     XM4   nmos  48    0.5   12
-    ring_stage     XM5   pmos  24    0.13  4
-    ring_stage     XM6   pmos  24    0.5   4
-    ring_stage     XM7   pmos  2.1   0.13  1
-    ring_stage     XM8   nmos  0.75  0.13  1
-    ring_stage     XM9   nmos  8     0.5   2
-    ring_stage     XM10  nmos  8     0.13  2
-    ring_stage     XM11  pmos  48    0.13  8
-    ring_stage     XM12  pmos  48    0.5   8
-    ring_stage     XM13  pmos  4.2   0.13  2
-    ring_stage     XM14  nmos  1.5   0.13  2
-    ring_stage     XM15  nmos  16    0.5   4
-    ring_stage     XM16  nmos  16    0.13  4
-    ring_stage     XM17  pmos  96    0.13  16
-    ring_stage     XM18  pmos  96    0.5   16
-    ring_stage     XM19  pmos  8.4   0.13  4
-    ring_stage     XM20  nmos  3     0.13  4
-    ring_stage     XM21  nmos  32    0.5   8
-    ring_stage     XM22  nmos  32    0.13  8
-    tap_buf        XM1   pmos  1.5   0.13  1
-    tap_buf        XM2   nmos  0.35  0.13  1
-    tap_buf        XM3   pmos  2.4   0.13  2
-    tap_buf        XM4   nmos  1     0.13  2
-    tap_dummy_div  XM1   pmos  1     0.13  1
-    tap_dummy_div  XM2   nmos  0.5   0.13  1
+    ring_stage     XM1   pmos  720   0.5   120
+    ring_stage     XM2   pmos  63    0.13  30
+    ring_stage     XM3   nmos  22.5  0.13  30
+    ring_stage     XM4   nmos  240   0.5   60
+    ring_stage     XM5   pmos  120   0.13  20
+    ring_stage     XM6   pmos  120   0.5   20
+    ring_stage     XM7   pmos  10.5  0.13  5
+    ring_stage     XM8   nmos  3.75  0.13  5
+    ring_stage     XM9   nmos  40    0.5   10
+    ring_stage     XM10  nmos  40    0.13  10
+    ring_stage     XM11  pmos  240   0.13  40
+    ring_stage     XM12  pmos  240   0.5   40
+    ring_stage     XM13  pmos  21    0.13  10
+    ring_stage     XM14  nmos  7.5   0.13  10
+    ring_stage     XM15  nmos  80    0.5   20
+    ring_stage     XM16  nmos  80    0.13  20
+    ring_stage     XM17  pmos  480   0.13  80
+    ring_stage     XM18  pmos  480   0.5   80
+    ring_stage     XM19  pmos  42    0.13  20
+    ring_stage     XM20  nmos  15    0.13  20
+    ring_stage     XM21  nmos  160   0.5   40
+    ring_stage     XM22  nmos  160   0.13  40
+    tap_buf        XM1   pmos  7.5   0.13  5
+    tap_buf        XM2   nmos  1.75  0.13  5
+    tap_buf        XM3   pmos  12    0.13  10
+    tap_buf        XM4   nmos  5     0.13  10
+    tap_dummy_div  XM1   pmos  5     0.13  5
+    tap_dummy_div  XM2   nmos  2.5   0.13  5
     tap_dummy_div  XM3   pmos  2     0.13  1
     tap_dummy_div  XM4   nmos  1     0.13  1
-    tap_dummy_out  XM1   pmos  1     0.13  1
-    tap_dummy_out  XM2   nmos  0.5   0.13  1
+    tap_dummy_out  XM1   pmos  5     0.13  5
+    tap_dummy_out  XM2   nmos  2.5   0.13  5
     tap_dummy_out  XM3   pmos  3     0.13  1
     tap_dummy_out  XM4   nmos  1.5   0.13  1
 }
