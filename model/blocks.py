@@ -21,6 +21,7 @@ LEVELS = ("ring.spice", "mmd.spice", "txpll.spice")
 
 F_REF = 50e6
 SETTLE_TIME = 22e-9
+SETTLED_SPREAD = 0.005
 # a band point's run ends this many of the previous point's periods and steps after SETTLE_TIME, the first
 # point's this many periods of its own rises before the pause
 POINT_END = (4, 3)
@@ -630,7 +631,7 @@ def pump_noise(corner, point, start=1e3, stop=1e9):
 
 # impulse sensitivity
 
-def isf_run(corner, point, kicks=24, charge=1e-15, spacing=4, settle=SETTLE_TIME + 4e-9, first=0):
+def isf_run(corner, point, kicks=24, charge=5e-15, spacing=4, settle=SETTLE_TIME + 4e-9, first=0):
     """Ring transient with small charge kicks on node0; returns the clean waveform, kick times and vn, vp.
 
     Kicks first to first + kicks - 1 of the plan are placed, so the plan can be shared between runs.
@@ -677,6 +678,10 @@ def kick_response(edges, kick_times, skip=1):
     kick_times = np.asarray(kick_times, dtype=float)
     if edges.size < 4 or kick_times.size < 1 or np.any(np.diff(edges) <= 0):
         raise ValueError("kick_response needs rising edges in order and at least one kick")
+    # a ring still settling moves its edges by more than the kicks do
+    clean = np.diff(edges[edges < kick_times[0]][-5:])
+    if clean.size < 4 or (clean.max() - clean.min()) > SETTLED_SPREAD * clean.mean():
+        raise ValueError("the ring's period is not settled over the four cycles before the first kick")
     phases, shifts = [], []
     bounds = np.append(kick_times, edges[-1] + 1)
     for k, kick in enumerate(kick_times):

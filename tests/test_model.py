@@ -240,6 +240,18 @@ def test_isf_of_a_sine():
     assert sensitivity[np.argmin(np.abs(phases - 0.25))] > 0
 
 
+def test_isf_refuses_a_ring_still_settling():
+    edges, kick_times, period, charge = sine_kicks()
+    # the period falls by 1 % a cycle up to the first kick, as a ring does while its bias settles
+    settling = edges.copy()
+    before = np.flatnonzero(edges < kick_times[0])
+    for count, index in enumerate(before[::-1]):
+        settling[index] -= 0.01 * period * count * (count + 1) / 2
+    with pytest.raises(ValueError):
+        blocks.kick_response(settling, kick_times)
+    blocks.kick_response(edges, kick_times)
+
+
 def test_isf_from_two_runs_in_either_order():
     first = sine_kicks(period=1.6e-9, kicks=12, offset=0.25)
     second = sine_kicks(period=1.62e-9, kicks=12, offset=0.75)
