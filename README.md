@@ -146,8 +146,10 @@ each transistor's fingers as one device with m, the netlist that both configurat
 ring-extracted-netlist). `make ring-plot` draws doc/ring_layout.png.
 
 These need the kit under `PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Verilator, Icarus Verilog,
-Yosys and the Python packages in requirements.txt, and the plot of the layout needs KLayout's Python module
-(`PYTHON_EXE`).
+Yosys and a python3 with its venv module, and the plot of the layout needs KLayout's Python module
+(`PYTHON_EXE`). The first target that runs Python makes build/venv from requirements.txt with that python3
+(`PYTHON`), and installs the packages again whenever requirements.txt changes. Every Python target runs with
+build/venv/bin first on PATH, so that the command benches started by signoff use the same packages.
 
 ## Sign-off
 
@@ -157,7 +159,7 @@ specification, with the ring and its cells simulated as extracted from their lay
 holds the drawn ring to zero DRC errors in the kit's deck, an LVS match and the tap spacing of the taps
 bench. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends
 SIGNOFF OPEN, and signoff/pending lists every row, part and fault that is not met or not built, each with
-its reason. CI (.ci/run) builds the netlists, runs the tests and `signoff run` on every configuration in
+its reason. CI (.ci/run) builds the netlists, runs the tests and `make signoff` on every configuration in
 signoff/, and prints signoff/pending.
 
 ## Contents
