@@ -189,5 +189,6 @@ print vp_noise_10k_nv vp_noise_100k_nv vp_noise_1m_nv
 destroy all
 
 print failures
+rusage time
 .endc
 .end

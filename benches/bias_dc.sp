@@ -77,5 +77,6 @@ op
 let leg_tc_n_ppm = 1e6 * (-i(vmn) - $cold_n) / (165 * $room_n)
 let leg_tc_p_ppm = 1e6 * (i(vmp) - $cold_p) / (165 * $room_p)
 print leg_tc_n_ppm leg_tc_p_ppm
+rusage time
 .endc
 .end

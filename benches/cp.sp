@@ -142,5 +142,6 @@ foreach celsius -40 27 125
     echo "leak_na = $&leak_na"
   end
 end
+rusage time
 .endc
 .end

@@ -284,5 +284,6 @@ while side < 2
   let side = side + 1
 end
 print failures
+rusage time
 .endc
 .end

@@ -106,6 +106,7 @@ while point > -1
   * and its repeat at 1.5 times its length
   while stage < 4
     destroy all
+    rusage time
     reset
 
     * source stepping alone takes a tenth of the default path's iterations,
@@ -196,6 +197,7 @@ while point < 2
   end
   let point = point + 1
 end
+rusage time
 .endc
 
 .end

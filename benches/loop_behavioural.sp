@@ -129,6 +129,7 @@ set c1lf = "$&c1lf"
 set c2lf = "$&c2lf"
 set gain = "$&gain"
 shell python3 ../../../txpll/measure.py loop loop_behavioural.txt --n $n --vdd $vdd --release $trelease --phase-step $tphase --step-size $dphase --freq-step $tfreq --r $rlf --c1 $c1lf --c2 $c2lf --gain $gain
+rusage time
 .endc
 
 .end

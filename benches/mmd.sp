@@ -48,6 +48,7 @@ let periods = 3
 while modulus < 16
   let code = modulus - 8
   alterparam code = $&code
+  rusage time
   reset
   let step = 1 / (50 * fin)
   let stop = (12 + (periods + 1) * modulus) / fin
@@ -97,6 +98,7 @@ let fin = 600e6
 alterparam fin = $&fin
 alterparam code = 4
 alterparam pulsed = 1
+rusage time
 reset
 let step = 1 / (50 * fin)
 * the fourth fb edge has come within 43 input cycles at tt, ss_hot and ff_cold
@@ -132,6 +134,7 @@ else
   echo fb_high_ns = $&fb_high_ns
 end
 echo n_errors = $&errors
+rusage time
 .endc
 
 .end

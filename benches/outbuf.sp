@@ -72,6 +72,7 @@ echo duty_in_pct = $&duty_in_pct
 echo duty_out_pct = $&duty_out_pct
 echo duty_shift_pct = $&duty_shift_pct
 echo outbuf_power_mw = $&outbuf_power_mw
+rusage time
 .endc
 
 .end

@@ -158,5 +158,6 @@ echo "lockwin_lag2 = $lw_lag2"
 echo "lockwin_small = $&lockwin_small"
 echo "lockwin_lead02 = $lw_lead02"
 echo "lockwin_lag02 = $lw_lag02"
+rusage time
 .endc
 .end

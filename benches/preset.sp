@@ -71,5 +71,6 @@ foreach tc -40 27 125
   echo "leak_{$tag}_na = $&leak"
   echo "leak_na = $&leak"
 end
+rusage time
 .endc
 .end

@@ -85,6 +85,7 @@ while point < 2
   alterparam b2 = $&bit
   alterparam b1 = $&bit
   alterparam b0 = $&bit
+  rusage time
   reset
   let settle = 24
   let bound = 7n
@@ -186,5 +187,6 @@ while point < 2
   end
   let point = point + 1
 end
+rusage time
 .endc
 .end

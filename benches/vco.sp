@@ -113,6 +113,7 @@ while band < 8
     let attempt = 0
     while attempt < 3
       if band = 0
+        rusage time
         reset
       end
       tran $&tstep $&length
@@ -269,6 +270,7 @@ if fhi[7] > 0
 end
 let attempt = 0
 while attempt < 2
+  rusage time
   reset
   tran $&tstep $&length
   let tstart = -1
@@ -311,6 +313,7 @@ foreach band 0 7
   alterparam b1 = $&bit
   let bit = $band - 2 * floor($band / 2)
   alterparam b0 = $&bit
+  rusage time
   reset
   let tstep = 1 / (50 * fmid[$band])
   let length = 13.5 / fmid[$band]
@@ -398,5 +401,6 @@ let tap_delay3_ps = delays[3]
 let tap_delay4_ps = delays[4]
 print tap_delay0_ps tap_delay1_ps tap_delay2_ps tap_delay3_ps tap_delay4_ps
 print failures
+rusage time
 .endc
 .end

@@ -12,6 +12,7 @@ import numpy as np
 from logic import sim
 from logic.band_tables import CASES, read_table, table_name
 from logic.package import read_package
+from txpll import cpu_time
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 50e6
@@ -410,4 +411,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print(cpu_time.used(), flush=True)

@@ -11,7 +11,7 @@ import numpy as np
 from logic import lock, sim
 from model import blocks, loop, noise
 from model.blocks import F_REF, WINDOW, RunFailed
-from txpll import measure
+from txpll import cpu_time, measure
 
 DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 # the bias block's start-up bound (architecture, Blocks), which the bias bench holds; the model does not simulate it
@@ -269,3 +269,5 @@ if __name__ == "__main__":
     except (RunFailed, ValueError) as failure:
         print(f"model failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(cpu_time.used(), flush=True)

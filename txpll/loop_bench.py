@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, loop
-from txpll import measure
+from txpll import cpu_time, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -1063,3 +1063,5 @@ if __name__ == "__main__":
     except BaseException:
         stop_runs()
         raise
+    finally:
+        print(cpu_time.used(), flush=True)

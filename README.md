@@ -162,6 +162,13 @@ SIGNOFF OPEN, and signoff/pending lists every row, part and fault that is not me
 its reason. CI (.ci/run) builds the netlists, runs the tests and `make signoff` on every configuration in
 signoff/, and prints signoff/pending.
 
+CI prints the CPU time (user and system) beside each wall time: of the build and tests, of each
+configuration's run, of each bench run (`python3 -m txpll.cpu_time` on the run folders) and of the whole run,
+in core-minutes. A command bench prints its own and its children's CPU time as its last line, and a deck
+prints ngspice's analysis time with `rusage time` before each `reset` and at its end. ngspice 45 takes that
+time from the wall clock and leaves out the loading of the netlist and the kit, so it stands for the deck's
+CPU time only while the run has a core to itself. A run folder whose log holds no readable time fails CI.
+
 ## Contents
 
 | folder | content |
