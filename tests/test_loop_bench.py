@@ -1,3 +1,4 @@
+import re
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 
@@ -353,3 +354,75 @@ def test_transistor_runs_start_the_ring_with_a_pull_not_an_ic():
     assert len(kicks) == 1
     ics = [line for line in body if line.startswith(".ic")]
     assert ics == [".ic v(xdut.vctrl)=0.51000 v(xdut.xloop.vc1)=0.52000"]
+
+
+# power by block
+
+def logical_lines(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.split() for line in joined if line.strip()]
+
+
+def test_transistor_run_feeds_every_block_from_its_own_source():
+    body = loop_bench.transistor_body(7, "vref ref 0 0\n", 1.0, 0.51, 0.52, 1.14).split("\n")
+    on_vdd = sorted(words[0] for words in logical_lines(body) if words[0][0] in "vxci" and "vdd" in words[1:])
+    assert on_vdd == sorted(["vsupply", *(f"vpower_{name}" for name in loop_bench.POWER_BLOCKS)])
+    for name in loop_bench.POWER_BLOCKS:
+        assert f"vpower_{name} vdd_{name} vdd 0" in body
+    assert {f"i(vpower_{name})" for name in loop_bench.POWER_BLOCKS} <= set(loop_bench.TRANSISTOR_VECTORS)
+
+
+def test_txpll_blocks_have_supply_pins_of_their_own_in_the_bench_order():
+    text = (loop_bench.ROOT / "spice/txpll.spice").read_text()
+    for subckt in ("txpll", "txpll_loop"):
+        lines = logical_lines(re.search(rf"(?ims)^\.subckt\s+{subckt}\s.*?^\.ends", text)[0].split("\n"))
+        assert all("vdd" not in words for words in lines)
+    pins = logical_lines(re.search(r"(?ims)^\.subckt\s+txpll\s.*?^\.ends", text)[0].split("\n"))[0]
+    assert [pin for pin in pins if pin.startswith("vdd")] == [f"vdd_{name}" for name in loop_bench.TXPLL_SUPPLIES]
+
+
+def block_power_data(missing=0.0):
+    t = np.linspace(0, 20e-9, 21)
+    data = {"time": t}
+    for index, name in enumerate(loop_bench.POWER_BLOCKS):
+        data[f"i(vpower_{name})"] = np.full(t.size, -(index + 1) * 1e-5)
+    data["i(vsupply)"] = sum(data[f"i(vpower_{name})"] for name in loop_bench.POWER_BLOCKS) - missing
+    return data
+
+
+def test_block_powers_add_up_to_the_supply():
+    count = len(loop_bench.POWER_BLOCKS)
+    power, blocks, miss = loop_bench.block_powers(block_power_data(), 1.2, 2e-9, 18e-9)
+    assert power == pytest.approx(1.2e-2 * count * (count + 1) / 2)
+    assert blocks["ring"] == pytest.approx(1.2e-2 * (loop_bench.POWER_BLOCKS.index("ring") + 1))
+    assert miss == pytest.approx(0, abs=1e-12)
+    lines = loop_bench.power_lines(power, blocks, miss)
+    assert lines[0] == f"power_mw = {power:.3f}"
+    assert "power_ring_taps_mw = 0.0840" in lines and "power_cp_mw = 0.0360" in lines
+    assert len(lines) == count + 1
+
+
+def test_power_mw_is_left_out_when_the_blocks_miss_it(capsys):
+    count = len(loop_bench.POWER_BLOCKS)
+    power, blocks, miss = loop_bench.block_powers(block_power_data(missing=2e-5), 1.2, 2e-9, 18e-9)
+    assert power == pytest.approx(1.2e-2 * count * (count + 1) / 2 + 0.024)
+    assert miss == pytest.approx(-0.024 / power)
+    lines = loop_bench.power_lines(power, blocks, miss)
+    assert not any(line.startswith("power_mw") for line in lines)
+    assert len(lines) == count
+    assert "so power_mw is left out" in capsys.readouterr().err
+
+
+def test_settling_runs_tie_every_loop_supply_to_vdd():
+    text = (loop_bench.ROOT / "spice/txpll.spice").read_text()
+    pins = logical_lines(re.search(r"(?ims)^\.subckt\s+txpll_loop\s.*?^\.ends", text)[0].split("\n"))[0][2:]
+    oscillator = type("Oscillator", (), {"netlist": lambda self, band: ""})()
+    deck = loop_bench.loop_deck(oscillator, 3, 1.2, [5e-9, 25e-9], "").split("\n")
+    nodes = [words for words in logical_lines(deck) if words[0] == "xloop"][0][1:-1]
+    assert len(nodes) == len(pins)
+    assert [node for node, pin in zip(nodes, pins) if pin.startswith("vdd")] == ["vdd"] * 5

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from deck_run import run_deck
 from txpll import measure
 
 CASES = Path(__file__).parent / "cases"
@@ -178,6 +179,61 @@ def test_power_rejects_bad_window():
     for t0, t1 in [(5e-9, 5e-9), (6e-9, 4e-9), (0, 11e-9), (-1e-9, 5e-9)]:
         with pytest.raises(ValueError):
             measure.mean_power_mw(t, current, 1.2, t0, t1)
+
+
+def test_split_power_of_two_blocks():
+    t = np.linspace(0, 10e-9, 11)
+    steady = np.full(t.size, -1e-3)
+    ramp = np.linspace(0, -2e-3, t.size)
+    total, blocks, miss = measure.split_power_mw(t, steady + ramp, {"a": steady, "b": ramp}, 1.2, 0, 10e-9)
+    assert total == pytest.approx(2.4)
+    assert blocks == pytest.approx({"a": 1.2, "b": 1.2})
+    assert miss == pytest.approx(0, abs=1e-12)
+
+
+def test_split_power_misses_a_block_fed_past_its_source():
+    t = np.linspace(0, 10e-9, 11)
+    steady = np.full(t.size, -1e-3)
+    _, blocks, miss = measure.split_power_mw(t, 2.5 * steady, {"a": steady, "b": steady}, 1.2, 0, 10e-9)
+    assert sum(blocks.values()) == pytest.approx(2.4)
+    assert miss == pytest.approx(-0.2)
+
+
+def test_split_power_sign_against_ngspice(tmp_path):
+    # each block's source runs from its pin to vdd, as in the loop bench
+    result, _ = run_deck(tmp_path, f"""split supply
+vsupply vdd 0 1.2
+vpower_a vdd_a vdd 0
+vpower_b vdd_b vdd 0
+ra vdd_a 0 1k
+rb vdd_b 0 2k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 10n
+wrdata {tmp_path / "split.txt"} i(vsupply) i(vpower_a) i(vpower_b)
+.endc
+.end
+""")
+    assert result.returncode == 0
+    data = measure.read_wrdata(tmp_path / "split.txt", ["time", "i(vsupply)", "i(vpower_a)", "i(vpower_b)"])
+    total, blocks, miss = measure.split_power_mw(data["time"], data["i(vsupply)"],
+                                                 {"a": data["i(vpower_a)"], "b": data["i(vpower_b)"]}, 1.2, 0, 10e-9)
+    assert total == pytest.approx(2.16)
+    assert blocks == pytest.approx({"a": 1.44, "b": 0.72})
+    assert miss == pytest.approx(0, abs=1e-9)
+
+
+def test_split_power_needs_blocks_and_a_delivering_supply():
+    t = np.linspace(0, 10e-9, 11)
+    steady = np.full(t.size, -1e-3)
+    with pytest.raises(ValueError, match="no block currents"):
+        measure.split_power_mw(t, steady, {}, 1.2, 0, 10e-9)
+    with pytest.raises(ValueError, match="no power to split"):
+        measure.split_power_mw(t, np.zeros(t.size), {"a": steady}, 1.2, 0, 10e-9)
+    with pytest.raises(ValueError):
+        measure.split_power_mw(t, steady, {"a": steady[:5]}, 1.2, 0, 10e-9)
 
 
 # lock

@@ -82,8 +82,21 @@ xp2 clkpos clkneg vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends clock_pin
 """
 
-SERIALIZER_LOAD = "\n".join(["* clock pins of eight serializer flip-flops and their wire",
-                             "xload clk_out vdd vss clock_pin m=8", "cw_clk_out clk_out vss 100f", ""])
+
+def serializer_load(supply):
+    return "\n".join(["* clock pins of eight serializer flip-flops and their wire",
+                      f"xload clk_out {supply} vss clock_pin m=8", "cw_clk_out clk_out vss 100f", ""])
+
+
+SERIALIZER_LOAD = serializer_load("vdd")
+
+# supply pins of txpll, each fed from vdd through a zero-volt source of its own in the transistor runs,
+# and the bench's load of serializer clock pins and lockwin flip-flop on one more
+TXPLL_SUPPLIES = ("refbuf", "pfd", "cp", "preset", "bias", "band", "ring", "mmd", "outbuf")
+POWER_BLOCKS = (*TXPLL_SUPPLIES, "load")
+# the extracted ring has one supply for its stages, tap buffers and tap dummies, so they share one figure
+POWER_NAMES = {"band": "band_inverters", "ring": "ring_taps", "load": "logic_load"}
+POWER_MISS = 0.01
 
 SLOTS = threading.BoundedSemaphore(int(os.environ.get("LOOP_JOBS", "3")))
 RUNNING = set()
@@ -619,7 +632,8 @@ def settling_edges(folder, name, vdd):
 def loop_deck(oscillator, band, vdd, sources, controls, initial=""):
     return "\n".join([
         supply(), reference_source(sources, vdd), common_controls(), controls,
-        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en vdd vss txpll_loop",
+        "xloop ref fb lockwin vctrl vn vp trim2 trim1 trim0 preset_en sel1 sel0 loop_en bias_en",
+        "+ vdd vdd vdd vdd vdd vss txpll_loop",
         oscillator.netlist(band),
         "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
         initial,
@@ -746,16 +760,20 @@ def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
     return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before][-4:]))}
 
 
+def block_supplies():
+    return "\n".join(f"vpower_{name} vdd_{name} vdd 0" for name in POWER_BLOCKS) + "\n"
+
+
 def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
     return "\n".join([
-        supply(), ref_text, common_controls(), SERIALIZER_LOAD,
+        supply(), block_supplies(), ref_text, common_controls(), serializer_load("vdd_load"),
         "vpreset preset_en 0 0",
         control_source("vloop", "loop_en", t_release, vdd, True),
         *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
         *(f"vndiv{bit} ndiv{bit} 0 {value * vdd}" for bit, value in zip((3, 2, 1, 0), NDIV_BITS)),
         "xdut ref clk_out fb lockwin band2 band1 band0 trim2 trim1 trim0 ndiv3 ndiv2 ndiv1 ndiv0",
-        "+ preset_en sel1 sel0 loop_en bias_en vdd vss txpll",
-        "xlockwin_load lockq lockqn ref lockwin vdd vdd vss sg13g2_dfrbp_1",
+        "+ preset_en sel1 sel0 loop_en bias_en " + " ".join(f"vdd_{name}" for name in TXPLL_SUPPLIES) + " vss txpll",
+        "xlockwin_load lockq lockqn ref lockwin vdd_load vdd_load vss sg13g2_dfrbp_1",
         "* a 100 fC pull on node0 just after the start sets the ring's phase alike in every run; an .ic there left",
         "* the extracted loop at ss_hot with no operating point, and its transient search never ended",
         "ikick xdut.xring.node0 0 pwl(0 0 1p 4m 26p 4m 27p 0)",
@@ -763,7 +781,8 @@ def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
     ])
 
 
-TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xloop.vc1)", "i(vsupply)"]
+TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xdut.vctrl)", "v(xdut.xloop.vc1)", "i(vsupply)",
+                      *(f"i(vpower_{name})" for name in POWER_BLOCKS)]
 
 
 def transistor_deck(title, name, body, t_end):
@@ -818,13 +837,31 @@ def transistor_run(folder, vdd, band, name, probe, v_ctrl, v_c1, lead, cycles, k
     judged, agreeing = measure.correction_agrees(errors, charges, SIGN_THRESHOLD)
     enable_charge = measure.filter_charges(t, data["v(xdut.xloop.vc1)"], data["v(xdut.vctrl)"], measured["filter_c1"],
                                            measured["filter_c2"], [t_release, samples[0]])[0]
-    power = measure.mean_power_mw(t, data["i(vsupply)"], vdd, ref_edges[1], ref_edges[cycles - 1])
+    power, block_power, power_miss = block_powers(data, vdd, ref_edges[1], ref_edges[cycles - 1])
     return {
         "errors": errors, "charges": charges, "enable_charge": float(enable_charge),
         "out_per_fb": out_count / (cycles - 1),
         "fb_period_ratio": float(np.mean(np.diff(fb_edges[:cycles])) / T_REF),
         "cycles_judged": judged, "cycles_agreeing": agreeing, "power_mw": power,
+        "block_power_mw": block_power, "power_miss": power_miss,
     }
+
+
+def block_powers(data, vdd, t0, t1):
+    """Supply power, each block's power and the share by which their sum misses the supply's, from a transistor run."""
+    currents = {name: data[f"i(vpower_{name})"] for name in POWER_BLOCKS}
+    return measure.split_power_mw(data["time"], data["i(vsupply)"], currents, vdd, t0, t1)
+
+
+def power_lines(power, block_power, miss):
+    """The power figures. Blocks that miss the supply's power by more than POWER_MISS leave power_mw out, so that
+    its row fails, since some block then draws its current past its own source."""
+    lines = [f"power_{POWER_NAMES.get(name, name)}_mw = {block_power[name]:.4f}" for name in POWER_BLOCKS]
+    if abs(miss) > POWER_MISS:
+        say(f"the blocks draw {sum(block_power.values()):.4f} mW, {miss * 100:+.2f} % off the supply's {power:.4f} mW, "
+            "so power_mw is left out")
+        return lines
+    return [f"power_mw = {power:.3f}", *lines]
 
 
 
@@ -1040,7 +1077,8 @@ def main(argv=None):
         print(f"settled_fit_residual_ps = {settled_residual * 1e12:.2f}")
         print(f"phase_error_ps = {settled_error * 1e12:.2f}")
     print(f"locked = {locked}")
-    print(f"power_mw = {whole['power_mw']:.3f}")
+    for line in power_lines(whole["power_mw"], whole["block_power_mw"], whole["power_miss"]):
+        print(line)
     say(f"bench took {(time.monotonic() - start) / 60:.1f} min")
     return 0
 

@@ -182,6 +182,22 @@ def mean_power_mw(t, current, volts, t0, t1):
     return 1e3 * energy / (t1 - t0)
 
 
+def split_power_mw(t, supply_current, block_currents, volts, t0, t1):
+    """Mean power of the supply and of each block's zero-volt source from it, and the share by which the blocks'
+    sum misses the supply's.
+
+    Each block's source runs from the block's pin to the supply node, so that it reads negative while the
+    block draws current, as the supply itself does.
+    """
+    if not block_currents:
+        raise ValueError("no block currents to split the supply's power into")
+    total = mean_power_mw(t, supply_current, volts, t0, t1)
+    if not total > 0:
+        raise ValueError(f"the supply delivers {total:.6g} mW, so there is no power to split")
+    blocks = {name: mean_power_mw(t, current, volts, t0, t1) for name, current in block_currents.items()}
+    return total, blocks, sum(blocks.values()) / total - 1
+
+
 def lock_figures(ref_edges, fb_edges, out_edges, n, cycles=64):
     if cycles < 2 or cycles % 2:
         raise ValueError(f"cycles must be even and at least 2, not {cycles}")

@@ -131,6 +131,12 @@ standard error, and prints the lock verdict, the static phase error and the supp
 
     make loop
 
+The whole-loop transistor run feeds each supply pin of txpll (spice/txpll.spice) and the bench's logic load
+from vdd through a zero-volt source of its own, and the bench prints the mean power of each beside power_mw.
+The extracted ring has one supply for its stages, tap buffers and tap dummies, so they share
+power_ring_taps_mw. Should the blocks' sum miss power_mw by more than 1 %, power_mw is left out, so that its
+row fails.
+
 The tests of the measurement code, the model, the logic's package reader and plant, and the bench decks'
 measurement lines run with:
 
