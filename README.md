@@ -131,6 +131,12 @@ standard error, and prints the lock verdict, the static phase error and the supp
 
     make loop
 
+The whole-loop transistor run feeds each supply pin of txpll (spice/txpll.spice) and the bench's logic load
+from vdd through a zero-volt source of its own, and the bench prints the mean power of each beside power_mw.
+The extracted ring has one supply for its stages, tap buffers and tap dummies, so they share
+power_ring_taps_mw. Should the blocks' sum miss power_mw by more than 1 %, power_mw is left out, so that its
+row fails.
+
 The tests of the measurement code, the model, the logic's package reader and plant, and the bench decks'
 measurement lines run with:
 
@@ -146,8 +152,10 @@ each transistor's fingers as one device with m, the netlist that both configurat
 ring-extracted-netlist). `make ring-plot` draws doc/ring_layout.png.
 
 These need the kit under `PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Verilator, Icarus Verilog,
-Yosys and the Python packages in requirements.txt, and the plot of the layout needs KLayout's Python module
-(`PYTHON_EXE`).
+Yosys and a python3 with its venv module, and the plot of the layout needs KLayout's Python module
+(`PYTHON_EXE`). The first target that runs Python makes build/venv from requirements.txt with that python3
+(`PYTHON`), and installs the packages again whenever requirements.txt changes. Every Python target runs with
+build/venv/bin first on PATH, so that the command benches started by signoff use the same packages.
 
 ## Sign-off
 
@@ -157,8 +165,15 @@ specification, with the ring and its cells simulated as extracted from their lay
 holds the drawn ring to zero DRC errors in the kit's deck, an LVS match and the tap spacing of the taps
 bench. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met, the run ends
 SIGNOFF OPEN, and signoff/pending lists every row, part and fault that is not met or not built, each with
-its reason. CI (.ci/run) builds the netlists, runs the tests and `signoff run` on every configuration in
+its reason. CI (.ci/run) builds the netlists, runs the tests and `make signoff` on every configuration in
 signoff/, and prints signoff/pending.
+
+CI prints the CPU time (user and system) beside each wall time: of the build and tests, of each
+configuration's run, of each bench run (`python3 -m txpll.cpu_time` on the run folders) and of the whole run,
+in core-minutes. A command bench prints its own and its children's CPU time as its last line, and a deck
+prints ngspice's analysis time with `rusage time` before each `reset` and at its end. ngspice 45 takes that
+time from the wall clock and leaves out the loading of the netlist and the kit, so it stands for the deck's
+CPU time only while the run has a core to itself. A run folder whose log holds no readable time fails CI.
 
 ## Contents
 
