@@ -173,7 +173,8 @@ configuration's run, of each bench run (`python3 -m txpll.cpu_time` on the run f
 in core-minutes. A command bench prints its own and its children's CPU time as its last line, and a deck
 prints ngspice's analysis time with `rusage time` before each `reset` and at its end. ngspice 45 takes that
 time from the wall clock and leaves out the loading of the netlist and the kit, so it stands for the deck's
-CPU time only while the run has a core to itself. A run folder whose log holds no readable time fails CI.
+CPU time only while the run has a core to itself. A run that was stopped by its time-out or by an ngspice error
+prints no time, and the listing names it with its reason; the listing reports and gates nothing.
 
 ## Contents
 
