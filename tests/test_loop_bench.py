@@ -403,7 +403,7 @@ def test_block_powers_add_up_to_the_supply():
     assert miss == pytest.approx(0, abs=1e-12)
     lines = loop_bench.power_lines(power, blocks, miss)
     assert lines[0] == f"power_mw = {power:.3f}"
-    assert "power_ring_taps_mw = 0.0840" in lines and "power_cp_mw = 0.0360" in lines
+    assert "power_ring_mw = 0.0840" in lines and "power_taps_mw = 0.1200" in lines and "power_cp_mw = 0.0360" in lines
     assert len(lines) == count + 1
 
 
@@ -426,3 +426,102 @@ def test_settling_runs_tie_every_loop_supply_to_vdd():
     nodes = [words for words in logical_lines(deck) if words[0] == "xloop"][0][1:-1]
     assert len(nodes) == len(pins)
     assert [node for node, pin in zip(nodes, pins) if pin.startswith("vdd")] == ["vdd"] * 5
+
+
+# tap buffers and tap dummies on a supply of their own
+
+RING_HEADER = ".subckt ring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd vss"
+# devices as the extraction writes them, stages and taps mixed, with the tap devices' new lines after the arrow
+RING_DEVICES = [
+    ("XM1 node0 node4 xstage4_sp2 vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 m=20", None),
+    ("XM15 vdd node3 xtap3_net1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=5",
+     "XM15 vdd_taps node3 xtap3_net1 vdd_taps sg13_lv_pmos w=1.5u l=0.13u ng=1 m=5"),
+    ("XM8 vdd vp xstage0_sp vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=120", None),
+    ("XM30 tap3 xtap3_net1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=10",
+     "XM30 tap3 xtap3_net1 vdd_taps vdd_taps sg13_lv_pmos w=1.2u l=0.13u ng=1 m=10"),
+    ("XM96 tap3 xtap3_net1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=10", None),
+    ("XM6 vdd bandb1 xstage3_net3 vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=40", None),
+    ("XM38 vdd tap4 xdummyout4_net1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=5",
+     "XM38 vdd_taps tap4 xdummyout4_net1 vdd_taps sg13_lv_pmos w=1u l=0.13u ng=1 m=5"),
+    ("XM9 vss vn xstage2_sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=60", None),
+    ("XM145 vdd xdummyout0_net1 xdummyout0_net2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
+     "XM145 vdd_taps xdummyout0_net1 xdummyout0_net2 vdd_taps sg13_lv_pmos w=3u l=0.13u ng=1 m=1"),
+    ("XM154 vdd xdummydiv4_net1 xdummydiv4_net2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+     "XM154 vdd_taps xdummydiv4_net1 xdummydiv4_net2 vdd_taps sg13_lv_pmos w=2u l=0.13u ng=1 m=1"),
+    ("XM29 node4 node3 xstage3_sp vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 m=30", None),
+    ("X315 vp vdd cap_cmim l=30u w=30u", None),
+    ("Cw1 band0 vdd 1.38654e-15", None),
+    ("Cw9 tap3 vdd 2.1e-16", None),
+]
+
+
+def ring_fragment(devices):
+    return "\n".join([RING_HEADER, *devices, ".ends ring"]) + "\n"
+
+
+def test_tap_supply_ring_moves_every_tap_device_and_no_stage_device():
+    text = loop_bench.tap_supply_ring(ring_fragment([line for line, _ in RING_DEVICES]), set())
+    lines = text.strip().split("\n")
+    assert lines[0] == RING_HEADER.replace(".subckt ring", f".subckt {loop_bench.TAP_RING}") + " vdd_taps"
+    assert lines[1:-1] == [moved or line for line, moved in RING_DEVICES]
+    assert lines[-1] == f".ends {loop_bench.TAP_RING}"
+
+
+def test_tap_supply_ring_joins_continued_device_lines():
+    text = loop_bench.tap_supply_ring(ring_fragment(["XM69 tap0 xtap0_net1 vdd", "+ vdd sg13_lv_pmos w=1.2u l=0.13u"]), set())
+    assert "XM69 tap0 xtap0_net1 vdd_taps vdd_taps sg13_lv_pmos w=1.2u l=0.13u" in text.split("\n")
+
+
+@pytest.mark.parametrize("line", [
+    "M15 vdd node3 xtap3_net1 vdd sg13_lv_pmos w=1.5u l=0.13u",
+    "XM15 vdd node3 xtap3_net1 sg13_lv_pmos w=1.5u l=0.13u",
+    "XM15 vdd node3 xtap3_net1 vdd pmos_unknown w=1.5u l=0.13u",
+    "R1 tap0 vdd 1k",
+    "XM15 vdd node3 a_102_34# vdd sg13_lv_pmos w=1.5u l=0.13u",
+])
+def test_tap_supply_ring_refuses_a_device_it_cannot_place(line):
+    with pytest.raises(loop_bench.RunFailed):
+        loop_bench.tap_supply_ring(ring_fragment([RING_DEVICES[0][0], line]), set())
+
+
+@pytest.mark.parametrize("devices", [
+    [line for line, moved in RING_DEVICES if moved is None and "tap" not in line],
+    [line for line, moved in RING_DEVICES if moved is None],
+])
+def test_tap_supply_ring_without_tap_devices_on_vdd_fails(devices):
+    with pytest.raises(loop_bench.RunFailed, match="tap"):
+        loop_bench.tap_supply_ring(ring_fragment(devices), set())
+
+
+def schematic_levels():
+    cells = "\n".join(path.read_text() for path in sorted((loop_bench.ROOT / "build/cells").glob("*.spice")))
+    return loop_bench.tap_supply_levels(cells)
+
+
+def subcircuit_lines(text, name):
+    return logical_lines(loop_bench.subcircuit(text, name).split("\n"))
+
+
+def test_schematic_ring_feeds_tap_cells_from_their_own_supply():
+    text = schematic_levels()
+    ring = subcircuit_lines(text, loop_bench.TAP_RING)
+    instances = {words[0]: words for words in ring if words[0].startswith("x")}
+    assert sum(name.startswith(("xtap", "xdummy")) for name in instances) == 13
+    for name, words in instances.items():
+        if name.startswith(("xtap", "xdummy")):
+            assert "vdd_taps" in words and "vdd" not in words
+        else:
+            assert "vdd_taps" not in words
+    assert all("vdd" in instances[f"xstage{index}"] for index in range(5))
+    txpll = subcircuit_lines(text, loop_bench.TAP_TXPLL)
+    assert txpll[0][-1] == "vdd_taps"
+    assert [words for words in txpll if words[0] == "xring"][0][-2:] == ["vdd_taps", loop_bench.TAP_RING]
+
+
+def test_transistor_run_wires_the_tap_supply_to_the_copied_txpll():
+    pins = subcircuit_lines(schematic_levels(), loop_bench.TAP_TXPLL)[0][2:]
+    body = loop_bench.transistor_body(7, "vref ref 0 0\n", 1.0, 0.51, 0.52, 1.14).split("\n")
+    dut = [words for words in logical_lines(body) if words[0] == "xdut"][0]
+    assert dut[-1] == loop_bench.TAP_TXPLL and len(dut[1:-1]) == len(pins)
+    assert [node for node, pin in zip(dut[1:-1], pins) if pin.startswith("vdd")] == [f"vdd_{name}" for name in (*loop_bench.TXPLL_SUPPLIES, "taps")]
+

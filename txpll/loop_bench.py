@@ -90,13 +90,21 @@ def serializer_load(supply):
 
 SERIALIZER_LOAD = serializer_load("vdd")
 
-# supply pins of txpll, each fed from vdd through a zero-volt source of its own in the transistor runs,
-# and the bench's load of serializer clock pins and lockwin flip-flop on one more
+# supply pins of txpll, each fed from vdd through a zero-volt source of its own in the transistor runs, then
+# the ring's tap buffers and tap dummies, which the bench takes off the ring's pin, and the bench's load of
+# serializer clock pins and lockwin flip-flop
 TXPLL_SUPPLIES = ("refbuf", "pfd", "cp", "preset", "bias", "band", "ring", "mmd", "outbuf")
-POWER_BLOCKS = (*TXPLL_SUPPLIES, "load")
-# the extracted ring has one supply for its stages, tap buffers and tap dummies, so they share one figure
-POWER_NAMES = {"band": "band_inverters", "ring": "ring_taps", "load": "logic_load"}
+POWER_BLOCKS = (*TXPLL_SUPPLIES, "taps", "load")
+POWER_NAMES = {"band": "band_inverters", "load": "logic_load"}
 POWER_MISS = 0.01
+
+# copies of the ring and txpll levels for the transistor runs, with vdd_taps as a last port
+TAP_RING = "ring_tap_supply"
+TAP_TXPLL = "txpll_tap_supply"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+# the tap outputs and the nets inside tap buffers and dummies, as the extraction flattens them (xtap2_net1)
+TAP_NET = re.compile(r"tap\d+|xtap\d+_\w+|xdummy[a-z]*\d+_\w+", re.IGNORECASE)
+STAGE_NET = re.compile(r"node\d+|xstage\d+_\w+", re.IGNORECASE)
 
 SLOTS = threading.BoundedSemaphore(int(os.environ.get("LOOP_JOBS", "3")))
 RUNNING = set()
@@ -764,6 +772,106 @@ def block_supplies():
     return "\n".join(f"vpower_{name} vdd_{name} vdd 0" for name in POWER_BLOCKS) + "\n"
 
 
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and inline comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise RunFailed(f"the netlist and levels define no {name}")
+    return found[0]
+
+
+def tap_supply_ring(ring_text, cells):
+    """The ring subcircuit as TAP_RING, whose last port vdd_taps feeds its tap buffers and tap dummies.
+
+    A device or cell instance belongs to the taps when it touches a tap output or a net inside a tap buffer or
+    dummy, and its drain, source and bulk on vdd move to vdd_taps. The nets decide, because the extraction
+    renumbers the devices. A line of another form, or a net of neither side, stops the run.
+    """
+    lines = spice_lines(ring_text)
+    header = lines[0].split()
+    ports = [port.lower() for port in header[2:]]
+    if header[0].lower() != ".subckt" or "vdd" not in ports:
+        raise RunFailed(f"the ring text starts with no subcircuit line with vdd: {lines[0]}")
+    stage_ports = {port for port in ports if port not in ("vdd", "vss") and not TAP_NET.fullmatch(port)}
+    copy = [" ".join([".subckt", TAP_RING, *header[2:], "vdd_taps"])]
+    taps = moved = 0
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            copy.append(line)
+            continue
+        if words[0].lower() == ".ends":
+            copy.append(f".ends {TAP_RING}")
+            break
+        positional = [word for word in words if "=" not in word]
+        kind, model, nets = words[0][0].lower(), positional[-1].lower(), positional[1:-1]
+
+        # wiring and decoupling
+        if kind == "c" and len(positional) == 4 or kind == "x" and model == "cap_cmim" and len(nets) == 2:
+            copy.append(line)
+            continue
+        if kind != "x" or not (model in MOS_MODELS and len(nets) == 4 or model in cells and nets):
+            raise RunFailed(f"the ring holds a line of unknown form: {line}")
+
+        for net in nets:
+            if not (net.lower() in ("vdd", "vss") or net.lower() in stage_ports or STAGE_NET.fullmatch(net)
+                    or TAP_NET.fullmatch(net)):
+                raise RunFailed(f"{words[0]} in the ring touches {net}, which is neither a stage net nor a tap net")
+        if not any(TAP_NET.fullmatch(net) for net in nets):
+            copy.append(line)
+            continue
+
+        # a cell instance moves whole, a device by its drain, source and bulk
+        taps += 1
+        supplies = (0, 2, 3) if model in MOS_MODELS else range(len(nets))
+        split = ["vdd_taps" if index in supplies and net.lower() == "vdd" else net for index, net in enumerate(nets)]
+        if split != nets:
+            moved += 1
+        copy.append(" ".join([words[0], *split, positional[-1], *(word for word in words if "=" in word)]))
+    else:
+        raise RunFailed("the ring subcircuit has no .ends")
+    if not taps:
+        raise RunFailed("no tap buffer or tap dummy found in the ring, so the taps' power cannot be told apart")
+    if not moved:
+        raise RunFailed(f"none of the {taps} tap buffer and tap dummy devices of the ring is on vdd")
+    return "\n".join(copy) + "\n"
+
+
+def tap_supply_levels(netlist_text):
+    """The ring and txpll levels as TAP_RING and TAP_TXPLL, with the tap buffers and tap dummies on vdd_taps,
+    from the ring that the netlist defines (the extracted one) or else from spice/ring.spice."""
+    text = "\n".join([netlist_text, blocks.levels(netlist_text)])
+    cells = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    ring = tap_supply_ring(subcircuit(text, "ring"), cells)
+    lines = spice_lines(subcircuit(text, "txpll"))
+    copy = [" ".join([".subckt", TAP_TXPLL, *lines[0].split()[2:], "vdd_taps"])]
+    rings = 0
+    for line in lines[1:]:
+        words = line.split()
+        model = max((index for index, word in enumerate(words) if "=" not in word), default=0)
+        if words and words[0][0].lower() == "x" and words[model].lower() == "ring":
+            words[model:model + 1] = ["vdd_taps", TAP_RING]
+            line = " ".join(words)
+            rings += 1
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {TAP_TXPLL}"
+        copy.append(line)
+    if rings != 1:
+        raise RunFailed(f"txpll instances the ring {rings} times, not once")
+    return ring + "\n".join(copy) + "\n"
+
+
 def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
     return "\n".join([
         supply(), block_supplies(), ref_text, common_controls(), serializer_load("vdd_load"),
@@ -772,7 +880,7 @@ def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
         *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
         *(f"vndiv{bit} ndiv{bit} 0 {value * vdd}" for bit, value in zip((3, 2, 1, 0), NDIV_BITS)),
         "xdut ref clk_out fb lockwin band2 band1 band0 trim2 trim1 trim0 ndiv3 ndiv2 ndiv1 ndiv0",
-        "+ preset_en sel1 sel0 loop_en bias_en " + " ".join(f"vdd_{name}" for name in TXPLL_SUPPLIES) + " vss txpll",
+        "+ preset_en sel1 sel0 loop_en bias_en " + " ".join(f"vdd_{name}" for name in TXPLL_SUPPLIES) + f" vss vdd_taps {TAP_TXPLL}",
         "xlockwin_load lockq lockqn ref lockwin vdd_load vdd_load vss sg13g2_dfrbp_1",
         "* a 100 fC pull on node0 just after the start sets the ring's phase alike in every run; an .ic there left",
         "* the extracted loop at ss_hot with no operating point, and its transient search never ended",
@@ -786,7 +894,8 @@ TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xd
 
 
 def transistor_deck(title, name, body, t_end):
-    return recorded_deck(title, name, body, t_end, TRANSISTOR_MAX_STEP, TRANSISTOR_VECTORS)
+    levels = tap_supply_levels(Path(setting("NETLIST")).read_text())
+    return recorded_deck(title, name, "\n".join([levels, body]), t_end, TRANSISTOR_MAX_STEP, TRANSISTOR_VECTORS)
 
 
 def probe_run(folder, vdd, band, v_lock):

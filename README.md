@@ -131,11 +131,15 @@ standard error, and prints the lock verdict, the static phase error and the supp
 
     make loop
 
-The whole-loop transistor run feeds each supply pin of txpll (spice/txpll.spice) and the bench's logic load
-from vdd through a zero-volt source of its own, and the bench prints the mean power of each beside power_mw.
-The extracted ring has one supply for its stages, tap buffers and tap dummies, so they share
-power_ring_taps_mw. Should the blocks' sum miss power_mw by more than 1 %, power_mw is left out, so that its
-row fails.
+The whole-loop transistor run feeds each supply pin of txpll (spice/txpll.spice) and the bench's logic load from
+vdd through a zero-volt source of its own, and the bench prints the mean power of each beside power_mw. The ring
+has one vdd for its five stages, tap buffers and tap dummies, so the transistor run uses a copy of the ring
+(extracted, or spice/ring.spice on build/cells) in which every tap buffer and tap dummy device on vdd takes its
+drain, source and bulk from a supply of its own (vdd_taps). A device belongs to the taps when it touches a tap
+output or a net inside a tap buffer or dummy, and a device line of unknown form, a net of neither side or a ring
+without tap devices on vdd stops the bench. power_ring_mw is then the power of the stages (switching pairs,
+starving legs and band switches) and power_taps_mw that of the tap buffers and dummies. Should the blocks' sum
+miss power_mw by more than 1 %, power_mw is left out, so that its row fails.
 
 The tests of the measurement code, the model, the logic's package reader and plant, and the bench decks'
 measurement lines run with:
