@@ -33,7 +33,7 @@ xinvb1 bandb1 band1 vdd_band vss sg13g2_inv_1
 xinvb0 bandb0 band0 vdd_band vss sg13g2_inv_1
 
 * ring with the divider on tap0 and the output buffer on tap2
-* the extracted ring has one supply for its stages, tap buffers, tap dummies and decoupling
+* the drawn ring has one supply for its stages, tap buffers, tap dummies and decoupling; the loop bench splits it
 xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd_ring vss ring
 xmmd tap0 ndiv3 ndiv2 ndiv1 ndiv0 fb vdd_mmd vss mmd
 xoutbuf tap2 clk_out vdd_outbuf vss outbuf

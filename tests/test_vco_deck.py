@@ -15,7 +15,7 @@ def run(tmp_path, middle_mhz, dead=False, dead_schematic=False):
     """Run the vco bench's control lines on five ideal taps with a known period T0 + K/I_leg.
 
     The taps and pump currents follow the control voltage and band lines, which the bench sets on
-    their sources. The unit leg current is 10 uA * (1 + vctrl / VDD), so the window ends and middle
+    their sources. Each of the two pump legs of a polarity is a fifth of the ring's unit leg. The unit leg current is 10 uA * (1 + vctrl / VDD), so the window ends and middle
     carry 13, 17 and 15 uA, and K is set so that each band runs at its given frequency at VDD/2.
     """
     text = DECK.read_text()
@@ -42,9 +42,9 @@ vctl vctrl 0 {{vfrac * vdd}}
 {BAND_SOURCES}{chr(10).join(taps)}
 rtap0 tap0 0 1meg
 vpn pumpn 0 0.1
-bpn pumpn 0 i = 2 * {leg}
+bpn pumpn 0 i = 2 * {leg} / 5
 vpp pumpp 0 {{vdd - 0.1}}
-bpp 0 pumpp i = 2 * {leg}
+bpp 0 pumpp i = 2 * {leg} / 5
 {control}
 .end
 """
