@@ -41,7 +41,11 @@ xpp1 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 xpp2 pumpp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 
 * divider on tap0 at N = 12
-xmmd tap0 vdd vdd 0 0 fb vdd 0 mmd
+* its supply rises only after the start, because its tspc nodes have no dc
+* path while the clock rests and left some mismatch samples with no operating
+* point
+vdiv vdd_div 0 pwl(0 0 200p {vdd})
+xmmd tap0 vdd_div vdd_div 0 0 fb vdd_div 0 mmd
 * sg13g2_inv_2 has the clock input devices of the pfd's two flip-flops
 cw_fb fb 0 10f
 xfbload fbb fb vdd 0 sg13g2_inv_2
