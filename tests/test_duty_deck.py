@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -62,3 +63,27 @@ def test_slow_band_0_takes_the_long_main_run(tmp_path):
     _, figures = run(tmp_path, 0.45, 0.55, period_band0="5n")
     assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
     assert figures["f_mhz"] == pytest.approx([200.0, 800.0], rel=1e-3)
+
+
+def test_divider_rises_after_the_operating_point(tmp_path):
+    text = DECK.read_text()
+    pins = re.search(r"^xmmd (.*) mmd$", text, re.M)[1].split()
+    modes, supply = pins[1:5], pins[6]
+    assert supply != "vdd"
+    assert set(modes) <= {supply, "0"}
+
+    source = re.search(rf"^v\w+ {supply} 0 .*$", text, re.M)[0]
+    deck = f"""divider supply of the duty bench
+.param vdd=1.2
+{source}
+rload {supply} 0 1meg
+.control
+tran 10p 2n
+meas tran start find v({supply}) at=0
+meas tran ready find v({supply}) at=1n
+.endc
+.end
+"""
+    _, figures = run_deck(tmp_path, deck, timeout=60)
+    assert figures["start"] == pytest.approx([0.0], abs=1e-6)
+    assert figures["ready"] == pytest.approx([1.2], rel=1e-6)
