@@ -50,4 +50,4 @@ Hand runs of two of those samples with the output buffer's first nmos widened in
 
 The first stage moves band 7 about three times as far as band 0, so it cannot bring sample 20's band 0 inside 53 % without taking band 7 of other samples towards 47 %, and tt and ff_cold were not run with it. It was not kept. The spread comes from the mismatch of the minimum-size devices that slice the edge (the tap input cell is 1.5u/0.35u at 0.13 um), so the next attempt is a larger input cell and output buffer first stage, whose extra load on the ring node must then be paid for in the range and the tap spacing.
 
-The run of mismatch sample 8 at ff_cold found no operating point on the extracted ring in the CI runs of 0b543ef and fcda400: the deck skips gmin stepping, source stepping failed, and ngspice's transient operating point ran until the bench's time-out, so that sample printed no figure. The deck's .ic on node0 and node1 sets against the stages that drive them, which is what left the loop's transistor runs without an operating point at ss_hot (doc note loop-transistor-start). It is not mended yet.
+The run of mismatch sample 8 at ff_cold found no operating point on the extracted ring in the CI runs of 0b543ef and fcda400: the deck skips gmin stepping, source stepping failed, and ngspice's transient operating point ran until the bench's time-out, so that sample printed no figure. The deck's .ic on node0 and node1 sets against the stages that drive them, which is what left the loop's transistor runs without an operating point at ss_hot (doc note loop-transistor-start). The failure came from the divider, not from the .ic, and the bench now powers the divider only after the start (doc note duty-bench-start).
