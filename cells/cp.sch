@@ -129,61 +129,61 @@ C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=trim0}
 C {lab_pin.sym} 1220 430 0 0 {name=l71 lab=pg0}
 C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=vdd}
 T {holds an unused leg off} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=29.28u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MSRCB l=0.5u w=35.16u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=vpg}
 C {lab_pin.sym} 1620 430 0 0 {name=l75 lab=su}
 C {lab_pin.sym} 1620 400 0 0 {name=l76 lab=vdd}
-T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 0.39 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=9.76u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base, 12 of the 16 equal fingers at code 4, sized so alpha is 0.46 at out = VDD/2} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MSRC2 l=0.5u w=11.72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=pg2}
 C {lab_pin.sym} 2020 430 0 0 {name=l79 lab=su}
 C {lab_pin.sym} 2020 400 0 0 {name=l80 lab=vdd}
 T {trim2 leg, 4 fingers} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=4.88u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MSRC1 l=0.5u w=5.86u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l82 lab=pg1}
 C {lab_pin.sym} 2420 430 0 0 {name=l83 lab=su}
 C {lab_pin.sym} 2420 400 0 0 {name=l84 lab=vdd}
 T {trim1 leg, 2 fingers} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=2.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MSRC0 l=0.5u w=2.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2780 400 0 0 {name=l86 lab=pg0}
 C {lab_pin.sym} 2820 430 0 0 {name=l87 lab=su}
 C {lab_pin.sym} 2820 400 0 0 {name=l88 lab=vdd}
 T {trim0 leg, 1 finger} 2840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=29.28u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MREPB l=0.5u w=35.16u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l90 lab=vpg}
 C {lab_pin.sym} 20 630 0 0 {name=l91 lab=sr_u}
 C {lab_pin.sym} 20 600 0 0 {name=l92 lab=vdd}
 T {replica, equal to the main leg} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=9.76u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MREP2 l=0.5u w=11.72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l94 lab=pg2}
 C {lab_pin.sym} 420 630 0 0 {name=l95 lab=sr_u}
 C {lab_pin.sym} 420 600 0 0 {name=l96 lab=vdd}
 T {replica, equal to the main leg} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=4.88u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MREP1 l=0.5u w=5.86u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=pg1}
 C {lab_pin.sym} 820 630 0 0 {name=l99 lab=sr_u}
 C {lab_pin.sym} 820 600 0 0 {name=l100 lab=vdd}
 T {replica, equal to the main leg} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=2.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MREP0 l=0.5u w=2.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=pg0}
 C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=sr_u}
 C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vdd}
 T {replica, equal to the main leg} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=0.5u w=31.64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=0.5u w=37.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l105 lab=sd}
 C {lab_pin.sym} 1580 600 0 0 {name=l106 lab=vnc}
 C {lab_pin.sym} 1620 630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l108 lab=vss}
 T {twice the nmos alpha copy, for headroom at out = 0.3 V} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=0.5u w=31.64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=0.5u w=37.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l109 lab=sr_d}
 C {lab_pin.sym} 1980 600 0 0 {name=l110 lab=vnc}
 C {lab_pin.sym} 2020 630 0 0 {name=l111 lab=vss}
