@@ -51,6 +51,10 @@ vmp legp 0 {vdd-sp_drop}
 xln legn vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10
 xlp legp vp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20
 
+* noiseless weighting of vn and vp into vctrl volts, set by the noise runs
+elegs_n legs_half 0 vn 0 1
+elegs_p legs legs_half vp 0 1
+
 * leg current meters, two 5 ns poles that average the ring's ripple
 bmn 0 mn1 i=-i(vmn)
 rmn1 mn1 0 1meg
@@ -68,6 +72,15 @@ cmp3 mp3 0 5f
 .control
 set num_threads=1
 let failures = 0
+let supply = @vsup[dc]
+
+* the bias's devices by kind, for the noise shares, and the units of each v-to-i array
+let units = 14
+set pmos_arrays = ( xm12 xm13 )
+set resistor_arrays = ( xrd12 xrd13 )
+set pmos_parts = ( xm3 xm5 xm10 xm11 xm16 xm22 xm23 xm24 xm25 xm30 xm39 xm43 xm44 xm50 xm51 xm52 xm56 xm57 xm63 xm64 xm65 xm68 xm75 xm77 xm79 )
+set nmos_parts = ( xm4 xm7 xm8 xm9 xm15 xm19 xm20 xm21 xm28 xm29 xm37 xm45 xm46 xm48 xm53 xm54 xm55 xm58 xm60 xm61 xm62 xm66 xm67 xm69 xm70 xm71 xm72 xm73 xm74 xm76 xm78 )
+set resistor_parts = ( xr1 xr2 xr2b xr3 xr4 xr5 xr7 xr7b xr8 xr9 xr10 xr11 xr13 xrd24 xrd25 )
 
 * leg currents at the operating point
 op
@@ -144,6 +157,8 @@ print start_drift_pct
 destroy all
 
 * control bandwidth to vn and vp
+* the forcing amplifier is one differential pair that compares x with vctrl, so x/vctrl is the forcing
+* loop's closed-loop gain T/(1 + T), which gives the loop gain T without opening the loop
 ac dec 40 1k 2g
 let gn = abs(v(vn))
 let gp = abs(v(vp))
@@ -163,6 +178,22 @@ let vctrl_bw_mhz = fn3 / 1e6
 print vctrl_bw_mhz
 let vctrl_bw_mhz = fp3 / 1e6
 print vctrl_bw_mhz
+
+* forcing loop crossover and phase margin
+let closed = v(xbias.x) / v(vctrl)
+let loop_gain = closed / (1 - closed)
+let loop_mag = abs(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+let ugf = -1
+meas ac ugf when loop_mag=1 fall=1
+if ugf < 0
+  let failures = failures + 1
+else
+  meas ac phase_ugf find loop_phase at=$&ugf
+  let forcing_ugf_mhz = ugf / 1e6
+  let forcing_pm_deg = 180 + phase_ugf
+  print forcing_ugf_mhz forcing_pm_deg
+end
 destroy all
 
 * output noise density of each line, vctrl itself quiet
@@ -187,6 +218,96 @@ let vp_noise_100k_nv = density[40]
 let vp_noise_1m_nv = density[60]
 print vp_noise_10k_nv vp_noise_100k_nv vp_noise_1m_nv
 destroy all
+
+* line noise in vctrl volts at 3 MHz at three control points: vn and vp each divided by its own gain
+* from vctrl and averaged with their correlation kept, as the model weights them
+* pts_per_summary keeps each device's share, and the three largest are printed under their names with
+* the units of the v-to-i arrays summed
+foreach frac 0.3 0.5 0.7
+  let level = $frac * supply
+  alter vctl dc = $&level
+  ac lin 1 1k 1k
+  let weight_n = 0.5 / real(v(vn))
+  let weight_p = 0.5 / real(v(vp))
+  if weight_n <= 0 or weight_p >= 0
+    let failures = failures + 1
+  end
+  alter elegs_n gain = $&weight_n
+  alter elegs_p gain = $&weight_p
+  destroy all
+  noise v(legs) vctl dec 1 3meg 30meg 1
+  setplot noise1
+  if abs(frequency[0] - 3meg) > 1
+    let failures = failures + 1
+  end
+  let noise_3m_nv = onoise_spectrum[0] * 1e9
+  print noise_3m_nv
+
+  set names = ( )
+  foreach dev $pmos_arrays
+    let part_{$dev} = 0
+    let unit = 0
+    while unit < units
+      let part_{$dev} = part_{$dev} + "onoise_n.xbias.{$dev}[$&unit].nsg13_lv_pmos"[0]^2
+      let unit = unit + 1
+    end
+    set names = ( $names $dev )
+  end
+  foreach dev $resistor_arrays
+    let part_{$dev} = 0
+    let unit = 0
+    while unit < units
+      let part_{$dev} = part_{$dev} + "onoise_n.xbias.{$dev}[$&unit].nr1"[0]^2
+      let unit = unit + 1
+    end
+    set names = ( $names $dev )
+  end
+  foreach dev $pmos_parts
+    let part_{$dev} = "onoise_n.xbias.{$dev}.nsg13_lv_pmos"[0]^2
+    set names = ( $names $dev )
+  end
+  foreach dev $nmos_parts
+    let part_{$dev} = "onoise_n.xbias.{$dev}.nsg13_lv_nmos"[0]^2
+    set names = ( $names $dev )
+  end
+  foreach dev $resistor_parts
+    let part_{$dev} = "onoise_n.xbias.{$dev}.nr1"[0]^2
+    set names = ( $names $dev )
+  end
+
+  let best = vector(3) * 0
+  set best0 = none
+  set best1 = none
+  set best2 = none
+  foreach dev $names
+    let share = part_{$dev}
+    if share > best[0]
+      let best[2] = best[1]
+      let best[1] = best[0]
+      let best[0] = share
+      set best2 = $best1
+      set best1 = $best0
+      set best0 = $dev
+    else
+      if share > best[1]
+        let best[2] = best[1]
+        let best[1] = share
+        set best2 = $best1
+        set best1 = $dev
+      else
+        if share > best[2]
+          let best[2] = share
+          set best2 = $dev
+        end
+      end
+    end
+  end
+  let noise_{$best0}_nv = sqrt(best[0]) * 1e9
+  let noise_{$best1}_nv = sqrt(best[1]) * 1e9
+  let noise_{$best2}_nv = sqrt(best[2]) * 1e9
+  print noise_{$best0}_nv noise_{$best1}_nv noise_{$best2}_nv
+  destroy all
+end
 
 print failures
 .endc

@@ -29,7 +29,10 @@ let step = (high - low) / 20
 let ileg_n_ua = -i(vmn) * 1e6
 let ileg_p_ua = i(vmp) * 1e6
 let bias_supply_ua = -i(vsup) * 1e6
-print ileg_n_ua ileg_p_ua bias_supply_ua
+
+* the pmos unit leg draws from vdd as well, so its current is taken out of the bias's power
+let bias_power_mw = (-i(vsup) - i(vmp)) * supply * 1e3
+print ileg_n_ua ileg_p_ua bias_supply_ua bias_power_mw
 
 * leg current over the window against its least-squares line
 dc vctl $&low $&high $&step

@@ -15,10 +15,11 @@ def control_block():
     return text[start:end]
 
 
-def run(tmp_path, n_law, p_law, drop=""):
+def run(tmp_path, n_law, p_law, drop="", load=""):
     """Run the bench's own control lines on ideal legs whose currents follow the given laws of v(vctrl).
 
-    The legs are behavioural sources, so the solver's tolerance (reltol 1e-3) bounds the agreement.
+    The legs are behavioural sources, so the solver's tolerance (reltol 1e-3) bounds the agreement. The
+    pmos leg draws from vdd, as the real one does, and load stands in for the bias's own supply current.
     """
     deck = f"""bias dc bench control lines on ideal legs
 vsup vdd 0 1.2
@@ -26,7 +27,8 @@ vctl vctrl 0 0.6
 vmn legn 0 0.1
 vmp legp 0 1.1
 bn legn 0 i={n_law}
-bp 0 legp i={p_law}
+bp vdd legp i={p_law}
+{load}
 {control_block()}
 .end
 """
@@ -86,3 +88,9 @@ def test_missing_meter_fails(tmp_path):
     result, figures = run(tmp_path, "1e-5", "1e-5", drop="vmp legp 0 1.1\n")
     assert "rror" in result.stdout + result.stderr
     assert len(figures.get("leg_match_pct", [])) < 3
+
+
+def test_bias_power_leaves_out_the_pmos_leg(tmp_path):
+    _, figures = run(tmp_path, "1e-5", "3e-5", load="rload vdd 0 1k")
+    assert figures["bias_power_mw"] == pytest.approx([1.44], rel=1e-4)
+    assert figures["bias_supply_ua"] == pytest.approx([1230], rel=1e-4)
