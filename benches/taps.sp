@@ -11,11 +11,11 @@ taps bench: tap spacing of the ring alone at band 0 and band 7, vctrl at VDD/2
 
 .param b2=0 b1=0 b0=0
 
-* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 57.05 and
-* 57.15 uA, ss_hot 45.05 and 44.95 uA, ff_cold 71.6 and 71.9 uA), picked by the
+* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 30.47 and
+* 30.76 uA, ss_hot 23.74 and 24.02 uA, ff_cold 38.28 and 38.78 uA), picked by the
 * corner's supply because the corners differ in it
-.param ileg_n={vdd < 1.17 ? 45.05u : (vdd > 1.23 ? 71.6u : 57.05u)}
-.param ileg_p={vdd < 1.17 ? 44.95u : (vdd > 1.23 ? 71.9u : 57.15u)}
+.param ileg_n={vdd < 1.17 ? 23.74u : (vdd > 1.23 ? 38.28u : 30.47u)}
+.param ileg_p={vdd < 1.17 ? 24.02u : (vdd > 1.23 ? 38.78u : 30.76u)}
 
 * supplies
 vsup vdd 0 {vdd}
