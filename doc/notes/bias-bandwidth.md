@@ -21,3 +21,7 @@ With R_s raised to about 70 kohm per unit (R2 of 23.85 kohm, M12 carrying at mos
 | tt | 68 / 73 MHz | 74 / 26 / 13.0 and 66 / 23 / 12.7 nV/rtHz |
 | ss_hot | 42 / 46 MHz | 130 / 45 / 22.7 and 99 / 35 / 19.4 nV/rtHz |
 | ff_cold | 101 / 107 MHz | 54 / 18 / 9.1 and 53 / 18 / 9.5 nV/rtHz |
+
+## Bias for the scaled ring
+
+In the bias for the scaled ring M13 feeds the vn line directly and M29, a copy of the vn line, feeds the vp line, so vp follows vctrl through one pole more than vn. The forcing loop's crossover is set by C1 on gx for its phase margin at ff_cold (doc note bias-forcing-amplifier). The bias bench gives 133.9 / 70.3 MHz to vn / vp at tt, 80.3 / 39.5 MHz at ss_hot and 195.4 / 153.8 MHz at ff_cold (`signoff sim signoff/txpll.toml bias --corner C`, commit 9f1b0b7).

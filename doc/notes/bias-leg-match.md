@@ -14,3 +14,7 @@ Every leg unit in the bias now has its drain at rn (NMOS) or rp (PMOS): the vm d
 The bias dc bench (benches/bias_dc.sp) measures the match on one ring unit leg of each polarity with its drain at 0.1 V from its rail, at both window ends and at VDD/2.
 
 With R_s at about 70 kohm per unit and 21-unit lines the bias dc bench gives a match of -0.69 to +0.97 % at tt, ss_hot and ff_cold, each at its own temperature and supply and at -40 and 125 C with 1.14 V.
+
+## Bias for the scaled ring
+
+The scaled ring's bias keeps the regulated replica drains, feeds the vp line from a copy of the vn line, and needed a narrower cascode on that copy and matched drains in the regulators' mirrors (doc note bias-line-copy-match). The bias dc bench gives +0.44 to +1.51 % at tt, +0.36 to +2.14 % at ss_hot and +0.88 to +1.80 % at ff_cold.

@@ -9,3 +9,7 @@ The bench measures the start-up on the ring's own load, from all-zero nodes with
 The first run of the bias bench on the bias with regulated replica drains gave 270 ns at tt and 304 to 312 ns at ss_hot, but at ff_cold both legs stayed near zero for 1.4 µs. The bias had a second stable state with every line off: the vn line carried no current, so rn floated at about 0.2 V, above its VDD/12 tap, and the rn regulator held the cascode gate cn near ground, which kept vm and the vp feeders shut as well. A hand run of the bias alone at ff_cold showed cn at 0.05 to 0.13 V for the whole 1.5 µs. A 0.6 µA sink (M73) now pulls rn below its tap whenever the lines are off. The same hand run then settled the lines to within 1 mV in 200 to 380 ns after bias_en at every corner tried, and the sink costs 0.1 % of the line current.
 
 With R_s at about 70 kohm per unit and 21-unit lines the bias bench gives 239 to 241 ns at tt, 284 to 292 ns at ss_hot and 190 to 192 ns at ff_cold.
+
+## Bias for the scaled ring
+
+The scaled ring's bias also filters the cascode gates cn and cp, bypassed by the same timer, and its rn regulator drives cn with four times its mirror current (doc note bias-cascode-gate-start). The bias bench gives 179 to 198 ns at tt, 240 to 278 ns at ss_hot and 128 to 152 ns at ff_cold.

@@ -24,3 +24,7 @@ The ring with a small fixed delay runs faster when hot at a fixed leg current, b
 Attempt 3 gave 11.9 / 17.2 / 22.8 µA at tt and about 17 µA at 0.3·VDD at ff_cold. In the ring's vco bench band 0 at 0.3·VDD then ran at 412 MHz at tt and 549 MHz at ff_cold, against the locked limit of 400 MHz. The cause was twofold. The window's low end was set too high for tt, and the steep coefficient added about 16 % at -40 C on top of the fast corner's lower resistance. Attempt 4 raised R_s by about 1.5 and cut the rsil share to 29 %, which brought the ff_cold current at 0.3·VDD down to 9.9 µA.
 
 The corner's resistor spread (rsil 6.02 to 7.98 ohm/sq, rppd 234 to 286 ohm/sq) moves the whole window by about 12 % and adds to the temperature term. The two range limits leave I_ss(0.7·VDD)/I_ff(0.3·VDD) at 1.20 against the 1.1 that the ring needs.
+
+## Bias for the scaled ring
+
+For the scaled ring R2 is R_s/24, 1.09 kohm at 27 C: 44.3 µm segments of 2 µm rsil (b=1) in series with four parallel 2 µm rppd pieces, 29 % rsil. R7 is three times R2 in the same mix, within 0.1 %. The unit leg carries 21.25 / 30.47 / 40.15 µA at tt, 16.55 / 23.74 / 31.31 µA at ss_hot and 26.68 / 38.28 / 50.47 µA at ff_cold at 0.3·VDD, VDD/2 and 0.7·VDD, with -0.106 to -0.111 %/K at VDD/2 (doc note bias-leg-current-range).
