@@ -1,6 +1,6 @@
 # Bias: forcing amplifier for the degenerated V-to-I
 
-The forcing amplifier compares x with vctrl and drives gx, the gate of the 14 degenerated units of M12 and of their copy M13. It is one nmos pair (M8, M9) with a 160 µA tail, whose drain currents are mirrored into gx by M10 and M11 from the x side and by M43, M44, M45 and M46 from the vctrl side. C1 (5.4 pF) on gx sets the crossover.
+The forcing amplifier compares x with vctrl and drives gx, the gate of the 14 degenerated units of M12 and of their copy M13. It is one nmos pair (M8, M9) with a tail of 16 times the reference current (166 µA at tt), whose drain currents are mirrored into gx by M10 and M11 from the x side and by M43, M44, M45 and M46 from the vctrl side. C1 (5.4 pF) on gx sets the crossover.
 
 ## Output swing
 
