@@ -302,7 +302,8 @@ destroy all
 
 * the schematic ring at bands 0 and 7 at VDD/2, for the ratio of the
 * ring's frequency to its schematic's; its measures are not in may_fail,
-* so a missing rise voids the run
+* so a missing rise voids the run; the run is 16.5 periods of the drawn ring,
+* because the scaled ring's schematic runs slower than its drawing
 alterparam full = 0
 alterparam sch = 1
 alterparam vfrac = 0.5
@@ -316,7 +317,7 @@ foreach band 0 7
   rusage time
   reset
   let tstep = 1 / (50 * fmid[$band])
-  let length = 13.5 / fmid[$band]
+  let length = 16.5 / fmid[$band]
   tran $&tstep $&length
   meas tran sch_start when v(tap0)=$&vh rise=5
   meas tran sch_end when v(tap0)=$&vh rise=13

@@ -25,3 +25,5 @@ The vco bench on the same netlist gives the following (figures from the run logs
 | ring_share, s at the lock points | 0.409 to 0.517 | 0.544 to 0.674 |
 
 In both runs the bench's last part, which runs the schematic ring at bands 0 and 7 for the ratio of the two rings' frequencies, found no 13th rise of tap0 (band 7 at ss_hot, band 0 at ff_cold), so signoff reported the vco rows as not measured. That run lasts 13.5 periods of the extracted ring, while the schematic ring takes about five periods to its fifth rise and then eight of its own, which at band 7 at ss_hot are 3 % longer (ratio_band7 of 1.033 in an earlier run of the first sizing). The 13th rise misses the end of the run by less than a tenth of a nanosecond.
+
+The schematic ring's run now lasts 16.5 periods of the drawn ring. With it every vco row was measured at the three corners (`signoff sim signoff/txpll.toml vco --corner C` on the merged tree, vco deck with the longer run). Every row of the specification holds. Band 0 at 0.3·VDD is 272.4, 213.0 and 378.7 MHz and band 7 at 0.7·VDD is 1034.5, 749.6 and 1535.1 MHz at tt, ss_hot and ff_cold. The drawn ring runs 0.98 to 1.08 times as fast as its schematic (ratio_band0 and ratio_band7). The project's own margin rows show the range is just wide enough. Band 7 at ss_hot is 0.4 MHz short of the 750 MHz margin, band 0 at ff_cold is 1.3 MHz inside the 380 MHz margin, and the span between them is 1.979 against the 1.974 that both margins need.

@@ -9,7 +9,7 @@ layout/ring.tcl draws the new size table without any other change. The ring is 3
 signoff run of signoff/ring.toml), and every node carries 64.85 to 64.96 fF of wiring (signoff extract of ring,
 build/extracted/ring.spice) against 21.93 to 22.06 fF before. The wiring is now about half of what the five
 times wider devices of the old drawing would have needed per unit of width, so it is a smaller share of each
-node and the ring runs faster for the same leg current (doc note ring-scaled-range).
+node and the ring runs faster for the same leg current (doc note bias-leg-current-range).
 
 The same sign-off run gave zero DRC errors, an LVS match on every cell and a tap spacing of at most 0.971 %
 (ff_cold, band 7) against 1 %. The fault starving_narrow now leaves one of the 60 fingers of XM4 out, and
