@@ -17,8 +17,8 @@ vvctrl vctrl 0 {vdd/2}
 xbias vctrl vdd vn vp vdd 0 bias
 
 * gate load of the ring on the bias lines
-cgn vn 0 2.6p
-cgp vp 0 8.8p
+cgn vn 0 13p
+cgp vp 0 44p
 
 * unit legs with their drains where the ring holds them
 xleg_n dleg_n vn 0 0 sg13_lv_nmos w=40u l=0.5u ng=10 m=1
