@@ -246,8 +246,12 @@ while side < 2
         let period = 1 / f_b
 
         * a slope that is not positive means a measurement went wrong, so
-        * fall back to a step of 100 % of the frequency per VDD
-        let slope = (f_b - f_a) / (v_b - v_a)
+        * fall back to a step of 100 % of the frequency per VDD; two points at the
+        * same clamped control voltage give no slope either
+        let slope = f_b
+        if abs(v_b - v_a) > 1e-6
+          let slope = (f_b - f_a) / (v_b - v_a)
+        end
         if slope <= 0
           let slope = f_b
         end
