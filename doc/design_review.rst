@@ -658,3 +658,93 @@ ring as make extracted writes it.
        the transistor run.
      - tests/test_loop_bench.py, and the loop bench's transistor runs at every corner
        (doc/notes/loop-transistor-start.md).
+
+Review after the drawn ring
+---------------------------
+
+The drawn ring locked at every corner, but the jitter estimate missed its row. The architecture was revised and
+read by one independent review, and the findings below are those of that revision that this tree answers. The
+figures after the fix come from signoff sim of each bench at tt, ss_hot and ff_cold on this tree, with the ring
+as extracted from its drawing and every other cell as its schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - serious
+     - Jitter estimate 26.3, 30.5 and 21.4 ps at tt, ss_hot and ff_cold against 12. The bias lines gave
+       22.3, 27.2 and 18.0 ps, with 168 nV/√Hz in vctrl volts at 3 MHz, mostly the channel noise of the
+       V-to-I's output device, its copy, the vm diode and the fixed part's pair, none of them degenerated.
+     - The V-to-I's output device and its copy are 14 degenerated units, the copy feeds the vn line
+       directly, one copy of the vn line feeds the vp line, and the fixed part is degenerated. The lines
+       give 25.9 to 28.3, 33.3 to 36.3 and 21.4 to 23.6 nV/√Hz at tt, ss_hot and ff_cold, led by the vn
+       line replica M28 (doc/notes/bias-line-noise.md).
+     - The row bias_noise (40 nV/√Hz, bias bench, three control points at every corner), which also prints
+       the three largest device shares. The fault vti_degeneration_shorted gives 64.3 to 86.1 nV/√Hz at tt
+       on a patched copy and must fail that row.
+   * - R20
+     - serious
+     - The ring's own share was 13.7, 13.2 and 11.3 ps against 7.4, free-running -90.3 dBc/Hz at 1 MHz at
+       tt. The ring with its taps drew 0.55 mW against the ring core's 2.0 mW.
+     - Every ring-stage and tap-buffer device, the tap dummies' input pairs and the divider's and output
+       buffer's input stages are five times wider, the drawing is redone from its size table
+       (doc/notes/ring-scaled-drawing.md), and alpha is re-centred at 0.46. The ring runs at -98.5, -99.1
+       and -99.3 dBc/Hz and its share is 4.97, 5.32 and 4.26 ps.
+     - The rows ring_phase_noise (-97.5 dBc/Hz) and jitter (model bench) at every corner; the loop bench's
+       power by block at tt, held to 9 mW by power_budget.
+   * - R22
+     - major
+     - The README's `make test` stopped at "No module named pytest" on a fresh machine, because only
+       .ci/run made the Python environment.
+     - make builds build/venv from requirements.txt for every Python target, and .ci/run runs the README's
+       commands.
+     - `make test` on a clean clone with an empty HOME and no environment on PATH (362 tests passed when
+       the change was made), and every CI run, which now calls make.
+   * - R23
+     - major
+     - CI spent 522 core-minutes and 78 minutes on eight cores, so it could not finish inside 120 minutes
+       on a two-core machine, and the loop's runs started after the duty samples.
+     - The locked limits list the loop's rows first, CI prints the core-minutes of the whole run, of each
+       configuration and of each bench run, and the duty bench no longer hangs on an operating point
+       (doc/notes/duty-bench-start.md).
+     - The times that .ci/run prints; the rows loop_bench_time and ci_time in signoff/pending hold the
+       figures that are still missed.
+   * - R26
+     - serious
+     - Degenerating the V-to-I and widening the lines would have put the forcing loop's pole at 8 to
+       20 MHz with 5 to 14° of phase margin, and the first amplifier's tail would have slewed the start.
+     - The forcing amplifier is one pair with mirrored outputs and a 166 µA tail. Its loop crosses at 71.6,
+       44.4 and 107.6 MHz with 53.5, 61.4 and 45.0° of margin, vctrl_bandwidth is 70.3, 39.4 and 153.8 MHz
+       and bias_start 198, 288 and 152 ns at tt, ss_hot and ff_cold (doc/notes/bias-forcing-amplifier.md).
+     - The bias bench's forcing_ugf_mhz and forcing_pm_deg at every corner, and the rows vctrl_bandwidth
+       and bias_start.
+   * - R27
+     - serious
+     - Degeneration inside the headroom alone cannot reach 30 nV/√Hz, since each copy stage adds the noise
+       of R_s times the square root of V_I over V_deg.
+     - Fewer copy stages and a larger V-to-I current. Each line has 24 unit legs, so the bias draws
+       3.34 mW at tt against the 3 mW booked (bias_power in signoff/pending).
+     - The row bias_noise at every corner.
+   * - R28
+     - serious
+     - The drawn ring runs faster when hot, so a leg current that rises with temperature would add to its
+       drift.
+     - R_s, the fixed part and the degeneration keep their rsil and rppd mix, and the leg current falls by
+       about 0.11 %/K at every corner (doc/notes/bias-leg-current-range.md). The ring still drifts +0.06 to
+       +0.21 %/K.
+     - The rows ring_drift and drift, missed and listed in signoff/pending, and the logic bench's cold-to-hot
+       cases.
+   * - R30
+     - major
+     - The ring line of the budget needed -97.5 dBc/Hz, and the pump and filter measure 2.2 to 3.5 ps
+       against a 2.2 ps line.
+     - The ring at -97.5 dBc/Hz or better, pump and filter booked at 3.5 ps. The estimate is 6.63, 8.02 and
+       5.61 ps at tt, ss_hot and ff_cold, with the pump and filter at 2.54, 3.36 and 2.13 ps and the bias
+       lines at 3.57, 4.97 and 2.95 ps (model bench).
+     - The model bench's jitter by source and the row jitter at every corner.
