@@ -737,7 +737,7 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        drift.
      - R_s, the fixed part and the degeneration keep their rsil and rppd mix, and the leg current falls by
        about 0.11 %/K at every corner (doc/notes/bias-leg-current-range.md). The ring still drifts +0.06 to
-       +0.21 %/K.
+       +0.27 %/K (drift bench).
      - The rows ring_drift and drift, missed and listed in signoff/pending, and the logic bench's cold-to-hot
        cases.
    * - R30
