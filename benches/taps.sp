@@ -12,10 +12,10 @@ taps bench: tap spacing of the ring alone at band 0 and band 7, vctrl at VDD/2
 .param b2=0 b1=0 b0=0
 
 * unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 30.47 and
-* 30.41 uA, ss_hot 23.74 and 23.77 uA, ff_cold 38.28 and 38.33 uA), picked by the
+* 30.76 uA, ss_hot 23.74 and 24.02 uA, ff_cold 38.28 and 38.78 uA), picked by the
 * corner's supply because the corners differ in it
 .param ileg_n={vdd < 1.17 ? 23.74u : (vdd > 1.23 ? 38.28u : 30.47u)}
-.param ileg_p={vdd < 1.17 ? 23.77u : (vdd > 1.23 ? 38.33u : 30.41u)}
+.param ileg_p={vdd < 1.17 ? 24.02u : (vdd > 1.23 ? 38.78u : 30.76u)}
 
 * supplies
 vsup vdd 0 {vdd}

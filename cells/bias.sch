@@ -181,7 +181,7 @@ C {lab_pin.sym} 100 440 0 1 {name=ld8 lab=cn}
 C {lab_pin.sym} 60 440 0 0 {name=ld9 lab=vss}
 N 60 470 60 550 {}
 C {lab_wire.sym} 60 510 0 0 {name=ld10 lab=rm2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 580 0 1 {name=M29 l=0.5u w=948u ng=237 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 580 0 1 {name=M29 l=0.5u w=960u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 580 0 0 {name=ld11 lab=vss}
 N 60 610 60 900 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 580 0 0 {name=M28 l=0.5u w=960u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
