@@ -558,5 +558,3 @@ T {cp filter, as for cn} 2700 2500 0 0 0.2 0.2 {}
 N 3040 2100 3040 2270 {}
 N 3040 2330 3040 2440 {}
 C {lab_pin.sym} 3100 2440 0 1 {name=li34 lab=cp}
-C {code.sym} 0 2600 0 0 {name=NODESET only_toplevel=false value=".nodeset v(gx)=0.53 v(x)=0.57 v(cn)=0.42 v(cp)=0.57 v(vn)=0.34 v(vp)=0.72"}
-T {operating-point guess at mid-window; without it gmin and source stepping fail at ss below about 30 C with the pump on the lines} 200 2600 0 0 0.2 0.2 {}
