@@ -1,0 +1,23 @@
+# Ring: tap spacing at band 0 with the scaled ring's leg current
+
+With the leg current that the range needs (38.3 µA a unit leg at VDD/2 at ff_cold, against 71.6 µA for five
+times the first bias), band 0 at ff_cold gives a tap spacing error of 1.07 to 1.12 % against 1 %, the same
+on all five taps (signoff run of signoff/ring.toml, spec only). Every other case stays within 0.97 %. Because
+the error is alike on every tap, it is the high and low times of the ring nodes at band 0's slow edges as the
+tap input cell slices them, not a skew between taps.
+
+Three attempts were made by hand, each with the taps bench at every corner.
+
+| change | band 0 | band 7 |
+|---|---|---|
+| none | 1.00 to 1.12 % | 0.06 to 0.73 % |
+| tap input nmos 1.5 µm (1.75) | 1.66 to 1.94 % | 0.38 to 1.20 % |
+| tap input nmos 2.0 µm | 0.33 to 0.67 % | 0.91 to 1.72 % |
+| tap input pmos 7.0 µm (7.5) | 0.61 to 0.86 % | 0.50 to 1.32 % |
+| tap input pmos 8.0 µm | 1.35 to 1.68 % | 0.16 to 0.65 % |
+| vp line copy 237 of 240 fingers, unit legs matched within 0.2 % | 1.00 to 1.29 % | 0.06 to 0.73 % |
+
+The first four rows used the bias's leg currents before the last change. A threshold that helps band 0
+moves band 7 the other way, so the input cell's threshold alone cannot hold both bands. The fix is the one
+that the duty budget asks for: the tap input cell placed where the ring node's high and low times are equal at
+every corner at bands 0 and 7. Until then tap_spacing stays in signoff/pending with these figures.
