@@ -29,8 +29,7 @@ column in the order 0, 4, 1, 3, 2, so that every node, the return included, is t
 of the same length between vss shields, and each node carries 64.9 to 65.0 fF of wiring. Each tap buffer
 and its two load slots are placed alike on every node, vn and vp run in matched trunks decoupled by four
 30 by 30 µm MIMs, and ptap and n-well rings surround the block (339 by 183 µm). Every bench that holds the
-ring simulates it as extracted from that drawing. doc/ring_layout.png shows the drawing before the ring was
-scaled and is not redrawn yet.
+ring simulates it as extracted from that drawing.
 
 ```
 ref ─► refbuf ─► pfd ──up/dn──► cp ──► vctrl ──► lf (rsil+rppd R, cmim C1, C2)
