@@ -612,6 +612,10 @@ SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", 
 
 # KLU gives the same edges as the default solver within 1 ps on the lock run, in 9 % less CPU time
 LOOP_SOLVER = ".option klu"
+# the whole transistor loop finds its operating point only by source stepping, which can leave the detector's
+# and the logic's latches at their balance points, and then the first time step failed at 2e-14 s; 1 Tohm
+# from every node to ground (1.2 pA) lets the first steps through
+TRANSISTOR_SOLVER = LOOP_SOLVER + "\n.option rshunt=1e12"
 PAUSED_CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit", ".endc", ".end"]
 
 
@@ -619,10 +623,10 @@ def transient(max_step, t_end):
     return f"tran {max_step:.3g} {t_end:.6e} 0 {max_step:.3g}"
 
 
-def recorded_deck(title, name, body, t_end, max_step, vectors):
+def recorded_deck(title, name, body, t_end, max_step, vectors, solver=LOOP_SOLVER):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", transient(max_step, t_end),
                f"wrdata {name}.txt " + " ".join(vectors[1:]), ".endc", ".end"]
-    return "\n".join([deck_head(title, body), LOOP_SOLVER, body, *control])
+    return "\n".join([deck_head(title, body), solver, body, *control])
 
 
 def settling_deck(title, name, body, t_end):
@@ -895,7 +899,8 @@ TRANSISTOR_VECTORS = ["time", "v(xdut.xloop.refb)", "v(fb)", "v(clk_out)", "v(xd
 
 def transistor_deck(title, name, body, t_end):
     levels = tap_supply_levels(Path(setting("NETLIST")).read_text())
-    return recorded_deck(title, name, "\n".join([levels, body]), t_end, TRANSISTOR_MAX_STEP, TRANSISTOR_VECTORS)
+    return recorded_deck(title, name, "\n".join([levels, body]), t_end, TRANSISTOR_MAX_STEP, TRANSISTOR_VECTORS,
+                         TRANSISTOR_SOLVER)
 
 
 def probe_run(folder, vdd, band, v_lock):
