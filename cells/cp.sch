@@ -177,13 +177,13 @@ C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=pg0}
 C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=sr_u}
 C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vdd}
 T {replica, equal to the main leg} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=0.5u w=37.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSNK l=1u w=18.98u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l105 lab=sd}
 C {lab_pin.sym} 1580 600 0 0 {name=l106 lab=vnc}
 C {lab_pin.sym} 1620 630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l108 lab=vss}
-T {twice the nmos alpha copy, for headroom at out = 0.3 V} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=0.5u w=37.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um long, which lifts vnc and lowers the output conductance at ff and 125 C} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSNKR l=1u w=18.98u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l109 lab=sr_d}
 C {lab_pin.sym} 1980 600 0 0 {name=l110 lab=vnc}
 C {lab_pin.sym} 2020 630 0 0 {name=l111 lab=vss}
@@ -353,10 +353,10 @@ C {lab_pin.sym} 380 1400 0 0 {name=l218 lab=am_f}
 C {lab_pin.sym} 420 1430 0 0 {name=l219 lab=vnc}
 C {lab_pin.sym} 420 1400 0 0 {name=l220 lab=vdd}
 T {pushes the inn side current} 440 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CC w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CC w=17u l=17u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l221 lab=vnc}
 C {lab_pin.sym} 800 1430 0 0 {name=l222 lab=cz}
-T {0.3 pF Miller cap across the replica sink} 840 1340 0 0 0.2 0.2 {}
+T {0.44 pF Miller cap across the replica sink, for the long sink's lower gm} 840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RZ w=0.5u l=9.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l223 lab=cz}
 C {lab_pin.sym} 1200 1430 0 0 {name=l224 lab=rep}
