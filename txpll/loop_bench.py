@@ -612,10 +612,10 @@ SETTLE_VECTORS = ["time", "v(xloop.refb)", "v(fb)", "v(vctrl)", "v(xloop.vc1)", 
 
 # KLU gives the same edges as the default solver within 1 ps on the lock run, in 9 % less CPU time
 LOOP_SOLVER = ".option klu"
-# the whole transistor loop finds its operating point only by source stepping, which can leave the detector's
-# and the logic's latches at their balance points, and then the first time step failed at 2e-14 s; 1 Tohm
-# from every node to ground (1.2 pA) lets the first steps through
-TRANSISTOR_SOLVER = LOOP_SOLVER + "\n.option rshunt=1e12"
+# the whole transistor loop finds its operating point only by source stepping, and with KLU the first time
+# step after it failed at 1e-14 s in six of eight runs of the probe deck; the default solver with 1 Tohm
+# from every node to ground (1.2 pA) ran both of its runs
+TRANSISTOR_SOLVER = ".option rshunt=1e12"
 PAUSED_CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set noaskquit", ".endc", ".end"]
 
 
