@@ -71,7 +71,11 @@ let failures = 0
 let band7_period = 0
 let period = 0
 let step = 0
-let stop = 0
+let guess = 0
+let target = 0
+let pause = 0
+let advance = 0
+let limit = 0
 let stage = 0
 let rise_a = -1
 let rise_b = -1
@@ -90,27 +94,45 @@ while point > -1
   end
   let last_rise = first_rise + 10
 
-  * band 7's coarse run (30 ps, rises 3 to 5, which came by 7 ns in CI) sets
-  * its main run's step to a fortieth of its period; band 0 runs once at a
+  * band 7's coarse run (30 ps, rises 3 to 5, which came by 7.7 ns at ss_hot)
+  * sets its main run's step to a fortieth of its period; band 0 runs at a
   * fixed 40 ps, because its duty error follows the absolute step at the
-  * output edges, for 24 times 2.5 band-7 periods plus 1.1 ns, a bound on
-  * the band-0 period; its 24th rise came by 23 times that bound in CI
+  * output edges
+  * its 24th rise came 2.8 to 4.9 ns before 24 times 3 band-7 periods plus
+  * 1 ns at every corner, for the guess at its period
   if point = 1
     let stage = 0
-    let step = 30p
-    let stop = 8n
   else
-    let stage = 2
-    let step = 40p
-    let stop = 120n
+    let stage = 1
+    let guess = 5n
     if band7_period > 0
-      let stop = last_rise * (2.5 * band7_period + 1.1n)
+      let guess = 3 * band7_period + 1n
     end
   end
 
-  * stages 0 and 1: coarse run and its repeat at 24 ns; 2 and 3: main run
-  * and its repeat at 1.5 times its length
-  while stage < 4
+  * stage 0: coarse run, 1: main run
+  while stage < 2
+    if stage = 0
+      let step = 30p
+      let target = 5
+      let pause = 8n
+      let advance = 2n
+      let limit = 24n
+    else
+      let target = last_rise
+      if point = 1
+        let step = period / 40
+        let pause = rise_b + (last_rise - 4) * period
+        let advance = period / 2
+        let limit = 1.5 * (last_rise + 1) * period
+      else
+        let step = 40p
+        let pause = last_rise * guess
+        let advance = guess / 4
+        let limit = 1.5 * last_rise * guess
+      end
+    end
+
     destroy all
     rusage time
     reset
@@ -118,37 +140,41 @@ while point > -1
     * source stepping alone takes a tenth of the default path's iterations,
     * which are mostly failing gmin steps; reset restores the deck's options
     option gminsteps=0
-    tran $&step $&stop
 
-    if stage < 2
+    * the run pauses a little after its target rise should have come, and
+    * resumes in short steps until it has, so that no run is repeated; a
+    * pause must come after the edges that are measured where possible,
+    * because a resumed run takes other time points and a coarse run that
+    * moved its rise 5 by 0.7 ps moved the band-7 duty by 0.04 point
+    stop when time > $&pause
+    tran $&step $&limit
+    let reach = -1
+    meas tran reach when v(clk_out)={vdd/2} rise=$&target
+    while reach < 0 and pause < limit
+      let pause = pause + advance
+      delete all
+      if pause < limit
+        stop when time > $&pause
+      end
+      resume
+      meas tran reach when v(clk_out)={vdd/2} rise=$&target
+    end
+    delete all
+
+    if stage = 0
       let rise_a = -1
       let rise_b = -1
       meas tran rise_a when v(clk_out)={vdd/2} rise=3
       meas tran rise_b when v(clk_out)={vdd/2} rise=5
-      if rise_b < 0 and stage = 0
-        let stop = 24n
-        let stage = 1
+      if rise_a < 0 or rise_b < 0
+        let failures = failures + 1
+        let period = limit / 12
+        let rise_b = 5 * period
       else
-        if rise_a < 0 or rise_b < 0
-          let failures = failures + 1
-          let period = stop / 12
-        else
-          let period = (rise_b - rise_a) / 2
-        end
-        let step = period / 40
-        let stop = (last_rise + 1) * period
-        let stage = 2
-      end
-    else
-      let reach = -1
-      meas tran reach when v(clk_out)={vdd/2} rise=$&last_rise
-      if reach < 0 and stage = 2
-        let stop = 1.5 * stop
-        let stage = 3
-      else
-        let stage = 4
+        let period = (rise_b - rise_a) / 2
       end
     end
+    let stage = stage + 1
   end
 
   * band 0 settles slowly with the bias lines and is averaged over cycles
