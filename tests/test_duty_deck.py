@@ -45,8 +45,8 @@ def test_duty_follows_each_band_in_both_orders(tmp_path):
     assert figures["duty_pct"] == pytest.approx([60.0, 45.0], abs=0.05)
 
 
-def test_slow_band_7_takes_the_long_coarse_run(tmp_path):
-    # a 2.5 ns band 7 has no fifth rise in its 9 ns coarse run
+def test_slow_band_7_resumes_its_coarse_run(tmp_path):
+    # a 2.5 ns band 7 has no fifth rise by the coarse run's first pause at 8 ns
     _, figures = run(tmp_path, 0.45, 0.55, period_band7="2.5n")
     assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
     assert figures["f_mhz"] == pytest.approx([250.0, 400.0], rel=1e-3)
@@ -58,11 +58,35 @@ def test_missing_clock_fails(tmp_path):
     assert "duty_pct" not in figures
 
 
-def test_slow_band_0_takes_the_long_main_run(tmp_path):
-    # a 5 ns band 0 is past the length that band 7's 1.25 ns gives, so its 24th rise comes in the repeat
-    _, figures = run(tmp_path, 0.45, 0.55, period_band0="5n")
+def pauses(result):
+    return [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", result.stdout + result.stderr)]
+
+
+def test_slow_band_0_resumes_its_main_run(tmp_path):
+    # a 5 ns band 0 is past the first pause that band 7's 1.25 ns gives, 24 times 4.75 ns
+    result, figures = run(tmp_path, 0.45, 0.55, period_band0="5n")
     assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
     assert figures["f_mhz"] == pytest.approx([200.0, 800.0], rel=1e-3)
+
+    # three transients, and the last pause within a quarter guess after rise 24 at 115.3 ns
+    assert result.stdout.count("Initial Transient Solution") == 3
+    assert 115.3e-9 < pauses(result)[-1] < 115.3e-9 + 1.19e-9
+
+
+def test_runs_end_after_their_last_rise(tmp_path):
+    result, figures = run(tmp_path, 0.4, 0.6)
+    assert figures["duty_pct"] == pytest.approx([40.0, 60.0], abs=0.05)
+
+    # coarse run at 8 ns, band 7 one period past rise 20 (24.05 ns), band 0 at 24 guesses
+    assert result.stdout.count("Initial Transient Solution") == 3
+    assert pauses(result) == pytest.approx([8e-9, 25.3e-9, 114e-9], rel=1e-3)
+
+
+def test_band_0_slower_than_its_limit_fails(tmp_path):
+    # an 8 ns band 0 has its 24th rise at 184.3 ns, past the 171 ns limit
+    result, figures = run(tmp_path, 0.45, 0.55, period_band0="8n")
+    assert "duty edges not found" in result.stdout
+    assert "duty_pct" not in figures
 
 
 def test_divider_rises_after_the_operating_point(tmp_path):
