@@ -97,9 +97,8 @@ while point > -1
   * band 7's coarse run (30 ps, rises 3 to 5, which came by 7.7 ns at ss_hot)
   * sets its main run's step to a fortieth of its period; band 0 runs at a
   * fixed 40 ps, because its duty error follows the absolute step at the
-  * output edges
-  * its 24th rise came 2.8 to 4.9 ns before 24 times 3 band-7 periods plus
-  * 1 ns at every corner, for the guess at its period
+  * output edges, and pauses first at 24 times 3 band-7 periods plus 1 ns,
+  * 2.8 to 6.1 ns after its 24th rise in samples 1 to 3 at every corner
   if point = 1
     let stage = 0
   else
@@ -141,11 +140,11 @@ while point > -1
     * which are mostly failing gmin steps; reset restores the deck's options
     option gminsteps=0
 
-    * the run pauses a little after its target rise should have come, and
-    * resumes in short steps until it has, so that no run is repeated; a
-    * pause must come after the edges that are measured where possible,
-    * because a resumed run takes other time points and a coarse run that
-    * moved its rise 5 by 0.7 ps moved the band-7 duty by 0.04 point
+    * each run pauses a little after its target rise should have come, and
+    * resumes in short steps until it has, so that no run is repeated
+    * the first pause is meant to fall after the measured edges, because a
+    * resumed run takes other time points (a coarse run paused before its
+    * rise 5 moved that edge by 0.7 ps and the band-7 duty by 0.04 point)
     stop when time > $&pause
     tran $&step $&limit
     let reach = -1
@@ -178,8 +177,7 @@ while point > -1
   end
 
   * band 0 settles slowly with the bias lines and is averaged over cycles
-  * 14 to 23; band 7 settles within 0.01 point of duty by cycle 6 and is
-  * averaged over cycles 10 to 19
+  * 14 to 23, band 7 over cycles 10 to 19
   let high = 0
   let k = first_rise
   while k < last_rise
