@@ -98,7 +98,7 @@ while point > -1
   * sets its main run's step to a fortieth of its period; band 0 runs at a
   * fixed 40 ps, because its duty error follows the absolute step at the
   * output edges, and pauses first at 24 times 3 band-7 periods plus 1 ns,
-  * 2.8 to 6.1 ns after its 24th rise in samples 1 to 3 at every corner
+  * 2.1 to 6.1 ns after its 24th rise in the samples tried at each corner
   if point = 1
     let stage = 0
   else

@@ -33,6 +33,10 @@ rclk clk_out 0 1meg
     return run_deck(tmp_path, deck, timeout=120)
 
 
+def pauses(result):
+    return [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", result.stdout + result.stderr)]
+
+
 def test_known_duty_and_frequency(tmp_path):
     _, figures = run(tmp_path, 0.4, 0.6)
     assert figures["band"] == [0, 7]
@@ -47,19 +51,17 @@ def test_duty_follows_each_band_in_both_orders(tmp_path):
 
 def test_slow_band_7_resumes_its_coarse_run(tmp_path):
     # a 2.5 ns band 7 has no fifth rise by the coarse run's first pause at 8 ns
-    _, figures = run(tmp_path, 0.45, 0.55, period_band7="2.5n")
+    result, figures = run(tmp_path, 0.45, 0.55, period_band7="2.5n")
     assert figures["duty_pct"] == pytest.approx([45.0, 55.0], abs=0.05)
     assert figures["f_mhz"] == pytest.approx([250.0, 400.0], rel=1e-3)
+    assert result.stdout.count("Initial Transient Solution") == 3
+    assert pauses(result)[:2] == pytest.approx([8e-9, 10e-9], rel=1e-3)
 
 
 def test_missing_clock_fails(tmp_path):
     result, figures = run(tmp_path, 0.5, 0.5, flat=True)
     assert "duty edges not found" in result.stdout
     assert "duty_pct" not in figures
-
-
-def pauses(result):
-    return [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", result.stdout + result.stderr)]
 
 
 def test_slow_band_0_resumes_its_main_run(tmp_path):
