@@ -199,7 +199,7 @@ N 260 470 260 550 {}
 N 260 510 340 510 {}
 C {lab_pin.sym} 340 510 0 1 {name=ld16 lab=rn}
 N 260 610 260 900 {}
-T {fixed part: VDD/2 from the filtered tap forced across R7 and R7B (3 R2, the same mix), and M25 adds its copy into vn} 600 -80 0 0 0.2 0.2 {}
+T {fixed part: VDD/2 from the filtered tap forced across R7 and R7B (3 R2, the same mix), and M25 adds its copy into vn through R14 and R15} 600 -80 0 0 0.2 0.2 {}
 N 600 0 1400 0 {lab=vdd}
 N 600 900 1400 900 {lab=vss}
 C {lab_pin.sym} 600 0 0 0 {name=le1 lab=vdd}
@@ -247,7 +247,7 @@ C {lab_wire.sym} 1260 170 0 1 {name=le16 lab=sf25}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 230 0 0 {name=M25 l=0.25u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 1 {name=le17 lab=vdd}
 N 1260 260 1260 320 {}
-C {lab_pin.sym} 1260 320 0 1 {name=le18 lab=vn}
+C {lab_pin.sym} 1260 320 0 1 {name=le18 lab=h}
 N 1120 230 1220 230 {}
 N 1170 230 1170 350 {}
 C {lab_wire.sym} 1170 290 0 1 {name=le19 lab=gf}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 1680 1500 0 1 {name=lg13 lab=vss}
 N 1680 1430 1680 1470 {}
 C {lab_pin.sym} 1680 1430 0 1 {name=lg14 lab=vn}
 N 1680 1530 1680 1900 {}
-T {rn regulator: holds the vn line's replica drain rn at the VDD/12 tap through the cascode gate cn} 0 2020 0 0 0.2 0.2 {}
+T {rn regulator: holds the vn line's replica drain rn at the VDD/12 tap through the shunt gate gsh} 0 2020 0 0 0.2 0.2 {}
 N 0 2100 1300 2100 {lab=vdd}
 N 0 2900 1300 2900 {lab=vss}
 C {lab_pin.sym} 0 2100 0 0 {name=lh1 lab=vdd}
@@ -430,16 +430,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 2420 0 0 {name=M58 l=1u w=8u ng=4 m=1 model=s
 C {lab_pin.sym} 680 2420 0 0 {name=lh19 lab=bn}
 C {lab_pin.sym} 720 2420 0 1 {name=lh20 lab=vss}
 N 720 2450 720 2900 {}
-N 720 2300 1180 2300 {}
+N 720 2300 820 2300 {}
+N 840 2300 1180 2300 {}
+C {lab_pin.sym} 840 2300 0 0 {name=lh30 lab=fn}
 C {lab_wire.sym} 800 2300 0 0 {name=lh21 lab=cnr}
-T {cn filter, about 6 Mohm and 2 pF, bypassed at start-up;
+T {gsh filter, about 6 Mohm and 2 pF onto h, bypassed at start-up;
 it keeps the regulator's noise off the line replicas} 880 2500 0 0 0.2 0.2 {}
 N 860 2300 860 2330 {}
 C {sg13g2_pr/rhigh.sym} 860 2360 0 0 {name=R10 w=0.5u l=185u model=rhigh body=vss spiceprefix=X b=9 m=1}
 N 860 2390 860 2470 {}
 N 860 2440 1260 2440 {}
 C {sg13g2_pr/cap_cmim.sym} 860 2500 0 0 {name=C5 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-N 860 2530 860 2900 {}
+N 860 2530 860 2560 {}
+C {lab_pin.sym} 860 2560 0 0 {name=lh31 lab=h}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2360 0 0 {name=M76 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2360 0 0 {name=lh22 lab=byp}
 C {lab_pin.sym} 1020 2360 0 1 {name=lh23 lab=vss}
@@ -450,7 +453,7 @@ C {lab_pin.sym} 1140 2360 0 0 {name=lh24 lab=bypb}
 C {lab_pin.sym} 1180 2360 0 1 {name=lh25 lab=vdd}
 N 1180 2300 1180 2330 {}
 N 1180 2390 1180 2440 {}
-C {lab_pin.sym} 1260 2440 0 1 {name=lh26 lab=cn}
+C {lab_pin.sym} 1260 2440 0 1 {name=lh26 lab=gsh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2700 0 0 {name=M73 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {about 0.6 uA; pulls rn below its tap while the lines are off,
 or the regulator holds cn low and the bias never starts} 1000 2780 0 0 0.2 0.2 {}
@@ -459,7 +462,7 @@ C {lab_pin.sym} 1260 2700 0 1 {name=lh28 lab=vss}
 N 1260 2640 1260 2670 {}
 C {lab_pin.sym} 1260 2640 0 1 {name=lh29 lab=rn}
 N 1260 2730 1260 2900 {}
-T {rp regulator: holds the vp line's replica drain rp at the 11 VDD/12 tap through the cascode gate cp;
+T {rp regulator: holds the vp line's replica drain rp at the 11 VDD/12 tap through the gate ge;
 the followers shift both inputs down so the pair stays out of triode} 1400 2000 0 0 0.2 0.2 {}
 N 1400 2100 3100 2100 {lab=vdd}
 N 1400 2900 3100 2900 {lab=vss}
@@ -537,7 +540,9 @@ C {lab_pin.sym} 2440 2180 0 0 {name=li27 lab=bp}
 C {lab_pin.sym} 2480 2180 0 1 {name=li28 lab=vdd}
 N 2480 2100 2480 2150 {}
 N 2480 2210 2480 2390 {}
-N 2480 2300 2940 2300 {}
+N 2480 2300 2580 2300 {}
+N 2600 2300 2940 2300 {}
+C {lab_pin.sym} 2600 2300 0 0 {name=li35 lab=fp}
 C {lab_wire.sym} 2560 2300 0 0 {name=li29 lab=cpr}
 N 2620 2300 2620 2330 {}
 C {sg13g2_pr/rhigh.sym} 2620 2360 0 0 {name=R11 w=0.5u l=185u model=rhigh body=vss spiceprefix=X b=9 m=1}
@@ -554,7 +559,92 @@ C {lab_pin.sym} 2940 2360 0 1 {name=li33 lab=vdd}
 N 2940 2300 2940 2330 {}
 N 2940 2390 2940 2440 {}
 C {sg13g2_pr/cap_cmim.sym} 3040 2300 2 0 {name=C6 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-T {cp filter, as for cn} 2700 2500 0 0 0.2 0.2 {}
-N 3040 2100 3040 2270 {}
+T {ge filter, as for gsh, onto vp} 2700 2500 0 0 0.2 0.2 {}
+N 3040 2270 3040 2240 {}
+C {lab_pin.sym} 3040 2240 0 1 {name=li36 lab=vp}
 N 3040 2330 3040 2440 {}
-C {lab_pin.sym} 3100 2440 0 1 {name=li34 lab=cp}
+C {lab_pin.sym} 3100 2440 0 1 {name=li34 lab=ge}
+T {cascode gates that follow the lines: cn sits a fixed drop above vn and cp a fixed drop above the gate ge,
+which is held to vp by C6, so rn and rp stay at their taps as the line current moves and the slow
+regulators only trim the drops} 0 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 3250 0 0 {name=R14 w=2u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 80 3220 80 3190 {}
+C {lab_pin.sym} 80 3190 0 1 {name=lr14t lab=h}
+N 80 3280 80 3310 {}
+C {lab_pin.sym} 80 3310 0 1 {name=lr14b lab=cn}
+C {sg13g2_pr/rppd.sym} 80 3450 0 0 {name=R15 w=2u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 80 3420 80 3390 {}
+C {lab_pin.sym} 80 3390 0 1 {name=lr15t lab=cn}
+N 80 3480 80 3510 {}
+C {lab_pin.sym} 80 3510 0 1 {name=lr15b lab=vn}
+T {M25's current through R14 and R15 into vn; R15 sets cn - vn} 140 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 3300 0 0 {name=M82 l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 3270 380 3240 {}
+C {lab_pin.sym} 380 3240 0 1 {name=lm82s lab=h}
+N 380 3330 380 3360 {}
+C {lab_pin.sym} 380 3360 0 1 {name=lm82d lab=vn}
+N 340 3300 300 3300 {}
+C {lab_pin.sym} 300 3300 0 0 {name=lm82g lab=gsh}
+C {lab_pin.sym} 380 3300 0 1 {name=lm82b lab=h}
+T {shunt around R14 and R15, own well so vn moving does not change its current} 420 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 3200 0 0 {name=RD80 w=2u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1100 3170 1100 3140 {}
+C {lab_pin.sym} 1100 3140 0 1 {name=lrd80t lab=vdd}
+N 1100 3230 1100 3260 {}
+C {lab_pin.sym} 1100 3260 0 1 {name=lrd80b lab=sf80}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3380 0 0 {name=M80 l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 3350 1100 3320 {}
+C {lab_pin.sym} 1100 3320 0 1 {name=lm80s lab=sf80}
+N 1100 3410 1100 3440 {}
+C {lab_pin.sym} 1100 3440 0 1 {name=lm80d lab=cp}
+N 1060 3380 1020 3380 {}
+C {lab_pin.sym} 1020 3380 0 0 {name=lm80g lab=gf}
+C {lab_pin.sym} 1100 3380 0 1 {name=lm80b lab=vdd}
+T {an eighth of M25} 1140 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3600 0 0 {name=M81 l=1u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 3570 1100 3540 {}
+C {lab_pin.sym} 1100 3540 0 1 {name=lm81s lab=cp}
+N 1100 3630 1100 3660 {}
+C {lab_pin.sym} 1100 3660 0 1 {name=lm81d lab=de}
+N 1060 3600 1020 3600 {}
+C {lab_pin.sym} 1020 3600 0 0 {name=lm81g lab=ge}
+C {lab_pin.sym} 1100 3600 0 1 {name=lm81b lab=cp}
+T {source follower onto cp, own well; long, so cp moving shifts it little} 1140 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 3800 0 0 {name=R16 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1100 3770 1100 3740 {}
+C {lab_pin.sym} 1100 3740 0 1 {name=lr16t lab=de}
+N 1100 3830 1100 3860 {}
+C {lab_pin.sym} 1100 3860 0 1 {name=lr16b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3200 0 0 {name=M83 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1820 3170 1820 3140 {}
+C {lab_pin.sym} 1820 3140 0 1 {name=lm83d lab=vdd}
+N 1820 3230 1820 3260 {}
+C {lab_pin.sym} 1820 3260 0 1 {name=lm83s lab=fn}
+N 1780 3200 1740 3200 {}
+C {lab_pin.sym} 1740 3200 0 0 {name=lm83g lab=cnr}
+C {lab_pin.sym} 1820 3200 0 1 {name=lm83b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3400 0 0 {name=M84 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1820 3370 1820 3340 {}
+C {lab_pin.sym} 1820 3340 0 1 {name=lm84d lab=fn}
+N 1820 3430 1820 3460 {}
+C {lab_pin.sym} 1820 3460 0 1 {name=lm84s lab=vss}
+N 1780 3400 1740 3400 {}
+C {lab_pin.sym} 1740 3400 0 0 {name=lm84g lab=nb}
+C {lab_pin.sym} 1820 3400 0 1 {name=lm84b lab=vss}
+T {followers shift the regulators' outputs down, so their output stages stay where their mirrors' inputs sit} 1720 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=M85 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2220 3170 2220 3140 {}
+C {lab_pin.sym} 2220 3140 0 1 {name=lm85d lab=vdd}
+N 2220 3230 2220 3260 {}
+C {lab_pin.sym} 2220 3260 0 1 {name=lm85s lab=fp}
+N 2180 3200 2140 3200 {}
+C {lab_pin.sym} 2140 3200 0 0 {name=lm85g lab=cpr}
+C {lab_pin.sym} 2220 3200 0 1 {name=lm85b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3400 0 0 {name=M86 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2220 3370 2220 3340 {}
+C {lab_pin.sym} 2220 3340 0 1 {name=lm86d lab=fp}
+N 2220 3430 2220 3460 {}
+C {lab_pin.sym} 2220 3460 0 1 {name=lm86s lab=vss}
+N 2180 3400 2140 3400 {}
+C {lab_pin.sym} 2140 3400 0 0 {name=lm86g lab=nb}
+C {lab_pin.sym} 2220 3400 0 1 {name=lm86b lab=vss}
