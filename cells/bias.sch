@@ -547,7 +547,11 @@ C {lab_wire.sym} 2560 2300 0 0 {name=li29 lab=cpr}
 N 2620 2300 2620 2330 {}
 C {sg13g2_pr/rhigh.sym} 2620 2360 0 0 {name=R11 w=0.5u l=185u model=rhigh body=vss spiceprefix=X b=9 m=1}
 N 2620 2390 2620 2440 {}
-N 2620 2440 3100 2440 {}
+N 2620 2440 2700 2440 {}
+C {lab_pin.sym} 2700 2440 0 1 {name=li37 lab=ge}
+N 2780 2440 2940 2440 {}
+C {lab_pin.sym} 2940 2440 0 1 {name=li38 lab=gb}
+N 2980 2440 3100 2440 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2360 0 0 {name=M78 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 2360 0 0 {name=li30 lab=byp}
 C {lab_pin.sym} 2780 2360 0 1 {name=li31 lab=vss}
@@ -632,7 +636,7 @@ N 1780 3400 1740 3400 {}
 C {lab_pin.sym} 1740 3400 0 0 {name=lm84g lab=nb}
 C {lab_pin.sym} 1820 3400 0 1 {name=lm84b lab=vss}
 T {followers shift the regulators' outputs down, so their output stages stay where their mirrors' inputs sit} 1720 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=M85 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3200 0 0 {name=M85 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 3170 2220 3140 {}
 C {lab_pin.sym} 2220 3140 0 1 {name=lm85d lab=vdd}
 N 2220 3230 2220 3260 {}
@@ -640,7 +644,7 @@ C {lab_pin.sym} 2220 3260 0 1 {name=lm85s lab=fp}
 N 2180 3200 2140 3200 {}
 C {lab_pin.sym} 2140 3200 0 0 {name=lm85g lab=cpr}
 C {lab_pin.sym} 2220 3200 0 1 {name=lm85b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3400 0 0 {name=M86 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3400 0 0 {name=M86 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 3370 2220 3340 {}
 C {lab_pin.sym} 2220 3340 0 1 {name=lm86d lab=fp}
 N 2220 3430 2220 3460 {}
@@ -648,3 +652,9 @@ C {lab_pin.sym} 2220 3460 0 1 {name=lm86s lab=vss}
 N 2180 3400 2140 3400 {}
 C {lab_pin.sym} 2140 3400 0 0 {name=lm86g lab=nb}
 C {lab_pin.sym} 2220 3400 0 1 {name=lm86b lab=vss}
+C {sg13g2_pr/rhigh.sym} 2500 3300 0 0 {name=R17 w=0.5u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 2500 3270 2500 3240 {}
+C {lab_pin.sym} 2500 3240 0 1 {name=lr17t lab=gb}
+N 2500 3330 2500 3360 {}
+C {lab_pin.sym} 2500 3360 0 1 {name=lr17b lab=ge}
+T {the ge bypass goes through R17, or the rp loop rings while it is bypassed} 2560 3290 0 0 0.2 0.2 {}
