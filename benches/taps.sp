@@ -11,11 +11,11 @@ taps bench: tap spacing of the ring alone at band 0 and band 7, vctrl at VDD/2
 
 .param b2=0 b1=0 b0=0
 
-* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 30.47 and
-* 30.76 uA, ss_hot 23.74 and 24.02 uA, ff_cold 38.28 and 38.78 uA), picked by the
+* unit-leg currents that the bias dc bench gives at vctrl = VDD/2 (tt 30.83 and
+* 30.57 uA, ss_hot 24.43 and 23.81 uA, ff_cold 38.53 and 38.54 uA), picked by the
 * corner's supply because the corners differ in it
-.param ileg_n={vdd < 1.17 ? 23.74u : (vdd > 1.23 ? 38.28u : 30.47u)}
-.param ileg_p={vdd < 1.17 ? 24.02u : (vdd > 1.23 ? 38.78u : 30.76u)}
+.param ileg_n={vdd < 1.17 ? 24.43u : (vdd > 1.23 ? 38.53u : 30.83u)}
+.param ileg_p={vdd < 1.17 ? 23.81u : (vdd > 1.23 ? 38.54u : 30.57u)}
 
 * supplies
 vsup vdd 0 {vdd}
