@@ -15,9 +15,6 @@ vsup vdd 0 {vdd}
 * real bias block at the middle of the control window
 vvctrl vctrl 0 {vdd/2}
 xbias vctrl vdd vn vp vdd 0 bias
-* the bias's operating point from a guess at mid-window; without it gmin and source stepping
-* fail at ss below about 30 C with the pump on the lines
-.nodeset v(xbias.gx)=0.53 v(xbias.x)=0.57 v(xbias.cn)=0.42 v(xbias.cp)=0.57 v(vn)=0.34 v(vp)=0.72
 
 * gate load of the ring on the bias lines
 cgn vn 0 13p

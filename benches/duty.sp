@@ -30,8 +30,6 @@ vbb0 bandb0 0 {vdd-vdd*(band-2*floor(band/2))}
 
 * oscillator
 xbias vctrl vdd vn vp vdd 0 bias
-* the bias's operating point from a guess at mid-window, as the pump bench takes it
-.nodeset v(xbias.gx)=0.53 v(xbias.x)=0.57 v(xbias.cn)=0.42 v(xbias.cp)=0.57 v(vn)=0.34 v(vp)=0.72
 xring vn vp band2 band1 band0 bandb2 bandb1 bandb0 tap0 tap1 tap2 tap3 tap4 vdd 0 ring
 
 * pump current sources as gate load, two unit legs of each polarity

@@ -1,17 +1,47 @@
 # Bias: operating point of the redesigned bias
 
-The pump bench at ss_hot found no operating point at 27 °C. Dynamic gmin, true gmin and source stepping
-all failed and ngspice's transient operating point stopped with "timestep too small" at xbias.enb, so the
-pump rows gave no figure there (`signoff sim signoff/txpll.toml cp --corner ss_hot`). The bias alone with its
-unit legs found its point by source stepping only, and gmin stepping failed from -40 to 28 °C at ss and
-1.14 V (hand run of the bias cell at ten temperatures). The degenerated V-to-I, the filtered cascode gates and
-the forcing amplifier give the Newton iteration a poor start from all-zero nodes.
+The pump bench at ss_hot found no operating point at 27 °C with the first redesigned bias. Dynamic gmin, true
+gmin and source stepping all failed, and ngspice's transient operating point stopped with "timestep too
+small" at xbias.enb (`signoff sim signoff/txpll.toml cp --corner ss_hot`). The detector bench failed the same
+way at ff_cold in CI. A `.nodeset` of gx, x, cn, cp, vn and vp at their mid-window values let the pump and
+duty benches converge. Placed in the cell, the same guess broke the whole transistor loop's first time step,
+so it sat in the two decks.
 
-A `.nodeset` of the amplifier output gx, the forcing node x, the cascode gates cn and cp and the lines vn and
-vp at their mid-window values lets every case of the pump bench converge at ss_hot. It was first placed in
-the bias cell, but there it broke the whole transistor loop: the loop bench's probe run at tt found its
-operating point and then stopped at the first time step with "timestep too small" at the detector
-(`signoff sim` of the loop bench at tt, and the same deck by hand). The same deck without the nodeset ran to
-its end. So the guess now sits in the two decks that need it, the pump bench and the duty bench, and the
-cell carries none. The duty bench gave the same figure for every sample with the guess as without it
-(signoff sim of the duty bench at tt and ff_cold).
+## Where it fails
+
+The detector bench runs several transients in one deck with gminsteps=0. The first finds its point by source
+stepping. Every later one starts from the state that the previous run left, source stepping fails there, and
+ngspice falls back on its transient operating point. With the first redesigned bias that fallback stopped at
+xbias.enb at ff_cold, which is the CI failure (hand run of the bench's first two transients).
+
+| hand run at ff_cold, second transient | source stepping | transient operating point |
+|---|---|---|
+| first redesigned bias | failed | failed, timestep too small at xbias.enb |
+| bias with the cascode gates that follow the lines | failed | found |
+| the same, vn and vp from ideal sources in place of the bias | completed | not needed |
+| the same, gx held by a source | completed | not needed |
+| the same, gf held by a source | failed | found |
+| the same, cnr and cpr held by sources | failed | failed |
+| the same, 1 or 10 Mohm from gx to vdd | failed | found |
+| the same, the nodeset of the pump bench | failed | found |
+
+So the fold that source stepping meets lies in the forcing loop around gx, not in the regulators or the fixed
+part, and neither a dc path on gx nor the guess removes it. A supply sweep of the bias alone from 0.3 V to
+1.26 V at ff_cold, -40 °C, with vctrl at VDD/2, shows gx and x rising smoothly, so the fold appears only from
+the state that a finished transient leaves. The cause is not found.
+
+## Present state
+
+With the cascode gates that follow the lines (doc note loop-slow-tail-bias-filter) the bias alone finds its
+point by source stepping at tt, ss and ff at -40, 27 and 125 °C, and by dynamic gmin stepping at ss and ff;
+gmin stepping fails at tt at all three temperatures. The benches give:
+
+| bench | operating point | rows |
+|---|---|---|
+| pfd, ff_cold | source stepping fails after the first transient, the transient operating point finds every one | met, reset_pulse 174.2 ps |
+| cp, ss_hot, without the nodeset | gmin stepping fails on 8 of 28, source stepping completes them | met, pump_match -1.99 to -0.12 %, leakage 0.059 nA |
+
+A duty sample by hand (tt with mismatch, seed 7, schematic ring) found every operating point by source stepping
+without the guess and gave the same figures as with it (51.77 % at band 0 and 49.85 % at band 7). The pump
+and duty benches therefore no longer carry the nodeset, and the detector bench carries none, since the guess
+does not help its later transients.
