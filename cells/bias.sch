@@ -581,7 +581,7 @@ N 80 3420 80 3390 {}
 C {lab_pin.sym} 80 3390 0 1 {name=lr15t lab=cn}
 N 80 3480 80 3510 {}
 C {lab_pin.sym} 80 3510 0 1 {name=lr15b lab=vn}
-T {M25's current through R14 and R15 into vn; R15 sets cn - vn} 140 3440 0 0 0.2 0.2 {}
+T {M25's current runs through R14 and R15 into vn, and R15 sets cn - vn} 140 3440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 3300 0 0 {name=M82 l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 3270 380 3240 {}
 C {lab_pin.sym} 380 3240 0 1 {name=lm82s lab=h}
@@ -613,7 +613,7 @@ C {lab_pin.sym} 1100 3660 0 1 {name=lm81d lab=de}
 N 1060 3600 1020 3600 {}
 C {lab_pin.sym} 1020 3600 0 0 {name=lm81g lab=ge}
 C {lab_pin.sym} 1100 3600 0 1 {name=lm81b lab=cp}
-T {source follower onto cp, own well; long, so cp moving shifts it little} 1140 3590 0 0 0.2 0.2 {}
+T {source follower onto cp in its own well, long so that cp moving shifts it little} 1140 3590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 3800 0 0 {name=R16 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1100 3770 1100 3740 {}
 C {lab_pin.sym} 1100 3740 0 1 {name=lr16t lab=de}

@@ -39,7 +39,7 @@ NMOS follower (M83, M85) shifts each regulator's output down to the trimmed gate
 stages sit near their mirrors' inputs as before; driven directly from gsh and ge near 0.1 V, their offsets
 put rn 16 mV off its tap at ss and -40 °C. During the start-up bypass the rp loop rang at about 16 MHz
 (hand run at ss_hot), and the bias bench gave 1155 ns for the PMOS leg at ff_cold. The ge bypass now passes
-through R17, and M85 and its sink M86 run at about 40 µA, so the loop settles within the bypass.
+through R17 (about 100 kohm), and M85 and its sink M86 run at about 40 µA, so the loop settles within the bypass.
 
 ## Figures
 
