@@ -36,7 +36,7 @@ The cascode gates now follow the lines by construction, and the regulators only 
 M25's current still ends in the vn line, so the fixed part of the leg current is unchanged. M82 and M81 sit in
 wells tied to their sources, so the moving lines do not change their currents through the body effect. An
 NMOS follower (M83, M85) shifts each regulator's output down to the trimmed gate, so the regulators' output
-stages sit near their mirrors' inputs as before; driven directly from gsh and ge near 0.1 V, their offsets
+stages sit near their mirrors' inputs as before. Driven directly onto gsh and ge near 0.1 V, their offsets
 put rn 16 mV off its tap at ss and -40 °C. During the start-up bypass the rp loop rang at about 16 MHz
 (hand run at ss_hot), and the bias bench gave 1155 ns for the PMOS leg at ff_cold. The ge bypass now passes
 through R17 (about 100 kohm), and M85 and its sink M86 run at about 40 µA, so the loop settles within the bypass.
