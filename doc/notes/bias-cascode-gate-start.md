@@ -13,3 +13,7 @@ The regulator's output devices M57 and M58 are now four times its mirror inputs,
 | ff_cold | 128.3, 151.5 |
 
 Figures from `signoff sim signoff/txpll.toml bias --corner C` (commit 9f1b0b7).
+
+The cascode gates were later moved off the filters: they now sit a fixed drop from their own lines, and the
+filters carry only the regulators' trims (doc note loop-slow-tail-bias-filter). The bypass gates and their
+timer stay on the trims' filters.
