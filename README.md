@@ -20,8 +20,10 @@ temperature.
 
 Each ring stage is a base slice of six units and band slices of one, two and four units. A slice is a
 minimum-length switching pair (PMOS 2.8 times the NMOS) with its own starving legs of 0.5 µm, and a band
-slice is switched off at the rail side of its legs. The unit leg is nmos 40 µm and pmos 120 µm wide, sized
-so that the ring core draws about 2 mW at 600 MHz and its own noise is -98.5 dBc/Hz at 1 MHz at tt. Every ring
+slice is switched off at the rail side of its legs. The unit leg is nmos 40 µm and pmos 120 µm wide, five
+times the former ring, so that its own noise is -98.5 dBc/Hz at 1 MHz at tt (model bench). The range holds
+the leg current to about 0.7 of five times the former one, so the ring core draws 1.2 to 1.4 mW in lock at
+600 MHz rather than the 2 mW booked (loop bench, signoff sim at each corner). Every ring
 node drives the next stage and one tap buffer, and every tap carries one divider-input and one outbuf-input
 replica, with the real input in place of its replica on the two used taps (divider on tap0, outbuf on tap2).
 
