@@ -20,7 +20,7 @@ Kvco at the lock point and bias pole, against the measured error (ps):
 | 85 | -511 | -508 |
 | 145 | -40 | -56 |
 
-The two agree for the first cycles, part by up to 640 ps while the error is largest and vctrl furthest from the
+The two agree for the first cycles, differ by up to 640 ps while the error is largest and vctrl furthest from the
 lock point, and meet again by cycle 85, so the difference lies in the large swing. There the pump current and Kvco move
 with vctrl, and the model holds both at their lock-point values. This is not yet confirmed by a run, for
 example a model with the pump current and Kvco taken along the tuning table. The row stays in signoff/pending.
