@@ -15,6 +15,9 @@ vsup vdd 0 {vdd}
 * real bias block at the middle of the control window
 vvctrl vctrl 0 {vdd/2}
 xbias vctrl vdd vn vp vdd 0 bias
+* the bias's operating point from a guess at mid-window; without it the case sweeps at -40 C found
+* no operating point at tt and stopped at a transient fallback that left the lines apart
+.nodeset v(xbias.gx)=0.6 v(xbias.x)=0.6 v(xbias.cn)=0.4 v(xbias.cp)=0.64 v(xbias.gsh)=0.2 v(xbias.ge)=0.26 v(xbias.h)=0.6 v(vn)=0.32 v(vp)=0.8
 
 * gate load of the ring on the bias lines
 cgn vn 0 13p

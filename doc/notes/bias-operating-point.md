@@ -45,3 +45,11 @@ A duty sample by hand (tt with mismatch, seed 7, schematic ring) found every ope
 without the guess and gave the same figures as with it (51.77 % at band 0 and 49.85 % at band 7). The pump
 and duty benches therefore no longer carry the nodeset, and the detector bench carries none, since the guess
 does not help its later transients.
+
+The pump bench needs its guess back. Without it, the CI run of 53fee2a found no operating point for the case
+sweeps at -40 °C at tt: gmin and source stepping failed, and ngspice's transient fallback left the lines apart
+(ileg 26.2 µA on vp against 32.9 µA on vn), so pump_match read -88.8 to +62.0 %. A `.nodeset` of the forcing
+node, the amplifier output, the cascode gates, their trims and the lines at their mid-window values, taken
+between the -40 and 27 °C operating points at tt, gives every case at tt, ss_hot and ff_cold its operating
+point without the fallback (signoff sim of the pump bench at each corner): pump_match -1.26 to -0.17 %,
+-1.06 to -0.08 % and -1.42 to -0.22 %.
