@@ -54,56 +54,59 @@ simulations that its own bench makes, and gives the bandwidth, peaking, jitter, 
 
 The ring and its cells are simulated as extracted from their drawing (Magic, capacitance only, with each
 transistor's fingers written as one device with m); every other block is its schematic, and the model is
-fitted to those runs. All figures come from one CI run (`.ci/run` on a fresh clone of commit fcda400 with an
-empty HOME, 78 minutes on 8 cores). signoff/ring.toml ended SIGNOFF PASS; signoff/txpll.toml ended SIGNOFF FAIL, because the planted fault band_legs_swapped could no longer be caught (below). The README at commit 4dda583 gives the schematic figures of the
-CI run of 7f2e231 for comparison.
+fitted to those runs. All figures come from one CI run (`.ci/run` on a fresh clone of commit 45c753d with an
+empty HOME). signoff/ring.toml ended SIGNOFF OPEN and signoff/txpll.toml ended SIGNOFF OPEN: every row that
+failed is in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 274.5 | 215.9 | 366.9 | vco bench | met |
-| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 945 | 708.5 | 1396 | vco bench | met |
-| band_overlap | at least 10 % | 55.7 to 64.6 | 63.6 to 72.5 | 39.7 to 54.6 | vco bench | met |
-| tap_spacing (signoff/ring.toml) | at most 1 % | 0.14 to 0.67 | 0.64 to 0.94 | 0.69 to 0.95 | taps bench | met |
-| duty, 20 mismatch samples | 47 to 53 % | 48.84 to 54.24 | 50.06 to 54.56 | 48.28 to 54.75 | duty bench | missed (pending) |
-| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 1.90 to 2.81 | 1.71 to 2.55 | 2.43 to 3.25 | model bench | met |
-| peaking | at most 2 dB | 0.95 to 1.25 | 0.82 to 1.08 | 1.08 to 1.32 | model bench | met |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 26.3 | 30.5 | 21.4 | model bench | missed (pending) |
-| spur | at most -35 dBc | -62.7 to -61.0 | -80.0 to -72.1 | -74.0 to -66.2 | model bench | met |
-| lock_time, from reset | at most 20 µs | 11.48 to 11.62 | 11.86 to 12.14 | 10.54 to 14.24 | model bench with the compiled logic | met |
+| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.4 | 215.6 | 379.1 | vco bench | met |
+| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1035 | 752.3 | 1534 | vco bench | met |
+| band_overlap | at least 10 % | 46.9 to 70.6 | 50.1 to 68.7 | 34.8 to 78.3 | vco bench | met |
+| tap_spacing (signoff/ring.toml) | at most 1 % | 0.63 to 1.12 | 0.16 to 1.36 | 0.05 to 1.30 | taps bench | missed at band 0 (pending) |
+| duty, 20 mismatch samples | 47 to 53 % | 49.40 to 52.37 | 50.55 to 52.47 | 49.00 to 52.70 | duty bench | met |
+| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.20 to 2.55 | 1.72 to 2.41 | 2.49 to 2.92 | model bench | met |
+| peaking | at most 2 dB | 1.01 to 1.12 | 0.84 to 1.07 | 1.16 to 1.29 | model bench | met |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 6.39 | 7.51 | 5.91 | model bench | met, and the 10 ps stretch |
+| spur | at most -35 dBc | -61.8 to -59.0 | -73.5 to -61.7 | -69.3 to -62.6 | model bench | met |
+| lock_time, from reset | at most 20 µs | 11.36 to 11.60 | 11.78 to 12.14 | 11.00 to 14.26 | model bench with the compiled logic | met |
 | lock | locked | 1 | 1 | 1 | loop bench | met |
-| phase_error (static, whole transistor loop) | ±100 ps | -1.85 | -10.61 | 15.26 | loop bench | met |
-| power | at most 14 mW | 1.75 | 1.47 | 2.28 | loop bench | met |
-| agree_phase_step | at most 20 % | 23.37 | 6.12 | 4.05 | loop bench against the model | missed at tt (pending) |
-| agree_freq_step | at most 20 % | 7.26 | 6.87 | 12.65 | loop bench against the model | met |
+| phase_error (static, whole transistor loop) | ±100 ps | 22.47 | 18.00 | 20.33 | loop bench | met |
+| power | at most 14 mW | 5.96 | 4.43 | 7.09 | loop bench | met |
+| agree_phase_step | at most 20 % | 3.86 | 30.30 | 3.71 | loop bench against the model | missed at ss_hot (pending) |
+| agree_freq_step | at most 20 % | 2.50 | 2.81 | 5.93 | loop bench against the model | met |
 | logic_bench | no failed check | 4 of 955 | | | logic bench | missed (pending) |
 | logic_reset | no unknown output | 0 | | | logic bench | met |
 | flow_route, flow_setup, flow_hold | | | | | logic flow | not built (pending) |
 
 The vco bench also runs the schematic ring at bands 0 and 7 at VDD/2 beside the extracted one: the extracted
-ring runs at 0.883 and 0.952 of it at tt, 0.858 and 0.897 at ss_hot and 0.920 and 1.013 at ff_cold. Each
-drawn node carries 22.4 to 22.5 fF of wiring, and the extracted devices carry the drawn junction areas and
-the kit's post-layout overlap, which is smaller than its schematic default (doc/notes/ring-range-extracted.md).
-The jitter estimate splits as follows (model bench, ps rms): bias lines 22.3, 27.2 and 18.0, ring 13.7, 13.2
-and 11.3, pump and filter 2.8, 3.5 and 2.2, divider and detector under 0.1 (a kT/C estimate only), and
-reference 0.3, at tt, ss_hot and ff_cold.
+ring runs at 1.012 and 1.071 of it at tt, 0.976 and 1.028 at ss_hot and 1.076 and 1.068 at ff_cold, since
+each drawn node now carries 64.9 to 65.0 fF of wiring against the schematic's estimate. The jitter estimate
+splits as follows (model bench, ps rms, at tt, ss_hot and ff_cold): ring 4.84, 5.03 and 4.75, bias lines
+3.29, 4.40 and 2.78, pump and filter 2.55, 3.41 and 2.12, reference 0.30, 0.27 and 0.32, and divider and
+detector under 0.06 (a kT/C estimate only). The ring alone gives -98.7, -99.5 and -98.3 dBc/Hz at 1 MHz
+free-running.
 
 Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
 band search:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.499 to 0.633 | 0.445 to 0.606 | 0.537 to 0.713 | vco bench (pending) |
-| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 708.5 | | vco bench (pending) |
-| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 366.9 | vco bench |
-| band_overlap_margin | at least 30 % | 55.7 to 64.6 | 63.6 to 72.5 | 39.7 to 54.6 | vco bench |
-| ring_drift at VDD/2 | within ±0.04 %/K | +0.11 to +0.24 | +0.09 to +0.18 | +0.13 to +0.20 | drift bench (pending) |
-| drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | 0.11 to 0.80 | 0.17 to 0.79 | search lost the ring | drift bench (pending) |
-| vctrl_bandwidth (vn, vp) | at least 30 MHz | 63.2, 68.5 | 38.3, 42.6 | 93.5, 100.6 | bias bench |
-| bias_start | at most 1 µs | 233 to 236 ns | 282 to 289 ns | 183 to 185 ns | bias bench |
-| leg_match | ±5 % | -0.24 to 1.12 | -0.43 to 0.71 | -0.07 to 1.41 | bias_dc bench |
-| leg_linearity | at most 2 % | 0.49 to 0.90 | 0.48 to 0.87 | 0.55 to 0.91 | bias_dc bench |
-| pump_match, signed | -3 to 3 % | -2.19 to -0.22 | -1.70 to -0.10 | -2.82 to -0.28 | cp bench |
-| pump_leakage | at most 10 nA | 0.09 | 0.07 | 0.54 | cp bench |
+| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.487 to 0.609 | 0.414 to 0.519 | 0.545 to 0.675 | vco bench (pending) |
+| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 752.3 | | vco bench |
+| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 379.1 | vco bench |
+| band_overlap_margin | at least 30 % | 46.9 to 70.6 | 50.1 to 68.7 | 34.8 to 78.3 | vco bench |
+| ring_drift at VDD/2 | within ±0.04 %/K | +0.16 to +0.22 | +0.16 to +0.27 | +0.06 to +0.17 | drift bench (pending) |
+| drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | up to 0.74, search lost the target | up to 0.32, search lost the target | up to 0.76, search lost the target | drift bench (pending) |
+| ring_phase_noise, free-running at 1 MHz | at most -97.5 dBc/Hz | -98.7 | -99.5 | -98.3 | model bench |
+| power_budget | at most 9 mW | 5.96 | | | loop bench |
+| vctrl_bandwidth (vn, vp) | at least 30 MHz | 128.4, 59.2 | 75.6, 38.5 | 189.7, 137.0 | bias bench |
+| bias_start | at most 1 µs | 141 to 261 ns | 154 to 358 ns | 109 to 185 ns | bias bench |
+| bias_noise, at 3 MHz in vctrl volts | at most 40 nV/√Hz | 23.3 to 25.3 | 28.5 to 31.0 | 19.8 to 21.7 | bias bench |
+| leg_match | ±5 % | -1.47 to -0.20 | -3.64 to -1.35 | -0.41 to 0.51 | bias_dc bench |
+| leg_linearity | at most 2 % | 0.41 to 0.68 | 0.38 to 0.73 | 0.43 to 0.73 | bias_dc bench |
+| pump_match, signed | -3 to 3 % | -1.26 to -0.17 | -1.06 to -0.08 | -1.42 to -0.22 | cp bench |
+| pump_leakage | at most 10 nA | 0.02 | 0.07 | 0.14 | cp bench |
 | reset_pulse | 150 to 400 ps | 241.1 | 369.3 | 174.2 | pfd bench |
 | lockwin, fb leading 2 and 10 ns, lagging 2 ns, and within 0.2 ns | flag, flag, flag, clean | 1, 1, 1, 0 | 1, 1, 1, 0 | 1, 1, 1, 0 | pfd bench |
 | preset_settle | at most 5 mV | 0.21 | 1.72 | 1.18 | preset bench |
@@ -111,23 +114,22 @@ band search:
 | divider_moduli at 1.5 GHz | no miss | 0 | 0 | 0 | mmd bench |
 | logic_search, failed checks of the band-edge sweep | none | 0 | | | logic bench |
 
-Figures that no row holds (same CI run): the fitted fixed delay T0 is 774 to 917 ps at tt, 925 to 1013 ps
-at ss_hot and 553 to 772 ps at ff_cold over the bands, the unstarved ring runs 3140, 2182 and 4382 MHz, and
-Kvco is 323 to 395 MHz/V at tt, 283 to 363 at ss_hot and 400 to 465 at ff_cold. The unit leg carries 6.39,
-9.20 and 12.18 µA at 0.3, 0.5 and 0.7·VDD at tt (vco bench), and α is 1.47 at trim code 4 (cp bench).
-signoff/pending lists what is not met or not built.
+Figures that no row holds (same CI run): the fitted fixed delay T0 is 639 to 978 ps at tt, 923 to 1313 ps
+at ss_hot and 371 to 812 ps at ff_cold over the bands, the unstarved ring runs 3519, 2452 and 4894 MHz, and
+Kvco is 304 to 502 MHz/V at tt, 243 to 356 at ss_hot and 366 to 849 at ff_cold. The unit leg carries 21.4,
+30.8 and 40.7 µA at 0.3, 0.5 and 0.7·VDD at tt (vco bench), and α is 0.46 at trim code 4 (cp bench). In lock
+at 600 MHz the loop draws 5.96 mW at tt, of which the bias takes 3.58, the ring core 1.39, the taps and their
+dummies 0.51, the output buffer 0.19, the pump 0.11 and the divider 0.07 (loop bench). signoff/pending lists
+what is not met or not built.
 
-The planted faults lf_r_tenth (model bench, peaking), search_reversed (logic bench, logic_search) and
-starving_narrow (signoff/ring.toml, lvs) were caught in that run. band_legs_swapped was not: it patches
-the band lines in cells/ring_stage.sch only, and with the ring simulated as extracted from its drawing the
-patched schematic no longer matches the extracted netlist, so every vco run gave no value and no row went
-from pass to fail. The patch now plants the slip in the schematic and the drawing alike and the fault builds
-the layout and its extraction again; it applied and extracted in a scratch clone, and has not been run
-through signoff since.
+The planted faults band_legs_swapped (vco bench), lf_r_tenth (model bench, peaking), search_reversed (logic
+bench, logic_search), vti_degeneration_shorted (bias bench, bias_noise) and starving_narrow
+(signoff/ring.toml, lvs) were caught in that run.
 
-CI took 78 minutes (4688 s) against 45: build and tests 71 s, signoff/ring.toml 223 s beside
-signoff/txpll.toml 4583 s, whose spec phase took 3940 s and fault phase 642 s. The loop bench took 47.3,
-49.6 and 44.9 minutes at tt, ss_hot and ff_cold (loop_bench_time and ci_time in signoff/pending).
+CI took 50.8 minutes (3046 s) and 320 core-minutes on 8 cores against 45: build and tests 91 s,
+signoff/ring.toml 254 s beside signoff/txpll.toml 2952 s, whose spec phase took 2168 s and fault phase
+784 s. The loop bench took 27.5, 29.6 and 29.8 minutes at tt, ss_hot and ff_cold (loop_bench_time and
+ci_time in signoff/pending).
 
 The tuning curves and the lock transient in doc/plots are from an earlier landing's schematic cells and are
 not redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
