@@ -1,8 +1,8 @@
 # Loop: phase-step agreement at ss_hot
 
 With the bias whose cascode gates follow the lines, the release from the preset locks at every corner, but
-agree_phase_step is 30.30 % at ss_hot against 20 % (signoff sim of the loop bench at ss_hot on a0b4bb4),
-while ff_cold gives 3.71 %. The former bias gave 6.12 % at ss_hot.
+agree_phase_step is 30.30 % at ss_hot against 20 % (CI run of 45c753d, and a signoff sim of the loop bench
+at ss_hot on the same cells), while tt gives 3.86 % and ff_cold 3.71 %. The former bias gave 6.12 % at ss_hot.
 
 At ss_hot the loop locks on band 6 with vctrl at 0.492 V, and the preset releases it from 0.57 V. The first
 error after the release, less the static error, is 1984 ps, and it sets the scale of the figure. The release
