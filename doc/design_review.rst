@@ -720,8 +720,9 @@ as extracted from its drawing and every other cell as its schematic, unless the 
      - Degenerating the V-to-I and widening the lines would have put the forcing loop's pole at 8 to
        20 MHz with 5 to 14° of phase margin, and the first amplifier's tail would have slewed the start.
      - The forcing amplifier is one pair with mirrored outputs and a 166 µA tail. Its loop crosses at 71.6,
-       44.4 and 107.6 MHz with 53.5, 61.4 and 45.0° of margin, vctrl_bandwidth is 70.3, 39.4 and 153.8 MHz
-       and bias_start 198, 288 and 152 ns at tt, ss_hot and ff_cold (doc/notes/bias-forcing-amplifier.md).
+       44.4 and 107.6 MHz with 53.5, 61.4 and 45.0° of margin, vctrl_bandwidth is at least 59.2, 38.5 and
+       137.0 MHz and bias_start at most 261, 358 and 185 ns at tt, ss_hot and ff_cold (bias bench, CI run of
+       45c753d; doc/notes/bias-forcing-amplifier.md).
      - The bias bench's forcing_ugf_mhz and forcing_pm_deg at every corner, and the rows vctrl_bandwidth
        and bias_start.
    * - R27
@@ -729,7 +730,8 @@ as extracted from its drawing and every other cell as its schematic, unless the 
      - Degeneration inside the headroom alone cannot reach 30 nV/√Hz, since each copy stage adds the noise
        of R_s times the square root of V_I over V_deg.
      - Fewer copy stages and a larger V-to-I current. Each line has 24 unit legs, so the bias draws
-       3.34 mW at tt against the 3 mW booked (bias_power in signoff/pending).
+       3.58 mW at tt in lock against the 3 mW booked (loop bench, CI run of 45c753d; bias_power in
+       signoff/pending). The line noise is 23.3 to 31.0 nV/√Hz over the corners.
      - The row bias_noise at every corner.
    * - R28
      - serious
@@ -744,7 +746,7 @@ as extracted from its drawing and every other cell as its schematic, unless the 
      - major
      - The ring line of the budget needed -97.5 dBc/Hz, and the pump and filter measure 2.2 to 3.5 ps
        against a 2.2 ps line.
-     - The ring at -97.5 dBc/Hz or better, pump and filter booked at 3.5 ps. The estimate is 6.63, 8.02 and
-       5.61 ps at tt, ss_hot and ff_cold, with the pump and filter at 2.54, 3.36 and 2.13 ps and the bias
-       lines at 3.57, 4.97 and 2.95 ps (model bench).
+     - The ring at -97.5 dBc/Hz or better, pump and filter booked at 3.5 ps. The estimate is 6.39, 7.51 and
+       5.91 ps at tt, ss_hot and ff_cold, with the pump and filter at 2.55, 3.41 and 2.12 ps and the bias
+       lines at 3.29, 4.40 and 2.78 ps (model bench, CI run of 45c753d).
      - The model bench's jitter by source and the row jitter at every corner.
