@@ -21,3 +21,14 @@ The first four rows used the bias's leg currents before the last change. A thres
 moves band 7 the other way, so the input cell's threshold alone cannot hold both bands. The fix is the one
 that the duty budget asks for: the tap input cell placed where the ring node's high and low times are equal at
 every corner at bands 0 and 7. Until then tap_spacing stays in signoff/pending with these figures.
+
+With the bias whose cascode gates follow the lines, band 0 misses at every corner: 1.07 to 1.12 % at tt,
+1.31 to 1.36 % at ss_hot and 1.25 to 1.30 % at ff_cold (signoff/ring.toml in the CI run of 45c753d). The
+taps bench takes its unit-leg currents from the bias dc bench, and at VDD/2 the pmos leg went from 0.95 %
+above the nmos leg at tt to 0.85 % below it. With the pmos leg alone set back to the former ratios (tt
+31.12 µA, ss_hot 24.66 µA and ff_cold 39.03 µA against the nmos legs' 30.83, 24.43 and 38.53 µA), band 0
+gave 0.89, 0.94 and 1.11 % (signoff sim of the taps bench at each corner on a scratch copy), which is the
+former result. Band 0's error therefore follows the legs' ratio. A vp line copy about 1.7 % stronger in the
+bias would restore that ratio, but it also moves the band plan's frequencies, and vco_fmin_margin (379.1 MHz
+against 380) and vco_fmax_margin (752.3 MHz against 750) leave no room for it, so it was not made.
+
