@@ -29,6 +29,7 @@ above the nmos leg at tt to 0.85 % below it. With the pmos leg alone set back to
 31.12 µA, ss_hot 24.66 µA and ff_cold 39.03 µA against the nmos legs' 30.83, 24.43 and 38.53 µA), band 0
 gave 0.89, 0.94 and 1.11 % (signoff sim of the taps bench at each corner on a scratch copy), which is the
 former result. Band 0's error therefore follows the legs' ratio. A vp line copy about 1.7 % stronger in the
-bias would restore that ratio, but it also moves the band plan's frequencies, and vco_fmin_margin (379.1 MHz
-against 380) and vco_fmax_margin (752.3 MHz against 750) leave no room for it, so it was not made.
+bias would restore that ratio. It also moves the pmos legs and with them the band plan's frequencies, where
+vco_fmin_margin (379.1 MHz against 380) and vco_fmax_margin (752.3 MHz against 750) are within 0.9 and 2.3 MHz,
+so it has not been tried.
 
