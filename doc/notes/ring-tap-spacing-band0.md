@@ -33,3 +33,10 @@ bias would restore that ratio. It also moves the pmos legs and with them the ban
 vco_fmin_margin (379.1 MHz against 380) and vco_fmax_margin (752.3 MHz against 750) are within 0.9 and 2.3 MHz,
 so it has not been tried.
 
+A fourth attempt widened the vp line copy M29 from 240 to 244 fingers (+1.7 %) in a scratch copy. The unit
+legs at VDD/2 became 30.83 and 31.02 µA (n, p) at tt, 24.43 and 24.14 µA at ss_hot and 38.53 and 39.13 µA at
+ff_cold (signoff sim of the bias dc bench), and with those currents band 0 gave 0.94 % at tt, 1.19 % at
+ss_hot and 1.07 % at ff_cold (signoff sim of the taps bench). vco_fmin at ff_cold rose to 379.7 MHz and
+vco_fmax at ss_hot to 753.8 MHz (signoff sim of the vco bench), so the margins held. The copy alone cannot
+set the ratio at ss_hot, where the pmos leg stays 1.2 % below the nmos leg, so it was not kept.
+
