@@ -31,7 +31,7 @@ gave 0.89, 0.94 and 1.11 % (signoff sim of the taps bench at each corner on a sc
 former result. Band 0's error therefore follows the legs' ratio. A vp line copy about 1.7 % stronger in the
 bias would restore that ratio. It also moves the pmos legs and with them the band plan's frequencies, where
 vco_fmin_margin (379.1 MHz against 380) and vco_fmax_margin (752.3 MHz against 750) are within 0.9 and 2.3 MHz,
-so it has not been tried.
+so it was tried in a scratch copy first.
 
 A fourth attempt widened the vp line copy M29 from 240 to 244 fingers (+1.7 %) in a scratch copy. The unit
 legs at VDD/2 became 30.83 and 31.02 µA (n, p) at tt, 24.43 and 24.14 µA at ss_hot and 38.53 and 39.13 µA at
