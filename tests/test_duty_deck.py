@@ -113,3 +113,10 @@ meas tran ready find v({supply}) at=1n
     _, figures = run_deck(tmp_path, deck, timeout=60)
     assert figures["start"] == pytest.approx([0.0], abs=1e-6)
     assert figures["ready"] == pytest.approx([1.2], rel=1e-6)
+
+
+def test_main_run_checks_the_rise_not_the_fall(tmp_path):
+    # band 0's rise 24 comes at 113.0 ns, before the 114 ns pause, and its fall at 115.45 ns after it
+    result, figures = run(tmp_path, 0.5, 0.6, period_band0="4.9n")
+    assert figures["duty_pct"] == pytest.approx([50.0, 60.0], abs=0.05)
+    assert pauses(result) == pytest.approx([8e-9, 25.3e-9, 114e-9], rel=1e-3)
