@@ -12,7 +12,7 @@ import numpy as np
 from logic import sim
 from logic.band_tables import CASES, read_table, table_name
 from logic.package import read_package
-from txpll import cpu_time
+from measure import cpu_time
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 50e6

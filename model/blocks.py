@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll.measure import crossings
+from measure import crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

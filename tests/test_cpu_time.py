@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from txpll import cpu_time
+from measure import cpu_time
 
 DECK_LOG = """Circuit: * bias_dc at tt
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from deck_run import run_deck
-from txpll import measure
+import measure
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6

@@ -21,8 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+from measure import cpu_time
 from model import blocks, loop
-from txpll import cpu_time, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from txpll import measure
+import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 POINTS = (("lo", 0.3), ("mid", 0.5), ("hi", 0.7))

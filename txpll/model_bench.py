@@ -8,10 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import measure
 from logic import lock, sim
+from measure import cpu_time
 from model import blocks, loop, noise
 from model.blocks import F_REF, WINDOW, RunFailed
-from txpll import cpu_time, measure
 
 DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 # the bias block's start-up bound (architecture, Blocks), which the bias bench holds; the model does not simulate it

@@ -183,7 +183,7 @@ its reason. CI (.ci/run) builds the netlists, runs the tests and `make signoff` 
 signoff/, and prints signoff/pending.
 
 CI prints the CPU time (user and system) beside each wall time: of the build and tests, of each
-configuration's run, of each bench run (`python3 -m txpll.cpu_time` on the run folders) and of the whole run,
+configuration's run, of each bench run (`python3 -m measure.cpu_time` on the run folders) and of the whole run,
 in core-minutes. A command bench prints its own and its children's CPU time as its last line, and a deck
 prints ngspice's analysis time with `rusage time` before each `reset` and at its end. ngspice 45 takes that
 time from the wall clock and leaves out the loading of the netlist and the kit, so it stands for the deck's
@@ -197,9 +197,10 @@ prints no time, and the listing names it with its reason; the listing reports an
 | cells/ | xschem leaf cells, netlisted by `make cells` into build/cells |
 | layout/ | the Magic script that draws the ring, the finger merge of its extracted netlist and the layout plot |
 | spice/ | hand-written levels: ring, mmd and txpll |
-| benches/ | ngspice benches, and the behavioural loop that fixed the design point |
-| txpll/ | the closed-loop bench, the measurement code and the plot script |
-| model/ | the phase-domain model, its block runs, its bench and the plant that the logic bench closes its loops around |
+| benches/ | ngspice benches |
+| txpll/ | the closed-loop bench, the model bench and the plot script |
+| model/ | the phase-domain model, its block runs and the plant that the logic bench closes its loops around |
+| measure/ | the measurement code (edges, phase errors, power, wrdata files) and the CPU-time reader, below the benches, the model and the logic |
 | rtl/ | the control logic in SystemVerilog |
 | tb/, logic/ | the logic's cocotb bench and reset test, and the Python that builds and runs them |
 | tests/ | tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -60,7 +60,7 @@ The before columns are the deck of commit 1a348c7, the after columns this deck, 
 
 The frequencies are unchanged to the printed digits as well. The CPU time is that of `/usr/bin/time` (user and system).
 
-signoff sim of the duty bench at tt (20 samples, two at a time, load average 3 to 7) gave the figures of the old deck, run the same way, to every printed digit in all 20 samples. The analysis time a sample (`python3 -m txpll.cpu_time`) fell from 72.8 to 87.7 s, 80.4 s on average, to 32.8 to 42.0 s, 34.8 s on average, and the bench's 20 runs took 8 minutes in place of 28. Every run paused three times and never resumed. Band 0's first pause came 2.1 to 3.6 ns after its 24th rise, and band 7's 0.77 to 0.81 ns after its 20th. At ss_hot and ff_cold it came 4.9 to 6.1 ns after it in samples 1 and 2.
+signoff sim of the duty bench at tt (20 samples, two at a time, load average 3 to 7) gave the figures of the old deck, run the same way, to every printed digit in all 20 samples. The analysis time a sample (`python3 -m measure.cpu_time`) fell from 72.8 to 87.7 s, 80.4 s on average, to 32.8 to 42.0 s, 34.8 s on average, and the bench's 20 runs took 8 minutes in place of 28. Every run paused three times and never resumed. Band 0's first pause came 2.1 to 3.6 ns after its 24th rise, and band 7's 0.77 to 0.81 ns after its 20th. At ss_hot and ff_cold it came 4.9 to 6.1 ns after it in samples 1 and 2.
 
 A first pause that comes before the last measured edge costs a few resumes, and the figures then move a little. With band 0's old guess of 2.5 band-7 periods plus 1.1 ns, its first pause came 6 ns before its 24th rise in sample 1 at tt, and its duty moved by 0.008 point.
 
