@@ -40,22 +40,92 @@ def test_model_parameters_take_mean_pump_current():
     assert (PARAMETERS.r, PARAMETERS.c1, PARAMETERS.c2, PARAMETERS.bias_pole) == (22e3, 24e-12, 0.5e-12, 78e6)
 
 
-def test_phase_step_agreement_of_the_model_itself():
-    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, release_record())
+def phase_record(scale=1.0, static=15e-12, step=loop_bench.PHASE_ERROR):
+    when = 30e-9 + np.arange(-10, 60) * T_REF
+    t_step = 30e-9
+    after = when > t_step - T_REF / 2
+    errors = np.full(when.size, static)
+    errors[after] += scale * loop.phase_step_error(PARAMETERS, when[after] - when[after][0], step)
+    return {"when": when, "errors": errors, "t_step": t_step, "static": static}
+
+
+def test_release_agreement_of_the_model_itself():
+    agreement, _ = loop_bench.release_agreement(PARAMETERS, release_record())
     assert agreement == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("record", [release_record(scale=2.0), release_record(scale=-1.0), release_record(relative=0.036, claimed=-0.036)])
-def test_phase_step_agreement_catches_gain_and_sign(record):
-    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, record)
+def test_release_agreement_catches_gain_and_sign(record):
+    agreement, _ = loop_bench.release_agreement(PARAMETERS, record)
     assert agreement > 40
 
 
-def test_phase_step_agreement_rejects_empty_record():
+def test_release_agreement_rejects_empty_record():
     record = release_record()
     record["when"], record["errors"] = record["when"][:0], record["errors"][:0]
     with pytest.raises((ValueError, IndexError)):
+        loop_bench.release_agreement(PARAMETERS, record)
+
+
+def test_phase_step_agreement_of_the_model_itself():
+    agreement, model = loop_bench.phase_step_agreement(PARAMETERS, phase_record())
+    assert agreement == pytest.approx(0.0, abs=1e-9)
+    assert model[0] == pytest.approx(loop_bench.PHASE_ERROR, rel=1e-9)
+
+
+# the model's largest response is the step itself, at its first edge
+@pytest.mark.parametrize("scale, expected", [(2.0, 100.0), (0.5, 50.0), (-1.0, 200.0)])
+def test_phase_step_agreement_is_share_of_the_step(scale, expected):
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, phase_record(scale=scale))
+    assert agreement == pytest.approx(expected, rel=1e-6)
+
+
+def test_phase_step_agreement_catches_a_step_of_the_other_sign():
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, phase_record(step=-loop_bench.PHASE_ERROR))
+    assert agreement == pytest.approx(200.0, rel=1e-6)
+
+
+def test_phase_step_agreement_takes_the_static_error_off():
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, phase_record(static=-300e-12))
+    assert agreement == pytest.approx(0.0, abs=1e-9)
+    record = phase_record()
+    record["static"] = 115e-12
+    agreement, _ = loop_bench.phase_step_agreement(PARAMETERS, record)
+    assert agreement == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("t_step", [30e-9 + 6e-9, 30e-9 + 60 * T_REF])
+def test_phase_step_agreement_needs_the_edge_at_the_step(t_step):
+    record = phase_record()
+    record["t_step"] = t_step
+    with pytest.raises(ValueError):
         loop_bench.phase_step_agreement(PARAMETERS, record)
+
+
+def test_phase_step_agreement_rejects_empty_record():
+    record = phase_record()
+    record["when"], record["errors"] = record["when"][:0], record["errors"][:0]
+    with pytest.raises(ValueError):
+        loop_bench.phase_step_agreement(PARAMETERS, record)
+
+
+def test_phase_step_edges_move_the_step_edge_and_every_later_one():
+    start = 10e-9
+    t_step = start + 3 * T_REF
+    edges, first = loop_bench.phase_step_edges(start, t_step, start + 6.5 * T_REF, 2e-9)
+    assert len(edges) == 7
+    assert np.diff(edges) == pytest.approx([T_REF, T_REF, T_REF - 2e-9, T_REF, T_REF, T_REF], rel=1e-9)
+    assert edges[0] == start
+    assert first == pytest.approx(t_step - 2e-9, rel=1e-12)
+    assert edges[3] == pytest.approx(first, rel=1e-12)
+
+
+def test_run_lengths_cover_the_phase_step_response():
+    oscillator = loop_bench.Oscillator(table([0.40, 0.45, 0.50, 0.55, 0.60]), 1.2)
+    _, _, cycles = loop_bench.run_lengths(PARAMETERS, oscillator, 1.2)
+    assert loop_bench.STEP_CYCLES[0] <= cycles <= loop_bench.STEP_CYCLES[1]
+    response = loop.phase_step_error(PARAMETERS, np.arange(cycles, loop_bench.STEP_CYCLES[1] + 40) * T_REF, loop_bench.PHASE_ERROR)
+    assert np.max(np.abs(response)) < 0.05 * loop_bench.PHASE_ERROR
 
 
 def test_frequency_step_agreement_of_the_model_itself():

@@ -750,26 +750,47 @@ def lock_run(folder, vdd, band, oscillator, d_ref):
     }
 
 
-def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
-    """Started at the lock run's settled state, then a reference frequency step once the pump's enable has settled."""
+def stepped_run(folder, vdd, band, oscillator, d_ref, settled, cycles, name, title, edges):
+    """Started at the lock run's settled state, with a step in the reference source once the pump's enable has
+    settled. edges(first_ref, t_step, t_end) gives the source edges and the time of the step, from the lock's
+    edges and the time of its edge STEP_START."""
     first_ref, sources, controls, initial, t_end = in_lock(oscillator, vdd, settled["vctrl"], settled["vc1"], settled["offset"],
                                                            d_ref, STEP_START + cycles)
-    t_step = sources[STEP_START]
-    sources = reference_edges(first_ref, t_step, t_end)
+    sources, t_step = edges(first_ref, sources[STEP_START], t_end)
     body = loop_deck(oscillator, band, vdd, [first_ref - CLEAR_GAP, *sources], controls, initial)
-    run_ngspice(settling_deck("settling run in lock with a frequency step, event-driven oscillator", "step", body, t_end),
-                folder / "step", "step", RUN_MINUTES)
-    data, ref_edges, fb_edges = settling_edges(folder, "step", vdd)
+    run_ngspice(settling_deck(title, name, body, t_end), folder / name, name, RUN_MINUTES)
+    data, ref_edges, fb_edges = settling_edges(folder, name, vdd)
     when, errors = measure.phase_errors(ref_edges[ref_edges < fb_edges[-1]], fb_edges)
-    np.savetxt(folder / "step" / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
+    np.savetxt(folder / name / "phase_error.csv", np.column_stack([when, errors]), delimiter=",",
                header="t_ref_s,error_s", comments="")
     # the step reaches the detector one refbuf delay after the source edge
     t_step += d_ref
     before = (when < t_step - T_REF / 2) & (when > first_ref + T_REF / 2)
     if np.count_nonzero(before) < STEP_START - 2 or np.count_nonzero(when > t_step + T_REF / 2) < cycles - 2:
-        raise RunFailed(f"the step run matched {np.count_nonzero(before)} cycles before the step and "
+        raise RunFailed(f"the {name} run matched {np.count_nonzero(before)} cycles before the step and "
                         f"{np.count_nonzero(when > t_step + T_REF / 2)} after it")
     return {"when": when, "errors": errors, "t_step": t_step, "static": float(np.mean(errors[before][-4:]))}
+
+
+def step_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
+    """A reference frequency step from lock, at the end of the source's period STEP_START."""
+    return stepped_run(folder, vdd, band, oscillator, d_ref, settled, cycles, "step",
+                       "settling run in lock with a frequency step, event-driven oscillator",
+                       lambda first_ref, t_step, t_end: (reference_edges(first_ref, t_step, t_end), t_step))
+
+
+def phase_step_edges(start, t_step, t_end, step):
+    """Reference edges every T_REF from start, those from t_step on moved step earlier, and the first moved edge."""
+    edges = [edge - step if edge > t_step - T_REF / 2 else edge for edge in reference_edges(start, math.inf, t_end)]
+    return edges, t_step - step
+
+
+def phase_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
+    """A reference phase step of PHASE_ERROR from lock: source edge STEP_START and every later one come that much
+    earlier, so fb lags by PHASE_ERROR at the first of them."""
+    return stepped_run(folder, vdd, band, oscillator, d_ref, settled, cycles, "phase",
+                       "settling run in lock with a reference phase step, event-driven oscillator",
+                       lambda first_ref, t_step, t_end: phase_step_edges(first_ref, t_step, t_end, PHASE_ERROR))
 
 
 def block_supplies():
@@ -1014,7 +1035,7 @@ def model_parameters(measured, lock):
                                bias_pole=measured["bias_pole"])
 
 
-def phase_step_agreement(parameters, release):
+def release_agreement(parameters, release):
     """The release from the preset against the model: a phase step of the first error, plus the frequency
     step that the preset's offset from the lock point stands for."""
     when, errors = release["when"], release["errors"] - release["static"]
@@ -1022,6 +1043,18 @@ def phase_step_agreement(parameters, release):
     relative = N * F_REF / release["f_release"] - 1
     model = loop.phase_step_error(parameters, times, errors[0]) + loop.frequency_step_error(parameters, times, relative)
     return loop.agreement_pct(model, errors, errors[0]), model
+
+
+def phase_step_agreement(parameters, step, size=PHASE_ERROR):
+    """The phase run against the model's response to a reference phase step of size, as a share of the step.
+    The record starts at the first moved edge, which must be there."""
+    after = step["when"] > step["t_step"] - T_REF / 2
+    if not np.any(after) or abs(step["when"][after][0] - step["t_step"]) > T_REF / 4:
+        raise ValueError("the phase record holds no edge at the step")
+    times = step["when"][after] - step["when"][after][0]
+    measured = step["errors"][after] - step["static"]
+    model = loop.phase_step_error(parameters, times, size)
+    return loop.agreement_pct(model, measured, size), model
 
 
 def frequency_step_agreement(parameters, step):
@@ -1035,8 +1068,8 @@ def frequency_step_agreement(parameters, step):
 
 def run_lengths(parameters, oscillator, vdd):
     """Cycles by which the model's release passes the lock test with half its drift and max error, which the
-    log compares with the release run's own stop, and the step run's length, until the model's response
-    stays within a twentieth of its peak."""
+    log compares with the release run's own stop, and the step and phase runs' lengths, until the model's
+    response stays within a twentieth of its peak."""
     times = np.arange(RELEASE_CYCLES[1]) * T_REF
     f_preset = oscillator.frequency_at(oscillator.vn_at(PRESET_FRACTION * vdd))
     release = (loop.phase_step_error(parameters, times, PHASE_ERROR)
@@ -1048,9 +1081,13 @@ def run_lengths(parameters, oscillator, vdd):
             cycles = end + 4
             break
     times = np.arange(STEP_CYCLES[1]) * T_REF
-    response = np.abs(loop.frequency_step_error(parameters, times, FREQUENCY_STEP))
-    back = int(np.nonzero(response > 0.05 * response.max())[0][-1]) + 1
-    return min(cycles, RELEASE_CYCLES[1]), int(np.clip(back + 4, *STEP_CYCLES))
+    lengths = []
+    for response in (loop.frequency_step_error(parameters, times, FREQUENCY_STEP), loop.phase_step_error(parameters, times, PHASE_ERROR)):
+        response = np.abs(response)
+        back = int(np.nonzero(response > 0.05 * response.max())[0][-1]) + 1
+        lengths.append(int(np.clip(back + 4, *STEP_CYCLES)))
+    return min(cycles, RELEASE_CYCLES[1]), *lengths
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -1119,9 +1156,9 @@ def main(argv=None):
     settled = pool.submit(lock_run, folder, vdd, band, oscillator, d_ref)
     probe = pool.submit(probe_run, folder, vdd, band, lock["vctrl"])
     parameters = model_parameters(measured, lock)
-    release_cycles, step_cycles = run_lengths(parameters, oscillator, vdd)
+    release_cycles, step_cycles, phase_cycles = run_lengths(parameters, oscillator, vdd)
     say(f"model: {loop.bandwidth_hz(parameters) / 1e6:.2f} MHz, {loop.peaking_db(parameters):.2f} dB; "
-        f"release locked by {release_cycles} cycles, step run {step_cycles} cycles after the step")
+        f"release locked by {release_cycles} cycles, step run {step_cycles} and phase run {phase_cycles} cycles after the step")
 
     step = pool.submit(lambda: step_run(folder, vdd, band, oscillator, d_ref, settled.result(), step_cycles))
     first = pool.submit(lambda: transistor_run(folder, vdd, band, "transistor", probe.result(), lock["vctrl"], lock["vctrl"],
@@ -1129,9 +1166,12 @@ def main(argv=None):
     second = pool.submit(lambda: transistor_run(folder, vdd, band, "settled", probe.result(), settled.result()["vctrl"],
                                                 settled.result()["vc1"], settled.result()["offset"] + d_ref,
                                                 SETTLED_CYCLES, lock["kvco"], measured, early=True))
+    phase = pool.submit(lambda: phase_run(folder, vdd, band, oscillator, d_ref, settled.result(), phase_cycles))
     settled, release, step, whole, second = settled.result(), release.result(), step.result(), first.result(), second.result()
+    phase = phase.result()
 
-    phase_agreement, _ = phase_step_agreement(parameters, release)
+    release_agreement_pct, _ = release_agreement(parameters, release)
+    phase_agreement, _ = phase_step_agreement(parameters, phase)
     frequency_agreement, _ = frequency_step_agreement(parameters, step)
     model_charge = loop.first_correction(parameters, whole["errors"][0])
 
@@ -1174,7 +1214,9 @@ def main(argv=None):
     print(f"lock_static_error_ps = {settled['static'] * 1e12:.2f}")
     print(f"lock_scatter_ps = {settled['scatter'] * 1e12:.2f}")
     print(f"step_static_error_ps = {step['static'] * 1e12:.2f}")
+    print(f"phase_static_error_ps = {phase['static'] * 1e12:.2f}")
     print(f"phase_step_error_pct = {phase_agreement:.2f}")
+    print(f"release_error_pct = {release_agreement_pct:.2f}")
     print(f"freq_step_error_pct = {frequency_agreement:.2f}")
     print(f"transistor_out_per_fb = {whole['out_per_fb']:.4f}")
     print(f"transistor_fb_period_ratio = {whole['fb_period_ratio']:.5f}")
