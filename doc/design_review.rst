@@ -715,6 +715,18 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        (doc/notes/duty-bench-start.md).
      - The times that .ci/run prints; the rows loop_bench_time and ci_time in signoff/pending hold the
        figures that are still missed.
+   * - R24
+     - major
+     - agree_phase_step was 23.37 % at tt on the extracted ring, and after the bias change 30.30 % at ss_hot
+       (CI run of 45c753d). The bench took the figure from the release from the preset, where the ring starts
+       4.48 % fast at ss_hot and the error swings to 2.6 times its first value.
+     - Compared cycle by cycle, the ring follows its table within 0.14 MHz and the divider's delay is
+       constant, but in that swing the pump delivers 8.74 to 8.94 uA per unit error against the pump bench's
+       9.64 to 9.79 uA. The row is now judged on a reference phase step of 2 ns from lock, which gives 2.31 %
+       at ss_hot (signoff sim of the loop bench at ss_hot on c0eb317), and 2.61 and 3.53 % at tt and ff_cold
+       (the phase run alone on the CI run's saved lock states). The release comparison is still printed as
+       release_error_pct and listed as release_agreement in signoff/pending (doc/notes/loop-phase-step-ss-hot.md).
+     - The row agree_phase_step at every corner, and the loop bench's release_error_pct.
    * - R26
      - serious
      - Degenerating the V-to-I and widening the lines would have put the forcing loop's pole at 8 to
@@ -750,3 +762,12 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        5.91 ps at tt, ss_hot and ff_cold, with the pump and filter at 2.55, 3.41 and 2.12 ps and the bias
        lines at 3.29, 4.40 and 2.78 ps (model bench, CI run of 45c753d).
      - The model bench's jitter by source and the row jitter at every corner.
+   * - R31
+     - minor
+     - The range margins at ss_hot and ff_cold together need band 7 over band 0 of 750/380 = 1.97 across the
+       two corners, and the first extracted ring gave 1.93.
+     - The scaled ring with the bias whose cascode gates follow the lines gives band 7 at 0.7·VDD 752.3 MHz
+       at ss_hot and band 0 at 0.3·VDD 379.1 MHz at ff_cold, a ratio of 1.98 (vco bench, CI run of
+       45c753d). Both margins hold, by 2.3 and 0.9 MHz, so any load added to a ring node is paid for there.
+     - The rows vco_fmax_margin and vco_fmin_margin at every corner; ring_share and ring_share_spread stay
+       in signoff/pending with their figures.
