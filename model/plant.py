@@ -3,10 +3,11 @@
 Every array holds one value for each of several independent loops, so one logic simulation can close many
 loops at once. The ring runs at f(band, vctrl) from a band table, the divider gives fb rising edges where
 the ring's phase divided by N crosses a whole number, and the tristate detector drives the pump while
-loop_en is high. A pump pulse is applied to the filter as one charge packet when it ends. Between packets
-the filter relaxes in closed form: the charge on C1 and C2 is conserved and the difference of their
-voltages decays with tau = R·C1·C2/(C1 + C2). While preset_en is high, vc1 is pulled to the preset tap
-through the preset's output resistance and vctrl follows through R.
+loop_en is high. A pump pulse is applied to the filter as one charge packet when it ends, and it takes vctrl
+no closer than compliance_v to either rail, where the pump stops. Between packets the filter relaxes in
+closed form: the charge on C1 and C2 is conserved and the difference of their voltages decays with
+tau = R·C1·C2/(C1 + C2). While preset_en is high, vc1 is pulled to the preset tap through the preset's
+output resistance and vctrl follows through R.
 """
 
 import numpy as np
@@ -23,6 +24,7 @@ DEFAULTS = {
     "preset_r": 2e3,
     "preset_fractions": (0.3, 0.5, 0.7),
     "lockwin_s": 1e-9,
+    "compliance_v": 0.3,
 }
 
 MAX_TOGGLES = 16
@@ -225,6 +227,7 @@ class Plant:
         return toggles, level_at_ref, lockwin
 
     def charge(self, which, packet, loop_on):
-        """A pump charge packet onto the vctrl node (C2)."""
-        self.v2 = np.where(which & loop_on, self.v2 + packet / self.p["c2"], self.v2)
-        self.v2 = np.clip(self.v2, 0.0, self.p["vdd"])
+        """A pump charge packet onto the vctrl node (C2), clamped where the pump leaves its compliance."""
+        low = self.p["compliance_v"]
+        pumped = np.clip(self.v2 + packet / self.p["c2"], low, np.asarray(self.p["vdd"]) - low)
+        self.v2 = np.where(which & loop_on, pumped, self.v2)

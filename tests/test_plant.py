@@ -91,3 +91,35 @@ def test_bad_table_raises(table):
 def test_unknown_parameter_raises():
     with pytest.raises(PlantError):
         Plant([linear_table()], {"icp_typo": 1e-6})
+
+
+@pytest.mark.parametrize("packet, expected", [(1e-12, VDD - 0.3), (-1e-12, 0.3), (0.05e-12, 0.7), (-0.05e-12, 0.5)])
+def test_pump_stops_at_its_compliance(packet, expected):
+    plant = Plant([linear_table()], {"bias_start_s": 1.0})
+    plant.charge(np.array([True]), packet, np.array([True]))
+    assert plant.v2[0] == pytest.approx(expected, abs=1e-9)
+
+
+def test_compliance_clamps_each_loop_on_its_own_side():
+    plant = Plant([linear_table(), linear_table()], {"bias_start_s": 1.0})
+    plant.charge(np.array([True, True]), np.array([1e-12, -1e-12]), np.array([True, True]))
+    assert plant.v2 == pytest.approx([VDD - 0.3, 0.3])
+    plant = Plant([linear_table(), linear_table()], {"bias_start_s": 1.0})
+    plant.charge(np.array([True, True]), np.array([-1e-12, 1e-12]), np.array([True, True]))
+    assert plant.v2 == pytest.approx([0.3, VDD - 0.3])
+
+
+def test_compliance_follows_each_loops_supply():
+    plant = Plant([linear_table(), linear_table()], {"bias_start_s": 1.0, "vdd": np.array([1.2, 1.14])})
+    plant.charge(np.array([True, True]), 1e-12, np.array([True, True]))
+    assert plant.v2 == pytest.approx([0.9, 0.84])
+
+
+def test_locked_loop_settles_at_the_lower_compliance():
+    # a ring too fast at every vctrl pulls vctrl down, which must stop at 0.3 V and not at the rail
+    table = {band: [(0.0, 700e6), (VDD, 700e6 + 1e3)] for band in range(8)}
+    plant = Plant([table], {"bias_start_s": 0.0}, phase=[0.0])
+    out = outputs(1, loop_en=1, preset_en=0)
+    for _ in range(300):
+        plant.step(out)
+    assert plant.v2[0] == pytest.approx(0.3, abs=0.01)
