@@ -85,6 +85,7 @@ module txpll_ctrl
   logic [COUNT_BITS-1:0] lo_count, hi_count;
   logic       check_up;
   logic       moved;
+  logic       overridden;
 
   // lock detector state
   logic [6:0] clean_run;
@@ -138,11 +139,10 @@ module txpll_ctrl
                      && ((lockwin_sync && dirty_run == 3'(DIRTY_SAMPLES - 1)) || (run_end && !run_in_bound));
   assign search_start = state == STATE_BIAS ? timer == 8'(BIAS_CYCLES - 1) : restart || lock_lost;
 
-  // the loop is released after an override's settle or a passed edge check
+  // the loop is released only after a passed edge check, overridden band or not
   logic loop_release;
 
-  assign loop_release = (state == STATE_OVERRIDE && timer == 8'(SETTLE_CYCLES - 1))
-                        || (state == STATE_EDGE_COUNT && timer == 8'(EDGE_CYCLES - 1) && edge_pass);
+  assign loop_release = state == STATE_EDGE_COUNT && timer == 8'(EDGE_CYCLES - 1) && edge_pass;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -165,6 +165,7 @@ module txpll_ctrl
       hi_count <= '0;
       check_up <= 1'b0;
       moved <= 1'b0;
+      overridden <= 1'b0;
       clean_run <= '0;
       dirty_run <= '0;
       run_timer <= '0;
@@ -184,9 +185,10 @@ module txpll_ctrl
         lo_valid <= 1'b0;
         hi_valid <= 1'b0;
         moved <= 1'b0;
+        overridden <= ovr_en;
         if (ovr_en) begin
           band <= ovr_band;
-          state <= STATE_OVERRIDE;
+          state <= STATE_OVERRIDE_SETTLE;
         end else begin
           band <= 3'(SEARCH_FIRST_BAND);
           state <= STATE_TRIAL_SETTLE;
@@ -195,12 +197,24 @@ module txpll_ctrl
         case (state)
           STATE_BIAS: ;
 
-          STATE_TRIAL_SETTLE, STATE_EDGE_SETTLE, STATE_OVERRIDE:
+          STATE_TRIAL_SETTLE, STATE_EDGE_SETTLE, STATE_OVERRIDE_SETTLE:
             if (timer == 8'(SETTLE_CYCLES - 1)) begin
               timer <= '0;
               window_start <= fb_now;
-              if (state == STATE_TRIAL_SETTLE) state <= STATE_TRIAL_COUNT;
-              else if (state == STATE_EDGE_SETTLE) state <= STATE_EDGE_COUNT;
+              case (state)
+                STATE_TRIAL_SETTLE: state <= STATE_TRIAL_COUNT;
+                STATE_EDGE_SETTLE: state <= STATE_EDGE_COUNT;
+                default: state <= STATE_OVERRIDE_COUNT;
+              endcase
+            end
+
+          // overridden band counted at VDD/2 only to pick the edge to check
+          STATE_OVERRIDE_COUNT:
+            if (timer == 8'(TRIAL_CYCLES - 1)) begin
+              timer <= '0;
+              check_up <= trial_slow;
+              preset_sel <= trial_slow ? 2'(PRESET_HIGH) : 2'(PRESET_LOW);
+              state <= STATE_EDGE_SETTLE;
             end
 
           // binary search at VDD/2, band 4 first
@@ -226,13 +240,13 @@ module txpll_ctrl
               end
             end
 
-          // one edge on the target's side, then at most one move
+          // one edge on the target's side, then at most one move, and none from an overridden band
           STATE_EDGE_COUNT:
             if (timer == 8'(EDGE_CYCLES - 1)) begin
               timer <= '0;
               if (edge_pass) begin
                 // released below
-              end else if (moved || (check_up && band == 3'd7) || (!check_up && band == 3'd0)) begin
+              end else if (overridden || moved || (check_up && band == 3'd7) || (!check_up && band == 3'd0)) begin
                 preset_sel <= 2'(PRESET_MID);
                 oor <= 1'b1;
                 state <= STATE_OOR;

@@ -40,7 +40,8 @@ package txpll_ctrl_pkg;
     STATE_ACQUIRE = 4'd5,
     STATE_LOCKED = 4'd6,
     STATE_OOR = 4'd7,
-    STATE_OVERRIDE = 4'd8
+    STATE_OVERRIDE_SETTLE = 4'd8,
+    STATE_OVERRIDE_COUNT = 4'd9
   } state_t;
 
 endpackage

@@ -40,7 +40,7 @@ A write to ndiv (legal), band_ovr or icp_trim restarts the search, except during
 | acquire | 5 | 0 | 1 |
 | locked | 6 | 0 | 1 |
 | out of range | 7 | 1, VDD/2 | 0 |
-| override settle | 8 | 1, VDD/2 | 0 |
+| override settle, override count | 8, 9 | 1, VDD/2 | 0 |
 
 ## Band search
 
@@ -48,7 +48,9 @@ After reset the preset holds vc1 at VDD/2 while the bias starts (64 cycles). The
 
 The kept band's count tells which of its edges faces the target. A slow band is checked at 0.7·VDD, where it must count at least 129 in 128 cycles, and a fast band at 0.3·VDD, where it must count at most 127. If the check passes, the preset is released from that tap and loop_en is raised. If it fails, the search moves one band toward the target. When the new band was counted in the search, the target lies on the side of the old band, so the edge facing the old band is checked, and a failure there would reverse the move, which means a gap between the two bands, so oor is set. Band 0 is never counted, so a move onto band 0 checks its lower edge, and a failure there means a target below band 0. A move beyond band 0 or band 7 sets oor as well. Under oor the loop stays open with the preset at VDD/2 and lock is never reported, until a register write restarts the search.
 
-With the band override enabled the search is skipped: the preset settles at VDD/2 for 16 cycles on the given band, and the loop is released.
+## Band override
+
+With the band override enabled the search is skipped but the edge check is not. The preset settles at VDD/2 for 16 cycles on the given band, and fb is counted over 64 cycles as in a trial. That count picks the edge to check, the upper one for a count of 64 or less and the lower one otherwise, and the edge is checked as for a searched band, with the same count and one-count guard. If the check passes, the loop is released from that tap. If it fails, the target lies beyond the overridden band. No move is made, oor is set and the loop stays open with the preset at VDD/2, and lock is never reported until a register write restarts the search. A write to band_ovr while locked restarts the search in the same way, so an override to a band that cannot reach the target drops lock and sets oor.
 
 ## Lock detector
 
