@@ -38,6 +38,39 @@ BLEND_CYCLES = 1000
 SETTLED_CYCLES = 50
 FREQUENCY_AT_LOCK = 0.002
 
+# band_ovr writes: override enable and band
+OVERRIDE_ENABLE = 8
+# overrides meant to lie beyond their band's range, as (band, N), run on every table
+FAR_OVERRIDES = ((0, 12), (7, 8))
+OVERRIDE_N = 10
+# a band edge within this share of the target is left to the one-count guard, either outcome being right
+EDGE_MARGIN = 0.01
+
+
+def drift_cause(process):
+    return (f"at VDD/2 the extracted ring's bands run {{{process}_drift}} faster at 125 C than at -40 C on the "
+            f"{process} tables (ring_drift and drift rows), so the vctrl that holds the target at one end leaves the "
+            "window at the other")
+
+
+def range_cause(target):
+    return f"band 7 of the ss -40 C table reaches only {{ss_top}} at 0.7 VDD, so the ring cannot run at {target} there"
+
+
+# failing cases kept in the bench, each with its cause, whose figures listed_causes takes from the tables
+LISTED_MISSES = {
+    "band override above the target":
+        "band 7 spans {band7} between the preset's taps on the tt -40 C table, so it holds 600 MHz, passes "
+        "its edge check and locks, and the case no longer sets an unreachable target",
+    **{f"search tt m40 C, run 125 C, N{n}": drift_cause("tt") for n in (8, 9, 10, 11, 12)},
+    **{f"search tt 125 C, run m40 C, N{n}": drift_cause("tt") for n in (8, 10, 11, 12)},
+    **{f"search ss m40 C, run 125 C, N{n}": drift_cause("ss") for n in (8, 9, 10)},
+    **{f"search ss m40 C, run 125 C, N{n}": range_cause(f"{50 * n} MHz") for n in (11, 12)},
+    **{f"search ss 125 C, run m40 C, N{n}": drift_cause("ss") for n in (8, 9, 10, 11, 12)},
+    "band 0 override at N12 written in lock on ss_m40":
+        range_cause("600 MHz") + ", and the loop is never locked when band_ovr is written",
+}
+
 
 class BenchError(RuntimeError):
     pass
@@ -61,6 +94,34 @@ def window_volts(table):
 def edge_frequency(table, band, top):
     points = sorted(table[band])
     return points[-1][1] if top else points[0][1]
+
+
+def band_range(table, band):
+    """Frequencies at the preset's low and high taps, the ends of the band that the edge check sees."""
+    return edge_frequency(table, band, False), edge_frequency(table, band, True)
+
+
+def override_outcome(table, band, n):
+    """What an override of band at N must give on this table: oor, lock, or either near an edge."""
+    low, high = band_range(table, band)
+    target = n * F_REF
+    if target < low * (1 - EDGE_MARGIN) or target > high * (1 + EDGE_MARGIN):
+        return "oor"
+    if low * (1 + EDGE_MARGIN) < target < high * (1 - EDGE_MARGIN):
+        return "lock"
+    return "either"
+
+
+def listed_causes(tables):
+    low, high = band_range(tables["tt_m40"], 7)
+    figures = {"band7": f"{low / 1e6:.0f} to {high / 1e6:.0f} MHz",
+               "ss_top": f"{band_range(tables['ss_m40'], 7)[1] / 1e6:.0f} MHz"}
+    for process in ("tt", "ss"):
+        cold, hot = tables[f"{process}_m40"], tables[f"{process}_125"]
+        middle = len(cold[0]) // 2
+        rise = [hot[band][middle][1] / cold[band][middle][1] - 1 for band in range(8)]
+        figures[f"{process}_drift"] = f"{100 * min(rise):.0f} to {100 * max(rise):.0f} %"
+    return {name: cause.format(**figures) for name, cause in LISTED_MISSES.items()}
 
 
 def scaled(table, factors):
@@ -155,6 +216,26 @@ def case_loops(tables, rng, package):
                               "tables": pair, "vdd": VDD[process], "window": window_volts(pair[0]), "n": n,
                               "phase": rng.random(), "events": [(4, ("write", ndiv, n)),
                                                                 (BLEND_CYCLE, ("blend", BLEND_CYCLES))]})
+
+    # overrides from reset and written in lock, checked against each band's range on its table
+    def override(name, key, band, n, written):
+        table = tables[key]
+        write = (HOLD_CYCLE if written else 6, ("write", band_ovr, OVERRIDE_ENABLE | band))
+        loops.append({"name": name, "check": "override", "expect": override_outcome(table, band, n), "band": band,
+                      "tables": table, "vdd": VDD[key[:2]], "window": window_volts(table), "n": n,
+                      "phase": rng.random(), "write_cycle": write[0] if written else None,
+                      "events": [(4, ("write", ndiv, n)), write]})
+
+    for key in TABLES:
+        for band, n in FAR_OVERRIDES:
+            override(f"band {band} override at N{n} from reset on {key}", key, band, n, False)
+            override(f"band {band} override at N{n} written in lock on {key}", key, band, n, True)
+    for band in range(8):
+        override(f"band {band} override at N{OVERRIDE_N} written in lock", "tt_m40", band, OVERRIDE_N, True)
+    reachable = [band for band in range(8) if override_outcome(cold, band, OVERRIDE_N) == "lock"]
+    if not reachable:
+        raise BenchError(f"no band of the tt_m40 table holds {OVERRIDE_N * F_REF / 1e6:.0f} MHz clear of its edges")
+    override(f"band {reachable[0]} override at N{OVERRIDE_N} from reset", "tt_m40", reachable[0], OVERRIDE_N, False)
     return loops
 
 
@@ -193,6 +274,27 @@ def check_loop(entry, index, trace, names, package):
             failures.append("settled vctrl outside the window")
         return True
 
+    def loop_open_under_oor():
+        if np.any(trace["loop_en"][oor, index]) or not np.all(trace["preset_en"][oor, index]):
+            failures.append("loop closed under oor")
+
+    def on_band(start):
+        relocked = first_cycle(lock[start:])
+        if relocked is None or relocked > LOCK_DEADLINE:
+            failures.append(f"no lock within {LOCK_DEADLINE} cycles")
+            return
+        if oor[start:].any():
+            failures.append("oor set")
+        if not np.all(trace["band"][start + relocked:, index] == entry["band"]):
+            failures.append(f"locked on band {trace['band'][-1, index]} and not on the overridden band")
+        if start:
+            notes.append(f"lock {relocked * 1e6 / F_REF:.2f} us after the write")
+        inside, share = settled_inside(trace, index, entry)
+        notes.append(f"vctrl {share:.3f} VDD")
+        if not inside:
+            failures.append("settled vctrl outside the window")
+        frequency_right(start + relocked)
+
     def frequency_right(cycle):
         n = entry.get("final_n", entry["n"])
         error = trace["frequency"][cycle, index] / (n * F_REF) - 1
@@ -222,8 +324,28 @@ def check_loop(entry, index, trace, names, package):
             failures.append(f"no oor within {LOCK_DEADLINE} cycles")
         if lock.any():
             failures.append("lock reported")
-        if np.any(trace["loop_en"][oor, index]):
-            failures.append("loop closed under oor")
+        loop_open_under_oor()
+    elif check == "override":
+        write = entry["write_cycle"]
+        start = 0
+        if write is not None:
+            if not lock[write]:
+                failures.append("not locked when band_ovr was written")
+            # the write reaches the logic two falling edges after the bench sets it
+            start = write + 3
+        expect = entry["expect"]
+        if expect == "either":
+            expect = "oor" if oor[start:].any() else "lock"
+        notes.append(f"expected {entry['expect']}")
+        if expect == "lock":
+            on_band(start)
+        else:
+            if not oor[start:start + LOCK_DEADLINE].any():
+                failures.append(f"no oor within {LOCK_DEADLINE} cycles")
+            if lock[start:].any():
+                failures.append(f"lock reported {first_cycle(lock[start:]) + start - (write or 0)} cycles after "
+                                + ("the write" if write is not None else "reset"))
+            loop_open_under_oor()
     elif check == "never_locks":
         if lock.any():
             failures.append("lock reported")
@@ -316,9 +438,15 @@ def closed_loops(folder, only_cases=False):
         jobs.append(("sweep", sweep_loops(tables, rng), SWEEP_CYCLES))
     jobs.append(("cases", case_loops(tables, rng, package), CASE_CYCLES))
 
+    causes = listed_causes(tables)
+    names = {entry["name"] for _, loops, _ in jobs for entry in loops}
+    lost = [name for name in causes if name not in names]
+    if lost:
+        raise BenchError(f"listed misses without a case: {', '.join(lost)}")
+
     failed = {}
     checked = 0
-    misses = []
+    misses = {}
     lock_times = {}
     for name, loops, cycles in jobs:
         failed[name] = 0
@@ -335,7 +463,7 @@ def closed_loops(folder, only_cases=False):
             verdict = "pass" if not failures else "FAIL " + "; ".join(failures)
             print(f"case {entry['name']}: {verdict} ({', '.join(notes) or 'no lock'})")
             if failures:
-                misses.append(entry["name"])
+                misses[entry["name"]] = failures
             locked = trace["lock"][:, index] > 0
             if entry["check"] in ("inner_edge", "outer_edge", "locks") and locked.any():
                 key = entry["name"].split()[1] if entry["name"].startswith("sweep") else "tt_m40"
@@ -343,8 +471,17 @@ def closed_loops(folder, only_cases=False):
     for key, values in sorted(lock_times.items()):
         print(f"lock time on {key}: {min(values):.2f} to {max(values):.2f} us over {len(values)} locked loops")
     print(f"cases checked: {checked}, failed checks: {sum(failed.values())}")
-    for name in misses:
-        print(f"miss: {name}")
+
+    # every failed check counts above; the listed ones are known and carry their cause
+    for name, failures in misses.items():
+        checks = f"{len(failures)} failed check{'s' if len(failures) > 1 else ''}"
+        if name in causes:
+            print(f"listed miss: {name} ({checks}): {causes[name]}")
+        else:
+            print(f"unlisted miss: {name} ({checks}): {'; '.join(failures)}")
+    for name in causes:
+        if name not in misses:
+            print(f"listed miss passed: {name}")
     return failed
 
 
