@@ -93,16 +93,24 @@ The planted fault tests/faults/search_reversed.patch reverses the trial comparis
 
 ## Results
 
-The logic bench as committed (`python3 -m logic.bench`, 1 min 40 s with the build reused, about 2 min 20 s with a fresh build) gives unknown_outputs = 0 and failures = 3 (two of 882 cases), with lint and synthesis clean (746 cells before mapping). The three failed checks are the ss cases searched at -40 °C and run at 125 °C for N = 11 and 12, where the ring's drift takes vctrl past the window. Lock came between 10.28 and 14.44 µs in every locked loop of the sweep.
+The logic bench on the band tables of the extracted ring (`make logic` on 93e5c38, 55 s with the build reused) gives unknown_outputs = 0, sweep_failures = 0 and failures = 36 in 869 cases, with lint and synthesis clean (772 cells before mapping). Lock came between 10.28 and 14.76 µs in every locked loop of the sweep. Every failed check belongs to a listed miss:
+
+| cases | failed checks | cause |
+|---|---|---|
+| search at one temperature end and run at the other, 17 of the 20 cases | 33 | at VDD/2 the bands run 30 to 40 % (tt) and 28 to 57 % (ss) faster at 125 °C than at -40 °C, so vctrl leaves the window (doc/notes/logic-temperature-drift-extracted.md) |
+| search at ss -40 °C for N = 11 and 12 | 2 | band 7 reaches only 514 MHz there (doc/notes/logic-range-ss-cold.md) |
+| band 0 overridden at N = 12, written in lock on the ss -40 °C table | 1 | the loop is never locked at 600 MHz on that table |
+
+The case "band override above the target" is a listed miss that passes on these tables, because band 7 spans 690 to 889 MHz on the tt -40 °C table (doc/notes/logic-override-case-overlap.md).
 
 Lock time from reset, from logic.lock.lock_time_us with the default loop parameters and fb start phases of 0 and 0.5:
 
 | band table | supply | N = 8 | N = 9 | N = 10 | N = 11 | N = 12 |
 |---|---|---|---|---|---|---|
-| tt, -40 °C | 1.2 V | 14.16 | 10.40 | 10.96 | 11.30 | 11.58 |
-| tt, 125 °C | 1.2 V | 14.28 | 10.78 | 11.28 | 11.60 | 11.56 |
-| ss, -40 °C | 1.14 V | 10.86 | 11.28 | 11.58 | 11.52 | 11.58 |
-| ss, 125 °C | 1.14 V | 11.04 | 11.50 | 11.54 | 11.56 | 11.56 |
-| ff, -40 °C | 1.26 V | 13.64 | 14.08 | 14.34 | 10.42 | 11.06 |
+| tt, -40 °C | 1.2 V | 11.46 | 11.54 | 11.66 | 11.36 | 11.52 |
+| tt, 125 °C | 1.2 V | 14.50 | 10.78 | 11.54 | 11.54 | 11.64 |
+| ss, -40 °C | 1.14 V | 11.62 | 11.52 | 10.64 | no lock | no lock |
+| ss, 125 °C | 1.14 V | 11.40 | 11.52 | 11.64 | 11.46 | 11.48 |
+| ff, -40 °C | 1.26 V | 13.88 | 14.52 | 14.82 | 11.26 | 11.68 |
 
-Each entry is the larger of the two phases, in µs. The ff table comes from a run of the generator with `--only ff:-40`, kept out of tests/cases/. At tt, N = 8 takes longer because band 0 passes its lower-edge check and is released from 0.3·VDD (321 MHz at -40 °C), so the loop acquires over 80 MHz.
+Each entry is the larger of the two phases, in µs. The ff table comes from a run of the generator with `--only ff:-40` on ec8874a (band 0 from 377 MHz, band 7 up to 1520 MHz), kept out of tests/cases/. At tt and 125 °C, N = 8 takes longer because band 0 passes its lower-edge check and is released from 0.3·VDD (336 MHz), so the loop acquires over 64 MHz.
