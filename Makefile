@@ -63,8 +63,8 @@ clean:
 logic: $(VENV)/made
 	$(IN_VENV) python3 -m logic.bench
 
-# band tables for the logic bench, from the vco bench circuit at both temperature ends of tt and ss
-band-tables: cells $(VENV)/made
+# band tables for the logic bench, from the vco bench circuit on the extracted ring at both temperature ends of tt and ss
+band-tables: cells extracted $(VENV)/made
 	$(IN_VENV) python3 -m logic.band_tables
 
 .PHONY: layout ring-plot extracted
