@@ -727,6 +727,16 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        (the phase run alone on the CI run's saved lock states). The release comparison is still printed as
        release_error_pct and listed as release_agreement in signoff/pending (doc/notes/loop-phase-step-ss-hot.md).
      - The row agree_phase_step at every corner, and the loop bench's release_error_pct.
+   * - R25
+     - minor
+     - The logic bench's case "band override above the target" no longer set an unreachable target, because
+       adjacent bands overlap by 74 to 82 %, so it reported lock and failed.
+     - The case stays listed with its cause. On the band tables of the extracted ring it passes, because band 7
+       spans 690 to 889 MHz on the tt -40 °C table, and the bench prints it as a listed miss that passed. Band 0
+       overridden at N = 12, from reset and written in lock, sets oor on every table, and the case written in
+       lock on the ss -40 °C table is a listed miss because the loop is never locked at 600 MHz there
+       (make logic on 93e5c38; doc/notes/logic-override-case-overlap.md).
+     - The logic bench.
    * - R26
      - serious
      - Degenerating the V-to-I and widening the lines would have put the forcing loop's pole at 8 to
@@ -771,3 +781,15 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        45c753d). Both margins hold, by 2.3 and 0.9 MHz, so any load added to a ring node is paid for there.
      - The rows vco_fmax_margin and vco_fmin_margin at every corner; ring_share and ring_share_spread stay
        in signoff/pending with their figures.
+   * - R32
+     - major
+     - band_ovr written while locked at N = 10, to a band whose range does not hold 500 MHz, reported lock,
+       with the plant's vctrl at 0.18 to 0.72·VDD.
+     - An enabled override settles 16 cycles, counts fb over 64 cycles at VDD/2 to pick the edge on the
+       target's side, and checks that edge with the searched band's count and one-count guard; a target
+       beyond it sets oor with the loop open. The plant clamps vctrl at 0.3 V and VDD - 0.3 V. All 19
+       override cases whose target lies beyond the band set oor, and all 6 reachable ones lock on their band
+       (make logic on 93e5c38). On the same tables the former logic and plant failed 47 checks of those cases.
+     - Logic bench cases on every band table: band 0 at N = 12 and band 7 at N = 8, from reset and written
+       in lock, every band written in lock at N = 10, and the lowest band that holds 500 MHz from reset, each
+       expected outcome taken from the band's range on its table; tests/test_plant.py for the clamp.
