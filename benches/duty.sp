@@ -64,6 +64,7 @@ xsernext serc serb vdd 0 sg13g2_inv_8
 .control
 set num_threads=1
 let duty = vector(2)
+let tap_duty = vector(2)
 let freq = vector(2)
 let failures = 0
 let band7_period = 0
@@ -202,6 +203,39 @@ while point > -1
     if point = 1
       let band7_period = (last - first) / 10
     end
+
+    * tap2 over the same ten cycles, from the fall that leads clk_out's rise
+    * first_rise through the output buffer to the one that leads rise
+    * last_rise, so the search for the first fall starts half a period early
+    let tap_high = 0
+    let mark = -1
+    let tap_from = first - (last - first) / 20
+    meas tran mark when v(tap2)={vdd/2} fall=1 td=$&tap_from
+    let tap_first = mark
+    let cycle = 0
+    while cycle < 10
+      let tap_up = -1
+      let tap_down = -1
+      if mark > 0
+        meas tran tap_up when v(tap2)={vdd/2} rise=1 td=$&mark
+      end
+      if tap_up > 0
+        meas tran tap_down when v(tap2)={vdd/2} fall=1 td=$&tap_up
+      end
+      if tap_up < 0 or tap_down < 0
+        let failures = failures + 1
+        let mark = -1
+      else
+        let tap_high = tap_high + tap_down - tap_up
+        let mark = tap_down
+      end
+      let cycle = cycle + 1
+    end
+    if mark > 0 and tap_first > 0
+      let tap_duty[point] = 100 * tap_high / (mark - tap_first)
+    else
+      let failures = failures + 1
+    end
   end
   destroy all
   let point = point - 1
@@ -222,6 +256,8 @@ while point < 2
   if failures = 0
     echo f_mhz = $&f_mhz
     echo duty_pct = $&duty_pct
+    let tap2_duty_pct = tap_duty[point]
+    echo tap2_duty_pct = $&tap2_duty_pct
   end
   let point = point + 1
 end

@@ -6,12 +6,12 @@ S {}
 E {}
 T {input cell} -60 -220 0 0 0.3 0.3 {}
 T {driver} 260 -220 0 0 0.3 0.3 {}
-T {P over N of the input cell sets its
-threshold just above VDD/2; the NMOS
-width is the one that holds each tap's
-rise to the next tap's fall within 1 %
-of a tenth of the period at both band
-ends on the extracted ring.} -60 200 0 0 0.2 0.2 {}
+T {The input cell's threshold sits where the
+ring node is high for half the period. Its
+longer NMOS lowers that threshold without
+speeding the fall at mid, and the driver's
+NMOS over PMOS delays the tap's rise, so
+both band ends slice alike.} -60 200 0 0 0.2 0.2 {}
 N -200 -160 20 -160 {lab=vdd}
 N 20 -160 320 -160 {lab=vdd}
 N -200 160 20 160 {lab=vss}
@@ -39,11 +39,11 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 500 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=5.55u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=1.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=12u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -60 0 1 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=6.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 60 0 1 {name=l4 lab=vss}

@@ -9,24 +9,38 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/duty.sp"
 
 
-def run(tmp_path, duty_band0, duty_band7, period_band0="4n", period_band7="1.25n", flat=False):
-    """Run the duty bench's control lines on a clock of known duty and period for each band."""
+def run(tmp_path, duty_band0, duty_band7, period_band0="4n", period_band7="1.25n", flat=False,
+        tap_band0=None, tap_band7=None, tap_flat=False):
+    """Run the duty bench's control lines on a clock and a tap2 of known duty and period for each band."""
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    if tap_band0 is None:
+        tap_band0 = 1 - duty_band0
+    if tap_band7 is None:
+        tap_band7 = 1 - duty_band7
     if flat:
         clock = "vclk clk_out 0 0"
     else:
         # 20 ps edges, so the high time at VDD/2 is the pulse width plus 20 ps
         clock = "vclk clk_out 0 pulse(0 {vdd} 0.3n 20p 20p {width} {per})"
+    if tap_flat:
+        tap = "vtap tap2 0 {vdd}"
+    else:
+        # tap2 falls 50 ps ahead of each clk_out rise, as through the inverting output buffer
+        tap = "vtap tap2 0 pulse({vdd} 0 0.25n 20p 20p {tap_low} {per})"
     deck = f"""duty bench control lines on a clock of known duty
 .param vdd=1.2
 .param vfrac=0.3 band=0
 .param per={{{period_band0} + ({period_band7} - {period_band0}) * band / 7}}
 .param share={{{duty_band0} + ({duty_band7} - {duty_band0}) * band / 7}}
 .param width={{share * per - 20p}}
+.param tap_share={{{tap_band0} + ({tap_band7} - {tap_band0}) * band / 7}}
+.param tap_low={{(1 - tap_share) * per - 20p}}
 vsup vdd 0 {{vdd}}
 {clock}
 rclk clk_out 0 1meg
+{tap}
+rtap tap2 0 1meg
 {control}
 .end
 """
@@ -42,6 +56,7 @@ def test_known_duty_and_frequency(tmp_path):
     assert figures["band"] == [0, 7]
     assert figures["duty_pct"] == pytest.approx([40.0, 60.0], abs=0.05)
     assert figures["f_mhz"] == pytest.approx([250.0, 800.0], rel=1e-3)
+    assert figures["tap2_duty_pct"] == pytest.approx([60.0, 40.0], abs=0.05)
 
 
 def test_duty_follows_each_band_in_both_orders(tmp_path):
@@ -58,10 +73,27 @@ def test_slow_band_7_resumes_its_coarse_run(tmp_path):
     assert pauses(result)[:2] == pytest.approx([8e-9, 10e-9], rel=1e-3)
 
 
+def test_known_tap2_duty_in_both_orders(tmp_path):
+    _, figures = run(tmp_path, 0.48, 0.52, tap_band0=0.35, tap_band7=0.62)
+    assert figures["duty_pct"] == pytest.approx([48.0, 52.0], abs=0.05)
+    assert figures["tap2_duty_pct"] == pytest.approx([35.0, 62.0], abs=0.05)
+
+    _, figures = run(tmp_path, 0.48, 0.52, tap_band0=0.62, tap_band7=0.35)
+    assert figures["tap2_duty_pct"] == pytest.approx([62.0, 35.0], abs=0.05)
+
+
+def test_missing_tap2_fails(tmp_path):
+    result, figures = run(tmp_path, 0.5, 0.5, tap_flat=True)
+    assert "duty edges not found" in result.stdout
+    assert "duty_pct" not in figures
+    assert "tap2_duty_pct" not in figures
+
+
 def test_missing_clock_fails(tmp_path):
     result, figures = run(tmp_path, 0.5, 0.5, flat=True)
     assert "duty edges not found" in result.stdout
     assert "duty_pct" not in figures
+    assert "tap2_duty_pct" not in figures
 
 
 def test_slow_band_0_resumes_its_main_run(tmp_path):
