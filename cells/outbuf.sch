@@ -4,43 +4,64 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
-C {opin.sym} -400 -560 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=first}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {first stage, replicated by tap_dummy_out} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l5 lab=first}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vdd}
-T {first stage, replicated by tap_dummy_out} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l9 lab=second}
-C {lab_pin.sym} -20 300 0 0 {name=l10 lab=first}
-C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {second stage, replicated by tap_dummy_out} 60 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 330 0 0 {name=l13 lab=second}
-C {lab_pin.sym} 580 300 0 0 {name=l14 lab=first}
-C {lab_pin.sym} 620 270 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 620 300 0 0 {name=l16 lab=vdd}
-T {second stage, replicated by tap_dummy_out} 660 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l17 lab=out}
-C {lab_pin.sym} -20 600 0 0 {name=l18 lab=second}
-C {lab_pin.sym} 20 630 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l20 lab=vss}
-T {about fan-out 6 into the serializer clock pins and wire} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l21 lab=out}
-C {lab_pin.sym} 580 600 0 0 {name=l22 lab=second}
-C {lab_pin.sym} 620 570 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 620 600 0 0 {name=l24 lab=vdd}
-T {ratio 2 gives the closest rise and fall with the least duty shift} 660 580 0 0 0.2 0.2 {}
+T {first stage} -60 -220 0 0 0.3 0.3 {}
+T {second stage} 260 -220 0 0 0.3 0.3 {}
+T {last stage} 560 -220 0 0 0.3 0.3 {}
+T {tap_dummy_out copies the first two
+stages on every other tap.} -60 200 0 0 0.2 0.2 {}
+T {The first NMOS is wider than a P over N
+of 2 would give, which lowers the threshold
+to the middle of tap2's slower rise, so the
+buffer's rise and fall delays match.} 260 200 0 0 0.2 0.2 {}
+T {about fan-out 6 into the serializer
+clock pins and wire, ratio 2} 560 200 0 0 0.2 0.2 {}
+N -200 -160 20 -160 {lab=vdd}
+N 20 -160 320 -160 {lab=vdd}
+N 320 -160 620 -160 {lab=vdd}
+N -200 160 20 160 {lab=vss}
+N 20 160 320 160 {lab=vss}
+N 320 160 620 160 {lab=vss}
+N 20 -160 20 -90 {lab=vdd}
+N 20 90 20 160 {lab=vss}
+N 320 -160 320 -90 {lab=vdd}
+N 320 90 320 160 {lab=vss}
+N 620 -160 620 -90 {lab=vdd}
+N 620 90 620 160 {lab=vss}
+N -200 0 -40 0 {lab=in}
+N -40 -60 -20 -60 {lab=in}
+N -40 -60 -40 0 {lab=in}
+N -40 0 -40 60 {lab=in}
+N -40 60 -20 60 {lab=in}
+N 20 -30 20 0 {lab=first}
+N 20 0 20 30 {lab=first}
+N 20 0 260 0 {lab=first}
+N 260 -60 280 -60 {lab=first}
+N 260 -60 260 0 {lab=first}
+N 260 0 260 60 {lab=first}
+N 260 60 280 60 {lab=first}
+N 320 -30 320 0 {lab=second}
+N 320 0 320 30 {lab=second}
+N 320 0 560 0 {lab=second}
+N 560 -60 580 -60 {lab=second}
+N 560 -60 560 0 {lab=second}
+N 560 0 560 60 {lab=second}
+N 560 60 580 60 {lab=second}
+N 620 -30 620 0 {lab=out}
+N 620 0 620 30 {lab=out}
+N 620 0 800 0 {lab=out}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
+C {opin.sym} 800 0 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.13u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 60 0 1 {name=l1 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 60 0 1 {name=l3 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -60 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 60 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -60 0 1 {name=l6 lab=vdd}

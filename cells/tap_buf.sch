@@ -39,11 +39,11 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 500 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=5.55u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=7.15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.2u w=1.6u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=12u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -60 0 1 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=6.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=8u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 60 0 1 {name=l4 lab=vss}

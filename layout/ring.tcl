@@ -24,16 +24,16 @@ set device_table {
     ring_stage     XM20  nmos  15    0.13  20
     ring_stage     XM21  nmos  160   0.5   40
     ring_stage     XM22  nmos  160   0.13  40
-    tap_buf        XM1   pmos  5.55  0.13  5
-    tap_buf        XM2   nmos  1.2   0.2   4
+    tap_buf        XM1   pmos  7.15  0.13  5
+    tap_buf        XM2   nmos  1.6   0.2   5
     tap_buf        XM3   pmos  12    0.13  10
-    tap_buf        XM4   nmos  6.5   0.13  10
+    tap_buf        XM4   nmos  8     0.13  10
     tap_dummy_div  XM1   pmos  5     0.13  5
     tap_dummy_div  XM2   nmos  2.5   0.13  5
     tap_dummy_div  XM3   pmos  2     0.13  1
     tap_dummy_div  XM4   nmos  1     0.13  1
     tap_dummy_out  XM1   pmos  5     0.13  5
-    tap_dummy_out  XM2   nmos  2.5   0.13  5
+    tap_dummy_out  XM2   nmos  3.75  0.13  5
     tap_dummy_out  XM3   pmos  3     0.13  1
     tap_dummy_out  XM4   nmos  1.5   0.13  1
 }
