@@ -53,7 +53,7 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 800 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.13u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.13u w=4.1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 1 {name=l1 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}

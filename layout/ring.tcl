@@ -33,7 +33,7 @@ set device_table {
     tap_dummy_div  XM3   pmos  2     0.13  1
     tap_dummy_div  XM4   nmos  1     0.13  1
     tap_dummy_out  XM1   pmos  5     0.13  5
-    tap_dummy_out  XM2   nmos  3.75  0.13  5
+    tap_dummy_out  XM2   nmos  4.1   0.13  5
     tap_dummy_out  XM3   pmos  3     0.13  1
     tap_dummy_out  XM4   nmos  1.5   0.13  1
 }

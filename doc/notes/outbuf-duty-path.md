@@ -1,12 +1,76 @@
 # Duty cycle from the ring node to the output
 
-The output duty cycle is set mostly where the tap buffer's input cell slices the ring node. The starved ring node does not swing symmetrically about VDD/2, so its duty measured at VDD/2 is 52 to 54 %, high for longer. The input cell's threshold is therefore placed where the node's high and low times are equal, near 0.55 VDD, with a P over N ratio of 5 (1.5u/0.3u at minimum length). The driver and the three inverters of the output buffer then add less than a point.
+The output duty cycle is set where the tap buffer's input cell slices the ring node, and the output buffer
+on tap2 adds a smaller share. The starved node is high for 51.7 to 53.7 % of the period at VDD/2, and its
+high and low times are equal at 0.52 to 0.54 VDD, 10 to 19 mV higher at band 7 than at band 0 (doc note
+ring-tap-spacing-band0). The tap buffer and the output buffer are sized as follows.
 
-## First ring
+| cell | stage | PMOS | NMOS |
+|---|---|---|---|
+| tap_buf | input cell | 7.15u/0.13u, 5 fingers | 1.6u/0.2u, 5 fingers |
+| tap_buf | driver | 12u/0.13u, 10 fingers | 8u/0.13u, 10 fingers |
+| outbuf | first stage | 5u/0.13u, 5 fingers | 4.1u/0.13u, 5 fingers |
+| outbuf | second stage | 3u/0.13u | 1.5u/0.13u |
+| outbuf | last stage | 16u/0.13u, 4 fingers | 8u/0.13u, 2 fingers |
+
+The input cell's longer NMOS lowers its threshold towards the node's equal-time point, and the driver's
+strong NMOS delays the tap's rise against its fall, which takes band 7 down against band 0. The input cell's
+size is also held by the range: a smaller cell lets band 0 at ff_cold run above 380 MHz, and a larger one
+takes band 7 at ss_hot below 750 MHz. tap_dummy_out copies the output buffer's first two stages on the
+other taps, so every tap drives the same load.
+
+Because the driver's NMOS is the stronger, tap2 rises more slowly than it falls. With a P over N of 2 the
+output buffer's first stage switched late on that rise, and the buffer added 0.15 point at band 0 and 0.7 to
+1.1 points at band 7. A wider first NMOS lowers its threshold to the middle of tap2's edges. Hand runs of
+sample 1 of the duty bench at tt (tap cell 5.55u over 1.2u, copy of the run folder with the buffer changed)
+gave the buffer's share (clk_out's duty less the complement of tap2's):
+
+| first NMOS | band 0 | band 7 |
+|---|---|---|
+| 2.5u | +0.15 | +1.10 |
+| 3.0u | 0.00 | +0.76 |
+| 3.5u | -0.07 | +0.37 |
+
+A first stage at 3.75u left the buffer's mean share within -0.15 to +0.22 point at every corner and band.
+At 4.1u the mean stays within 0.3 point and takes about 0.2 point off band 7 at ss_hot (largest sample
+52.97 % before, 52.71 % after), where tap2 is lowest and clk_out therefore highest.
+
+## Duty bench
+
+The duty bench prints tap2's duty (tap2_duty_pct) beside clk_out's (duty_pct) for every sample. Band 0
+runs at 0.3 VDD and band 7 at 0.7 VDD. The buffer's share is clk_out's duty less 100 minus tap2's, because
+the output buffer inverts. Figures from signoff sim of the duty bench, 20 mismatch samples a corner, on
+the extracted ring of the drawn cells:
+
+| corner | band | tap2 mean | tap2 sigma | buffer mean | buffer sigma | clk_out |
+|---|---|---|---|---|---|---|
+| tt | 0 | 49.67 % | 0.45 | -0.12 | 0.08 | 49.39 to 50.84 % |
+| tt | 7 | 50.25 % | 0.50 | +0.08 | 0.29 | 49.00 to 50.81 % |
+| ss_hot | 0 | 49.19 % | 0.42 | -0.13 | 0.10 | 49.87 to 51.32 % |
+| ss_hot | 7 | 48.35 % | 0.46 | -0.15 | 0.26 | 50.64 to 52.71 % |
+| ff_cold | 0 | 49.78 % | 0.55 | -0.19 | 0.09 | 49.00 to 50.81 % |
+| ff_cold | 7 | 50.70 % | 0.55 | -0.14 | 0.31 | 48.10 to 50.50 % |
+
+The buffer meets its share of the budget (mean within 0.3 point, sigma at most 0.5 point) at every corner
+and band. Tap2 does not. Its mean departs from 50 % by -0.33 to +0.70 point at tt and ff_cold and by -0.81
+and -1.65 points at ss_hot, and its sigma reaches 0.55 point at ff_cold, which includes the ring stages' own
+mismatch. The
+delay that aligns band 7 with band 0 is longer at ss_hot than at tt and ff_cold, so tap2's band 7 spreads
+over the corners, from -0.91 to +0.71 point in the taps bench at VDD/2 and from -1.65 to +0.70 point here,
+where band 7 runs faster. The duty row (47 to 53 %) holds at every sample, from 48.10 to 52.71 %. The stretch
+row (48.5 to 51.5 %) holds at tt and misses at band 7 at ss_hot (9 of 40 figures) and ff_cold (4 of 40).
+
+With the former tap cell (7.5u/0.13u over 1.75u/0.13u) and first stage (2.5u), the CI run of 45c753d gave
+clk_out 49.40 to 52.37 % at tt, 50.55 to 52.47 % at ss_hot and 49.00 to 52.70 % at ff_cold, highest at band 0
+at every corner.
+
+## Earlier designs
+
+### First ring
 
 With the first ring the duty bench at tt (20 mismatch samples, schematic) gave 46.92 to 48.73 % at band 0 with vctrl at 0.3·VDD, so one sample missed the 47 % limit, and two of 20 missed at ff_cold (lowest 46.71 %). The offset was made between the ring node (48.33 % at VDD/2) and the tap output (51.94 %) on the slow band-0 edges.
 
-## Input cell threshold
+### Input cell threshold
 
 Hand runs of the slice ring with ideal unit currents, tap buffers, tap loads and the output buffer into the serializer load, measured at VDD/2 over cycles 20 to 28:
 
@@ -24,7 +88,7 @@ Hand runs of the slice ring with ideal unit currents, tap buffers, tap loads and
 
 A wider input cell loads the ring node and costs about 4 % of frequency for each step above, so the ratio was reached with a narrower NMOS instead. The runs are hand decks in build/explore, not benches of the project. The duty bench with the bias and mismatch gives the figures that count.
 
-## Duty bench
+### Duty bench on the schematic
 
 With the bias at commit 98661b9 the duty bench (ring, tap buffers, divider on tap0, output buffer on tap2 into the serializer load, mismatch) gave, for two samples at each corner:
 
@@ -36,7 +100,7 @@ With the bias at commit 98661b9 the duty bench (ring, tap buffers, divider on ta
 
 The full run of 20 samples at each corner was not made on this bias. At ss_hot the first tries stopped their coarse runs before twelve cycles (band 0 at 246 MHz, band 7 at 774 MHz), so those runs were lengthened to 60 and 24 ns.
 
-## On the extracted ring
+### First cell on the extracted ring
 
 With the ring extracted, the tap input cell's nmos at 0.35u and the leg current 20 % lower (commit 083ae4e), the duty bench at ss_hot (signoff sim, 20 mismatch samples) gave 50.06 to 54.56 %, and 4 of its 40 figures were above 53 %: samples 13, 16 and 20 at band 7 (53.83, 53.47 and 54.56 %) and sample 20 at band 0 (54.24 %). The figures spread with a sigma of 1.05 point about a mean near 51.7 %, so centring the mean alone would leave the largest sample near 53 %. Before, on the schematic, 8 of the 20 samples missed at ss_hot (53.06 to 54.08 %).
 

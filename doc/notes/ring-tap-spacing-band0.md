@@ -61,19 +61,20 @@ cannot all be centred. With the cell chosen, tt and ff_cold sit above 50 % at ba
 The input cell loads the ring node. The first drawing (5.55u/0.13u over 1.2u/0.2u at four fingers, driver
 nmos 6.5u, commit 74fa73a) held the tap spacing within 0.92 %, but its smaller gate area made the ring faster
 and took vco_fmin_margin at ff_cold to 386.7 MHz against 380 (signoff sim of the vco bench), with
-vco_fmax_margin at 762.6 MHz. Band 0 at ff_cold gained more than band 7 at ss_hot, so less load alone could
-not hold both rows. A larger cell slows band 0 more than band 7. At 7.35u over 1.65u (driver nmos 8u) the
+vco_fmax_margin at 762.6 MHz. Band 0 at ff_cold gained more than band 7 at ss_hot, so added load alone could
+not bring band 0 below 380 MHz without taking band 7 below 750 MHz. A larger cell slows band 0 more than band 7. At 7.35u over 1.65u (driver nmos 8u) the
 range held with vco_fmax_margin at 750.1 MHz and vco_fmin_margin at 377.8 MHz (signoff sim of the vco bench),
-and 7.15u over 1.6u moves about 1 MHz from the low end's margin to the high end's.
+and 7.15u over 1.6u gives 751.5 and 378.8 MHz.
 
 ## Result
 
-The drawn cell is 7.15u/0.13u over 1.6u/0.2u (five fingers each) with a 12u/8u driver. The signoff run of
+The drawn cell is 7.15u/0.13u over 1.6u/0.2u (five fingers each) with a 12u/8u driver, and the output
+buffer's first stage and tap_dummy_out have a 4.1u NMOS (doc note outbuf-duty-path). The signoff run of
 signoff/ring.toml (extracted ring) gives:
 
 | corner | band 0 | band 7 |
 |---|---|---|
-| tt | 0.13 to 0.19 % | 0.67 to 0.70 % |
+| tt | 0.13 to 0.19 % | 0.67 to 0.71 % |
 | ss_hot | 0.84 to 0.89 % | 0.86 to 0.91 % |
 | ff_cold | 0.00 to 0.03 % | 0.38 to 0.42 % |
 
