@@ -698,6 +698,16 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        and -99.3 dBc/Hz and its share is 4.97, 5.32 and 4.26 ps.
      - The rows ring_phase_noise (-97.5 dBc/Hz) and jitter (model bench) at every corner; the loop bench's
        power by block at tt, held to 9 mW by power_budget.
+   * - R21
+     - major
+     - Duty 48.28 to 54.75 % over 20 samples on the extracted ring (CI run of 0b543ef), a few samples above
+       53 % at every corner, from a high mean and minimum-size slicing devices.
+     - The tap input cell is 7.15u/0.13u over 1.6u/0.2u with a 12u/8u driver. The longer input nmos lowers
+       the cell's threshold without speeding the driver's input, and the stronger driver nmos delays the
+       tap's rise. Tap spacing is within 0.91 % at every corner and band (signoff run of signoff/ring.toml
+       on 4765d5d) and every duty sample gives 48.10 to 52.71 % (signoff sim of the duty bench at each corner
+       on 4765d5d; doc/notes/ring-tap-spacing-band0.md).
+     - The rows duty and tap_spacing at every corner; the duty bench prints every sample's figure.
    * - R22
      - major
      - The README's `make test` stopped at "No module named pytest" on a fresh machine, because only
@@ -764,6 +774,17 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        +0.27 %/K (drift bench).
      - The rows ring_drift and drift, missed and listed in signoff/pending, and the logic bench's cold-to-hot
        cases.
+   * - R29
+     - major
+     - The duty mean was given to the tap input cell alone, while the ring node's own duty moves with corner
+       and band and the output path adds +0.6 to +1.4 points.
+     - The duty bench prints tap2's duty beside clk_out's for every sample. The output buffer's first nmos
+       (4.1u) is centred on the extracted tap2 edge and adds -0.19 to +0.08 point with a sigma of at most
+       0.31. The tap cell misses its share: tap2's mean lies 1.65 points below 50 % at ss_hot band 7 and
+       its sigma reaches 0.55 at ff_cold, because the ring node's equal-time threshold is 10 to 19 mV higher
+       at band 7 and the range margins leave no room for a larger cell (tap_cell_duty in signoff/pending;
+       signoff sim of the duty bench on 4765d5d).
+     - The duty bench's tap2 and clk_out figures for every sample at every corner.
    * - R30
      - major
      - The ring line of the budget needed -97.5 dBc/Hz, and the pump and filter measure 2.2 to 3.5 ps
