@@ -443,8 +443,20 @@ def test_transistor_run_feeds_every_block_from_its_own_source():
     on_vdd = sorted(words[0] for words in logical_lines(body) if words[0][0] in "vxci" and "vdd" in words[1:])
     assert on_vdd == sorted(["vsupply", *(f"vpower_{name}" for name in loop_bench.POWER_BLOCKS)])
     for name in loop_bench.POWER_BLOCKS:
-        assert f"vpower_{name} vdd_{name} vdd 0" in body
+        if name != "mmd":
+            assert f"vpower_{name} vdd_{name} vdd 0" in body
     assert {f"i(vpower_{name})" for name in loop_bench.POWER_BLOCKS} <= set(loop_bench.TRANSISTOR_VECTORS)
+
+
+def test_divider_is_unpowered_in_the_operating_point_and_powered_soon_after():
+    body = loop_bench.transistor_body(7, "vref ref 0 0\n", 1.0, 0.51, 0.52, 1.14).split("\n")
+    lines = [line for line in body if line.startswith("vpower_mmd ")]
+    assert len(lines) == 1
+    points = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, volts = points[0::2], points[1::2]
+    assert times[0] == 0 and volts[0] == -1.14
+    assert volts[-1] == 0 and times[-1] <= 0.5e-9
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_txpll_blocks_have_supply_pins_of_their_own_in_the_bench_order():

@@ -98,6 +98,7 @@ TXPLL_SUPPLIES = ("refbuf", "pfd", "cp", "preset", "bias", "band", "ring", "mmd"
 POWER_BLOCKS = (*TXPLL_SUPPLIES, "taps", "load")
 POWER_NAMES = {"band": "band_inverters", "load": "logic_load"}
 POWER_MISS = 0.01
+DIVIDER_RAMP = (10e-12, 210e-12)
 
 # copies of the ring and txpll levels for the transistor runs, with vdd_taps as a last port
 TAP_RING = "ring_tap_supply"
@@ -794,8 +795,14 @@ def phase_run(folder, vdd, band, oscillator, d_ref, settled, cycles):
                        lambda first_ref, t_step, t_end: phase_step_edges(first_ref, t_step, t_end, PHASE_ERROR))
 
 
-def block_supplies():
-    return "\n".join(f"vpower_{name} vdd_{name} vdd 0" for name in POWER_BLOCKS) + "\n"
+def block_supplies(vdd):
+    """A meter on each block's supply. The divider's source holds it at 0 V in the operating point and lets
+    it rise to VDD within DIVIDER_RAMP, because its TSPC nodes rest on leakage while its clock stands still
+    (doc note loop-divider-start)."""
+    lines = [f"vpower_{name} vdd_{name} vdd 0" for name in POWER_BLOCKS if name != "mmd"]
+    start, end = DIVIDER_RAMP
+    lines.append(f"vpower_mmd vdd_mmd vdd pwl(0 {-vdd} {start:g} {-vdd} {end:g} 0)")
+    return "\n".join(lines) + "\n"
 
 
 def spice_lines(text):
@@ -900,7 +907,7 @@ def tap_supply_levels(netlist_text):
 
 def transistor_body(band, ref_text, t_release, v_ctrl, v_c1, vdd):
     return "\n".join([
-        supply(), block_supplies(), ref_text, common_controls(), serializer_load("vdd_load"),
+        supply(), block_supplies(vdd), ref_text, common_controls(), serializer_load("vdd_load"),
         "vpreset preset_en 0 0",
         control_source("vloop", "loop_en", t_release, vdd, True),
         *(f"vb{bit} band{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), bits_of(band))),
