@@ -734,8 +734,9 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        constant, but in that swing the pump delivers 8.74 to 8.94 uA per unit error against the pump bench's
        9.64 to 9.79 uA. The row is now judged on a reference phase step of 2 ns from lock, which gives 2.31 %
        at ss_hot (signoff sim of the loop bench at ss_hot on c0eb317), and 2.61 and 3.53 % at tt and ff_cold
-       (the phase run alone on the CI run's saved lock states). The release comparison is still printed as
-       release_error_pct and listed as release_agreement in signoff/pending (doc/notes/loop-phase-step-ss-hot.md).
+       (the phase run alone on the CI run's saved lock states), and 2.67, 2.53 and 3.50 % at tt, ss_hot and
+       ff_cold in the CI run of 71fd8da. The release comparison is still printed as release_error_pct (30.08 % at
+       ss_hot there) and listed as release_agreement in signoff/pending (doc/notes/loop-phase-step-ss-hot.md).
      - The row agree_phase_step at every corner, and the loop bench's release_error_pct.
    * - R25
      - minor

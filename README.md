@@ -26,6 +26,11 @@ the leg current to about 0.7 of five times the former one, so the ring core draw
 600 MHz rather than the 2 mW booked (loop bench, signoff sim at each corner). Every ring
 node drives the next stage and one tap buffer, and every tap carries one divider-input and one outbuf-input
 replica, with the real input in place of its replica on the two used taps (divider on tap0, outbuf on tap2).
+The tap buffer's input cell (pmos 7.15u/0.13u, nmos 1.6u/0.2u) slices the ring node, whose duty at VDD/2 is 52
+to 54 %. Its longer nmos lowers the cell's threshold without speeding the driver's input, and the driver's
+stronger nmos (8u) delays the tap's rise, so the taps stay within 1 % of even spacing at bands 0 and 7
+(doc/notes/ring-tap-spacing-band0.md). The output buffer's first stage (nmos 4.1u) is centred on the
+extracted tap2 edge (doc/notes/outbuf-duty-path.md).
 
 The ring is drawn by a Magic script (layout/ring.tcl, doc/ring_layout.png): the five stages stand in one
 column in the order 0, 4, 1, 3, 2, so that every node, the return included, is two stubs and one metal5 track
@@ -54,53 +59,59 @@ simulations that its own bench makes, and gives the bandwidth, peaking, jitter, 
 
 The ring and its cells are simulated as extracted from their drawing (Magic, capacitance only, with each
 transistor's fingers written as one device with m); every other block is its schematic, and the model is
-fitted to those runs. All figures come from one CI run (`.ci/run` on a fresh clone of commit 45c753d with an
-empty HOME). signoff/ring.toml ended SIGNOFF OPEN and signoff/txpll.toml ended SIGNOFF OPEN: every row that
+fitted to those runs. All figures come from one CI run (`.ci/run` on a fresh clone of commit 71fd8da with an
+empty HOME). signoff/ring.toml ended SIGNOFF PASS and signoff/txpll.toml ended SIGNOFF OPEN: every row that
 failed is in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.4 | 215.6 | 379.1 | vco bench | met |
-| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1035 | 752.3 | 1534 | vco bench | met |
-| band_overlap | at least 10 % | 46.9 to 70.6 | 50.1 to 68.7 | 34.8 to 78.3 | vco bench | met |
-| tap_spacing (signoff/ring.toml) | at most 1 % | 0.63 to 1.12 | 0.16 to 1.36 | 0.05 to 1.30 | taps bench | missed at band 0 (pending) |
-| duty, 20 mismatch samples | 47 to 53 % | 49.40 to 52.37 | 50.55 to 52.47 | 49.00 to 52.70 | duty bench | met |
-| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.20 to 2.55 | 1.72 to 2.41 | 2.49 to 2.92 | model bench | met |
-| peaking | at most 2 dB | 1.01 to 1.12 | 0.84 to 1.07 | 1.16 to 1.29 | model bench | met |
-| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 6.39 | 7.51 | 5.91 | model bench | met, and the 10 ps stretch |
-| spur | at most -35 dBc | -61.8 to -59.0 | -73.5 to -61.7 | -69.3 to -62.6 | model bench | met |
-| lock_time, from reset | at most 20 µs | 11.36 to 11.60 | 11.78 to 12.14 | 11.00 to 14.26 | model bench with the compiled logic | met |
+| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.5 | 215.7 | 378.8 | vco bench | met |
+| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1034 | 751.5 | 1532 | vco bench | met |
+| band_overlap | at least 10 % | 47.0 to 70.6 | 50.3 to 68.6 | 34.6 to 78.3 | vco bench | met |
+| tap_spacing (signoff/ring.toml) | at most 1 % | 0.13 to 0.71 | 0.84 to 0.91 | 0.00 to 0.42 | taps bench | met |
+| duty, 20 mismatch samples | 47 to 53 % | 49.00 to 50.84 | 49.87 to 52.71 | 48.10 to 50.81 | duty bench | met; duty_stretch missed at ss_hot and ff_cold |
+| bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.18 to 2.55 | 1.72 to 2.40 | 2.49 to 2.90 | model bench | met |
+| peaking | at most 2 dB | 1.00 to 1.13 | 0.84 to 1.07 | 1.16 to 1.29 | model bench | met |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | at most 12 ps | 6.35 | 7.50 | 6.03 | model bench | met, and the 10 ps stretch |
+| spur | at most -35 dBc | -61.8 to -59.0 | -80.0 to -71.0 | -69.3 to -62.6 | model bench | met |
+| lock_time, from reset | at most 20 µs | 11.40 to 11.64 | 11.80 to 12.14 | 10.90 to 14.46 | model bench with the compiled logic | met |
 | lock | locked | 1 | 1 | 1 | loop bench | met |
-| phase_error (static, whole transistor loop) | ±100 ps | 22.47 | 18.00 | 20.33 | loop bench | met |
-| power | at most 14 mW | 5.96 | 4.43 | 7.09 | loop bench | met |
-| agree_phase_step | at most 20 % | 3.86 | 30.30 | 3.71 | loop bench against the model | missed at ss_hot (pending) |
-| agree_freq_step | at most 20 % | 2.50 | 2.81 | 5.93 | loop bench against the model | met |
-| logic_bench | no failed check | 4 of 955 | | | logic bench | missed (pending) |
+| phase_error (static, whole transistor loop) | ±100 ps | 21.93 | 17.20 | 16.07 | loop bench | met |
+| power | at most 14 mW | 6.03 | 4.48 | 7.21 | loop bench | met |
+| agree_phase_step, 2 ns reference phase step from lock | at most 20 % | 2.67 | 2.53 | 3.50 | loop bench against the model | met |
+| agree_freq_step | at most 20 % | 2.63 | 3.04 | 6.01 | loop bench against the model | met |
+| release from the preset against the model (release_error_pct, no row) | | 4.21 | 30.08 | 3.41 | loop bench against the model | release_agreement in signoff/pending |
+| logic_bench | no failed check | 36 of 869 | | | logic bench | missed, every failed check a listed miss (pending) |
 | logic_reset | no unknown output | 0 | | | logic bench | met |
 | flow_route, flow_setup, flow_hold | | | | | logic flow | not built (pending) |
 
 The vco bench also runs the schematic ring at bands 0 and 7 at VDD/2 beside the extracted one: the extracted
 ring runs at 1.012 and 1.071 of it at tt, 0.976 and 1.028 at ss_hot and 1.076 and 1.068 at ff_cold, since
 each drawn node now carries 64.9 to 65.0 fF of wiring against the schematic's estimate. The jitter estimate
-splits as follows (model bench, ps rms, at tt, ss_hot and ff_cold): ring 4.84, 5.03 and 4.75, bias lines
-3.29, 4.40 and 2.78, pump and filter 2.55, 3.41 and 2.12, reference 0.30, 0.27 and 0.32, and divider and
-detector under 0.06 (a kT/C estimate only). The ring alone gives -98.7, -99.5 and -98.3 dBc/Hz at 1 MHz
+splits as follows (model bench, ps rms, at tt, ss_hot and ff_cold): ring 4.80, 5.03 and 4.90, bias lines
+3.28, 4.39 and 2.78, pump and filter 2.54, 3.40 and 2.12, reference 0.30, 0.27 and 0.32, and divider and
+detector under 0.06 (a kT/C estimate only). The ring alone gives -98.8, -99.5 and -98.0 dBc/Hz at 1 MHz
 free-running.
+
+The duty bench prints tap2's duty beside clk_out's for every sample. tap2 gives 49.09 to 51.08 % at tt,
+47.37 to 49.88 % at ss_hot and 49.04 to 51.54 % at ff_cold, with a mean of 48.35 % at ss_hot band 7 and a
+sigma of 0.42 to 0.55 point, so the tap cell misses its share of the duty budget (tap_cell_duty in
+signoff/pending); the output buffer adds -0.19 to +0.08 point with a sigma of at most 0.31.
 
 Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
 band search:
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.487 to 0.609 | 0.414 to 0.519 | 0.545 to 0.675 | vco bench (pending) |
-| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 752.3 | | vco bench |
-| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 379.1 | vco bench |
-| band_overlap_margin | at least 30 % | 46.9 to 70.6 | 50.1 to 68.7 | 34.8 to 78.3 | vco bench |
-| ring_drift at VDD/2 | within ±0.04 %/K | +0.16 to +0.22 | +0.16 to +0.27 | +0.06 to +0.17 | drift bench (pending) |
+| ring_share, s at the lock points | at least 0.5 (0.625 for the spread) | 0.485 to 0.609 | 0.413 to 0.517 | 0.547 to 0.674 | vco bench (pending) |
+| vco_fmax_margin, band 7 at 0.7·VDD | at least 750 MHz at ss_hot | | 751.5 | | vco bench |
+| vco_fmin_margin, band 0 at 0.3·VDD | at most 380 MHz at ff_cold | | | 378.8 | vco bench |
+| band_overlap_margin | at least 30 % | 47.0 to 70.6 | 50.3 to 68.6 | 34.6 to 78.3 | vco bench |
+| ring_drift at VDD/2 | within ±0.04 %/K | +0.16 to +0.22 | +0.16 to +0.27 | +0.07 to +0.17 | drift bench (pending) |
 | drift, vctrl holding 400 and 600 MHz at the other temperature end | 0.3 to 0.7 of VDD | up to 0.74, search lost the target | up to 0.32, search lost the target | up to 0.76, search lost the target | drift bench (pending) |
-| ring_phase_noise, free-running at 1 MHz | at most -97.5 dBc/Hz | -98.7 | -99.5 | -98.3 | model bench |
-| power_budget | at most 9 mW | 5.96 | | | loop bench |
-| vctrl_bandwidth (vn, vp) | at least 30 MHz | 128.4, 59.2 | 75.6, 38.5 | 189.7, 137.0 | bias bench |
+| ring_phase_noise, free-running at 1 MHz | at most -97.5 dBc/Hz | -98.8 | -99.5 | -98.0 | model bench |
+| power_budget | at most 9 mW | 6.03 | | | loop bench |
+| vctrl_bandwidth (vn, vp) | at least 30 MHz | 128.5, 59.3 | 75.6, 38.5 | 189.9, 137.2 | bias bench |
 | bias_start | at most 1 µs | 141 to 261 ns | 154 to 358 ns | 109 to 185 ns | bias bench |
 | bias_noise, at 3 MHz in vctrl volts | at most 40 nV/√Hz | 23.3 to 25.3 | 28.5 to 31.0 | 19.8 to 21.7 | bias bench |
 | leg_match | ±5 % | -1.47 to -0.20 | -3.64 to -1.35 | -0.41 to 0.51 | bias_dc bench |
@@ -114,22 +125,21 @@ band search:
 | divider_moduli at 1.5 GHz | no miss | 0 | 0 | 0 | mmd bench |
 | logic_search, failed checks of the band-edge sweep | none | 0 | | | logic bench |
 
-Figures that no row holds (same CI run): the fitted fixed delay T0 is 639 to 978 ps at tt, 923 to 1313 ps
-at ss_hot and 371 to 812 ps at ff_cold over the bands, the unstarved ring runs 3519, 2452 and 4894 MHz, and
-Kvco is 304 to 502 MHz/V at tt, 243 to 356 at ss_hot and 366 to 849 at ff_cold. The unit leg carries 21.4,
+Figures that no row holds (same CI run): the fitted fixed delay T0 is 641 to 978 ps at tt, 925 to 1306 ps
+at ss_hot and 373 to 816 ps at ff_cold over the bands, the unstarved ring runs 3517, 2452 and 4891 MHz, and
+Kvco is 304 to 500 MHz/V at tt, 244 to 354 at ss_hot and 365 to 845 at ff_cold. The unit leg carries 21.4,
 30.8 and 40.7 µA at 0.3, 0.5 and 0.7·VDD at tt (vco bench), and α is 0.46 at trim code 4 (cp bench). In lock
-at 600 MHz the loop draws 5.96 mW at tt, of which the bias takes 3.58, the ring core 1.39, the taps and their
-dummies 0.51, the output buffer 0.19, the pump 0.11 and the divider 0.07 (loop bench). signoff/pending lists
+at 600 MHz the loop draws 6.03 mW at tt, of which the bias takes 3.59, the ring core 1.39, the taps and their
+dummies 0.58, the output buffer 0.19, the pump 0.11 and the divider 0.07 (loop bench). signoff/pending lists
 what is not met or not built.
 
 The planted faults band_legs_swapped (vco bench), lf_r_tenth (model bench, peaking), search_reversed (logic
 bench, logic_search), vti_degeneration_shorted (bias bench, bias_noise) and starving_narrow
 (signoff/ring.toml, lvs) were caught in that run.
 
-CI took 50.8 minutes (3046 s) and 320 core-minutes on 8 cores against 45: build and tests 91 s,
-signoff/ring.toml 254 s beside signoff/txpll.toml 2952 s, whose spec phase took 2168 s and fault phase
-784 s. The loop bench took 27.5, 29.6 and 29.8 minutes at tt, ss_hot and ff_cold (loop_bench_time and
-ci_time in signoff/pending).
+CI took 61.5 minutes (3688 s) and 387 core-minutes on 8 cores against 45: build and tests 85 s,
+signoff/ring.toml 271 s beside signoff/txpll.toml 3599 s, whose spec phase took 2646 s. The loop bench took
+35.7, 36.6 and 35.2 minutes at tt, ss_hot and ff_cold (loop_bench_time and ci_time in signoff/pending).
 
 The tuning curves and the lock transient in doc/plots are from an earlier landing's schematic cells and are
 not redrawn yet (written by `python3 -m txpll.plots` from a vco bench log and a loop bench folder).
