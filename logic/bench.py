@@ -262,38 +262,34 @@ def check_loop(entry, index, trace, names, package):
         notes.append(f"lock at {locked_at * 1e6 / F_REF:.2f} us")
     check = entry["check"]
 
-    def must_lock():
-        if locked_at is None or locked_at > LOCK_DEADLINE:
+    def must_lock(start=0):
+        """The cycle of the first lock from start on, which must come within the deadline with no oor after
+        start and vctrl settled inside the window, or None."""
+        relocked = first_cycle(lock[start:])
+        if relocked is None or relocked > LOCK_DEADLINE:
             failures.append(f"no lock within {LOCK_DEADLINE} cycles")
-            return False
-        if oor.any():
+            return None
+        if oor[start:].any():
             failures.append("oor set")
         inside, share = settled_inside(trace, index, entry)
         notes.append(f"vctrl {share:.3f} VDD")
         if not inside:
             failures.append("settled vctrl outside the window")
-        return True
+        return start + relocked
 
     def loop_open_under_oor():
         if np.any(trace["loop_en"][oor, index]) or not np.all(trace["preset_en"][oor, index]):
             failures.append("loop closed under oor")
 
     def on_band(start):
-        relocked = first_cycle(lock[start:])
-        if relocked is None or relocked > LOCK_DEADLINE:
-            failures.append(f"no lock within {LOCK_DEADLINE} cycles")
+        locked = must_lock(start)
+        if locked is None:
             return
-        if oor[start:].any():
-            failures.append("oor set")
-        if not np.all(trace["band"][start + relocked:, index] == entry["band"]):
+        if not np.all(trace["band"][locked:, index] == entry["band"]):
             failures.append(f"locked on band {trace['band'][-1, index]} and not on the overridden band")
         if start:
-            notes.append(f"lock {relocked * 1e6 / F_REF:.2f} us after the write")
-        inside, share = settled_inside(trace, index, entry)
-        notes.append(f"vctrl {share:.3f} VDD")
-        if not inside:
-            failures.append("settled vctrl outside the window")
-        frequency_right(start + relocked)
+            notes.append(f"lock {(locked - start) * 1e6 / F_REF:.2f} us after the write")
+        frequency_right(locked)
 
     def frequency_right(cycle):
         n = entry.get("final_n", entry["n"])
@@ -312,7 +308,7 @@ def check_loop(entry, index, trace, names, package):
         elif lock.any():
             failures.append("lock with oor")
     elif check == "locks":
-        if must_lock():
+        if must_lock() is not None:
             frequency_right(locked_at)
         reference = entry.get("reference")
         if reference:
@@ -396,7 +392,7 @@ def check_loop(entry, index, trace, names, package):
         release = first_cycle(trace["loop_en"][:, index] > 0)
         if release is None or trace["preset_sel"][release - 1, index] != package["PRESET_HIGH"]:
             failures.append("not released from the high preset")
-        if must_lock():
+        if must_lock() is not None:
             frequency_right(locked_at)
     elif check == "holds":
         if locked_at is None or locked_at > LOCK_DEADLINE:
