@@ -58,8 +58,10 @@ cw_out clk_out 0 100f
 xserin serb clk_out vdd 0 sg13g2_inv_8
 xsernext serc serb vdd 0 sg13g2_inv_8
 
-* start away from the metastable point, with the bias at its operating point
-.ic v(xring.node0)=0 v(xring.node1)={vdd}
+* the ring starts from its operating point, where every node sits at the
+* stages' threshold and the samples' mismatch sets it going within a few ns;
+* nodes held at the rails for the operating point left the ring at ff, 1.26 V
+* and 125 C in a slow mode near 60 MHz, in which every node creeps to the rail
 
 .control
 set num_threads=1
