@@ -9,10 +9,10 @@ T {second stage} 260 -220 0 0 0.3 0.3 {}
 T {last stage} 560 -220 0 0 0.3 0.3 {}
 T {tap_dummy_out copies the first two
 stages on every other tap.} -60 200 0 0 0.2 0.2 {}
-T {The first NMOS is wider than a P over N
-of 2 would give, which lowers the threshold
-to the middle of tap2's slower rise, so the
-buffer's rise and fall delays match.} 260 200 0 0 0.2 0.2 {}
+T {The first NMOS is a little wider than a
+P over N of 2 would give, which centres the
+buffer's rise and fall delays on tap2's
+edges.} 260 200 0 0 0.2 0.2 {}
 T {about fan-out 6 into the serializer
 clock pins and wire, ratio 2} 560 200 0 0 0.2 0.2 {}
 N -200 -160 20 -160 {lab=vdd}
@@ -53,7 +53,7 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 800 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.13u w=4.1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.13u w=3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 0 1 {name=l1 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}

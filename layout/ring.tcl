@@ -24,19 +24,24 @@ set device_table {
     ring_stage     XM20  nmos  15    0.13  20
     ring_stage     XM21  nmos  160   0.5   40
     ring_stage     XM22  nmos  160   0.13  40
-    tap_buf        XM1   pmos  7.15  0.13  5
-    tap_buf        XM2   nmos  1.6   0.2   5
+    tap_buf        XM1   pmos  5.5   0.13  5
+    tap_buf        XM2   nmos  2.8   0.2   5
     tap_buf        XM3   pmos  12    0.13  10
-    tap_buf        XM4   nmos  8     0.13  10
+    tap_buf        XM4   nmos  6.1   0.2   10
     tap_dummy_div  XM1   pmos  5     0.13  5
     tap_dummy_div  XM2   nmos  2.5   0.13  5
     tap_dummy_div  XM3   pmos  2     0.13  1
     tap_dummy_div  XM4   nmos  1     0.13  1
     tap_dummy_out  XM1   pmos  5     0.13  5
-    tap_dummy_out  XM2   nmos  4.1   0.13  5
+    tap_dummy_out  XM2   nmos  3     0.13  5
     tap_dummy_out  XM3   pmos  3     0.13  1
     tap_dummy_out  XM4   nmos  1.5   0.13  1
 }
+
+# tap buffer's coupling mim (side) and feedback rhigh, in um
+set tap_mim_side 4.5
+set tap_r_length 12.6
+set tap_r_width 0.5
 
 # geometry in microns on the 5 nm grid
 proc snap {value} {
@@ -182,6 +187,52 @@ proc via_stack {x y from to {lying 0}} {
     }
 }
 
+# Magic leaves an rhigh's nSD and EXTBlock out of its GDS, and its pSD as
+# well when it writes the cell a second time, so finish adds all three to
+# every written cell that holds one
+set implants {}
+proc add_implant {cell x1 y1 x2 y2} {
+    global implants
+    dict lappend implants $cell [list $x1 $y1 $x2 $y2]
+}
+
+proc gds_boundary {layer box} {
+    set xy {}
+    foreach {x y} [list 0 1 2 1 2 3 0 3 0 1] {
+        lappend xy [expr {round([lindex $box $x] * 1000)}] [expr {round([lindex $box $y] * 1000)}]
+    }
+    return [binary format SccSccSSccSSccI10Scc 4 8 0 6 13 2 $layer 6 14 2 0 44 16 3 $xy 4 17 0]
+}
+
+proc add_implants {file} {
+    global implants
+    set stream [open $file rb]
+    set data [read $stream]
+    close $stream
+    set out ""
+    set offset 0
+    set name ""
+    while {$offset < [string length $data]} {
+        binary scan $data "@${offset}Sucu" length type
+        set record [string range $data $offset [expr {$offset + $length - 1}]]
+        if {$type == 3 && [binary encode hex [string range $record 12 19]] ne "3944b82fa09b5a54"} {
+            error "$file: database unit is not 1 nm"
+        }
+        if {$type == 6} { set name [string trimright [string range $record 4 end] "\0"] }
+        if {$type == 7 && [dict exists $implants $name]} {
+            foreach box [dict get $implants $name] {
+                foreach layer {14 7 111} { append out [gds_boundary $layer $box] }
+            }
+        }
+        append out $record
+        incr offset $length
+        if {$type == 4} break
+    }
+    set stream [open $file wb]
+    puts -nonewline $stream $out[string range $data $offset end]
+    close $stream
+}
+
 proc finish {cell} {
     select top cell
     drc catchup
@@ -195,6 +246,7 @@ proc finish {cell} {
         exit 1
     }
     gds write $cell
+    add_implants $cell.gds
 }
 
 # a stale .mag would be loaded and painted over
@@ -217,12 +269,87 @@ set small_middle [snap [expr {($small_n + $small_row_p - $small_p) / 2.0}]]
 set small_in_y [snap [expr {$small_middle + 0.8}]]
 set small_in_x 0.39
 
+# The tap buffer's mim stands between its input and its input cell. The
+# ring's two outer channel tracks pass over the first 3.1 um of the cell,
+# so its metal5 begins beyond them (checked at the ring level).
+set tap_metal5_left 3.45
+set tap_plate_left [expr {$tap_metal5_left + 0.75}]
+set tap_plate [expr {$tap_mim_side + 1.2}]
+set tap_input_left [expr {$tap_plate_left + $tap_plate + 0.3}]
+
+# in to the mim's bottom plate, its top plate (g) to the input cell's gate
+# strap, and the rhigh from g to mid folded once below the vss rail
+proc draw_coupling {} {
+    global tap_mim_side tap_r_length tap_r_width tap_plate_left tap_plate tap_input_left small_in_x small_in_y
+    absolute
+    set wn [finger_width tap_buf XM2]
+    set gate_x [expr {$tap_input_left + 0.39}]
+    set gate_y [snap [expr {max($wn + 0.61, $small_in_y + 0.45 - $tap_plate / 2.0)}]]
+
+    # mim round its via stack, as low on the gate strap as the in tab allows
+    set plate_right [expr {$tap_plate_left + $tap_plate}]
+    set left [expr {$tap_plate_left + 0.6}]
+    set bottom [snap [expr {$gate_y - $tap_mim_side / 2.0}]]
+    set right [expr {$left + $tap_mim_side}]
+    set top [expr {$bottom + $tap_mim_side}]
+    paint_rect metal5 $tap_plate_left [expr {$bottom - 0.6}] $plate_right [expr {$top + 0.6}]
+    paint_rect mimcap $left $bottom $right $top
+    paint_rect mimcc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+
+    # in under the channel's tracks in metal3, up to a tab of the bottom plate
+    set in_x [expr {$tap_plate_left - 0.45}]
+    label_rect in metal3 [expr {$small_in_x - 0.15}] [expr {$small_in_y - 0.15}] [expr {$in_x + 0.15}] [expr {$small_in_y + 0.15}]
+    via_stack $in_x $small_in_y 3 5
+    paint_rect metal5 [expr {$in_x - 0.3}] [expr {$small_in_y - 0.4}] $tap_plate_left [expr {$small_in_y + 0.4}]
+
+    # top plate down to the gate strap
+    via_stack $gate_x $gate_y 1 5
+    paint_rect metal5 [expr {$gate_x - 0.31}] [expr {$gate_y - 0.31}] [expr {$gate_x + 0.31}] [expr {$gate_y + 0.31}]
+    paint_rect via5 [expr {$gate_x - 0.31}] [expr {$gate_y - 0.31}] [expr {$gate_x + 0.31}] [expr {$gate_y + 0.31}]
+    paint_rect metal6 [expr {$plate_right - 1.6}] [expr {$gate_y - 0.82}] [expr {$gate_x + 0.82}] [expr {$gate_y + 0.82}]
+
+    # The rhigh's legs run from heads under the gate strap, g above mid.
+    # Magic takes l as the body's area over w, bend included, so the bend
+    # is placed to give exactly tap_r_length. Its corners count as whole
+    # squares there, so the drawn resistor is about 3 % below its l. The
+    # implants must clear the row's substrate tie, or pSD and nSD differ.
+    set w $tap_r_width
+    set gap 0.5
+    set mid_x [expr {$gate_x + 1.8}]
+    set upper_top -1.6
+    set upper [expr {$upper_top - $w}]
+    set lower [expr {$upper - $gap - $w}]
+    set end [snap [expr {$gate_x + 0.28 + ($tap_r_length - 2 * $w - $gap) / 2.0}]]
+    paint_rect xres [expr {$gate_x + 0.28}] $lower $end [expr {$lower + $w}]
+    paint_rect xres [expr {$gate_x + 0.28}] $upper $end $upper_top
+    paint_rect xres $end $lower [expr {$end + $w}] $upper_top
+    foreach y [list $lower $upper] {
+        set centre [expr {$y + $w / 2.0}]
+        paint_rect poly [expr {$gate_x - 0.15}] $y [expr {$gate_x + 0.28}] [expr {$y + $w}]
+        paint_rect polycont [expr {$gate_x - 0.08}] [expr {$centre - 0.08}] [expr {$gate_x + 0.08}] [expr {$centre + 0.08}]
+        paint_rect metal1 [expr {$gate_x - 0.15}] [expr {$centre - 0.2}] [expr {$gate_x + 0.15}] [expr {$centre + 0.2}]
+    }
+    add_implant tap_buf [expr {$gate_x - 0.33}] [expr {$lower - 0.18}] [expr {$end + $w + 0.18}] [expr {$upper_top + 0.18}]
+
+    # g's head straight up to the gate strap, mid's to the nmos drain bus
+    set g_y [expr {$upper + $w / 2.0}]
+    set mid_y [expr {$lower + $w / 2.0}]
+    set drain [snap [expr {$wn / 2.0}]]
+    via_stack $gate_x $g_y 1 3
+    paint_rect metal3 [expr {$gate_x - 0.15}] [expr {$g_y - 0.25}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.25}]
+    paint_rect metal1 [expr {$gate_x - 0.15}] [expr {$mid_y - 0.15}] [expr {$mid_x + 0.15}] [expr {$mid_y + 0.15}]
+    via_stack $mid_x $mid_y 1 3
+    paint_rect metal3 [expr {$mid_x - 0.15}] [expr {$mid_y - 0.25}] [expr {$mid_x + 0.15}] [expr {$drain + 0.15}]
+    paint_rect via2 [expr {$mid_x - 0.10}] [expr {$drain - 0.10}] [expr {$mid_x + 0.10}] [expr {$drain + 0.10}]
+}
+
 proc draw_small {cell} {
-    global small_row_p small_middle small_in_y small_p
+    global small_row_p small_middle small_in_y small_p tap_input_left
     start $cell
 
     # first inverter, then the second one 1 um to its right
-    set x 0.0
+    set start_x [expr {$cell eq "tap_buf" ? $tap_input_left : 0.0}]
+    set x $start_x
     set lefts {}
     set rights {}
     foreach {n p} {XM2 XM1 XM4 XM3} {
@@ -257,28 +384,27 @@ proc draw_small {cell} {
     paint_rect via1 [expr {$second_x + 0.29}] [expr {$small_middle - 0.10}] [expr {$second_x + 0.49}] [expr {$small_middle + 0.10}]
 
     # rails, ties and well
-    paint_rect psd 0 -0.69 $total -0.33
-    paint_rect psc 0.07 -0.61 [expr {$total - 0.07}] -0.41
-    paint_rect nsd 0 [expr {$small_row_p + 0.33}] $total [expr {$small_row_p + 0.69}]
-    paint_rect nsc 0.07 [expr {$small_row_p + 0.41}] [expr {$total - 0.07}] [expr {$small_row_p + 0.61}]
-    paint_rect nwell -0.31 [expr {$small_row_p - $small_p - 0.31}] [expr {$total + 0.31}] [expr {$small_row_p + 1.0}]
+    paint_rect psd $start_x -0.69 $total -0.33
+    paint_rect psc [expr {$start_x + 0.07}] -0.61 [expr {$total - 0.07}] -0.41
+    paint_rect nsd $start_x [expr {$small_row_p + 0.33}] $total [expr {$small_row_p + 0.69}]
+    paint_rect nsc [expr {$start_x + 0.07}] [expr {$small_row_p + 0.41}] [expr {$total - 0.07}] [expr {$small_row_p + 0.61}]
+    paint_rect nwell [expr {$start_x - 0.31}] [expr {$small_row_p - $small_p - 0.31}] [expr {$total + 0.31}] [expr {$small_row_p + 1.0}]
 
-    label_rect in metal1 0.26 [expr {$small_in_y - 0.3}] 0.52 [expr {$small_in_y + 0.3}]
     if {$cell eq "tap_buf"} {
+        draw_coupling
         set right [lindex $rights 1]
         label_rect out metal2 [expr {$right - 0.345}] [expr {$small_middle - 0.3}] [expr {$right - 0.045}] [expr {$small_middle + 0.3}]
+    } else {
+        label_rect in metal1 0.26 [expr {$small_in_y - 0.3}] 0.52 [expr {$small_in_y + 0.3}]
     }
-    label_rect vdd metal1 0 [expr {$small_row_p + 0.36}] $total [expr {$small_row_p + 0.66}]
-    label_rect vss metal1 0 -0.66 $total -0.36
+    label_rect vdd metal1 $start_x [expr {$small_row_p + 0.36}] $total [expr {$small_row_p + 0.66}]
+    label_rect vss metal1 $start_x -0.66 $total -0.36
     finish $cell
     return [list $total [expr {[lindex $rights 1] - 0.195}]]
 }
 
-set small_width 0.0
 foreach cell $small_cells {
-    lassign [draw_small $cell] width out_x
-    set small_width [expr {max($small_width, $width)}]
-    set small_out_x($cell) $out_x
+    lassign [draw_small $cell] small_width($cell) small_out_x($cell)
 }
 
 # Ring stage: four starved branches side by side (band 2, band 0, band 1 and
@@ -551,25 +677,34 @@ foreach node {0 1 2 3 4} {
 
 # tap rows: buffer, divider load slot, output load slot, all mirrored so
 # that their inputs face the channel
-set slot_pitch [expr {$small_width + 1.5}]
+set origin [expr {$tap_x + $small_in_x}]
+foreach cell $small_cells {
+    set slot_x($cell) $origin
+    set origin [expr {$origin - $small_width($cell) - 1.5}]
+}
+set tap_row_left [expr {$origin + 1.5}]
+if {$slot_x(tap_buf) - $tap_metal5_left > $line_x(10) - 0.15 - 0.21} {
+    error "tap_buf's metal5 reaches the channel's outer shield"
+}
 set loads {0 {out} 1 {div out} 2 {div} 3 {div out} 4 {div out}}
 foreach node {0 1 2 3 4} {
     set y $out_y($node)
     set cell_y [expr {$y - $small_in_y}]
-    foreach slot {0 1 2} cell {tap_buf tap_dummy_div tap_dummy_out} name [list xtap$node xdummydiv$node xdummyout$node] kind {buf div out} {
-        if {$slot > 0 && [lsearch [dict get $loads $node] $kind] < 0} continue
-        set origin [expr {$tap_x + $small_in_x - $slot * $slot_pitch}]
+    foreach cell $small_cells name [list xtap$node xdummydiv$node xdummyout$node] kind {buf div out} {
+        if {$kind ne "buf" && [lsearch [dict get $loads $node] $kind] < 0} continue
+        set origin $slot_x($cell)
         box $origin $cell_y $origin $cell_y
         getcell $cell h child 0 0 parent $origin $cell_y
         identify $name
-        via_stack [expr {$tap_x - $slot * $slot_pitch}] $y 1 3
+
+        # the buffer meets its out stub in metal3, a load its tap on metal1
+        if {$kind ne "buf"} { via_stack [expr {$origin - $small_in_x}] $y 1 3 }
     }
     set tap_out_x [expr {$tap_x + $small_in_x - $small_out_x(tap_buf)}]
     via_stack $tap_out_x $y 2 3
     set tap_row_vdd($node) [expr {$cell_y + $small_row_p + 0.51}]
     set tap_row_vss($node) [expr {$cell_y - 0.51}]
 }
-set tap_row_left [expr {$tap_x + $small_in_x - 2 * $slot_pitch - $small_width}]
 
 # supply and bias trunks in metal2, left of the tap rows and right of the stages
 set vss_left_x [expr {$tap_row_left - 1.5}]
