@@ -815,3 +815,64 @@ as extracted from its drawing and every other cell as its schematic, unless the 
      - Logic bench cases on every band table: band 0 at N = 12 and band 7 at N = 8, from reset and written
        in lock, every band written in lock at N = 10, and the lowest band that holds 500 MHz from reset, each
        expected outcome taken from the band's range on its table; tests/test_plant.py for the clamp.
+   * - R33
+     - serious
+     - At ff, 1.26 V and 125 °C the fixed-threshold tap cell sliced a 0.4 V node swing near its top, so
+       clk_out was high 58 to 78 % of the period.
+     - MIM coupling and rhigh feedback slice each node at its mean.
+     - The row duty_ff_hot (duty bench).
+
+Review of the self-biased tap buffer
+------------------------------------
+
+The tap buffer's change to a MIM-coupled input cell held at its own threshold was given, with the
+specification and the architecture alone, to one reviewer who had no part in it. The reviewer's figures come
+from ngspice runs of one tap with smaller devices than drawn, driven by an ideal trapezoid, and are not
+project runs. The findings below were compared with the project's duty, vco and taps benches on the drawn
+ring (signoff sim on f92ccdf); none was fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R34
+     - major
+     - The coupling corner lies near the lowest ring frequencies. Below about 250 MHz at tt the gate relaxes
+       to the cell's threshold before the next edge, and rhigh at bcs and hot lowers the resistor further.
+     - A resistor of about 220 kΩ. Not taken, because it removes the band 0 load that holds the range ends.
+     - Open (tap_rc_corner). The duty bench holds 50.07 to 50.52 % at band 0 at ss, 1.14 V and -40 °C.
+   * - R35
+     - major
+     - The ring node's load falls with frequency and follows the rhigh corner and temperature, which adds
+       to Kvco's spread and to the drift, and moves the range ends with passives against transistors.
+     - Take the range ends from the band plan and put the tap's load in the T0 and drift budgets.
+     - Open (tap_load_frequency, kvco_spread, ring_drift).
+   * - R36
+     - major
+     - The feedback divides the input cell's offset by about five, not by the loop gain, so mismatch could
+       spread the tap duty beyond 0.5 point (0.64 point for the reviewer's devices).
+     - Size the cell from the mismatch run.
+     - The duty bench gives tap2 a sigma of 0.12 to 0.41 point and a mean within 0.19 point of 50 %.
+   * - R37
+     - major
+     - The output buffer's first stage slices tap2 at its own threshold, so its share follows process and
+       temperature.
+     - Give it the driver's P over N and length.
+     - Open (outbuf_threshold). The buffer's mean share is -0.12 to +0.17 point at the sign-off corners.
+   * - R38
+     - minor
+     - A stopped ring leaves every tap at its threshold, drawing crowbar current, with outputs set by offsets
+       and noise.
+     - A gate clamp or a gated driver on bias_en.
+     - Open (tap_stopped_ring).
+   * - R39
+     - minor
+     - The input cell's gate is a high-impedance node open to wire and substrate coupling, and the taps'
+       jitter is not budgeted.
+     - Shield the gate and budget the taps' jitter.
+     - Open (tap_gate_coupling).

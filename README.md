@@ -26,17 +26,20 @@ the leg current to about 0.7 of five times the former one, so the ring core draw
 600 MHz rather than the 2 mW booked (loop bench, signoff sim at each corner). Every ring
 node drives the next stage and one tap buffer, and every tap carries one divider-input and one outbuf-input
 replica, with the real input in place of its replica on the two used taps (divider on tap0, outbuf on tap2).
-The tap buffer's input cell (pmos 7.15u/0.13u, nmos 1.6u/0.2u) slices the ring node, whose duty at VDD/2 is 52
-to 54 %. Its longer nmos lowers the cell's threshold without speeding the driver's input, and the driver's
-stronger nmos (8u) delays the tap's rise, so the taps stay within 1 % of even spacing at bands 0 and 7
-(doc/notes/ring-tap-spacing-band0.md). The output buffer's first stage (nmos 4.1u) is centred on the
-extracted tap2 edge (doc/notes/outbuf-duty-path.md).
+The tap buffer slices each ring node at its mean level. A 4.5 by 4.5 µm MIM couples the node onto the
+input cell's gate (pmos 5.5u/0.13u, nmos 2.8u/0.2u), and a 0.5 by 12.6 µm rhigh resistor from the cell's
+output back to its gate holds the gate at the cell's own threshold, so the slicing point follows the node's
+swing, which at ff and 125 °C spans only about 0.43 to 0.82 V at band 0. The driver (12u/0.13u over
+6.1u/0.2u) has the input cell's P over N and lengths, so it slices the cell's output at the same threshold
+where that output does not reach the rails. The resistor against the MIM loads the node more at band 0 than
+at band 7, which holds both range margins (doc/notes/tap-buffer-ff-hot-duty.md). The output buffer's first
+stage (nmos 3u) is centred on the tap2 edges (doc/notes/outbuf-duty-path.md).
 
 The ring is drawn by a Magic script (layout/ring.tcl, doc/ring_layout.png): the five stages stand in one
 column in the order 0, 4, 1, 3, 2, so that every node, the return included, is two stubs and one metal5 track
-of the same length between vss shields, and each node carries 64.9 to 65.0 fF of wiring. Each tap buffer
+of the same length between vss shields, and each node carries 64.6 to 64.7 fF of wiring. Each tap buffer
 and its two load slots are placed alike on every node, vn and vp run in matched trunks decoupled by four
-30 by 30 µm MIMs, and ptap and n-well rings surround the block (339 by 183 µm). Every bench that holds the
+30 by 30 µm MIMs, and ptap and n-well rings surround the block (342 by 183 µm). Every bench that holds the
 ring simulates it as extracted from that drawing.
 
 ```
@@ -68,7 +71,7 @@ failed is in signoff/pending.
 | vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.5 | 215.7 | 378.8 | vco bench | met |
 | vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1034 | 751.5 | 1532 | vco bench | met |
 | band_overlap | at least 10 % | 47.0 to 70.6 | 50.3 to 68.6 | 34.6 to 78.3 | vco bench | met |
-| tap_spacing (signoff/ring.toml) | at most 1 % | 0.13 to 0.71 | 0.84 to 0.91 | 0.00 to 0.42 | taps bench | met |
+| tap_spacing (signoff/ring.toml) | at most 1 % | 0.06 to 0.10 | 0.18 to 0.24 | 0.09 to 0.14 | taps bench | met |
 | duty, 20 mismatch samples | 47 to 53 % | 49.00 to 50.84 | 49.87 to 52.71 | 48.10 to 50.81 | duty bench | met; duty_stretch missed at ss_hot and ff_cold |
 | bw_min and bw_max, N = 8 to 12 | 1.5 to 4 MHz | 2.18 to 2.55 | 1.72 to 2.40 | 2.49 to 2.90 | model bench | met |
 | peaking | at most 2 dB | 1.00 to 1.13 | 0.84 to 1.07 | 1.16 to 1.29 | model bench | met |

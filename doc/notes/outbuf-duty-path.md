@@ -1,70 +1,50 @@
 # Duty cycle from the ring node to the output
 
-The output duty cycle is set where the tap buffer's input cell slices the ring node, and the output buffer
-on tap2 adds a smaller share. The starved node is high for 51.7 to 53.7 % of the period at VDD/2, and its
-high and low times are equal at 0.52 to 0.54 VDD, 10 to 19 mV higher at band 7 than at band 0 (doc note
-ring-tap-spacing-band0). The tap buffer and the output buffer are sized as follows.
+The output duty cycle is set where the tap buffer slices the ring node, and the output buffer on tap2 adds a
+smaller share. The tap buffer couples the node through a MIM onto its input cell, whose rhigh feedback holds
+the gate at the cell's own threshold, so the node is sliced at its mean (doc note tap-buffer-ff-hot-duty).
+The cells are sized as follows.
 
 | cell | stage | PMOS | NMOS |
 |---|---|---|---|
-| tap_buf | input cell | 7.15u/0.13u, 5 fingers | 1.6u/0.2u, 5 fingers |
-| tap_buf | driver | 12u/0.13u, 10 fingers | 8u/0.13u, 10 fingers |
-| outbuf | first stage | 5u/0.13u, 5 fingers | 4.1u/0.13u, 5 fingers |
+| tap_buf | coupling | MIM 4.5 by 4.5 µm, rhigh 0.5 by 12.6 µm | |
+| tap_buf | input cell | 5.5u/0.13u, 5 fingers | 2.8u/0.2u, 5 fingers |
+| tap_buf | driver | 12u/0.13u, 10 fingers | 6.1u/0.2u, 10 fingers |
+| outbuf | first stage | 5u/0.13u, 5 fingers | 3u/0.13u, 5 fingers |
 | outbuf | second stage | 3u/0.13u | 1.5u/0.13u |
 | outbuf | last stage | 16u/0.13u, 4 fingers | 8u/0.13u, 2 fingers |
 
-The input cell's longer NMOS lowers its threshold towards the node's equal-time point, and the driver's
-strong NMOS delays the tap's rise against its fall, which takes band 7 down against band 0. The input cell's
-size is also held by the range: a smaller cell lets band 0 at ff_cold run above 380 MHz, and a larger one
-takes band 7 at ss_hot below 750 MHz. tap_dummy_out copies the output buffer's first two stages on the
-other taps, so every tap drives the same load.
-
-Because the driver's NMOS is the stronger, tap2 rises more slowly than it falls. With a P over N of 2 the
-output buffer's first stage switched late on that rise, and the buffer added 0.15 point at band 0 and 0.7 to
-1.1 points at band 7. A wider first NMOS lowers its threshold to the middle of tap2's edges. Hand runs of
-sample 1 of the duty bench at tt (tap cell 5.55u over 1.2u, copy of the run folder with the buffer changed)
-gave the buffer's share (clk_out's duty less the complement of tap2's):
-
-| first NMOS | band 0 | band 7 |
-|---|---|---|
-| 2.5u | +0.15 | +1.10 |
-| 3.0u | 0.00 | +0.76 |
-| 3.5u | -0.07 | +0.37 |
-
-A first stage at 3.75u left the buffer's mean share within -0.15 to +0.22 point at every corner and band.
-At 4.1u the mean stays within 0.3 point and takes about 0.2 point off band 7 at ss_hot (largest sample
-52.97 % before, 52.71 % after), where tap2 is lowest and clk_out therefore highest.
+The driver has the input cell's P over N and lengths, so it slices the cell's output at the same threshold.
+tap_dummy_out copies the output buffer's first two stages on the other taps, so every tap drives the same
+load.
 
 ## Duty bench
 
 The duty bench prints tap2's duty (tap2_duty_pct) beside clk_out's (duty_pct) for every sample. Band 0
 runs at 0.3 VDD and band 7 at 0.7 VDD. The buffer's share is clk_out's duty less 100 minus tap2's, because
-the output buffer inverts. Figures from signoff sim of the duty bench, 20 mismatch samples a corner, on
-the extracted ring of the drawn cells:
+the output buffer inverts. Figures from signoff sim of the duty bench on f92ccdf, 20 mismatch samples a
+corner, on the extracted ring of the drawn cells:
 
 | corner | band | tap2 mean | tap2 sigma | buffer mean | buffer sigma | clk_out |
 |---|---|---|---|---|---|---|
-| tt | 0 | 49.67 % | 0.45 | -0.12 | 0.08 | 49.39 to 50.84 % |
-| tt | 7 | 50.25 % | 0.50 | +0.08 | 0.29 | 49.00 to 50.81 % |
-| ss_hot | 0 | 49.19 % | 0.42 | -0.13 | 0.10 | 49.87 to 51.32 % |
-| ss_hot | 7 | 48.35 % | 0.46 | -0.15 | 0.26 | 50.64 to 52.71 % |
-| ff_cold | 0 | 49.78 % | 0.55 | -0.19 | 0.09 | 49.00 to 50.81 % |
-| ff_cold | 7 | 50.70 % | 0.55 | -0.14 | 0.31 | 48.10 to 50.50 % |
+| tt | 0 | 49.98 % | 0.21 | -0.01 | 0.07 | 49.65 to 50.36 % |
+| tt | 7 | 50.08 % | 0.13 | +0.17 | 0.27 | 49.61 to 50.56 % |
+| ss_hot | 0 | 49.93 % | 0.22 | -0.08 | 0.07 | 49.66 to 50.31 % |
+| ss_hot | 7 | 50.01 % | 0.12 | -0.12 | 0.28 | 49.35 to 50.39 % |
+| ff_cold | 0 | 49.81 % | 0.41 | -0.04 | 0.09 | 49.24 to 50.66 % |
+| ff_cold | 7 | 49.97 % | 0.14 | +0.05 | 0.29 | 49.64 to 50.65 % |
 
-The buffer meets its share of the budget (mean within 0.3 point, sigma at most 0.5 point) at every corner
-and band. Tap2 does not. Its mean departs from 50 % by -0.33 to +0.70 point at tt and ff_cold and by -0.81
-and -1.65 points at ss_hot, and its sigma reaches 0.55 point at ff_cold, which includes the ring stages' own
-mismatch. The
-delay that aligns band 7 with band 0 is longer at ss_hot than at tt and ff_cold, so tap2's band 7 spreads
-over the corners, from -0.91 to +0.71 point in the taps bench at VDD/2 and from -1.65 to +0.70 point here,
-where band 7 runs faster. The duty row (47 to 53 %) holds at every sample, from 48.10 to 52.71 %. The stretch
-row (48.5 to 51.5 %) holds at tt and misses at band 7 at ss_hot (9 of 40 figures) and ff_cold (4 of 40).
-
-With the former tap cell (7.5u/0.13u over 1.75u/0.13u) and first stage (2.5u), the CI run of 45c753d gave
-clk_out 49.40 to 52.37 % at tt, 50.55 to 52.47 % at ss_hot and 49.00 to 52.70 % at ff_cold, highest at band 0
-at every corner.
+The tap cell and the output buffer each meet their share of the budget (mean within 0.3 point, sigma at most
+0.5 point) at every corner and band, and clk_out holds the stretch row (48.5 to 51.5 %) at every sample. At
+ff, 1.26 V and 125 °C (row duty_ff_hot) clk_out gives 49.51 to 51.59 %, and at every crossing of ss, tt and
+ff with 1.14 and 1.26 V and -40 and 125 °C (5 samples each) 48.47 to 51.81 %, lowest at band 7 at ss, 1.14 V
+and -40 °C and highest at band 0 at ff, 1.14 V and 125 °C.
 
 ## Earlier designs
+
+### Fixed-threshold input cell
+
+The former input cell (7.15u/0.13u over 1.6u/0.2u, driver 12u/0.13u over 8u/0.13u, output buffer first NMOS 4.1u) sliced the node at a fixed threshold near its equal-time point. Its duty bench gave clk_out 49.00 to 52.71 % at the sign-off corners with tap2 sigma 0.42 to 0.55 point (signoff sim on 4765d5d) and 58.13 to 78.28 % at ff, 1.26 V and 125 °C (doc note tap-buffer-ff-hot-duty).
 
 ### First ring
 

@@ -68,15 +68,18 @@ and 7.15u over 1.6u gives 751.5 and 378.8 MHz.
 
 ## Result
 
-The drawn cell is 7.15u/0.13u over 1.6u/0.2u (five fingers each) with a 12u/8u driver, and the output
-buffer's first stage and tap_dummy_out have a 4.1u NMOS (doc note outbuf-duty-path). The signoff run of
-signoff/ring.toml (extracted ring) gives:
+The fixed-threshold cell below has been replaced by a tap buffer that slices the node at its mean (doc note
+tap-buffer-ff-hot-duty), which does not need the node's equal-time threshold. The signoff run of
+signoff/ring.toml on f92ccdf (extracted ring) gives:
 
 | corner | band 0 | band 7 |
 |---|---|---|
-| tt | 0.13 to 0.19 % | 0.67 to 0.71 % |
-| ss_hot | 0.84 to 0.89 % | 0.86 to 0.91 % |
-| ff_cold | 0.00 to 0.03 % | 0.38 to 0.42 % |
+| tt | 0.08 to 0.10 % | 0.06 to 0.08 % |
+| ss_hot | 0.22 to 0.24 % | 0.18 to 0.20 % |
+| ff_cold | 0.09 to 0.11 % | 0.13 to 0.14 % |
+
+With the fixed-threshold cell (7.15u/0.13u over 1.6u/0.2u, driver 12u/8u) the same run gave 0.13 to 0.71 %
+at tt, 0.84 to 0.91 % at ss_hot and 0.00 to 0.42 % at ff_cold.
 
 ## Earlier attempts
 

@@ -21,16 +21,18 @@ that moves this way over process, supply and temperature.
 
 ## Fix
 
-The input cell now slices the node at its mean. A 4 by 4 µm MIM (C1) couples the node onto the cell's gate,
-and a 0.5 by 18 µm rhigh resistor (R1) from the cell's output back to its gate holds the gate at the cell's
-own threshold. The driver has the cell's P over N and lengths (12u/0.13u over 6.1u/0.2u), so it slices the
+The input cell now slices the node at its mean. A 4.5 by 4.5 µm MIM (C1) couples the node onto the cell's
+gate, and a 0.5 by 12.6 µm rhigh resistor (R1) from the cell's output back to its gate holds the gate at the
+cell's own threshold. The driver has the cell's P over N and lengths (12u/0.13u over 6.1u/0.2u), so it slices the
 cell's output at the same threshold even where that output does not reach the rails, as at ff and 125 °C. The
 output buffer's first NMOS (and tap_dummy_out's copy) went from 4.1u to 3u, which centres the buffer's share
 on the new tap edges.
 
 R1 against C1 loads the node more at band 0 than at band 7, so the range margins hold: band 0 at 0.3·VDD runs
-at 378.73 MHz at ff_cold and band 7 at 0.7·VDD at 757.62 MHz at ss_hot (signoff sim of the vco bench on the
-extracted ring of 80385fd with the tap devices rewritten to these sizes, against 378.8 and 751.5 MHz before).
+at 374.20 MHz at ff_cold and band 7 at 0.7·VDD at 765.82 MHz at ss_hot (signoff sim of the vco bench on the
+drawn ring of f92ccdf, extracted), against 378.8 and 751.5 MHz before. On the drawing, a 4 µm MIM with
+18 µm of rhigh gave 383.15 MHz at ff_cold and a 5.2 µm MIM with 18 µm gave 380.69 MHz, both above the 380 MHz
+margin, because the drawn cell carries less wiring on the node than the hand runs below assumed.
 
 ## Attempts
 
