@@ -2,7 +2,9 @@
 
 derivedtxclock is the half-rate transmit clock of a 1.2 Gb/s serial-link macro on IHP SG13G2, built with
 sg13_lv devices on one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 °C. It is a self-biased integer-N
-charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to give 400 to 600 MHz. The oscillator is
+charge-pump PLL that multiplies a 50 MHz reference by N = 8 to 12 to give 400 to 600 MHz. With slow
+transistors at 1.14 V and -40 °C the top targets (550 and 600 MHz) are out of range, and with fast transistors
+at 125 °C the low targets are out of range; both are listed in signoff/pending. The oscillator is
 a five-stage current-starved ring with matched tap loads and a 3-bit band code.
 
 Every starving leg of the ring carries one leg current, which the bias block makes as (vctrl + VDD/6)/R_s,
@@ -68,8 +70,8 @@ failed is in signoff/pending.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.5 | 215.7 | 378.8 | vco bench | met |
-| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1034 | 751.5 | 1532 | vco bench | met |
+| vco_fmin, band 0 at 0.3·VDD | at most 400 MHz | 273.5 | 215.7 | 378.8 | vco bench | met at the sign-off corners; missed with fast transistors at 125 °C (ff_hot_crossing) |
+| vco_fmax, band 7 at 0.7·VDD | at least 600 MHz | 1034 | 751.5 | 1532 | vco bench | met at the sign-off corners; missed with slow transistors at 1.14 V and -40 °C (ss_cold_range) |
 | band_overlap | at least 10 % | 47.0 to 70.6 | 50.3 to 68.6 | 34.6 to 78.3 | vco bench | met |
 | tap_spacing (signoff/ring.toml) | at most 1 % | 0.06 to 0.10 | 0.18 to 0.24 | 0.09 to 0.14 | taps bench | met |
 | duty, 20 mismatch samples | 47 to 53 % | 49.00 to 50.84 | 49.87 to 52.71 | 48.10 to 50.81 | duty bench | met; duty_stretch missed at ss_hot and ff_cold |
