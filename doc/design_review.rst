@@ -783,8 +783,9 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        (4.1u) is centred on the extracted tap2 edge and adds -0.19 to +0.08 point with a sigma of at most
        0.31. The tap cell misses its share: tap2's mean lies 1.65 points below 50 % at ss_hot band 7 and
        its sigma reaches 0.55 at ff_cold, because the ring node's equal-time threshold is 10 to 19 mV higher
-       at band 7 and the range margins leave no room for a larger cell (tap_cell_duty in signoff/pending;
-       signoff sim of the duty bench on 4765d5d).
+       at band 7 and the range margins leave no room for a larger cell (signoff sim of the duty bench on
+       4765d5d). The self-biased tap buffer of R33 meets that share: tap2's mean lies within 0.19 point of
+       50 % with a sigma of at most 0.41 (signoff sim of the duty bench on f92ccdf).
      - The duty bench's tap2 and clk_out figures for every sample at every corner.
    * - R30
      - major
