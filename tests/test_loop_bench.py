@@ -532,8 +532,13 @@ RING_DEVICES = [
      "XM154 vdd_taps xdummydiv4_net1 xdummydiv4_net2 vdd_taps sg13_lv_pmos w=2u l=0.13u ng=1 m=1"),
     ("XM29 node4 node3 xstage3_sp vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 m=30", None),
     ("X315 vp vdd cap_cmim l=30u w=30u", None),
+    ("X392 xtap0_net1 node0 cap_cmim l=4.5u w=4.5u", None),
+    ("X3796 xtap0_net1 xtap0_net2 vss rhigh l=12.6u w=0.5u", None),
+    ("X3797 xtap1_net1 xtap1_net2 vdd rhigh l=12.6u w=0.5u", "X3797 xtap1_net1 xtap1_net2 vdd_taps rhigh l=12.6u w=0.5u"),
     ("Cw1 band0 vdd 1.38654e-15", None),
     ("Cw9 tap3 vdd 2.1e-16", None),
+    ("Cw230 net_n40_68_n125_55 vss 1.42619e-15", None),
+    ("Rfloat0 net_n40_68_n125_55 0 1e15", None),
 ]
 
 
@@ -559,6 +564,11 @@ def test_tap_supply_ring_joins_continued_device_lines():
     "XM15 vdd node3 xtap3_net1 sg13_lv_pmos w=1.5u l=0.13u",
     "XM15 vdd node3 xtap3_net1 vdd pmos_unknown w=1.5u l=0.13u",
     "R1 tap0 vdd 1k",
+    "X3796 xtap0_net1 xtap0_net2 rhigh l=12.6u w=0.5u",
+    "X3796 xtap0_net1 a_5_9# vss rhigh l=12.6u w=0.5u",
+    "Rfloat0 node0 0 1e15",
+    "Rfloat0 xtap0_net1 0 1e15",
+    "Rfloat0 net_n40_68_n125_55 vss 1e15",
     "XM15 vdd node3 a_102_34# vdd sg13_lv_pmos w=1.5u l=0.13u",
 ])
 def test_tap_supply_ring_refuses_a_device_it_cannot_place(line):

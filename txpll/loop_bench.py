@@ -104,6 +104,7 @@ DIVIDER_RAMP = (10e-12, 210e-12)
 TAP_RING = "ring_tap_supply"
 TAP_TXPLL = "txpll_tap_supply"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 # the tap outputs and the nets inside tap buffers and dummies, as the extraction flattens them (xtap2_net1)
 TAP_NET = re.compile(r"tap\d+|xtap\d+_\w+|xdummy[a-z]*\d+_\w+", re.IGNORECASE)
 STAGE_NET = re.compile(r"node\d+|xstage\d+_\w+", re.IGNORECASE)
@@ -824,6 +825,12 @@ def subcircuit(text, name):
     return found[0]
 
 
+def named_net(net, stage_ports):
+    """Whether a net of the ring is a supply, a port, a stage net or a tap net."""
+    net = net.lower()
+    return net in ("vdd", "vss", "0") or net in stage_ports or bool(STAGE_NET.fullmatch(net) or TAP_NET.fullmatch(net))
+
+
 def tap_supply_ring(ring_text, cells):
     """The ring subcircuit as TAP_RING, whose last port vdd_taps feeds its tap buffers and tap dummies.
 
@@ -854,7 +861,13 @@ def tap_supply_ring(ring_text, cells):
         if kind == "c" and len(positional) == 4 or kind == "x" and model == "cap_cmim" and len(nets) == 2:
             copy.append(line)
             continue
-        if kind != "x" or not (model in MOS_MODELS and len(nets) == 4 or model in cells and nets):
+
+        # the extraction's tie-off of a floating wiring island to ground
+        if kind == "r" and len(positional) == 4 and positional[2] == "0" and not named_net(positional[1], stage_ports):
+            copy.append(line)
+            continue
+        if kind != "x" or not (model in MOS_MODELS and len(nets) == 4 or model in RESISTOR_MODELS and len(nets) == 3
+                               or model in cells and nets):
             raise RunFailed(f"the ring holds a line of unknown form: {line}")
 
         for net in nets:
@@ -867,7 +880,7 @@ def tap_supply_ring(ring_text, cells):
 
         # a cell instance moves whole, a device by its drain, source and bulk
         taps += 1
-        supplies = (0, 2, 3) if model in MOS_MODELS else range(len(nets))
+        supplies = (0, 2, 3) if model in MOS_MODELS else (2,) if model in RESISTOR_MODELS else range(len(nets))
         split = ["vdd_taps" if index in supplies and net.lower() == "vdd" else net for index, net in enumerate(nets)]
         if split != nets:
             moved += 1

@@ -160,8 +160,9 @@ The whole-loop transistor run feeds each supply pin of txpll (spice/txpll.spice)
 vdd through a zero-volt source of its own, and the bench prints the mean power of each beside power_mw. The ring
 has one vdd for its five stages, tap buffers and tap dummies, so the transistor run uses a copy of the ring
 (extracted, or spice/ring.spice on build/cells) in which every tap buffer and tap dummy device on vdd takes its
-drain, source and bulk from a supply of its own (vdd_taps). A device belongs to the taps when it touches a tap
-output or a net inside a tap buffer or dummy, and a device line of unknown form, a net of neither side or a ring
+drain, source and bulk from a supply of its own (vdd_taps). A device (a transistor, or a resistor by its body) belongs to the taps when it touches a tap
+output or a net inside a tap buffer or dummy, the extraction's tie-offs of floating wiring pass unchanged, and a
+device line of unknown form, a net of neither side or a ring
 without tap devices on vdd stops the bench. power_ring_mw is then the power of the stages (switching pairs,
 starving legs and band switches) and power_taps_mw that of the tap buffers and dummies. Should the blocks' sum
 miss power_mw by more than 1 %, power_mw is left out, so that its row fails.
