@@ -98,10 +98,14 @@ splits as follows (model bench, ps rms, at tt, ss_hot and ff_cold): ring 4.80, 5
 detector under 0.06 (a kT/C estimate only). The ring alone gives -98.8, -99.5 and -98.0 dBc/Hz at 1 MHz
 free-running.
 
-The duty bench prints tap2's duty beside clk_out's for every sample. tap2 gives 49.09 to 51.08 % at tt,
-47.37 to 49.88 % at ss_hot and 49.04 to 51.54 % at ff_cold, with a mean of 48.35 % at ss_hot band 7 and a
-sigma of 0.42 to 0.55 point, so the tap cell misses its share of the duty budget (tap_cell_duty in
-signoff/pending); the output buffer adds -0.19 to +0.08 point with a sigma of at most 0.31.
+The tap buffer was made self-biased after that CI run, so the rows that it moves were run again with signoff
+on f92ccdf (extracted drawn ring, 20 mismatch samples): clk_out's duty gives 49.61 to 50.56 % at tt, 49.35 to
+50.39 % at ss_hot and 49.24 to 50.66 % at ff_cold, and 49.51 to 51.59 % at ff, 1.26 V and 125 °C (row
+duty_ff_hot), and 48.47 to 51.81 % over every crossing of ss, tt and ff with 1.14 and 1.26 V and -40 and 125 °C
+(5 samples each). tap2's mean lies within 0.19 point of 50 % with a sigma of at most 0.41, and the output
+buffer adds -0.12 to +0.17 point. The tap_spacing row above comes from the signoff run of signoff/ring.toml on
+f92ccdf, and the vco bench there gives band 0 at 0.3·VDD 374.20 MHz at ff_cold and band 7 at 0.7·VDD 765.82 MHz
+at ss_hot. The table's duty, range and other figures are still those of 71fd8da.
 
 Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
 band search:
