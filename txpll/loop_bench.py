@@ -828,7 +828,7 @@ def subcircuit(text, name):
 def named_net(net, stage_ports):
     """Whether a net of the ring is a supply, a port, a stage net or a tap net."""
     net = net.lower()
-    return net in ("vdd", "vss", "0") or net in stage_ports or bool(STAGE_NET.fullmatch(net) or TAP_NET.fullmatch(net))
+    return net in ("vdd", "vss") or net in stage_ports or bool(STAGE_NET.fullmatch(net) or TAP_NET.fullmatch(net))
 
 
 def tap_supply_ring(ring_text, cells):
@@ -871,8 +871,7 @@ def tap_supply_ring(ring_text, cells):
             raise RunFailed(f"the ring holds a line of unknown form: {line}")
 
         for net in nets:
-            if not (net.lower() in ("vdd", "vss") or net.lower() in stage_ports or STAGE_NET.fullmatch(net)
-                    or TAP_NET.fullmatch(net)):
+            if not named_net(net, stage_ports):
                 raise RunFailed(f"{words[0]} in the ring touches {net}, which is neither a stage net nor a tap net")
         if not any(TAP_NET.fullmatch(net) for net in nets):
             copy.append(line)
