@@ -22,7 +22,8 @@ def lock_time_us(bands, params, n, folder):
     bands: {band: [(vctrl_volts, f_hz), ...]} for bands 0 to 7, at least two points each.
     params: the plant's parameters, every one optional with its default in model.plant.DEFAULTS:
         f_ref (Hz), icp (A at trim code 4), icp_trim_step (share per code), r (ohm), c1 and c2 (F),
-        vdd (V), bias_start_s (s from bias_en to a running ring), preset_r (ohm, preset tap to vc1),
+        vdd (V), bias_start_s (s from bias_en to a running ring), bias_speed (the ring's speed while the
+        bias settles, as model.plant reads it), preset_r (ohm, preset tap to vc1),
         preset_fractions (0.3, 0.5, 0.7 of vdd), lockwin_s (s, detector window), and
         phase (fb against the reference at reset, in fb cycles, default 0.25).
     n: divide ratio written to ndiv during the bias wait (8 to 12).
@@ -30,6 +31,34 @@ def lock_time_us(bands, params, n, folder):
 
     The run is bounded at RUN_CYCLES reference cycles; no lock by then raises LockError.
     """
+    trace = _run(bands, params, n, folder, RUN_CYCLES, stop_when_locked=True)
+    lock = trace["lock"][:, 0]
+    if not lock.any():
+        raise LockError(f"no lock within {RUN_CYCLES} reference cycles (N = {n})")
+    first = int(np.argmax(lock > 0))
+    return first * sim_period(params) * 1e6
+
+
+def held_lock_time_us(bands, params, n, folder, cycles=RUN_CYCLES):
+    """Reset to the lock that holds to the end of a run of `cycles` reference cycles, in µs.
+
+    The arguments are those of lock_time_us. A lock that is lost and found again counts from the last time it
+    was set, so a loop that locks while the ring's speed still moves and then relocks is timed by its relock.
+    """
+    trace = _run(bands, params, n, folder, cycles, stop_when_locked=False)
+    return held_from(trace["lock"][:, 0], n) * sim_period(params) * 1e6
+
+
+def held_from(lock, n):
+    """The first cycle from which lock stays set to the end of the trace."""
+    lock = np.asarray(lock) > 0
+    if lock.size == 0 or not lock[-1]:
+        raise LockError(f"lock is not set at the end of the run (N = {n})")
+    unset = np.nonzero(~lock)[0]
+    return int(unset[-1] + 1) if unset.size else 0
+
+
+def _run(bands, params, n, folder, cycles, stop_when_locked):
     params = dict(params)
     phase = params.pop("phase", 0.25)
     unknown = set(params) - set(DEFAULTS)
@@ -39,16 +68,12 @@ def lock_time_us(bands, params, n, folder):
         raise LockError(f"N = {n} is outside 8 to 12")
     folder = Path(folder)
     sim.build(folder, 1)
-    job = {"cycles": RUN_CYCLES, "params": params, "stop_when_locked": True,
+    job = {"cycles": cycles, "params": params, "stop_when_locked": stop_when_locked,
            "loops": [{"tables": bands, "phase": phase, "events": [(WRITE_CYCLE, ("write", 0, int(n)))]}]}
     trace = sim.run(folder, job)["trace"]
-    lock = trace["lock"][:, 0]
-    if not lock.any():
-        raise LockError(f"no lock within {RUN_CYCLES} reference cycles (N = {n})")
     if trace["ndiv"][-1, 0] != n:
         raise LockError(f"ndiv did not take {n}")
-    first = int(np.argmax(lock > 0))
-    return first * sim_period(params) * 1e6
+    return trace
 
 
 def sim_period(params):

@@ -357,3 +357,42 @@ def correction_agrees(errors, charges, threshold):
     agree = judged & (np.sign(errors) == np.sign(charges))
     return int(np.count_nonzero(judged)), int(np.count_nonzero(agree))
 
+
+
+def speed_schedule(rises, start, end, window, settled):
+    """Ring speed through a start, as (seconds after start, factor) pairs for model.plant's bias_speed.
+
+    rises: the ring's rising edges; start: when bias_en rose; end: the end of the record. The first pair is
+    the first edge after start with the speed of the first window, then one pair at the middle of each
+    window of `window` seconds, each window's frequency over its whole periods divided by the settled
+    frequency, which is taken over the last `settled` seconds of the record, and a last pair (end, 1).
+    """
+    rises = _edges(rises, "rises", 2)
+    start, end, window, settled = (_level(value) for value in (start, end, window, settled))
+    if not (window > 0 and 0 < settled <= end - start):
+        raise ValueError("window and settled must be positive, and settled no longer than the record")
+    if rises[-1] > end:
+        raise ValueError("an edge lies after the end of the record")
+    rises = rises[rises >= start]
+    tail = rises[rises >= end - settled]
+    if tail.size < 3:
+        raise ValueError("fewer than three edges in the settled part of the record")
+    final = (tail.size - 1) / (tail[-1] - tail[0])
+    pairs = []
+    first = rises[0]
+    edge = 0
+    while True:
+        inside = rises[(rises >= first + edge * window) & (rises < first + (edge + 1) * window)]
+        if first + (edge + 1) * window > end:
+            break
+        if inside.size < 2:
+            raise ValueError(f"the window from {(first + edge * window - start) * 1e9:.0f} ns holds fewer than two edges")
+        speed = (inside.size - 1) / (inside[-1] - inside[0]) / final
+        if not pairs:
+            pairs.append((first - start, speed))
+        pairs.append((first + (edge + 0.5) * window - start, speed))
+        edge += 1
+    if not pairs:
+        raise ValueError("the record is shorter than one window after the first edge")
+    pairs.append((end - start, 1.0))
+    return pairs

@@ -103,12 +103,12 @@ def levels(netlist_text):
     return "\n".join(kept) + "\n"
 
 
-def deck(corner, title, body, control):
+def deck(corner, title, body, control, supply="vsupply vdd 0 {vdd}"):
     netlist = corner.netlist.read_text()
     levels_text = levels(netlist)
     kit = kit_cells(netlist, netlist + levels_text + body)
     lines = [f"* {title}", corner.header.read_text(), f".include {corner.netlist}", kit, levels_text,
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", body,
+             supply, "vground vss 0 0", body,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

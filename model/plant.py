@@ -8,6 +8,10 @@ no closer than compliance_v to either rail, where the pump stops. Between packet
 closed form: the charge on C1 and C2 is conserved and the difference of their voltages decays with
 tau = R·C1·C2/(C1 + C2). While preset_en is high, vc1 is pulled to the preset tap through the preset's
 output resistance and vctrl follows through R.
+
+The ring starts bias_start_s after bias_en rises and runs at its table from then on, unless bias_speed gives
+its speed while the bias settles: pairs (seconds after bias_en, factor on the table frequency), the first time
+being when the ring starts, linear between the pairs and held at the last factor after them.
 """
 
 import numpy as np
@@ -21,6 +25,7 @@ DEFAULTS = {
     "c2": 0.5e-12,
     "vdd": 1.2,
     "bias_start_s": 0.5e-6,
+    "bias_speed": (),
     "preset_r": 2e3,
     "preset_fractions": (0.3, 0.5, 0.7),
     "lockwin_s": 1e-9,
@@ -60,6 +65,19 @@ def table_frequency(volts, freqs, band, vctrl):
     return np.maximum(f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0), F_FLOOR)
 
 
+def speed_schedule(pairs):
+    """bias_speed as arrays of times and factors; the times must rise from zero or later, the factors be positive."""
+    try:
+        times = np.array([float(t) for t, _ in pairs])
+        factors = np.array([float(f) for _, f in pairs])
+    except (TypeError, ValueError):
+        raise PlantError(f"bias_speed must be pairs of time and factor ({pairs!r})") from None
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(factors))) or np.any(times < 0) \
+            or np.any(np.diff(times) <= 0) or np.any(factors <= 0):
+        raise PlantError(f"bias_speed needs rising times from zero or later and positive factors ({pairs!r})")
+    return times, factors
+
+
 class Plant:
     """Analog side of `loops` independent PLLs.
 
@@ -96,6 +114,8 @@ class Plant:
         self.held = np.zeros(self.loops, dtype=bool)
         self.held_frequency = np.zeros(self.loops)
         self.bias_up_at = np.full(self.loops, np.inf)
+        self.bias_en_at = np.full(self.loops, np.inf)
+        self.speed_times, self.speed_factors = speed_schedule(self.p["bias_speed"])
         self.rising_count = np.zeros(self.loops, dtype=int)
         self.last_frequency = np.zeros(self.loops)
         self.time = 0.0
@@ -112,6 +132,9 @@ class Plant:
             hot = table_frequency(self.volts_hot, self.freqs_hot, band, vctrl)
             running = (1 - self.blend) * running + self.blend * hot
         running = self.scale * running
+        if self.speed_times.size:
+            since = np.where(np.isfinite(self.bias_en_at), self.time - self.bias_en_at, 0.0)
+            running = running * np.interp(since, self.speed_times, self.speed_factors)
         running = np.where(self.held, self.held_frequency, running)
         return np.where(self.time >= self.bias_up_at, running, 0.0)
 
@@ -154,8 +177,9 @@ class Plant:
         trim = 1 + self.p["icp_trim_step"] * (np.asarray(outputs["icp_trim"], dtype=float) - 4)
         icp = self.p["icp"] * trim
         bias_on = np.asarray(outputs["bias_en"], dtype=bool)
-        self.bias_up_at = np.where(bias_on & np.isinf(self.bias_up_at), self.time + self.p["bias_start_s"],
-                                   np.where(bias_on, self.bias_up_at, np.inf))
+        self.bias_en_at = np.where(bias_on, np.minimum(self.bias_en_at, self.time), np.inf)
+        start = self.speed_times[0] if self.speed_times.size else self.p["bias_start_s"]
+        self.bias_up_at = np.where(bias_on, self.bias_en_at + start, np.inf)
         if np.any(ndiv <= 0):
             raise PlantError("divider modulus must be positive")
 

@@ -549,3 +549,61 @@ def test_cycle_scatter_rejects_bad_input():
     for errors in ([], [1e-12], [1e-12, float("nan")], ["x", "y"]):
         with pytest.raises(ValueError):
             measure.cycle_scatter(errors)
+
+
+def start_edges(first, fast_until, fast, slow, end):
+    """Rising edges from `first`, with period `fast` up to `fast_until` and `slow` after it."""
+    edges, t = [], first
+    while t < end:
+        edges.append(t)
+        t += fast if t < fast_until else slow
+    return np.array(edges)
+
+
+def test_speed_schedule_of_a_ring_twice_as_fast_for_a_microsecond():
+    rises = start_edges(0.3e-6, 1.3e-6, 1e-9, 2e-9, 3e-6)
+    pairs = measure.speed_schedule(rises, 0.1e-6, 3e-6, 100e-9, 200e-9)
+    times = np.array([t for t, _ in pairs])
+    speeds = np.array([f for _, f in pairs])
+    assert pairs[0] == (pytest.approx(0.2e-6), pytest.approx(2.0, rel=1e-3))
+    assert np.all(np.diff(times) > 0)
+    assert speeds[(times > 0.3e-6) & (times < 1.1e-6)] == pytest.approx(2.0, rel=1e-3)
+    assert speeds[(times > 1.3e-6) & (times < 2.8e-6)] == pytest.approx(1.0, rel=1e-3)
+    assert pairs[-1] == (pytest.approx(2.9e-6), 1.0)
+
+
+def test_speed_schedule_of_a_slow_start_reads_below_one():
+    rises = start_edges(0.2e-6, 1.0e-6, 4e-9, 2e-9, 3e-6)
+    pairs = measure.speed_schedule(rises, 0.1e-6, 3e-6, 100e-9, 200e-9)
+    assert pairs[0][1] == pytest.approx(0.5, rel=1e-3)
+    assert pairs[1][1] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_speed_schedule_ignores_edges_before_bias_en():
+    rises = np.concatenate([[0.01e-6, 0.02e-6], start_edges(0.3e-6, 0.0, 2e-9, 2e-9, 3e-6)])
+    pairs = measure.speed_schedule(rises, 0.1e-6, 3e-6, 100e-9, 200e-9)
+    assert pairs[0] == (pytest.approx(0.2e-6), pytest.approx(1.0, rel=1e-3))
+
+
+@pytest.mark.parametrize("change", ["reversed", "nan", "few", "late_edge", "gap", "long_settle", "short"])
+def test_speed_schedule_rejects_bad_records(change):
+    rises = start_edges(0.3e-6, 1.3e-6, 1e-9, 2e-9, 3e-6)
+    end, settled = 3e-6, 200e-9
+    if change == "reversed":
+        rises = rises[::-1]
+    elif change == "nan":
+        rises[10] = np.nan
+    elif change == "few":
+        rises = rises[:2]
+    elif change == "late_edge":
+        end = rises[-1] - 1e-9
+    elif change == "gap":
+        rises = rises[(rises < 1.0e-6) | (rises > 1.25e-6)]
+    elif change == "long_settle":
+        settled = 5e-6
+    elif change == "short":
+        rises = start_edges(0.3e-6, 0.0, 2e-9, 2e-9, 0.35e-6)
+        end = 0.36e-6
+        settled = 0.05e-6
+    with pytest.raises(ValueError):
+        measure.speed_schedule(rises, 0.1e-6, end, 100e-9, settled)

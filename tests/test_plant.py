@@ -123,3 +123,45 @@ def test_locked_loop_settles_at_the_lower_compliance():
     for _ in range(300):
         plant.step(out)
     assert plant.v2[0] == pytest.approx(0.3, abs=0.01)
+
+
+def flat_table(ring=600e6):
+    return {band: [(0.36, ring), (0.84, ring + 1e3)] for band in range(8)}
+
+
+@pytest.mark.parametrize("speed, expected", [(((0.0, 2.0),), 2.0), (((0.0, 0.5),), 0.5), ((), 1.0)])
+def test_bias_speed_scales_the_ring(speed, expected):
+    plant = Plant([flat_table()], {"bias_start_s": 0.0, "bias_speed": speed})
+    out = outputs(1, ndiv=12, preset_sel=0)
+    plant.step(out)
+    assert rising_edges(plant, out, 200) / 200 == pytest.approx(expected, abs=0.01)
+
+
+def test_bias_speed_is_linear_between_its_points_and_held_after_them():
+    # 1.5 times at 0.5 us on a line from 2 at 0 to 1 at 1 us, and 1 after it
+    plant = Plant([flat_table()], {"bias_speed": ((0.0, 2.0), (1e-6, 1.0))})
+    out = outputs(1, ndiv=12, preset_sel=0)
+    for _ in range(25):
+        plant.step(out)
+    assert plant.ring_frequency(np.array([0]), np.array([0.6]))[0] == pytest.approx(1.5 * 600e6, rel=1e-6)
+    for _ in range(100):
+        plant.step(out)
+    assert plant.ring_frequency(np.array([0]), np.array([0.6]))[0] == pytest.approx(600e6, rel=1e-6)
+
+
+def test_bias_speed_counts_from_bias_en_and_starts_the_ring_at_its_first_time():
+    plant = Plant([flat_table()], {"bias_start_s": 0.0, "bias_speed": ((0.4e-6, 3.0), (0.6e-6, 1.0))})
+    off = dict(outputs(1, ndiv=12, preset_sel=0), bias_en=np.zeros(1))
+    on = outputs(1, ndiv=12, preset_sel=0)
+    assert rising_edges(plant, off, 10) == 0
+    # bias_en rises at 200 ns: no edge until 600 ns, then three times the table
+    assert rising_edges(plant, on, 20) == 0
+    assert plant.ring_frequency(np.array([0]), np.array([0.6]))[0] == pytest.approx(3 * 600e6, rel=1e-6)
+    assert rising_edges(plant, on, 10) > 10
+
+
+@pytest.mark.parametrize("speed", [((1e-6, 1.0), (0.5e-6, 1.2)), ((0.0, 1.0), (0.0, 1.2)), ((-1e-9, 1.0),),
+                                   ((0.0, 0.0),), ((0.0, float("nan")),), ((0.0,),), "fast", ((0.0, "x"),)])
+def test_bad_bias_speed_raises(speed):
+    with pytest.raises(PlantError):
+        Plant([flat_table()], {"bias_speed": speed})
