@@ -276,7 +276,9 @@ def ring_table_control(vdd, fractions=WINDOW):
         raise RunFailed(f"the band table's points must rise in vctrl, since each run is sized from the last ({fractions})")
     level = vdd / 2
     probe = SETTLE_TIME - 1e-9
-    control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 18e-9:.4e}"]
+    # the first point ends FIRST_POINT_END periods past the settling time, so its bound of 40 ns beyond that holds
+    # rings down to about 110 MHz (band 0 at 0.3·VDD runs at about 150 MHz at ss, 1.14 V and -40 C)
+    control = ["option gminsteps=0", "let tstep = 25p", f"let tstop = {SETTLE_TIME + 40e-9:.4e}"]
     for index, fraction in enumerate(fractions):
         control.append(f"alter vctl dc={fraction * vdd:.6f}")
         if index == 0:
@@ -315,6 +317,31 @@ def ring_frequency(t, v, level, start, periods=3):
     if edges.size < periods + 1:
         raise RunFailed(f"the ring gave {edges.size} rising edges after {start * 1e9:.0f} ns, fewer than {periods + 1}")
     return periods / (edges[periods] - edges[0])
+
+
+def bench_corner():
+    """The corner from signoff's environment, said on standard error, with the band table's and the pump's vctrl points."""
+    corner = corner_from_environment()
+    say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
+    return corner, np.array(WINDOW) * corner.vdd, np.linspace(0.25, 0.75, 11) * corner.vdd
+
+
+def submit_block_runs(pool, corner, pump_volts):
+    """The band table's runs, the higher bands first as they take the finer steps, the filter and the pump."""
+    band_runs = {band: pool.submit(ring_table, corner, band) for band in reversed(range(8))}
+    return band_runs, pool.submit(filter_values, corner), pool.submit(pump_currents, corner, pump_volts)
+
+
+def lock_points(table, ratios, vdd):
+    """Lock points of the divide ratios that a band holds inside the window, and the ratios that none holds."""
+    points, unreached = {}, []
+    for n in ratios:
+        try:
+            points[n] = lock_point(table, n, vdd)
+        except RunFailed as failure:
+            say(f"N = {n}: {failure}")
+            unreached.append(n)
+    return points, unreached
 
 
 def band_table(corner):

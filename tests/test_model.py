@@ -637,3 +637,10 @@ def test_oscillator_offset_mirrors_a_reference_step():
     reference = loop.frequency_step_error(p, times, -0.01)
     assert np.max(np.abs(fast - reference)) < 0.02 * np.max(np.abs(fast))
     assert loop.oscillator_offset_error(p, [1e-9], 0.01)[0] == pytest.approx(-0.01 * 1e-9, rel=1e-3)
+
+
+def test_first_band_point_bound_holds_a_slow_ring():
+    # band 0 at 0.3·VDD runs at about 150 MHz at ss, 1.14 V and -40 C; the first run must not end before its own end
+    control = blocks.ring_table_control(1.14)
+    bound = float(next(line for line in control if line.startswith("let tstop = ")).split("=")[1])
+    assert bound >= blocks.SETTLE_TIME + blocks.FIRST_POINT_END / 150e6

@@ -35,11 +35,11 @@ def test_settled_lines_stop_at_the_first_pause(tmp_path):
 
 
 def test_slow_line_runs_to_a_later_pause(tmp_path):
-    # vp moves by 0.6 V * exp(-t/1.2u); its 200 ns means differ by less than 0.1 mV first at the pause of 8.6 us, and the
-    # line's own 60 ns pole holds it 5 % higher, which moves that to the pause of 9.1 us
-    result, figures = run(tmp_path, "20n", "1.2u")
+    # vp rises as 0.6 V * (1 - exp(-t/0.6u)) behind its line's own 60 ns pole; its 200 ns means first differ by
+    # less than 0.1 mV at the pause of 5.1 us
+    result, figures = run(tmp_path, "20n", "0.6u")
     assert figures["start_state"] == [1]
-    assert figures["start_end"][0] == pytest.approx(9.1e-6, abs=0.3e-6)
+    assert figures["start_end"][0] == pytest.approx(5.1e-6, abs=1e-9)
     assert abs(figures["line_drift_p"][0]) < 1e-4
 
 

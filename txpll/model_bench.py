@@ -156,19 +156,13 @@ def lock_times(corner, bands, pump_volts, points, filter_values, pump_run, build
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     start = time.monotonic()
-    corner = blocks.corner_from_environment()
+    corner, volts, pump_volts = blocks.bench_corner()
     vdd = corner.vdd
-    blocks.say(f"corner {corner.name}, {vdd} V, {corner.temp} C")
-    volts = np.array(WINDOW) * vdd
-    pump_volts = np.linspace(0.25, 0.75, 11) * vdd
 
     # one pool for every run, each list submitted longest first
     pool = ThreadPoolExecutor(max_workers=blocks.PARALLEL_RUNS)
     try:
-        # band table, the higher bands first as they take the finer steps, then the short runs
-        band_runs = {band: pool.submit(blocks.ring_table, corner, band) for band in reversed(range(8))}
-        filter_run = pool.submit(blocks.filter_values, corner)
-        pump_run = pool.submit(blocks.pump_currents, corner, pump_volts)
+        band_runs, filter_run, pump_run = blocks.submit_block_runs(pool, corner, pump_volts)
         build_run = pool.submit(logic_build, corner)
         table = {band: np.array(band_runs[band].result()) for band in range(8)}
         for band in range(8):
@@ -181,13 +175,7 @@ def main(argv=None):
         show("c2_pf", c2 * 1e12)
 
         # an N that no band reaches fails the run, after the others have been measured
-        points, unreached = {}, []
-        for n in DIVIDE_RATIOS:
-            try:
-                points[n] = blocks.lock_point(table, n, vdd)
-            except RunFailed as failure:
-                blocks.say(f"N = {n}: {failure}")
-                unreached.append(n)
+        points, unreached = blocks.lock_points(table, DIVIDE_RATIOS, vdd)
         ratios = sorted(points)
         if not ratios:
             raise RunFailed("no band holds any N from 8 to 12 inside the window")

@@ -13,7 +13,7 @@ import measure
 from logic import lock, sim
 from measure import cpu_time
 from model import blocks
-from model.blocks import F_REF, WINDOW, RunFailed
+from model.blocks import F_REF, RunFailed
 
 DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 # the bias bench's start: supply ramped from zero in 50 ns, bias_en through 50 ohm 100 ns after it, vctrl at
@@ -21,18 +21,20 @@ DIVIDE_RATIOS = (8, 9, 10, 11, 12)
 BIAS_EN_AT = 100e-9
 STEP = 25e-12
 # the run goes on in pauses until the means of vn and vp over the last two 200 ns differ by less than LINE_DRIFT
-# each, and ends RUN_PAUSES pauses after its first one at the latest
+# each, and ends RUN_PAUSES pauses after its first one, 6 us after bias_en, at the latest; with the ring running
+# a microsecond takes about 6 minutes of CPU time at ss, 1.14 V and -40 C, and lines that have not settled
+# by then fail the run
 FIRST_PAUSE = 1.0e-6
 PAUSE = 0.5e-6
-RUN_PAUSES = 58
+RUN_PAUSES = 10
 LINE_DRIFT = 0.1e-3
 # the ring's speed over SPEED_WINDOW windows, against its frequency over the last SETTLED_SPAN of the run
 SPEED_WINDOW = 100e-9
 SETTLED_SPAN = 200e-9
 # the ring's speed is printed at these times after bias_en, the second at the end of the logic's 64-cycle bias
 # wait, as bias_en rises in the first cycle after reset
-SPEED_TIMES = (0.3e-6, 1.26e-6, 3e-6, 10e-6, 20e-6)
-# the logic's run lasts 40 us, 10 us beyond the longest start run
+SPEED_TIMES = (0.3e-6, 1.26e-6, 3e-6, 6e-6)
+# the logic's run lasts 40 us, so a lock at the 20 us limit is seen to hold for 20 us
 LOCK_CYCLES = 2000
 
 
@@ -102,7 +104,7 @@ def bias_speed(corner):
     """The ring's speed after bias_en in the bias's start, as model.plant's bias_speed pairs."""
     folder, output = blocks.run(corner, "start", blocks.deck(
         corner, "bias start with the ring running", start_body(), start_control(),
-        supply="vsupply vdd 0 dc {vdd} pwl(0 0 50n {vdd})"), minutes=100)
+        supply="vsupply vdd 0 dc {vdd} pwl(0 0 50n {vdd})"), minutes=60)
     state = blocks.echoed(output, "start_state")[-1]
     end = blocks.echoed(output, "start_end")[-1]
     drift = [blocks.echoed(output, f"line_drift_{line}")[-1] for line in "np"]
@@ -137,33 +139,23 @@ def lock_times(corner, bands, points, pump_volts, pump_run, filter_values, sched
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     start = time.monotonic()
-    corner = blocks.corner_from_environment()
+    corner, volts, pump_volts = blocks.bench_corner()
     vdd = corner.vdd
-    blocks.say(f"corner {corner.name}, {vdd} V, {corner.temp} C")
-    volts = np.array(WINDOW) * vdd
-    pump_volts = np.linspace(0.25, 0.75, 11) * vdd
     pool = ThreadPoolExecutor(max_workers=blocks.PARALLEL_RUNS)
     try:
         start_run = pool.submit(bias_speed, corner)
-        band_runs = {band: pool.submit(blocks.ring_table, corner, band) for band in reversed(range(8))}
-        filter_run = pool.submit(blocks.filter_values, corner)
-        pump_run = pool.submit(blocks.pump_currents, corner, pump_volts)
+        band_runs, filter_run, pump_run = blocks.submit_block_runs(pool, corner, pump_volts)
         table = {band: np.array(band_runs[band].result()) for band in range(8)}
         schedule = start_run.result()
-        times, factors = np.array(schedule).T
+        after, speeds = np.array(schedule).T
         for seconds in SPEED_TIMES:
-            print(f"ring_speed_{seconds * 1e9:.0f}ns = {np.interp(seconds, times, factors):.5g}", flush=True)
+            print(f"ring_speed_{seconds * 1e9:.0f}ns = {np.interp(seconds, after, speeds):.5g}", flush=True)
         # the last window whose speed is more than 1 % off, or the ring's first edge
-        off = times[np.abs(factors - 1) > 0.01]
-        print(f"ring_speed_settled_us = {(off.max() if off.size else times[0]) * 1e6:.5g}", flush=True)
+        off = after[np.abs(speeds - 1) > 0.01]
+        print(f"ring_speed_settled_us = {(off.max() if off.size else after[0]) * 1e6:.5g}", flush=True)
 
-        points, unreached = {}, []
-        for n in DIVIDE_RATIOS:
-            try:
-                points[n] = blocks.lock_point(table, n, vdd)
-            except RunFailed as failure:
-                blocks.say(f"N = {n}: {failure}; the search sets oor, so no lock time")
-                unreached.append(n)
+        # the search sets oor for an N that no band holds, so it has no lock time
+        points, unreached = blocks.lock_points(table, DIVIDE_RATIOS, vdd)
         bands = {band: [(float(v), float(f)) for v, f in zip(volts, table[band])] for band in range(8)}
         times = lock_times(corner, bands, points, pump_volts, pump_run, filter_run.result(), schedule)
     finally:
