@@ -79,7 +79,7 @@ let units = 14
 set pmos_arrays = ( xm12 xm13 )
 set resistor_arrays = ( xrd12 xrd13 )
 set pmos_parts = ( xm3 xm5 xm10 xm11 xm16 xm22 xm23 xm24 xm25 xm30 xm39 xm43 xm44 xm50 xm51 xm52 xm56 xm57 xm63 xm64 xm65 xm68 xm75 xm77 xm79 xm80 xm81 xm82 )
-set nmos_parts = ( xm4 xm7 xm8 xm9 xm15 xm19 xm20 xm21 xm28 xm29 xm37 xm45 xm46 xm48 xm53 xm54 xm55 xm58 xm60 xm61 xm62 xm66 xm67 xm69 xm70 xm71 xm72 xm73 xm74 xm76 xm78 xm83 xm84 xm85 xm86 )
+set nmos_parts = ( xm4 xm7 xm8 xm9 xm15 xm19 xm20 xm21 xm28 xm29 xm37 xm45 xm46 xm48 xm53 xm54 xm55 xm58 xm60 xm61 xm62 xm66 xm67 xm69 xm70 xm71 xm72 xm73 xm74 xm76 xm78 xm83 xm84 xm85 xm86 xm87 )
 set resistor_parts = ( xr1 xr2 xr2b xr3 xr4 xr5 xr7 xr7b xr8 xr9 xr10 xr11 xr13 xr14 xr15 xr16 xr17 xrd24 xrd25 xrd80 )
 
 * leg currents at the operating point

@@ -313,10 +313,10 @@ N 620 1420 620 1450 {}
 N 620 1510 620 1560 {}
 N 620 1560 700 1560 {}
 C {lab_pin.sym} 700 1560 0 1 {name=lf13 lab=tapf}
-T {bypass timer, about 300 ns after bias_en} 860 1020 0 0 0.2 0.2 {}
+T {bypass timer, about 600 ns after bias_en, so that the filters pull ge back from an overshoot hot} 860 1020 0 0 0.2 0.2 {}
 N 900 1140 900 1170 {}
 C {lab_pin.sym} 900 1140 0 0 {name=lf14 lab=bias_en}
-C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=R6 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=R6 w=0.5u l=700u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 900 1230 900 1290 {}
 N 900 1260 1020 1260 {}
 C {lab_wire.sym} 960 1260 0 0 {name=lf15 lab=dly}
@@ -568,6 +568,15 @@ N 3040 2270 3040 2240 {}
 C {lab_pin.sym} 3040 2240 0 1 {name=li36 lab=vp}
 N 3040 2330 3040 2440 {}
 C {lab_pin.sym} 3100 2440 0 1 {name=li34 lab=ge}
+N 3100 2440 3200 2440 {}
+N 3200 2440 3200 2490 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 2520 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 2520 0 0 {name=li39 lab=enb}
+C {lab_pin.sym} 3200 2520 0 1 {name=li40 lab=vss}
+N 3200 2550 3200 2580 {}
+C {lab_pin.sym} 3200 2580 0 1 {name=li41 lab=vss}
+T {holds ge at ground while bias_en is low, as C6 would lift it with vp, so that ge starts below its
+operating point, where the rp regulator has the headroom to move it} 3240 2460 0 0 0.2 0.2 {}
 T {cascode gates that follow the lines: cn sits a fixed drop above vn and cp a fixed drop above the gate ge,
 which is held to vp by C6, so rn and rp stay at their taps as the line current moves and the slow
 regulators only trim the drops} 0 3020 0 0 0.2 0.2 {}

@@ -822,6 +822,11 @@ as extracted from its drawing and every other cell as its schematic, unless the 
        clk_out was high 58 to 78 % of the period.
      - MIM coupling and rhigh feedback slice each node at its mean.
      - The row duty_ff_hot (duty bench).
+   * - R40
+     - serious
+     - At ss, 1.14 V and -40 °C, C6 lifted ge with vp before bias_en, so vp settled about 20 µs late.
+     - M87 grounds ge before bias_en; the bypass lasts about 600 ns.
+     - The rows bias_start_ss_cold and lock_time_ss_cold.
 
 Review of the self-biased tap buffer
 ------------------------------------

@@ -15,7 +15,7 @@ feeds the vn line replica directly; one copy of the vn line feeds the vp line. E
 that its noise stays below 40 nV/√Hz in vctrl volts (doc/notes/bias-line-noise.md). The replicas of the unit
 leg hold their drains at VDD/12 and 11·VDD/12, where the ring's source nodes sit, through cascodes whose gates
 sit a fixed drop from their own line, so they follow every step of vctrl. Two slow regulators trim those drops
-through 6 MΩ and 2 pF, which keeps their noise off the lines (doc/notes/loop-slow-tail-bias-filter.md). The pump's sources sit on the ring's own vn and vp, so the pump current is
+through 6 MΩ and 2 pF, which keeps their noise off the lines (doc/notes/loop-slow-tail-bias-filter.md). While bias_en is low the trim node of vp's cascode gate is held at ground, so that it starts below its operating point, where its regulator has headroom, and the filters are bypassed for about 600 ns after bias_en (doc/notes/bias-trim-start.md). The pump's sources sit on the ring's own vn and vp, so the pump current is
 α·I_leg (α = 0.46 at trim code 4), and Icp·Kvco/N is α·s·f_ref/R_s, where s is the share of the ring's period
 that the leg current sets. The filter's zero resistor is the same rsil and rppd mix, so R/R_s holds over
 temperature.

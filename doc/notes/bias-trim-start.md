@@ -31,4 +31,31 @@ ge's operating point is 0.09 V only at ss and -40 °C: it is 0.17 to 0.56 V at t
 ss, tt and ff with 1.14 and 1.26 V and -40 and 125 °C (operating points of the same circuit). The same
 still-ring transient, started from all-zero nodes with bias_en 100 ns or 1 µs after the supply, gave the
 PMOS leg within 1 % of its settled value at 10 to 12 µs at ss and -40 °C at both supplies, and at about
-5 µs at tt, 1.14 V and -40 °C; the other crossings settled within 0.36 µs.
+5 µs at tt, 1.14 V and -40 °C; the other crossings settled within 0.37 µs.
+
+## Attempts
+
+Each was run as the still-ring transient above at every crossing, with bias_en 100 ns and 1 µs after the
+supply; the figure is the latest time after bias_en after which the PMOS leg stays within 1 % of its value at
+12 µs.
+
+| change | ss, -40 °C | tt, 125 °C | ff, 125 °C | worst |
+|---|---|---|---|---|
+| none | 9.95 to 11.82 µs | 0.19 to 0.25 µs | 0.15 to 0.21 µs | 11.82 µs |
+| M87 (1u/0.13u) holds ge at ground while bias_en is low | 0.30 to 0.33 µs | 0.75 to 2.96 µs | 0.89 to 1.98 µs | 2.96 µs |
+| bypass timer R6 from 385 to 700 µm, no clamp | 0.55 to 10.39 µs | 0.19 to 0.25 µs | 0.15 to 0.21 µs | 10.39 µs |
+| both | 0.30 to 0.33 µs | 0.38 to 0.47 µs | 0.37 to 0.54 µs | 0.54 µs |
+| both, with M87 at 1u/0.5u | 0.29 to 0.32 µs | 0.36 to 0.64 µs | 1.36 to 1.57 µs | 1.57 µs |
+| both, with M87 at 0.5u/0.13u | 0.23 to 0.33 µs | 0.36 to 0.47 µs | 0.37 to 0.53 µs | 0.53 µs |
+
+With ge held at ground before bias_en, the fall of vp at bias_en takes ge below its operating point, where
+the rp regulator has headroom to lift it: fp can rise to about 0.6 V. Where ge's operating point is high
+(0.39 to 0.56 V at 125 °C), ge then overshoots by up to 80 mV, because cp, which M80 charges at about
+2.6 V/µs, lags ge, and rp does not rise until cp is near its operating point. The bypass opened at about
+300 ns, within that overshoot, and left ge above its operating point with only R11 to pull it back. Held
+closed for about 600 ns (430 to 660 ns over the crossings), the bypass lets R17 pull ge back while the
+regulator still has 0.4 V of headroom at those crossings. The bypass alone does not help at ss and -40 °C,
+where ge starts above its operating point and the regulator has only 0.09 V to pull it down with. An M87 of
+1u/0.5u leaked 28 nA from ge at ff and 125 °C (its operating point at 0.45 V drain), against 3.6 nA for
+1u/0.13u, and shifted fp from ge by about 0.1 V through R11, which the regulator took microseconds to absorb;
+M87 is 0.5u/0.13u.
