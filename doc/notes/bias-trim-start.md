@@ -59,3 +59,18 @@ where ge starts above its operating point and the regulator has only 0.09 V to p
 1u/0.5u leaked 28 nA from ge at ff and 125 °C (its operating point at 0.45 V drain), against 3.6 nA for
 1u/0.13u, and shifted fp from ge by about 0.1 V through R11, which the regulator took microseconds to absorb;
 M87 is 0.5u/0.13u.
+
+## Figures after the fix
+
+`signoff sim signoff/txpll.toml bias --corner C --at temp=-40,125 --at vdd=1.14,1.26` on f1c0ceb (bias
+schematic, extracted ring), each corner's transistors with its passives:
+
+| transistors | bias_start (n, p legs), ns | bias_noise, nV/√Hz | vctrl_bandwidth, MHz |
+|---|---|---|---|
+| ss | 130.3 to 415.4; 248.8 and 314.4 at 1.14 V and -40 °C | 23.1 to 31.2 | 38.5 to 155.5 |
+| tt | 63.3 to 409.2 | 21.2 to 29.2 | 40.4 to 170.7 |
+| ff | 82.8 to 404.5 | 19.5 to 27.3 | 43.5 to 189.7 |
+
+The start bench at ss, 1.14 V and -40 °C (signoff sim on f1c0ceb) has the ring within 1 % of its settled
+speed 0.19 µs after bias_en, and the lock that holds comes 11.94, 11.76 and 10.90 µs after reset at N = 8, 9
+and 10; no band holds N = 11 and 12 there (reach_ss_cold, ss_cold_range).
