@@ -816,17 +816,6 @@ as extracted from its drawing and every other cell as its schematic, unless the 
      - Logic bench cases on every band table: band 0 at N = 12 and band 7 at N = 8, from reset and written
        in lock, every band written in lock at N = 10, and the lowest band that holds 500 MHz from reset, each
        expected outcome taken from the band's range on its table; tests/test_plant.py for the clamp.
-   * - R33
-     - serious
-     - At ff, 1.26 V and 125 °C the fixed-threshold tap cell sliced a 0.4 V node swing near its top, so
-       clk_out was high 58 to 78 % of the period.
-     - MIM coupling and rhigh feedback slice each node at its mean.
-     - The row duty_ff_hot (duty bench).
-   * - R40
-     - serious
-     - At ss, 1.14 V and -40 °C, C6 lifted ge with vp before bias_en, so vp settled about 20 µs late.
-     - M87 grounds ge before bias_en; the bypass lasts about 600 ns.
-     - The rows bias_start_ss_cold and lock_time_ss_cold.
 
 Review of the self-biased tap buffer
 ------------------------------------
@@ -882,3 +871,30 @@ ring (signoff sim on f92ccdf); none was fixed in the design.
        jitter is not budgeted.
      - Shield the gate and budget the taps' jitter.
      - Open (tap_gate_coupling).
+
+Faults found at crossings outside the sign-off corners
+------------------------------------------------------
+
+These faults were found by the project's own rows at crossings of process, supply and temperature that tt,
+ss_hot and ff_cold leave out, and each is held by a row at its crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R33
+     - serious
+     - At ff, 1.26 V and 125 °C the fixed-threshold tap cell sliced a 0.4 V node swing near its top, so
+       clk_out was high 58 to 78 % of the period.
+     - MIM coupling and rhigh feedback slice each node at its mean.
+     - The row duty_ff_hot (duty bench).
+   * - R40
+     - serious
+     - At ss, 1.14 V and -40 °C, C6 lifted ge with vp before bias_en, so vp settled about 20 µs late.
+     - M87 grounds ge before bias_en; the bypass lasts about 600 ns.
+     - The rows bias_start_ss_cold, bias_start_ff_hot and lock_time_ss_cold.

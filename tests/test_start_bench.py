@@ -48,3 +48,10 @@ def test_unsettled_line_ends_at_the_bound(tmp_path, monkeypatch):
     assert figures["start_state"] == [2]
     assert figures["start_end"][0] == pytest.approx(2.1e-6, abs=1e-9)
     assert figures["line_drift_p"][0] > 1e-4
+
+
+def test_line_settled_at_the_last_pause_is_settled(tmp_path, monkeypatch):
+    # the slow line above settles at the pause of 5.1 us, which is the last of nine
+    result, figures = run(tmp_path, "20n", "0.6u", pauses=8, monkeypatch=monkeypatch)
+    assert figures["start_state"] == [1]
+    assert figures["start_end"][0] == pytest.approx(5.1e-6, abs=1e-9)

@@ -22,7 +22,7 @@ BIAS_EN_AT = 100e-9
 STEP = 25e-12
 # the run goes on in pauses until the means of vn and vp over the last two 200 ns differ by less than LINE_DRIFT
 # each, and ends RUN_PAUSES pauses after its first one, 6 us after bias_en, at the latest; with the ring running
-# a microsecond takes about 6 minutes of CPU time at ss, 1.14 V and -40 C, and lines that have not settled
+# a microsecond takes 3 to 6 minutes of CPU time at ss, 1.14 V and -40 C, and lines that have not settled
 # by then fail the run
 FIRST_PAUSE = 1.0e-6
 PAUSE = 0.5e-6
@@ -76,7 +76,7 @@ def start_control():
         f"  if abs(n_last - n_before) < {LINE_DRIFT} and abs(p_last - p_before) < {LINE_DRIFT}",
         "    let settled = 1",
         "  end",
-        f"  if tend > {last - 1e-9:.4e}",
+        f"  if settled = 0 and tend > {last - 1e-9:.4e}",
         "    let settled = 2",
         "  end",
         "  if tend < pause - 1n",
@@ -150,9 +150,10 @@ def main(argv=None):
         after, speeds = np.array(schedule).T
         for seconds in SPEED_TIMES:
             print(f"ring_speed_{seconds * 1e9:.0f}ns = {np.interp(seconds, after, speeds):.5g}", flush=True)
-        # the last window whose speed is more than 1 % off, or the ring's first edge
+        # end of the last window more than 1 % off the settled speed, or the ring's first edge
         off = after[np.abs(speeds - 1) > 0.01]
-        print(f"ring_speed_settled_us = {(off.max() if off.size else after[0]) * 1e6:.5g}", flush=True)
+        settled = off.max() + SPEED_WINDOW / 2 if off.size else after[0]
+        print(f"ring_speed_settled_us = {settled * 1e6:.5g}", flush=True)
 
         # the search sets oor for an N that no band holds, so it has no lock time
         points, unreached = blocks.lock_points(table, DIVIDE_RATIOS, vdd)

@@ -17,3 +17,5 @@ Figures from `signoff sim signoff/txpll.toml bias --corner C` (commit 9f1b0b7).
 The cascode gates were later moved off the filters: they now sit a fixed drop from their own lines, and the
 filters carry only the regulators' trims (doc note loop-slow-tail-bias-filter). The bypass gates and their
 timer stay on the trims' filters.
+
+The bypass now lasts 430 to 660 ns over the crossings (doc note bias-trim-start).

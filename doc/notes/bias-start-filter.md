@@ -13,3 +13,5 @@ With R_s at about 70 kohm per unit and 21-unit lines the bias bench gives 239 to
 ## Bias for the scaled ring
 
 The scaled ring's bias also filters the cascode gates cn and cp, bypassed by the same timer, and its rn regulator drives cn with four times its mirror current (doc note bias-cascode-gate-start). The bias bench gives 179 to 198 ns at tt, 240 to 278 ns at ss_hot and 128 to 152 ns at ff_cold.
+
+The bypass now lasts 430 to 660 ns over the crossings (doc note bias-trim-start).

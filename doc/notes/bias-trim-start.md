@@ -8,8 +8,8 @@ bias_start row's 1000 ns, and at the end of its 1.5 µs run the leg current stil
 sign-off corners tt, ss_hot and ff_cold settle within 0.36 µs.
 
 A transient of the same circuit with the ring held still (its five stages as the loop bench holds them, the
-decoupling and the pump; 9 s a run, where the running ring takes 14 minutes for 6 µs and gives the same
-lines within 2 mV) shows the cause:
+decoupling and the pump; 9 s a run, where the running ring took 14 minutes of CPU time for 6 µs and gave
+the same lines within 2 mV) shows the cause:
 
 | µs after bias_en | vp, V | ge, V | fp, V | cpr, V | cp, V | rp, V |
 |---|---|---|---|---|---|---|
@@ -60,6 +60,10 @@ where ge starts above its operating point and the regulator has only 0.09 V to p
 1u/0.13u, and shifted fp from ge by about 0.1 V through R11, which the regulator took microseconds to absorb;
 M87 is 0.5u/0.13u.
 
+As vp falls at bias_en, ge goes below ground, to -0.38 V at most (ss, -40 °C, 1.26 V), which forward-biases
+M87's drain junction by as much; at ss, 1.14 V and -40 °C the regulator lifts ge back above ground within
+about 0.3 µs.
+
 ## Figures after the fix
 
 `signoff sim signoff/txpll.toml bias --corner C --at temp=-40,125 --at vdd=1.14,1.26` on f1c0ceb (bias
@@ -71,6 +75,6 @@ schematic, extracted ring), each corner's transistors with its passives:
 | tt | 63.3 to 409.2 | 21.2 to 29.2 | 40.4 to 170.7 |
 | ff | 82.8 to 404.5 | 19.5 to 27.3 | 43.5 to 189.7 |
 
-The start bench at ss, 1.14 V and -40 °C (signoff sim on f1c0ceb) has the ring within 1 % of its settled
-speed 0.19 µs after bias_en, and the lock that holds comes 11.94, 11.76 and 10.90 µs after reset at N = 8, 9
+The start bench at ss, 1.14 V and -40 °C (signoff sim on f1c0ceb) finds the ring's first edge 0.19 µs after
+bias_en and every 100 ns window after it within 1 % of the settled speed, and the lock that holds comes 11.94, 11.76 and 10.90 µs after reset at N = 8, 9
 and 10; no band holds N = 11 and 12 there (reach_ss_cold, ss_cold_range).
