@@ -21,7 +21,7 @@ the same lines within 2 mV) shows the cause:
 
 Before bias_en, M34 holds vp at VDD and C6 lifts ge with it. When vp falls, ge falls with it to about 0.2 V,
 above its operating point of 0.09 V. cp follows ge through M81, so rp sits within 10 mV of VDD, the replica
-M30 works in triode and vp stays low; the ring then runs about 1.4 times its settled speed. The rp regulator
+M30 works in triode and vp stays low, so the PMOS legs carry too much and the ring runs fast. The rp regulator
 sees rp high and takes cpr, and with it fp, to ground, but ge's operating point is only 0.09 V above that
 floor, so ge is pulled down through R17 (during the bypass) and R11 with less than 0.2 V. C6 spans ge and vp,
 which moves against ge with a large gain while M30 is in triode, so C6 acts many times larger, and vp
