@@ -110,8 +110,8 @@ at ss_hot. The table's duty, range and other figures are still those of 71fd8da.
 The bias's start was then changed (f1c0ceb: ge held at ground before bias_en, bypass of about 600 ns). The bias
 bench at every crossing of ss, tt and ff with 1.14 and 1.26 V and -40 and 125 °C gives bias_start 63.3 to
 415.4 ns, bias_noise 19.5 to 31.2 nV/√Hz and vctrl_bandwidth at least 38.5 MHz (signoff sim on f1c0ceb,
-bias schematic with the extracted ring); the bias_start and bias_noise rows in the table below are from
-71fd8da. At ss, 1.14 V and -40 °C the start bench finds the ring's first edge 0.19 µs after bias_en and every
+bias schematic with the extracted ring). The bias_start row and the rows at ss, 1.14 V and -40 °C and at ff, 1.14 V
+and 125 °C in the table below are from the CI run of 6092074, which gave the same figures there. At ss, 1.14 V and -40 °C the start bench finds the ring's first edge 0.19 µs after bias_en and every
 100 ns window after it within 1 % of the settled speed.
 
 Rows of the project's own configuration, which hold the block budgets of the architecture and the logic's
@@ -128,11 +128,11 @@ band search:
 | ring_phase_noise, free-running at 1 MHz | at most -97.5 dBc/Hz | -98.8 | -99.5 | -98.0 | model bench |
 | power_budget | at most 9 mW | 6.03 | | | loop bench |
 | vctrl_bandwidth (vn, vp) | at least 30 MHz | 128.5, 59.3 | 75.6, 38.5 | 189.9, 137.2 | bias bench |
-| bias_start | at most 1 µs | 141 to 261 ns | 154 to 358 ns | 109 to 185 ns | bias bench |
-| bias_start_ss_cold, at ss, 1.14 V and -40 °C | at most 1 µs | | 248.8 to 314.4 ns | | bias bench, signoff sim on f1c0ceb |
-| bias_start_ff_hot, at ff, 1.14 V and 125 °C | at most 1 µs | | | 99.4 to 394.4 ns | bias bench, signoff sim on f1c0ceb |
-| lock_time_ss_cold, reset to the lock that holds, N = 8 to 10, every band scaled by band 7's speed through the bias's start | at most 20 µs | | 10.90 to 11.94 µs | | start bench (model around the logic), signoff sim on f1c0ceb |
-| reach_ss_cold, N from 8 to 12 that no band holds | none | | 2 (N = 11, 12) | | start bench, signoff sim on f1c0ceb (pending) |
+| bias_start | at most 1 µs | 140 to 283 ns | 152 to 404 ns | 108 to 254 ns | bias bench, CI run of 6092074 |
+| bias_start_ss_cold, at ss, 1.14 V and -40 °C | at most 1 µs | | 248.8 to 314.4 ns | | bias bench, CI run of 6092074 |
+| bias_start_ff_hot, at ff, 1.14 V and 125 °C | at most 1 µs | | | 99.4 to 394.4 ns | bias bench, CI run of 6092074 |
+| lock_time_ss_cold, reset to the lock that holds, N = 8 to 10, every band scaled by band 7's speed through the bias's start | at most 20 µs | | 10.90 to 11.94 µs | | start bench (model around the logic), CI run of 6092074 |
+| reach_ss_cold, N from 8 to 12 that no band holds | none | | 2 (N = 11, 12) | | start bench, CI run of 6092074 (pending) |
 | bias_noise, at 3 MHz in vctrl volts | at most 40 nV/√Hz | 23.3 to 25.3 | 28.5 to 31.0 | 19.8 to 21.7 | bias bench |
 | leg_match | ±5 % | -1.47 to -0.20 | -3.64 to -1.35 | -0.41 to 0.51 | bias_dc bench |
 | leg_linearity | at most 2 % | 0.41 to 0.68 | 0.38 to 0.73 | 0.43 to 0.73 | bias_dc bench |

@@ -33,6 +33,12 @@ still-ring transient, started from all-zero nodes with bias_en 100 ns or 1 µs a
 PMOS leg within 1 % of its settled value at 10 to 12 µs at ss and -40 °C at both supplies, and at about
 5 µs at tt, 1.14 V and -40 °C; the other crossings settled within 0.37 µs.
 
+The start bench at that crossing on the former bias (signoff sim on 3872cfb, ring running, bias_en 100 ns after
+the supply) ended its start run 6.0 µs after bias_en with vp still moving by 1.72 mV in 200 ns, so the run
+failed and lock_time_ss_cold was not measured. Its record has the ring at band 7 and VDD/2 running 1.46, 1.42,
+1.40 and 1.36 times the 436.1 MHz that the same bench settles at on the mended bias (f1c0ceb) at 0.3, 1.26,
+3 and 5.9 µs after bias_en, each over 100 ns.
+
 ## Attempts
 
 Each was run as the still-ring transient above at every crossing, with bias_en 100 ns and 1 µs after the
