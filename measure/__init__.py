@@ -381,10 +381,8 @@ def speed_schedule(rises, start, end, window, settled):
     pairs = []
     first = rises[0]
     edge = 0
-    while True:
+    while first + (edge + 1) * window <= end:
         inside = rises[(rises >= first + edge * window) & (rises < first + (edge + 1) * window)]
-        if first + (edge + 1) * window > end:
-            break
         if inside.size < 2:
             raise ValueError(f"the window from {(first + edge * window - start) * 1e9:.0f} ns holds fewer than two edges")
         speed = (inside.size - 1) / (inside[-1] - inside[0]) / final

@@ -579,6 +579,13 @@ def test_speed_schedule_of_a_slow_start_reads_below_one():
     assert pairs[1][1] == pytest.approx(0.5, rel=1e-3)
 
 
+def test_speed_schedule_takes_the_settled_speed_from_the_last_span_only():
+    # the period halves 300 ns before the end, so only the last 200 ns give the settled speed
+    rises = start_edges(0.3e-6, 2.7e-6, 2e-9, 1e-9, 3e-6)
+    pairs = measure.speed_schedule(rises, 0.1e-6, 3e-6, 100e-9, 200e-9)
+    assert pairs[1][1] == pytest.approx(0.5, rel=1e-3)
+
+
 def test_speed_schedule_ignores_edges_before_bias_en():
     rises = np.concatenate([[0.01e-6, 0.02e-6], start_edges(0.3e-6, 0.0, 2e-9, 2e-9, 3e-6)])
     pairs = measure.speed_schedule(rises, 0.1e-6, 3e-6, 100e-9, 200e-9)

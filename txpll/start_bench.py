@@ -123,7 +123,6 @@ def lock_times(corner, bands, points, pump_volts, pump_run, filter_values, sched
     """Reset to the lock that holds, for each N that a band holds, with the ring following the bias's start."""
     up, down = pump_run.result()
     r, c1, c2 = filter_values
-    sim.build(corner.folder / "logic", 1)
     times = {}
     for n, point in points.items():
         icp = blocks.icp_at(pump_volts, up, down, point.vctrl)
